@@ -1,0 +1,275 @@
+* Gm-tuned three-stage CML ring oscillator with switched bands
+.subckt vco vint vprop vref band0 band1 band2 band3 iref tap_divp tap_divn tap_outp tap_outn vcc vdd vss
+
+* reference diode and mirrors
+XMD iref iref vss vss sg13_lv_nmos w=10u l=1u ng=2               $ iref diode, long L for flicker
++ ad=2.55p as=2.55p pd=16.02u ps=16.02u
+XMSW vsw iref vss vss sg13_lv_nmos w=10u l=1u ng=2               $ 100 uA into the swing resistor
++ ad=2.55p as=2.55p pd=16.02u ps=16.02u
+XMPB pbias iref vss vss sg13_lv_nmos w=2u l=1u ng=1              $ 20 uA sets the PMOS bias
++ ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMOT otail iref vss vss sg13_lv_nmos w=10u l=1u ng=2             $ 100 uA amplifier tail
++ ad=2.55p as=2.55p pd=16.02u ps=16.02u
+XMBD dtail iref vss vss sg13_lv_nmos w=60u l=1u ng=12            $ 600 uA buffer tail
++ ad=11.05p as=11.05p pd=69.42u ps=69.42u
+XMBO otail2 iref vss vss sg13_lv_nmos w=60u l=1u ng=12           $ 600 uA buffer tail
++ ad=11.05p as=11.05p pd=69.42u ps=69.42u
+XMPD pbias pbias vcc vcc sg13_hv_pmos w=40u l=2u ng=4            $ wide, so the Gm sources keep headroom
++ ad=8.5p as=8.5p pd=51.7u ps=51.7u
+
+* Gm input pairs
+* Each side has its own 20 uA source and the rppd between the sources sets Gm, so the
+* gain follows 1/R like the bias current. The inputs are lv PMOS with the well tied to
+* the source, because an hv PMOS leaves no headroom for its tail at -40 C and 1.425 V.
+XMT1a gs1a pbias vcc vcc sg13_hv_pmos w=40u l=2u ng=4            $ 20 uA, copies the bias diode
++ ad=8.5p as=8.5p pd=51.7u ps=51.7u
+XMT1b gs1b pbias vcc vcc sg13_hv_pmos w=40u l=2u ng=4
++ ad=8.5p as=8.5p pd=51.7u ps=51.7u
+XMI1a gsum vref gs1a gs1a sg13_lv_pmos w=4u l=1u ng=1            $ L=1u for flicker
++ ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMI1b gdif vint gs1b gs1b sg13_lv_pmos w=4u l=1u ng=1
++ ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XRS1 gs1a gs1b vss rppd w=0.5u l=24u                             $ 12.5 kohm sets 1.6 GHz/V
+XMT2a gs2a pbias vcc vcc sg13_hv_pmos w=40u l=2u ng=4            $ 20 uA, copies the bias diode
++ ad=8.5p as=8.5p pd=51.7u ps=51.7u
+XMT2b gs2b pbias vcc vcc sg13_hv_pmos w=40u l=2u ng=4
++ ad=8.5p as=8.5p pd=51.7u ps=51.7u
+XMI2a gsum vref gs2a gs2a sg13_lv_pmos w=4u l=1u ng=1            $ L=1u for flicker
++ ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMI2b gdif vprop gs2b gs2b sg13_lv_pmos w=4u l=1u ng=1
++ ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XRS2 gs2a gs2b vss rppd w=0.5u l=24u                             $ 12.5 kohm sets 1.6 GHz/V
+
+* fold the input sides into the master diode
+XMG gdif gdif vss vss sg13_lv_nmos w=4u l=1u ng=1                $ 1:1 fold, L=1u for flicker
++ ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMGM gsum gdif vss vss sg13_lv_nmos w=4u l=1u ng=1               $ subtracts the input sides
++ ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMF gsum pbias vcc vcc sg13_hv_pmos w=200u l=2u ng=20            $ I0 = 100 uA, five bias units
++ ad=35.7p as=35.7p pd=217.14u ps=217.14u
+XMM gsum gsum vss vss sg13_lv_nmos w=10u l=0.5u ng=2             $ master, 1/15 of a ring tail
++ ad=2.55p as=2.55p pd=16.02u ps=16.02u
+
+* swing reference
+XRSW vcc vsw vss rppd w=2u l=27u                                 $ 3.5 kohm, 350 mV swing at 100 uA
+
+* replica half stage
+XMRT erep gsum vss vss sg13_lv_nmos w=25u l=0.5u ng=5            $ 1/6 of a ring tail
++ ad=5.1p as=5.1p pd=32.04u ps=32.04u
+XQR crep vcc erep vss npn13G2 Nx=1 selft=0                               $ the on side of a stage
+XMRL crep pgate vcc vcc sg13_hv_pmos w=14u l=0.45u ng=1          $ one finger of a ring load
++ ad=4.76p as=4.76p pd=28.68u ps=28.68u
+XRRL vcc crep vss rppd w=2u l=21.6u                              $ six fixed loads in series
+
+* replica amplifier
+* A current-mirror OTA lets the load gate swing down to 0.2 V. Its outputs carry twice
+* the pair current, so the load gates (the dominant pole) settle the loop at 50 MHz.
+XMA1 oa1 vsw otail vss sg13_lv_nmos w=4u l=0.5u ng=1             $ 50 uA a side
++ ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMA2 oa2 crep otail vss sg13_lv_nmos w=4u l=0.5u ng=1
++ ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMA3 oa1 oa1 vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2              $ wide for the weak hv PMOS
++ ad=5.1p as=5.1p pd=31.02u ps=31.02u
+XMA4 oa2 oa2 vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2
++ ad=5.1p as=5.1p pd=31.02u ps=31.02u
+XMA5 oa3 oa1 vcc vcc sg13_hv_pmos w=40u l=0.5u ng=4              $ 2:1 for loop speed
++ ad=8.5p as=8.5p pd=51.7u ps=51.7u
+XMA6 pgate oa2 vcc vcc sg13_hv_pmos w=40u l=0.5u ng=4
++ ad=8.5p as=8.5p pd=51.7u ps=51.7u
+XMA7 oa3 oa3 vss vss sg13_lv_nmos w=8u l=1u ng=2                 $ 100 uA
++ ad=2.04p as=2.04p pd=13.02u ps=13.02u
+XMA8 pgate oa3 vss vss sg13_lv_nmos w=8u l=1u ng=2
++ ad=2.04p as=2.04p pd=13.02u ps=13.02u
+
+* ring stage a
+XQap ap cp ea vss npn13G2 Nx=1 selft=0                                   $ Nx=1 is fast enough at 1.5 mA
+XQan an cn ea vss npn13G2 Nx=1 selft=0                                   $ Nx=1 is fast enough at 1.5 mA
+XMTa ea gsum vss vss sg13_lv_nmos w=150u l=0.5u ng=30            $ 1.5 mA, L=0.5u for flicker
++ ad=26.35p as=26.35p pd=165.54u ps=165.54u
+XMLap ap pgate vcc vcc sg13_hv_pmos w=84u l=0.45u ng=6           $ 84u keeps the gate off 0 V at slow
++ ad=16.66p as=16.66p pd=100.38u ps=100.38u
+XRLap vcc ap vss rppd w=2u l=3.6u                                $ fixed half of the 233 ohm load
+XMLan an pgate vcc vcc sg13_hv_pmos w=84u l=0.45u ng=6           $ 84u keeps the gate off 0 V at slow
++ ad=16.66p as=16.66p pd=100.38u ps=100.38u
+XRLan vcc an vss rppd w=2u l=3.6u                                $ fixed half of the 233 ohm load
+
+* ring stage b
+XQbp bp an eb vss npn13G2 Nx=1 selft=0                                   $ Nx=1 is fast enough at 1.5 mA
+XQbn bn ap eb vss npn13G2 Nx=1 selft=0                                   $ Nx=1 is fast enough at 1.5 mA
+XMTb eb gsum vss vss sg13_lv_nmos w=150u l=0.5u ng=30            $ 1.5 mA, L=0.5u for flicker
++ ad=26.35p as=26.35p pd=165.54u ps=165.54u
+XMLbp bp pgate vcc vcc sg13_hv_pmos w=84u l=0.45u ng=6           $ 84u keeps the gate off 0 V at slow
++ ad=16.66p as=16.66p pd=100.38u ps=100.38u
+XRLbp vcc bp vss rppd w=2u l=3.6u                                $ fixed half of the 233 ohm load
+XMLbn bn pgate vcc vcc sg13_hv_pmos w=84u l=0.45u ng=6           $ 84u keeps the gate off 0 V at slow
++ ad=16.66p as=16.66p pd=100.38u ps=100.38u
+XRLbn vcc bn vss rppd w=2u l=3.6u                                $ fixed half of the 233 ohm load
+
+* ring stage c
+XQcp cp bn ec vss npn13G2 Nx=1 selft=0                                   $ Nx=1 is fast enough at 1.5 mA
+XQcn cn bp ec vss npn13G2 Nx=1 selft=0                                   $ Nx=1 is fast enough at 1.5 mA
+XMTc ec gsum vss vss sg13_lv_nmos w=150u l=0.5u ng=30            $ 1.5 mA, L=0.5u for flicker
++ ad=26.35p as=26.35p pd=165.54u ps=165.54u
+XMLcp cp pgate vcc vcc sg13_hv_pmos w=84u l=0.45u ng=6           $ 84u keeps the gate off 0 V at slow
++ ad=16.66p as=16.66p pd=100.38u ps=100.38u
+XRLcp vcc cp vss rppd w=2u l=3.6u                                $ fixed half of the 233 ohm load
+XMLcn cn pgate vcc vcc sg13_hv_pmos w=84u l=0.45u ng=6           $ 84u keeps the gate off 0 V at slow
++ ad=16.66p as=16.66p pd=100.38u ps=100.38u
+XRLcn vcc cn vss rppd w=2u l=3.6u                                $ fixed half of the 233 ohm load
+
+* band capacitors
+* Unit 25 fF, switch 3.75u a unit so that R_on*C stays small at 105 C. A long keeper holds
+* an off plate at vss, so that no lv switch sees the 1.3 V ring level. The keeper gate sits
+* on iref, not vdd, because the off plate dips 0.25 V below vss.
+XCap0 ap kap0 cap_cmim w=4.1u l=4.1u
+XMSap0 kap0 band0 vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1
++ ad=1.275p as=1.275p pd=8.18u ps=8.18u
+XMKap0 kap0 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
++ ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XCap1 ap kap1 cap_cmim w=4.1u l=8.2u
+XMSap1 kap1 band1 vss vss sg13_lv_nmos w=7.5u l=0.13u ng=1
++ ad=2.55p as=2.55p pd=15.68u ps=15.68u
+XMKap1 kap1 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
++ ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XCap2 ap kap2 cap_cmim w=8.2u l=8.2u
+XMSap2 kap2 band2 vss vss sg13_lv_nmos w=15u l=0.13u ng=2
++ ad=3.825p as=3.825p pd=23.52u ps=23.52u
+XMKap2 kap2 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
++ ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XCap3 ap kap3 cap_cmim w=8.2u l=16.4u
+XMSap3 kap3 band3 vss vss sg13_lv_nmos w=30u l=0.13u ng=4
++ ad=6.375p as=6.375p pd=39.2u ps=39.2u
+XMKap3 kap3 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
++ ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XCFap ap vss cap_cmim w=10.25u l=10.25u                          $ puts code 0 near 4.2 GHz
+XCan0 an kan0 cap_cmim w=4.1u l=4.1u
+XMSan0 kan0 band0 vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1
++ ad=1.275p as=1.275p pd=8.18u ps=8.18u
+XMKan0 kan0 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
++ ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XCan1 an kan1 cap_cmim w=4.1u l=8.2u
+XMSan1 kan1 band1 vss vss sg13_lv_nmos w=7.5u l=0.13u ng=1
++ ad=2.55p as=2.55p pd=15.68u ps=15.68u
+XMKan1 kan1 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
++ ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XCan2 an kan2 cap_cmim w=8.2u l=8.2u
+XMSan2 kan2 band2 vss vss sg13_lv_nmos w=15u l=0.13u ng=2
++ ad=3.825p as=3.825p pd=23.52u ps=23.52u
+XMKan2 kan2 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
++ ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XCan3 an kan3 cap_cmim w=8.2u l=16.4u
+XMSan3 kan3 band3 vss vss sg13_lv_nmos w=30u l=0.13u ng=4
++ ad=6.375p as=6.375p pd=39.2u ps=39.2u
+XMKan3 kan3 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
++ ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XCFan an vss cap_cmim w=10.25u l=10.25u                          $ puts code 0 near 4.2 GHz
+XCbp0 bp kbp0 cap_cmim w=4.1u l=4.1u
+XMSbp0 kbp0 band0 vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1
++ ad=1.275p as=1.275p pd=8.18u ps=8.18u
+XMKbp0 kbp0 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
++ ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XCbp1 bp kbp1 cap_cmim w=4.1u l=8.2u
+XMSbp1 kbp1 band1 vss vss sg13_lv_nmos w=7.5u l=0.13u ng=1
++ ad=2.55p as=2.55p pd=15.68u ps=15.68u
+XMKbp1 kbp1 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
++ ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XCbp2 bp kbp2 cap_cmim w=8.2u l=8.2u
+XMSbp2 kbp2 band2 vss vss sg13_lv_nmos w=15u l=0.13u ng=2
++ ad=3.825p as=3.825p pd=23.52u ps=23.52u
+XMKbp2 kbp2 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
++ ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XCbp3 bp kbp3 cap_cmim w=8.2u l=16.4u
+XMSbp3 kbp3 band3 vss vss sg13_lv_nmos w=30u l=0.13u ng=4
++ ad=6.375p as=6.375p pd=39.2u ps=39.2u
+XMKbp3 kbp3 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
++ ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XCFbp bp vss cap_cmim w=10.25u l=10.25u                          $ puts code 0 near 4.2 GHz
+XCbn0 bn kbn0 cap_cmim w=4.1u l=4.1u
+XMSbn0 kbn0 band0 vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1
++ ad=1.275p as=1.275p pd=8.18u ps=8.18u
+XMKbn0 kbn0 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
++ ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XCbn1 bn kbn1 cap_cmim w=4.1u l=8.2u
+XMSbn1 kbn1 band1 vss vss sg13_lv_nmos w=7.5u l=0.13u ng=1
++ ad=2.55p as=2.55p pd=15.68u ps=15.68u
+XMKbn1 kbn1 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
++ ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XCbn2 bn kbn2 cap_cmim w=8.2u l=8.2u
+XMSbn2 kbn2 band2 vss vss sg13_lv_nmos w=15u l=0.13u ng=2
++ ad=3.825p as=3.825p pd=23.52u ps=23.52u
+XMKbn2 kbn2 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
++ ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XCbn3 bn kbn3 cap_cmim w=8.2u l=16.4u
+XMSbn3 kbn3 band3 vss vss sg13_lv_nmos w=30u l=0.13u ng=4
++ ad=6.375p as=6.375p pd=39.2u ps=39.2u
+XMKbn3 kbn3 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
++ ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XCFbn bn vss cap_cmim w=10.25u l=10.25u                          $ puts code 0 near 4.2 GHz
+XCcp0 cp kcp0 cap_cmim w=4.1u l=4.1u
+XMScp0 kcp0 band0 vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1
++ ad=1.275p as=1.275p pd=8.18u ps=8.18u
+XMKcp0 kcp0 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
++ ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XCcp1 cp kcp1 cap_cmim w=4.1u l=8.2u
+XMScp1 kcp1 band1 vss vss sg13_lv_nmos w=7.5u l=0.13u ng=1
++ ad=2.55p as=2.55p pd=15.68u ps=15.68u
+XMKcp1 kcp1 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
++ ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XCcp2 cp kcp2 cap_cmim w=8.2u l=8.2u
+XMScp2 kcp2 band2 vss vss sg13_lv_nmos w=15u l=0.13u ng=2
++ ad=3.825p as=3.825p pd=23.52u ps=23.52u
+XMKcp2 kcp2 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
++ ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XCcp3 cp kcp3 cap_cmim w=8.2u l=16.4u
+XMScp3 kcp3 band3 vss vss sg13_lv_nmos w=30u l=0.13u ng=4
++ ad=6.375p as=6.375p pd=39.2u ps=39.2u
+XMKcp3 kcp3 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
++ ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XCFcp cp vss cap_cmim w=10.25u l=10.25u                          $ puts code 0 near 4.2 GHz
+XCcn0 cn kcn0 cap_cmim w=4.1u l=4.1u
+XMScn0 kcn0 band0 vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1
++ ad=1.275p as=1.275p pd=8.18u ps=8.18u
+XMKcn0 kcn0 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
++ ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XCcn1 cn kcn1 cap_cmim w=4.1u l=8.2u
+XMScn1 kcn1 band1 vss vss sg13_lv_nmos w=7.5u l=0.13u ng=1
++ ad=2.55p as=2.55p pd=15.68u ps=15.68u
+XMKcn1 kcn1 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
++ ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XCcn2 cn kcn2 cap_cmim w=8.2u l=8.2u
+XMScn2 kcn2 band2 vss vss sg13_lv_nmos w=15u l=0.13u ng=2
++ ad=3.825p as=3.825p pd=23.52u ps=23.52u
+XMKcn2 kcn2 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
++ ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XCcn3 cn kcn3 cap_cmim w=8.2u l=16.4u
+XMScn3 kcn3 band3 vss vss sg13_lv_nmos w=30u l=0.13u ng=4
++ ad=6.375p as=6.375p pd=39.2u ps=39.2u
+XMKcn3 kcn3 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
++ ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XCFcn cn vss cap_cmim w=10.25u l=10.25u                          $ puts code 0 near 4.2 GHz
+
+* tap buffers
+* 600 ohm and 600 uA give 360 mV. The taps sit on stages a and b.
+XQdivp tap_divn ap dtail vss npn13G2 Nx=1 selft=0                        $ isolates the ring
+XQdivn tap_divp an dtail vss npn13G2 Nx=1 selft=0                        $ isolates the ring
+XRdivp vcc tap_divp vss rppd w=2u l=4.6u                         $ 600 ohm
+XRdivn vcc tap_divn vss rppd w=2u l=4.6u                         $ 600 ohm
+XQoutp tap_outn bp otail2 vss npn13G2 Nx=1 selft=0                       $ isolates the ring
+XQoutn tap_outp bn otail2 vss npn13G2 Nx=1 selft=0                       $ isolates the ring
+XRoutp vcc tap_outp vss rppd w=2u l=4.6u                         $ 600 ohm
+XRoutn vcc tap_outn vss rppd w=2u l=4.6u                         $ 600 ohm
+
+* wire load estimate
+Cw_ap ap vss 8f
+Cw_an an vss 8f
+Cw_bp bp vss 8f
+Cw_bn bn vss 8f
+Cw_cp cp vss 8f
+Cw_cn cn vss 8f
+Cw_pgate pgate vss 10f
+Cw_gsum gsum vss 10f
+Cw_tap_divp tap_divp vss 5f
+Cw_tap_divn tap_divn vss 5f
+Cw_tap_outp tap_outp vss 5f
+Cw_tap_outn tap_outn vss 5f
+.ends

@@ -1,0 +1,277 @@
+"""Closed transistor loop at one corner, against the linear model."""
+
+import argparse
+import json
+import math
+import resource
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+from loopmodel import Loop  # noqa: E402
+from pllbench import corner, measure, ring, spice, stimulus  # noqa: E402
+
+F_REF = 100e6
+RATIO = 32
+TRIM_RESET = 8
+VINT_LOW, VINT_HIGH = 0.3, 0.5
+WINDOW_CYCLES = 20
+
+# About 31 steps a ring cycle at 3.2 GHz; 6.25 ps would take 40 minutes a corner
+MAX_STEP = 10e-12
+
+
+def log(message):
+    print(f"loop: {message}", flush=True)
+
+
+def cpu_seconds():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+
+
+def measure_ring(vdd, vcc):
+    """Pick the band and preset as the logic would, and measure the ring gains there."""
+    target = RATIO * F_REF
+
+    def frequencies(points, name):
+        return ring.frequencies(vdd, vcc, points, name)
+
+    # Count every band at vint = vref, then search as the logic does
+    log("band table at vint = vref")
+    table, vref = frequencies([(band, 0.4, 0.0) for band in range(16)], "ring_bands")
+    for band, value in enumerate(table):
+        log(f"  band {band:2d}: {value / 1e9:.4f} GHz")
+    code = 0
+    for bit in (3, 2, 1, 0):
+        trial = code | (1 << bit)
+        if table[trial] >= target:
+            code = trial
+    neighbour = min(code + 1, 15)
+    band = min((code, neighbour), key=lambda c: abs(table[c] - target))
+    log(f"search keeps band {band} ({table[band] / 1e9:.4f} GHz at vref = {vref:.4f} V)")
+
+    # Tuning curve of the chosen band and the proportional gain
+    points = [(band, v, 0.0) for v in (VINT_LOW, 0.4, VINT_HIGH)]
+    curve, _ = frequencies(points, "ring_curve")
+    fit = np.polyfit([VINT_LOW, 0.4, VINT_HIGH], curve, 2)
+    roots = [r.real for r in np.roots(np.polysub(fit, [0, 0, target])) if abs(r.imag) < 1e-9]
+    roots = [r for r in roots if 0.2 <= r <= 0.6]
+    if not roots:
+        raise measure.MeasurementError(f"band {band} does not reach {target / 1e9} GHz inside 0.2..0.6 V")
+    preset = min(roots, key=lambda r: abs(r - 0.4))
+    k_int = float(np.polyval(np.polyder(fit), preset))
+    offsets = (-0.05, 0.05)
+    prop, _ = frequencies([(band, preset, o) for o in offsets], "ring_prop")
+    k_prop = (prop[1] - prop[0]) / (offsets[1] - offsets[0])
+    log(f"preset vint = {preset:.4f} V, ring gain {k_int / 1e9:.3f} GHz/V on vint, "
+        f"{k_prop / 1e9:.3f} GHz/V on vprop")
+    return dict(band=band, preset=preset, k_int=k_int, k_prop=k_prop, vref=vref, table=table, curve=curve)
+
+
+def pump_filter_deck(vdd, vcc, preset, trim):
+    """Pump currents at the operating point and the filter's impedances."""
+    deck = spice.deck_head("Pump currents and filter impedance")
+    deck += stimulus.supplies(vdd, vcc)
+    deck += stimulus.logic_input("en", "bias_en", vdd)
+    deck += stimulus.logic_input("pen", "pen", vdd)
+    deck += stimulus.code_inputs("trim", "trim", trim, stimulus.TRIM_BITS, vdd)
+    deck += "".join(stimulus.logic_input(n, n, 0) for n in ("up", "dnb"))
+    deck += "".join(stimulus.logic_input(n, n, vdd) for n in ("upb", "dn"))
+    deck += "".join(stimulus.logic_input(n, n, 0) for n in ("preset0", "preset1"))
+    deck += ("Xbias bias_en iref_pump iref_vco iref_div iref_c2c iref_out vref vlo vhi vcc vdd 0 bias\n"
+             "XDvco iref_vco iref_vco 0 0 sg13_lv_nmos w=20u l=1u\n"
+             "XDdiv iref_div iref_div 0 0 sg13_lv_nmos w=20u l=1u\n"
+             "XDout iref_out iref_out 0 0 sg13_lv_nmos w=20u l=1u\n"
+             "XDc2c iref_c2c iref_c2c 0 0 sg13_lv_nmos w=20u l=1u\n"
+             f"Vvint vint 0 {preset}\n"
+             "Vvprop vprop vref 0\n"
+             "Xpump up upb dn dnb pen trim0 trim1 trim2 trim3 trim4 vint vprop vref iref_pump vdd 0 pump\n"
+             "* filter impedances, each node on its own copy\n"
+             "Xfint fint fint_p vref vlo vhi preset0 preset1 vdd 0 filter\n"
+             "Xfprop fprop_i fprop vref vlo vhi preset0 preset1 vdd 0 filter\n"
+             "Iint 0 fint dc 0 ac 1\nIprop 0 fprop dc 0 ac 1\n"
+             ".control\nset num_threads=1\n"
+             "op\necho \"pump_dn_int = $&i(vvint)\"\necho \"pump_dn_prop = $&i(vvprop)\"\n"
+             f"alter vup dc = {vdd}\nalter vupb dc = 0\nalter vdn dc = 0\nalter vdnb dc = {vdd}\n"
+             "op\n"
+             "echo \"pump_up_int = $&i(vvint)\"\necho \"pump_up_prop = $&i(vvprop)\"\n"
+             "ac lin 1 10k 10k\n"
+             "let zint = abs(v(fint))\nlet zr = abs(v(fprop))\n"
+             "echo \"z_int_10k = $&zint\"\necho \"z_prop_10k = $&zr\"\n"
+             "ac lin 1 30meg 30meg\n"
+             "let zp = abs(v(fprop))\n"
+             "echo \"z_prop_30m = $&zp\"\n"
+             ".endc\n.end\n")
+    return deck
+
+
+def parse_echo(text, names):
+    values = {}
+    for line in text.splitlines():
+        if " = " in line:
+            key, _, value = line.partition(" = ")
+            if key.strip() in names:
+                values[key.strip()] = float(value.split()[0])
+    missing = [n for n in names if n not in values]
+    if missing:
+        raise spice.SimulationError(f"values not printed: {missing}")
+    return values
+
+
+def measure_pump_filter(vdd, vcc, preset):
+    log("pump currents and filter impedances")
+    names = ["pump_up_int", "pump_up_prop", "pump_dn_int", "pump_dn_prop", "z_int_10k", "z_prop_10k", "z_prop_30m"]
+    values = parse_echo(spice.run(pump_filter_deck(vdd, vcc, preset, TRIM_RESET), "pump_filter"), names)
+
+    # UP pushes current into the held node, which the source takes in: positive
+    i_int = 0.5 * (values["pump_up_int"] - values["pump_dn_int"])
+    i_prop = 0.5 * (values["pump_up_prop"] - values["pump_dn_prop"])
+    if values["pump_up_int"] <= 0 or values["pump_dn_int"] >= 0 or i_prop <= 0:
+        raise measure.MeasurementError(f"pump currents have the wrong sign: {values}")
+    c1 = 1.0 / (2 * math.pi * 10e3 * values["z_int_10k"])
+    r = values["z_prop_10k"]
+    omega = 2 * math.pi * 30e6
+    c2 = math.sqrt(max((r / values["z_prop_30m"]) ** 2 - 1.0, 0.0)) / (omega * r)
+    log(f"pumps {i_int * 1e6:.2f} uA and {i_prop * 1e6:.2f} uA "
+        f"(up/dn {values['pump_up_int'] * 1e6:.2f}/{-values['pump_dn_int'] * 1e6:.2f} uA), "
+        f"R = {r:.0f} ohm, C1 = {c1 * 1e12:.2f} pF, C2 = {c2 * 1e12:.2f} pF")
+    return dict(i_int=i_int, i_prop=i_prop, r=r, c1=c1, c2=c2, raw=values)
+
+
+def loop_deck(vdd, vcc, operating, stop, ref_delay=None, enable_at=None):
+    """Whole transistor loop; with no reference delay the pumps stay off."""
+    deck = spice.deck_head("Closed fabric clock loop", [ROOT / "analog" / "pll.spice"])
+    deck += stimulus.supplies(vdd, vcc)
+    if ref_delay is None:
+        deck += stimulus.logic_input("ref", "ref", 0)
+        deck += stimulus.logic_input("en", "en", 0)
+    else:
+        deck += stimulus.clock_driver("ref", "ref", vdd, ref_delay, 1 / F_REF)
+        deck += (f"Ven en_src 0 pwl(0 0 {enable_at} 0 {enable_at + 100e-12} {vdd})\n"
+                 "Ren en_src en 1k\n")
+    deck += stimulus.logic_input("bias", "bias_en", vdd)
+    deck += stimulus.logic_input("gate", "gate_en", vdd)
+    deck += stimulus.logic_input("winclr", "winclr", 0)
+    deck += stimulus.code_inputs("preset", "preset", 0, 2, vdd)
+    deck += stimulus.code_inputs("trim", "trim", TRIM_RESET, stimulus.TRIM_BITS, vdd)
+    deck += stimulus.code_inputs("band", "band", operating["band"], stimulus.BAND_BITS, vdd)
+    deck += stimulus.code_inputs("ratio", "ratio", 2, 2, vdd)
+    deck += ("Xpll ref clk_outp clk_outn fb chk win winclr en bias_en gate_en preset0 preset1"
+             " trim0 trim1 trim2 trim3 trim4 band0 band1 band2 band3 ratio0 ratio1 vcc vdd 0 pll\n"
+             "Cfabp clk_outp 0 100f\nCfabn clk_outn 0 100f\n"
+             f".ic v(xpll.vint)={operating['preset']} v(xpll.vprop)={operating['vref']}\n"
+             + ring.kick("xpll.xvco", vcc) +
+             ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+             "save v(ref) v(fb) v(xpll.vint) v(xpll.vprop) i(vvdd) i(vvcc)\n"
+             f"tran 5p {stop} 0 {MAX_STEP}\n"
+             "wrdata loop.dat v(ref) v(fb) v(xpll.vint) v(xpll.vprop) i(vvdd) i(vvcc)\n"
+             ".endc\n.end\n")
+    return deck
+
+
+def run_loop(vdd, vcc, operating, step, stop, name):
+    folder = spice.work_dir()
+    names = ["ref", "fb", "vint", "vprop", "ivdd", "ivcc"]
+
+    # Free-running fb edges with the pumps off
+    log("free-running run to place the reference edges")
+    spice.run(loop_deck(vdd, vcc, operating, 60e-9), f"{name}_free")
+    free = spice.read_wrdata(folder / "loop.dat", names)
+    fb_free = measure.crossings(free["time"], free["fb"], vdd / 2, "rise")
+    if fb_free.size < 4:
+        raise measure.MeasurementError("the free-running loop gives fewer than four fb edges in 60 ns")
+    period = float(np.mean(np.diff(fb_free[-3:])))
+    drift = (period - 1 / F_REF) * F_REF
+    log(f"free-running fb period {period * 1e9:.4f} ns")
+
+    # Reference edges lead the extrapolated fb edges by the step
+    first_fb = fb_free[-1]
+    while first_fb - 1 / F_REF > 12e-9:
+        first_fb -= 1 / F_REF
+    driver_delay = 35e-12
+    ref_delay = first_fb - step - driver_delay
+    enable_at = first_fb + 4e-9 - 1 / F_REF
+    log(f"closed run to {stop * 1e6:.2f} us, step {step * 1e9:.2f} ns")
+    started = clock.time()
+    spice.run(loop_deck(vdd, vcc, operating, stop, ref_delay, enable_at), name)
+    log(f"closed run took {clock.time() - started:.0f} s")
+    data = spice.read_wrdata(folder / "loop.dat", names)
+    return data, drift, enable_at
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--mode", choices=["loop"], default="loop")
+    parser.add_argument("--step", type=float, default=0.5e-9)
+    parser.add_argument("--stop", type=float, default=0.7e-6)
+    args = parser.parse_args()
+
+    vdd, vcc = corner.supplies()
+    log(f"corner {corner.name()}, vdd {vdd} V, vcc {vcc} V, N = {RATIO}, trim {TRIM_RESET}")
+    operating = measure_ring(vdd, vcc)
+    blocks = measure_pump_filter(vdd, vcc, operating["preset"])
+    model = Loop(i_int=blocks["i_int"], i_prop=blocks["i_prop"], k_int=operating["k_int"], k_prop=operating["k_prop"],
+                 r=blocks["r"], c1=blocks["c1"], c2=blocks["c2"], n=RATIO)
+    bandwidth, peaking = model.bandwidth_and_peaking()
+    log(f"model: bandwidth {bandwidth / 1e6:.2f} MHz, peaking {peaking:.2f} dB, zero {model.zero_hz() / 1e6:.3f} MHz")
+
+    data, drift, enable_at = run_loop(vdd, vcc, operating, args.step, args.stop, "loop")
+    time = data["time"]
+    ref_edges = measure.crossings(time, data["ref"], vdd / 2, "rise")
+    fb_edges = measure.crossings(time, data["fb"], vdd / 2, "rise")
+    ref_times, errors = measure.phase_errors(ref_edges, fb_edges)
+    keep = ref_times > enable_at
+    ref_times, errors = ref_times[keep], errors[keep]
+
+    # Judge the last reference cycles
+    window_start = time[-1] - WINDOW_CYCLES / F_REF
+    phase_error = measure.worst_phase_error(ref_times, errors, window_start)
+
+    # Ripple at the reference through both ring inputs
+    ripple_int = measure.tone(time, data["vint"], F_REF, WINDOW_CYCLES)
+    ripple_prop = measure.tone(time, data["vprop"], F_REF, WINDOW_CYCLES)
+    deviation = abs(operating["k_int"] * ripple_int + operating["k_prop"] * ripple_prop)
+    spur = measure.spur_dbc(deviation, F_REF)
+
+    power = (measure.average_power(time, np.full_like(time, vdd), data["ivdd"], window_start)
+             + measure.average_power(time, np.full_like(time, vcc), data["ivcc"], window_start))
+
+    # Model from the first judged edge, with the measured start error and drift
+    start = ref_times[0]
+    model_times = np.linspace(0.0, ref_times[-1] - start, 4001)
+    model_error = model.phase_response(errors[0], drift, model_times)
+    step_error = measure.step_error_pct(ref_times - start, errors, model_times, model_error, args.step)
+
+    record = dict(ref_times=ref_times.tolist(), errors=errors.tolist(), model_times=(model_times + start).tolist(),
+                  model=model_error.tolist(), band=operating["band"], preset=operating["preset"])
+    (spice.work_dir() / "loop_result.json").write_text(json.dumps(record))
+
+    print(f"band = {operating['band']}")
+    print(f"vint_preset_v = {operating['preset']:.4f}")
+    print(f"kvco_int_ghz_per_v = {operating['k_int'] / 1e9:.4f}")
+    print(f"kvco_prop_ghz_per_v = {operating['k_prop'] / 1e9:.4f}")
+    print(f"i_int_ua = {blocks['i_int'] * 1e6:.3f}")
+    print(f"i_prop_ua = {blocks['i_prop'] * 1e6:.3f}")
+    print(f"model_bandwidth_mhz = {bandwidth / 1e6:.3f}")
+    print(f"model_peaking_db = {peaking:.3f}")
+    print(f"first_error_ps = {errors[0] * 1e12:.1f}")
+    print(f"phase_error_ps = {phase_error * 1e12:.2f}")
+    print(f"spur_dbc = {spur:.2f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"step_error_pct = {step_error:.2f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasurementError, RuntimeError, ValueError) as error:
+        print(f"loop: FAILED: {error}", flush=True)
+        sys.exit(1)

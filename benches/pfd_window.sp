@@ -1,0 +1,80 @@
+PFD window flag and UP/DN overlap
+* Three PFDs see fb aligned with ref, 1 ns late and 1 ns early. Kit inverters give the inputs real edges.
+
+.param period=10n edge=50p
+
+Vdd vdd 0 {vdd}
+
+* reference and feedback clocks, inverted by the drivers
+Vref refsrc 0 pulse({vdd} 0 2n {edge} {edge} {period/2-edge} {period})
+Vfbzero fbzerosrc 0 pulse({vdd} 0 2n {edge} {edge} {period/2-edge} {period})
+Vfblate fblatesrc 0 pulse({vdd} 0 3n {edge} {edge} {period/2-edge} {period})
+Vfbearly fbearlysrc 0 pulse({vdd} 0 1n {edge} {edge} {period/2-edge} {period})
+Xdrvref ref refsrc vdd 0 sg13g2_inv_1
+Xdrvzero fbzero fbzerosrc vdd 0 sg13g2_inv_1
+Xdrvlate fblate fblatesrc vdd 0 sg13g2_inv_1
+Xdrvearly fbearly fbearlysrc vdd 0 sg13g2_inv_1
+
+* flag clear over the first two cycles
+Vclr winclr 0 pwl(0 {vdd} 25n {vdd} 25.05n 0)
+
+* devices under test
+Xzero ref fbzero winclr upzero upbzero dnzero dnbzero winzero vdd 0 pfd
+Xlead ref fblate winclr uplead upblead dnlead dnblead winlead vdd 0 pfd
+Xlag ref fbearly winclr uplag upblag dnlag dnblag winlag vdd 0 pfd
+
+* pump switch gates
+Cupzero upzero 0 20f
+Cupbzero upbzero 0 20f
+Cdnzero dnzero 0 20f
+Cdnbzero dnbzero 0 20f
+Cuplead uplead 0 20f
+Cupblead upblead 0 20f
+Cdnlead dnlead 0 20f
+Cdnblead dnblead 0 20f
+Cuplag uplag 0 20f
+Cupblag upblag 0 20f
+Cdnlag dnlag 0 20f
+Cdnblag dnblag 0 20f
+Cwinzero winzero 0 5f
+Cwinlead winlead 0 5f
+Cwinlag winlag 0 5f
+
+.tran 20p 70n
+.control
+set num_threads=1
+option method=trap
+run
+
+* preset failing values, kept if a measurement fails
+let supply = 0
+let wz = -1
+let wl = -1
+let wg = -1
+let uprise = 0
+let dnrise = 0
+let upfall = 0
+let dnfall = 0
+
+* flags after four cycles without a clear
+meas tran supply find v(vdd) at=69n
+meas tran wz find v(winzero) at=69n
+meas tran wl find v(winlead) at=69n
+meas tran wg find v(winlag) at=69n
+
+* overlap in the last cycle at zero phase error
+meas tran uprise when v(upzero)=0.6 rise=1 td=61n
+meas tran dnrise when v(dnzero)=0.6 rise=1 td=61n
+meas tran upfall when v(upzero)=0.6 fall=1 td=61n
+meas tran dnfall when v(dnzero)=0.6 fall=1 td=61n
+
+let win_zero = wz / supply
+let win_lead = wl / supply
+let win_lag = wg / supply
+let overlap_ns = (min(upfall, dnfall) - max(uprise, dnrise)) * 1e9
+echo "win_zero = $&win_zero"
+echo "win_lead = $&win_lead"
+echo "win_lag = $&win_lag"
+echo "overlap_ns = $&overlap_ns"
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Shared pieces of the fabric clock PLL benches."""

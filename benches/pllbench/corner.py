@@ -1,0 +1,22 @@
+"""Corner settings that signoff passes to a command bench."""
+
+import os
+
+
+def _number(name):
+    value = os.environ.get(name)
+    if value is None:
+        raise RuntimeError(f"{name} is not set; run the bench through signoff")
+    try:
+        return float(value)
+    except ValueError as error:
+        raise RuntimeError(f"{name} = {value!r} is not a number") from error
+
+
+def supplies():
+    """Return vdd and vcc of the corner."""
+    return _number("SIGNOFF_VDD"), _number("SIGNOFF_VCC")
+
+
+def name():
+    return os.environ.get("SIGNOFF_CORNER", "unknown")

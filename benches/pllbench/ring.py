@@ -1,0 +1,62 @@
+"""Ring frequency at given band, vint and vprop offset, with its bias and real loads."""
+
+from pllbench import measure, spice, stimulus
+
+STEP = 5e-12
+STOP = 8e-9
+SETTLE = 2e-9
+
+
+def kick(instance, vcc):
+    """Hold one ring stage apart during the operating point, so the ring starts at once.
+
+    A differential ring has a balanced operating point that the solver can find and
+    hold, and that point is also hard to converge on.
+    """
+    return f".ic v({instance}.ap)={vcc} v({instance}.an)={vcc - 0.35}\n"
+
+
+def deck(vdd, vcc, points):
+    """Bias, ring, div4 and outbuf with the fabric load; one transient a point."""
+    text = spice.deck_head("Ring frequency points")
+    text += stimulus.supplies(vdd, vcc)
+    text += stimulus.logic_input("en", "bias_en", vdd)
+    text += stimulus.logic_input("gate", "gate_en", vdd)
+    text += stimulus.code_inputs("band", "band", 0, stimulus.BAND_BITS, vdd)
+    text += ("Xbias bias_en iref_pump iref_vco iref_div iref_c2c iref_out vref vlo vhi vcc vdd 0 bias\n"
+             "XDpump iref_pump iref_pump 0 0 sg13_lv_nmos w=2u l=1u\n"
+             "XDc2c iref_c2c iref_c2c 0 0 sg13_lv_nmos w=20u l=1u\n"
+             "Vvint vint 0 0.4\n"
+             "Vvprop vprop vref 0\n"
+             "Xvco vint vprop vref band0 band1 band2 band3 iref_vco tap_divp tap_divn tap_outp tap_outn"
+             " vcc vdd 0 vco\n"
+             "Xdiv4 tap_divp tap_divn div4p div4n iref_div vcc 0 div4\n"
+             "Xout tap_outp tap_outn gate_en outp outn iref_out vcc vdd 0 outbuf\n"
+             "Cfabp outp 0 100f\nCfabn outn 0 100f\n")
+    text += kick("xvco", vcc)
+    text += ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    for index, (band, vint, offset) in enumerate(points):
+        # Start each point from the parsed circuit: an operating point solved from the
+        # end of the previous transient does not converge
+        text += "reset\n"
+        for bit, value in enumerate(stimulus.bits(band, stimulus.BAND_BITS)):
+            text += f"alter vband{bit} dc = {vdd * value}\n"
+        text += f"alter vvint dc = {vint}\nalter vvprop dc = {offset}\n"
+        text += f"tran {STEP} {STOP} 0 {STEP}\n"
+        text += f"wrdata ring{index}.dat v(tap_divp) v(tap_divn) v(vref)\ndestroy all\n"
+    text += ".endc\n.end\n"
+    return text
+
+
+def frequencies(vdd, vcc, points, name):
+    """Return the frequency of each (band, vint, vprop - vref) point and the bias's vref."""
+    folder = spice.work_dir()
+    spice.run(deck(vdd, vcc, points), name)
+    result = []
+    vref = None
+    for index in range(len(points)):
+        data = spice.read_wrdata(folder / f"ring{index}.dat", ["p", "n", "vref"])
+        keep = data["time"] > SETTLE
+        result.append(measure.differential_frequency(data["time"][keep], data["p"][keep], data["n"][keep]))
+        vref = float(data["vref"][-1])
+    return result, vref

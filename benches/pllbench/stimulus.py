@@ -1,0 +1,43 @@
+"""Bench sources around the PLL's cells."""
+
+BAND_BITS = 4
+TRIM_BITS = 5
+
+
+def bits(code, width):
+    if not 0 <= code < 2 ** width:
+        raise ValueError(f"code {code} does not fit in {width} bits")
+    return [(code >> bit) & 1 for bit in range(width)]
+
+
+def supplies(vdd, vcc):
+    """Return the supply sources; the bench's own drivers have a separate vdd."""
+    return (f"Vvdd vdd 0 {vdd}\n"
+            f"Vvcc vcc 0 {vcc}\n"
+            f"Vvbench vbench 0 {vdd}\n")
+
+
+def logic_input(name, node, level):
+    """Return a static logic input driven through 1 kohm, as a logic cell would."""
+    return (f"V{name} {node}_src 0 {level}\n"
+            f"R{name} {node}_src {node} 1k\n")
+
+
+def code_inputs(prefix, node, code, width, vdd):
+    return "".join(logic_input(f"{prefix}{bit}", f"{node}{bit}", vdd * value)
+                   for bit, value in enumerate(bits(code, width)))
+
+
+def clock_driver(name, node, vdd, delay, period, edge=50e-12):
+    """Return a clock through two inverters of kit devices on the bench supply.
+
+    The source has 50 ps edges and 50 ohm; the inverters give the node a real
+    edge and output impedance.  Their delay is common to every edge.
+    """
+    high = period / 2 - edge
+    return (f"V{name} {name}_src 0 pulse(0 {vdd} {delay} {edge} {edge} {high} {period})\n"
+            f"R{name} {name}_src {name}_a 50\n"
+            f"X{name}n1 {name}_b {name}_a 0 0 sg13_lv_nmos w=1u l=0.13u\n"
+            f"X{name}p1 {name}_b {name}_a vbench vbench sg13_lv_pmos w=2u l=0.13u\n"
+            f"X{name}n2 {node} {name}_b 0 0 sg13_lv_nmos w=2u l=0.13u\n"
+            f"X{name}p2 {node} {name}_b vbench vbench sg13_lv_pmos w=4u l=0.13u\n")

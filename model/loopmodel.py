@@ -1,0 +1,120 @@
+"""Linear model of the dual-path charge-pump loop."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy import signal
+
+
+@dataclass
+class Loop:
+    """Loop parameters in SI units.
+
+    i_int, i_prop   integral and proportional pump currents (A)
+    k_int, k_prop   ring gain through vint and through vprop (Hz/V)
+    r, c1, c2       filter resistor (ohm) and capacitors (F)
+    n               feedback ratio
+    """
+
+    i_int: float
+    i_prop: float
+    k_int: float
+    k_prop: float
+    r: float
+    c1: float
+    c2: float
+    n: int
+
+    def __post_init__(self):
+        for name in ("i_int", "i_prop", "k_int", "k_prop", "r", "c1", "c2", "n"):
+            value = getattr(self, name)
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise ValueError(f"{name} must be a positive finite number, got {value!r}")
+
+    def open_loop(self):
+        """Return numerator and denominator of G(s) = theta_fb / theta_error.
+
+        The PFD and pumps give i/(2 pi) per radian.  vint integrates the integral
+        current on C1; vprop sees the proportional current on R parallel C2.  The
+        ring turns volts into 2 pi K/s radians, and the divider takes 1/N:
+
+            G(s) = [i_int k_int / (s C1) + i_prop k_prop R / (1 + s R C2)] / (N s)
+        """
+        a_int = self.i_int * self.k_int / self.c1
+        a_prop = self.i_prop * self.k_prop * self.r
+        tau2 = self.r * self.c2
+        numerator = np.array([a_prop + a_int * tau2, a_int]) / self.n
+        denominator = np.array([tau2, 1.0, 0.0, 0.0])
+        return numerator, denominator
+
+    def zero_hz(self):
+        """Return the loop zero, 1/(R (C2 + K C1)) for equal ring gains."""
+        a_int = self.i_int * self.k_int / self.c1
+        a_prop = self.i_prop * self.k_prop * self.r
+        return a_int / (a_prop + a_int * self.r * self.c2) / (2 * math.pi)
+
+    def pole_hz(self):
+        """Return the second pole, 1/(R C2)."""
+        return 1.0 / (2 * math.pi * self.r * self.c2)
+
+    def closed_loop(self):
+        """Return H(s) = G/(1+G), output phase over reference phase divided by N."""
+        numerator, denominator = self.open_loop()
+        return numerator, np.polyadd(denominator, numerator)
+
+    def error_transfer(self):
+        """Return E(s) = 1/(1+G), phase error over reference phase."""
+        numerator, denominator = self.open_loop()
+        return denominator, np.polyadd(denominator, numerator)
+
+    def response(self, frequencies):
+        """Return |H| in dB at the given frequencies (Hz)."""
+        numerator, denominator = self.closed_loop()
+        s = 2j * math.pi * np.asarray(frequencies, dtype=float)
+        return 20 * np.log10(np.abs(np.polyval(numerator, s) / np.polyval(denominator, s)))
+
+    def bandwidth_and_peaking(self):
+        """Return the closed-loop -3 dB frequency (Hz) and the peaking (dB)."""
+        frequencies = np.logspace(3, 9, 6001)
+        gain = self.response(frequencies)
+        below = np.nonzero(gain < -3.0)[0]
+        if below.size == 0:
+            raise ValueError("closed loop never falls 3 dB below its low-frequency gain")
+        k = below[0]
+        f0, f1 = math.log10(frequencies[k - 1]), math.log10(frequencies[k])
+        g0, g1 = gain[k - 1], gain[k]
+        bandwidth = 10 ** (f0 + (-3.0 - g0) * (f1 - f0) / (g1 - g0))
+        return bandwidth, max(0.0, float(np.max(gain)))
+
+    def crossover_and_margin(self):
+        """Return the unity-gain frequency of G (Hz) and its phase margin (degrees)."""
+        numerator, denominator = self.open_loop()
+        frequencies = np.logspace(3, 9, 6001)
+        s = 2j * math.pi * frequencies
+        g = np.polyval(numerator, s) / np.polyval(denominator, s)
+        k = np.nonzero(np.abs(g) < 1.0)[0][0]
+        return frequencies[k], 180.0 + math.degrees(np.angle(g[k]))
+
+    def phase_response(self, start, drift, times):
+        """Return the phase error t_fb - t_ref when the loop closes at time zero.
+
+        Without the loop the error would start at start (s) and grow by drift
+        (s per s, from a free-running fb period that differs from the reference's).
+        The loop passes that open error through E(s).
+        """
+        times = np.asarray(times, dtype=float)
+        numerator, denominator = self.error_transfer()
+        open_error = start + drift * times
+        _, response, _ = signal.lsim(signal.lti(numerator, denominator), open_error, times)
+        return response
+
+    def phase_step(self, step, times):
+        """Return the phase error t_fb - t_ref after the reference moves earlier by step (s)."""
+        return self.phase_response(step, 0.0, times)
+
+
+def plan_loop(n=32):
+    """Return the loop with the numbers of the plan at typical."""
+    return Loop(i_int=12e-6, i_prop=96e-6, k_int=1.7e9, k_prop=1.7e9,
+                r=2.7e3, c1=28.8e-12, c2=3.6e-12, n=n)
