@@ -4,7 +4,7 @@ PYTHON ?= python3
 SETUP := build/setup.stamp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test unit signoff loop behavioural clean
+.PHONY: all setup test unit signoff loop ring behavioural swaps clean
 
 all: test
 
@@ -33,8 +33,18 @@ loop: $(SETUP)
 	signoff sim signoff/pll.toml loop --corner typ
 	$(PYTHON) doc/plot_lock.py build/signoff/pll.sim.loop/spec/loop/typ/loop_result.json doc/lock_transient.png
 
+# Ring tuning curves at typical
+ring: $(SETUP)
+	signoff sim signoff/pll.toml ring --corner typ
+	$(PYTHON) doc/plot_tuning.py build/signoff/pll.sim.ring/spec/ring/typ/tuning.json doc/tuning_curves.png
+
+# Behavioural loop, then with the phase detector and the pumps on transistors
 behavioural: $(SETUP)
 	$(PYTHON) benches/behavioural/settle.py
+
+swaps: $(SETUP)
+	signoff sim benches/behavioural/swaps.toml swap_pfd --corner typ
+	signoff sim benches/behavioural/swaps.toml swap_pump --corner typ
 
 clean:
 	rm -rf build

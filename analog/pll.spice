@@ -1,6 +1,6 @@
 * Fabric clock PLL top level
 .subckt pll ref clk_outp clk_outn fb chk win winclr en bias_en gate_en preset0 preset1
-+ trim0 trim1 trim2 trim3 trim4 band0 band1 band2 band3 ratio0 ratio1 vcc vdd vss
++ trim0 trim1 trim2 trim3 trim4 band0 band1 band2 band3 ratio0 ratio1 vcc vcc_out vdd vss
 
 * references and currents
 Xbias bias_en iref_pump iref_vco iref_div iref_c2c iref_out vref vlo vhi vcc vdd vss bias
@@ -19,5 +19,6 @@ Xc2c div4p div4n clk_div iref_c2c vcc vdd vss cml2cmos
 Xdiv678 clk_div ratio0 ratio1 fb chk vdd vss div678
 
 * fabric clock output
-Xout tap_outp tap_outn gate_en clk_outp clk_outn iref_out vcc vdd vss outbuf
+* The buffer has its own 1.5 V pin, so that the fabric driver's current stays off the ring's rail.
+Xout tap_outp tap_outn gate_en clk_outp clk_outn iref_out vcc_out vdd vss outbuf
 .ends pll

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 from loopmodel import Loop  # noqa: E402
-from pllbench import corner, measure, ring, spice, stimulus  # noqa: E402
+from pllbench import cli, corner, measure, ring, spice, stimulus  # noqa: E402
 
 F_REF = 100e6
 RATIO = 32
@@ -24,6 +24,10 @@ WINDOW_CYCLES = 20
 
 # About 31 steps a ring cycle at 3.2 GHz; 6.25 ps would take 40 minutes a corner
 MAX_STEP = 10e-12
+
+FREE_STOP = 35e-9
+PRESET_TRIES = 3
+DRIFT_GOAL = 1e-4
 
 
 def log(message):
@@ -48,25 +52,13 @@ def measure_ring(vdd, vcc):
     table, vref = frequencies([(band, 0.4, 0.0) for band in range(16)], "ring_bands")
     for band, value in enumerate(table):
         log(f"  band {band:2d}: {value / 1e9:.4f} GHz")
-    code = 0
-    for bit in (3, 2, 1, 0):
-        trial = code | (1 << bit)
-        if table[trial] >= target:
-            code = trial
-    neighbour = min(code + 1, 15)
-    band = min((code, neighbour), key=lambda c: abs(table[c] - target))
+    band = ring.search_band(table, target)
     log(f"search keeps band {band} ({table[band] / 1e9:.4f} GHz at vref = {vref:.4f} V)")
 
     # Tuning curve of the chosen band and the proportional gain
     points = [(band, v, 0.0) for v in (VINT_LOW, 0.4, VINT_HIGH)]
     curve, _ = frequencies(points, "ring_curve")
-    fit = np.polyfit([VINT_LOW, 0.4, VINT_HIGH], curve, 2)
-    roots = [r.real for r in np.roots(np.polysub(fit, [0, 0, target])) if abs(r.imag) < 1e-9]
-    roots = [r for r in roots if 0.2 <= r <= 0.6]
-    if not roots:
-        raise measure.MeasurementError(f"band {band} does not reach {target / 1e9} GHz inside 0.2..0.6 V")
-    preset = min(roots, key=lambda r: abs(r - 0.4))
-    k_int = float(np.polyval(np.polyder(fit), preset))
+    preset, k_int = ring.preset_for([VINT_LOW, 0.4, VINT_HIGH], curve, target)
     offsets = (-0.05, 0.05)
     prop, _ = frequencies([(band, preset, o) for o in offsets], "ring_prop")
     k_prop = (prop[1] - prop[0]) / (offsets[1] - offsets[0])
@@ -97,6 +89,7 @@ def pump_filter_deck(vdd, vcc, preset, trim):
              "Xfint fint fint_p vref vlo vhi preset0 preset1 vdd 0 filter\n"
              "Xfprop fprop_i fprop vref vlo vhi preset0 preset1 vdd 0 filter\n"
              "Iint 0 fint dc 0 ac 1\nIprop 0 fprop dc 0 ac 1\n"
+             + ring.CONVERGENCE +
              ".control\nset num_threads=1\n"
              "op\necho \"pump_dn_int = $&i(vvint)\"\necho \"pump_dn_prop = $&i(vvprop)\"\n"
              f"alter vup dc = {vdd}\nalter vupb dc = 0\nalter vdn dc = 0\nalter vdnb dc = {vdd}\n"
@@ -149,6 +142,11 @@ def loop_deck(vdd, vcc, operating, stop, ref_delay=None, enable_at=None):
     """Whole transistor loop; with no reference delay the pumps stay off."""
     deck = spice.deck_head("Closed fabric clock loop", [ROOT / "analog" / "pll.spice"])
     deck += stimulus.supplies(vdd, vcc)
+
+    # Power the output buffer up after the operating point: its latches on coupled
+    # clocks give the whole loop an operating point that does not converge.  The
+    # ring needs no kick here, and a kick with the preset on vint stops convergence.
+    deck += f"Vvcc_out vcc_out 0 pwl(0 0 0.1n 0 1.1n {vcc})\n"
     if ref_delay is None:
         deck += stimulus.logic_input("ref", "ref", 0)
         deck += stimulus.logic_input("en", "en", 0)
@@ -164,53 +162,67 @@ def loop_deck(vdd, vcc, operating, stop, ref_delay=None, enable_at=None):
     deck += stimulus.code_inputs("band", "band", operating["band"], stimulus.BAND_BITS, vdd)
     deck += stimulus.code_inputs("ratio", "ratio", 2, 2, vdd)
     deck += ("Xpll ref clk_outp clk_outn fb chk win winclr en bias_en gate_en preset0 preset1"
-             " trim0 trim1 trim2 trim3 trim4 band0 band1 band2 band3 ratio0 ratio1 vcc vdd 0 pll\n"
+             " trim0 trim1 trim2 trim3 trim4 band0 band1 band2 band3 ratio0 ratio1 vcc vcc_out vdd 0 pll\n"
              "Cfabp clk_outp 0 100f\nCfabn clk_outn 0 100f\n"
              f".ic v(xpll.vint)={operating['preset']} v(xpll.vprop)={operating['vref']}\n"
-             + ring.kick("xpll.xvco", vcc) +
+             + ring.CONVERGENCE +
              ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-             "save v(ref) v(fb) v(xpll.vint) v(xpll.vprop) i(vvdd) i(vvcc)\n"
+             "save v(ref) v(fb) v(xpll.vint) v(xpll.vprop) i(vvdd) i(vvcc) i(vvcc_out)\n"
              f"tran 5p {stop} 0 {MAX_STEP}\n"
-             "wrdata loop.dat v(ref) v(fb) v(xpll.vint) v(xpll.vprop) i(vvdd) i(vvcc)\n"
+             "wrdata loop.dat v(ref) v(fb) v(xpll.vint) v(xpll.vprop) i(vvdd) i(vvcc) i(vvcc_out)\n"
              ".endc\n.end\n")
     return deck
 
 
+def free_run(vdd, vcc, operating, name):
+    """Return the fb rising edges of the loop with its pumps off."""
+    names = ["ref", "fb", "vint", "vprop", "ivdd", "ivcc", "ivcc_out"]
+    spice.run(loop_deck(vdd, vcc, operating, FREE_STOP), name)
+    free = spice.read_wrdata(spice.work_dir() / "loop.dat", names)
+    edges = measure.crossings(free["time"], free["fb"], vdd / 2, "rise")
+    if edges.size < 3:
+        raise measure.MeasurementError(f"the free-running loop gives {edges.size} fb edges in {FREE_STOP * 1e9:.0f} ns")
+    return edges
+
+
 def run_loop(vdd, vcc, operating, step, stop, name):
-    folder = spice.work_dir()
-    names = ["ref", "fb", "vint", "vprop", "ivdd", "ivcc"]
+    """Close the loop on transistors after trimming the preset to the reference frequency."""
+    names = ["ref", "fb", "vint", "vprop", "ivdd", "ivcc", "ivcc_out"]
+    target = RATIO * F_REF
 
-    # Free-running fb edges with the pumps off
-    log("free-running run to place the reference edges")
-    spice.run(loop_deck(vdd, vcc, operating, 60e-9), f"{name}_free")
-    free = spice.read_wrdata(folder / "loop.dat", names)
-    fb_free = measure.crossings(free["time"], free["fb"], vdd / 2, "rise")
-    if fb_free.size < 4:
-        raise measure.MeasurementError("the free-running loop gives fewer than four fb edges in 60 ns")
-    period = float(np.mean(np.diff(fb_free[-3:])))
-    drift = (period - 1 / F_REF) * F_REF
-    log(f"free-running fb period {period * 1e9:.4f} ns")
+    # Trim the preset until fb runs at the reference, because a frequency error
+    # leaves a tail that the integral path takes microseconds to remove
+    for attempt in range(PRESET_TRIES):
+        fb_free = free_run(vdd, vcc, operating, f"{name}_free{attempt}")
+        period = float(np.mean(np.diff(fb_free[-3:])))
+        drift = (period - 1 / F_REF) * F_REF
+        log(f"free-running fb period {period * 1e9:.4f} ns at vint {operating['preset']:.5f} V")
+        if abs(drift) < DRIFT_GOAL or attempt == PRESET_TRIES - 1:
+            break
+        operating["preset"] += (target - RATIO / period) / operating["k_int"]
 
-    # Reference edges lead the extrapolated fb edges by the step
+    # Reference edges lead the extrapolated fb edges by the step.  They start before
+    # the first fb edge, so the detector cycles normally while the pumps are off,
+    # and the pumps are enabled mid-cycle before the first judged edge.
     first_fb = fb_free[-1]
     while first_fb - 1 / F_REF > 12e-9:
         first_fb -= 1 / F_REF
-    driver_delay = 35e-12
-    ref_delay = first_fb - step - driver_delay
+    driver_delay = 70e-12
+    ref_delay = (first_fb - step - driver_delay) % (1 / F_REF)
     enable_at = first_fb + 4e-9 - 1 / F_REF
     log(f"closed run to {stop * 1e6:.2f} us, step {step * 1e9:.2f} ns")
     started = clock.time()
     spice.run(loop_deck(vdd, vcc, operating, stop, ref_delay, enable_at), name)
     log(f"closed run took {clock.time() - started:.0f} s")
-    data = spice.read_wrdata(folder / "loop.dat", names)
+    data = spice.read_wrdata(spice.work_dir() / "loop.dat", names)
     return data, drift, enable_at
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--mode", choices=["loop"], default="loop")
-    parser.add_argument("--step", type=float, default=0.5e-9)
-    parser.add_argument("--stop", type=float, default=0.7e-6)
+    parser.add_argument("--step", type=float, default=0.3e-9)
+    parser.add_argument("--stop", type=float, default=0.6e-6)
     args = parser.parse_args()
 
     vdd, vcc = corner.supplies()
@@ -241,13 +253,14 @@ def main():
     spur = measure.spur_dbc(deviation, F_REF)
 
     power = (measure.average_power(time, np.full_like(time, vdd), data["ivdd"], window_start)
-             + measure.average_power(time, np.full_like(time, vcc), data["ivcc"], window_start))
+             + measure.average_power(time, np.full_like(time, vcc), data["ivcc"], window_start)
+             + measure.average_power(time, np.full_like(time, vcc), data["ivcc_out"], window_start))
 
     # Model from the first judged edge, with the measured start error and drift
     start = ref_times[0]
     model_times = np.linspace(0.0, ref_times[-1] - start, 4001)
     model_error = model.phase_response(errors[0], drift, model_times)
-    step_error = measure.step_error_pct(ref_times - start, errors, model_times, model_error, args.step)
+    step_error = measure.step_error_pct(ref_times - start, errors, model_times, model_error, errors[0])
 
     record = dict(ref_times=ref_times.tolist(), errors=errors.tolist(), model_times=(model_times + start).tolist(),
                   model=model_error.tolist(), band=operating["band"], preset=operating["preset"])
@@ -270,8 +283,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasurementError, RuntimeError, ValueError) as error:
-        print(f"loop: FAILED: {error}", flush=True)
-        sys.exit(1)
+    cli.guarded(main, "loop")

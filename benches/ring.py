@@ -2,11 +2,10 @@
 
 import json
 import resource
-import sys
 
-from pllbench import corner, measure, ring, spice
+from pllbench import cli, corner, measure, ring, spice
 
-VINT = (0.25, 0.325, 0.4, 0.475, 0.55)
+VINT = (0.25, 0.4, 0.55)
 BANDS = range(16)
 
 
@@ -36,8 +35,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasurementError, RuntimeError) as error:
-        print(f"ring: FAILED: {error}", flush=True)
-        sys.exit(1)
+    cli.guarded(main, "ring")

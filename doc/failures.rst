@@ -145,14 +145,55 @@ Window bench printed a vector
 Whole loop
 ----------
 
+Swapping blocks one at a time
+  The behavioural loop (``make behavioural``) was run first, then with the phase detector on kit cells
+  and the rest behavioural, then with phase detector, pumps, filter and bias on transistors and only the
+  ring and dividers behavioural (``make swaps``), and last as the whole transistor loop. Each step stayed
+  locked. With a 0.3 ns step the error over the last 20 cycles was 36.9 ps with the transistor phase
+  detector and 49.4 ps with the transistor pumps as well, against 23 ps for the linear model. About
+  15 ps of the difference comes with the transistor phase detector and about 10 ps more with the pumps.
+  Both stay after settling, so they are static offsets, which the linear model does not have. The
+  behavioural fb edge is quantised to the 10 ps time step, so these two figures carry ±5 ps.
+
+The first swap started with a 9 ns DN pulse
+  The pumps were on from time zero, and the kit flip-flops power up in either state. The swap benches
+  and the loop bench now run three reference cycles with the pumps off before they are enabled in the
+  middle of a cycle.
+
 Operating points of the combined blocks did not converge
   Each block converged alone, but bias, ring, divider and output buffer together failed the operating
   point at most band codes, and every run printed that the kit's temperature limiting function had
   received NaN. The npn13G2 model's self-heating node is the cause: with ``selft=0`` on every npn13G2
-  instance all points converge with no further help, while shunt conductances or node sets alone did
-  not. Self-heating is therefore not simulated, and this stays on the list of open items as a problem of
-  the kit.
+  instance all points converge at typical with no further help, while shunt conductances or node sets
+  alone did not. Self-heating is therefore not simulated, and this stays on the list of open items as a
+  problem of the kit.
+
+Whole loop did not reach its operating point
+  With the output buffer in the loop the operating point failed, because its latches sit on AC-coupled
+  clocks that are balanced at DC. The loop bench powers the buffer up on its own supply pin after the
+  operating point. A 50 mV kick on one ring stage, which starts the ring bench at once, stops the whole
+  loop from converging when the preset is also held on vint, so the loop bench does without it.
+
+Preset vint was not held
+  Solving a plain operating point before the transient, which helped convergence, made ngspice start
+  the transient from that solution with vint near 0 V, where the bleed pulls it, instead of the preset.
+  The plain operating point was dropped.
+
+Free-running fb 0.2% fast at the preset
+  The preset from the ring bench's tuning curve, taken at a 5 ps step, gave fb 0.18% fast in the loop
+  at its 10 ps step. A frequency error that size leaves a tail of about 80 ps at 0.6 µs. The loop bench
+  now corrects vint from a free-running run and checks it on a second one (9.9999 ns at typical).
+
+No operating point at the slow and fast corners
+  At fast the ring bench (bias, ring, div4, output buffer) and at slow the whole loop (a NaN from the
+  converter and div678 at mid-rail) do not reach an operating point. Shunt conductances, gmin and source
+  stepping, a short pseudo-transient start and node sets taken from separate operating points of bias
+  and ring were tried without success. These corners stay open.
 
 Operating point from the end of a transient
   Ring points run one after another in one ngspice session started their operating point from the end
   of the previous transient and failed to converge. Each point now starts from the parsed circuit.
+
+Divider chain at 7 GHz did not reach its operating point at slow
+  With the converter's output near mid-rail on the TSPC gates the counter had no stable operating
+  point. In the divider bench the counter's supply now ramps up after the operating point.

@@ -1,19 +1,25 @@
 """Ring frequency at given band, vint and vprop offset, with its bias and real loads."""
 
+import numpy as np
+
 from pllbench import measure, spice, stimulus
 
+# A tiny shunt on every node lets the combined blocks reach their operating point
+CONVERGENCE = ".options rshunt=1e12\n"
+
 STEP = 5e-12
-STOP = 8e-9
+STOP = 6e-9
 SETTLE = 2e-9
 
 
 def kick(instance, vcc):
-    """Hold one ring stage apart during the operating point, so the ring starts at once.
+    """Start one ring stage 50 mV apart, so the ring starts at once.
 
-    A differential ring has a balanced operating point that the solver can find and
-    hold, and that point is also hard to converge on.
+    From its balanced operating point the ring grows only from numerical noise, which
+    takes several nanoseconds in the slow bands.  A larger kick stops the operating
+    point from converging.
     """
-    return f".ic v({instance}.ap)={vcc} v({instance}.an)={vcc - 0.35}\n"
+    return f".ic v({instance}.ap)={vcc - 0.15:.4f} v({instance}.an)={vcc - 0.2:.4f}\n"
 
 
 def deck(vdd, vcc, points):
@@ -33,7 +39,7 @@ def deck(vdd, vcc, points):
              "Xdiv4 tap_divp tap_divn div4p div4n iref_div vcc 0 div4\n"
              "Xout tap_outp tap_outn gate_en outp outn iref_out vcc vdd 0 outbuf\n"
              "Cfabp outp 0 100f\nCfabn outn 0 100f\n")
-    text += kick("xvco", vcc)
+    text += CONVERGENCE + kick("xvco", vcc)
     text += ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     for index, (band, vint, offset) in enumerate(points):
         # Start each point from the parsed circuit: an operating point solved from the
@@ -60,3 +66,35 @@ def frequencies(vdd, vcc, points, name):
         result.append(measure.differential_frequency(data["time"][keep], data["p"][keep], data["n"][keep]))
         vref = float(data["vref"][-1])
     return result, vref
+
+
+def search_band(table, target):
+    """Return the band that the logic's search keeps for a table of frequencies at vint = vref.
+
+    A binary search over band[3:0] keeps a bit while the band is still at or above the
+    target (higher codes are slower), then the next slower code is counted too and the
+    nearer of the two is kept.
+    """
+    if len(table) != 16:
+        raise measure.MeasurementError(f"need 16 band frequencies, got {len(table)}")
+    code = 0
+    for bit in (3, 2, 1, 0):
+        trial = code | (1 << bit)
+        if table[trial] >= target:
+            code = trial
+    neighbour = min(code + 1, 15)
+    return min((code, neighbour), key=lambda c: abs(table[c] - target))
+
+
+def preset_for(vints, freqs, target):
+    """Return the vint that gives the target on a three-point tuning curve, and the gain there."""
+    if len(vints) != 3 or len(freqs) != 3:
+        raise measure.MeasurementError("need three points of the tuning curve")
+    fit = np.polyfit(vints, freqs, 2)
+    roots = [r.real for r in np.roots(np.polysub(fit, [0, 0, target])) if abs(r.imag) < 1e-9]
+    roots = [r for r in roots if min(vints) - 0.1 <= r <= max(vints) + 0.1]
+    if not roots:
+        raise measure.MeasurementError(f"the band does not reach {target / 1e9:.3f} GHz near its window")
+    middle = vints[1]
+    preset = min(roots, key=lambda r: abs(r - middle))
+    return float(preset), float(np.polyval(np.polyder(fit), preset))

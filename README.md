@@ -26,7 +26,53 @@ detect lock.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), from the CI run of
+`signoff run signoff/pll.toml` named in the last column. "loop, typ" is the `loop` bench at the
+typical corner (tt, vdd 1.2 V, vcc 1.5 V, 27 °C), N = 32, pump trim at its reset code 8.
+
+| Figure | Limit | Typical | Slow | Fast | Run, source |
+|---|---|---|---|---|---|
+| Lowest frequency, band 15 at vint 0.25 V | ≤ 2.4 GHz | TBD_FLOW_TYP | TBD_FLOW_SLOW | not converged | ring, schematic |
+| Highest frequency, band 0 at vint 0.55 V | ≥ 3.2 GHz | TBD_FHIGH_TYP | TBD_FHIGH_SLOW | not converged | ring, schematic |
+| Smallest overlap of adjacent bands | ≥ 3% | TBD_OV_TYP | TBD_OV_SLOW | not converged | ring, schematic |
+| Phase error, last 20 reference cycles | ≤ 50 ps | TBD_PE | not converged | not converged | loop, schematic |
+| Reference spur, no trim | ≤ -32 dBc | TBD_SPUR | not converged | not converged | loop, schematic and ring gain |
+| Power, whole transistor loop | ≤ 30 mW | TBD_POWER | | | loop, schematic |
+| Model against transistors, phase step | ≤ 20% of step | TBD_STEP | not converged | not converged | loop, schematic against model |
+| Closed-loop bandwidth and peaking at trim 8 | 2 to 4 MHz, < 1.5 dB | TBD_BW | | | loop, model fed with measured blocks |
+| Window flag at 0 / +1 / -1 ns | low / high / high | TBD_WIN | TBD_WIN | TBD_WIN | pfd_window, schematic |
+| div4 ratio at 3.2 / 3.6 / 7 GHz | 4 | TBD_DIV | TBD_DIV | TBD_DIV | div4, schematic |
+| CPU time of the loop bench | | TBD_CPU | | | loop |
+
+"not converged" marks a corner whose operating point ngspice does not find yet (see
+`doc/failures.rst`); those rows are open in `signoff/pending`. The rows of the specification that
+need the logic, the model bench, the noise estimate, the gate bench and the drawn ring are not built
+yet and are open too. Random jitter is not estimated yet.
+
+![Lock transient](doc/lock_transient.png)
+
+![Tuning curves](doc/tuning_curves.png)
+
+## Verification
+
+The ``ring`` bench sweeps every band over vint from 0.25 to 0.55 V with vprop at vref, on the ring
+with its bias and its real loads (div4, and the output buffer into 100 fF a side). The ``loop`` bench
+measures the blocks at its corner first: the band table at vint = vref, from which it picks the band as
+the logic's search would, the tuning curve of that band, the gain through vprop, the pump currents at
+trim code 8 and the filter's R, C1 and C2. It feeds these to the linear model in ``model/``. It then
+trims the preset vint on free-running runs of the whole transistor loop until fb is within 0.01% of
+the reference, places the reference 0.3 ns ahead of fb, enables the pumps and runs 0.6 µs. The phase
+error is read at the PFD inputs over the last 20 reference cycles, the spur from the 100 MHz ripple of
+vint and vprop times the measured ring gains, and the power from the supplies over the same window.
+
+The ``pfd_window`` bench checks the window flag at zero phase error and at ±1 ns. The ``div4`` bench
+drives div4, the converter and div678 from npn CML stages at 3.2, 3.6 and 7 GHz. 7 GHz lies above the
+highest frequency that the ring can reach at any corner (6.6 GHz at fast, band 0 with vint and vprop at
+their upper limits).
+
+Every npn13G2 instance carries ``selft=0``, because the kit's self-heating node returns NaN at the
+operating point and the combined blocks then fail to converge. Self-heating is not simulated, and the
+item stays in ``signoff/pending`` as a problem of the kit.
 
 ## Getting started
 
