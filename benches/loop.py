@@ -28,6 +28,8 @@ MAX_STEP = 10e-12
 FREE_STOP = 35e-9
 PRESET_TRIES = 3
 DRIFT_GOAL = 1e-4
+PRESET_TOLERANCE = 2e-3
+PRESET_STEP = 20e-3
 
 
 def log(message):
@@ -165,6 +167,7 @@ def loop_deck(vdd, vcc, operating, stop, ref_delay=None, enable_at=None):
              " trim0 trim1 trim2 trim3 trim4 band0 band1 band2 band3 ratio0 ratio1 vcc vcc_out vdd 0 pll\n"
              "Cfabp clk_outp 0 100f\nCfabn clk_outn 0 100f\n"
              f".ic v(xpll.vint)={operating['preset']} v(xpll.vprop)={operating['vref']}\n"
+             f".nodeset v(xpll.vint)={operating['preset']} v(xpll.vprop)={operating['vref']}\n"
              + ring.CONVERGENCE +
              ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
              "save v(ref) v(fb) v(xpll.vint) v(xpll.vprop) i(vvdd) i(vvcc) i(vvcc_out)\n"
@@ -174,11 +177,23 @@ def loop_deck(vdd, vcc, operating, stop, ref_delay=None, enable_at=None):
     return deck
 
 
+def check_preset(data, operating):
+    """Fail when the transient did not start from the preset on vint.
+
+    ngspice can settle the operating point with the .ic line relaxed, and vint then
+    starts where the bleed leaves it.
+    """
+    start = float(data["vint"][0])
+    if abs(start - operating["preset"]) > PRESET_TOLERANCE:
+        raise spice.SimulationError(f"vint starts at {start:.4f} V, not at the preset {operating['preset']:.4f} V")
+
+
 def free_run(vdd, vcc, operating, name):
     """Return the fb rising edges of the loop with its pumps off."""
     names = ["ref", "fb", "vint", "vprop", "ivdd", "ivcc", "ivcc_out"]
     spice.run(loop_deck(vdd, vcc, operating, FREE_STOP), name)
     free = spice.read_wrdata(spice.work_dir() / "loop.dat", names)
+    check_preset(free, operating)
     edges = measure.crossings(free["time"], free["fb"], vdd / 2, "rise")
     if edges.size < 3:
         raise measure.MeasurementError(f"the free-running loop gives {edges.size} fb edges in {FREE_STOP * 1e9:.0f} ns")
@@ -199,7 +214,8 @@ def run_loop(vdd, vcc, operating, step, stop, name):
         log(f"free-running fb period {period * 1e9:.4f} ns at vint {operating['preset']:.5f} V")
         if abs(drift) < DRIFT_GOAL or attempt == PRESET_TRIES - 1:
             break
-        operating["preset"] += (target - RATIO / period) / operating["k_int"]
+        correction = (target - RATIO / period) / operating["k_int"]
+        operating["preset"] += max(-PRESET_STEP, min(PRESET_STEP, correction))
 
     # Reference edges lead the extrapolated fb edges by the step.  They start before
     # the first fb edge, so the detector cycles normally while the pumps are off,
@@ -215,6 +231,7 @@ def run_loop(vdd, vcc, operating, step, stop, name):
     spice.run(loop_deck(vdd, vcc, operating, stop, ref_delay, enable_at), name)
     log(f"closed run took {clock.time() - started:.0f} s")
     data = spice.read_wrdata(spice.work_dir() / "loop.dat", names)
+    check_preset(data, operating)
     return data, drift, enable_at
 
 
