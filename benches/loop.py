@@ -141,7 +141,12 @@ def measure_pump_filter(vdd, vcc, preset):
 
 
 def loop_deck(vdd, vcc, operating, stop, ref_delay=None, enable_at=None):
-    """Whole transistor loop; with no reference delay the pumps stay off."""
+    """Whole transistor loop; with no reference delay the reference and pumps stay off.
+
+    The free-running and closed runs share one deck and differ only in when the
+    reference starts and the pumps are enabled, so that both solve the same
+    operating point.
+    """
     deck = spice.deck_head("Closed fabric clock loop", [ROOT / "analog" / "pll.spice"])
     deck += stimulus.supplies(vdd, vcc)
 
@@ -150,12 +155,10 @@ def loop_deck(vdd, vcc, operating, stop, ref_delay=None, enable_at=None):
     # ring needs no kick here, and a kick with the preset on vint stops convergence.
     deck += f"Vvcc_out vcc_out 0 pwl(0 0 0.1n 0 1.1n {vcc})\n"
     if ref_delay is None:
-        deck += stimulus.logic_input("ref", "ref", 0)
-        deck += stimulus.logic_input("en", "en", 0)
-    else:
-        deck += stimulus.clock_driver("ref", "ref", vdd, ref_delay, 1 / F_REF)
-        deck += (f"Ven en_src 0 pwl(0 0 {enable_at} 0 {enable_at + 100e-12} {vdd})\n"
-                 "Ren en_src en 1k\n")
+        ref_delay = enable_at = stop + 1 / F_REF
+    deck += stimulus.clock_driver("ref", "ref", vdd, ref_delay, 1 / F_REF)
+    deck += (f"Ven en_src 0 pwl(0 0 {enable_at} 0 {enable_at + 100e-12} {vdd})\n"
+             "Ren en_src en 1k\n")
     deck += stimulus.logic_input("bias", "bias_en", vdd)
     deck += stimulus.logic_input("gate", "gate_en", vdd)
     deck += stimulus.logic_input("winclr", "winclr", 0)
