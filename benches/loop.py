@@ -31,6 +31,12 @@ DRIFT_GOAL = 1e-4
 PRESET_TOLERANCE = 2e-3
 PRESET_STEP = 20e-3
 
+LOOP_VECTORS = ["ref", "fb", "vint", "vprop", "ivdd", "ivcc", "ivcc_out"]
+
+# Operating-point options, tried in this order
+OPERATING_POINT_OPTIONS = ("rshunt=1e12", "rshunt=1e12 gminsteps=0", "rshunt=1e11", "rshunt=1e12 noopiter",
+                           "rshunt=1e9")
+
 
 def log(message):
     print(f"loop: {message}", flush=True)
@@ -140,7 +146,7 @@ def measure_pump_filter(vdd, vcc, preset):
     return dict(i_int=i_int, i_prop=i_prop, r=r, c1=c1, c2=c2, raw=values)
 
 
-def loop_deck(vdd, vcc, operating, stop, ref_delay=None, enable_at=None):
+def loop_deck(vdd, vcc, operating, stop, ref_delay=None, enable_at=None, options=None):
     """Whole transistor loop; with no reference delay the reference and pumps stay off.
 
     The free-running and closed runs share one deck and differ only in when the
@@ -171,13 +177,40 @@ def loop_deck(vdd, vcc, operating, stop, ref_delay=None, enable_at=None):
              "Cfabp clk_outp 0 100f\nCfabn clk_outn 0 100f\n"
              f".ic v(xpll.vint)={operating['preset']} v(xpll.vprop)={operating['vref']}\n"
              f".nodeset v(xpll.vint)={operating['preset']} v(xpll.vprop)={operating['vref']}\n"
-             + ring.CONVERGENCE +
+             f".options {options or OPERATING_POINT_OPTIONS[0]}\n"
              ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
              "save v(ref) v(fb) v(xpll.vint) v(xpll.vprop) i(vvdd) i(vvcc) i(vvcc_out)\n"
              f"tran 5p {stop} 0 {MAX_STEP}\n"
              "wrdata loop.dat v(ref) v(fb) v(xpll.vint) v(xpll.vprop) i(vvdd) i(vvcc) i(vvcc_out)\n"
              ".endc\n.end\n")
     return deck
+
+
+def run_converging(make_deck, name, operating):
+    """Run a loop deck and return its data, stepping through the operating-point options until one converges.
+
+    Newton's method finds the whole loop's operating point with some of these options
+    and not others, and which one works changes with small changes of the deck.  The
+    last option that worked is tried first.
+    """
+    first = operating.get("options_index", 0)
+    for index in range(first, len(OPERATING_POINT_OPTIONS)):
+        options = OPERATING_POINT_OPTIONS[index]
+        (spice.work_dir() / "loop.dat").unlink(missing_ok=True)
+        try:
+            spice.run(make_deck(options), name)
+            data = spice.read_wrdata(spice.work_dir() / "loop.dat", LOOP_VECTORS)
+            check_preset(data, operating)
+        except spice.SimulationError as error:
+            if "op failed" not in str(error) and "preset" not in str(error):
+                raise
+            log(f"no usable operating point with .options {options}: {str(error)[:80]}")
+            continue
+        operating["options_index"] = index
+        if index:
+            log(f"operating point found with .options {options}")
+        return data
+    raise spice.SimulationError(f"no operating point for {name} with any of {OPERATING_POINT_OPTIONS}")
 
 
 def check_preset(data, operating):
@@ -193,10 +226,8 @@ def check_preset(data, operating):
 
 def free_run(vdd, vcc, operating, name):
     """Return the fb rising edges of the loop with its pumps off."""
-    names = ["ref", "fb", "vint", "vprop", "ivdd", "ivcc", "ivcc_out"]
-    spice.run(loop_deck(vdd, vcc, operating, FREE_STOP), name)
-    free = spice.read_wrdata(spice.work_dir() / "loop.dat", names)
-    check_preset(free, operating)
+    free = run_converging(lambda options: loop_deck(vdd, vcc, operating, FREE_STOP, options=options), name,
+                          operating)
     edges = measure.crossings(free["time"], free["fb"], vdd / 2, "rise")
     if edges.size < 3:
         raise measure.MeasurementError(f"the free-running loop gives {edges.size} fb edges in {FREE_STOP * 1e9:.0f} ns")
@@ -205,7 +236,6 @@ def free_run(vdd, vcc, operating, name):
 
 def run_loop(vdd, vcc, operating, step, stop, name):
     """Close the loop on transistors after trimming the preset to the reference frequency."""
-    names = ["ref", "fb", "vint", "vprop", "ivdd", "ivcc", "ivcc_out"]
     target = RATIO * F_REF
 
     # Trim the preset until fb runs at the reference, because a frequency error
@@ -231,10 +261,9 @@ def run_loop(vdd, vcc, operating, step, stop, name):
     enable_at = first_fb + 4e-9 - 1 / F_REF
     log(f"closed run to {stop * 1e6:.2f} us, step {step * 1e9:.2f} ns")
     started = clock.time()
-    spice.run(loop_deck(vdd, vcc, operating, stop, ref_delay, enable_at), name)
+    data = run_converging(lambda options: loop_deck(vdd, vcc, operating, stop, ref_delay, enable_at, options),
+                          name, operating)
     log(f"closed run took {clock.time() - started:.0f} s")
-    data = spice.read_wrdata(spice.work_dir() / "loop.dat", names)
-    check_preset(data, operating)
     return data, drift, enable_at
 
 

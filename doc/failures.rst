@@ -177,7 +177,14 @@ Whole loop did not reach its operating point
 Preset vint was not held
   Solving a plain operating point before the transient, which helped convergence, made ngspice start
   the transient from that solution with vint near 0 V, where the bleed pulls it, instead of the preset.
-  The plain operating point was dropped.
+  The plain operating point was dropped. Even then ngspice sometimes settled the operating point with
+  the .ic line relaxed, so vint now also has a node set at the preset, and the bench fails when a run
+  does not start within 2 mV of the preset.
+
+Closed run failed its operating point after the free runs had converged
+  The closed run had a reference driver and an enable source that the free runs did not. All loop runs
+  now share one deck, with the reference and the enable held off past the end of a free run, so every
+  run solves the same operating point.
 
 Free-running fb 0.2% fast at the preset
   The preset from the ring bench's tuning curve, taken at a 5 ps step, gave fb 0.18% fast in the loop
