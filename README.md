@@ -26,28 +26,38 @@ detect lock.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from the CI run of
-`signoff run signoff/pll.toml` named in the last column. "loop, typ" is the `loop` bench at the
-typical corner (tt, vdd 1.2 V, vcc 1.5 V, 27 °C), N = 32, pump trim at its reset code 8.
+Every figure below comes from the schematic (no layout is drawn yet), from one run of
+`signoff run signoff/pll.toml` as `make test` and CI run it, by the bench named in the last column.
+The `loop` bench runs at N = 32 with the pump trim at its reset code 8. The corners are typical (tt,
+vdd 1.2 V, vcc 1.5 V, 27 °C), slow (ss, 1.14 V, 1.425 V, 105 °C) and fast (ff, 1.26 V, 1.575 V,
+-40 °C).
 
 | Figure | Limit | Typical | Slow | Fast | Run, source |
 |---|---|---|---|---|---|
-| Lowest frequency, band 15 at vint 0.25 V | ≤ 2.4 GHz | TBD_FLOW_TYP | TBD_FLOW_SLOW | not converged | ring, schematic |
-| Highest frequency, band 0 at vint 0.55 V | ≥ 3.2 GHz | TBD_FHIGH_TYP | TBD_FHIGH_SLOW | not converged | ring, schematic |
-| Smallest overlap of adjacent bands | ≥ 3% | TBD_OV_TYP | TBD_OV_SLOW | not converged | ring, schematic |
-| Phase error, last 20 reference cycles | ≤ 50 ps | TBD_PE | not converged | not converged | loop, schematic |
-| Reference spur, no trim | ≤ -32 dBc | TBD_SPUR | not converged | not converged | loop, schematic and ring gain |
-| Power, whole transistor loop | ≤ 30 mW | TBD_POWER | | | loop, schematic |
-| Model against transistors, phase step | ≤ 20% of step | TBD_STEP | not converged | not converged | loop, schematic against model |
-| Closed-loop bandwidth and peaking at trim 8 | 2 to 4 MHz, < 1.5 dB | TBD_BW | | | loop, model fed with measured blocks |
-| Window flag at 0 / +1 / -1 ns | low / high / high | TBD_WIN | TBD_WIN | TBD_WIN | pfd_window, schematic |
-| div4 ratio at 3.2 / 3.6 / 7 GHz | 4 | TBD_DIV | TBD_DIV | TBD_DIV | div4, schematic |
-| CPU time of the loop bench | | TBD_CPU | | | loop |
+| Lowest frequency, band 15 at vint 0.25 V | ≤ 2.4 GHz | 1.746 GHz | 1.359 GHz | not converged | ring, schematic |
+| Highest frequency, band 0 at vint 0.55 V | ≥ 3.2 GHz | 4.396 GHz | 3.351 GHz | not converged | ring, schematic |
+| Smallest overlap of adjacent bands | ≥ 3% | 8.59% | 7.14% | not converged | ring, schematic |
+| Phase error, last 20 reference cycles | ≤ 50 ps | 39.3 ps | not converged | not converged | loop, schematic |
+| Reference spur, no trim | ≤ -32 dBc | -50.4 dBc | not converged | not converged | loop, schematic and ring gain |
+| Power, whole transistor loop | ≤ 30 mW | 20.0 mW | | | loop, schematic |
+| Model against transistors, phase step | ≤ 20% of step | 6.8% | not converged | not converged | loop, schematic against model |
+| Closed-loop bandwidth and peaking at trim code 8, before trim | rows after trim not built | 2.83 MHz, 0.70 dB | | | loop, model fed with measured blocks |
+| Window flag at 0 / +1 / -1 ns | low / high / high | low / high / high | low / high / high | low / high / high | pfd_window, schematic |
+| div4 ratio at 3.2 / 3.6 / 7 GHz | 3.99 to 4.01 | 4.000 / 4.000 / 3.999 | 4.000 / 4.000 / 3.999 | 4.000 / 4.000 / 4.000 | div4, schematic |
+| div678 ratio behind div4 at 7 GHz | 7.99 to 8.01 | 8.002 | 8.000 | 8.000 | div4, schematic |
+| CPU time of the loop bench | | 1201 s | | | loop |
 
 "not converged" marks a corner whose operating point ngspice does not find yet (see
 `doc/failures.rst`); those rows are open in `signoff/pending`. The rows of the specification that
 need the logic, the model bench, the noise estimate, the gate bench and the drawn ring are not built
 yet and are open too. Random jitter is not estimated yet.
+
+At typical the loop bench picks band 4, presets vint to 0.4105 V and measures a ring gain of
+1.641 GHz/V through vint and 1.640 GHz/V through vprop, and pump currents of 12.05 µA and 96.27 µA.
+The first judged reference edge leads fb by 0.287 ns rather than 0.3 ns, because the reference driver's
+delay is only estimated when the edges are placed. Its CPU time
+of 1201 s covers the block measurements, two free-running runs and the 0.6 µs closed run, with the
+other benches running beside it. The whole `make test` took about 30 minutes on 8 cores.
 
 ![Lock transient](doc/lock_transient.png)
 
