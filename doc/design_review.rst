@@ -89,7 +89,7 @@ built.
      - The transistor loop of 1.5 µs was estimated at 40 minutes a corner.
      - minor
      - The bench prints its own CPU time, and the run length is set from it (see R14).
-     - ``loop`` bench prints ``cpu_s``: 1201 s at typical, recorded in the README. The closed run uses a
+     - ``loop`` bench prints ``cpu_s``: 1201 s and 1306 s at typical in two runs, recorded in the README. The closed run uses a
        10 ps maximum step (about 31 a ring cycle), because 6.25 ps would take about 40 minutes.
    * - R12
      - With a dead ring both gain counts are zero and the trim divides by zero.

@@ -45,7 +45,7 @@ vdd 1.2 V, vcc 1.5 V, 27 °C), slow (ss, 1.14 V, 1.425 V, 105 °C) and fast (ff,
 | Window flag at 0 / +1 / -1 ns | low / high / high | low / high / high | low / high / high | low / high / high | pfd_window, schematic |
 | div4 ratio at 3.2 / 3.6 / 7 GHz | 3.99 to 4.01 | 4.000 / 4.000 / 3.999 | 4.000 / 4.000 / 3.999 | 4.000 / 4.000 / 4.000 | div4, schematic |
 | div678 ratio behind div4 at 7 GHz | 7.99 to 8.01 | 8.002 | 8.000 | 8.000 | div4, schematic |
-| CPU time of the loop bench | | 1201 s | | | loop |
+| CPU time of the loop bench | | 1201 to 1306 s in two runs | | | loop |
 
 "not converged" marks a corner whose operating point ngspice does not find yet (see
 `doc/failures.rst`); those rows are open in `signoff/pending`. The rows of the specification that
@@ -56,7 +56,7 @@ At typical the loop bench picks band 4, presets vint to 0.4105 V and measures a 
 1.641 GHz/V through vint and 1.640 GHz/V through vprop, and pump currents of 12.05 µA and 96.27 µA.
 The first judged reference edge leads fb by 0.287 ns rather than 0.3 ns, because the reference driver's
 delay is only estimated when the edges are placed. Its CPU time
-of 1201 s covers the block measurements, two free-running runs and the 0.6 µs closed run, with the
+(1201 s and 1306 s in two runs, depending on the load) covers the block measurements, two free-running runs and the 0.6 µs closed run, with the
 other benches running beside it. The whole `make test` took about 30 minutes on 8 cores.
 
 ![Lock transient](doc/lock_transient.png)
