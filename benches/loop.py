@@ -146,7 +146,7 @@ def measure_pump_filter(vdd, vcc, preset):
     return dict(i_int=i_int, i_prop=i_prop, r=r, c1=c1, c2=c2, raw=values)
 
 
-def loop_deck(vdd, vcc, operating, stop, ref_delay=None, enable_at=None, options=None):
+def loop_deck(vdd, vcc, operating, stop, options, ref_delay=None, enable_at=None):
     """Whole transistor loop; with no reference delay the reference and pumps stay off.
 
     The free-running and closed runs share one deck and differ only in when the
@@ -177,7 +177,7 @@ def loop_deck(vdd, vcc, operating, stop, ref_delay=None, enable_at=None, options
              "Cfabp clk_outp 0 100f\nCfabn clk_outn 0 100f\n"
              f".ic v(xpll.vint)={operating['preset']} v(xpll.vprop)={operating['vref']}\n"
              f".nodeset v(xpll.vint)={operating['preset']} v(xpll.vprop)={operating['vref']}\n"
-             f".options {options or OPERATING_POINT_OPTIONS[0]}\n"
+             f".options {options}\n"
              ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
              "save v(ref) v(fb) v(xpll.vint) v(xpll.vprop) i(vvdd) i(vvcc) i(vvcc_out)\n"
              f"tran 5p {stop} 0 {MAX_STEP}\n"
@@ -226,7 +226,7 @@ def check_preset(data, operating):
 
 def free_run(vdd, vcc, operating, name):
     """Return the fb rising edges of the loop with its pumps off."""
-    free = run_converging(lambda options: loop_deck(vdd, vcc, operating, FREE_STOP, options=options), name,
+    free = run_converging(lambda options: loop_deck(vdd, vcc, operating, FREE_STOP, options), name,
                           operating)
     edges = measure.crossings(free["time"], free["fb"], vdd / 2, "rise")
     if edges.size < 3:
@@ -261,7 +261,7 @@ def run_loop(vdd, vcc, operating, step, stop, name):
     enable_at = first_fb + 4e-9 - 1 / F_REF
     log(f"closed run to {stop * 1e6:.2f} us, step {step * 1e9:.2f} ns")
     started = clock.time()
-    data = run_converging(lambda options: loop_deck(vdd, vcc, operating, stop, ref_delay, enable_at, options),
+    data = run_converging(lambda options: loop_deck(vdd, vcc, operating, stop, options, ref_delay, enable_at),
                           name, operating)
     log(f"closed run took {clock.time() - started:.0f} s")
     return data, drift, enable_at
