@@ -64,7 +64,7 @@ module pll_ctrl (
   logic [4:0] trim_value;
 
   logic [10:0] fb_total, chk_total;
-  logic        win_sync, trip, ref_lost;
+  logic        win_sync, trip, ref_lost, absent, ref_absent;
 
   logic [3:0] state, next_state;
   logic [2:0] phase;
@@ -103,10 +103,11 @@ module pll_ctrl (
   );
 
   // Reference-loss monitor
-  ref_monitor u_monitor (.clk_ref, .fb, .rst_n, .arm, .trip);
+  ref_monitor u_monitor (.clk_ref, .fb, .rst_n, .arm, .trip, .absent);
 
   sync_bit u_win_sync (.clk(clk_ref), .rst_n, .d(win), .q(win_sync));
   sync_bit u_lost_sync (.clk(clk_ref), .rst_n, .d(trip), .q(ref_lost));
+  sync_bit u_absent_sync (.clk(clk_ref), .rst_n, .d(absent), .q(ref_absent));
 
   // The monitor turns the pumps off by itself, because the reference-domain logic stops with the
   // reference.
@@ -208,8 +209,9 @@ module pll_ctrl (
         next_state <= S_BAND;
         phase <= '0;
       end else if (ref_lost && (state == S_ACQUIRE || state == S_LOCKING || state == S_LOCKED)) begin
+        // A returned reference relocks on the same band, a slip searches again
         state <= S_CLOSE;
-        next_state <= S_ACQUIRE;
+        next_state <= ref_absent ? S_ACQUIRE : S_BAND;
         phase <= '0;
       end else begin
         case (state)
@@ -244,7 +246,6 @@ module pll_ctrl (
           S_BAND: begin
             case (phase)
               3'd0: begin
-                ratio_used <= ratio_reg;
                 cal_fail <= 1'b0;
                 pump_on <= 1'b0;
                 preset <= PRESET_VREF;
@@ -494,6 +495,7 @@ module pll_ctrl (
               end
               default: begin
                 if (!ref_lost) begin
+                  if (next_state == S_BAND) ratio_used <= ratio_reg;
                   state <= next_state;
                   phase <= '0;
                 end
