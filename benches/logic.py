@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Logic bench: the self-checking cases around the model, then the reset test."""
+"""Logic bench and reset test"""
 
 import os
 import re
@@ -60,7 +60,6 @@ def case_verdict(name, output):
 
 def run_case(work, name, plusargs):
     args = plusargs or [f"+case={name}"]
-    start = time.process_time()
     code, output = run(["vvp", "-n", str(work / "logic_tb.vvp"), f"+params={PARAMS}"] + args, work)
     if code != 0:
         raise BenchError(f"case {name}: vvp exited with {code}:\n{output}")

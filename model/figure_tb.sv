@@ -9,7 +9,7 @@ module figure_tb;
   logic       ref_clk, rst_n, reg_we, clk_out;
   logic [3:0] reg_addr;
   logic [7:0] reg_wdata, reg_rdata;
-  logic       ref_running;
+  logic       ref_running, holdover;
 
   real f_ref, t_release, t_locked, t_last_ref, f_locked;
   real t_rise, f_cycle, rise_max, dev_max;
@@ -21,6 +21,7 @@ module figure_tb;
   initial begin
     ref_clk = 0;
     ref_running = 1;
+    holdover = 0;
     f_ref = pll_params::value("f_ref_hz");
     if (f_ref <= 0.0) $fatal(1, "figure_tb: f_ref_hz %g is not positive", f_ref);
     forever begin
@@ -36,7 +37,7 @@ module figure_tb;
   always @(posedge clk_out) begin
     if (t_rise > 0.0) begin
       f_cycle = 1.0 / ($realtime - t_rise);
-      if (!ref_running && $realtime - t_last_ref <= HOLDOVER_S) begin
+      if (holdover && $realtime - t_last_ref <= HOLDOVER_S) begin
         if (f_cycle / f_locked - 1.0 > rise_max) rise_max = f_cycle / f_locked - 1.0;
         if ($realtime - t_last_ref >= 200e-9 && $realtime - t_last_ref <= 10.2e-6
             && $abs(f_cycle / f_locked - 1.0) > dev_max)
@@ -105,10 +106,12 @@ module figure_tb;
     if (dut.u_ctrl.locked !== 1'b1) $fatal(1, "figure_tb: lock lost before the holdover");
     f_locked = edges / ($realtime - t_first);
 
-    // Stop the reference and run the holdover
-    wait (ref_clk === 1'b1);
+    // Stop the reference after a rising edge and run the holdover
+    @(posedge ref_clk);
+    holdover = 1;
+    @(negedge ref_clk);
     ref_running = 0;
-    #(HOLDOVER_S + 0.5 / f_ref);
+    #(HOLDOVER_S);
     if (dut.pump_en !== 1'b0) $fatal(1, "figure_tb: pumps still on after the reference stopped");
     if (rise_max <= -1.0) $fatal(1, "figure_tb: no output cycle in the holdover");
 

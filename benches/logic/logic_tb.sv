@@ -14,7 +14,7 @@ module logic_tb;
   int    errors;
   real   f_ref, t_release, t_locked, t_last_ref, t_trip;
   real   t_gate_close, t_ratio_change;
-  real   out_rise, tap_rise, tap_half;
+  real   out_rise, tap_rise, tap_half, f_holdover_max;
   int    locks, running_trips, band_searches;
 
   pll_model dut (.ref_clk, .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata, .clk_out);
@@ -93,7 +93,12 @@ module logic_tb;
     tap_rise = $realtime;
   end
 
-  always @(posedge clk_out) out_rise = $realtime;
+  // Fastest output cycle while the reference is away
+  always @(posedge clk_out) begin
+    if (!ref_running && out_rise > 0.0 && 1.0 / ($realtime - out_rise) > f_holdover_max)
+      f_holdover_max = 1.0 / ($realtime - out_rise);
+    out_rise = $realtime;
+  end
 
   always @(negedge clk_out)
     check($realtime - out_rise >= 0.8 * tap_half, "output pulse shorter than 40% of a period");
@@ -226,6 +231,7 @@ module logic_tb;
     t_gate_close = 0.0;
     t_ratio_change = 0.0;
     out_rise = 0.0;
+    f_holdover_max = 0.0;
     tap_rise = 0.0;
     tap_half = 0.0;
     reg_addr = 0;
@@ -236,18 +242,16 @@ module logic_tb;
     #1e-12;
     k_nominal = dut.u_vco.k_int;
 
-
     if (case_name == "cold_24" || case_name == "cold_28" || case_name == "cold_32") begin
       code = (case_name == "cold_24") ? 0 : (case_name == "cold_28") ? 1 : 2;
       cold_start(code);
       lock_and_check(code, "cold start");
       $display("%s: lock after %.3f us", case_name, (t_locked - t_release) * 1e6);
       $display("%s: residual loop gain %.3f", case_name, residual_gain(k_nominal, ratio_of(code)));
-
     end else if (case_name == "ratio_change") begin
       cold_start(2);
       lock_and_check(2, "first lock at N = 32");
-      write_register(4'd0, 8'(1 | (0 << 1)));
+      write_register(4'd0, 8'h01);
       wait_unlocked(2e-6, unlocked);
       check(unlocked, "lock kept after the ratio change");
       wait_band_search(2e-6);
@@ -255,7 +259,6 @@ module logic_tb;
       lock_and_check(0, "relock at N = 24");
       check(t_ratio_change > t_gate_close && t_gate_close > 0.0, "ratio changed before the gate closed");
       check(dut.gate_en === 1'b1, "gate closed after relock");
-
     end else if (case_name == "reference_loss") begin
       cold_start(2);
       lock_and_check(2, "lock before the loss");
@@ -268,7 +271,10 @@ module logic_tb;
             $sformatf("monitor tripped %.2f ns after the missing edge", (t_trip - t_missing) * 1e9));
       check(dut.pump_en === 1'b0, "pumps on in holdover");
       check(dut.gate_en === 1'b1, "gate closed in holdover");
-      check(dut.u_vco.frequency() <= f * 1.005, "output more than 0.5% fast in holdover");
+      check(f_holdover_max > 0.0 && f_holdover_max <= f * 1.005,
+            $sformatf("output reached %.4f%% of its locked frequency in holdover",
+                      100.0 * f_holdover_max / f));
+      $display("%s: fastest holdover cycle %+.4f%%", case_name, 100.0 * (f_holdover_max / f - 1.0));
       searches = band_searches;
       start_reference(3.7e-9);
       wait_unlocked(2e-6, unlocked);
@@ -276,7 +282,6 @@ module logic_tb;
       lock_and_check(2, "relock after the return");
       check(dut.u_ctrl.ref_lost === 1'b0, "ref_lost still set after relock");
       check(band_searches == searches, "band search after the reference returned");
-
     end else if (case_name == "dead_ring") begin
       for (int b = 0; b < 16; b++) dut.u_vco.band_hz[b] = 0.0;
       cold_start(2);
@@ -285,7 +290,6 @@ module logic_tb;
       check(locks == 0 && dut.gate_en === 1'b0, "gate opened with a dead ring");
       read_register(4'd3, value);
       check(value[2] === 1'b1 && value[0] === 1'b0, $sformatf("STATUS reads %02h", value));
-
     end else if (case_name == "gain_clamp_high" || case_name == "gain_clamp_low") begin
       ratio_scale = (case_name == "gain_clamp_high") ? 0.3 : 4.0;
       dut.u_vco.k_int = dut.u_vco.k_int * ratio_scale;
@@ -296,7 +300,6 @@ module logic_tb;
       check(dut.u_ctrl.cal_fail === 1'b1, "cal_fail not set with a clamped trim");
       check(dut.trim == ((ratio_scale < 1.0) ? 5'd31 : 5'd0), $sformatf("trim %0d", dut.trim));
       check(locks == 0 && dut.gate_en === 1'b0, "gate opened with a clamped trim");
-
     end else if (case_name == "band_edge") begin
       // Put the 3.2 GHz target 1% above band 4 and 4% below band 3
       dut.u_vco.band_hz[3] = 3.2e9 * 1.04;
@@ -304,7 +307,6 @@ module logic_tb;
       cold_start(2);
       lock_and_check(2, "band edge");
       check(dut.band == 4'd4, $sformatf("band %0d kept, not the nearer band 4", dut.band));
-
     end else if (case_name == "wrong_modulus") begin
       // div678 counts /8 while the logic asks for /7
       force dut.u_div678.ratio = 2'd2;
@@ -312,7 +314,6 @@ module logic_tb;
       #60e-6;
       check(locks == 0 && dut.gate_en === 1'b0, "lock declared with a wrong divider modulus");
       check(dut.u_ctrl.locked === 1'b0, "locked set with a wrong divider modulus");
-
     end else if (case_name == "registers") begin
       cold_start(2);
       read_register(4'd0, value);
@@ -348,7 +349,6 @@ module logic_tb;
       read_register(4'd3, value);
       check(value == 8'h00 && dut.gate_en === 1'b0 && dut.bias_en === 1'b0,
             $sformatf("STATUS reads %02h after disable", value));
-
     end else if (case_name == "loss_of_lock") begin
       cold_start(2);
       lock_and_check(2, "first lock");
@@ -360,7 +360,6 @@ module logic_tb;
       check(dut.gate_en === 1'b0, "gate open after loss of lock");
       wait_band_search(2e-6);
       lock_and_check(2, "relock");
-
     end else if (case_name == "gain_half" || case_name == "gain_double") begin
       ratio_scale = (case_name == "gain_half") ? 0.5 : 2.0;
       dut.u_vco.k_int = dut.u_vco.k_int * ratio_scale;
@@ -371,7 +370,6 @@ module logic_tb;
       $display("%s: residual loop gain %.3f, trim %0d, gain count %0d", case_name, f, dut.trim,
                $signed(dut.u_ctrl.gain_diff));
       check(f > 0.8 && f < 1.25, $sformatf("residual loop gain %.3f outside 0.8 to 1.25", f));
-
     end else if (case_name == "phase_lead" || case_name == "phase_lag") begin
       // Unbalance the pumps so that the loop settles with a steady 2 ns error
       target = (case_name == "phase_lead") ? 2e-9 : -2e-9;
@@ -385,7 +383,6 @@ module logic_tb;
                                                     lead * 1e9, target * 1e9));
       #20e-6;
       check(locks == 0 && dut.u_ctrl.locked === 1'b0, "lock declared with a 2 ns phase error");
-
     end else if (case_name == "monitor_phase") begin
       // Start the dividers at one of eight states, which moves fb across the whole period
       if (!$value$plusargs("phase=%d", phase_step)) $fatal(1, "logic_tb: no +phase=K given");
@@ -397,7 +394,6 @@ module logic_tb;
       #10e-6;
       check(t_trip == 0.0 && dut.u_ctrl.trip === 1'b0, "monitor tripped in pull-in or lock");
       check(dut.u_ctrl.locked === 1'b1, "lock lost");
-
     end else if (case_name == "band_drift_slow" || case_name == "band_drift_fast") begin
       ratio_scale = (case_name == "band_drift_slow") ? 0.9 : 1.1;
       cold_start(2);
@@ -412,7 +408,6 @@ module logic_tb;
       wait_band_search(2e-6);
       lock_and_check(2, "relock after the shift");
       check(dut.band != band_before, $sformatf("band %0d kept after the shift", dut.band));
-
     end else begin
       $fatal(1, "logic_tb: unknown case %s", case_name);
     end
