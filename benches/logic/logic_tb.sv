@@ -408,6 +408,8 @@ module logic_tb;
       wait_band_search(2e-6);
       lock_and_check(2, "relock after the shift");
       check(dut.band != band_before, $sformatf("band %0d kept after the shift", dut.band));
+      $display("%s: band %0d before the shift, %0d after, vint %.3f V", case_name, band_before, dut.band,
+               dut.vint);
     end else begin
       $fatal(1, "logic_tb: unknown case %s", case_name);
     end
