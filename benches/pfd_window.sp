@@ -5,7 +5,8 @@ PFD window flag and UP/DN overlap
 
 .param period=10n edge=50p small=50p
 
-Vdd vdd 0 {vdd}
+* ramp the supply, because the operating point of five PFDs does not converge at slow_cold
+Vdd vdd 0 pwl(0 0 0.5n {vdd})
 
 * reference and feedback clocks, inverted by the drivers
 Vref refsrc 0 pulse({vdd} 0 2n {edge} {edge} {period/2-edge} {period})
