@@ -4,8 +4,6 @@
 * reference diode and mirrors
 XMD iref iref vss vss sg13_lv_nmos w=10u l=1u ng=2               $ iref diode, long L for flicker
 + ad=2.55p as=2.55p pd=16.02u ps=16.02u
-XMSW vsw iref vss vss sg13_lv_nmos w=10u l=1u ng=2               $ 100 uA into the swing resistor
-+ ad=2.55p as=2.55p pd=16.02u ps=16.02u
 XMPB pbias iref vss vss sg13_lv_nmos w=2u l=1u ng=1              $ 20 uA sets the PMOS bias
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMOT otail iref vss vss sg13_lv_nmos w=10u l=1u ng=2             $ 100 uA amplifier tail
@@ -25,19 +23,19 @@ XMT1a gs1a pbias vcc vcc sg13_hv_pmos w=40u l=2u ng=4            $ 20 uA, copies
 + ad=8.5p as=8.5p pd=51.7u ps=51.7u
 XMT1b gs1b pbias vcc vcc sg13_hv_pmos w=40u l=2u ng=4
 + ad=8.5p as=8.5p pd=51.7u ps=51.7u
-XMI1a gsum vref gs1a gs1a sg13_lv_pmos w=4u l=1u ng=1            $ L=1u for flicker
-+ ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMI1b gdif vint gs1b gs1b sg13_lv_pmos w=4u l=1u ng=1
-+ ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMI1a gsum vref gs1a gs1a sg13_lv_pmos w=16u l=1u ng=4           $ wide for headroom at -40 C, L=1u for flicker
++ ad=3.4p as=3.4p pd=20.91u ps=20.91u
+XMI1b gdif vint gs1b gs1b sg13_lv_pmos w=16u l=1u ng=4
++ ad=3.4p as=3.4p pd=20.91u ps=20.91u
 XRS1 gs1a gs1b vss rppd w=0.5u l=24u                             $ 12.5 kohm sets 1.6 GHz/V
 XMT2a gs2a pbias vcc vcc sg13_hv_pmos w=40u l=2u ng=4            $ 20 uA, copies the bias diode
 + ad=8.5p as=8.5p pd=51.7u ps=51.7u
 XMT2b gs2b pbias vcc vcc sg13_hv_pmos w=40u l=2u ng=4
 + ad=8.5p as=8.5p pd=51.7u ps=51.7u
-XMI2a gsum vref gs2a gs2a sg13_lv_pmos w=4u l=1u ng=1            $ L=1u for flicker
-+ ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMI2b gdif vprop gs2b gs2b sg13_lv_pmos w=4u l=1u ng=1
-+ ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMI2a gsum vref gs2a gs2a sg13_lv_pmos w=16u l=1u ng=4           $ wide for headroom at -40 C, L=1u for flicker
++ ad=3.4p as=3.4p pd=20.91u ps=20.91u
+XMI2b gdif vprop gs2b gs2b sg13_lv_pmos w=16u l=1u ng=4
++ ad=3.4p as=3.4p pd=20.91u ps=20.91u
 XRS2 gs2a gs2b vss rppd w=0.5u l=24u                             $ 12.5 kohm sets 1.6 GHz/V
 
 * fold the input sides into the master diode
@@ -51,15 +49,24 @@ XMM gsum gsum vss vss sg13_lv_nmos w=10u l=0.5u ng=2             $ master, 1/15 
 + ad=2.55p as=2.55p pd=16.02u ps=16.02u
 
 * swing reference
+* The swing resistor takes a copy of I0 made by the same chain and the same emitter
+* voltage as the replica tail, so mirror errors of the tail path cancel in the frequency.
+XMF2 gfix pbias vcc vcc sg13_hv_pmos w=200u l=2u ng=20           $ I0 again, same device as XMF
++ ad=35.7p as=35.7p pd=217.14u ps=217.14u
+XMM2 gfix gfix vss vss sg13_lv_nmos w=10u l=0.5u ng=2            $ same as the master
++ ad=2.55p as=2.55p pd=16.02u ps=16.02u
+XMSW esw gfix vss vss sg13_lv_nmos w=10u l=0.5u ng=2             $ 100 uA into the swing resistor
++ ad=2.55p as=2.55p pd=16.02u ps=16.02u
+XQSW vsw vcc esw vss npn13G2 Nx=1 selft=0                        $ holds esw at the replica emitter voltage
 XRSW vcc vsw vss rppd w=2u l=27u                                 $ 3.5 kohm, 350 mV swing at 100 uA
 
 * replica half stage
 XMRT erep gsum vss vss sg13_lv_nmos w=25u l=0.5u ng=5            $ 1/6 of a ring tail
 + ad=5.1p as=5.1p pd=32.04u ps=32.04u
 XQR crep vcc erep vss npn13G2 Nx=1 selft=0                               $ the on side of a stage
-XMRL crep pgate vcc vcc sg13_hv_pmos w=14u l=0.45u ng=1          $ one finger of a ring load
-+ ad=4.76p as=4.76p pd=28.68u ps=28.68u
-XRRL vcc crep vss rppd w=2u l=21.6u                              $ six fixed loads in series
+XMRL crep pgate vcc vcc sg13_hv_pmos w=9u l=0.45u ng=1           $ one finger of a ring load
++ ad=3.06p as=3.06p pd=18.68u ps=18.68u
+XRRL vcc crep vss rppd w=2u l=16.2u                              $ six fixed loads in series
 
 * replica amplifier
 * A current-mirror OTA lets the load gate swing down to 0.2 V. Its outputs carry twice
@@ -86,167 +93,151 @@ XQap ap cp ea vss npn13G2 Nx=1 selft=0                                   $ Nx=1 
 XQan an cn ea vss npn13G2 Nx=1 selft=0                                   $ Nx=1 is fast enough at 1.5 mA
 XMTa ea gsum vss vss sg13_lv_nmos w=150u l=0.5u ng=30            $ 1.5 mA, L=0.5u for flicker
 + ad=26.35p as=26.35p pd=165.54u ps=165.54u
-XMLap ap pgate vcc vcc sg13_hv_pmos w=84u l=0.45u ng=6           $ 84u keeps the gate off 0 V at slow
-+ ad=16.66p as=16.66p pd=100.38u ps=100.38u
-XRLap vcc ap vss rppd w=2u l=3.6u                                $ fixed half of the 233 ohm load
-XMLan an pgate vcc vcc sg13_hv_pmos w=84u l=0.45u ng=6           $ 84u keeps the gate off 0 V at slow
-+ ad=16.66p as=16.66p pd=100.38u ps=100.38u
-XRLan vcc an vss rppd w=2u l=3.6u                                $ fixed half of the 233 ohm load
+XMLap ap pgate vcc vcc sg13_hv_pmos w=54u l=0.45u ng=6           $ a third of the load, enough for tuning and mirror error
++ ad=10.7p as=10.7p pd=64.53u ps=64.53u
+XRLap vcc ap vss rppd w=2u l=2.7u                                $ fixed two thirds of the 233 ohm load
+XMLan an pgate vcc vcc sg13_hv_pmos w=54u l=0.45u ng=6           $ a third of the load, enough for tuning and mirror error
++ ad=10.7p as=10.7p pd=64.53u ps=64.53u
+XRLan vcc an vss rppd w=2u l=2.7u                                $ fixed two thirds of the 233 ohm load
 
 * ring stage b
 XQbp bp an eb vss npn13G2 Nx=1 selft=0                                   $ Nx=1 is fast enough at 1.5 mA
 XQbn bn ap eb vss npn13G2 Nx=1 selft=0                                   $ Nx=1 is fast enough at 1.5 mA
 XMTb eb gsum vss vss sg13_lv_nmos w=150u l=0.5u ng=30            $ 1.5 mA, L=0.5u for flicker
 + ad=26.35p as=26.35p pd=165.54u ps=165.54u
-XMLbp bp pgate vcc vcc sg13_hv_pmos w=84u l=0.45u ng=6           $ 84u keeps the gate off 0 V at slow
-+ ad=16.66p as=16.66p pd=100.38u ps=100.38u
-XRLbp vcc bp vss rppd w=2u l=3.6u                                $ fixed half of the 233 ohm load
-XMLbn bn pgate vcc vcc sg13_hv_pmos w=84u l=0.45u ng=6           $ 84u keeps the gate off 0 V at slow
-+ ad=16.66p as=16.66p pd=100.38u ps=100.38u
-XRLbn vcc bn vss rppd w=2u l=3.6u                                $ fixed half of the 233 ohm load
+XMLbp bp pgate vcc vcc sg13_hv_pmos w=54u l=0.45u ng=6           $ a third of the load, enough for tuning and mirror error
++ ad=10.7p as=10.7p pd=64.53u ps=64.53u
+XRLbp vcc bp vss rppd w=2u l=2.7u                                $ fixed two thirds of the 233 ohm load
+XMLbn bn pgate vcc vcc sg13_hv_pmos w=54u l=0.45u ng=6           $ a third of the load, enough for tuning and mirror error
++ ad=10.7p as=10.7p pd=64.53u ps=64.53u
+XRLbn vcc bn vss rppd w=2u l=2.7u                                $ fixed two thirds of the 233 ohm load
 
 * ring stage c
 XQcp cp bn ec vss npn13G2 Nx=1 selft=0                                   $ Nx=1 is fast enough at 1.5 mA
 XQcn cn bp ec vss npn13G2 Nx=1 selft=0                                   $ Nx=1 is fast enough at 1.5 mA
 XMTc ec gsum vss vss sg13_lv_nmos w=150u l=0.5u ng=30            $ 1.5 mA, L=0.5u for flicker
 + ad=26.35p as=26.35p pd=165.54u ps=165.54u
-XMLcp cp pgate vcc vcc sg13_hv_pmos w=84u l=0.45u ng=6           $ 84u keeps the gate off 0 V at slow
-+ ad=16.66p as=16.66p pd=100.38u ps=100.38u
-XRLcp vcc cp vss rppd w=2u l=3.6u                                $ fixed half of the 233 ohm load
-XMLcn cn pgate vcc vcc sg13_hv_pmos w=84u l=0.45u ng=6           $ 84u keeps the gate off 0 V at slow
-+ ad=16.66p as=16.66p pd=100.38u ps=100.38u
-XRLcn vcc cn vss rppd w=2u l=3.6u                                $ fixed half of the 233 ohm load
+XMLcp cp pgate vcc vcc sg13_hv_pmos w=54u l=0.45u ng=6           $ a third of the load, enough for tuning and mirror error
++ ad=10.7p as=10.7p pd=64.53u ps=64.53u
+XRLcp vcc cp vss rppd w=2u l=2.7u                                $ fixed two thirds of the 233 ohm load
+XMLcn cn pgate vcc vcc sg13_hv_pmos w=54u l=0.45u ng=6           $ a third of the load, enough for tuning and mirror error
++ ad=10.7p as=10.7p pd=64.53u ps=64.53u
+XRLcn vcc cn vss rppd w=2u l=2.7u                                $ fixed two thirds of the 233 ohm load
 
 * band capacitors
-* Unit 25 fF, switch 3.75u a unit so that R_on*C stays small at 105 C. A long keeper holds
-* an off plate at vss, so that no lv switch sees the 1.3 V ring level. The keeper gate sits
-* on iref, not vdd, because the off plate dips 0.25 V below vss.
-XCap0 ap kap0 cap_cmim w=4.1u l=4.1u
-XMSap0 kap0 band0 vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1
-+ ad=1.275p as=1.275p pd=8.18u ps=8.18u
+* Each bit is a pair of cap_cmim from the two nodes of a stage with one switch between
+* their bottom plates, so that each side sees half the switch's on-resistance. Unit
+* 27 fF a node and 4u of switch a unit keep R_on*C near 3 ps at 105 C. Long keepers hold
+* an off plate at vss, so that no lv switch sees the 1.3 V ring level. The keeper gate
+* sits on iref, not vdd, because an off plate dips 0.2 V below vss.
+
+* stage a bits
+XCap0 ap kap0 cap_cmim w=4.35u l=4.35u
+XCan0 an kan0 cap_cmim w=4.35u l=4.35u
+XMSa0 kap0 band0 kan0 vss sg13_lv_nmos w=4u l=0.13u ng=1
++ ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMKap0 kap0 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XCap1 ap kap1 cap_cmim w=4.1u l=8.2u
-XMSap1 kap1 band1 vss vss sg13_lv_nmos w=7.5u l=0.13u ng=1
-+ ad=2.55p as=2.55p pd=15.68u ps=15.68u
-XMKap1 kap1 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
-+ ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XCap2 ap kap2 cap_cmim w=8.2u l=8.2u
-XMSap2 kap2 band2 vss vss sg13_lv_nmos w=15u l=0.13u ng=2
-+ ad=3.825p as=3.825p pd=23.52u ps=23.52u
-XMKap2 kap2 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
-+ ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XCap3 ap kap3 cap_cmim w=8.2u l=16.4u
-XMSap3 kap3 band3 vss vss sg13_lv_nmos w=30u l=0.13u ng=4
-+ ad=6.375p as=6.375p pd=39.2u ps=39.2u
-XMKap3 kap3 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
-+ ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XCFap ap vss cap_cmim w=10.25u l=10.25u                          $ puts code 0 near 4.2 GHz
-XCan0 an kan0 cap_cmim w=4.1u l=4.1u
-XMSan0 kan0 band0 vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1
-+ ad=1.275p as=1.275p pd=8.18u ps=8.18u
 XMKan0 kan0 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XCan1 an kan1 cap_cmim w=4.1u l=8.2u
-XMSan1 kan1 band1 vss vss sg13_lv_nmos w=7.5u l=0.13u ng=1
-+ ad=2.55p as=2.55p pd=15.68u ps=15.68u
+XCap1 ap kap1 cap_cmim w=4.35u l=8.7u
+XCan1 an kan1 cap_cmim w=4.35u l=8.7u
+XMSa1 kap1 band1 kan1 vss sg13_lv_nmos w=8u l=0.13u ng=2
++ ad=2.04p as=2.04p pd=13.02u ps=13.02u
+XMKap1 kap1 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
++ ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMKan1 kan1 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XCan2 an kan2 cap_cmim w=8.2u l=8.2u
-XMSan2 kan2 band2 vss vss sg13_lv_nmos w=15u l=0.13u ng=2
-+ ad=3.825p as=3.825p pd=23.52u ps=23.52u
+XCap2 ap kap2 cap_cmim w=8.7u l=8.7u
+XCan2 an kan2 cap_cmim w=8.7u l=8.7u
+XMSa2 kap2 band2 kan2 vss sg13_lv_nmos w=16u l=0.13u ng=4
++ ad=3.4p as=3.4p pd=20.91u ps=20.91u
+XMKap2 kap2 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
++ ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMKan2 kan2 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XCan3 an kan3 cap_cmim w=8.2u l=16.4u
-XMSan3 kan3 band3 vss vss sg13_lv_nmos w=30u l=0.13u ng=4
-+ ad=6.375p as=6.375p pd=39.2u ps=39.2u
+XCap3 ap kap3 cap_cmim w=8.7u l=17.4u
+XCan3 an kan3 cap_cmim w=8.7u l=17.4u
+XMSa3 kap3 band3 kan3 vss sg13_lv_nmos w=32u l=0.13u ng=8
++ ad=6.8p as=6.8p pd=41.8u ps=41.8u
+XMKap3 kap3 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
++ ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMKan3 kan3 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XCFan an vss cap_cmim w=10.25u l=10.25u                          $ puts code 0 near 4.2 GHz
-XCbp0 bp kbp0 cap_cmim w=4.1u l=4.1u
-XMSbp0 kbp0 band0 vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1
-+ ad=1.275p as=1.275p pd=8.18u ps=8.18u
+XCFap ap vss cap_cmim w=9.25u l=9.25u                       $ 130 fF, the reserve for re-centring after extraction
+XCFan an vss cap_cmim w=9.25u l=9.25u                       $ 130 fF, the reserve for re-centring after extraction
+
+* stage b bits
+XCbp0 bp kbp0 cap_cmim w=4.35u l=4.35u
+XCbn0 bn kbn0 cap_cmim w=4.35u l=4.35u
+XMSb0 kbp0 band0 kbn0 vss sg13_lv_nmos w=4u l=0.13u ng=1
++ ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMKbp0 kbp0 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XCbp1 bp kbp1 cap_cmim w=4.1u l=8.2u
-XMSbp1 kbp1 band1 vss vss sg13_lv_nmos w=7.5u l=0.13u ng=1
-+ ad=2.55p as=2.55p pd=15.68u ps=15.68u
-XMKbp1 kbp1 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
-+ ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XCbp2 bp kbp2 cap_cmim w=8.2u l=8.2u
-XMSbp2 kbp2 band2 vss vss sg13_lv_nmos w=15u l=0.13u ng=2
-+ ad=3.825p as=3.825p pd=23.52u ps=23.52u
-XMKbp2 kbp2 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
-+ ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XCbp3 bp kbp3 cap_cmim w=8.2u l=16.4u
-XMSbp3 kbp3 band3 vss vss sg13_lv_nmos w=30u l=0.13u ng=4
-+ ad=6.375p as=6.375p pd=39.2u ps=39.2u
-XMKbp3 kbp3 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
-+ ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XCFbp bp vss cap_cmim w=10.25u l=10.25u                          $ puts code 0 near 4.2 GHz
-XCbn0 bn kbn0 cap_cmim w=4.1u l=4.1u
-XMSbn0 kbn0 band0 vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1
-+ ad=1.275p as=1.275p pd=8.18u ps=8.18u
 XMKbn0 kbn0 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XCbn1 bn kbn1 cap_cmim w=4.1u l=8.2u
-XMSbn1 kbn1 band1 vss vss sg13_lv_nmos w=7.5u l=0.13u ng=1
-+ ad=2.55p as=2.55p pd=15.68u ps=15.68u
+XCbp1 bp kbp1 cap_cmim w=4.35u l=8.7u
+XCbn1 bn kbn1 cap_cmim w=4.35u l=8.7u
+XMSb1 kbp1 band1 kbn1 vss sg13_lv_nmos w=8u l=0.13u ng=2
++ ad=2.04p as=2.04p pd=13.02u ps=13.02u
+XMKbp1 kbp1 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
++ ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMKbn1 kbn1 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XCbn2 bn kbn2 cap_cmim w=8.2u l=8.2u
-XMSbn2 kbn2 band2 vss vss sg13_lv_nmos w=15u l=0.13u ng=2
-+ ad=3.825p as=3.825p pd=23.52u ps=23.52u
+XCbp2 bp kbp2 cap_cmim w=8.7u l=8.7u
+XCbn2 bn kbn2 cap_cmim w=8.7u l=8.7u
+XMSb2 kbp2 band2 kbn2 vss sg13_lv_nmos w=16u l=0.13u ng=4
++ ad=3.4p as=3.4p pd=20.91u ps=20.91u
+XMKbp2 kbp2 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
++ ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMKbn2 kbn2 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XCbn3 bn kbn3 cap_cmim w=8.2u l=16.4u
-XMSbn3 kbn3 band3 vss vss sg13_lv_nmos w=30u l=0.13u ng=4
-+ ad=6.375p as=6.375p pd=39.2u ps=39.2u
+XCbp3 bp kbp3 cap_cmim w=8.7u l=17.4u
+XCbn3 bn kbn3 cap_cmim w=8.7u l=17.4u
+XMSb3 kbp3 band3 kbn3 vss sg13_lv_nmos w=32u l=0.13u ng=8
++ ad=6.8p as=6.8p pd=41.8u ps=41.8u
+XMKbp3 kbp3 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
++ ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMKbn3 kbn3 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XCFbn bn vss cap_cmim w=10.25u l=10.25u                          $ puts code 0 near 4.2 GHz
-XCcp0 cp kcp0 cap_cmim w=4.1u l=4.1u
-XMScp0 kcp0 band0 vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1
-+ ad=1.275p as=1.275p pd=8.18u ps=8.18u
+XCFbp bp vss cap_cmim w=9.25u l=9.25u                       $ 130 fF, the reserve for re-centring after extraction
+XCFbn bn vss cap_cmim w=9.25u l=9.25u                       $ 130 fF, the reserve for re-centring after extraction
+
+* stage c bits
+XCcp0 cp kcp0 cap_cmim w=4.35u l=4.35u
+XCcn0 cn kcn0 cap_cmim w=4.35u l=4.35u
+XMSc0 kcp0 band0 kcn0 vss sg13_lv_nmos w=4u l=0.13u ng=1
++ ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMKcp0 kcp0 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XCcp1 cp kcp1 cap_cmim w=4.1u l=8.2u
-XMScp1 kcp1 band1 vss vss sg13_lv_nmos w=7.5u l=0.13u ng=1
-+ ad=2.55p as=2.55p pd=15.68u ps=15.68u
-XMKcp1 kcp1 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
-+ ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XCcp2 cp kcp2 cap_cmim w=8.2u l=8.2u
-XMScp2 kcp2 band2 vss vss sg13_lv_nmos w=15u l=0.13u ng=2
-+ ad=3.825p as=3.825p pd=23.52u ps=23.52u
-XMKcp2 kcp2 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
-+ ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XCcp3 cp kcp3 cap_cmim w=8.2u l=16.4u
-XMScp3 kcp3 band3 vss vss sg13_lv_nmos w=30u l=0.13u ng=4
-+ ad=6.375p as=6.375p pd=39.2u ps=39.2u
-XMKcp3 kcp3 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
-+ ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XCFcp cp vss cap_cmim w=10.25u l=10.25u                          $ puts code 0 near 4.2 GHz
-XCcn0 cn kcn0 cap_cmim w=4.1u l=4.1u
-XMScn0 kcn0 band0 vss vss sg13_lv_nmos w=3.75u l=0.13u ng=1
-+ ad=1.275p as=1.275p pd=8.18u ps=8.18u
 XMKcn0 kcn0 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XCcn1 cn kcn1 cap_cmim w=4.1u l=8.2u
-XMScn1 kcn1 band1 vss vss sg13_lv_nmos w=7.5u l=0.13u ng=1
-+ ad=2.55p as=2.55p pd=15.68u ps=15.68u
+XCcp1 cp kcp1 cap_cmim w=4.35u l=8.7u
+XCcn1 cn kcn1 cap_cmim w=4.35u l=8.7u
+XMSc1 kcp1 band1 kcn1 vss sg13_lv_nmos w=8u l=0.13u ng=2
++ ad=2.04p as=2.04p pd=13.02u ps=13.02u
+XMKcp1 kcp1 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
++ ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMKcn1 kcn1 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XCcn2 cn kcn2 cap_cmim w=8.2u l=8.2u
-XMScn2 kcn2 band2 vss vss sg13_lv_nmos w=15u l=0.13u ng=2
-+ ad=3.825p as=3.825p pd=23.52u ps=23.52u
+XCcp2 cp kcp2 cap_cmim w=8.7u l=8.7u
+XCcn2 cn kcn2 cap_cmim w=8.7u l=8.7u
+XMSc2 kcp2 band2 kcn2 vss sg13_lv_nmos w=16u l=0.13u ng=4
++ ad=3.4p as=3.4p pd=20.91u ps=20.91u
+XMKcp2 kcp2 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
++ ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMKcn2 kcn2 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XCcn3 cn kcn3 cap_cmim w=8.2u l=16.4u
-XMScn3 kcn3 band3 vss vss sg13_lv_nmos w=30u l=0.13u ng=4
-+ ad=6.375p as=6.375p pd=39.2u ps=39.2u
+XCcp3 cp kcp3 cap_cmim w=8.7u l=17.4u
+XCcn3 cn kcn3 cap_cmim w=8.7u l=17.4u
+XMSc3 kcp3 band3 kcn3 vss sg13_lv_nmos w=32u l=0.13u ng=8
++ ad=6.8p as=6.8p pd=41.8u ps=41.8u
+XMKcp3 kcp3 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
++ ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMKcn3 kcn3 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XCFcn cn vss cap_cmim w=10.25u l=10.25u                          $ puts code 0 near 4.2 GHz
+XCFcp cp vss cap_cmim w=9.25u l=9.25u                       $ 130 fF, the reserve for re-centring after extraction
+XCFcn cn vss cap_cmim w=9.25u l=9.25u                       $ 130 fF, the reserve for re-centring after extraction
 
 * tap buffers
 * 600 ohm and 600 uA give 360 mV. The taps sit on stages a and b.
@@ -260,14 +251,16 @@ XRoutp vcc tap_outp vss rppd w=2u l=4.6u                         $ 600 ohm
 XRoutn vcc tap_outn vss rppd w=2u l=4.6u                         $ 600 ohm
 
 * wire load estimate
-Cw_ap ap vss 8f
-Cw_an an vss 8f
-Cw_bp bp vss 8f
-Cw_bn bn vss 8f
-Cw_cp cp vss 8f
-Cw_cn cn vss 8f
-Cw_pgate pgate vss 10f
-Cw_gsum gsum vss 10f
+* Ring nodes, pgate and gsum from the first placement of the core (layout/ring_placement.py),
+* spanning-tree length on Metal3 at 148 aF/um including the partner node.
+Cw_ap ap vss 27f
+Cw_an an vss 27f
+Cw_bp bp vss 24f
+Cw_bn bn vss 23f
+Cw_cp cp vss 27f
+Cw_cn cn vss 30f
+Cw_pgate pgate vss 42f
+Cw_gsum gsum vss 33f
 Cw_tap_divp tap_divp vss 5f
 Cw_tap_divn tap_divn vss 5f
 Cw_tap_outp tap_outp vss 5f
