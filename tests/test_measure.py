@@ -152,3 +152,64 @@ def test_step_error_rejects_missing_curves():
         measure.step_error_pct(times + 1e-6, times, times, times, 1e-9)
     with pytest.raises(measure.MeasurementError):
         measure.step_error_pct(times, times, times, times, 0.0)
+
+
+def ring_taps(duration=4e-9, freq=2.4e9, swing=0.3, decay=0.0, step=5e-12):
+    # Ring taps of a given single-ended swing whose envelope decays at the given rate
+    time = np.arange(0.0, duration, step)
+    envelope = swing / 2 * np.exp(-decay * time)
+    wave = envelope * np.sin(2 * math.pi * freq * time + 0.4)
+    return time, 1.35 + wave, 1.35 - wave
+
+
+def test_ring_frequency_of_a_healthy_ring():
+    for freq in (1.36e9, 2.4e9, 4.4e9):
+        time, positive, negative = ring_taps(freq=freq)
+        value = measure.ring_frequency(time, positive, negative)
+        print(f"ring at {freq / 1e9:.2f} GHz reads {value / 1e9:.4f} GHz")
+        assert value == pytest.approx(freq, rel=1e-4)
+
+
+def test_ring_frequency_passes_a_ring_still_growing():
+    time, positive, negative = ring_taps(swing=0.3, decay=-5e7)
+    assert measure.ring_frequency(time, positive, negative) == pytest.approx(2.4e9, rel=1e-4)
+
+
+def test_ring_frequency_fails_a_small_swing():
+    # 180 mV of differential swing is under the 200 mV floor; 220 mV passes
+    time, positive, negative = ring_taps(swing=0.09)
+    with pytest.raises(measure.MeasurementError, match="swings"):
+        measure.ring_frequency(time, positive, negative)
+    time, positive, negative = ring_taps(swing=0.11)
+    assert measure.ring_frequency(time, positive, negative) == pytest.approx(2.4e9, rel=1e-4)
+
+
+def test_ring_frequency_fails_a_decaying_ring():
+    # A 15 ns envelope loses about 18% between the quarters and keeps its swing above 200 mV
+    time, positive, negative = ring_taps(swing=0.4, decay=1 / 15e-9)
+    with pytest.raises(measure.MeasurementError, match="decays"):
+        measure.ring_frequency(time, positive, negative)
+    time, positive, negative = ring_taps(swing=0.4, decay=1 / 60e-9)
+    assert measure.ring_frequency(time, positive, negative) == pytest.approx(2.4e9, rel=1e-4)
+
+
+def test_ring_frequency_fails_noise_only():
+    generator = np.random.default_rng(7)
+    time = np.arange(0.0, 4e-9, 5e-12)
+    noise = generator.normal(0.0, 0.1, time.size)
+    print(f"noise: {measure.crossings(time, noise, 0.0).size} rising crossings, "
+          f"{np.ptp(noise) * 1e3:.0f} mV peak to peak")
+    with pytest.raises(measure.MeasurementError):
+        measure.ring_frequency(time, 1.35 + noise / 2, 1.35 - noise / 2)
+
+
+def test_ring_frequency_fails_a_dead_ring():
+    time = np.arange(0.0, 4e-9, 5e-12)
+    with pytest.raises(measure.MeasurementError):
+        measure.ring_frequency(time, np.full(time.size, 1.2), np.full(time.size, 1.15))
+
+
+def test_ring_frequency_fails_a_window_of_few_cycles():
+    time, positive, negative = ring_taps(duration=1.5e-9, freq=2.4e9)
+    with pytest.raises(measure.MeasurementError):
+        measure.ring_frequency(time, positive, negative)

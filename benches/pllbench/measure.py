@@ -52,6 +52,39 @@ def differential_frequency(time, positive, negative, skip=2):
     return frequency(time, positive - negative, 0.0, skip)
 
 
+def ring_frequency(time, positive, negative, skip=2, min_swing=0.2, max_decay=0.1):
+    """Return a ring's frequency from its differential zero crossings, only while it really oscillates.
+
+    Every whole cycle counted must swing at least min_swing peak to peak, which a
+    dead ring or one that crosses zero on noise does not.  The peak-to-peak swing
+    of the last quarter of the window must not fall more than max_decay below the
+    first quarter's, so that a ring dying out after its start gives no number.
+    """
+    time, positive = _checked(time, positive)
+    _, negative = _checked(time, negative)
+    difference = positive - negative
+    value = frequency(time, difference, 0.0, skip)
+
+    # Swing of each counted cycle
+    edges = crossings(time, difference, 0.0, "rise")[skip:]
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (time >= start) & (time <= stop)
+        swing = np.ptp(difference[inside]) if np.any(inside) else 0.0
+        if swing < min_swing:
+            raise MeasurementError(f"a ring cycle at {start * 1e9:.3f} ns swings {swing * 1e3:.0f} mV, "
+                                   f"below {min_swing * 1e3:.0f} mV")
+
+    # Swing of the first and last quarters; each must hold a whole cycle
+    quarter = (time[-1] - time[0]) / 4
+    if quarter * value < 1:
+        raise MeasurementError("a quarter of the window is shorter than one ring cycle")
+    first = np.ptp(difference[time <= time[0] + quarter])
+    last = np.ptp(difference[time >= time[-1] - quarter])
+    if last < (1 - max_decay) * first:
+        raise MeasurementError(f"ring swing decays from {first * 1e3:.0f} to {last * 1e3:.0f} mV")
+    return value
+
+
 def phase_errors(ref_edges, fb_edges):
     """Pair each reference edge with the nearest feedback edge; return t_ref and t_fb - t_ref."""
     ref_edges = np.asarray(ref_edges, dtype=float)

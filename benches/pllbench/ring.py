@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from pllbench import measure, spice, stimulus
+from pllbench import measure, seed, spice, stimulus
 
 # A tiny shunt on every node lets the combined blocks reach their operating point
 CONVERGENCE = ".options rshunt=1e12\n"
@@ -22,49 +22,60 @@ def kick(instance, vcc):
     return f".ic v({instance}.ap)={vcc - 0.15:.4f} v({instance}.an)={vcc - 0.2:.4f}\n"
 
 
-def deck(vdd, vcc, points):
-    """Bias, ring, div4 and outbuf with the fabric load; one transient a point."""
-    text = spice.deck_head("Ring frequency points")
+def deck(vdd, vcc, point, nodeset):
+    """Bias, ring, div4 and outbuf with the fabric load at one (band, vint, offset) point."""
+    band, vint, offset = point
+    text = spice.deck_head("Ring frequency point")
     text += stimulus.supplies(vdd, vcc)
     text += stimulus.logic_input("en", "bias_en", vdd)
     text += stimulus.logic_input("gate", "gate_en", vdd)
-    text += stimulus.code_inputs("band", "band", 0, stimulus.BAND_BITS, vdd)
+    text += stimulus.code_inputs("band", "band", band, stimulus.BAND_BITS, vdd)
     text += ("Xbias bias_en iref_pump iref_vco iref_div iref_c2c iref_out vref vlo vhi vcc vdd 0 bias\n"
              "XDpump iref_pump iref_pump 0 0 sg13_lv_nmos w=2u l=1u\n"
              "XDc2c iref_c2c iref_c2c 0 0 sg13_lv_nmos w=20u l=1u\n"
-             "Vvint vint 0 0.4\n"
-             "Vvprop vprop vref 0\n"
+             f"Vvint vint 0 {vint}\n"
+             f"Vvprop vprop vref {offset}\n"
              "Xvco vint vprop vref band0 band1 band2 band3 iref_vco tap_divp tap_divn tap_outp tap_outn"
              " vcc vdd 0 vco\n"
              "Xdiv4 tap_divp tap_divn div4p div4n iref_div vcc 0 div4\n"
              "Xout tap_outp tap_outn gate_en outp outn iref_out vcc vdd 0 outbuf\n"
              "Cfabp outp 0 100f\nCfabn outn 0 100f\n")
-    text += CONVERGENCE + kick("xvco", vcc)
-    text += ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-    for index, (band, vint, offset) in enumerate(points):
-        # Start each point from the parsed circuit: an operating point solved from the
-        # end of the previous transient does not converge
-        text += "reset\n"
-        for bit, value in enumerate(stimulus.bits(band, stimulus.BAND_BITS)):
-            text += f"alter vband{bit} dc = {vdd * value}\n"
-        text += f"alter vvint dc = {vint}\nalter vvprop dc = {offset}\n"
-        text += f"tran {STEP} {STOP} 0 {STEP}\n"
-        text += f"wrdata ring{index}.dat v(tap_divp) v(tap_divn) v(vref)\ndestroy all\n"
-    text += ".endc\n.end\n"
+    text += CONVERGENCE + kick("xvco", vcc) + nodeset
+    text += (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+             f"tran {STEP} {STOP} 0 {STEP}\n"
+             "wrdata ring.dat v(tap_divp) v(tap_divn) v(vref)\n.endc\n.end\n")
     return text
 
 
 def frequencies(vdd, vcc, points, name):
-    """Return the frequency of each (band, vint, vprop - vref) point and the bias's vref."""
+    """Return the frequency of each (band, vint, vprop - vref) point and the bias's vref.
+
+    Each point is its own run, seeded with node sets from block operating points
+    solved at that point, because the combined blocks fail Newton at slow and fast
+    from the plain start and a seed from another vint is not close enough.
+    """
     folder = spice.work_dir()
-    spice.run(deck(vdd, vcc, points), name)
+    bias = seed.bias_block(vdd, vcc, name=f"{name}_seed_bias")
+    bias_values = seed.solve(bias)
+    currents = seed.bias_currents(bias_values)
+    vref_seed = seed.bias_levels(bias_values)["vref"]
+
     result = []
     vref = None
-    for index in range(len(points)):
-        data = spice.read_wrdata(folder / f"ring{index}.dat", ["p", "n", "vref"])
+    for index, point in enumerate(points):
+        # Seed the point from the bias and from the ring on the measured currents
+        block = seed.ring_block(vdd, vcc, currents, vref_seed, *point, name=f"{name}_seed{index}")
+        nodes = seed.merge([(bias, bias_values), (block, seed.solve(block))])
+
+        # Run the combined deck and read the ring taps
+        (folder / "ring.dat").unlink(missing_ok=True)
+        spice.run(deck(vdd, vcc, point, seed.nodeset_lines(nodes)), f"{name}{index}")
+        data = spice.read_wrdata(folder / "ring.dat", ["p", "n", "vref"])
         keep = data["time"] > SETTLE
-        result.append(measure.differential_frequency(data["time"][keep], data["p"][keep], data["n"][keep]))
+        result.append(measure.ring_frequency(data["time"][keep], data["p"][keep], data["n"][keep]))
         vref = float(data["vref"][-1])
+        print(f"{name}: point {index + 1}/{len(points)} band {point[0]} vint {point[1]:.3f} V "
+              f"offset {point[2]:+.3f} V: {result[-1] / 1e9:.4f} GHz", flush=True)
     return result, vref
 
 
