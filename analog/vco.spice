@@ -49,14 +49,17 @@ XMM gsum gsum vss vss sg13_lv_nmos w=10u l=0.5u ng=2             $ master, 1/15 
 + ad=2.55p as=2.55p pd=16.02u ps=16.02u
 
 * swing reference
-* The swing resistor takes a copy of I0 made by the same chain and the same emitter
-* voltage as the replica tail, so mirror errors of the tail path cancel in the frequency.
-XMF2 gfix pbias vcc vcc sg13_hv_pmos w=200u l=2u ng=20           $ I0 again, same device as XMF
-+ ad=35.7p as=35.7p pd=217.14u ps=217.14u
-XMM2 gfix gfix vss vss sg13_lv_nmos w=10u l=0.5u ng=2            $ same as the master
-+ ad=2.55p as=2.55p pd=16.02u ps=16.02u
-XMSW esw gfix vss vss sg13_lv_nmos w=10u l=0.5u ng=2             $ 100 uA into the swing resistor
-+ ad=2.55p as=2.55p pd=16.02u ps=16.02u
+* Half the swing current is a copy of iref and half a copy of I0 made by the same chain
+* and emitter voltage as the replica tail. The chain's rise with temperature offsets the
+* ring's own fall, which leaves about 3% of drift from -40 to 105 C in every band.
+XMSW vsw iref vss vss sg13_lv_nmos w=5u l=1u ng=1                $ 50 uA from iref
++ ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMF2 gfix pbias vcc vcc sg13_hv_pmos w=100u l=2u ng=10           $ 50 uA, half of XMF
++ ad=17.85p as=17.85p pd=108.57u ps=108.57u
+XMM2 gfix gfix vss vss sg13_lv_nmos w=5u l=0.5u ng=1             $ half of the master
++ ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMSW2 esw gfix vss vss sg13_lv_nmos w=5u l=0.5u ng=1             $ 50 uA from the chain
++ ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XQSW vsw vcc esw vss npn13G2 Nx=1 selft=0                        $ holds esw at the replica emitter voltage
 XRSW vcc vsw vss rppd w=2u l=27u                                 $ 3.5 kohm, 350 mV swing at 100 uA
 
@@ -64,8 +67,8 @@ XRSW vcc vsw vss rppd w=2u l=27u                                 $ 3.5 kohm, 350
 XMRT erep gsum vss vss sg13_lv_nmos w=25u l=0.5u ng=5            $ 1/6 of a ring tail
 + ad=5.1p as=5.1p pd=32.04u ps=32.04u
 XQR crep vcc erep vss npn13G2 Nx=1 selft=0                               $ the on side of a stage
-XMRL crep pgate vcc vcc sg13_hv_pmos w=9u l=0.45u ng=1           $ one finger of a ring load
-+ ad=3.06p as=3.06p pd=18.68u ps=18.68u
+XMRL crep pgate vcc vcc sg13_hv_pmos w=14u l=0.45u ng=1          $ one finger of a ring load
++ ad=4.76p as=4.76p pd=28.68u ps=28.68u
 XRRL vcc crep vss rppd w=2u l=16.2u                              $ six fixed loads in series
 
 * replica amplifier
@@ -93,11 +96,11 @@ XQap ap cp ea vss npn13G2 Nx=1 selft=0                                   $ Nx=1 
 XQan an cn ea vss npn13G2 Nx=1 selft=0                                   $ Nx=1 is fast enough at 1.5 mA
 XMTa ea gsum vss vss sg13_lv_nmos w=150u l=0.5u ng=30            $ 1.5 mA, L=0.5u for flicker
 + ad=26.35p as=26.35p pd=165.54u ps=165.54u
-XMLap ap pgate vcc vcc sg13_hv_pmos w=54u l=0.45u ng=6           $ a third of the load, enough for tuning and mirror error
-+ ad=10.7p as=10.7p pd=64.53u ps=64.53u
+XMLap ap pgate vcc vcc sg13_hv_pmos w=84u l=0.45u ng=6           $ a third of the load, wide so the gate stays above 0.3 V
++ ad=16.66p as=16.66p pd=100.38u ps=100.38u
 XRLap vcc ap vss rppd w=2u l=2.7u                                $ fixed two thirds of the 233 ohm load
-XMLan an pgate vcc vcc sg13_hv_pmos w=54u l=0.45u ng=6           $ a third of the load, enough for tuning and mirror error
-+ ad=10.7p as=10.7p pd=64.53u ps=64.53u
+XMLan an pgate vcc vcc sg13_hv_pmos w=84u l=0.45u ng=6           $ a third of the load, wide so the gate stays above 0.3 V
++ ad=16.66p as=16.66p pd=100.38u ps=100.38u
 XRLan vcc an vss rppd w=2u l=2.7u                                $ fixed two thirds of the 233 ohm load
 
 * ring stage b
@@ -105,11 +108,11 @@ XQbp bp an eb vss npn13G2 Nx=1 selft=0                                   $ Nx=1 
 XQbn bn ap eb vss npn13G2 Nx=1 selft=0                                   $ Nx=1 is fast enough at 1.5 mA
 XMTb eb gsum vss vss sg13_lv_nmos w=150u l=0.5u ng=30            $ 1.5 mA, L=0.5u for flicker
 + ad=26.35p as=26.35p pd=165.54u ps=165.54u
-XMLbp bp pgate vcc vcc sg13_hv_pmos w=54u l=0.45u ng=6           $ a third of the load, enough for tuning and mirror error
-+ ad=10.7p as=10.7p pd=64.53u ps=64.53u
+XMLbp bp pgate vcc vcc sg13_hv_pmos w=84u l=0.45u ng=6           $ a third of the load, wide so the gate stays above 0.3 V
++ ad=16.66p as=16.66p pd=100.38u ps=100.38u
 XRLbp vcc bp vss rppd w=2u l=2.7u                                $ fixed two thirds of the 233 ohm load
-XMLbn bn pgate vcc vcc sg13_hv_pmos w=54u l=0.45u ng=6           $ a third of the load, enough for tuning and mirror error
-+ ad=10.7p as=10.7p pd=64.53u ps=64.53u
+XMLbn bn pgate vcc vcc sg13_hv_pmos w=84u l=0.45u ng=6           $ a third of the load, wide so the gate stays above 0.3 V
++ ad=16.66p as=16.66p pd=100.38u ps=100.38u
 XRLbn vcc bn vss rppd w=2u l=2.7u                                $ fixed two thirds of the 233 ohm load
 
 * ring stage c
@@ -117,11 +120,11 @@ XQcp cp bn ec vss npn13G2 Nx=1 selft=0                                   $ Nx=1 
 XQcn cn bp ec vss npn13G2 Nx=1 selft=0                                   $ Nx=1 is fast enough at 1.5 mA
 XMTc ec gsum vss vss sg13_lv_nmos w=150u l=0.5u ng=30            $ 1.5 mA, L=0.5u for flicker
 + ad=26.35p as=26.35p pd=165.54u ps=165.54u
-XMLcp cp pgate vcc vcc sg13_hv_pmos w=54u l=0.45u ng=6           $ a third of the load, enough for tuning and mirror error
-+ ad=10.7p as=10.7p pd=64.53u ps=64.53u
+XMLcp cp pgate vcc vcc sg13_hv_pmos w=84u l=0.45u ng=6           $ a third of the load, wide so the gate stays above 0.3 V
++ ad=16.66p as=16.66p pd=100.38u ps=100.38u
 XRLcp vcc cp vss rppd w=2u l=2.7u                                $ fixed two thirds of the 233 ohm load
-XMLcn cn pgate vcc vcc sg13_hv_pmos w=54u l=0.45u ng=6           $ a third of the load, enough for tuning and mirror error
-+ ad=10.7p as=10.7p pd=64.53u ps=64.53u
+XMLcn cn pgate vcc vcc sg13_hv_pmos w=84u l=0.45u ng=6           $ a third of the load, wide so the gate stays above 0.3 V
++ ad=16.66p as=16.66p pd=100.38u ps=100.38u
 XRLcn vcc cn vss rppd w=2u l=2.7u                                $ fixed two thirds of the 233 ohm load
 
 * band capacitors
@@ -164,8 +167,8 @@ XMKap3 kap3 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMKan3 kan3 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XCFap ap vss cap_cmim w=9.25u l=9.25u                       $ 130 fF, the reserve for re-centring after extraction
-XCFan an vss cap_cmim w=9.25u l=9.25u                       $ 130 fF, the reserve for re-centring after extraction
+XCFap ap vss cap_cmim w=8.4u l=8.4u                         $ 107 fF, the reserve for re-centring after extraction
+XCFan an vss cap_cmim w=8.4u l=8.4u                         $ 107 fF, the reserve for re-centring after extraction
 
 * stage b bits
 XCbp0 bp kbp0 cap_cmim w=4.35u l=4.35u
@@ -200,8 +203,8 @@ XMKbp3 kbp3 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMKbn3 kbn3 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XCFbp bp vss cap_cmim w=9.25u l=9.25u                       $ 130 fF, the reserve for re-centring after extraction
-XCFbn bn vss cap_cmim w=9.25u l=9.25u                       $ 130 fF, the reserve for re-centring after extraction
+XCFbp bp vss cap_cmim w=8.4u l=8.4u                         $ 107 fF, the reserve for re-centring after extraction
+XCFbn bn vss cap_cmim w=8.4u l=8.4u                         $ 107 fF, the reserve for re-centring after extraction
 
 * stage c bits
 XCcp0 cp kcp0 cap_cmim w=4.35u l=4.35u
@@ -236,8 +239,8 @@ XMKcp3 kcp3 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMKcn3 kcn3 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XCFcp cp vss cap_cmim w=9.25u l=9.25u                       $ 130 fF, the reserve for re-centring after extraction
-XCFcn cn vss cap_cmim w=9.25u l=9.25u                       $ 130 fF, the reserve for re-centring after extraction
+XCFcp cp vss cap_cmim w=8.4u l=8.4u                         $ 107 fF, the reserve for re-centring after extraction
+XCFcn cn vss cap_cmim w=8.4u l=8.4u                         $ 107 fF, the reserve for re-centring after extraction
 
 * tap buffers
 * 600 ohm and 600 uA give 360 mV. The taps sit on stages a and b.
