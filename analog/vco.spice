@@ -260,10 +260,10 @@ Cw_ap ap vss 27f
 Cw_an an vss 27f
 Cw_bp bp vss 24f
 Cw_bn bn vss 23f
-Cw_cp cp vss 27f
+Cw_cp cp vss 28f
 Cw_cn cn vss 30f
-Cw_pgate pgate vss 42f
-Cw_gsum gsum vss 33f
+Cw_pgate pgate vss 45f
+Cw_gsum gsum vss 35f
 Cw_tap_divp tap_divp vss 5f
 Cw_tap_divn tap_divn vss 5f
 Cw_tap_outp tap_outp vss 5f

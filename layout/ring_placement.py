@@ -25,7 +25,7 @@ GAP = 2.0
 STAGES = "abc"
 BITS = [("4.35u", "4.35u", "4u", 1), ("4.35u", "8.7u", "8u", 2),
         ("8.7u", "8.7u", "16u", 4), ("8.7u", "17.4u", "32u", 8)]
-FIXED = ("9.5u", "9.5u")
+FIXED = ("8.4u", "8.4u")
 
 
 class Placement:
@@ -79,7 +79,7 @@ def spanning_length(points):
 def stage(placement, name, x, nxt):
     """Place one stage column: loads, pair, tail, then the band block below."""
     p, n = f"{name}p", f"{name}n"
-    pmos = {"w": "54u", "l": "0.45u", "ng": 6}
+    pmos = {"w": "84u", "l": "0.45u", "ng": 6}
     load = {"w": "2u", "l": "2.7u", "b": 0}
     pw, ph = placement.size("pmosHV", pmos)
     rw, _ = placement.size("rppd", load)
@@ -136,9 +136,9 @@ def main():
     placement.place("npn13G2", q, 1.5 * pitch - qw / 2, 48.0 - qh - GAP, ["bn"])
 
     # Replica, amplifier and Gm in a row above the loads, on pgate and gsum
-    row = 75.0
+    row = 80.0
     placement.place("npn13G2", q, 0.0, row, ["crep"])
-    placement.place("pmosHV", {"w": "9u", "l": "0.45u", "ng": 1}, 8.0, row, ["crep", "pgate"])
+    placement.place("pmosHV", {"w": "14u", "l": "0.45u", "ng": 1}, 8.0, row, ["crep", "pgate"])
     placement.place("pmosHV", {"w": "40u", "l": "0.5u", "ng": 4}, 16.0, row, ["pgate"])
     placement.place("nmos", {"w": "25u", "l": "0.5u", "ng": 5}, 30.0, row, ["gsum"])
     placement.place("nmos", {"w": "10u", "l": "0.5u", "ng": 2}, 44.0, row, ["gsum"])
