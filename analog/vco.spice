@@ -129,12 +129,12 @@ XRLcn vcc cn vss rppd w=2u l=2.7u                                $ fixed two thi
 
 * band capacitors
 * Each bit is a pair of cap_cmim from the two nodes of a stage with one switch between
-* their bottom plates, so that each side sees half the switch's on-resistance. Unit
-* 27 fF a node and 4u of switch a unit keep R_on*C near 3 ps at 105 C. Long keepers hold
-* an off plate at vss, so that no lv switch sees the 1.3 V ring level. The keeper gate
-* sits on iref, not vdd, because an off plate dips 0.2 V below vss.
+* their bottom plates, so each side sees half the switch's on-resistance. The unit is
+* 29 fF a node with 4u of switch. Long keepers hold an off plate at vss, so that no lv
+* switch sees the 1.3 V ring level. The keeper gate sits on iref, not vdd, because an off
+* plate dips below vss.
 
-* stage a bits
+* stage a bits and fixed capacitors
 XCap0 ap kap0 cap_cmim w=4.35u l=4.35u
 XCan0 an kan0 cap_cmim w=4.35u l=4.35u
 XMSa0 kap0 band0 kan0 vss sg13_lv_nmos w=4u l=0.13u ng=1
@@ -170,7 +170,7 @@ XMKan3 kan3 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 XCFap ap vss cap_cmim w=8.4u l=8.4u                         $ 107 fF, the reserve for re-centring after extraction
 XCFan an vss cap_cmim w=8.4u l=8.4u                         $ 107 fF, the reserve for re-centring after extraction
 
-* stage b bits
+* stage b bits and fixed capacitors
 XCbp0 bp kbp0 cap_cmim w=4.35u l=4.35u
 XCbn0 bn kbn0 cap_cmim w=4.35u l=4.35u
 XMSb0 kbp0 band0 kbn0 vss sg13_lv_nmos w=4u l=0.13u ng=1
@@ -206,7 +206,7 @@ XMKbn3 kbn3 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 XCFbp bp vss cap_cmim w=8.4u l=8.4u                         $ 107 fF, the reserve for re-centring after extraction
 XCFbn bn vss cap_cmim w=8.4u l=8.4u                         $ 107 fF, the reserve for re-centring after extraction
 
-* stage c bits
+* stage c bits and fixed capacitors
 XCcp0 cp kcp0 cap_cmim w=4.35u l=4.35u
 XCcn0 cn kcn0 cap_cmim w=4.35u l=4.35u
 XMSc0 kcp0 band0 kcn0 vss sg13_lv_nmos w=4u l=0.13u ng=1
