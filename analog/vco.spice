@@ -69,7 +69,7 @@ XMRT erep gsum vss vss sg13_lv_nmos w=25u l=0.5u ng=5            $ 1/6 of a ring
 XQR crep vcc erep vss npn13G2 Nx=1 selft=0                               $ the on side of a stage
 XMRL crep pgate vcc vcc sg13_hv_pmos w=14u l=0.45u ng=1          $ one finger of a ring load
 + ad=4.76p as=4.76p pd=28.68u ps=28.68u
-XRRL vcc crep vss rppd w=2u l=16.2u                              $ six fixed loads in series
+XRRL vcc crep vss rppd w=2u l=18u                                $ six fixed loads in series
 
 * replica amplifier
 * A current-mirror OTA lets the load gate swing down to 0.2 V. Its outputs carry twice
@@ -96,36 +96,36 @@ XQap ap cp ea vss npn13G2 Nx=1 selft=0                                   $ Nx=1 
 XQan an cn ea vss npn13G2 Nx=1 selft=0                                   $ Nx=1 is fast enough at 1.5 mA
 XMTa ea gsum vss vss sg13_lv_nmos w=150u l=0.5u ng=30            $ 1.5 mA, L=0.5u for flicker
 + ad=26.35p as=26.35p pd=165.54u ps=165.54u
-XMLap ap pgate vcc vcc sg13_hv_pmos w=84u l=0.45u ng=6           $ a third of the load, wide so the gate stays above 0.3 V
+XMLap ap pgate vcc vcc sg13_hv_pmos w=84u l=0.45u ng=6           $ 40% of the load, wide so the gate stays above 0.3 V
 + ad=16.66p as=16.66p pd=100.38u ps=100.38u
-XRLap vcc ap vss rppd w=2u l=2.7u                                $ fixed two thirds of the 233 ohm load
-XMLan an pgate vcc vcc sg13_hv_pmos w=84u l=0.45u ng=6           $ a third of the load, wide so the gate stays above 0.3 V
+XRLap vcc ap vss rppd w=2u l=3.0u                                $ fixed 60% of the 233 ohm load
+XMLan an pgate vcc vcc sg13_hv_pmos w=84u l=0.45u ng=6           $ 40% of the load, wide so the gate stays above 0.3 V
 + ad=16.66p as=16.66p pd=100.38u ps=100.38u
-XRLan vcc an vss rppd w=2u l=2.7u                                $ fixed two thirds of the 233 ohm load
+XRLan vcc an vss rppd w=2u l=3.0u                                $ fixed 60% of the 233 ohm load
 
 * ring stage b
 XQbp bp an eb vss npn13G2 Nx=1 selft=0                                   $ Nx=1 is fast enough at 1.5 mA
 XQbn bn ap eb vss npn13G2 Nx=1 selft=0                                   $ Nx=1 is fast enough at 1.5 mA
 XMTb eb gsum vss vss sg13_lv_nmos w=150u l=0.5u ng=30            $ 1.5 mA, L=0.5u for flicker
 + ad=26.35p as=26.35p pd=165.54u ps=165.54u
-XMLbp bp pgate vcc vcc sg13_hv_pmos w=84u l=0.45u ng=6           $ a third of the load, wide so the gate stays above 0.3 V
+XMLbp bp pgate vcc vcc sg13_hv_pmos w=84u l=0.45u ng=6           $ 40% of the load, wide so the gate stays above 0.3 V
 + ad=16.66p as=16.66p pd=100.38u ps=100.38u
-XRLbp vcc bp vss rppd w=2u l=2.7u                                $ fixed two thirds of the 233 ohm load
-XMLbn bn pgate vcc vcc sg13_hv_pmos w=84u l=0.45u ng=6           $ a third of the load, wide so the gate stays above 0.3 V
+XRLbp vcc bp vss rppd w=2u l=3.0u                                $ fixed 60% of the 233 ohm load
+XMLbn bn pgate vcc vcc sg13_hv_pmos w=84u l=0.45u ng=6           $ 40% of the load, wide so the gate stays above 0.3 V
 + ad=16.66p as=16.66p pd=100.38u ps=100.38u
-XRLbn vcc bn vss rppd w=2u l=2.7u                                $ fixed two thirds of the 233 ohm load
+XRLbn vcc bn vss rppd w=2u l=3.0u                                $ fixed 60% of the 233 ohm load
 
 * ring stage c
 XQcp cp bn ec vss npn13G2 Nx=1 selft=0                                   $ Nx=1 is fast enough at 1.5 mA
 XQcn cn bp ec vss npn13G2 Nx=1 selft=0                                   $ Nx=1 is fast enough at 1.5 mA
 XMTc ec gsum vss vss sg13_lv_nmos w=150u l=0.5u ng=30            $ 1.5 mA, L=0.5u for flicker
 + ad=26.35p as=26.35p pd=165.54u ps=165.54u
-XMLcp cp pgate vcc vcc sg13_hv_pmos w=84u l=0.45u ng=6           $ a third of the load, wide so the gate stays above 0.3 V
+XMLcp cp pgate vcc vcc sg13_hv_pmos w=84u l=0.45u ng=6           $ 40% of the load, wide so the gate stays above 0.3 V
 + ad=16.66p as=16.66p pd=100.38u ps=100.38u
-XRLcp vcc cp vss rppd w=2u l=2.7u                                $ fixed two thirds of the 233 ohm load
-XMLcn cn pgate vcc vcc sg13_hv_pmos w=84u l=0.45u ng=6           $ a third of the load, wide so the gate stays above 0.3 V
+XRLcp vcc cp vss rppd w=2u l=3.0u                                $ fixed 60% of the 233 ohm load
+XMLcn cn pgate vcc vcc sg13_hv_pmos w=84u l=0.45u ng=6           $ 40% of the load, wide so the gate stays above 0.3 V
 + ad=16.66p as=16.66p pd=100.38u ps=100.38u
-XRLcn vcc cn vss rppd w=2u l=2.7u                                $ fixed two thirds of the 233 ohm load
+XRLcn vcc cn vss rppd w=2u l=3.0u                                $ fixed 60% of the 233 ohm load
 
 * band capacitors
 * Each bit is a pair of cap_cmim from the two nodes of a stage with one switch between

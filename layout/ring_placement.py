@@ -80,7 +80,7 @@ def stage(placement, name, x, nxt):
     """Place one stage column: loads, pair, tail, then the band block below."""
     p, n = f"{name}p", f"{name}n"
     pmos = {"w": "84u", "l": "0.45u", "ng": 6}
-    load = {"w": "2u", "l": "2.7u", "b": 0}
+    load = {"w": "2u", "l": "3.0u", "b": 0}
     pw, ph = placement.size("pmosHV", pmos)
     rw, _ = placement.size("rppd", load)
     top = 60.0
