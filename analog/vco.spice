@@ -27,7 +27,7 @@ XMI1a gsum vref gs1a gs1a sg13_lv_pmos w=16u l=1u ng=4           $ wide for head
 + ad=3.4p as=3.4p pd=20.91u ps=20.91u
 XMI1b gdif vint gs1b gs1b sg13_lv_pmos w=16u l=1u ng=4
 + ad=3.4p as=3.4p pd=20.91u ps=20.91u
-XRS1 gs1a gs1b vss rppd w=0.5u l=29.5u                           $ 15.3 kohm sets 1.7 GHz/V at 3.2 GHz
+XRS1 gs1a gs1b vss rppd w=0.5u l=29.5u                           $ 15.3 kohm, about 2 GHz/V at 3.2 GHz
 XMT2a gs2a pbias vcc vcc sg13_hv_pmos w=40u l=2u ng=4            $ 20 uA, copies the bias diode
 + ad=8.5p as=8.5p pd=51.7u ps=51.7u
 XMT2b gs2b pbias vcc vcc sg13_hv_pmos w=40u l=2u ng=4
@@ -36,7 +36,7 @@ XMI2a gsum vref gs2a gs2a sg13_lv_pmos w=16u l=1u ng=4           $ wide for head
 + ad=3.4p as=3.4p pd=20.91u ps=20.91u
 XMI2b gdif vprop gs2b gs2b sg13_lv_pmos w=16u l=1u ng=4
 + ad=3.4p as=3.4p pd=20.91u ps=20.91u
-XRS2 gs2a gs2b vss rppd w=0.5u l=29.5u                           $ 15.3 kohm sets 1.7 GHz/V at 3.2 GHz
+XRS2 gs2a gs2b vss rppd w=0.5u l=29.5u                           $ 15.3 kohm, about 2 GHz/V at 3.2 GHz
 
 * fold the input sides into the master diode
 XMG gdif gdif vss vss sg13_lv_nmos w=4u l=1u ng=1                $ 1:1 fold, L=1u for flicker
@@ -51,7 +51,7 @@ XMM gsum gsum vss vss sg13_lv_nmos w=10u l=0.5u ng=2             $ master, 1/15 
 * swing reference
 * Half the swing current is a copy of iref and half a copy of I0 made by the same chain
 * and emitter voltage as the replica tail. The chain's rise with temperature offsets the
-* ring's own fall, which leaves about 3% of drift from -40 to 105 C in every band.
+* ring's own fall, which leaves under 3.5% of drift from -40 to 105 C in every band.
 XMSW vsw iref vss vss sg13_lv_nmos w=5u l=1u ng=1                $ 50 uA from iref
 + ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XMF2 gfix pbias vcc vcc sg13_hv_pmos w=100u l=2u ng=10           $ 50 uA, half of XMF

@@ -1,7 +1,4 @@
 # First placement of the ring core
-#
-# Run from the project root:
-#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -n sg13g2 -r layout/ring_placement.py
 
 import os
 
