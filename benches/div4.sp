@@ -1,11 +1,11 @@
 Divide-by-4, converter and div678 behind a ring tap at 3.2 GHz, 3.6 GHz and the top frequency
 
 * The top lies above the highest frequency that the ring reaches at fast (band 0, vint 0.55 V and
-* vprop at its upper limit, 6.6 GHz). The top clock stops after ntop cycles, once its measures are done,
+* vprop at its upper limit, 7.84 GHz) with 8 % margin. The top clock stops after ntop cycles, once its measures are done,
 * so the rest of the run takes longer steps. ntop grows with ftop to cover the windows from 6 ns.
 .param f32 = 3.2e9
 .param f36 = 3.6e9
-.param ftop = 7e9
+.param ftop = 8.5e9
 .param ntop = {max(200, ceil(ftop*6.5e-9) + 110)}
 
 * ring node and tap buffer
