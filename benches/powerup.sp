@@ -50,8 +50,11 @@ XDout out_ref out_ref 0 0 sg13_lv_nmos w=12u l=0.3u ng=2
 + ad=2.04p as=2.04p pd=13.02u ps=13.02u
 XGout 0 out_ref 0 0 sg13_lv_nmos w=390u l=0.3u ng=65
 
+* Gear integration and a tight reltol, because trap leaves the measured capacitor currents
+* ringing and both trap and the default reltol stop at an npn13G2 of the bias with 'timestep
+* too small' at a smooth point of some ramps
 .tran 2n {stop} 0 20n uic
-.option method=gear
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1
