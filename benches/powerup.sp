@@ -9,21 +9,21 @@ Bias power-up through a supply ramp
 Vvdd vdd 0 pwl(0 0 {vdd_start + 1n} 0 {vdd_start + 1n + ramp} {vdd})
 Vvcc vcc 0 pwl(0 0 {vcc_start + 1n} 0 {vcc_start + 1n + ramp} {vcc})
 
-* reset levels from kit inverters on vdd
+* reset levels from kit inverters on vdd: bias on, pumps off, vint preset to vref, trim 8
 Vlow low 0 0
 Xinv_bias bias_en low vdd 0 sg13g2_inv_1
-Xinv_preset preset0 low vdd 0 sg13g2_inv_1
-Xinv_trim trim3 low vdd 0 sg13g2_inv_1
+Xinv_preset0 preset0 low vdd 0 sg13g2_inv_1
+Xinv_preset1 preset1 vdd vdd 0 sg13g2_inv_1
+Xinv_trim0 trim0 vdd vdd 0 sg13g2_inv_1
+Xinv_trim1 trim1 vdd vdd 0 sg13g2_inv_1
+Xinv_trim2 trim2 vdd vdd 0 sg13g2_inv_1
+Xinv_trim3 trim3 low vdd 0 sg13g2_inv_1
+Xinv_trim4 trim4 vdd vdd 0 sg13g2_inv_1
+Xinv_up up vdd vdd 0 sg13g2_inv_1
 Xinv_upb upb low vdd 0 sg13g2_inv_1
+Xinv_dn dn vdd vdd 0 sg13g2_inv_1
 Xinv_dnb dnb low vdd 0 sg13g2_inv_1
-Vpreset1 preset1 0 0
-Vtrim0 trim0 0 0
-Vtrim1 trim1 0 0
-Vtrim2 trim2 0 0
-Vtrim4 trim4 0 0
-Vup up 0 0
-Vdn dn 0 0
-Ven en 0 0
+Xinv_en en vdd vdd 0 sg13g2_inv_1
 
 Xbias bias_en iref_pump iref_vco iref_div iref_c2c iref_out vref vlo vhi vcc vdd 0 bias
 
@@ -32,14 +32,15 @@ Vmpump iref_pump pump_iref 0
 Xpump up upb dn dnb en trim0 trim1 trim2 trim3 trim4 vint vprop vref pump_iref vdd 0 pump
 Xfilter vint vprop vref vlo vhi preset0 preset1 vdd 0 filter
 
-* reference diodes of the vcc consumers, with their mirror gates
+* reference diodes of the vcc consumers as drawn in their cells, and one device
+* for the gates that each cell mirrors from it
 Vmvco iref_vco vco_ref 0
 XDvco vco_ref vco_ref 0 0 sg13_lv_nmos w=10u l=1u ng=2
-+ ad=2.04p as=2.04p pd=13.02u ps=13.02u
++ ad=2.55p as=2.55p pd=16.02u ps=16.02u
 XGvco 0 vco_ref 0 0 sg13_lv_nmos w=142u l=1u ng=28
 Vmdiv iref_div div_ref 0
 XDdiv div_ref div_ref 0 0 sg13_lv_nmos w=4u l=0.26u ng=2
-+ ad=0.76p as=1.36p pd=4.76u ps=9.36u
++ ad=0.68p as=1.36p pd=4.68u ps=9.36u
 XGdiv 0 div_ref 0 0 sg13_lv_nmos w=104u l=0.26u ng=52
 Vmc2c iref_c2c c2c_ref 0
 XDc2c c2c_ref c2c_ref 0 0 sg13_lv_nmos w=2u l=0.26u
@@ -47,7 +48,7 @@ XDc2c c2c_ref c2c_ref 0 0 sg13_lv_nmos w=2u l=0.26u
 XGc2c 0 c2c_ref 0 0 sg13_lv_nmos w=4u l=0.26u ng=2
 Vmout iref_out out_ref 0
 XDout out_ref out_ref 0 0 sg13_lv_nmos w=12u l=0.3u ng=2
-+ ad=2.04p as=2.04p pd=13.02u ps=13.02u
++ ad=2.04p as=4.08p pd=12.68u ps=25.36u
 XGout 0 out_ref 0 0 sg13_lv_nmos w=390u l=0.3u ng=65
 
 * Gear integration and a tight reltol, because trap leaves the measured capacitor currents

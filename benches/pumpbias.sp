@@ -57,14 +57,15 @@ XDoff_out off_out off_out 0 0 sg13_lv_nmos w=12u l=0.3u ng=2
 Vrtop rtop vref 10m
 Xfilter fint rtop vref vlo vhi vdd low vdd 0 filter
 
-* reference diodes of the vcc consumers, with their mirror gates
+* reference diodes of the vcc consumers as drawn in their cells, and one device
+* for the gates that each cell mirrors from it
 Vmvco iref_vco vco_ref 0
 XDvco vco_ref vco_ref 0 0 sg13_lv_nmos w=10u l=1u ng=2
-+ ad=2.04p as=2.04p pd=13.02u ps=13.02u
++ ad=2.55p as=2.55p pd=16.02u ps=16.02u
 XGvco 0 vco_ref 0 0 sg13_lv_nmos w=142u l=1u ng=28
 Vmdiv iref_div div_ref 0
 XDdiv div_ref div_ref 0 0 sg13_lv_nmos w=4u l=0.26u ng=2
-+ ad=0.76p as=1.36p pd=4.76u ps=9.36u
++ ad=0.68p as=1.36p pd=4.68u ps=9.36u
 XGdiv 0 div_ref 0 0 sg13_lv_nmos w=104u l=0.26u ng=52
 Vmc2c iref_c2c c2c_ref 0
 XDc2c c2c_ref c2c_ref 0 0 sg13_lv_nmos w=2u l=0.26u
@@ -72,7 +73,7 @@ XDc2c c2c_ref c2c_ref 0 0 sg13_lv_nmos w=2u l=0.26u
 XGc2c 0 c2c_ref 0 0 sg13_lv_nmos w=4u l=0.26u ng=2
 Vmout iref_out out_ref 0
 XDout out_ref out_ref 0 0 sg13_lv_nmos w=12u l=0.3u ng=2
-+ ad=2.04p as=2.04p pd=13.02u ps=13.02u
++ ad=2.04p as=4.08p pd=12.68u ps=25.36u
 XGout 0 out_ref 0 0 sg13_lv_nmos w=390u l=0.3u ng=65
 
 * Gear integration, because trap keeps capacitor currents ringing after each step and stops
