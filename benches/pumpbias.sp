@@ -1,6 +1,8 @@
 Pump currents, bleed and bias outputs over the control range
 
-* supplies ramp up, then each trim code is stepped through DN and UP at seven vint levels
+* supplies and test schedule
+* From 5 us on, vint steps from 0.25 to 0.55 V in seven levels of 0.5 us, with DN asserted
+* for 3.5 us and then UP for 3.5 us. Each trim code takes one DN and one UP staircase.
 .param start=5u
 Vvdd vdd 0 pwl(0 0 2u {vdd})
 Vvcc vcc 0 pwl(0 0 2u {vcc})
@@ -45,13 +47,13 @@ Evint_off vint_off_e 0 vint 0 1
 Vvint_off vint_off vint_off_e 0
 Xpump_off up upb dn dnb low trim0 trim1 trim2 trim3 trim4 vint_off off_vref off_vref off_pump vdd 0 pump
 XDoff_vco off_vco off_vco 0 0 sg13_lv_nmos w=10u l=1u ng=2
-+ ad=2.04p as=2.04p pd=13.02u ps=13.02u
++ ad=2.55p as=2.55p pd=16.02u ps=16.02u
 XDoff_div off_div off_div 0 0 sg13_lv_nmos w=4u l=0.26u ng=2
-+ ad=0.76p as=1.36p pd=4.76u ps=9.36u
++ ad=0.68p as=1.36p pd=4.68u ps=9.36u
 XDoff_c2c off_c2c off_c2c 0 0 sg13_lv_nmos w=2u l=0.26u
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XDoff_out off_out off_out 0 0 sg13_lv_nmos w=12u l=0.3u ng=2
-+ ad=2.04p as=2.04p pd=13.02u ps=13.02u
++ ad=2.04p as=4.08p pd=12.68u ps=25.36u
 
 * filter resistor with 10 mV across it, vint preset to vref
 Vrtop rtop vref 10m
