@@ -66,12 +66,38 @@ def test_phase_error_sign_and_size():
     assert np.allclose(errors, -0.2e-9)
 
 
-def test_phase_error_skips_far_edges_and_fails_on_none():
+def test_phase_error_fails_on_a_dead_fb():
     ref = np.arange(5) * 10e-9
-    times, _ = measure.phase_errors(ref, np.array([20.1e-9, 30.1e-9]))
-    assert np.allclose(times, [20e-9, 30e-9])
     with pytest.raises(measure.MeasurementError):
         measure.phase_errors(ref, np.array([]))
+    with pytest.raises(measure.MeasurementError):
+        measure.phase_errors(ref, np.array([20.1e-9]))
+
+
+def test_phase_error_fails_on_a_missing_fb_edge():
+    ref = np.arange(10) * 10e-9
+    fb = np.delete(ref + 0.1e-9, 6)
+    with pytest.raises(measure.MeasurementError, match="0 fb edges"):
+        measure.phase_errors(ref, fb)
+    times, errors = measure.phase_errors(ref, fb, stop=55e-9)
+    assert times.size == 6 and np.allclose(errors, 0.1e-9)
+
+
+def test_phase_error_fails_on_an_extra_fb_edge():
+    ref = np.arange(10) * 10e-9
+    fb = np.sort(np.append(ref + 0.1e-9, 42e-9))
+    with pytest.raises(measure.MeasurementError, match="2 fb edges"):
+        measure.phase_errors(ref, fb)
+
+
+def test_phase_error_span():
+    # Edges before start may lack fb, as before the divider runs
+    ref = np.arange(10) * 10e-9
+    fb = ref[3:] - 0.2e-9
+    times, errors = measure.phase_errors(ref, fb, start=25e-9)
+    assert np.allclose(times, ref[3:]) and np.allclose(errors, -0.2e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.phase_errors(ref, fb, start=1.0)
 
 
 def test_worst_phase_error_in_both_orders():
@@ -152,3 +178,71 @@ def test_step_error_rejects_missing_curves():
         measure.step_error_pct(times + 1e-6, times, times, times, 1e-9)
     with pytest.raises(measure.MeasurementError):
         measure.step_error_pct(times, times, times, times, 0.0)
+
+
+def test_last_cycles_needs_consecutive_edges():
+    times = np.arange(30) * 10e-9
+    errors = np.arange(30) * 1e-12
+    window_times, window_errors = measure.last_cycles(times, errors, 20)
+    assert window_times[0] == pytest.approx(100e-9) and window_errors[-1] == pytest.approx(29e-12)
+    with pytest.raises(measure.MeasurementError):
+        measure.last_cycles(np.delete(times, 25), np.delete(errors, 25), 20)
+    with pytest.raises(measure.MeasurementError):
+        measure.last_cycles(times[:20], errors[:20], 20)
+
+
+def test_lock_drift_of_a_ramp_in_both_directions():
+    # 1 ps a cycle: the means of edges 0-4 and 15-19 lie 15 ps apart
+    ramp = np.arange(20) * 1e-12
+    assert measure.lock_drift(ramp) == pytest.approx(15e-12)
+    assert measure.lock_drift(-ramp) == pytest.approx(15e-12)
+    assert measure.lock_drift(ramp[::-1] + 30e-12) == pytest.approx(15e-12)
+    assert measure.lock_drift(np.full(20, -27e-12)) == pytest.approx(0.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.lock_drift(ramp[:9])
+    with pytest.raises(measure.MeasurementError):
+        measure.lock_drift(np.append(ramp, np.nan))
+
+
+def test_settled_after_an_exponential_tail():
+    # Tail of 100 ps and 0.5 us: the 20-cycle drift is 100 ps * 0.15/0.5 * exp(-t/0.5 us)
+    times = np.arange(300) * 10e-9
+    errors = 100e-12 * np.exp(-times / 0.5e-6)
+    settled = measure.settled_after(times, errors, 20, 5, 5e-12)
+    expected = 0.5e-6 * math.log(100 * (1 - math.exp(-150 / 500)) / 5) + 190e-9
+    assert settled == pytest.approx(expected, abs=15e-9)
+    assert measure.settled_after(times, errors, 20, 5, 0.01e-12) is None
+    assert measure.settled_after(times, np.zeros(300), 20, 5, 5e-12) == pytest.approx(190e-9)
+
+
+def test_high_time_of_pulses():
+    time = np.linspace(0, 100e-9, 100001)
+    up = np.where((time % 10e-9) < 0.3e-9, 1.2, 0.0)
+    assert measure.high_time(time, up, 0.6, 0.0, 100e-9) == pytest.approx(3e-9, rel=0.02)
+    assert measure.high_time(time, up, 0.6, 0.0, 50e-9) == pytest.approx(1.5e-9, rel=0.02)
+    with pytest.raises(measure.MeasurementError):
+        measure.high_time(time, up, 0.6, 0.0, 200e-9)
+
+
+def test_correction_of_the_right_sign():
+    falling = np.array([100, 80, 60, 45]) * 1e-12
+    measure.check_correction(falling, 0.3e-9, 1e-3, 2e-3)
+    measure.check_correction(-falling, -0.3e-9, -1e-3, -2e-3)
+
+
+def test_correction_of_the_wrong_sign_fails():
+    falling = np.array([100, 80, 60, 45]) * 1e-12
+    cases = [
+        (falling, -0.3e-9, 1e-3, 2e-3),     # detector gives DN for a late fb
+        (falling, 0.3e-9, -1e-3, 2e-3),     # vint falls on UP
+        (falling, 0.3e-9, 1e-3, -2e-3),     # vprop below vref on UP
+        (falling[::-1], 0.3e-9, 1e-3, 2e-3),  # error grows
+        (-falling, 0.3e-9, 1e-3, 2e-3),     # UP for an early fb
+    ]
+    for case in cases:
+        with pytest.raises(measure.MeasurementError):
+            measure.check_correction(*case)
+    with pytest.raises(measure.MeasurementError):
+        measure.check_correction(falling, float("nan"), 1e-3, 2e-3)
+    with pytest.raises(measure.MeasurementError):
+        measure.check_correction(falling[:2], 0.3e-9, 1e-3, 2e-3)

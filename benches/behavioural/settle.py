@@ -34,7 +34,7 @@ def main():
     time, ref, fb = data[:, 0], data[:, 1], data[:, 2]
     ref_edges = measure.crossings(time, ref, 0.5, "rise")
     fb_edges = measure.crossings(time, fb, 0.5, "rise")
-    ref_times, errors = measure.phase_errors(ref_edges, fb_edges)
+    ref_times, errors = measure.phase_errors(ref_edges, fb_edges, stop=time[-1] - 5e-9)
 
     # Compare with the linear model
     model = plan_loop().phase_step(STEP, ref_times - ref_times[0])

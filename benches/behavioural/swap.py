@@ -83,9 +83,7 @@ def main():
     data = spice.read_wrdata(spice.work_dir() / "swap.dat", ["ref", "fb", "vint", "vprop"])
     ref_edges = measure.crossings(data["time"], data["ref"], vdd / 2, "rise")
     fb_edges = measure.crossings(data["time"], data["fb"], vdd / 2, "rise")
-    times, errors = measure.phase_errors(ref_edges, fb_edges)
-    keep = times > ENABLE_AT
-    times, errors = times[keep], errors[keep]
+    times, errors = measure.phase_errors(ref_edges, fb_edges, ENABLE_AT, data["time"][-1] - 0.5 / F_REF)
     start = times[0]
     model = plan_loop().phase_step(errors[0], times - start)
     gap = measure.step_error_pct(times - start, errors, times - start, model, errors[0])

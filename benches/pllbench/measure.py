@@ -52,25 +52,35 @@ def differential_frequency(time, positive, negative, skip=2):
     return frequency(time, positive - negative, 0.0, skip)
 
 
-def phase_errors(ref_edges, fb_edges):
-    """Pair each reference edge with the nearest feedback edge; return t_ref and t_fb - t_ref."""
+def phase_errors(ref_edges, fb_edges, start=None, stop=None):
+    """Pair every reference edge from start to stop with its fb edge; return t_ref and t_fb - t_ref.
+
+    Each reference edge in the span must have exactly one fb edge within half a period.
+    A missing fb edge (a stalled divider) or a second one (a divider that counts short)
+    fails instead of being dropped.
+    """
     ref_edges = np.asarray(ref_edges, dtype=float)
     fb_edges = np.asarray(fb_edges, dtype=float)
-    if ref_edges.size < 2 or fb_edges.size < 2:
-        raise MeasurementError("need two edges or more on each input")
+    if ref_edges.size < 2:
+        raise MeasurementError("need two reference edges or more")
+    if not (np.all(np.isfinite(ref_edges)) and np.all(np.isfinite(fb_edges))):
+        raise MeasurementError("edge times must be finite")
     period = np.median(np.diff(ref_edges))
-    nearest = np.searchsorted(fb_edges, ref_edges)
-    times, errors = [], []
-    for ref_time, index in zip(ref_edges, nearest):
-        candidates = [fb_edges[i] for i in (index - 1, index) if 0 <= i < fb_edges.size]
-        best = min(candidates, key=lambda t: abs(t - ref_time))
-        # An edge further than half a period away belongs to another cycle
-        if abs(best - ref_time) < 0.5 * period:
-            times.append(ref_time)
-            errors.append(best - ref_time)
-    if not times:
-        raise MeasurementError("no feedback edge lies within half a period of a reference edge")
-    return np.array(times), np.array(errors)
+    chosen = ref_edges
+    if start is not None:
+        chosen = chosen[chosen >= start]
+    if stop is not None:
+        chosen = chosen[chosen <= stop]
+    if chosen.size == 0:
+        raise MeasurementError("no reference edge in the judged span")
+    errors = []
+    for ref_time in chosen:
+        near = fb_edges[np.abs(fb_edges - ref_time) < 0.5 * period]
+        if near.size != 1:
+            raise MeasurementError(f"{near.size} fb edges within half a period of the reference edge at "
+                                   f"{ref_time * 1e9:.3f} ns, not one")
+        errors.append(near[0] - ref_time)
+    return chosen, np.array(errors)
 
 
 def worst_phase_error(ref_times, errors, start):
@@ -150,3 +160,79 @@ def step_error_pct(ref_times, measured, model_times, model, step):
         raise MeasurementError("model curve does not span the measured edges")
     predicted = np.interp(ref_times, model_times, model)
     return float(np.max(np.abs(measured - predicted)) / abs(step) * 100.0)
+
+
+def last_cycles(ref_times, errors, cycles):
+    """Return the last cycles edges, which must follow one another a reference period apart."""
+    ref_times = np.asarray(ref_times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if ref_times.shape != errors.shape or ref_times.size < cycles + 1:
+        raise MeasurementError(f"need more than {cycles} paired edges, got {ref_times.size}")
+    period = np.median(np.diff(ref_times))
+    gaps = np.diff(ref_times[-cycles:])
+    if np.any(np.abs(gaps - period) > 0.1 * period):
+        raise MeasurementError("the judged edges are not one reference period apart")
+    return ref_times[-cycles:], errors[-cycles:]
+
+
+def lock_drift(errors, edges=5):
+    """Return |mean of the last edges - mean of the first edges| of a judged window."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2 * edges or not np.all(np.isfinite(errors)):
+        raise MeasurementError(f"need {2 * edges} finite errors or more in the window")
+    return float(abs(np.mean(errors[-edges:]) - np.mean(errors[:edges])))
+
+
+def settled_after(ref_times, errors, cycles, edges, limit):
+    """Return the end of the first window after which every window's drift stays within limit.
+
+    Windows of cycles edges slide one edge at a time.  The result is the time of the last
+    edge of that first window, or None when the last window still drifts too much.
+    """
+    ref_times = np.asarray(ref_times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if ref_times.shape != errors.shape or ref_times.size < cycles:
+        raise MeasurementError(f"need {cycles} paired edges or more, got {ref_times.size}")
+    drifts = np.array([lock_drift(errors[k - cycles:k], edges) for k in range(cycles, errors.size + 1)])
+    over = np.nonzero(drifts > limit)[0]
+    if over.size == 0:
+        return float(ref_times[cycles - 1])
+    if over[-1] == drifts.size - 1:
+        return None
+    return float(ref_times[over[-1] + cycles])
+
+
+def high_time(time, values, level, start, stop):
+    """Return how long values stay above level between start and stop."""
+    time, values = _checked(time, values)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasurementError("the span lies outside the waveform")
+    grid = np.linspace(start, stop, int(math.ceil((stop - start) / 1e-12)) + 1)
+    above = np.interp(grid, time, values) > level
+    return float(np.count_nonzero(above[:-1]) * (grid[1] - grid[0]))
+
+
+def check_correction(errors, up_minus_dn, vint_change, vprop_offset):
+    """Fail unless the loop corrects its phase error in the right direction.
+
+    A positive error (fb late) must give more UP than DN, which must raise vint and hold
+    vprop above vref; the error must then shrink.  up_minus_dn is the net UP time,
+    vprop_offset the mean of vprop - vref over the same cycles.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 3 or not np.all(np.isfinite(errors)):
+        raise MeasurementError("need three finite errors or more")
+    values = (up_minus_dn, vint_change, vprop_offset)
+    if not all(math.isfinite(v) for v in values):
+        raise MeasurementError("correction figures must be finite")
+    if errors[0] == 0 or up_minus_dn == 0:
+        raise MeasurementError("no phase error or no net pump time to judge the sign by")
+    sign = math.copysign(1.0, errors[0])
+    if math.copysign(1.0, up_minus_dn) != sign:
+        raise MeasurementError(f"error {errors[0] * 1e12:.1f} ps but net UP time {up_minus_dn * 1e12:.1f} ps")
+    if vint_change * sign <= 0 or vprop_offset * sign <= 0:
+        raise MeasurementError(f"net UP time {up_minus_dn * 1e12:.1f} ps but vint moved "
+                               f"{vint_change * 1e3:.3f} mV and vprop sat {vprop_offset * 1e3:.3f} mV from vref")
+    if abs(errors[-1]) >= abs(errors[0]):
+        raise MeasurementError(f"error went from {errors[0] * 1e12:.1f} ps to {errors[-1] * 1e12:.1f} ps, "
+                               "not toward zero")
