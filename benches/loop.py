@@ -28,6 +28,7 @@ DRIFT_LIMIT = 5e-12
 SETTLE_STEP = 0.3e-9
 SETTLE_STOP = 1.6e-6
 SETTLE_MAX_STEP = 25e-12
+WHOLE_STOP = 1.0e-6
 
 # Ten cycles on transistors, started in lock
 CHECK_STEP = 0.1e-9
@@ -186,7 +187,29 @@ def paired_edges(data, vdd, start):
     return measure.phase_errors(ref_edges, fb_edges, start, data["time"][-1] - 0.5 / F_REF)
 
 
-def settling_run(vdd, vcc, operating, measured, model, stop):
+def judge(data, vdd, enable_at, operating, model, drift):
+    """Return the lock figures of a closed run from its first judged edge to its end."""
+    ref_times, errors = paired_edges(data, vdd, enable_at)
+    _, window = measure.last_cycles(ref_times, errors, WINDOW_CYCLES)
+    settled = measure.settled_after(ref_times, errors, WINDOW_CYCLES, DRIFT_EDGES, DRIFT_LIMIT)
+
+    # Ripple at the reference through both ring inputs
+    ripple_int = measure.tone(data["time"], data["vint"], F_REF, WINDOW_CYCLES)
+    ripple_prop = measure.tone(data["time"], data["vprop"], F_REF, WINDOW_CYCLES)
+    deviation = abs(operating["k_int"] * ripple_int + operating["k_prop"] * ripple_prop)
+
+    # Model from the first judged edge with the measured start error and drift
+    start = ref_times[0]
+    model_times = np.linspace(0.0, ref_times[-1] - start, 4001)
+    model_error = model.phase_response(errors[0], drift, model_times)
+    step_error = measure.step_error_pct(ref_times - start, errors, model_times, model_error, errors[0])
+
+    return dict(ref_times=ref_times, errors=errors, model_times=model_times + start, model=model_error,
+                phase_error=float(np.max(np.abs(window))), drift=measure.lock_drift(window, DRIFT_EDGES),
+                spur=measure.spur_dbc(deviation, F_REF), step_error=step_error, settled=settled)
+
+
+def settling_run(vdd, vcc, operating, model, stop):
     """Settle a phase step with transistor pfd, pumps, filter and bias around the fitted ring."""
     ring = fitted.Ring(operating, RATIO)
     log(f"settling run: fitted ring {ring.k_int / 1e9:.3f} GHz/V on vint, curvature "
@@ -198,28 +221,46 @@ def settling_run(vdd, vcc, operating, measured, model, stop):
         return fitted.run(vdd, vcc, ring, TRIM_RESET, SETTLE_STEP, stop, SETTLE_MAX_STEP, options)
 
     data = run_converging(run_once, "settle", dict(preset=ring.preset))
-    enable_at = fitted.ENABLE_AT
     log(f"settling run took {cpu_seconds() - started:.0f} CPU-s")
+    return judge(data, vdd, fitted.ENABLE_AT, operating, model, 0.0)
 
-    ref_times, errors = paired_edges(data, vdd, enable_at)
-    window_times, window = measure.last_cycles(ref_times, errors, WINDOW_CYCLES)
-    settled = measure.settled_after(ref_times, errors, WINDOW_CYCLES, DRIFT_EDGES, DRIFT_LIMIT)
 
-    # Ripple at the reference through both ring inputs
-    ripple_int = measure.tone(data["time"], data["vint"], F_REF, WINDOW_CYCLES)
-    ripple_prop = measure.tone(data["time"], data["vprop"], F_REF, WINDOW_CYCLES)
-    deviation = abs(operating["k_int"] * ripple_int + operating["k_prop"] * ripple_prop)
+def closed_timing(fb_free, step, stop=None, cycles=None):
+    """Return the reference delay, enable time and stop of a closed run after a free run.
 
-    # Model from the first judged edge with the measured start error
-    start = ref_times[0]
-    model_times = np.linspace(0.0, ref_times[-1] - start, 4001)
-    model_error = model.phase_response(errors[0], 0.0, model_times)
-    step_error = measure.step_error_pct(ref_times - start, errors, model_times, model_error, errors[0])
+    Reference edges lead a free-running fb edge by the step.  They start before it, so
+    the detector cycles normally while the pumps are off, and the pumps are enabled
+    mid-cycle before the first judged edge.
+    """
+    later = fb_free[fb_free >= 12e-9]
+    if later.size == 0:
+        raise measure.MeasurementError("no free-running fb edge after 12 ns")
+    first_fb = float(later[0])
+    driver_delay = 70e-12
+    ref_delay = (first_fb - step - driver_delay) % (1 / F_REF)
+    enable_at = first_fb + 4e-9 - 1 / F_REF
+    if cycles is not None:
+        stop = first_fb + (cycles - 0.5) / F_REF
+    return ref_delay, enable_at, stop
 
-    return dict(ref_times=ref_times, errors=errors, model_times=model_times + start, model=model_error,
-                phase_error=float(np.max(np.abs(window))), drift=measure.lock_drift(window, DRIFT_EDGES),
-                spur=measure.spur_dbc(deviation, F_REF), step_error=step_error, settled=settled,
-                lead=enable_at, final_vint=float(data["vint"][-1]))
+
+def whole_run(vdd, vcc, operating, model, stop):
+    """Settle a phase step on the whole transistor loop."""
+    started = cpu_seconds()
+    fb_free, drift = trim_preset(vdd, vcc, operating)
+    ref_delay, enable_at, stop = closed_timing(fb_free, SETTLE_STEP, stop)
+    log(f"whole transistor settling run to {stop * 1e6:.2f} us, {SETTLE_STEP * 1e9:.2f} ns step")
+    data = transistor_run(vdd, vcc, operating, stop, "loop_whole", ref_delay, enable_at)
+    log(f"whole transistor settling run took {cpu_seconds() - started:.0f} CPU-s with its free runs")
+    result = judge(data, vdd, enable_at, operating, model, drift)
+    result["power"] = supply_power(data, vdd, vcc, data["time"][-1] - WINDOW_CYCLES / F_REF)
+    return result
+
+
+def supply_power(data, vdd, vcc, start):
+    time = data["time"]
+    return sum(measure.average_power(time, np.full_like(time, supply), data[current], start)
+               for supply, current in ((vdd, "ivdd"), (vcc, "ivcc"), (vcc, "ivcc_out")))
 
 
 def check_run(vdd, vcc, operating):
@@ -227,15 +268,7 @@ def check_run(vdd, vcc, operating):
     started = cpu_seconds()
     fb_free, drift = trim_preset(vdd, vcc, operating)
     free_cpu = cpu_seconds() - started
-
-    # Reference edges lead a free-running fb edge by the step.  They start before it, so
-    # the detector cycles normally while the pumps are off, and the pumps are enabled
-    # mid-cycle before the first judged edge.
-    first_fb = float(fb_free[fb_free >= 12e-9][0])
-    driver_delay = 70e-12
-    ref_delay = (first_fb - CHECK_STEP - driver_delay) % (1 / F_REF)
-    enable_at = first_fb + 4e-9 - 1 / F_REF
-    stop = first_fb + (CHECK_CYCLES - 0.5) / F_REF
+    ref_delay, enable_at, stop = closed_timing(fb_free, CHECK_STEP, cycles=CHECK_CYCLES)
     log(f"ten-cycle run to {stop * 1e9:.1f} ns, {CHECK_STEP * 1e9:.2f} ns error")
     started = cpu_seconds()
     data = transistor_run(vdd, vcc, operating, stop, "loop_check", ref_delay, enable_at)
@@ -258,17 +291,33 @@ def check_run(vdd, vcc, operating):
         f"vprop {vprop_offset * 1e3:.3f} mV from vref")
     measure.check_correction(errors, up - dn, vint_change, vprop_offset)
 
-    power_start = time[-1] - POWER_CYCLES / F_REF
-    power = sum(measure.average_power(time, np.full_like(time, supply), data[current], power_start)
-                for supply, current in ((vdd, "ivdd"), (vcc, "ivcc"), (vcc, "ivcc_out")))
+    power = supply_power(data, vdd, vcc, time[-1] - POWER_CYCLES / F_REF)
     return dict(ref_times=ref_times, errors=errors, power=power, drift=drift, free_cpu=free_cpu,
-                cpu_per_s=run_cpu / stop, lead=enable_at)
+                cpu_per_s=run_cpu / stop)
+
+
+def print_figures(operating, measured, bandwidth, peaking, settle):
+    print(f"band = {operating['band']}")
+    print(f"vint_preset_v = {operating['preset']:.4f}")
+    print(f"kvco_int_ghz_per_v = {operating['k_int'] / 1e9:.4f}")
+    print(f"kvco_prop_ghz_per_v = {operating['k_prop'] / 1e9:.4f}")
+    print(f"i_int_ua = {measured['i_int'] * 1e6:.3f}")
+    print(f"i_prop_ua = {measured['i_prop'] * 1e6:.3f}")
+    print(f"model_bandwidth_mhz = {bandwidth / 1e6:.3f}")
+    print(f"model_peaking_db = {peaking:.3f}")
+    print(f"phase_error_ps = {settle['phase_error'] * 1e12:.2f}")
+    print(f"lock_drift_ps = {settle['drift'] * 1e12:.2f}")
+    print(f"step_error_pct = {settle['step_error']:.2f}")
+    print(f"spur_dbc = {settle['spur']:.2f}")
+    if settle["settled"] is not None:
+        print(f"settled_us = {settle['settled'] * 1e6:.3f}")
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--mode", choices=["loop"], default="loop")
-    parser.add_argument("--stop", type=float, default=SETTLE_STOP, help="length of the settling run (s)")
+    parser.add_argument("--settling", choices=["behavioural", "transistor"], default="behavioural")
+    parser.add_argument("--stop", type=float, help="length of the settling run (s)")
     args = parser.parse_args()
 
     vdd, vcc = corner.supplies()
@@ -282,7 +331,19 @@ def main():
     log(f"model: bandwidth {bandwidth / 1e6:.2f} MHz, peaking {peaking:.2f} dB, zero {model.zero_hz() / 1e6:.3f} MHz")
     log(f"block measurements took {blocks_cpu:.0f} CPU-s")
 
-    settle = settling_run(vdd, vcc, dict(operating), measured, model, args.stop)
+    if args.settling == "transistor":
+        settle = whole_run(vdd, vcc, operating, model, args.stop or WHOLE_STOP)
+        record = dict(ref_times=settle["ref_times"].tolist(), errors=settle["errors"].tolist(),
+                      model_times=settle["model_times"].tolist(), model=settle["model"].tolist(),
+                      band=operating["band"], preset=operating["preset"], corner=corner.name())
+        (spice.work_dir() / "loop_result.json").write_text(json.dumps(record))
+        log("every figure from the whole transistor settling run")
+        print_figures(operating, measured, bandwidth, peaking, settle)
+        print(f"power_mw = {settle['power'] * 1e3:.3f}")
+        print(f"cpu_s = {cpu_seconds():.0f}")
+        return
+
+    settle = settling_run(vdd, vcc, dict(operating), model, args.stop or SETTLE_STOP)
     check = check_run(vdd, vcc, operating)
 
     # Whole transistor loop as long as the settling run needed
@@ -295,7 +356,7 @@ def main():
         log(f"that is over {WHOLE_RUN_LIMIT / 60:.0f} minutes, so the settling run and the ten-cycle run serve")
     else:
         log(f"note: that is within {WHOLE_RUN_LIMIT / 60:.0f} minutes, where the specification asks for the "
-            "whole transistor run")
+            "whole transistor run (--settling transistor)")
 
     record = dict(ref_times=settle["ref_times"].tolist(), errors=settle["errors"].tolist(),
                   model_times=settle["model_times"].tolist(), model=settle["model"].tolist(),
@@ -307,24 +368,11 @@ def main():
     for name in ("phase_error_ps", "lock_drift_ps", "step_error_pct", "spur_dbc"):
         log(f"{name} {settling}")
     log("power_mw and first_error_ps from the ten-cycle run, whole transistor loop")
-    print(f"band = {operating['band']}")
-    print(f"vint_preset_v = {operating['preset']:.4f}")
-    print(f"kvco_int_ghz_per_v = {operating['k_int'] / 1e9:.4f}")
-    print(f"kvco_prop_ghz_per_v = {operating['k_prop'] / 1e9:.4f}")
-    print(f"i_int_ua = {measured['i_int'] * 1e6:.3f}")
-    print(f"i_prop_ua = {measured['i_prop'] * 1e6:.3f}")
-    print(f"model_bandwidth_mhz = {bandwidth / 1e6:.3f}")
-    print(f"model_peaking_db = {peaking:.3f}")
-    print(f"phase_error_ps = {settle['phase_error'] * 1e12:.2f}")
-    print(f"lock_drift_ps = {settle['drift'] * 1e12:.2f}")
-    print(f"step_error_pct = {settle['step_error']:.2f}")
-    print(f"spur_dbc = {settle['spur']:.2f}")
-    print(f"settled_us = {settle['settled'] * 1e6:.3f}")
+    print_figures(operating, measured, bandwidth, peaking, settle)
     print(f"first_error_ps = {check['errors'][0] * 1e12:.1f}")
     print(f"power_mw = {check['power'] * 1e3:.3f}")
     print(f"whole_run_cpu_estimate_s = {whole_estimate:.0f}")
     print(f"cpu_s = {cpu_seconds():.0f}")
-
 
 if __name__ == "__main__":
     cli.guarded(main, "loop")

@@ -29,8 +29,15 @@ def test_plot_of_both_runs(tmp_path):
     assert result.returncode == 0 and target.stat().st_size > 1000
 
 
-def test_plot_fails_without_the_ten_cycle_run(tmp_path):
+def test_plot_of_a_whole_transistor_run(tmp_path):
     content = record()
-    del content["check_errors"]
+    del content["check_times"], content["check_errors"]
+    result, target = run(tmp_path, content)
+    assert result.returncode == 0 and target.stat().st_size > 1000
+
+
+def test_plot_fails_without_the_model(tmp_path):
+    content = record()
+    del content["model"]
     result, target = run(tmp_path, content)
     assert result.returncode != 0 and not target.exists()
