@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 from behavioural import fitted  # noqa: E402
 from loopmodel import Loop  # noqa: E402
-from pllbench import blocks, cli, corner, measure, spice, stimulus  # noqa: E402
+from pllbench import blocks, cli, corner, measure, seed, spice, stimulus  # noqa: E402
 
 F_REF = 100e6
 RATIO = 32
@@ -94,8 +94,9 @@ def loop_deck(vdd, vcc, operating, stop, options, ref_delay=None, enable_at=None
                " i(vvdd) i(vvcc) i(vvcc_out)")
     deck += ("Xpll ref clk_outp clk_outn fb chk win winclr en bias_en gate_en preset0 preset1"
              " trim0 trim1 trim2 trim3 trim4 band0 band1 band2 band3 ratio0 ratio1 vcc vcc_out vdd 0 pll\n"
-             "Cfabp clk_outp 0 100f\nCfabn clk_outn 0 100f\n"
-             f".ic v(xpll.vint)={operating['preset']} v(xpll.vprop)={operating['vref']}\n"
+             "Cfabp clk_outp 0 100f\nCfabn clk_outn 0 100f\n")
+    deck += seed.loop_nodeset(vdd, vcc, operating, 2, TRIM_RESET)
+    deck += (f".ic v(xpll.vint)={operating['preset']} v(xpll.vprop)={operating['vref']}\n"
              f".nodeset v(xpll.vint)={operating['preset']} v(xpll.vprop)={operating['vref']}\n"
              f".options {options}\n"
              ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"

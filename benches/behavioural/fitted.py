@@ -1,11 +1,12 @@
 """Settling loop with a fitted behavioural ring and dividers."""
 
+import functools
 import math
 
 import numpy as np
 
 from behavioural.swap import TRANSISTOR_PUMP
-from pllbench import measure, spice, stimulus
+from pllbench import measure, seed, spice, stimulus
 
 F_REF = 100e6
 
@@ -62,6 +63,16 @@ class Ring:
         return text
 
 
+@functools.lru_cache
+def nodeset(vdd, vcc, preset, trim):
+    """Return node sets from the operating points of the bias and of the detector, pumps and filter."""
+    bias = seed.bias_block(vdd, vcc, name="settle_seed_bias")
+    bias_values = seed.solve(bias)
+    currents, levels = seed.bias_currents(bias_values), seed.bias_levels(bias_values)
+    detector = seed.detector_block(vdd, vcc, currents, levels, preset, trim, 0.0, vdd, name="settle_seed_detector")
+    return seed.nodeset_lines(seed.merge([(bias, bias_values), (detector, seed.solve(detector))]))
+
+
 def deck(vdd, vcc, ring, trim, ref_delay, fb_first, enable_at, stop, max_step, options):
     text = spice.deck_head("Settling loop, transistor pfd, pumps, filter and bias, fitted behavioural ring")
     text += stimulus.supplies(vdd, vcc)
@@ -75,6 +86,7 @@ def deck(vdd, vcc, ring, trim, ref_delay, fb_first, enable_at, stop, max_step, o
     text += "Xpfd ref fb winclr up upb dn dnb win vdd 0 pfd\n"
     text += TRANSISTOR_PUMP
     text += ring.lines(vdd, fb_first)
+    text += nodeset(vdd, vcc, ring.preset, trim)
 
     # Hold vprop at vref too: with vint alone held the bias does not reach its operating point
     text += (f".ic v(vint)={ring.preset} v(vprop)={ring.vref} v(dphase)=0\n"
