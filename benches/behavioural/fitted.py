@@ -6,12 +6,12 @@ import math
 import numpy as np
 
 from behavioural.swap import TRANSISTOR_PUMP
-from pllbench import measure, seed, spice, stimulus
+from pllbench import blocks, measure, seed, spice, stimulus
 
 F_REF = 100e6
 
 # Ring bench points of the chosen band's tuning curve
-CURVE_VINTS = (0.3, 0.4, 0.5)
+CURVE_VINTS = (blocks.VINT_LOW, 0.4, blocks.VINT_HIGH)
 
 # Edge steepness of the behavioural fb source, about 50 ps from 10 to 90%
 SHARPNESS = 70
@@ -25,7 +25,11 @@ GM_INPUT = 40e-15
 
 
 class Ring:
-    """Ring and dividers as one phase integrator, fitted to the blocks at one corner."""
+    """Ring and dividers as one phase integrator, fitted to the blocks at one corner.
+
+    The delay from the ring to fb is left out.  It is under 1 ns and costs about half
+    a degree of phase at the 2.9 MHz crossover.
+    """
 
     def __init__(self, operating, ratio):
         fit = np.polyfit(CURVE_VINTS, operating["curve"], 2)
@@ -40,13 +44,9 @@ class Ring:
         if abs(self.offset) > 1e-6 * self.target:
             raise measure.MeasurementError(f"the fitted curve misses the target by {self.offset:.0f} Hz at the preset")
 
-    def frequency(self, vint, vprop_offset):
-        x = vint - self.preset
-        return self.target + self.k_int * x + self.curvature * x * x + self.k_prop * vprop_offset
-
     def lines(self, vdd, first_edge):
         """Return the phase integrator and the fb driver, with fb rising first at first_edge."""
-        x = f"(v(vint) - {self.preset:.6f})"
+        x = f"(v(vint) - {self.preset:.9f})"
         deviation = (f"{self.k_int:.6e} * {x} + {self.curvature:.6e} * {x} * {x}"
                      f" + {self.k_prop:.6e} * (v(vprop) - v(vref))")
 
