@@ -24,7 +24,8 @@ WINDOW_CYCLES = 20
 DRIFT_EDGES = 5
 DRIFT_LIMIT = 5e-12
 
-# Settling run
+# Settling runs.  A 25 ps step limit keeps every edge within 3 ps of a 10 ps run at less
+# than half its CPU, because no ring runs in the behavioural deck.
 SETTLE_STEP = 0.3e-9
 SETTLE_STOP = 1.6e-6
 SETTLE_MAX_STEP = 25e-12
@@ -35,7 +36,9 @@ CHECK_STEP = 0.1e-9
 CHECK_CYCLES = 10
 POWER_CYCLES = 5
 
-# About 31 steps a ring cycle at 3.2 GHz; 6.25 ps would take 40 minutes a corner
+# About 31 steps a ring cycle at 3.2 GHz; 6.25 ps would take 40 minutes a corner.  KLU is
+# not used.  It reaches the seeded operating point, but device evaluation takes about 85% of
+# the time, and 30 ns of the loop took 81 CPU-s with KLU against 79 s without.
 MAX_STEP = 10e-12
 
 # Whole transistor settling run allowed by the specification, CPU seconds a corner
