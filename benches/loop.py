@@ -123,8 +123,10 @@ def run_converging(run_once, name, operating):
         try:
             data = run_once(options)
             check_preset(data, operating["preset"])
+        except seed.SeedError:
+            raise
         except spice.SimulationError as error:
-            if "op failed" not in str(error) and "preset" not in str(error):
+            if not any(sign in str(error) for sign in ("op failed", "initial timepoint", "preset")):
                 raise
             log(f"no usable operating point with .options {options}: {str(error)[:80]}")
             continue
