@@ -193,7 +193,7 @@ def paired_edges(data, vdd, start):
     return measure.phase_errors(ref_edges, fb_edges, start, data["time"][-1] - 0.5 / F_REF)
 
 
-def judge(data, vdd, enable_at, operating, model, drift):
+def judge(data, vdd, enable_at, operating, model, frequency_error):
     """Return the lock figures of a closed run from its first judged edge to its end."""
     ref_times, errors = paired_edges(data, vdd, enable_at)
     _, window = measure.last_cycles(ref_times, errors, WINDOW_CYCLES)
@@ -204,10 +204,10 @@ def judge(data, vdd, enable_at, operating, model, drift):
     ripple_prop = measure.tone(data["time"], data["vprop"], F_REF, WINDOW_CYCLES)
     deviation = abs(operating["k_int"] * ripple_int + operating["k_prop"] * ripple_prop)
 
-    # Model from the first judged edge with the measured start error and drift
+    # Model from the first judged edge with the measured start error and frequency error
     start = ref_times[0]
     model_times = np.linspace(0.0, ref_times[-1] - start, 4001)
-    model_error = model.phase_response(errors[0], drift, model_times)
+    model_error = model.phase_response(errors[0], frequency_error, model_times)
     step_error = measure.step_error_pct(ref_times - start, errors, model_times, model_error, errors[0])
 
     return dict(ref_times=ref_times, errors=errors, model_times=model_times + start, model=model_error,
@@ -253,12 +253,12 @@ def closed_timing(fb_free, step, stop=None, cycles=None):
 def whole_run(vdd, vcc, operating, model, stop):
     """Settle a phase step on the whole transistor loop."""
     started = cpu_seconds()
-    fb_free, drift = trim_preset(vdd, vcc, operating)
+    fb_free, frequency_error = trim_preset(vdd, vcc, operating)
     ref_delay, enable_at, stop = closed_timing(fb_free, SETTLE_STEP, stop)
     log(f"whole transistor settling run to {stop * 1e6:.2f} us, {SETTLE_STEP * 1e9:.2f} ns step")
     data = transistor_run(vdd, vcc, operating, stop, "loop_whole", ref_delay, enable_at)
     log(f"whole transistor settling run took {cpu_seconds() - started:.0f} CPU-s with its free runs")
-    result = judge(data, vdd, enable_at, operating, model, drift)
+    result = judge(data, vdd, enable_at, operating, model, frequency_error)
     result["power"] = supply_power(data, vdd, vcc, data["time"][-1] - WINDOW_CYCLES / F_REF)
     return result
 
@@ -272,7 +272,7 @@ def supply_power(data, vdd, vcc, start):
 def check_run(vdd, vcc, operating):
     """Run ten reference cycles on the whole transistor loop, started in lock with a small error."""
     started = cpu_seconds()
-    fb_free, drift = trim_preset(vdd, vcc, operating)
+    fb_free, _ = trim_preset(vdd, vcc, operating)
     free_cpu = cpu_seconds() - started
     ref_delay, enable_at, stop = closed_timing(fb_free, CHECK_STEP, cycles=CHECK_CYCLES)
     log(f"ten-cycle run to {stop * 1e9:.1f} ns, {CHECK_STEP * 1e9:.2f} ns error")
@@ -298,7 +298,7 @@ def check_run(vdd, vcc, operating):
     measure.check_correction(errors, up - dn, vint_change, vprop_offset)
 
     power = supply_power(data, vdd, vcc, time[-1] - POWER_CYCLES / F_REF)
-    return dict(ref_times=ref_times, errors=errors, power=power, drift=drift, free_cpu=free_cpu,
+    return dict(ref_times=ref_times, errors=errors, power=power, free_cpu=free_cpu,
                 cpu_per_s=run_cpu / stop)
 
 
