@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 from loopmodel import Loop  # noqa: E402
-from pllbench import blocks, cli, corner, measure, spice, stimulus  # noqa: E402
+from pllbench import blocks, cli, corner, measure, seed, spice, stimulus  # noqa: E402
 
 F_REF = 100e6
 RATIO = 32
@@ -56,10 +56,10 @@ def loop_deck(vdd, vcc, operating, stop, options, ref_delay=None, enable_at=None
     deck = spice.deck_head("Closed fabric clock loop", [ROOT / "analog" / "pll.spice"])
     deck += stimulus.supplies(vdd, vcc)
 
-    # Power the output buffer up after the operating point: its latches on coupled
-    # clocks give the whole loop an operating point that does not converge.  The
-    # ring needs no kick here, and a kick with the preset on vint stops convergence.
-    deck += f"Vvcc_out vcc_out 0 pwl(0 0 0.1n 0 1.1n {vcc})\n"
+    # Keep the output buffer powered from the start. Unpowered, its input pair has both
+    # junctions forward biased by the ring taps and the first time step fails at fast.
+    # The ring needs no kick here, and a kick with the preset on vint stops convergence.
+    deck += f"Vvcc_out vcc_out 0 {vcc}\n"
     if ref_delay is None:
         ref_delay = enable_at = stop + 1 / F_REF
     deck += stimulus.clock_driver("ref", "ref", vdd, ref_delay, 1 / F_REF)
@@ -74,8 +74,9 @@ def loop_deck(vdd, vcc, operating, stop, options, ref_delay=None, enable_at=None
     deck += stimulus.code_inputs("ratio", "ratio", 2, 2, vdd)
     deck += ("Xpll ref clk_outp clk_outn fb chk win winclr en bias_en gate_en preset0 preset1"
              " trim0 trim1 trim2 trim3 trim4 band0 band1 band2 band3 ratio0 ratio1 vcc vcc_out vdd 0 pll\n"
-             "Cfabp clk_outp 0 100f\nCfabn clk_outn 0 100f\n"
-             f".ic v(xpll.vint)={operating['preset']} v(xpll.vprop)={operating['vref']}\n"
+             "Cfabp clk_outp 0 100f\nCfabn clk_outn 0 100f\n")
+    deck += seed.loop_nodeset(vdd, vcc, operating, 2, TRIM_RESET)
+    deck += (f".ic v(xpll.vint)={operating['preset']} v(xpll.vprop)={operating['vref']}\n"
              f".nodeset v(xpll.vint)={operating['preset']} v(xpll.vprop)={operating['vref']}\n"
              f".options {options}\n"
              ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"

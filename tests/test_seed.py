@@ -95,12 +95,32 @@ def test_read_raw_fails_on_a_missing_or_empty_file(tmp_path):
         seed.node_voltages({"i(vvdd)": 1e-3})
 
 
-def test_bias_currents_must_be_present_and_sourced():
+def test_bias_point_must_be_complete_and_sourced():
     values = {f"i(vmeter_{output})": 1e-4 for output in seed.BIAS_OUTPUTS}
-    assert seed.bias_currents(values)["vco"] == pytest.approx(1e-4)
+    values.update({f"v({net})": 0.4 for net in seed.BIAS_NETS})
+    point = seed.bias_point(values)
+    assert point.currents["vco"] == pytest.approx(1e-4)
+    assert point.feed("c2c") == "Iref_c2c 0 iref_c2c 0.0001\n.nodeset v(iref_c2c)=0.4\n"
+    del values["v(vhi)"]
+    with pytest.raises(seed.SeedError):
+        seed.bias_point(values)
+    values["v(vhi)"] = 0.5
     del values["i(vmeter_div)"]
     with pytest.raises(seed.SeedError):
-        seed.bias_currents(values)
+        seed.bias_point(values)
     values["i(vmeter_div)"] = -1e-4
     with pytest.raises(seed.SeedError):
-        seed.bias_currents(values)
+        seed.bias_point(values)
+
+
+def test_rails_catch_a_node_far_outside_the_supplies():
+    values = {"v(vdd)": 1.14, "v(vcc)": 1.425, "v(xc2c.ep)": 0.59, "v(xdiv678.qn)": -0.05}
+    seed.check_rails(values, "case")
+    values["v(iref_c2c)"] = 9.03e7
+    with pytest.raises(seed.SeedError, match="iref_c2c"):
+        seed.check_rails(values, "case")
+    values["v(iref_c2c)"] = -0.5
+    with pytest.raises(seed.SeedError):
+        seed.check_rails(values, "case")
+    with pytest.raises(seed.SeedError):
+        seed.check_rails({"v(xc2c.ep)": 0.59}, "case")

@@ -2,7 +2,7 @@
 
 import math
 
-from pllbench import measure, ring, spice, stimulus
+from pllbench import measure, ring, seed, spice, stimulus
 
 F_REF = 100e6
 VINT_LOW, VINT_HIGH = 0.3, 0.5
@@ -39,7 +39,17 @@ def measure_ring(vdd, vcc, ratio):
     return dict(band=band, preset=preset, k_int=k_int, k_prop=k_prop, vref=vref, table=table, curve=curve)
 
 
-def pump_filter_deck(vdd, vcc, preset, trim):
+def pump_filter_seed(vdd, vcc, preset, trim):
+    """Return node sets for the pump and filter deck from the bias and the pumps solved alone."""
+    bias = seed.bias_block(vdd, vcc, name="pump_filter_seed_bias")
+    bias_values = seed.solve(bias)
+    down = {"up": 0, "upb": vdd, "dn": vdd, "dnb": 0}
+    pump = seed.pump_block(vdd, vcc, seed.bias_point(bias_values), preset, trim, down, vdd,
+                           name="pump_filter_seed_pump")
+    return seed.nodeset_lines(seed.merge([(bias, bias_values), (pump, seed.solve(pump))]))
+
+
+def pump_filter_deck(vdd, vcc, preset, trim, nodeset):
     """Pump currents at the operating point and the filter's impedances."""
     deck = spice.deck_head("Pump currents and filter impedance")
     deck += stimulus.supplies(vdd, vcc)
@@ -61,7 +71,7 @@ def pump_filter_deck(vdd, vcc, preset, trim):
              "Xfint fint fint_p vref vlo vhi preset0 preset1 vdd 0 filter\n"
              "Xfprop fprop_i fprop vref vlo vhi preset0 preset1 vdd 0 filter\n"
              "Iint 0 fint dc 0 ac 1\nIprop 0 fprop dc 0 ac 1\n"
-             + ring.CONVERGENCE +
+             + ring.CONVERGENCE + nodeset +
              ".control\nset num_threads=1\n"
              "op\necho \"pump_dn_int = $&i(vvint)\"\necho \"pump_dn_prop = $&i(vvprop)\"\n"
              f"alter vup dc = {vdd}\nalter vupb dc = 0\nalter vdn dc = 0\nalter vdnb dc = {vdd}\n"
@@ -93,7 +103,8 @@ def parse_echo(text, names):
 def measure_pump_filter(vdd, vcc, preset, trim):
     log("pump currents and filter impedances")
     names = ["pump_up_int", "pump_up_prop", "pump_dn_int", "pump_dn_prop", "z_int_10k", "z_prop_10k", "z_prop_30m"]
-    values = parse_echo(spice.run(pump_filter_deck(vdd, vcc, preset, trim), "pump_filter"), names)
+    nodeset = pump_filter_seed(vdd, vcc, preset, trim)
+    values = parse_echo(spice.run(pump_filter_deck(vdd, vcc, preset, trim, nodeset), "pump_filter"), names)
 
     # UP pushes current into the held node, which the source takes in: positive
     i_int = 0.5 * (values["pump_up_int"] - values["pump_dn_int"])

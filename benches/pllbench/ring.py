@@ -57,14 +57,13 @@ def frequencies(vdd, vcc, points, name):
     folder = spice.work_dir()
     bias = seed.bias_block(vdd, vcc, name=f"{name}_seed_bias")
     bias_values = seed.solve(bias)
-    currents = seed.bias_currents(bias_values)
-    vref_seed = seed.bias_levels(bias_values)["vref"]
+    bias_point = seed.bias_point(bias_values)
 
     result = []
     vref = None
     for index, point in enumerate(points):
         # Seed the point from the bias and from the ring on the measured currents
-        block = seed.ring_block(vdd, vcc, currents, vref_seed, *point, name=f"{name}_seed{index}")
+        block = seed.ring_block(vdd, vcc, bias_point, *point, name=f"{name}_seed{index}")
         nodes = seed.merge([(bias, bias_values), (block, seed.solve(block))])
 
         # Run the combined deck and read the ring taps

@@ -7,7 +7,9 @@ from pathlib import Path
 from pllbench import spice, stimulus
 
 BIAS_OUTPUTS = ("pump", "vco", "div", "c2c", "out")
+BIAS_NETS = ("vref", "vlo", "vhi") + tuple(f"iref_{output}" for output in BIAS_OUTPUTS)
 PER_LINE = 6
+RAIL_MARGIN = 0.3
 
 
 class SeedError(spice.SimulationError):
@@ -119,7 +121,22 @@ def solve(block, options=".options rshunt=1e12\n"):
     text = spice.run(deck, block.name)
     if "op failed" in text.lower() or "no convergence" in text.lower():
         raise SeedError(f"block {block.name} has no operating point (see {folder / block.name}.log)")
-    return read_raw(raw)
+    values = read_raw(raw)
+    check_rails(values, block.name)
+    return values
+
+
+def check_rails(values, name):
+    """Fail a solution with a node far outside the supplies, which Newton can reach and call converged."""
+    top = max(values.get("v(vcc)", 0.0), values.get("v(vdd)", 0.0))
+    if top <= 0:
+        raise SeedError(f"block {name} has no supply node")
+    outside = {node: value for node, value in node_voltages(values).items()
+               if not -RAIL_MARGIN <= value <= top + RAIL_MARGIN}
+    if outside:
+        worst = max(outside, key=lambda node: abs(outside[node]))
+        raise SeedError(f"block {name}: {len(outside)} nodes outside the rails, "
+                        f"v({worst}) = {outside[worst]:.4g} V")
 
 
 def merge(solved):
@@ -143,6 +160,22 @@ def scoped(names, scope, renames=None):
 
 # Bias block
 
+@dataclass
+class BiasPoint:
+    """Currents of the bias outputs into their loads, and the levels of the bias nets."""
+    currents: dict
+    levels: dict
+
+    def feed(self, output):
+        """Return a current source for one bias output, with a node set near its load voltage.
+
+        An ideal current source into a diode can leave Newton at a point with the diode
+        off and the node far outside the rails; the node set starts it near the diode.
+        """
+        return (f"Iref_{output} 0 iref_{output} {self.currents[output]}\n"
+                f".nodeset v(iref_{output})={self.levels[f'iref_{output}']:.6g}\n")
+
+
 def bias_block(vdd, vcc, scope="", name="seed_bias"):
     """Bias with a diode load on every current output, each through a meter."""
     body = stimulus.supplies(vdd, vcc)
@@ -151,12 +184,11 @@ def bias_block(vdd, vcc, scope="", name="seed_bias"):
     for output in BIAS_OUTPUTS:
         body += (f"Vmeter_{output} iref_{output} load_{output} 0\n"
                  f"XDload_{output} load_{output} load_{output} 0 0 sg13_lv_nmos w=20u l=1u\n")
-    nets = scoped(("vref", "vlo", "vhi") + tuple(f"iref_{output}" for output in BIAS_OUTPUTS), scope)
-    return Block(name, body, scoped(("xbias",), scope), nets)
+    return Block(name, body, scoped(("xbias",), scope), scoped(BIAS_NETS, scope))
 
 
-def bias_currents(values):
-    """Return the current of each bias output into its load, in amperes."""
+def bias_point(values):
+    """Return the bias outputs' currents and the bias nets' levels from its operating point."""
     currents = {}
     for output in BIAS_OUTPUTS:
         key = f"i(vmeter_{output})"
@@ -165,33 +197,27 @@ def bias_currents(values):
         currents[output] = values[key]
     if not all(current > 0 for current in currents.values()):
         raise SeedError(f"bias outputs do not all source current: {currents}")
-    return currents
-
-
-def bias_levels(values):
-    return {net: values[f"v({net})"] for net in ("vref", "vlo", "vhi")}
+    missing = [net for net in BIAS_NETS if f"v({net})" not in values]
+    if missing:
+        raise SeedError(f"bias operating point lacks {missing}")
+    return BiasPoint(currents, {net: values[f"v({net})"] for net in BIAS_NETS})
 
 
 # Ring, div4 and output buffer
 
-def ring_block(vdd, vcc, currents, vref, band, vint, offset, out_supply=None, scope="", renames=None,
-               name="seed_ring"):
+def ring_block(vdd, vcc, bias, band, vint, offset, scope="", renames=None, name="seed_ring"):
     """Ring, div4 and output buffer on the measured bias currents and vref."""
-    out_supply = vcc if out_supply is None else out_supply
     body = stimulus.supplies(vdd, vcc)
-    body += f"Vvcc_out vcc_out 0 {out_supply}\n"
     body += stimulus.logic_input("gate", "gate_en", vdd)
     body += stimulus.code_inputs("band", "band", band, stimulus.BAND_BITS, vdd)
-    body += (f"Vvref vref 0 {vref}\n"
+    body += (f"Vvref vref 0 {bias.levels['vref']}\n"
              f"Vvint vint 0 {vint}\n"
-             f"Vvprop vprop vref {offset}\n"
-             f"Iref_vco 0 iref_vco {currents['vco']}\n"
-             f"Iref_div 0 iref_div {currents['div']}\n"
-             f"Iref_out 0 iref_out {currents['out']}\n"
-             "Xvco vint vprop vref band0 band1 band2 band3 iref_vco tap_divp tap_divn tap_outp tap_outn"
+             f"Vvprop vprop vref {offset}\n")
+    body += bias.feed("vco") + bias.feed("div") + bias.feed("out")
+    body += ("Xvco vint vprop vref band0 band1 band2 band3 iref_vco tap_divp tap_divn tap_outp tap_outn"
              " vcc vdd 0 vco\n"
              "Xdiv4 tap_divp tap_divn div4p div4n iref_div vcc 0 div4\n"
-             "Xout tap_outp tap_outn gate_en outp outn iref_out vcc_out vdd 0 outbuf\n")
+             "Xout tap_outp tap_outn gate_en outp outn iref_out vcc vdd 0 outbuf\n")
     nets = scoped(("tap_divp", "tap_divn", "tap_outp", "tap_outn", "div4p", "div4n",
                    "iref_vco", "iref_div", "iref_out", "outp", "outn"), scope, renames)
     return Block(name, body, scoped(("xvco", "xdiv4", "xout"), scope), nets)
@@ -199,45 +225,57 @@ def ring_block(vdd, vcc, currents, vref, band, vint, offset, out_supply=None, sc
 
 # Converter and div678
 
-def divider_block(vdd, vcc, currents, div4_levels, ratio_code, scope="", name="seed_divider"):
-    """Converter and div678 behind the measured div4 outputs."""
+def converter_block(vdd, vcc, bias, div4_levels, scope="", name="seed_converter"):
+    """Converter behind the measured div4 outputs, latched with its output low.
+
+    At DC the coupled inverters sit at their trip points and the output rests near
+    mid-rail, where div678 has no operating point that Newton finds.  The weak
+    cross-coupled pair makes the converter bistable, so a node set on its paths
+    settles it with the output low, a state the TSPC counter solves at every corner.
+    """
+    body = stimulus.supplies(vdd, vcc)
+    body += (f"Vdiv4p div4p 0 {div4_levels[0]}\n"
+             f"Vdiv4n div4n 0 {div4_levels[1]}\n")
+    body += bias.feed("c2c")
+    body += ("Xc2c div4p div4n clk_div iref_c2c vcc vdd 0 cml2cmos\n"
+             f".nodeset v(xc2c.bp)=0 v(xc2c.bn)={vdd} v(clk_div)=0 v(xc2c.dum)={vdd}\n")
+    return Block(name, body, scoped(("xc2c",), scope), scoped(("clk_div", "iref_c2c"), scope))
+
+
+def counter_block(vdd, vcc, clock, ratio_code, scope="", name="seed_counter"):
+    """div678 with its clock held at the converter's level."""
     body = stimulus.supplies(vdd, vcc)
     body += stimulus.code_inputs("ratio", "ratio", ratio_code, 2, vdd)
-    body += (f"Vdiv4p div4p 0 {div4_levels[0]}\n"
-             f"Vdiv4n div4n 0 {div4_levels[1]}\n"
-             f"Iref_c2c 0 iref_c2c {currents['c2c']}\n"
-             "Xc2c div4p div4n clk_div iref_c2c vcc vdd 0 cml2cmos\n"
+    body += (f"Vclk_div clk_div 0 {clock}\n"
              "Xdiv678 clk_div ratio0 ratio1 fb chk vdd 0 div678\n")
-    nets = scoped(("clk_div", "iref_c2c"), scope, {"fb": "fb", "chk": "chk"})
-    return Block(name, body, scoped(("xc2c", "xdiv678"), scope), nets)
+    return Block(name, body, scoped(("xdiv678",), scope), {"fb": "fb", "chk": "chk"})
 
 
 # Pumps, phase detector and filter
 
-def _held_levels(vdd, vcc, currents, levels, vint, trim):
+def _held_levels(vdd, vcc, bias, vint, trim):
     body = stimulus.supplies(vdd, vcc)
     body += stimulus.code_inputs("trim", "trim", trim, stimulus.TRIM_BITS, vdd)
-    body += (f"Vvref vref 0 {levels['vref']}\n"
-             f"Vvlo vlo 0 {levels['vlo']}\n"
-             f"Vvhi vhi 0 {levels['vhi']}\n"
+    body += (f"Vvref vref 0 {bias.levels['vref']}\n"
+             f"Vvlo vlo 0 {bias.levels['vlo']}\n"
+             f"Vvhi vhi 0 {bias.levels['vhi']}\n"
              f"Vvint vint 0 {vint}\n"
-             "Vvprop vprop vref 0\n"
-             f"Iref_pump 0 iref_pump {currents['pump']}\n")
-    return body
+             "Vvprop vprop vref 0\n")
+    return body + bias.feed("pump")
 
 
-def pump_block(vdd, vcc, currents, levels, vint, trim, inputs, enable, scope="", name="seed_pump"):
+def pump_block(vdd, vcc, bias, vint, trim, inputs, enable, scope="", name="seed_pump"):
     """Pumps alone, with static up, upb, dn and dnb levels and vint, vprop and the bias levels held."""
-    body = _held_levels(vdd, vcc, currents, levels, vint, trim)
+    body = _held_levels(vdd, vcc, bias, vint, trim)
     body += "".join(stimulus.logic_input(node, node, level) for node, level in inputs.items())
     body += stimulus.logic_input("pen", "pen", enable)
     body += "Xpump up upb dn dnb pen trim0 trim1 trim2 trim3 trim4 vint vprop vref iref_pump vdd 0 pump\n"
     return Block(name, body, scoped(("xpump",), scope), scoped(("iref_pump",), scope))
 
 
-def detector_block(vdd, vcc, currents, levels, vint, trim, ref, fb, scope="", name="seed_detector"):
+def detector_block(vdd, vcc, bias, vint, trim, ref, fb, scope="", name="seed_detector"):
     """Phase detector, pumps and filter with the pumps off and vint, vprop and the bias levels held."""
-    body = _held_levels(vdd, vcc, currents, levels, vint, trim)
+    body = _held_levels(vdd, vcc, bias, vint, trim)
     body += "".join(stimulus.logic_input(node, node, level)
                     for node, level in (("ref", ref), ("fb", fb), ("winclr", 0), ("en", 0),
                                         ("preset0", 0), ("preset1", 0)))
@@ -254,35 +292,35 @@ LOOP_SCOPE = "xpll."
 _loop_seeds = {}
 
 
-def loop_nodeset(vdd, vcc, operating, ratio_code, trim, out_supply=0.0):
+def loop_nodeset(vdd, vcc, operating, ratio_code, trim):
     """Return the node sets of the whole loop deck at its band and preset, with the pumps off.
 
-    The reference is solved low and the output buffer on out_supply, as the loop
-    deck starts.  Runs of one corner at the same preset share the seed.
+    The reference is solved low, as the loop deck starts.  Runs of one corner at the
+    same preset share the seed.
     """
-    key = (vdd, vcc, operating["band"], round(operating["preset"], 6), ratio_code, trim, out_supply)
+    key = (vdd, vcc, operating["band"], round(operating["preset"], 6), ratio_code, trim)
     if key in _loop_seeds:
         return _loop_seeds[key]
     scope = LOOP_SCOPE
+    solved = []
 
-    # Bias with its loads, then the ring side on the measured currents
+    # Solve the bias with its loads, then the ring side on the measured currents
     bias = bias_block(vdd, vcc, scope, name="loop_seed_bias")
-    bias_values = solve(bias)
-    currents, levels = bias_currents(bias_values), bias_levels(bias_values)
-    ring = ring_block(vdd, vcc, currents, levels["vref"], operating["band"], operating["preset"], 0.0,
-                      out_supply=out_supply, scope=scope, renames={"outp": "clk_outp", "outn": "clk_outn"},
-                      name="loop_seed_ring")
-    ring_values = solve(ring)
+    solved.append((bias, solve(bias)))
+    point = bias_point(solved[-1][1])
+    ring = ring_block(vdd, vcc, point, operating["band"], operating["preset"], 0.0, scope=scope,
+                      renames={"outp": "clk_outp", "outn": "clk_outn"}, name="loop_seed_ring")
+    solved.append((ring, solve(ring)))
 
-    # Dividers behind div4, then the detector and pumps on fb
-    div4_levels = (ring_values["v(div4p)"], ring_values["v(div4n)"])
-    divider = divider_block(vdd, vcc, currents, div4_levels, ratio_code, scope, name="loop_seed_divider")
-    divider_values = solve(divider)
-    detector = detector_block(vdd, vcc, currents, levels, operating["preset"], trim, 0.0, divider_values["v(fb)"],
-                              scope, name="loop_seed_detector")
-    detector_values = solve(detector)
+    # Solve the dividers behind div4, then the detector and pumps on fb
+    div4_levels = (solved[-1][1]["v(div4p)"], solved[-1][1]["v(div4n)"])
+    converter = converter_block(vdd, vcc, point, div4_levels, scope, name="loop_seed_converter")
+    solved.append((converter, solve(converter)))
+    counter = counter_block(vdd, vcc, solved[-1][1]["v(clk_div)"], ratio_code, scope, name="loop_seed_counter")
+    solved.append((counter, solve(counter)))
+    detector = detector_block(vdd, vcc, point, operating["preset"], trim, 0.0, solved[-1][1]["v(fb)"], scope,
+                              name="loop_seed_detector")
+    solved.append((detector, solve(detector)))
 
-    nodes = merge([(bias, bias_values), (ring, ring_values), (divider, divider_values),
-                   (detector, detector_values)])
-    _loop_seeds[key] = nodeset_lines(nodes)
+    _loop_seeds[key] = nodeset_lines(merge(solved))
     return _loop_seeds[key]
