@@ -176,7 +176,7 @@ def test_ring_frequency_passes_a_ring_still_growing():
 
 
 def test_ring_frequency_fails_a_small_swing():
-    # 180 mV of differential swing is under the 200 mV floor; 220 mV passes
+    # 180 mV of differential swing is under the 200 mV floor, and 220 mV passes
     time, positive, negative = ring_taps(swing=0.09)
     with pytest.raises(measure.MeasurementError, match="swings"):
         measure.ring_frequency(time, positive, negative)

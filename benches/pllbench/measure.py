@@ -55,17 +55,19 @@ def differential_frequency(time, positive, negative, skip=2):
 def ring_frequency(time, positive, negative, skip=2, min_swing=0.2, max_decay=0.1):
     """Return a ring's frequency from its differential zero crossings, only while it really oscillates.
 
-    Every whole cycle counted must swing at least min_swing peak to peak, which a
-    dead ring or one that crosses zero on noise does not.  The peak-to-peak swing
-    of the last quarter of the window must not fall more than max_decay below the
-    first quarter's, so that a ring dying out after its start gives no number.
+    In every counted cycle, positive - negative must swing at least min_swing peak
+    to peak, which a dead ring or one that crosses zero on noise does not.  The
+    swing of the last quarter of the window must not fall more than max_decay below
+    the first quarter's, so that a ring dying out after its start gives no number.
+    Over the ring bench's 4 ns window, 10% catches an envelope that decays faster
+    than about 30 ns, while a running ring holds its swing within 0.2%.
     """
     time, positive = _checked(time, positive)
     _, negative = _checked(time, negative)
     difference = positive - negative
     value = frequency(time, difference, 0.0, skip)
 
-    # Swing of each counted cycle
+    # Check the swing of each counted cycle
     edges = crossings(time, difference, 0.0, "rise")[skip:]
     for start, stop in zip(edges[:-1], edges[1:]):
         inside = (time >= start) & (time <= stop)
@@ -74,7 +76,7 @@ def ring_frequency(time, positive, negative, skip=2, min_swing=0.2, max_decay=0.
             raise MeasurementError(f"a ring cycle at {start * 1e9:.3f} ns swings {swing * 1e3:.0f} mV, "
                                    f"below {min_swing * 1e3:.0f} mV")
 
-    # Swing of the first and last quarters; each must hold a whole cycle
+    # Compare the first and last quarters, each at least one cycle long
     quarter = (time[-1] - time[0]) / 4
     if quarter * value < 1:
         raise MeasurementError("a quarter of the window is shorter than one ring cycle")

@@ -69,8 +69,8 @@ def read_raw(path):
 def node_voltages(values):
     """Return the voltages of netlist nodes by node name.
 
-    Device models add internal nodes whose names hold '#'; a node set cannot
-    name them, so they are dropped.
+    Device models add internal nodes whose names hold '#'. A node set cannot name
+    them, so they are dropped.
     """
     nodes = {}
     for name, value in values.items():
@@ -170,7 +170,7 @@ class BiasPoint:
         """Return a current source for one bias output, with a node set near its load voltage.
 
         An ideal current source into a diode can leave Newton at a point with the diode
-        off and the node far outside the rails; the node set starts it near the diode.
+        off and the node far outside the rails. The node set starts it near the diode.
         """
         return (f"Iref_{output} 0 iref_{output} {self.currents[output]}\n"
                 f".nodeset v(iref_{output})={self.levels[f'iref_{output}']:.6g}\n")
@@ -322,5 +322,7 @@ def loop_nodeset(vdd, vcc, operating, ratio_code, trim):
                               name="loop_seed_detector")
     solved.append((detector, solve(detector)))
 
-    _loop_seeds[key] = nodeset_lines(merge(solved))
+    nodes = merge(solved)
+    print(f"seed: {len(nodes)} node sets for the loop deck from {len(solved)} blocks", flush=True)
+    _loop_seeds[key] = nodeset_lines(nodes)
     return _loop_seeds[key]
