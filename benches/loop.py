@@ -77,10 +77,10 @@ def loop_deck(vdd, vcc, operating, stop, options, ref_delay=None, enable_at=None
     deck = spice.deck_head("Closed fabric clock loop", [ROOT / "analog" / "pll.spice"])
     deck += stimulus.supplies(vdd, vcc)
 
-    # Power the output buffer up after the operating point: its latches on coupled
-    # clocks give the whole loop an operating point that does not converge.  The
-    # ring needs no kick here, and a kick with the preset on vint stops convergence.
-    deck += f"Vvcc_out vcc_out 0 pwl(0 0 0.1n 0 1.1n {vcc})\n"
+    # Keep the output buffer powered from the start. Unpowered, its input pair has both
+    # junctions forward biased by the ring taps and the first time step fails at fast.
+    # The ring needs no kick here, and a kick with the preset on vint stops convergence.
+    deck += f"Vvcc_out vcc_out 0 {vcc}\n"
     if ref_delay is None:
         ref_delay = enable_at = stop + 1 / F_REF
     deck += stimulus.clock_driver("ref", "ref", vdd, ref_delay, 1 / F_REF)
