@@ -68,8 +68,8 @@ def nodeset(vdd, vcc, preset, trim):
     """Return node sets from the operating points of the bias and of the detector, pumps and filter."""
     bias = seed.bias_block(vdd, vcc, name="settle_seed_bias")
     bias_values = seed.solve(bias)
-    currents, levels = seed.bias_currents(bias_values), seed.bias_levels(bias_values)
-    detector = seed.detector_block(vdd, vcc, currents, levels, preset, trim, 0.0, vdd, name="settle_seed_detector")
+    point = seed.bias_point(bias_values)
+    detector = seed.detector_block(vdd, vcc, point, preset, trim, 0.0, vdd, name="settle_seed_detector")
     return seed.nodeset_lines(seed.merge([(bias, bias_values), (detector, seed.solve(detector))]))
 
 
