@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import resource
 import sys
 from pathlib import Path
@@ -24,10 +25,11 @@ WINDOW_CYCLES = 20
 DRIFT_EDGES = 5
 DRIFT_LIMIT = 5e-12
 
-# Settling runs.  A 25 ps step limit keeps every edge within 3 ps of a 10 ps run at less
+# Settling runs.  They last three time constants of the loop zero, which leaves about 5%
+# of the tail.  A 25 ps step limit keeps every edge within 3 ps of a 10 ps run at less
 # than half its CPU, because no ring runs in the behavioural deck.
 SETTLE_STEP = 0.3e-9
-SETTLE_STOP = 1.6e-6
+SETTLE_ZEROS = 3
 SETTLE_MAX_STEP = 25e-12
 WHOLE_STOP = 1.0e-6
 
@@ -349,7 +351,8 @@ def main():
         print(f"cpu_s = {cpu_seconds():.0f}")
         return
 
-    settle = settling_run(vdd, vcc, dict(operating), model, args.stop or SETTLE_STOP)
+    stop = args.stop or fitted.ENABLE_AT + SETTLE_ZEROS / (2 * math.pi * model.zero_hz())
+    settle = settling_run(vdd, vcc, dict(operating), model, stop)
     check = check_run(vdd, vcc, operating)
 
     # Whole transistor loop as long as the settling run needed
