@@ -47,7 +47,7 @@ MAX_STEP = 10e-12
 WHOLE_RUN_LIMIT = 1800
 
 FREE_STOP = 35e-9
-PRESET_TRIES = 3
+PRESET_TRIES = 4
 DRIFT_GOAL = 1e-4
 PRESET_TOLERANCE = 2e-3
 PRESET_STEP = 20e-3
@@ -171,19 +171,29 @@ def free_run(vdd, vcc, operating, name):
 def trim_preset(vdd, vcc, operating):
     """Trim the preset on free-running runs until fb runs at the reference; return the fb edges and drift.
 
-    A frequency error leaves a tail that the integral path takes microseconds to
-    remove, so a missed goal fails.
+    The first correction uses the ring bench's gain, later ones the gain between the
+    last two runs, which at fast came out above the ring bench's.  A frequency error
+    leaves a tail that the integral path takes microseconds to remove, so a missed goal
+    fails.
     """
     target = RATIO * F_REF
+    previous = None
     for attempt in range(PRESET_TRIES):
         edges = free_run(vdd, vcc, operating, f"loop_free{attempt}")
         period = float(np.mean(np.diff(edges[-3:])))
         drift = (period - 1 / F_REF) * F_REF
+        frequency = RATIO / period
         log(f"free-running fb period {period * 1e9:.4f} ns at vint {operating['preset']:.5f} V")
         if abs(drift) < DRIFT_GOAL:
             return edges, drift
         if attempt < PRESET_TRIES - 1:
-            correction = (target - RATIO / period) / operating["k_int"]
+            gain = operating["k_int"]
+            if previous is not None and previous[0] != operating["preset"]:
+                measured = (frequency - previous[1]) / (operating["preset"] - previous[0])
+                if 0.5 * gain < measured < 3 * gain:
+                    gain = measured
+            previous = (operating["preset"], frequency)
+            correction = (target - frequency) / gain
             operating["preset"] += max(-PRESET_STEP, min(PRESET_STEP, correction))
     raise measure.MeasurementError(f"free-running fb still {drift * 100:.4f}% off the reference after "
                                    f"{PRESET_TRIES} runs, goal {DRIFT_GOAL * 100:.2f}%")
