@@ -46,7 +46,10 @@ MAX_STEP = 10e-12
 # Whole transistor settling run allowed by the specification, CPU seconds a corner
 WHOLE_RUN_LIMIT = 1800
 
-FREE_STOP = 35e-9
+# Free runs count fb periods after the ring's start only, which at fast still moves the first
+# period by 0.1%
+FREE_STOP = 45e-9
+FREE_START = 12e-9
 PRESET_TRIES = 4
 DRIFT_GOAL = 1e-4
 PRESET_TOLERANCE = 2e-3
@@ -163,8 +166,10 @@ def free_run(vdd, vcc, operating, name):
     """Return the fb rising edges of the loop with its pumps off."""
     free = transistor_run(vdd, vcc, operating, FREE_STOP, name)
     edges = measure.crossings(free["time"], free["fb"], vdd / 2, "rise")
+    edges = edges[edges >= FREE_START]
     if edges.size < 3:
-        raise measure.MeasurementError(f"the free-running loop gives {edges.size} fb edges in {FREE_STOP * 1e9:.0f} ns")
+        raise measure.MeasurementError(f"the free-running loop gives {edges.size} fb edges from "
+                                       f"{FREE_START * 1e9:.0f} to {FREE_STOP * 1e9:.0f} ns")
     return edges
 
 
@@ -180,7 +185,7 @@ def trim_preset(vdd, vcc, operating):
     previous = None
     for attempt in range(PRESET_TRIES):
         edges = free_run(vdd, vcc, operating, f"loop_free{attempt}")
-        period = float(np.mean(np.diff(edges[-3:])))
+        period = float((edges[-1] - edges[0]) / (edges.size - 1))
         drift = (period - 1 / F_REF) * F_REF
         frequency = RATIO / period
         log(f"free-running fb period {period * 1e9:.4f} ns at vint {operating['preset']:.5f} V")
@@ -250,10 +255,7 @@ def closed_timing(fb_free, step, stop=None, cycles=None):
     the detector cycles normally while the pumps are off, and the pumps are enabled
     mid-cycle before the first judged edge.
     """
-    later = fb_free[fb_free >= 12e-9]
-    if later.size == 0:
-        raise measure.MeasurementError("no free-running fb edge after 12 ns")
-    first_fb = float(later[0])
+    first_fb = float(fb_free[0])
     driver_delay = 70e-12
     ref_delay = (first_fb - step - driver_delay) % (1 / F_REF)
     enable_at = first_fb + 4e-9 - 1 / F_REF
