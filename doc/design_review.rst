@@ -174,3 +174,144 @@ it stood. Where a part is not built yet, its rule is kept with its row in ``sign
        again. Dev runs at typical process gave +3.0% at code 4 and +6.1% at code 15 from -40 to 105 °C,
        against ±8% of tuning.
      - Still open (``band_drift``).
+
+Review of the first loop
+------------------------
+
+The landed first loop was read against the specification and the plan, with trials of the block
+operating points at fast and slow, the short benches at crossings, the loop model against a published
+design example, and a first noise estimate. Each row held on that design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - The fastest band reached 3.351 GHz at slow and 3.229 GHz at ss, -40 °C (schematic), 4.7% and
+       0.9% above 3.2 GHz, with only 8 fF of wire on a ring node, while a drawn ring runs slower.
+     - blocks tape-out
+     - The fixed capacitor went from 158 fF to 107 fF a node and the switched units to 29, 58, 116 and
+       232 fF, each a capacitor pair across a stage with one switch between the bottom plates. The load
+       is 60% rppd and 40% PMOS, the Gm inputs are 16/1 µm, and each node carries 23 to 30 fF of wire
+       from a first placement of the core (``layout/ring_placement.py``). The top is 3.972 GHz at slow
+       and 3.968 GHz at slow-cold, the slowest band 2.209 GHz at fast.
+     - ``ring`` bench at every corner; ``ring`` at the crossings in ``benches/crossings.toml``. The
+       drawn ring's ``core_high`` row is not built yet.
+   * - R16
+     - The lock figure came from 0.4 to 0.6 µs, inside one zero time constant (0.63 µs), where the
+       model's error still moved about 6 ps, and spur and step error came from the same window.
+     - figure untrue
+     - The bench prints ``lock_drift_ps``, the mean error of the last five edges of the judged window
+       less that of the first five, held to 5 ps by row ``lock_drift``. A whole-transistor run to
+       1.0 µs took 2055 CPU-s at typical, over 30 minutes, so the loop uses the specification's two
+       runs. The settling run lasts three zero time constants and gives lock, drift, spur and step
+       error. Ten reference cycles on the whole transistor loop give the count, the sign of the
+       correction and the power.
+     - ``loop`` bench at every corner; ``benches/whole_loop.toml`` for the whole-transistor run.
+   * - R17
+     - A reference edge without an fb edge was dropped, so a stalled divider could pass the lock row.
+       A ring frequency was read from zero crossings with no amplitude test, and the preset drift goal
+       was not enforced.
+     - figure untrue
+     - Every judged reference edge needs exactly one fb edge within half a period. The ring frequency
+       needs 200 mV of differential swing and a bounded decay. A missed preset goal fails the bench.
+     - ``tests/test_measure.py`` (dead fb, missing and extra fb edge, decaying sine, noise, dead ring)
+       and ``tests/test_loop_trim.py``.
+   * - R18
+     - At fast the bias, ring, div4 and outbuf together failed Newton in the bias string, and a supply
+       ramp from 0 V stopped at the bias core's npn13G2.
+     - blocks corners
+     - The bias powers up in every ramp at every corner and crossing and in 20 mismatch samples, with
+       86 to 90° of phase margin in its core loop. The stops come from the kit's models under trap
+       integration (``hbt_trap_timestep`` in ``signoff/pending``), so ramps use gear with reltol 1e-4.
+       Benches seed the combined operating point with node sets from block operating points made in the
+       same run (``benches/pllbench/seed.py``).
+     - ``powerup`` rows at every corner; ``powerup`` and ``powerup_pll`` in the crossings; every bench
+       at every corner.
+   * - R19
+     - The pump's stacked reference diodes and the bias ladder replicas were estimated by hand to need
+       about 1.2 V under 1.14 V at ss, -40 °C.
+     - margin
+     - None needed. The stack sits at 0.757 V there, K stays 7.999 to 8.005 and the bleed 31 to 33 nA,
+       and vref moves 0.25% at 1.09 V.
+     - ``pumpbias`` bench at slow-cold and every crossing.
+   * - R20
+     - The model's frequency grid started at 1 kHz. With the -3 dB point below it, the index wrapped and
+       a wrong bandwidth and 0 dB of peaking came back with no error.
+     - figure untrue
+     - MODEL_GRID_FIX
+     - ``tests/test_model.py``.
+   * - R21
+     - At typical the free-running ring reads -68.6 dBc/Hz at 1 MHz, which integrates to about 22 ps
+       rms against 8 ps, mostly frequency noise of the bias path, because every 1.5 mA tail is a
+       15-times copy of one 100 µA master.
+     - blocks the jitter row
+     - Not built yet: the bias path is to be redesigned with the ``noise`` bench before the ring is
+       drawn.
+     - ``pll:spec:jitter`` and ``noise_bench`` in ``signoff/pending``.
+
+Review of the changed band plan
+-------------------------------
+
+The band plan of R15 was reviewed by hand by one reviewer who had only the specification and the
+changed plan, which gave the band table, the units, the wire estimate and the ring bench's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - If the drawn core runs at 0.8 of its bare schematic, it needs about 42 fF a node more than the
+       estimate, twice the 19 fF that the slow-cold top can absorb, and the top falls to about
+       3.49 GHz. At 0.45 of bare no trim of the fixed capacitor restores 3.2 GHz.
+     - blocks tape-out
+     - Open. The core is to be drawn and extracted with its switches and Gm before the units are
+       frozen, and the core's speed raised until the extracted top at slow-cold is at least 3.68 GHz.
+     - ``ring_layout`` and ``vco_config`` in ``signoff/pending``.
+   * - B2
+     - The reviewer took the slow-cold row as having no passive corner and estimated 3.60 GHz for ss,
+       -40 °C with wcs passives.
+     - none
+     - No fault: the slow-cold crossing already uses wcs passives (3.968 GHz).
+     - ``ring`` at ``slow_cold`` in ``benches/crossings.toml``.
+   * - B3
+     - A band chosen at -40 °C just below the midpoint of a 9.6% step, with one count of error, needs
+       +9.4% after heating to 105 °C (-2.8% drift), against +9.1% of tuning. Cooling a band chosen hot
+       needs -9.0% against -9.4%.
+     - serious
+     - Open. The band steps near 3.2 GHz at typical are 7 to 8%, but after layout 3.2 GHz moves into the
+       top bands. A fifth band bit (top step about 5%) or a wider tuning range is the fix, which changes
+       the band interface and the logic.
+     - ``band_drift`` in ``signoff/pending``; the logic bench cases ``band_drift_slow`` and
+       ``band_drift_fast`` show that a lost lock brings back band search.
+   * - B4
+     - Counting 64 cycles a reading gives 7.9 counts of gain difference, so ±2 counts spread the trim
+       1.67:1.
+     - none
+     - No fault: the gain is counted over 384 cycles a reading (about 47 counts at 1.94 GHz/V), which
+       the changed plan did not state.
+     - logic bench cases ``gain_half`` and ``gain_double``; ``model`` rows bandwidth and peaking.
+   * - B5
+     - Removing more than about 89 fF of the fixed capacitor to re-centre after layout makes the top
+       step over 13.6%, and the 5.79% overlap at ss with bcs passives falls below 3%.
+     - margin
+     - Open. Any trim of the fixed capacitor must scale the units with it, and overlap is rerun after
+       every trim.
+     - ``ring`` bench rows at every corner and crossing after the layout.
+   * - B6
+     - The top and bottom steps (9.6% and 4.2%) and the 2.57:1 span do not agree for ideal binary
+       units, so the units are not binary in effect and the search's assumption that frequency falls
+       with every code may fail at the 3 to 4, 7 to 8 and 11 to 12 transitions.
+     - minor
+     - BAND_ORDER_FIX
+     - ``ring`` bench.

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first loop was built, with its cause and the fix that was
+Each entry is a failure met while the loop was built and taken to its corners, with its cause and
 kept. Figures come from schematic runs at the corner named.
 
 Behavioural loop
@@ -39,6 +39,22 @@ Bias start-up stalled for about 6 µs at the fast-hot and slow-cold crossings
   released too early and a resistor compare had too little gain. A half copy of the core current
   against a 200 kΩ rppd, followed by two inverters, now holds the kick until the current passes about
   60% of nominal.
+
+Mirror currents ringing after a fast supply ramp
+  After a 100 ns ramp the mirror currents had not settled within 15 µs at slow-cold, and their finals
+  differed by 0.5% between ramps. Trap integration kept the capacitor currents ringing. Gear
+  integration settles them in 0.41 µs with equal finals, so every ramp uses gear.
+
+Power-up stopped at the bias core's npn13G2
+  With vcc 2 µs after vdd and a 1 µs ramp at ff with wcs passives, the ramp stopped at ``xbias.xq1``
+  at the default reltol. reltol 1e-4 completes every ramp. Under trap, a 100 ns ramp of the ring bench's
+  deck stops at a smooth point at ``xbias.xq1`` or ``xvco.xqr``, and no model or option change found a
+  cause in the circuit. The core loop has 86 to 90° of phase margin at every corner.
+
+False DC states of the bias at fast with slow passives
+  At ff, -40 °C with wcs passives Newton lands on DC states in which the diode-connected Q2 carries
+  substrate current and the bias currents read 2 to 18% high. The pump and bias bench measures by
+  transient from power-up instead.
 
 Pumps
 -----
@@ -125,6 +141,24 @@ Band-plate keeper overstressed
   With its gate on vdd the keeper saw 1.37 V from gate to drain at fast, because an off plate dips to
   -0.1 V. The keeper gate now hangs on the iref node.
 
+Fastest band too slow for layout
+  The fastest band reached 3.229 GHz at ss, -40 °C on the ring bench, because each node carried a
+  fixed 158 fF and the loads were half PMOS. A 107 fF fixed capacitor, 431 fF of switched units, a 60%
+  rppd share of the load and the wire estimate of a first placement give 3.968 GHz there.
+
+Overlap lost when hot with a narrow load PMOS
+  With 54 µm load PMOS devices the overlap was 2.37% at ss with bcs passives and 105 °C, because the
+  replica ran the load gate out of range. 84 µm devices give 5.79%.
+
+Too little downward tuning when cold
+  With two thirds of the load in rppd, band 0 tuned only -5.9% downward at slow-cold and the overlap
+  was 3.9%. A 60% rppd share gives -8.2% and 7.9%.
+
+Ring operating point at fast with slow passives
+  Band 0 at vint 0.25 V fails the combined operating point at ff, -40 °C with wcs passives
+  (``timestep too small`` after gmin and source stepping), also when run alone, while the same band at
+  0.4 V converges. This crossing stays open.
+
 Phase detector and dividers
 ---------------------------
 
@@ -170,9 +204,11 @@ Operating points of the combined blocks did not converge
 
 Whole loop did not reach its operating point
   With the output buffer in the loop the operating point failed, because its latches sit on AC-coupled
-  clocks that are balanced at DC. The loop bench powers the buffer up on its own supply pin after the
-  operating point. A 50 mV kick on one ring stage, which starts the ring bench at once, stops the whole
-  loop from converging when the preset is also held on vint, so the loop bench does without it.
+  clocks that are balanced at DC. The buffer's supply was first ramped after the operating point, but
+  the first time step then failed at ``xout.xqbuffer_p``: the ring taps at 1.10 V forward-biased both
+  junctions of the unpowered input pair. The buffer is now powered from the start and the whole deck
+  is seeded (see below). A 50 mV kick on one ring stage, which starts the ring bench at once, stops the
+  whole loop from converging when the preset is also held on vint, so the loop bench does without it.
 
 Preset vint was not held
   Solving a plain operating point before the transient, which helped convergence, made ngspice start
@@ -192,15 +228,73 @@ Free-running fb 0.2% fast at the preset
   now corrects vint from a free-running run and checks it on a second one (9.9999 ns at typical).
 
 No operating point at the slow and fast corners
-  At fast the ring bench (bias, ring, div4, output buffer) and at slow the whole loop (a NaN from the
-  converter and div678 at mid-rail) do not reach an operating point. Shunt conductances, gmin and source
-  stepping, a short pseudo-transient start and node sets taken from separate operating points of bias
-  and ring were tried without success. These corners stay open.
+  Newton failed on bias, ring, div4 and outbuf together from the default start, while each block
+  converged alone. Shunt conductances, gmin and source stepping and a short pseudo-transient start did
+  not help. Every bench now solves the block operating points in the same run, at the same band and
+  vint (bias with diode loads, then ring, div4 and outbuf on the measured currents, then the
+  converter, div678, and pfd with pump and filter), and sets every node of the cells with
+  ``.nodeset`` (``benches/pllbench/seed.py``). The ring bench then converges at every corner in 6.6
+  to 9.1 CPU-s a point with the typical and slow figures unchanged.
+
+Seed block outside the rails
+  An ideal current source into a diode gave 9e7 V on ``iref_c2c`` at slow, and Newton still called
+  the block converged. Each bias current now feeds the later blocks with a node set near the load
+  voltage, and a seed outside the rails fails the bench.
+
+Converter and div678 at mid-rail
+  At slow the converter rests at 0.37 V at DC, and the converter and div678 together failed even when
+  seeded with each half's own solution. The seed latches the converter with its output low, which its
+  weak cross-coupled pair allows, and solves div678 on a 0 V clock.
 
 Operating point from the end of a transient
   Ring points run one after another in one ngspice session started their operating point from the end
-  of the previous transient and failed to converge. Each point now starts from the parsed circuit.
+  of the previous transient and failed to converge. Each point is now its own run, seeded at its own
+  band and vint, because a seed taken at vint 0.4 V did not converge a 0.55 V point at fast.
 
 Divider chain at 7 GHz did not reach its operating point at slow
   With the converter's output near mid-rail on the TSPC gates the counter had no stable operating
   point. In the divider bench the counter's supply now ramps up after the operating point.
+
+Whole transistor run too long to settle
+  A whole-transistor loop run to 1.0 µs took 2055 CPU-s at typical and gave 4.32 ps of drift, so a
+  settled run takes over 30 CPU-minutes a corner. The loop bench now uses a settling run with a
+  behavioural ring and dividers fitted at its corner, beside ten reference cycles on the whole
+  transistor loop. The settling run read 4.09 ps of drift at 1.0 µs, against 4.32 ps on transistors.
+
+Preset trim missed its goal on the seeded deck
+  35 ns free runs gave fb periods scattered by 0.05%, because the first period moves 0.1% while the
+  ring starts. Free runs now last 45 ns and count only periods after 12 ns, and the correction uses the
+  gain measured between the last two runs, in up to four runs.
+
+Settling deck without an operating point
+  The settling deck converged only with vprop held by ``.ic`` as well as vint, and with node sets for
+  the bias and the phase detector from the seed module.
+
+KLU gave no speed
+  Seeded with a plain operating point, ``.options klu`` converged, but 30 ns of the whole loop took
+  81.2 CPU-s against 78.5 s with the default solver, because device evaluation takes about 85% of the
+  time. Unseeded, KLU still fails the operating point at ``xpll.xbias.xq1``. KLU stays off.
+
+Static phase offset at slow
+  At slow the settling loop settles to about -47 ps (DN about 46 ps longer than UP each cycle), so the
+  lock row passes with 1 ps to spare and the model comparison misses, because the linear model has no
+  offset. The whole transistor loop at slow settled near -100 ps within 0.6 µs.
+
+Logic
+-----
+
+Endless close loop on a ratio change
+  The ratio check fired again on entering band search, so a ratio change never relocked. The new ratio
+  is now taken as the close state hands over to band search.
+
+Cycle slip read as a lost reference
+  In the band drift case a cycle slip tripped the reference-loss monitor with the reference running,
+  and the logic relocked on the old band with vint at 0.572 V, outside its window. The monitor now
+  also marks the reference absent after three compares in a row with no reference toggle. Only an
+  absent reference relocks on the same band, and a plain trip repeats band search.
+
+Window bench with one reference driver
+  With one reference driver shared among many detectors, the extra load skewed the reference edge and
+  moved the apparent window threshold by several tenths of a nanosecond. Every detector of the window
+  bench now has its own drivers, and the bench's supply ramps from 0 V, because with five detectors
+  the operating point failed at slow-cold.
