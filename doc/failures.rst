@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each entry is a failure met while the loop was built and taken to its corners, with its cause and
-kept. Figures come from schematic runs at the corner named.
+the fix that was kept. Figures come from schematic runs at the corner named.
 
 Behavioural loop
 ----------------
