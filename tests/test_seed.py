@@ -6,7 +6,7 @@ import pytest
 
 from pllbench import seed
 
-CASE = Path(__file__).parent / "cases" / "seed_ring.raw"
+CASE = Path(__file__).parent / "cases" / "seed_ring_op.txt"
 
 
 def test_read_raw_gives_every_vector():
