@@ -23,11 +23,17 @@ def main():
     bottoms = [min(curves[band]) for band in BANDS]
     tops = [max(curves[band]) for band in BANDS]
     rising = all(curve[k + 1] > curve[k] for curve in curves.values() for k in range(len(VINT) - 1))
+
+    # Check that every code is slower than the one before, as the band search assumes
+    steps = measure.band_steps_pct([curves[band][VINT.index(0.4)] for band in BANDS])
     (spice.work_dir() / "tuning.json").write_text(json.dumps({"vint": VINT, "vref": vref, "curves": curves}))
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"vref_v = {vref:.4f}")
     print(f"monotonic = {int(rising)}")
+    print(f"band_order = {int(min(steps) > 0)}")
+    print(f"band_step_min_pct = {min(steps):.3f}")
+    print(f"band_step_max_pct = {max(steps):.3f}")
     print(f"f_low_ghz = {min(bottoms) / 1e9:.4f}")
     print(f"f_high_ghz = {max(tops) / 1e9:.4f}")
     print(f"overlap_pct = {measure.band_overlap_pct(bottoms, tops):.3f}")

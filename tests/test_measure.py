@@ -307,3 +307,24 @@ def test_ring_frequency_fails_a_window_of_few_cycles():
     time, positive, negative = ring_taps(duration=1.5e-9, freq=2.4e9)
     with pytest.raises(measure.MeasurementError):
         measure.ring_frequency(time, positive, negative)
+
+
+def test_band_steps_of_a_falling_table():
+    steps = measure.band_steps_pct([4.0, 3.6, 3.42])
+    assert np.allclose(steps, [10.0, 5.0])
+    assert measure.band_steps_pct([3.0, 2.7])[0] == pytest.approx(10.0)
+
+
+def test_band_steps_show_a_code_out_of_order():
+    steps = measure.band_steps_pct([4.0, 3.6, 3.7, 3.3])
+    assert steps[1] < 0 and steps[0] > 0 and steps[2] > 0
+    assert np.min(measure.band_steps_pct([4.0, 4.2, 3.0])) < 0
+
+
+def test_band_steps_reject_bad_tables():
+    with pytest.raises(measure.MeasurementError):
+        measure.band_steps_pct([3.0])
+    with pytest.raises(measure.MeasurementError):
+        measure.band_steps_pct([3.0, float("nan")])
+    with pytest.raises(measure.MeasurementError):
+        measure.band_steps_pct([3.0, 0.0])

@@ -271,3 +271,17 @@ def check_correction(errors, up_minus_dn, vint_change, vprop_offset):
     if abs(errors[-1]) >= abs(errors[0]):
         raise MeasurementError(f"error went from {errors[0] * 1e12:.1f} ps to {errors[-1] * 1e12:.1f} ps, "
                                "not toward zero")
+
+
+def band_steps_pct(centres):
+    """Return the step from each band's centre to the next slower band's, in % of the faster one.
+
+    Band code k+1 must be slower than code k, so every step is positive for a table that the band
+    search can use.
+    """
+    centres = np.asarray(centres, dtype=float)
+    if centres.ndim != 1 or centres.size < 2:
+        raise MeasurementError("need a list of two band centres or more")
+    if not (np.all(np.isfinite(centres)) and np.all(centres > 0)):
+        raise MeasurementError("band centres must be finite and positive")
+    return (centres[:-1] - centres[1:]) / centres[:-1] * 100.0
