@@ -74,10 +74,29 @@ class Loop:
         s = 2j * math.pi * np.asarray(frequencies, dtype=float)
         return 20 * np.log10(np.abs(np.polyval(numerator, s) / np.polyval(denominator, s)))
 
+    def frequency_grid(self, points_per_decade=1000):
+        """Return a frequency grid (Hz) from the loop's own poles and zeros.
+
+        A fixed grid misses a loop that is scaled far from the plan's numbers, and the
+        -3 dB search then wraps to the wrong end, so the grid spans three decades
+        either side of every open- and closed-loop root.
+        """
+        numerator, denominator = self.closed_loop()
+        roots = np.concatenate([np.roots(numerator), np.roots(denominator)])
+        corners = np.abs(roots[np.abs(roots) > 0]) / (2 * math.pi)
+        corners = np.append(corners, [self.zero_hz(), self.pole_hz()])
+        if corners.size == 0 or not np.all(np.isfinite(corners)):
+            raise ValueError("the loop has no finite corner frequency to build a grid on")
+        low = math.floor(math.log10(corners.min())) - 3
+        high = math.ceil(math.log10(corners.max())) + 3
+        return np.logspace(low, high, (high - low) * points_per_decade + 1)
+
     def bandwidth_and_peaking(self):
         """Return the closed-loop -3 dB frequency (Hz) and the peaking (dB)."""
-        frequencies = np.logspace(3, 9, 6001)
+        frequencies = self.frequency_grid()
         gain = self.response(frequencies)
+        if abs(gain[0]) > 0.01:
+            raise ValueError(f"closed loop starts at {gain[0]:.3f} dB, not 0 dB, at the grid's low end")
         below = np.nonzero(gain < -3.0)[0]
         if below.size == 0:
             raise ValueError("closed loop never falls 3 dB below its low-frequency gain")
@@ -90,10 +109,13 @@ class Loop:
     def crossover_and_margin(self):
         """Return the unity-gain frequency of G (Hz) and its phase margin (degrees)."""
         numerator, denominator = self.open_loop()
-        frequencies = np.logspace(3, 9, 6001)
+        frequencies = self.frequency_grid()
         s = 2j * math.pi * frequencies
         g = np.polyval(numerator, s) / np.polyval(denominator, s)
-        k = np.nonzero(np.abs(g) < 1.0)[0][0]
+        below = np.nonzero(np.abs(g) < 1.0)[0]
+        if below.size == 0 or below[0] == 0:
+            raise ValueError("open-loop gain does not cross unity inside the grid")
+        k = below[0]
         return frequencies[k], 180.0 + math.degrees(np.angle(g[k]))
 
     def phase_response(self, start, drift, times):
