@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 from loopmodel import Loop  # noqa: E402
-from pllbench import blocks, cli, corner, measure, spice, stimulus  # noqa: E402
+from pllbench import blocks, cli, corner, measure, modelbench, spice, stimulus  # noqa: E402
 
 F_REF = 100e6
 RATIO = 32
@@ -169,10 +169,13 @@ def run_loop(vdd, vcc, operating, step, stop, name):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--mode", choices=["loop"], default="loop")
+    parser.add_argument("--mode", choices=["loop", "model"], default="loop")
     parser.add_argument("--step", type=float, default=0.3e-9)
     parser.add_argument("--stop", type=float, default=0.6e-6)
     args = parser.parse_args()
+    if args.mode == "model":
+        modelbench.main()
+        return
 
     vdd, vcc = corner.supplies()
     log(f"corner {corner.name()}, vdd {vdd} V, vcc {vcc} V, N = {RATIO}, trim {TRIM_RESET}")

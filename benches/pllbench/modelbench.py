@@ -1,0 +1,635 @@
+"""Model bench: block parameters, figure testbench and loop response."""
+
+import math
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from loopmodel import Loop
+from pllbench import blocks, corner, measure, spice, stimulus
+
+ROOT = Path(__file__).resolve().parents[2]
+F_REF = 100e6
+RATIOS = (24, 28, 32)
+TRIM_CODES = 32
+TRIM_RESET = 8
+HOT = 105.0
+
+# Hold current sweep over the vint window
+HOLD_LOW, HOLD_HIGH, HOLD_STEP = 0.25, 0.55, 0.05
+
+# Preset targets and the vint offsets that read each switch's resistance
+PRESET_POINTS = {1: (0.38, 0.44), 2: (0.27, 0.33), 3: (0.47, 0.53)}
+
+# Lone UP or DN width sweep: the late input runs slower by one step a cycle
+WINDOW_FIRST, WINDOW_STEP, WINDOW_CYCLES = 0.10e-9, 0.04e-9, 21
+WINDOW_WIDTHS = [WINDOW_FIRST + k * WINDOW_STEP for k in range(WINDOW_CYCLES)]
+PFD_PERIOD = 5e-9
+PFD_FIRST_EDGE = 2e-9
+PFD_READ = 2.3e-9
+PFD_CLEAR = 2.5e-9
+
+# Feedback delay run: the fb edges before this time come from the dividers' start-up
+DELAY_STOP = 26e-9
+DELAY_SETTLE = 4e-9
+DELAY_STEP = 4e-12
+
+TESTBENCH_FIGURES = ("lock_time_us", "band", "trim", "cal_fail", "gain_count", "holdover_rise_pct",
+                     "holdover_dev_pct", "locked_freq_hz")
+
+PARAMETER_KEYS = (["f_ref_hz", "vdd_v", "vcc_v", "vref_v", "vlo_v", "vhi_v"]
+                  + [f"band_hz_{band}" for band in range(16)]
+                  + ["k_band", "k_int_hz_per_v", "k_prop_hz_per_v", "curve_hz_per_v2"]
+                  + [f"i_int_a_{code}" for code in range(TRIM_CODES)]
+                  + [f"i_prop_a_{code}" for code in range(TRIM_CODES)]
+                  + ["pump_mismatch", "i_hold_a", "r_ohm", "c1_f", "c2_f", "r_preset_ohm", "t_overlap_s",
+                     "t_window_s", "t_fb_delay_s"])
+
+BIAS_LOADS = {"iref_vco": "XDvco", "iref_div": "XDdiv", "iref_c2c": "XDc2c", "iref_out": "XDout"}
+
+
+def log(message):
+    print(f"model: {message}", flush=True)
+
+
+def cpu_seconds():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+
+
+def ratio():
+    value = os.environ.get("SIGNOFF_RATIO")
+    if value is None:
+        raise RuntimeError("SIGNOFF_RATIO is not set; the model bench runs at ratio 24, 28 and 32")
+    try:
+        number = int(float(value))
+    except ValueError as error:
+        raise RuntimeError(f"SIGNOFF_RATIO = {value!r} is not a number") from error
+    if number not in RATIOS:
+        raise RuntimeError(f"SIGNOFF_RATIO = {number} is not one of {RATIOS}")
+    return number
+
+
+def bias_block(skip=()):
+    """Return the bias cell with a diode load on every current it does not feed to a block."""
+    text = "Xbias bias_en iref_pump iref_vco iref_div iref_c2c iref_out vref vlo vhi vcc vdd 0 bias\n"
+    for node, name in BIAS_LOADS.items():
+        if node not in skip:
+            text += f"{name} {node} {node} 0 0 sg13_lv_nmos w=20u l=1u\n"
+    return text
+
+
+def parse_values(text, names):
+    """Return the named 'name = number' values of an ngspice log; every name must be printed once."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", line)
+        if not match or match.group(1) not in names:
+            continue
+        key = match.group(1)
+        if key in values:
+            raise spice.SimulationError(f"{key} printed twice")
+        try:
+            values[key] = float(match.group(2))
+        except ValueError as error:
+            raise spice.SimulationError(f"{key} = {match.group(2)!r} is not a number") from error
+        if not math.isfinite(values[key]):
+            raise spice.SimulationError(f"{key} = {values[key]} is not finite")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise spice.SimulationError(f"values not printed: {missing[:5]}{' ...' if len(missing) > 5 else ''}")
+    return values
+
+
+# Pump currents at every trim code
+
+def pump_trim_deck(vdd, vcc, vint):
+    deck = spice.deck_head("Pump currents at every trim code")
+    deck += stimulus.supplies(vdd, vcc)
+    deck += stimulus.logic_input("en", "bias_en", vdd)
+    deck += stimulus.logic_input("pen", "pen", vdd)
+    deck += stimulus.code_inputs("trim", "trim", 0, stimulus.TRIM_BITS, vdd)
+    deck += "".join(stimulus.logic_input(n, n, 0) for n in ("up", "dnb"))
+    deck += "".join(stimulus.logic_input(n, n, vdd) for n in ("upb", "dn"))
+    deck += bias_block()
+    deck += (f"Vvint vint 0 {vint}\n"
+             "Vvprop vprop vref 0\n"
+             "Xpump up upb dn dnb pen trim0 trim1 trim2 trim3 trim4 vint vprop vref iref_pump vdd 0 pump\n"
+             ".options rshunt=1e12\n"
+             ".control\nset num_threads=1\n")
+    for code in range(TRIM_CODES):
+        for bit, value in enumerate(stimulus.bits(code, stimulus.TRIM_BITS)):
+            deck += f"alter vtrim{bit} dc = {vdd * value}\n"
+
+        # DN alone, then UP alone
+        deck += f"alter vup dc = 0\nalter vupb dc = {vdd}\nalter vdn dc = {vdd}\nalter vdnb dc = 0\nop\n"
+        deck += f"echo \"dn_int_{code} = $&i(vvint)\"\necho \"dn_prop_{code} = $&i(vvprop)\"\n"
+        deck += f"alter vup dc = {vdd}\nalter vupb dc = 0\nalter vdn dc = 0\nalter vdnb dc = {vdd}\nop\n"
+        deck += f"echo \"up_int_{code} = $&i(vvint)\"\necho \"up_prop_{code} = $&i(vvprop)\"\n"
+    deck += ".endc\n.end\n"
+    return deck
+
+
+def pump_currents(values):
+    """Return the integral and proportional currents of every code and the signed mismatch.
+
+    A source holding vint takes in what UP pushes, so UP reads positive and DN negative.
+    """
+    i_int, i_prop = [], []
+    for code in range(TRIM_CODES):
+        up_int, dn_int = values[f"up_int_{code}"], -values[f"dn_int_{code}"]
+        up_prop, dn_prop = values[f"up_prop_{code}"], -values[f"dn_prop_{code}"]
+        if min(up_int, dn_int, up_prop, dn_prop) <= 0:
+            raise measure.MeasurementError(f"pump current of the wrong sign at trim code {code}: "
+                                           f"{up_int:.3g} {dn_int:.3g} {up_prop:.3g} {dn_prop:.3g} A")
+        i_int.append(0.5 * (up_int + dn_int))
+        i_prop.append(0.5 * (up_prop + dn_prop))
+    if np.any(np.diff(i_int) <= 0) or np.any(np.diff(i_prop) <= 0):
+        raise measure.MeasurementError("pump current does not rise with every trim code")
+    up, dn = values[f"up_int_{TRIM_RESET}"], -values[f"dn_int_{TRIM_RESET}"]
+    mismatch = (up - dn) / (0.5 * (up + dn))
+    return i_int, i_prop, mismatch
+
+
+def measure_pumps(vdd, vcc, vint):
+    log(f"pump currents at every trim code, vint {vint:.4f} V")
+    names = [f"{kind}_{path}_{code}" for code in range(TRIM_CODES) for kind in ("up", "dn")
+             for path in ("int", "prop")]
+    values = parse_values(spice.run(pump_trim_deck(vdd, vcc, vint), "pump_trims"), names)
+    i_int, i_prop, mismatch = pump_currents(values)
+    log(f"  integral {i_int[0] * 1e6:.2f} to {i_int[-1] * 1e6:.2f} uA, proportional {i_prop[0] * 1e6:.1f} to "
+        f"{i_prop[-1] * 1e6:.1f} uA, {i_int[TRIM_RESET] * 1e6:.2f} and {i_prop[TRIM_RESET] * 1e6:.2f} uA at code "
+        f"{TRIM_RESET}, mismatch {mismatch * 100:+.2f}%")
+    return i_int, i_prop, mismatch
+
+
+# Hold current and preset switches
+
+def hold_deck(vdd, vcc, band):
+    """Pump with en low, filter with the preset released and the ring's Gm input, all on one held vint."""
+    deck = spice.deck_head("Net vint current with the pumps off, and preset switch resistance")
+    deck += stimulus.supplies(vdd, vcc)
+    deck += stimulus.logic_input("en", "bias_en", vdd)
+    deck += stimulus.logic_input("pen", "pen", 0)
+    deck += stimulus.code_inputs("trim", "trim", TRIM_RESET, stimulus.TRIM_BITS, vdd)
+    deck += stimulus.code_inputs("band", "band", band, stimulus.BAND_BITS, vdd)
+    deck += "".join(stimulus.logic_input(n, n, 0) for n in ("up", "dn"))
+    deck += "".join(stimulus.logic_input(n, n, vdd) for n in ("upb", "dnb"))
+    deck += "".join(stimulus.logic_input(n, n, 0) for n in ("preset0", "preset1"))
+    deck += bias_block(skip=("iref_vco",))
+    deck += ("Vvint vint 0 0.4\n"
+             "Xpump up upb dn dnb pen trim0 trim1 trim2 trim3 trim4 vint vprop vref iref_pump vdd 0 pump\n"
+             "Xfilter vint vprop vref vlo vhi preset0 preset1 vdd 0 filter\n"
+             "Xvco vint vprop vref band0 band1 band2 band3 iref_vco tap_divp tap_divn tap_outp tap_outn"
+             " vcc vdd 0 vco\n"
+             "Ctdp tap_divp 0 20f\nCtdn tap_divn 0 20f\nCtop tap_outp 0 20f\nCton tap_outn 0 20f\n"
+             ".options rshunt=1e12\n"
+             ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+             "op\necho \"vlo = $&v(vlo)\"\necho \"vhi = $&v(vhi)\"\n"
+             f"dc vvint {HOLD_LOW} {HOLD_HIGH} {HOLD_STEP}\n"
+             "wrdata hold_corner.dat i(vvint)\n")
+
+    # Preset switches, each between two vint points near its target
+    for code, points in PRESET_POINTS.items():
+        deck += f"alter vpreset0 dc = {vdd * (code & 1)}\nalter vpreset1 dc = {vdd * (code >> 1)}\n"
+        for index, point in enumerate(points):
+            deck += f"alter vvint dc = {point}\nop\necho \"preset{code}_{index} = $&i(vvint)\"\n"
+    deck += "alter vpreset0 dc = 0\nalter vpreset1 dc = 0\n"
+
+    # Same process at the hot end of the range
+    deck += (f"option temp={HOT}\n"
+             f"dc vvint {HOLD_LOW} {HOLD_HIGH} {HOLD_STEP}\n"
+             "wrdata hold_hot.dat i(vvint)\n"
+             ".endc\n.end\n")
+    return deck
+
+
+def hold_sweep(path):
+    """Return vint and the net current into vint (A, upward positive) of one sweep."""
+    data = spice.read_wrdata(path, ["i"])
+    vint = data["time"]
+    expected = round((HOLD_HIGH - HOLD_LOW) / HOLD_STEP) + 1
+    if vint.size != expected or abs(vint[0] - HOLD_LOW) > 1e-6 or abs(vint[-1] - HOLD_HIGH) > 1e-6:
+        raise measure.MeasurementError(f"{path}: hold sweep has {vint.size} points from {vint[0]} to {vint[-1]} V")
+    return vint, data["i"]
+
+
+def worst_hold(sweeps):
+    """Return the most upward and the most downward net vint current over the given sweeps."""
+    currents = np.concatenate([np.asarray(current, dtype=float) for current in sweeps])
+    if currents.size == 0 or not np.all(np.isfinite(currents)):
+        raise measure.MeasurementError("no finite hold current")
+    return float(np.max(currents)), float(np.min(currents))
+
+
+def preset_resistance(values):
+    """Return the largest preset on-resistance and each code's, from two held points a switch."""
+    resistances = {}
+    for code, (low, high) in PRESET_POINTS.items():
+        # The source takes in what the switch pushes, so the current falls as vint rises
+        slope = (values[f"preset{code}_0"] - values[f"preset{code}_1"]) / (high - low)
+        if not slope > 0:
+            raise measure.MeasurementError(f"preset code {code} does not pull vint toward its target")
+        resistances[code] = 1.0 / slope
+    return max(resistances.values()), resistances
+
+
+def measure_hold(vdd, vcc, band):
+    log(f"net vint current with the pumps off, {HOLD_LOW} to {HOLD_HIGH} V, at the corner and at {HOT:.0f} C")
+    folder = spice.work_dir()
+    for name in ("hold_corner.dat", "hold_hot.dat"):
+        (folder / name).unlink(missing_ok=True)
+    names = ["vlo", "vhi"] + [f"preset{code}_{index}" for code in PRESET_POINTS for index in (0, 1)]
+    values = parse_values(spice.run(hold_deck(vdd, vcc, band), "hold"), names)
+    vint, at_corner = hold_sweep(folder / "hold_corner.dat")
+    _, hot = hold_sweep(folder / "hold_hot.dat")
+    for v, a, b in zip(vint, at_corner, hot):
+        log(f"  vint {v:.2f} V: {a * 1e9:+8.2f} nA at the corner, {b * 1e9:+8.2f} nA at {HOT:.0f} C")
+    upward, downward = worst_hold([at_corner, hot])
+    r_preset, resistances = preset_resistance(values)
+    log(f"  most upward {upward * 1e9:+.2f} nA, most downward {downward * 1e9:+.2f} nA; preset switches "
+        + ", ".join(f"code {code} {value:.0f} ohm" for code, value in resistances.items()))
+    return dict(upward=upward, downward=downward, r_preset=r_preset, vlo=values["vlo"], vhi=values["vhi"])
+
+
+# PFD overlap and window threshold
+
+def pfd_deck(vdd):
+    """Two PFDs whose lone UP or lone DN pulse widens by one step each cycle.
+
+    The sticky flag is cleared in the middle of every cycle and read just before,
+    so each cycle judges one width.  The first cycle of the UP case gives the
+    overlap, which the later edge's reset sets at any phase error.
+    """
+    stop = PFD_FIRST_EDGE + WINDOW_CYCLES * PFD_PERIOD
+    late = PFD_FIRST_EDGE + WINDOW_FIRST
+    deck = spice.deck_head("PFD overlap and window threshold")
+    deck += f"Vvdd vdd 0 {vdd}\nVvbench vbench 0 {vdd}\n"
+    deck += (f"Vclr winclr_src 0 pulse(0 {vdd} {PFD_FIRST_EDGE + PFD_CLEAR} 50p 50p 0.45n {PFD_PERIOD})\n"
+             "Rclr winclr_src winclr 1k\n")
+    for side in ("up", "dn"):
+        ref_delay, fb_delay = (PFD_FIRST_EDGE, late) if side == "up" else (late, PFD_FIRST_EDGE)
+        ref_period = PFD_PERIOD + (WINDOW_STEP if side == "dn" else 0.0)
+        fb_period = PFD_PERIOD + (WINDOW_STEP if side == "up" else 0.0)
+        deck += stimulus.clock_driver(f"r{side}", f"ref_{side}", vdd, ref_delay, ref_period)
+        deck += stimulus.clock_driver(f"f{side}", f"fb_{side}", vdd, fb_delay, fb_period)
+        deck += (f"Xpfd_{side} ref_{side} fb_{side} winclr up_{side} upb_{side} dn_{side} dnb_{side} win_{side}"
+                 " vdd 0 pfd\n")
+
+        # pump switch gates and the logic input
+        for pin in ("up", "upb", "dn", "dnb"):
+            deck += f"C{pin}_{side} {pin}_{side} 0 20f\n"
+        deck += f"Cwin_{side} win_{side} 0 5f\n"
+    deck += (".control\nset num_threads=1\noption method=trap\n"
+             f"tran 10p {stop} 0 40p\n")
+
+    # Preset every value, so that a measurement that fails shows
+    names = ["uprise", "dnrise", "upfall", "dnfall"]
+    names += [f"win_{side}{k}" for side in ("up", "dn") for k in range(WINDOW_CYCLES)]
+    deck += "".join(f"let {name} = -1\n" for name in names)
+    first = PFD_FIRST_EDGE - 0.5e-9
+    deck += (f"meas tran uprise when v(up_up)={vdd / 2} rise=1 td={first}\n"
+             f"meas tran dnrise when v(dn_up)={vdd / 2} rise=1 td={first}\n"
+             f"meas tran upfall when v(up_up)={vdd / 2} fall=1 td={first}\n"
+             f"meas tran dnfall when v(dn_up)={vdd / 2} fall=1 td={first}\n")
+    for side in ("up", "dn"):
+        for k in range(WINDOW_CYCLES):
+            deck += f"meas tran win_{side}{k} find v(win_{side}) at={PFD_FIRST_EDGE + k * PFD_PERIOD + PFD_READ}\n"
+    deck += "".join(f"echo \"pfd_{name} = $&{name}\"\n" for name in names)
+    deck += ".endc\n.end\n"
+    return deck, names
+
+
+def window_threshold(widths, flags):
+    """Return the width halfway between the widest lone pulse that leaves the flag low and the narrowest that sets it."""
+    widths = np.asarray(widths, dtype=float)
+    flags = np.asarray(flags, dtype=bool)
+    if widths.size < 2 or widths.shape != flags.shape or np.any(np.diff(widths) <= 0):
+        raise measure.MeasurementError("need rising widths, one flag each")
+    if flags[0] or not flags[-1]:
+        raise measure.MeasurementError("the window threshold lies outside the widths tried")
+    first = int(np.argmax(flags))
+    if not np.all(flags[first:]):
+        raise measure.MeasurementError("the window flag does not rise once and stay set with the width")
+    return 0.5 * (widths[first - 1] + widths[first])
+
+
+def measure_pfd(vdd):
+    log("PFD overlap and window threshold")
+    deck, names = pfd_deck(vdd)
+    printed = parse_values(spice.run(deck, "pfd_timing"), [f"pfd_{name}" for name in names])
+    values = {name: printed[f"pfd_{name}"] for name in names}
+    if min(values[n] for n in ("uprise", "dnrise", "upfall", "dnfall")) < 0:
+        raise measure.MeasurementError("an UP or DN edge at zero phase error was not found")
+    overlap = min(values["upfall"], values["dnfall"]) - max(values["uprise"], values["dnrise"])
+    if not 0 < overlap < 5e-9:
+        raise measure.MeasurementError(f"UP and DN overlap {overlap * 1e9:.3f} ns")
+    thresholds = []
+    for side in ("up", "dn"):
+        levels = [values[f"win_{side}{k}"] for k in range(WINDOW_CYCLES)]
+        if min(levels) < 0:
+            raise measure.MeasurementError(f"window flag of a lone {side.upper()} pulse not read")
+        thresholds.append(window_threshold(WINDOW_WIDTHS, [level > vdd / 2 for level in levels]))
+    log(f"  overlap {overlap * 1e9:.3f} ns, window threshold {thresholds[0] * 1e9:.3f} ns (UP) and "
+        f"{thresholds[1] * 1e9:.3f} ns (DN)")
+
+    # The flag sets on either side, so the narrower threshold is the one that trips first
+    return overlap, min(thresholds)
+
+
+# Delay from a ring edge to fb
+
+def delay_deck(vdd, vcc, ratio_value):
+    """div4, converter and div678 behind an npn CML stage like the ring tap, at N times the reference."""
+    frequency = ratio_value * F_REF
+    code = ratio_value // 4 - 6
+    half = 0.5 / frequency
+    deck = spice.deck_head("Delay from a ring edge to fb")
+    deck += stimulus.supplies(vdd, vcc)
+    deck += stimulus.logic_input("en", "bias_en", vdd)
+    deck += stimulus.code_inputs("ratio", "ratio", code, 2, vdd)
+    deck += bias_block(skip=("iref_div", "iref_c2c"))
+    deck += ("XDpump iref_pump iref_pump 0 0 sg13_lv_nmos w=2u l=1u\n"
+
+             # It switches 1 mA into 264 ohm, about 260 mV a side with its high level at vcc
+             f"Vga ga 0 pulse({vcc - 0.3} {vcc} 0.2n 30p 30p {half - 30e-12} {2 * half})\n"
+             f"Vgb gb 0 pulse({vcc} {vcc - 0.3} 0.2n 30p 30p {half - 30e-12} {2 * half})\n"
+             "XRd1 vcc tapn 0 rppd w=2u l=2u\nXRd2 vcc tapp 0 rppd w=2u l=2u\n"
+             "XQd1 tapp ga tail 0 npn13G2 Nx=2 selft=0\nXQd2 tapn gb tail 0 npn13G2 Nx=2 selft=0\n"
+             "Itail tail 0 1m\n"
+             "Xdiv4 tapp tapn div4p div4n iref_div vcc 0 div4\n"
+             "Xc2c div4p div4n clk_div iref_c2c vcc vdd 0 cml2cmos\n"
+             "Xdiv678 clk_div ratio0 ratio1 fb chk vdd 0 div678\n"
+             "Cfb fb 0 20f\nCchk chk 0 10f\n"
+             ".options rshunt=1e12\n"
+             ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption method=trap\n"
+             f"tran {DELAY_STEP} {DELAY_STOP} 0 {DELAY_STEP}\n"
+             "wrdata delay.dat v(tapp) v(tapn) v(div4p) v(div4n) v(clk_div) v(fb)\n"
+             ".endc\n.end\n")
+    return deck
+
+
+def stage_delay(input_edges, output_edges):
+    """Return the median time from the last input edge before each output edge to that edge."""
+    input_edges = np.asarray(input_edges, dtype=float)
+    output_edges = np.asarray(output_edges, dtype=float)
+    delays = []
+    for edge in output_edges:
+        index = np.searchsorted(input_edges, edge) - 1
+        if index >= 0:
+            delays.append(edge - input_edges[index])
+    if len(delays) < 2:
+        raise measure.MeasurementError(f"only {len(delays)} output edges follow an input edge")
+    return float(np.median(delays))
+
+
+def chain_delay(time, tap, div4_out, clk_div, fb, vdd, settle):
+    """Return the delay from a ring edge through div4, the converter and div678 to a rising fb edge.
+
+    Each stage is timed from the last edge of its input, of either sign, because every
+    stage's delay is shorter than half its input period.
+    """
+    def both(values, level):
+        edges = np.concatenate([measure.crossings(time, values, level, "rise"),
+                                measure.crossings(time, values, level, "fall")])
+        return np.sort(edges[edges > settle])
+
+    ring_edges = both(tap, 0.0)
+    div4_edges = both(div4_out, 0.0)
+    clk_edges = both(clk_div, vdd / 2)
+    fb_edges = measure.crossings(time, fb, vdd / 2, "rise")
+    fb_edges = fb_edges[fb_edges > settle]
+    delays = [stage_delay(ring_edges, div4_edges), stage_delay(div4_edges, clk_edges),
+              stage_delay(clk_edges, fb_edges)]
+    return sum(delays), delays
+
+
+def measure_delay(vdd, vcc, ratio_value):
+    log(f"delay from a ring edge to fb at {ratio_value * F_REF / 1e9:.1f} GHz")
+    path = spice.work_dir() / "delay.dat"
+    path.unlink(missing_ok=True)
+    spice.run(delay_deck(vdd, vcc, ratio_value), "fb_delay")
+    data = spice.read_wrdata(path, ["tapp", "tapn", "div4p", "div4n", "clk", "fb"])
+    fb_edges = measure.crossings(data["time"], data["fb"], vdd / 2, "rise")
+    periods = np.diff(fb_edges[fb_edges > DELAY_SETTLE])
+    expected = ratio_value / (ratio_value * F_REF)
+    if periods.size < 1 or np.max(np.abs(periods - expected)) > 0.01 * expected:
+        raise measure.MeasurementError(f"fb does not divide by {ratio_value}: periods {periods * 1e9} ns")
+    total, stages = chain_delay(data["time"], data["tapp"] - data["tapn"], data["div4p"] - data["div4n"],
+                                data["clk"], data["fb"], vdd, DELAY_SETTLE)
+    log(f"  {total * 1e12:.0f} ps (div4 {stages[0] * 1e12:.0f}, converter {stages[1] * 1e12:.0f}, "
+        f"div678 {stages[2] * 1e12:.0f} ps)")
+    return total
+
+
+# Ring table and gains in the contract's form
+
+def ring_parameters(operating, vints=(blocks.VINT_LOW, 0.4, blocks.VINT_HIGH)):
+    """Return the band table at vint = vref and the gains of the kept band about vref.
+
+    The table is counted at vint = 0.4 V.  The tuning curve of the kept band is fitted
+    about the bias's vref, and every band is moved to vref in the ratio that the kept
+    band moves, as the ring model scales its gains with the band.
+    """
+    vref = operating["vref"]
+    curve = np.asarray(operating["curve"], dtype=float)
+    if curve.size != 3 or len(operating["table"]) != 16:
+        raise measure.MeasurementError("need a three-point tuning curve and 16 bands")
+    offsets = np.asarray(vints, dtype=float) - vref
+    second, first, at_vref = np.polyfit(offsets, curve, 2)
+    at_table = curve[list(vints).index(0.4)]
+    table = [float(value) * at_vref / at_table for value in operating["table"]]
+    return dict(band_hz=table, k_band=operating["band"], k_int=float(first), curve=float(second),
+                k_prop=float(operating["k_prop"]), vref=vref)
+
+
+def locked_gains(ring_model, band, ratio_value):
+    """Return vint - vref at lock and both ring gains there, for the band in use.
+
+    The ring model is f = band_hz[band] (1 + (k_int d + curve d^2 + k_prop e) / band_hz[k_band])
+    with d = vint - vref and e = vprop - vref.
+    """
+    target = ratio_value * F_REF
+    table = ring_model["band_hz"]
+    scale = table[band] / table[ring_model["k_band"]]
+    k_int, curve = ring_model["k_int"], ring_model["curve"]
+    needed = (target / table[band] - 1.0) * table[ring_model["k_band"]]
+    if abs(curve) < 1e-6 * abs(k_int):
+        offset = needed / k_int
+    else:
+        roots = np.roots([curve, k_int, -needed])
+        roots = [r.real for r in roots if abs(r.imag) < 1e-9]
+        if not roots:
+            raise measure.MeasurementError(f"band {band} does not reach {target / 1e9:.2f} GHz")
+        offset = min(roots, key=abs)
+    gain_int = scale * (k_int + 2.0 * curve * offset)
+    gain_prop = scale * ring_model["k_prop"]
+    if not (gain_int > 0 and gain_prop > 0):
+        raise measure.MeasurementError(f"ring gain not positive at lock: {gain_int:.3g}, {gain_prop:.3g} Hz/V")
+    return float(offset), float(gain_int), float(gain_prop)
+
+
+# Parameter file
+
+def write_parameters(path, values, comment=""):
+    """Write the model's parameter file, one 'name value' a line; every key exactly once."""
+    unknown = sorted(set(values) - set(PARAMETER_KEYS))
+    missing = [key for key in PARAMETER_KEYS if key not in values]
+    if unknown or missing:
+        raise measure.MeasurementError(f"parameter file: missing {missing}, unknown {unknown}")
+    lines = [f"# {line}" for line in comment.splitlines()]
+    for key in PARAMETER_KEYS:
+        value = float(values[key])
+        if not math.isfinite(value):
+            raise measure.MeasurementError(f"parameter {key} = {value} is not finite")
+        lines.append(f"{key} {value:.9g}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(path):
+    """Read a parameter file back; a missing, repeated, unknown or unparsable key fails."""
+    values = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        fields = text.split()
+        if len(fields) != 2:
+            raise measure.MeasurementError(f"{path}:{number}: expected 'name value', got {line!r}")
+        key, value = fields
+        if key not in PARAMETER_KEYS:
+            raise measure.MeasurementError(f"{path}:{number}: unknown key {key}")
+        if key in values:
+            raise measure.MeasurementError(f"{path}:{number}: {key} given twice")
+        try:
+            values[key] = float(value)
+        except ValueError as error:
+            raise measure.MeasurementError(f"{path}:{number}: {value!r} is not a number") from error
+    missing = [key for key in PARAMETER_KEYS if key not in values]
+    if missing:
+        raise measure.MeasurementError(f"{path}: missing {missing}")
+    return values
+
+
+# Figure testbench
+
+def parse_testbench(text):
+    """Return the testbench's figures; each must be printed exactly once as 'name = number'."""
+    figures = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([a-z_]+)\s*=\s*(\S+)\s*$", line)
+        if not match or match.group(1) not in TESTBENCH_FIGURES:
+            continue
+        name = match.group(1)
+        if name in figures:
+            raise measure.MeasurementError(f"testbench printed {name} twice")
+        try:
+            figures[name] = float(match.group(2))
+        except ValueError as error:
+            raise measure.MeasurementError(f"testbench printed {name} = {match.group(2)!r}") from error
+        if not math.isfinite(figures[name]):
+            raise measure.MeasurementError(f"testbench printed {name} = {figures[name]}")
+    missing = [name for name in TESTBENCH_FIGURES if name not in figures]
+    if missing:
+        raise measure.MeasurementError(f"testbench did not print {missing}")
+    return figures
+
+
+def build_testbench(folder):
+    if not (ROOT / "model" / "model.f").is_file():
+        raise RuntimeError("model/model.f is missing: the figure testbench cannot be built")
+    output = Path(folder).resolve() / "model.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(output), "-f", "model/model.f"], cwd=ROOT,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RuntimeError(f"iverilog failed: {(result.stderr or result.stdout).strip()[:400]}")
+    return output
+
+
+def run_testbench(program, params, ratio_value, name):
+    result = subprocess.run(["vvp", "-n", str(program), f"+params={params}", f"+ratio={ratio_value}"],
+                            cwd=ROOT, capture_output=True, text=True)
+    (spice.work_dir() / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout.upper():
+        tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
+        raise RuntimeError(f"figure testbench {name} failed (exit {result.returncode}): {' | '.join(tail)}")
+    return parse_testbench(result.stdout)
+
+
+# Bench
+
+def main():
+    ratio_value = ratio()
+    vdd, vcc = corner.supplies()
+    log(f"corner {corner.name()}, vdd {vdd} V, vcc {vcc} V, N = {ratio_value}")
+
+    # Measure the blocks at this corner
+    operating = blocks.measure_ring(vdd, vcc, ratio_value)
+    ring_model = ring_parameters(operating)
+    log(f"ring about vref {ring_model['vref']:.4f} V: {ring_model['k_int'] / 1e9:.3f} GHz/V, "
+        f"{ring_model['curve'] / 1e9:+.3f} GHz/V^2, {ring_model['k_prop'] / 1e9:.3f} GHz/V through vprop")
+    filter_values = blocks.measure_pump_filter(vdd, vcc, operating["preset"], TRIM_RESET)
+    i_int, i_prop, mismatch = measure_pumps(vdd, vcc, operating["preset"])
+    if abs(i_int[TRIM_RESET] / filter_values["i_int"] - 1) > 0.01:
+        raise measure.MeasurementError("pump current at the reset code differs between the two pump decks")
+    hold = measure_hold(vdd, vcc, operating["band"])
+    upward, downward = hold["upward"], hold["downward"]
+    overlap, window = measure_pfd(vdd)
+    delay = measure_delay(vdd, vcc, ratio_value)
+
+    # Write the parameter file
+    values = dict(f_ref_hz=F_REF, vdd_v=vdd, vcc_v=vcc, vref_v=ring_model["vref"], vlo_v=hold["vlo"],
+                  vhi_v=hold["vhi"], k_band=ring_model["k_band"], k_int_hz_per_v=ring_model["k_int"],
+                  k_prop_hz_per_v=ring_model["k_prop"], curve_hz_per_v2=ring_model["curve"],
+                  pump_mismatch=mismatch, i_hold_a=upward, r_ohm=filter_values["r"], c1_f=filter_values["c1"],
+                  c2_f=filter_values["c2"], r_preset_ohm=hold["r_preset"], t_overlap_s=overlap, t_window_s=window,
+                  t_fb_delay_s=delay)
+    values.update({f"band_hz_{band}": value for band, value in enumerate(ring_model["band_hz"])})
+    values.update({f"i_int_a_{code}": value for code, value in enumerate(i_int)})
+    values.update({f"i_prop_a_{code}": value for code, value in enumerate(i_prop)})
+    params = spice.work_dir() / "model.params"
+    write_parameters(params, values, f"Model parameters at corner {corner.name()}, N = {ratio_value}")
+    read_parameters(params)
+    log(f"parameters written to {params}")
+
+    # Cold start and holdover in the figure testbench, with both extremes of the hold current
+    program = build_testbench(spice.work_dir())
+    figures = run_testbench(program, params, ratio_value, "testbench")
+    values["i_hold_a"] = downward
+    params_down = spice.work_dir() / "model_downward.params"
+    write_parameters(params_down, values, f"As model.params with the most downward hold current")
+    down = run_testbench(program, params_down, ratio_value, "testbench_downward")
+    if figures["cal_fail"] != 0:
+        raise measure.MeasurementError(f"calibration failed at band {figures['band']:.0f}")
+    band, trim = int(figures["band"]), int(figures["trim"])
+    log(f"testbench: band {band}, trim {trim}, gain count {figures['gain_count']:.0f}, lock "
+        f"{figures['lock_time_us']:.2f} us; holdover rise {figures['holdover_rise_pct']:+.3f}% and "
+        f"{down['holdover_rise_pct']:+.3f}%, deviation {figures['holdover_dev_pct']:.3f}% and "
+        f"{down['holdover_dev_pct']:.3f}% with the most upward and most downward hold current")
+
+    # Loop response at the logic's band and trim
+    offset, gain_int, gain_prop = locked_gains(ring_model, band, ratio_value)
+    loop = Loop(i_int=i_int[trim], i_prop=i_prop[trim], k_int=gain_int, k_prop=gain_prop, r=filter_values["r"],
+                c1=filter_values["c1"], c2=filter_values["c2"], n=ratio_value)
+    bandwidth, peaking = loop.bandwidth_and_peaking()
+    crossover, margin = loop.crossover_and_margin()
+    log(f"loop at band {band}, trim {trim}: vint {ring_model['vref'] + offset:.4f} V, {gain_int / 1e9:.3f} and "
+        f"{gain_prop / 1e9:.3f} GHz/V, {i_int[trim] * 1e6:.2f} uA; crossover {crossover / 1e6:.2f} MHz, "
+        f"margin {margin:.1f} deg")
+
+    print(f"band = {band}")
+    print(f"trim = {trim}")
+    print(f"bandwidth_mhz = {bandwidth / 1e6:.4f}")
+    print(f"peaking_db = {peaking:.4f}")
+    print(f"lock_time_us = {figures['lock_time_us']:.3f}")
+    print(f"holdover_rise_pct = {max(figures['holdover_rise_pct'], down['holdover_rise_pct']):.4f}")
+    print(f"holdover_dev_pct = {max(figures['holdover_dev_pct'], down['holdover_dev_pct']):.4f}")
+    print(f"hold_current_na = {upward * 1e9:.3f}")
+    print(f"hold_current_min_na = {downward * 1e9:.3f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
+

@@ -1,0 +1,205 @@
+# Model bench measurements against known answers
+
+import math
+
+import numpy as np
+import pytest
+
+from pllbench import measure, modelbench, spice
+
+
+def contract_values():
+    values = {key: 1.0 for key in modelbench.PARAMETER_KEYS}
+    values.update(f_ref_hz=100e6, i_hold_a=-35e-9, pump_mismatch=-0.02, k_band=4)
+    return values
+
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "model.params"
+    modelbench.write_parameters(path, contract_values(), "corner typ\nN = 32")
+    text = path.read_text()
+    assert text.startswith("# corner typ\n# N = 32\n")
+    print(f"parameter file has {len(text.splitlines())} lines")
+    values = modelbench.read_parameters(path)
+    assert len(values) == len(modelbench.PARAMETER_KEYS) == 6 + 16 + 4 + 64 + 9
+    assert values["i_hold_a"] == -35e-9 and values["pump_mismatch"] == -0.02
+
+
+def test_parameter_file_refuses_missing_unknown_and_garbled(tmp_path):
+    values = contract_values()
+    del values["t_fb_delay_s"]
+    with pytest.raises(measure.MeasurementError):
+        modelbench.write_parameters(tmp_path / "a", values)
+    values = contract_values()
+    values["t_extra_s"] = 1.0
+    with pytest.raises(measure.MeasurementError):
+        modelbench.write_parameters(tmp_path / "b", values)
+    values = contract_values()
+    values["r_ohm"] = float("nan")
+    with pytest.raises(measure.MeasurementError):
+        modelbench.write_parameters(tmp_path / "c", values)
+
+    good = tmp_path / "good"
+    modelbench.write_parameters(good, contract_values())
+    text = good.read_text()
+    for name, bad in (("repeated", text + "r_ohm 2700\n"), ("garbled", text.replace("r_ohm 1", "r_ohm 1k")),
+                      ("missing", text.replace("c2_f 1\n", "")), ("unknown", text + "nokit_v 1\n")):
+        path = tmp_path / name
+        path.write_text(bad)
+        with pytest.raises(measure.MeasurementError):
+            modelbench.read_parameters(path)
+
+
+def test_pump_currents_and_signed_mismatch():
+    values = {}
+    for code in range(32):
+        unit = 0.75e-6 * (8 + code)
+        values[f"up_int_{code}"] = 1.05 * unit
+        values[f"dn_int_{code}"] = -0.95 * unit
+        values[f"up_prop_{code}"] = 8 * unit
+        values[f"dn_prop_{code}"] = -8 * unit
+    i_int, i_prop, mismatch = modelbench.pump_currents(values)
+    assert i_int[8] == pytest.approx(12e-6) and i_prop[8] == pytest.approx(96e-6)
+    assert mismatch == pytest.approx(0.10)
+
+    # DN stronger than UP reads negative
+    values["up_int_8"], values["dn_int_8"] = 0.95 * 12e-6, -1.05 * 12e-6
+    assert modelbench.pump_currents(values)[2] == pytest.approx(-0.10)
+
+    # A DN current of the wrong sign fails
+    values["dn_int_3"] = +1e-6
+    with pytest.raises(measure.MeasurementError):
+        modelbench.pump_currents(values)
+
+
+def test_worst_hold_current_in_both_orders():
+    downward = [-40e-9, -45e-9]
+    upward = [-38e-9, 5e-9]
+    for sweeps in ([downward, upward], [upward, downward]):
+        most_up, most_down = modelbench.worst_hold(sweeps)
+        assert most_up == 5e-9 and most_down == -45e-9
+    with pytest.raises(measure.MeasurementError):
+        modelbench.worst_hold([[float("nan")]])
+
+
+def test_preset_resistance():
+    # 800 ohm to vref, 1.2 kohm to vlo and 900 ohm to vhi; the largest is kept
+    values = {}
+    for code, resistance, target in ((1, 800.0, 0.41), (2, 1200.0, 0.30), (3, 900.0, 0.50)):
+        for index, point in enumerate(modelbench.PRESET_POINTS[code]):
+            values[f"preset{code}_{index}"] = (target - point) / resistance
+    largest, each = modelbench.preset_resistance(values)
+    assert largest == pytest.approx(1200.0) and each[1] == pytest.approx(800.0)
+
+    # A switch that pushes vint away from its target fails
+    values["preset2_0"], values["preset2_1"] = values["preset2_1"], values["preset2_0"]
+    with pytest.raises(measure.MeasurementError):
+        modelbench.preset_resistance(values)
+
+
+def test_window_threshold():
+    widths = modelbench.WINDOW_WIDTHS
+    flags = [width > 0.43e-9 for width in widths]
+    assert modelbench.window_threshold(widths, flags) == pytest.approx(0.44e-9)
+    with pytest.raises(measure.MeasurementError):
+        modelbench.window_threshold(widths, [True] * len(widths))
+    with pytest.raises(measure.MeasurementError):
+        modelbench.window_threshold(widths, [False] * len(widths))
+    broken = list(flags)
+    broken[-3] = False
+    with pytest.raises(measure.MeasurementError):
+        modelbench.window_threshold(widths, broken)
+
+
+def test_chain_delay_of_known_stages():
+    # Ring at 3.2 GHz, div4 40 ps behind, converter 150 ps behind that, fb 120 ps behind the converter
+    step = 0.5e-12
+    time = np.arange(0, 40e-9, step)
+    ring_period = 1 / 3.2e9
+
+    def square(period, delay):
+        return np.sin(2 * math.pi * (time - delay) / period)
+
+    tap = square(ring_period, 0.0)
+    div4 = square(4 * ring_period, 40e-12 + ring_period / 2)
+    clk = 0.6 + 0.6 * np.tanh(5 * square(4 * ring_period, 190e-12 + ring_period / 2))
+    fb_phase = ((time - 310e-12 - ring_period / 2) % (32 * ring_period)) < 16 * ring_period
+    fb = 1.2 * fb_phase.astype(float)
+    total, stages = modelbench.chain_delay(time, tap, div4, clk, fb, 1.2, 5e-9)
+    print(f"stages {[round(s * 1e12, 1) for s in stages]} ps")
+    assert stages[0] == pytest.approx(40e-12, abs=1e-12)
+    assert stages[1] == pytest.approx(150e-12, abs=1e-12)
+    assert stages[2] == pytest.approx(120e-12, abs=2e-12)
+    assert total == pytest.approx(310e-12, abs=3e-12)
+
+
+def test_stage_delay_needs_edges():
+    with pytest.raises(measure.MeasurementError):
+        modelbench.stage_delay([1e-9, 2e-9], [0.5e-9])
+
+
+def ring_case():
+    # 16 bands 4% apart from 3.9 GHz, kept band 4, gain 1.7 GHz/V, no curvature
+    table = [3.9e9 / 1.04 ** band for band in range(16)]
+    vref = 0.41
+    curve = [table[4] + 1.7e9 * (v - vref) for v in (0.3, 0.4, 0.5)]
+    return dict(vref=vref, curve=curve, table=[t * curve[1] / table[4] for t in table], band=4, k_prop=1.6e9)
+
+
+def test_ring_parameters_move_the_table_to_vref():
+    ring_model = modelbench.ring_parameters(ring_case())
+    assert ring_model["band_hz"][4] == pytest.approx(3.9e9 / 1.04 ** 4, rel=1e-9)
+    assert ring_model["band_hz"][0] == pytest.approx(3.9e9, rel=1e-9)
+    assert ring_model["k_int"] == pytest.approx(1.7e9, rel=1e-9)
+    assert abs(ring_model["curve"]) < 1e-3
+
+
+def test_locked_gains_scale_with_the_band():
+    ring_model = modelbench.ring_parameters(ring_case())
+    table = ring_model["band_hz"]
+    offset, gain_int, gain_prop = modelbench.locked_gains(ring_model, 4, 32)
+    assert offset == pytest.approx((3.2e9 - table[4]) / 1.7e9, rel=1e-6)
+    assert gain_int == pytest.approx(1.7e9) and gain_prop == pytest.approx(1.6e9)
+
+    # One band slower: gains shrink by 4% and vint sits higher
+    slower_offset, slower_int, _ = modelbench.locked_gains(ring_model, 5, 32)
+    assert slower_int == pytest.approx(1.7e9 / 1.04, rel=1e-9)
+    assert slower_offset > offset
+
+    # A falling tuning curve fails
+    falling = dict(ring_model, k_int=-1.7e9)
+    with pytest.raises(measure.MeasurementError):
+        modelbench.locked_gains(falling, 4, 32)
+
+
+def test_parse_testbench():
+    text = ("cold start\nlock_time_us = 17.5\nband = 4\ntrim = 8\ncal_fail = 0\ngain_count = 41\n"
+            "holdover_rise_pct = -0.12\nholdover_dev_pct = 0.8\nlocked_freq_hz = 3.2e9\n")
+    figures = modelbench.parse_testbench(text)
+    assert figures["holdover_rise_pct"] == -0.12 and figures["trim"] == 8
+    with pytest.raises(measure.MeasurementError):
+        modelbench.parse_testbench(text.replace("trim = 8\n", ""))
+    with pytest.raises(measure.MeasurementError):
+        modelbench.parse_testbench(text + "band = 5\n")
+    with pytest.raises(measure.MeasurementError):
+        modelbench.parse_testbench(text.replace("= 17.5", "= x"))
+
+
+def test_parse_values_needs_every_name_once():
+    text = "up_int_0 = 6.1e-06\nnoise line\ndn_int_0 = -5.9e-06\n"
+    assert modelbench.parse_values(text, ["up_int_0", "dn_int_0"])["dn_int_0"] == -5.9e-06
+    with pytest.raises(spice.SimulationError):
+        modelbench.parse_values(text, ["up_int_0", "up_prop_0"])
+    with pytest.raises(spice.SimulationError):
+        modelbench.parse_values(text + "up_int_0 = 1\n", ["up_int_0"])
+
+
+def test_ratio_must_be_given(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_RATIO", raising=False)
+    with pytest.raises(RuntimeError):
+        modelbench.ratio()
+    monkeypatch.setenv("SIGNOFF_RATIO", "28.0")
+    assert modelbench.ratio() == 28
+    monkeypatch.setenv("SIGNOFF_RATIO", "30")
+    with pytest.raises(RuntimeError):
+        modelbench.ratio()
