@@ -106,6 +106,24 @@ def parse_values(text, names):
     return values
 
 
+def echo(name, expression, deck_name):
+    """Return a control line that appends 'name = value' to the deck's own values file.
+
+    The values go to a file of their own, because ngspice's notes on stderr can land in
+    the middle of a line of the log.
+    """
+    return f"echo \"{name} = $&{expression}\" >> {deck_name}.values\n"
+
+
+def run_values(deck, name, names):
+    path = spice.work_dir() / f"{name}.values"
+    path.unlink(missing_ok=True)
+    spice.run(deck, name)
+    if not path.is_file():
+        raise spice.SimulationError(f"ngspice run {name} wrote no values")
+    return parse_values(path.read_text(), names)
+
+
 # Pump currents at every trim code
 
 def pump_trim_deck(vdd, vcc, vint):
@@ -128,9 +146,9 @@ def pump_trim_deck(vdd, vcc, vint):
 
         # DN alone, then UP alone
         deck += f"alter vup dc = 0\nalter vupb dc = {vdd}\nalter vdn dc = {vdd}\nalter vdnb dc = 0\nop\n"
-        deck += f"echo \"dn_int_{code} = $&i(vvint)\"\necho \"dn_prop_{code} = $&i(vvprop)\"\n"
+        deck += echo(f"dn_int_{code}", "i(vvint)", "pump_trims") + echo(f"dn_prop_{code}", "i(vvprop)", "pump_trims")
         deck += f"alter vup dc = {vdd}\nalter vupb dc = 0\nalter vdn dc = 0\nalter vdnb dc = {vdd}\nop\n"
-        deck += f"echo \"up_int_{code} = $&i(vvint)\"\necho \"up_prop_{code} = $&i(vvprop)\"\n"
+        deck += echo(f"up_int_{code}", "i(vvint)", "pump_trims") + echo(f"up_prop_{code}", "i(vvprop)", "pump_trims")
     deck += ".endc\n.end\n"
     return deck
 
@@ -160,7 +178,7 @@ def measure_pumps(vdd, vcc, vint):
     log(f"pump currents at every trim code, vint {vint:.4f} V")
     names = [f"{kind}_{path}_{code}" for code in range(TRIM_CODES) for kind in ("up", "dn")
              for path in ("int", "prop")]
-    values = parse_values(spice.run(pump_trim_deck(vdd, vcc, vint), "pump_trims"), names)
+    values = run_values(pump_trim_deck(vdd, vcc, vint), "pump_trims", names)
     i_int, i_prop, mismatch = pump_currents(values)
     log(f"  integral {i_int[0] * 1e6:.2f} to {i_int[-1] * 1e6:.2f} uA, proportional {i_prop[0] * 1e6:.1f} to "
         f"{i_prop[-1] * 1e6:.1f} uA, {i_int[TRIM_RESET] * 1e6:.2f} and {i_prop[TRIM_RESET] * 1e6:.2f} uA at code "
@@ -190,7 +208,7 @@ def hold_deck(vdd, vcc, band):
              "Ctdp tap_divp 0 20f\nCtdn tap_divn 0 20f\nCtop tap_outp 0 20f\nCton tap_outn 0 20f\n"
              ".options rshunt=1e12\n"
              ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-             "op\necho \"vlo = $&v(vlo)\"\necho \"vhi = $&v(vhi)\"\n"
+             "op\n" + echo("vlo", "v(vlo)", "hold") + echo("vhi", "v(vhi)", "hold") +
              f"dc vvint {HOLD_LOW} {HOLD_HIGH} {HOLD_STEP}\n"
              "wrdata hold_corner.dat i(vvint)\n")
 
@@ -198,7 +216,7 @@ def hold_deck(vdd, vcc, band):
     for code, points in PRESET_POINTS.items():
         deck += f"alter vpreset0 dc = {vdd * (code & 1)}\nalter vpreset1 dc = {vdd * (code >> 1)}\n"
         for index, point in enumerate(points):
-            deck += f"alter vvint dc = {point}\nop\necho \"preset{code}_{index} = $&i(vvint)\"\n"
+            deck += f"alter vvint dc = {point}\nop\n" + echo(f"preset{code}_{index}", "i(vvint)", "hold")
     deck += "alter vpreset0 dc = 0\nalter vpreset1 dc = 0\n"
 
     # Same process at the hot end of the range
@@ -245,7 +263,7 @@ def measure_hold(vdd, vcc, band):
     for name in ("hold_corner.dat", "hold_hot.dat"):
         (folder / name).unlink(missing_ok=True)
     names = ["vlo", "vhi"] + [f"preset{code}_{index}" for code in PRESET_POINTS for index in (0, 1)]
-    values = parse_values(spice.run(hold_deck(vdd, vcc, band), "hold"), names)
+    values = run_values(hold_deck(vdd, vcc, band), "hold", names)
     vint, at_corner = hold_sweep(folder / "hold_corner.dat")
     _, hot = hold_sweep(folder / "hold_hot.dat")
     for v, a, b in zip(vint, at_corner, hot):
@@ -300,7 +318,7 @@ def pfd_deck(vdd):
     for side in ("up", "dn"):
         for k in range(WINDOW_CYCLES):
             deck += f"meas tran win_{side}{k} find v(win_{side}) at={PFD_FIRST_EDGE + k * PFD_PERIOD + PFD_READ}\n"
-    deck += "".join(f"echo \"pfd_{name} = $&{name}\"\n" for name in names)
+    deck += "".join(echo(name, name, "pfd_timing") for name in names)
     deck += ".endc\n.end\n"
     return deck, names
 
@@ -322,8 +340,7 @@ def window_threshold(widths, flags):
 def measure_pfd(vdd):
     log("PFD overlap and window threshold")
     deck, names = pfd_deck(vdd)
-    printed = parse_values(spice.run(deck, "pfd_timing"), [f"pfd_{name}" for name in names])
-    values = {name: printed[f"pfd_{name}"] for name in names}
+    values = run_values(deck, "pfd_timing", names)
     if min(values[n] for n in ("uprise", "dnrise", "upfall", "dnfall")) < 0:
         raise measure.MeasurementError("an UP or DN edge at zero phase error was not found")
     overlap = min(values["upfall"], values["dnfall"]) - max(values["uprise"], values["dnrise"])
