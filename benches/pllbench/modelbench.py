@@ -361,29 +361,39 @@ def measure_pfd(vdd):
 
 # Delay from a ring edge to fb
 
+def drive_stage(vcc, half):
+    """Return an npn CML stage like the ring tap, switching 1 mA into 264 ohm.
+
+    That is about 260 mV a side with its high level at vcc.
+    """
+    return (f"Vga ga 0 pulse({vcc - 0.3} {vcc} 0.2n 30p 30p {half - 30e-12} {2 * half})\n"
+            f"Vgb gb 0 pulse({vcc} {vcc - 0.3} 0.2n 30p 30p {half - 30e-12} {2 * half})\n"
+            "XRd1 vcc tapn 0 rppd w=2u l=2u\nXRd2 vcc tapp 0 rppd w=2u l=2u\n"
+            "XQd1 tapp ga tail 0 npn13G2 Nx=2 selft=0\nXQd2 tapn gb tail 0 npn13G2 Nx=2 selft=0\n"
+            "Itail tail 0 1m\n")
+
+
+# Power div678 up after the operating point, as the div4 bench does: with the converter's
+# mid-rail output on its gates the operating point does not converge at slow
+DIVIDER_CHAIN = ("Xdiv4 tapp tapn div4p div4n iref_div vcc 0 div4\n"
+                 "Xc2c div4p div4n clk_div iref_c2c vcc vdd 0 cml2cmos\n"
+                 "Xdiv678 clk_div ratio0 ratio1 fb chk vdd_div 0 div678\n"
+                 "Cfb fb 0 20f\nCchk chk 0 10f\n")
+
+
 def delay_deck(vdd, vcc, ratio_value):
-    """div4, converter and div678 behind an npn CML stage like the ring tap, at N times the reference."""
+    """div4, converter and div678 on the bias, behind a drive like the ring tap, at N times the reference."""
     frequency = ratio_value * F_REF
     code = ratio_value // 4 - 6
-    half = 0.5 / frequency
     deck = spice.deck_head("Delay from a ring edge to fb")
     deck += stimulus.supplies(vdd, vcc)
     deck += stimulus.logic_input("en", "bias_en", vdd)
     deck += stimulus.code_inputs("ratio", "ratio", code, 2, vdd)
     deck += bias_block(skip=("iref_div", "iref_c2c"))
-    deck += ("XDpump iref_pump iref_pump 0 0 sg13_lv_nmos w=2u l=1u\n"
-
-             # It switches 1 mA into 264 ohm, about 260 mV a side with its high level at vcc
-             f"Vga ga 0 pulse({vcc - 0.3} {vcc} 0.2n 30p 30p {half - 30e-12} {2 * half})\n"
-             f"Vgb gb 0 pulse({vcc} {vcc - 0.3} 0.2n 30p 30p {half - 30e-12} {2 * half})\n"
-             "XRd1 vcc tapn 0 rppd w=2u l=2u\nXRd2 vcc tapp 0 rppd w=2u l=2u\n"
-             "XQd1 tapp ga tail 0 npn13G2 Nx=2 selft=0\nXQd2 tapn gb tail 0 npn13G2 Nx=2 selft=0\n"
-             "Itail tail 0 1m\n"
-             "Xdiv4 tapp tapn div4p div4n iref_div vcc 0 div4\n"
-             "Xc2c div4p div4n clk_div iref_c2c vcc vdd 0 cml2cmos\n"
-             "Xdiv678 clk_div ratio0 ratio1 fb chk vdd 0 div678\n"
-             "Cfb fb 0 20f\nCchk chk 0 10f\n"
-             ".options rshunt=1e12\n"
+    deck += "XDpump iref_pump iref_pump 0 0 sg13_lv_nmos w=2u l=1u\n"
+    deck += f"Vvdd_div vdd_div 0 pwl(0 0 0.1n 0 0.6n {vdd})\n"
+    deck += drive_stage(vcc, 0.5 / frequency) + DIVIDER_CHAIN
+    deck += (".options rshunt=1e12\n"
              ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption method=trap\n"
              f"tran {DELAY_STEP} {DELAY_STOP} 0 {DELAY_STEP}\n"
              "wrdata delay.dat v(tapp) v(tapn) v(div4p) v(div4n) v(clk_div) v(fb)\n"
