@@ -33,10 +33,12 @@ PFD_FIRST_EDGE = 2e-9
 PFD_READ = 2.3e-9
 PFD_CLEAR = 2.5e-9
 
-# Feedback delay run: the fb edges before this time come from the dividers' start-up
+# Feedback delay run
 DELAY_STOP = 26e-9
-DELAY_SETTLE = 4e-9
 DELAY_STEP = 4e-12
+
+# Edges before this time belong to the dividers' start-up
+DELAY_SETTLE = 4e-9
 
 TESTBENCH_FIGURES = ("lock_time_us", "band", "trim", "cal_fail", "gain_count", "holdover_rise_pct",
                      "holdover_dev_pct", "locked_freq_hz")
@@ -67,12 +69,12 @@ def ratio():
     if value is None:
         raise RuntimeError("SIGNOFF_RATIO is not set; the model bench runs at ratio 24, 28 and 32")
     try:
-        number = int(float(value))
+        number = float(value)
     except ValueError as error:
         raise RuntimeError(f"SIGNOFF_RATIO = {value!r} is not a number") from error
     if number not in RATIOS:
-        raise RuntimeError(f"SIGNOFF_RATIO = {number} is not one of {RATIOS}")
-    return number
+        raise RuntimeError(f"SIGNOFF_RATIO = {value} is not one of {RATIOS}")
+    return int(number)
 
 
 def bias_block(skip=()):
