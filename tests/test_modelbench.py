@@ -203,3 +203,14 @@ def test_ratio_must_be_given(monkeypatch):
     monkeypatch.setenv("SIGNOFF_RATIO", "30")
     with pytest.raises(RuntimeError):
         modelbench.ratio()
+
+
+def test_hold_sweep_needs_the_whole_window(tmp_path):
+    path = tmp_path / "hold.dat"
+    points = np.arange(0.25, 0.5501, 0.05)
+    path.write_text(" v-sweep i(vvint)\n" + "".join(f" {v:.2f} {-40e-9 + 1e-9 * k}\n" for k, v in enumerate(points)))
+    vint, current = modelbench.hold_sweep(path)
+    assert vint.size == 7 and current[-1] == pytest.approx(-34e-9)
+    path.write_text(" v-sweep i(vvint)\n" + "".join(f" {v:.2f} -40e-9\n" for v in points[:-2]))
+    with pytest.raises(measure.MeasurementError):
+        modelbench.hold_sweep(path)
