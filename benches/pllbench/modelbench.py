@@ -308,7 +308,7 @@ def pfd_deck(vdd):
     deck += (".control\nset num_threads=1\noption method=trap\n"
              f"tran 10p {stop} 0 40p\n")
 
-    # Preset every value, so that a measurement that fails shows
+    # Preset every value to -1, so that a measurement that fails shows
     names = ["uprise", "dnrise", "upfall", "dnfall"]
     names += [f"win_{side}{k}" for side in ("up", "dn") for k in range(WINDOW_CYCLES)]
     deck += "".join(f"let {name} = -1\n" for name in names)
@@ -351,7 +351,7 @@ def measure_pfd(vdd):
     thresholds = []
     for side in ("up", "dn"):
         levels = [values[f"win_{side}{k}"] for k in range(WINDOW_CYCLES)]
-        if min(levels) < 0:
+        if min(levels) < -0.5:
             raise measure.MeasurementError(f"window flag of a lone {side.upper()} pulse not read")
         thresholds.append(window_threshold(WINDOW_WIDTHS, [level > vdd / 2 for level in levels]))
     log(f"  overlap {overlap * 1e9:.3f} ns, window threshold {thresholds[0] * 1e9:.3f} ns (UP) and "
