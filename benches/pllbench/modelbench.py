@@ -19,7 +19,7 @@ TRIM_CODES = 32
 TRIM_RESET = 8
 HOT = 105.0
 
-# Hold current sweep over the vint window
+# vint window of the ring's Gm input, also the hold current sweep
 HOLD_LOW, HOLD_HIGH, HOLD_STEP = 0.25, 0.55, 0.05
 
 # Preset targets and the vint offsets that read each switch's resistance
@@ -643,6 +643,9 @@ def main():
 
     # Loop response at the logic's band and trim
     offset, gain_int, gain_prop = locked_gains(ring_model, band, ratio_value)
+    if not HOLD_LOW <= ring_model["vref"] + offset <= HOLD_HIGH:
+        raise measure.MeasurementError(f"band {band} locks at vint {ring_model['vref'] + offset:.3f} V, outside the "
+                                       f"{HOLD_LOW} to {HOLD_HIGH} V window of the ring's Gm input")
     loop = Loop(i_int=i_int[trim], i_prop=i_prop[trim], k_int=gain_int, k_prop=gain_prop, r=filter_values["r"],
                 c1=filter_values["c1"], c2=filter_values["c2"], n=ratio_value)
     bandwidth, peaking = loop.bandwidth_and_peaking()
