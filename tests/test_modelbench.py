@@ -205,12 +205,25 @@ def test_ratio_must_be_given(monkeypatch):
         modelbench.ratio()
 
 
-def test_hold_sweep_needs_the_whole_window(tmp_path):
-    path = tmp_path / "hold.dat"
-    points = np.arange(0.25, 0.5501, 0.05)
-    path.write_text(" v-sweep i(vvint)\n" + "".join(f" {v:.2f} {-40e-9 + 1e-9 * k}\n" for k, v in enumerate(points)))
-    vint, current = modelbench.hold_sweep(path)
-    assert vint.size == 7 and current[-1] == pytest.approx(-34e-9)
-    path.write_text(" v-sweep i(vvint)\n" + "".join(f" {v:.2f} -40e-9\n" for v in points[:-2]))
+
+def test_hold_points_cover_the_window():
+    assert modelbench.HOLD_POINTS == [0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55]
+
+
+
+def test_fallbacks_after_the_first_solve_are_counted():
+    note = "Note: Transient op started\nNote: Transient op finished successfully\n"
+    assert modelbench.fallback_count("") == 0
+    assert modelbench.fallback_count(note) == 0
+    assert modelbench.fallback_count(note * 3) == 2
+
+
+def test_pump_step_that_is_not_a_dc_point_fails():
+    values = {}
+    for code in range(32):
+        unit = 0.75e-6 * (8 + code)
+        values.update({f"up_int_{code}": unit, f"dn_int_{code}": -unit, f"up_prop_{code}": 8 * unit,
+                       f"dn_prop_{code}": -8 * unit})
+    values["up_int_19"] *= 1.06
     with pytest.raises(measure.MeasurementError):
-        modelbench.hold_sweep(path)
+        modelbench.pump_currents(values)

@@ -19,8 +19,16 @@ TRIM_CODES = 32
 TRIM_RESET = 8
 HOT = 105.0
 
-# vint window of the ring's Gm input, also the hold current sweep
+# Spread allowed in the integral pump's code steps
+PUMP_STEP_SPREAD = 0.25
+
+# At fast one of the 64 pump solves ended in the transient fallback.  Up to two are
+# allowed, because the check on the code steps catches a value that is not a DC point.
+PUMP_FALLBACKS = 2
+
+# vint window of the ring's Gm input, also the hold current points
 HOLD_LOW, HOLD_HIGH, HOLD_STEP = 0.25, 0.55, 0.05
+HOLD_POINTS = [round(HOLD_LOW + k * HOLD_STEP, 3) for k in range(round((HOLD_HIGH - HOLD_LOW) / HOLD_STEP) + 1)]
 
 # Preset targets and the vint offsets that read each switch's resistance
 PRESET_POINTS = {1: (0.38, 0.44), 2: (0.27, 0.33), 3: (0.47, 0.53)}
@@ -108,6 +116,15 @@ def parse_values(text, names):
     return values
 
 
+# Every op in ngspice starts from scratch, and one that fails Newton, gmin and source
+# stepping ends in a pseudo-transient snapshot that is not a DC point (at fast it gave
+# vint currents of a few uA).  The first solve of a deck may end there, since no value
+# is taken from it, and the extra Newton iterations keep most later ones off it.
+FIRST_OP = "op\n"
+OP_OPTIONS = ".options rshunt=1e12 itl1=500\n"
+FALLBACK = "Transient op started"
+
+
 def echo(name, expression, deck_name):
     """Return a control line that appends 'name = value' to the deck's own values file.
 
@@ -117,13 +134,25 @@ def echo(name, expression, deck_name):
     return f"echo \"{name} = $&{expression}\" >> {deck_name}.values\n"
 
 
-def run_values(deck, name, names):
+def run_values(deck, name, names, fallbacks=0):
+    """Run a deck and return its values; fail when more solves than allowed ended in the fallback."""
     path = spice.work_dir() / f"{name}.values"
     path.unlink(missing_ok=True)
-    spice.run(deck, name)
+    text = spice.run(deck, name)
     if not path.is_file():
         raise spice.SimulationError(f"ngspice run {name} wrote no values")
+    count = fallback_count(text)
+    if count > fallbacks:
+        raise spice.SimulationError(f"ngspice run {name}: {count} solves after the first ended in the transient "
+                                    "fallback, so their values are not DC points")
+    if count:
+        log(f"  {count} solve(s) of {name} ended in the transient fallback")
     return parse_values(path.read_text(), names)
+
+
+def fallback_count(text):
+    """Return how many solves after a deck's first ended in the transient fallback."""
+    return max(text.count(FALLBACK) - 1, 0)
 
 
 # Pump currents at every trim code
@@ -140,17 +169,15 @@ def pump_trim_deck(vdd, vcc, vint):
     deck += (f"Vvint vint 0 {vint}\n"
              "Vvprop vprop vref 0\n"
              "Xpump up upb dn dnb pen trim0 trim1 trim2 trim3 trim4 vint vprop vref iref_pump vdd 0 pump\n"
-             ".options rshunt=1e12\n"
-             ".control\nset num_threads=1\n")
-    for code in range(TRIM_CODES):
-        for bit, value in enumerate(stimulus.bits(code, stimulus.TRIM_BITS)):
-            deck += f"alter vtrim{bit} dc = {vdd * value}\n"
-
-        # DN alone, then UP alone
-        deck += f"alter vup dc = 0\nalter vupb dc = {vdd}\nalter vdn dc = {vdd}\nalter vdnb dc = 0\nop\n"
-        deck += echo(f"dn_int_{code}", "i(vvint)", "pump_trims") + echo(f"dn_prop_{code}", "i(vvprop)", "pump_trims")
-        deck += f"alter vup dc = {vdd}\nalter vupb dc = 0\nalter vdn dc = 0\nalter vdnb dc = {vdd}\nop\n"
-        deck += echo(f"up_int_{code}", "i(vvint)", "pump_trims") + echo(f"up_prop_{code}", "i(vvprop)", "pump_trims")
+             + OP_OPTIONS + ".control\nset num_threads=1\n" + FIRST_OP)
+    # Step the codes with DN on, then with UP on, so that each solve starts from a nearby point
+    for kind, levels in (("dn", (0, vdd, vdd, 0)), ("up", (vdd, 0, 0, vdd))):
+        deck += "".join(f"alter v{pin} dc = {level}\n" for pin, level in zip(("up", "upb", "dn", "dnb"), levels))
+        for code in range(TRIM_CODES):
+            for bit, value in enumerate(stimulus.bits(code, stimulus.TRIM_BITS)):
+                deck += f"alter vtrim{bit} dc = {vdd * value}\n"
+            deck += "op\n" + echo(f"{kind}_int_{code}", "i(vvint)", "pump_trims")
+            deck += echo(f"{kind}_prop_{code}", "i(vvprop)", "pump_trims")
     deck += ".endc\n.end\n"
     return deck
 
@@ -169,8 +196,13 @@ def pump_currents(values):
                                            f"{up_int:.3g} {dn_int:.3g} {up_prop:.3g} {dn_prop:.3g} A")
         i_int.append(0.5 * (up_int + dn_int))
         i_prop.append(0.5 * (up_prop + dn_prop))
-    if np.any(np.diff(i_int) <= 0) or np.any(np.diff(i_prop) <= 0):
-        raise measure.MeasurementError("pump current does not rise with every trim code")
+    # Check every code step of the integral pump, which a solve that is not a DC point would break
+    steps = np.diff(i_int)
+    if np.any(np.abs(steps / np.mean(steps) - 1.0) > PUMP_STEP_SPREAD):
+        raise measure.MeasurementError(f"integral pump step of {np.min(steps):.3g} to {np.max(steps):.3g} A "
+                                       f"between codes, more than {PUMP_STEP_SPREAD:.0%} from its mean")
+    if np.any(np.diff(i_prop) <= 0):
+        raise measure.MeasurementError("proportional pump current does not rise with every trim code")
     up, dn = values[f"up_int_{TRIM_RESET}"], -values[f"dn_int_{TRIM_RESET}"]
     mismatch = (up - dn) / (0.5 * (up + dn))
     return i_int, i_prop, mismatch
@@ -180,7 +212,7 @@ def measure_pumps(vdd, vcc, vint):
     log(f"pump currents at every trim code, vint {vint:.4f} V")
     names = [f"{kind}_{path}_{code}" for code in range(TRIM_CODES) for kind in ("up", "dn")
              for path in ("int", "prop")]
-    values = run_values(pump_trim_deck(vdd, vcc, vint), "pump_trims", names)
+    values = run_values(pump_trim_deck(vdd, vcc, vint), "pump_trims", names, fallbacks=PUMP_FALLBACKS)
     i_int, i_prop, mismatch = pump_currents(values)
     log(f"  integral {i_int[0] * 1e6:.2f} to {i_int[-1] * 1e6:.2f} uA, proportional {i_prop[0] * 1e6:.1f} to "
         f"{i_prop[-1] * 1e6:.1f} uA, {i_int[TRIM_RESET] * 1e6:.2f} and {i_prop[TRIM_RESET] * 1e6:.2f} uA at code "
@@ -192,7 +224,7 @@ def measure_pumps(vdd, vcc, vint):
 
 def hold_deck(vdd, vcc, band):
     """Pump with en low, filter with the preset released and the ring's Gm input, all on one held vint."""
-    deck = spice.deck_head("Net vint current with the pumps off, and preset switch resistance")
+    deck = spice.deck_head("Net vint current with the pumps off")
     deck += stimulus.supplies(vdd, vcc)
     deck += stimulus.logic_input("en", "bias_en", vdd)
     deck += stimulus.logic_input("pen", "pen", 0)
@@ -208,35 +240,43 @@ def hold_deck(vdd, vcc, band):
              "Xvco vint vprop vref band0 band1 band2 band3 iref_vco tap_divp tap_divn tap_outp tap_outn"
              " vcc vdd 0 vco\n"
              "Ctdp tap_divp 0 20f\nCtdn tap_divn 0 20f\nCtop tap_outp 0 20f\nCton tap_outn 0 20f\n"
-             ".options rshunt=1e12\n"
-             ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-             "op\n" + echo("vlo", "v(vlo)", "hold") + echo("vhi", "v(vhi)", "hold") +
-             f"dc vvint {HOLD_LOW} {HOLD_HIGH} {HOLD_STEP}\n"
-             "wrdata hold_corner.dat i(vvint)\n")
-
-    # Preset switches, each between two vint points near its target
-    for code, points in PRESET_POINTS.items():
-        deck += f"alter vpreset0 dc = {vdd * (code & 1)}\nalter vpreset1 dc = {vdd * (code >> 1)}\n"
-        for index, point in enumerate(points):
-            deck += f"alter vvint dc = {point}\nop\n" + echo(f"preset{code}_{index}", "i(vvint)", "hold")
-    deck += "alter vpreset0 dc = 0\nalter vpreset1 dc = 0\n"
+             + OP_OPTIONS + ".control\nset num_threads=1\n" + FIRST_OP)
+    deck += hold_points("corner") + echo("vlo", "v(vlo)", "hold") + echo("vhi", "v(vhi)", "hold")
 
     # Same process at the hot end of the range
-    deck += (f"option temp={HOT}\n"
-             f"dc vvint {HOLD_LOW} {HOLD_HIGH} {HOLD_STEP}\n"
-             "wrdata hold_hot.dat i(vvint)\n"
-             ".endc\n.end\n")
+    deck += f"option temp={HOT}\n" + hold_points("hot") + ".endc\n.end\n"
     return deck
 
 
-def hold_sweep(path):
-    """Return vint and the net current into vint (A, upward positive) of one sweep."""
-    data = spice.read_wrdata(path, ["i"])
-    vint = data["time"]
-    expected = round((HOLD_HIGH - HOLD_LOW) / HOLD_STEP) + 1
-    if vint.size != expected or abs(vint[0] - HOLD_LOW) > 1e-6 or abs(vint[-1] - HOLD_HIGH) > 1e-6:
-        raise measure.MeasurementError(f"{path}: hold sweep has {vint.size} points from {vint[0]} to {vint[-1]} V")
-    return vint, data["i"]
+def preset_deck(vdd, vcc):
+    """One filter for each preset code, its vint held near that code's target."""
+    deck = spice.deck_head("Preset switch resistance")
+    deck += stimulus.supplies(vdd, vcc)
+    deck += stimulus.logic_input("en", "bias_en", vdd)
+    deck += bias_block()
+    deck += "XDpump iref_pump iref_pump 0 0 sg13_lv_nmos w=2u l=1u\n"
+    for code, points in PRESET_POINTS.items():
+        deck += stimulus.code_inputs(f"preset{code}_", f"preset{code}_", code, 2, vdd)
+        deck += (f"Vvint{code} vint{code} 0 {points[0]}\n"
+                 f"Xfilter{code} vint{code} vprop{code} vref vlo vhi preset{code}_0 preset{code}_1 vdd 0 filter\n")
+    deck += OP_OPTIONS + ".control\nset num_threads=1\n" + FIRST_OP
+    for index in (0, 1):
+        deck += "".join(f"alter vvint{code} dc = {points[index]}\n" for code, points in PRESET_POINTS.items())
+        deck += "op\n" + "".join(echo(f"preset{code}_{index}", f"i(vvint{code})", "preset") for code in PRESET_POINTS)
+    deck += ".endc\n.end\n"
+    return deck
+
+
+def hold_points(label):
+    """Return a solve at every hold point.
+
+    A dc sweep is not used, because at fast its first point ended in the transient
+    fallback and read about -6 uA.
+    """
+    text = ""
+    for index, point in enumerate(HOLD_POINTS):
+        text += f"alter vvint dc = {point}\nop\n" + echo(f"hold_{label}_{index}", "i(vvint)", "hold")
+    return text
 
 
 def worst_hold(sweeps):
@@ -261,14 +301,13 @@ def preset_resistance(values):
 
 def measure_hold(vdd, vcc, band):
     log(f"net vint current with the pumps off, {HOLD_LOW} to {HOLD_HIGH} V, at the corner and at {HOT:.0f} C")
-    folder = spice.work_dir()
-    for name in ("hold_corner.dat", "hold_hot.dat"):
-        (folder / name).unlink(missing_ok=True)
-    names = ["vlo", "vhi"] + [f"preset{code}_{index}" for code in PRESET_POINTS for index in (0, 1)]
+    names = ["vlo", "vhi"] + [f"hold_{label}_{index}" for label in ("corner", "hot") for index in range(len(HOLD_POINTS))]
     values = run_values(hold_deck(vdd, vcc, band), "hold", names)
-    vint, at_corner = hold_sweep(folder / "hold_corner.dat")
-    _, hot = hold_sweep(folder / "hold_hot.dat")
-    for v, a, b in zip(vint, at_corner, hot):
+    names = [f"preset{code}_{index}" for code in PRESET_POINTS for index in (0, 1)]
+    values.update(run_values(preset_deck(vdd, vcc), "preset", names))
+    at_corner = [values[f"hold_corner_{index}"] for index in range(len(HOLD_POINTS))]
+    hot = [values[f"hold_hot_{index}"] for index in range(len(HOLD_POINTS))]
+    for v, a, b in zip(HOLD_POINTS, at_corner, hot):
         log(f"  vint {v:.2f} V: {a * 1e9:+8.2f} nA at the corner, {b * 1e9:+8.2f} nA at {HOT:.0f} C")
     upward, downward = worst_hold([at_corner, hot])
     r_preset, resistances = preset_resistance(values)
