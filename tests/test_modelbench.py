@@ -1,6 +1,7 @@
 # Model bench measurements against known answers
 
 import math
+import subprocess
 
 import numpy as np
 import pytest
@@ -227,3 +228,22 @@ def test_pump_step_that_is_not_a_dc_point_fails():
     values["up_int_19"] *= 1.06
     with pytest.raises(measure.MeasurementError):
         modelbench.pump_currents(values)
+
+
+def test_keys_match_the_models_own_case():
+    # The committed test input of the models holds exactly the keys that the bench writes
+    values = modelbench.read_parameters(modelbench.ROOT / "tests/cases/model_nominal.params")
+    assert set(values) == set(modelbench.PARAMETER_KEYS)
+
+
+def test_written_file_is_read_by_the_models(tmp_path):
+    program = tmp_path / "probe.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), "model/pll_params.sv", "tests/cases/params_probe.sv"],
+                   cwd=modelbench.ROOT, check=True)
+    values = modelbench.read_parameters(modelbench.ROOT / "tests/cases/model_nominal.params")
+    values["t_fb_delay_s"] = 4.58e-10
+    path = tmp_path / "written.params"
+    modelbench.write_parameters(path, values, "written by the bench")
+    result = subprocess.run(["vvp", "-n", str(program), f"+params={path}"], capture_output=True, text=True)
+    print(result.stdout.strip())
+    assert result.returncode == 0 and "t_fb_delay_s = 4.580000e-10" in result.stdout
