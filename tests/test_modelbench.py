@@ -212,13 +212,6 @@ def test_hold_points_cover_the_window():
 
 
 
-def test_fallbacks_after_the_first_solve_are_counted():
-    note = "Note: Transient op started\nNote: Transient op finished successfully\n"
-    assert modelbench.fallback_count("") == 0
-    assert modelbench.fallback_count(note) == 0
-    assert modelbench.fallback_count(note * 3) == 2
-
-
 def test_pump_step_that_is_not_a_dc_point_fails():
     values = {}
     for code in range(32):
