@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 from behavioural import fitted  # noqa: E402
 from loopmodel import Loop  # noqa: E402
-from pllbench import blocks, cli, corner, measure, seed, spice, stimulus  # noqa: E402
+from pllbench import blocks, cli, corner, measure, modelbench, seed, spice, stimulus  # noqa: E402
 
 F_REF = 100e6
 RATIO = 32
@@ -335,10 +335,13 @@ def print_figures(operating, measured, bandwidth, peaking, settle):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--mode", choices=["loop"], default="loop")
+    parser.add_argument("--mode", choices=["loop", "model"], default="loop")
     parser.add_argument("--settling", choices=["behavioural", "transistor"], default="behavioural")
     parser.add_argument("--stop", type=float, help="length of the settling run (s)")
     args = parser.parse_args()
+    if args.mode == "model":
+        modelbench.main()
+        return
 
     vdd, vcc = corner.supplies()
     log(f"corner {corner.name()}, vdd {vdd} V, vcc {vcc} V, N = {RATIO}, trim {TRIM_RESET}")
