@@ -4,7 +4,7 @@ PYTHON ?= python3
 SETUP := build/setup.stamp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test unit signoff loop ring behavioural swaps clean
+.PHONY: all setup test unit signoff loop ring model whole_loop crossings behavioural swaps clean
 
 all: test
 
@@ -37,6 +37,23 @@ loop: $(SETUP)
 ring: $(SETUP)
 	signoff sim signoff/pll.toml ring --corner typ
 	$(PYTHON) doc/plot_tuning.py build/signoff/pll.sim.ring/spec/ring/typ/tuning.json doc/tuning_curves.png
+
+# Model bench at typical and N = 32
+model: $(SETUP)
+	signoff sim signoff/pll.toml model --corner typ --at ratio=32
+
+# Whole transistor settling run at typical, about 35 CPU-minutes
+whole_loop: $(SETUP)
+	signoff sim benches/whole_loop.toml loop --corner typ
+
+# Short block benches at every crossing, one after another
+CROSSINGS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives typ_cold typ_hot
+CROSSING_BENCHES := pfd_window div4 ring powerup pumpbias
+crossings: $(SETUP)
+	@set -e; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  echo "make: $$bench at $$corner"; \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner; \
+	done; done
 
 # Behavioural loop, then with the phase detector and the pumps on transistors
 behavioural: $(SETUP)

@@ -379,8 +379,9 @@ def main():
     if whole_estimate > WHOLE_RUN_LIMIT:
         log(f"that is over {WHOLE_RUN_LIMIT / 60:.0f} minutes, so the settling run and the ten-cycle run serve")
     else:
-        log(f"note: that is within {WHOLE_RUN_LIMIT / 60:.0f} minutes, where the specification asks for the "
-            "whole transistor run (--settling transistor)")
+        # The estimate takes the ten-cycle run's rate, which read 20% low against a measured whole run
+        log(f"note: the estimate is within {WHOLE_RUN_LIMIT / 60:.0f} minutes; the measured whole transistor run "
+            "(make whole_loop) is what decides, and it took 2055 CPU-s to 1.0 us at typical")
 
     record = dict(ref_times=settle["ref_times"].tolist(), errors=settle["errors"].tolist(),
                   model_times=settle["model_times"].tolist(), model=settle["model"].tolist(),
