@@ -19,6 +19,7 @@ missing=""
 for package in make patch; do
   command -v "$package" >/dev/null || missing="$missing $package"
 done
+command -v iverilog >/dev/null && command -v vvp >/dev/null || missing="$missing iverilog"
 if [ -n "$missing" ]; then
   echo "setup: apt-get install$missing"
   apt-get update -q && apt-get install -y -q $missing
