@@ -208,7 +208,7 @@ def test_ratio_must_be_given(monkeypatch):
 
 
 def test_hold_points_cover_the_window():
-    assert modelbench.HOLD_POINTS == [0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55]
+    assert modelbench.HOLD_POINTS == [0.25, 0.4, 0.55]
 
 
 

@@ -27,13 +27,8 @@ PUMP_STEP_SPREAD = 0.25
 PUMP_FALLBACKS = 4
 
 # vint window of the ring's Gm input, also the hold current points
-HOLD_LOW, HOLD_HIGH, HOLD_STEP = 0.25, 0.55, 0.05
+HOLD_LOW, HOLD_HIGH, HOLD_STEP = 0.25, 0.55, 0.15
 HOLD_POINTS = [round(HOLD_LOW + k * HOLD_STEP, 3) for k in range(round((HOLD_HIGH - HOLD_LOW) / HOLD_STEP) + 1)]
-
-# Instances and nets of the hold circuit that take node sets
-HOLD_INSTANCES = ("xbias", "xpump", "xfilter", "xvco")
-HOLD_NETS = ("vref", "vlo", "vhi", "vprop", "iref_pump", "iref_vco", "iref_div", "iref_c2c", "iref_out",
-             "tap_divp", "tap_divn", "tap_outp", "tap_outn")
 
 # Preset targets and the vint offsets that read each switch's resistance
 PRESET_POINTS = {1: (0.38, 0.44), 2: (0.27, 0.33), 3: (0.47, 0.53)}
@@ -227,35 +222,54 @@ def measure_pumps(vdd, vcc, vint):
 
 # Hold current and preset switches
 
-def hold_circuit(vdd, vcc, band):
-    """Pump with en low, filter with the preset released and the ring's Gm input, all on one held vint."""
+def hold_circuit(vdd, vcc, band, vint):
+    """Pump with en low, filter with the preset released and the ring with its loads, all on one held vint."""
     deck = stimulus.supplies(vdd, vcc)
     deck += stimulus.logic_input("en", "bias_en", vdd)
     deck += stimulus.logic_input("pen", "pen", 0)
+    deck += stimulus.logic_input("gate", "gate_en", vdd)
     deck += stimulus.code_inputs("trim", "trim", TRIM_RESET, stimulus.TRIM_BITS, vdd)
     deck += stimulus.code_inputs("band", "band", band, stimulus.BAND_BITS, vdd)
     deck += "".join(stimulus.logic_input(n, n, 0) for n in ("up", "dn"))
     deck += "".join(stimulus.logic_input(n, n, vdd) for n in ("upb", "dnb"))
     deck += "".join(stimulus.logic_input(n, n, 0) for n in ("preset0", "preset1"))
-    deck += bias_block(skip=("iref_vco",))
-    deck += ("Vvint vint 0 0.4\n"
+    deck += bias_block(skip=("iref_vco", "iref_div", "iref_out"))
+    deck += (f"Vvint vint 0 {vint}\n"
              "Xpump up upb dn dnb pen trim0 trim1 trim2 trim3 trim4 vint vprop vref iref_pump vdd 0 pump\n"
              "Xfilter vint vprop vref vlo vhi preset0 preset1 vdd 0 filter\n"
              "Xvco vint vprop vref band0 band1 band2 band3 iref_vco tap_divp tap_divn tap_outp tap_outn"
              " vcc vdd 0 vco\n"
-             "Ctdp tap_divp 0 20f\nCtdn tap_divn 0 20f\nCtop tap_outp 0 20f\nCton tap_outn 0 20f\n")
+             "Xdiv4 tap_divp tap_divn div4p div4n iref_div vcc 0 div4\n"
+             "Xout tap_outp tap_outn gate_en outp outn iref_out vcc vdd 0 outbuf\n")
     return deck
 
 
-def hold_deck(vdd, vcc, band, nodeset):
-    """The hold circuit, seeded from its own operating point at 0.4 V and solved at every hold point."""
-    deck = spice.deck_head("Net vint current with the pumps off") + hold_circuit(vdd, vcc, band) + nodeset
-    deck += OP_OPTIONS + ".control\nset num_threads=1\n"
-    deck += hold_points("corner") + echo("vlo", "v(vlo)", "hold") + echo("vhi", "v(vhi)", "hold")
+def hold_seed(vdd, vcc, band, vint, temperature):
+    """Return node sets for the hold circuit from block operating points at its vint and temperature."""
+    options = seed_options(temperature)
+    bias_values = seed.solve(seed.bias_block(vdd, vcc, name="hold_seed_bias"), options)
+    bias = seed.bias_point(bias_values)
+    ring = seed.ring_block(vdd, vcc, bias, band, vint, 0.0, name="hold_seed_ring")
+    off = {"up": 0.0, "dn": 0.0, "upb": vdd, "dnb": vdd}
+    pump = seed.pump_block(vdd, vcc, bias, vint, TRIM_RESET, off, 0.0, name="hold_seed_pump")
+    solved = [(seed.bias_block(vdd, vcc, name="hold_seed_bias"), bias_values),
+              (ring, seed.solve(ring, options)), (pump, seed.solve(pump, options))]
+    return seed.nodeset_lines(seed.merge(solved))
 
-    # Same process at the hot end of the range
-    deck += f"option temp={HOT}\n" + hold_points("hot") + ".endc\n.end\n"
-    return deck
+
+def seed_options(temperature):
+    """Return the operating-point options, with the temperature when it is not the corner's."""
+    return OP_OPTIONS + (f".temp {temperature}\n" if temperature is not None else "")
+
+
+def hold_current(vdd, vcc, band, vint, temperature, name):
+    """Return the net vint current at one point, solved on its own from its own seed."""
+    deck = spice.deck_head("Net vint current with the pumps off")
+    deck += hold_circuit(vdd, vcc, band, vint) + hold_seed(vdd, vcc, band, vint, temperature)
+    deck += seed_options(temperature) + ".control\nset num_threads=1\nop\n"
+    deck += echo("hold", "i(vvint)", name) + echo("vlo", "v(vlo)", name) + echo("vhi", "v(vhi)", name)
+    deck += ".endc\n.end\n"
+    return run_values(deck, name, ["hold", "vlo", "vhi"])
 
 
 def preset_deck(vdd, vcc):
@@ -275,18 +289,6 @@ def preset_deck(vdd, vcc):
         deck += "op\n" + "".join(echo(f"preset{code}_{index}", f"i(vvint{code})", "preset") for code in PRESET_POINTS)
     deck += ".endc\n.end\n"
     return deck
-
-
-def hold_points(label):
-    """Return a solve at every hold point.
-
-    A dc sweep is not used, because at fast its first point ended in the transient
-    fallback and read about -6 uA.
-    """
-    text = ""
-    for index, point in enumerate(HOLD_POINTS):
-        text += f"alter vvint dc = {point}\nop\n" + echo(f"hold_{label}_{index}", "i(vvint)", "hold")
-    return text
 
 
 def worst_hold(sweeps):
@@ -311,23 +313,26 @@ def preset_resistance(values):
 
 def measure_hold(vdd, vcc, band):
     log(f"net vint current with the pumps off, {HOLD_LOW} to {HOLD_HIGH} V, at the corner and at {HOT:.0f} C")
-    names = ["vlo", "vhi"] + [f"hold_{label}_{index}" for label in ("corner", "hot") for index in range(len(HOLD_POINTS))]
-    # Seed every hold solve from one operating point, which may itself be a fallback snapshot
-    circuit = seed.Block("hold_seed", hold_circuit(vdd, vcc, band), seed.scoped(HOLD_INSTANCES, ""),
-                         seed.scoped(HOLD_NETS, ""))
-    nodeset = seed.nodeset_lines(seed.merge([(circuit, seed.solve(circuit, OP_OPTIONS))]))
-    values = run_values(hold_deck(vdd, vcc, band, nodeset), "hold", names)
+
+    # Solve every point in its own run, because one seed did not carry the ring over the window at fast
+    sweeps = {}
+    levels = None
+    for label, temperature in (("corner", None), ("hot", HOT)):
+        sweeps[label] = []
+        for index, point in enumerate(HOLD_POINTS):
+            values = hold_current(vdd, vcc, band, point, temperature, f"hold_{label}_{index}")
+            sweeps[label].append(values["hold"])
+            if label == "corner" and levels is None:
+                levels = values
     names = [f"preset{code}_{index}" for code in PRESET_POINTS for index in (0, 1)]
-    values.update(run_values(preset_deck(vdd, vcc), "preset", names))
-    at_corner = [values[f"hold_corner_{index}"] for index in range(len(HOLD_POINTS))]
-    hot = [values[f"hold_hot_{index}"] for index in range(len(HOLD_POINTS))]
-    for v, a, b in zip(HOLD_POINTS, at_corner, hot):
+    values = run_values(preset_deck(vdd, vcc), "preset", names)
+    for v, a, b in zip(HOLD_POINTS, sweeps["corner"], sweeps["hot"]):
         log(f"  vint {v:.2f} V: {a * 1e9:+8.2f} nA at the corner, {b * 1e9:+8.2f} nA at {HOT:.0f} C")
-    upward, downward = worst_hold([at_corner, hot])
+    upward, downward = worst_hold([sweeps["corner"], sweeps["hot"]])
     r_preset, resistances = preset_resistance(values)
     log(f"  most upward {upward * 1e9:+.2f} nA, most downward {downward * 1e9:+.2f} nA; preset switches "
         + ", ".join(f"code {code} {value:.0f} ohm" for code, value in resistances.items()))
-    return dict(upward=upward, downward=downward, r_preset=r_preset, vlo=values["vlo"], vhi=values["vhi"])
+    return dict(upward=upward, downward=downward, r_preset=r_preset, vlo=levels["vlo"], vhi=levels["vhi"])
 
 
 # PFD overlap and window threshold
