@@ -59,7 +59,7 @@ LOOP_VECTORS = ["ref", "fb", "vint", "vprop", "vref", "up", "dn", "ivdd", "ivcc"
 
 # Operating-point options, tried in this order
 OPERATING_POINT_OPTIONS = ("rshunt=1e12", "rshunt=1e12 gminsteps=0", "rshunt=1e11", "rshunt=1e12 noopiter",
-                           "rshunt=1e9")
+                           "rshunt=1e9", "rshunt=1e12 itl1=500", "rshunt=1e10 itl1=500")
 
 
 def log(message):
@@ -120,10 +120,11 @@ def run_converging(run_once, name, operating):
 
     Newton's method finds the operating point with some of these options and not
     others, and which one works changes with small changes of the deck.  The last
-    option that worked is tried first.
+    option that worked is tried first, then every other in turn.
     """
     first = operating.get("options_index", 0)
-    for index in range(first, len(OPERATING_POINT_OPTIONS)):
+    count = len(OPERATING_POINT_OPTIONS)
+    for index in [(first + step) % count for step in range(count)]:
         options = OPERATING_POINT_OPTIONS[index]
         try:
             data = run_once(options)
