@@ -15,11 +15,15 @@ Xrdly1 rdly both vdd vss sg13g2_dlygate4sd3_1               $ longest kit delay,
 Xrdly2 rstb rdly vdd vss sg13g2_buf_1                       $ trims the overlap and drives both reset pins
 
 * pump gate drivers
-* upb and dnb come from Q_N, one stage ahead of Q, so they switch about 0.1 ns before up and dn.
+* Q_N switches one stage ahead of Q, so upb and dnb pass an extra buf_1 and leave through a
+* buf_1 to arrive with up and dn. From Q_N through two buf_2 they still led by 0.1 ns at slow,
+* and the pump's dump and output switches then changed over unequally for UP and DN.
 Xbufup up qup vdd vss sg13g2_buf_2                          $ 20 fF pump switch gate
-Xbufupb upb qupb vdd vss sg13g2_buf_2                       $ 20 fF pump switch gate
+Xdlyupb qupb_d qupb vdd vss sg13g2_buf_1                    $ matches the Q_N to Q stage
+Xbufupb upb qupb_d vdd vss sg13g2_buf_1                     $ weaker than buf_2, rising edge with up
 Xbufdn dn qdn vdd vss sg13g2_buf_2                          $ 20 fF pump switch gate
-Xbufdnb dnb qdnb vdd vss sg13g2_buf_2                       $ 20 fF pump switch gate
+Xdlydnb qdnb_d qdnb vdd vss sg13g2_buf_1                    $ matches the Q_N to Q stage
+Xbufdnb dnb qdnb_d vdd vss sg13g2_buf_1                     $ weaker than buf_2, rising edge with dn
 
 * lone UP or DN longer than 0.5 ns
 * Only the rising edge of the delayed copy matters, so the threshold is the rise delay of the two cells
@@ -42,7 +46,9 @@ Cw_alone alone vss 1f
 Cw_detect detect vss 1f
 Cw_up up vss 5f
 Cw_upb upb vss 5f
+Cw_qupb_d qupb_d vss 1f
 Cw_dn dn vss 5f
 Cw_dnb dnb vss 5f
+Cw_qdnb_d qdnb_d vss 1f
 Cw_win win vss 3f
 .ends
