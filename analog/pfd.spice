@@ -14,17 +14,6 @@ Xboth both qup qdn vdd vss sg13g2_nand2_1                   $ drives the delay c
 Xrdly1 rdly both vdd vss sg13g2_dlygate4sd3_1               $ longest kit delay, sets most of the overlap
 Xrdly2 rstb rdly vdd vss sg13g2_buf_1                       $ trims the overlap and drives both reset pins
 
-* pump gate drivers
-* Q_N switches one stage ahead of Q, so upb and dnb pass an extra buf_1 and leave through a
-* buf_1 to arrive with up and dn. From Q_N through two buf_2 they still led by 0.1 ns at slow,
-* and the pump's dump and output switches then changed over unequally for UP and DN.
-Xbufup up qup vdd vss sg13g2_buf_2                          $ 20 fF pump switch gate
-Xdlyupb qupb_d qupb vdd vss sg13g2_buf_1                    $ matches the Q_N to Q stage
-Xbufupb upb qupb_d vdd vss sg13g2_buf_1                     $ weaker than buf_2, rising edge with up
-Xbufdn dn qdn vdd vss sg13g2_buf_2                          $ 20 fF pump switch gate
-Xdlydnb qdnb_d qdnb vdd vss sg13g2_buf_1                    $ matches the Q_N to Q stage
-Xbufdnb dnb qdnb_d vdd vss sg13g2_buf_1                     $ weaker than buf_2, rising edge with dn
-
 * lone UP or DN longer than 0.5 ns
 * Only the rising edge of the delayed copy matters, so the threshold is the rise delay of the two cells
 * (0.35 to 0.5 ns at typical, 0.5 to 0.65 ns slow, under 0.35 ns fast).
@@ -37,6 +26,17 @@ Xdetect detect alone alonedly vdd vss sg13g2_and2_1         $ minimum, one clock
 Xclrinv clrb winclr vdd vss sg13g2_inv_1                    $ minimum, one reset pin
 Xffwin flag flagb detect high clrb vdd vss sg13g2_dfrbp_1   $ set by any detect pulse, cleared by winclr
 Xbufwin win flag vdd vss sg13g2_buf_1                       $ logic input and wiring, about 10 fF
+
+* pump gate drivers
+* Q_N switches one stage ahead of Q, so upb and dnb pass an extra buf_1 and leave through a
+* buf_1 to arrive with up and dn. Through one buf_2 they led by 0.1 ns at slow, and the pump's
+* dump and output switches then changed over unequally for UP and DN.
+Xbufup up qup vdd vss sg13g2_buf_2                          $ 20 fF pump switch gate
+Xdlyupb qupb_d qupb vdd vss sg13g2_buf_1                    $ matches the Q_N to Q stage
+Xbufupb upb qupb_d vdd vss sg13g2_buf_1                     $ weaker than buf_2, rising edge with up
+Xbufdn dn qdn vdd vss sg13g2_buf_2                          $ 20 fF pump switch gate
+Xdlydnb qdnb_d qdnb vdd vss sg13g2_buf_1                    $ matches the Q_N to Q stage
+Xbufdnb dnb qdnb_d vdd vss sg13g2_buf_1                     $ weaker than buf_2, rising edge with dn
 
 * wire load estimate
 Cw_qup qup vss 3f
