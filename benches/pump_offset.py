@@ -24,7 +24,7 @@ FIRST_CYCLE = 10
 LATE = 0.3e-9
 
 # Locked vint at each corner, from the loop bench's trimmed preset
-PRESETS = {"typ": 0.4144, "slow": 0.4343, "fast": 0.4219}
+PRESETS = {"typ": 0.4250, "slow": 0.4717, "fast": 0.4399}
 
 VECTORS = ["ref", "fb", "up", "dn", "iint", "iprop", "vref"]
 
