@@ -120,7 +120,9 @@ def run_converging(run_once, name, operating):
 
     Newton's method finds the operating point with some of these options and not
     others, and which one works changes with small changes of the deck.  The last
-    option that worked is tried first, then every other in turn.
+    option that worked is tried first, then every other in turn.  A run that stops with
+    "timestep too small" in the bias's npn13G2 soon after the start is tried again the same
+    way, because a slightly different operating point has carried it through.
     """
     first = operating.get("options_index", 0)
     count = len(OPERATING_POINT_OPTIONS)
@@ -132,7 +134,7 @@ def run_converging(run_once, name, operating):
         except seed.SeedError:
             raise
         except spice.SimulationError as error:
-            if not any(sign in str(error) for sign in ("op failed", "initial timepoint", "preset")):
+            if not any(sign in str(error) for sign in ("op failed", "initial timepoint", "timestep too small", "preset")):
                 raise
             log(f"no usable operating point with .options {options}: {str(error)[:80]}")
             continue

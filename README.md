@@ -6,9 +6,11 @@ detector drives two replica-biased pumps into a dual-path loop filter: the integ
 `vint`, and a proportional pump eight times as strong drives R in parallel with C2 on `vprop`. A
 two-input transconductor adds both nodes into the tail current of a three-stage differential npn13G2
 CML ring with sixteen switched-capacitor bands. A CML divide-by-4 and a TSPC divide-by-6/7/8 close the
-loop, and a CML output buffer with a latch-retimed clock gate drives the fabric. Control logic on the
-reference clock, still to be built, will sequence start-up, search the band, trim the pump current and
-detect lock.
+loop, and a CML output buffer with a latch-retimed clock gate drives the fabric. The control logic in
+`rtl/` runs on the reference clock. It sequences start-up, searches the band, trims the pump current
+against the measured ring gain, detects lock and owns the registers. A reference-loss monitor on the
+falling edge of fb tristates both pumps when a reference edge is missing. `doc/logic.rst` describes
+the logic, its registers and the real-number models.
 
 ```
             +-----+ up/dn +---------+ vint  +----------+ vint,vprop +---------------------+
@@ -18,7 +20,7 @@ detect lock.
       |        | win           ^ en,trim        ^ preset            +---------------------+  |
       |        v               |                |                             ^ band         |
       |     +------------------+----------------+-----------------------------+---+          |
-      |     |  control logic (reference domain) and reference-loss monitor        |<-- chk   |
+      |     |  pll_ctrl logic (reference domain) and reference-loss monitor       |<-- chk   |
       |     +--------------------------------------------------------------^-------+    |     |
       |                                                                    | fb         |     |
       +---------------------- div678 (TSPC /6,7,8 and /8 check) <-- cml2cmos <-- div4 (CML /4) <-+
