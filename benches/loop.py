@@ -121,8 +121,8 @@ def run_converging(run_once, name, operating):
     Newton's method finds the operating point with some of these options and not
     others, and which one works changes with small changes of the deck.  The last
     option that worked is tried first, then every other in turn.  A run that stops with
-    "timestep too small" in the bias's npn13G2 soon after the start is tried again the same
-    way, because a slightly different operating point has carried it through.
+    "timestep too small" is tried again the same way, because such stops of the npn13G2
+    model under trap integration came and went with small changes of the deck.
     """
     first = operating.get("options_index", 0)
     count = len(OPERATING_POINT_OPTIONS)
