@@ -180,7 +180,8 @@ Review of the first loop
 
 The landed first loop was read against the specification and the plan, with trials of the block
 operating points at fast and slow, the short benches at crossings, the loop model against a published
-design example, and a first noise estimate. Each row held on that design.
+design example, and a first noise estimate. Each row held on that design. Rows from R22 on were
+found while the loop was taken to its corners.
 
 .. list-table::
    :header-rows: 1
@@ -244,8 +245,11 @@ design example, and a first noise estimate. Each row held on that design.
      - The model's frequency grid started at 1 kHz. With the -3 dB point below it, the index wrapped and
        a wrong bandwidth and 0 dB of peaking came back with no error.
      - figure untrue
-     - MODEL_GRID_FIX
-     - ``tests/test_model.py``.
+     - The grid spans three decades on either side of every root of the loop, and both the bandwidth
+       and the crossover raise when the grid misses the low-frequency gain or the unity crossing.
+     - ``tests/test_model.py``: the plan's loop scaled 10,000 times slower (283.5 Hz, 0.712 dB) and
+       the design example of Lecture 41, Type II second-order charge-pump PLL design example (499.3 Hz
+       and 2.090 dB against 500 Hz and 2.090 dB).
    * - R21
      - At typical the free-running ring reads -68.6 dBc/Hz at 1 MHz, which integrates to about 22 ps
        rms against 8 ps, mostly frequency noise of the bias path, because every 1.5 mA tail is a
@@ -254,6 +258,28 @@ design example, and a first noise estimate. Each row held on that design.
      - Not built yet: the bias path is to be redesigned with the ``noise`` bench before the ring is
        drawn.
      - ``pll:spec:jitter`` and ``noise_bench`` in ``signoff/pending``.
+   * - R22
+     - The settling loop sat at a static phase error of about -47 ps at slow, so the lock row passed
+       with 1 ps to spare and the model comparison missed at 27% of the step. upb and dnb came from the
+       flip-flops' Q_N and reached the pump 115 ps ahead of up and dn, so UP broke its dump path before
+       making its output path and DN made before breaking: +0.49 fC a cycle at zero phase error.
+     - serious
+     - upb and dnb pass one more kit buffer and leave through a smaller one, so the pump's switch gates
+       change over together. The settling loop now sits at +1.3 ps at slow, -10.8 ps at typical and
+       -16.3 ps at fast.
+     - ``loop`` bench at every corner; ``benches/offset.toml`` meters the charge a cycle, outside CI.
+   * - R23
+     - Over 20 mismatch samples at typical, vref spreads from 0.3775 to 0.4203 V and the pump reference
+       from 9.45 to 10.57 µA (sigma about 3.4%), so I·R moves where the trim cannot see it.
+     - margin
+     - Open. The loop model's bandwidth and peaking rows have room for ±20% of loop gain after trim.
+     - ``bias_mismatch`` in ``signoff/pending``.
+   * - R24
+     - With vcc_out off while the ring runs, the ring taps at 1.10 V forward-bias both junctions of the
+       output buffer's input pair.
+     - margin
+     - Open. The supply order of vcc_out against vcc is to be specified, or the input pair protected.
+     - ``outbuf_sequencing`` in ``signoff/pending``.
 
 Review of the changed band plan
 -------------------------------
@@ -313,5 +339,7 @@ changed plan, which gave the band table, the units, the wire estimate and the ri
        units, so the units are not binary in effect and the search's assumption that frequency falls
        with every code may fail at the 3 to 4, 7 to 8 and 11 to 12 transitions.
      - minor
-     - BAND_ORDER_FIX
-     - ``ring`` bench.
+     - The ``ring`` bench checks at every corner that every code is slower than the one before at
+       vint = vref (row ``band_order``) and that tuning rises with vint (row ``tuning_monotonic``).
+       At typical the steps run from 4.0% to 8.7%.
+     - ``ring`` bench rows ``band_order`` and ``tuning_monotonic``.

@@ -120,7 +120,7 @@ Ring
 ----
 
 No headroom for the Gm at -40 °C
-  With sg13_hv_pmos inputs the pair needs |V_GS| of 0.75 to 0.8 V when cold, so vint at 0.55 V left
+  With sg13_hv_pmos inputs the pair needs \|V_GS\| of 0.75 to 0.8 V when cold, so vint at 0.55 V left
   under 0.15 V for the source current at 1.425 V. The inputs are sg13_lv_pmos with each n-well tied to
   its source, fed from sg13_hv_pmos sources; no lv terminal pair exceeds 1.32 V.
 
@@ -276,9 +276,21 @@ KLU gave no speed
   time. Unseeded, KLU still fails the operating point at ``xpll.xbias.xq1``. KLU stays off.
 
 Static phase offset at slow
-  At slow the settling loop settles to about -47 ps (DN about 46 ps longer than UP each cycle), so the
-  lock row passes with 1 ps to spare and the model comparison misses, because the linear model has no
-  offset. The whole transistor loop at slow settled near -100 ps within 0.6 µs.
+  At slow the settling loop settled to about -47 ps, so the lock row passed with 1 ps to spare and the
+  model comparison missed at 27% of the step, because the linear model has no offset. A one-off charge
+  check (``benches/offset.toml``) held vint at the preset and read +0.49 fC a cycle into vint at zero
+  phase error at slow and -0.46 fC at fast. The phase detector drove upb and dnb from the flip-flops'
+  Q_N, so they reached the pump 115 ps (slow) and 60 ps (fast) ahead of up and dn. With the pump's
+  NAND and NOR polarities, UP broke its dump path before making its output path, and the charge held on
+  ``int_p`` went into vint, while DN made its output path before breaking its dump path and split its
+  current. upb and dnb now pass one more kit buffer and leave through a smaller one, and the switch
+  gates change over within 12 ps. The settling loop now sits at +1.3 ps at slow, -10.8 ps at typical
+  and -16.3 ps at fast. A delay cell in place of the extra buffer overshot to -0.22 fC at slow.
+
+Phase detector operating point with its drivers first
+  With the new gate drivers placed before the window flag in the cell, the slow operating point of the
+  phase detector's seed solved to a false point (``rstb`` at 2 V on a 1.14 V supply). With the drivers
+  after the window flag it converges by source stepping at every corner.
 
 Logic
 -----

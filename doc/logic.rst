@@ -89,7 +89,7 @@ Registers
 ==== ========= ====== =================================================================== =====
 Addr Name      Access Bits                                                                Reset
 ==== ========= ====== =================================================================== =====
-0    CTRL      rw     [0] enable, [2:1] ratio (0: N = 24, 1: 28, 2: 32, 3: 32),          0x04
+0    CTRL      rw     [0] enable, [2:1] ratio (0: N = 24, 1: 28, 2: 32, 3: 32),           0x04
                       [3] band override, [4] trim override
 1    BAND_OVR  rw     [3:0] band used with the band override                              0x00
 2    TRIM_OVR  rw     [4:0] trim used with the trim override                              0x08
@@ -143,20 +143,20 @@ that no output pulse is shorter than 40% of a ring period.
 ===================== =================================================================== ======
 Case                  What it checks                                                      Result
 ===================== =================================================================== ======
-cold_24/28/32         lock within 30 µs at N times the reference, vint 0.25 to 0.55 V    pass
+cold_24/28/32         lock within 30 µs at N times the reference, vint 0.25 to 0.55 V     pass
 ratio_change          32 to 24: gate closes, ratio follows, band search, relock           pass
 reference_loss        pumps off within one period, gate open, no cycle 0.5% fast in 20 µs pass
                       of holdover, relock without band search on return
 dead_ring             ``cal_fail`` set, gate never opens                                  pass
-gain_clamp_high/low   ring gain 0.3 and 4 times nominal: trim clamps, ``cal_fail`` set   pass
+gain_clamp_high/low   ring gain 0.3 and 4 times nominal: trim clamps, ``cal_fail`` set    pass
 band_edge             target 1% above one band and 4% below the next: the nearer is kept  pass
 wrong_modulus         div678 counts /8 at N = 28: never locked                            pass
-registers             every register read and written, lock on both overrides, disable   pass
+registers             every register read and written, lock on both overrides, disable    pass
 loss_of_lock          0.1 V step on vint: lock lost, gate closed, band search, relock     pass
 gain_half/double      ring gain 0.5 and 2 times nominal: residual loop gain 1.03 and 1.00 pass
 phase_lead/lag        steady +2 ns and -2 ns phase error from unbalanced pumps: no lock   pass
 band_drift_slow/fast  every band 10% slower or faster after lock: band search, new band   pass
-monitor_phase_0 to 7  dividers started in eight states across the period: no trip        pass
+monitor_phase_0 to 7  dividers started in eight states across the period: no trip         pass
 ===================== =================================================================== ======
 
 The bench takes under a minute with four cases at a time. The fault ``logic_check_window`` in
