@@ -134,7 +134,7 @@ def run_converging(run_once, name, operating):
         except seed.SeedError:
             raise
         except spice.SimulationError as error:
-            if not any(sign in str(error) for sign in ("op failed", "initial timepoint", "timestep too small", "preset")):
+            if not any(sign in str(error).lower() for sign in ("op failed", "initial timepoint", "timestep too small", "preset")):
                 raise
             log(f"no usable operating point with .options {options}: {str(error)[:80]}")
             continue

@@ -113,8 +113,10 @@ the specification that is not built yet.
 | Folder | Contents |
 |---|---|
 | `analog/` | One SPICE subcircuit per cell, and `pll.spice`, which only connects the cells |
-| `benches/` | Command benches (`ring.py`, `loop.py`), deck benches (`pfd_window.sp`, `div4.sp`), the behavioural loop, and the `pllbench` measurement package |
-| `model/` | The linear loop model, written as its equations |
+| `rtl/` | The control logic (`pll_ctrl` and its register block, counters and reference-loss monitor) in synthesisable SystemVerilog |
+| `model/` | Real-number SystemVerilog models of every cell, their top level and figure testbench, and the linear loop model |
+| `benches/` | Command benches (`ring.py`, `loop.py`, `logic.py`), deck benches, the `pllbench` measurement package, and the configurations run outside CI (`crossings.toml`, `whole_loop.toml`, `offset.toml`) |
+| `layout/` | The first placement of the ring core, which sets its wire estimate |
 | `signoff/` | The configuration, the locked limits and the open items |
-| `tests/` | Unit tests of the measurements, the model and the ngspice runner |
-| `doc/` | Design review, design failures, plots |
+| `tests/` | Unit tests, test inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | Design review, design failures, the logic's description, plots |
