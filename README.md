@@ -30,36 +30,57 @@ the logic, its registers and the real-number models.
 
 Every figure below comes from the schematic (no layout is drawn yet), from one run of
 `signoff run signoff/pll.toml` as `make test` and CI run it, by the bench named in the last column.
-The `loop` bench runs at N = 32 with the pump trim at its reset code 8. The corners are typical (tt,
-vdd 1.2 V, vcc 1.5 V, 27 °C), slow (ss, 1.14 V, 1.425 V, 105 °C) and fast (ff, 1.26 V, 1.575 V,
--40 °C).
+The corners are typical (tt, vdd 1.2 V, vcc 1.5 V, 27 °C), slow (ss, 1.14 V, 1.425 V, 105 °C, wcs
+passives) and fast (ff, 1.26 V, 1.575 V, -40 °C, bcs passives). Rows from the model give the worst of
+N = 24, 28 and 32.
 
-| Figure | Limit | Typical | Slow | Fast | Run, source |
+| Figure | Limit | Typical | Slow | Fast | Bench, source |
 |---|---|---|---|---|---|
-| Lowest frequency, band 15 at vint 0.25 V | ≤ 2.4 GHz | 1.746 GHz | 1.359 GHz | not converged | ring, schematic |
-| Highest frequency, band 0 at vint 0.55 V | ≥ 3.2 GHz | 4.396 GHz | 3.351 GHz | not converged | ring, schematic |
-| Smallest overlap of adjacent bands | ≥ 3% | 8.59% | 7.14% | not converged | ring, schematic |
-| Phase error, last 20 reference cycles | ≤ 50 ps | 39.3 ps | not converged | not converged | loop, schematic |
-| Reference spur, no trim | ≤ -32 dBc | -50.4 dBc | not converged | not converged | loop, schematic and ring gain |
-| Power, whole transistor loop | ≤ 30 mW | 20.0 mW | | | loop, schematic |
-| Model against transistors, phase step | ≤ 20% of step | 6.8% | not converged | not converged | loop, schematic against model |
-| Closed-loop bandwidth and peaking at trim code 8, before trim | rows after trim not built | 2.83 MHz, 0.70 dB | | | loop, model fed with measured blocks |
-| Window flag at 0 / +1 / -1 ns | low / high / high | low / high / high | low / high / high | low / high / high | pfd_window, schematic |
-| div4 ratio at 3.2 / 3.6 / 7 GHz | 3.99 to 4.01 | 4.000 / 4.000 / 3.999 | 4.000 / 4.000 / 3.999 | 4.000 / 4.000 / 4.000 | div4, schematic |
-| div678 ratio behind div4 at 7 GHz | 7.99 to 8.01 | 8.002 | 8.000 | 8.000 | div4, schematic |
-| CPU time of the loop bench | | 1201 to 1306 s in two runs | | | loop |
+| Lowest frequency, band 15 at vint 0.25 V | ≤ 2.4 GHz | 1.662 GHz | 1.298 GHz | 2.209 GHz | ring, schematic |
+| Highest frequency, band 0 at vint 0.55 V | ≥ 3.2 GHz | 5.153 GHz | 3.972 GHz | 6.920 GHz | ring, schematic |
+| Smallest overlap of adjacent bands | ≥ 3% | 8.36% | 6.91% | 10.08% | ring, schematic |
+| Closed-loop bandwidth after trim, N = 24 / 28 / 32 | 2 to 4 MHz | 3.01 / 2.81 / 2.73 MHz | 3.00 / 3.11 / 2.95 MHz | 2.82 / 2.92 / 2.91 MHz | model, fed with schematic blocks |
+| Peaking after trim, worst of N | ≤ 1.5 dB | 0.72 dB | 0.58 dB | 0.83 dB | model, fed with schematic blocks |
+| Trim code chosen by the logic, N = 24 / 28 / 32 | 0 to 31 | 5 / 5 / 5 | 6 / 7 / 8 | 3 / 4 / 4 | model |
+| Lock time from a cold start through band search, worst of N | ≤ 30 µs | 18.11 µs | 18.14 µs | 18.10 µs | model |
+| Holdover rise over 50 µs, worst of N | ≤ 0.5% | 0.0003% | 0.0003% | 0.0003% | model |
+| Holdover deviation, 0.2 to 10.2 µs, worst of N | ≤ 3% | 1.06% | 0.77% | 1.48% | model |
+| Net vint current with the pumps off, most upward of the corner and 105 °C | ≤ 0 nA | -37.5 nA | -34.0 nA | -41.6 nA | model bench, schematic blocks |
+| Phase error, last 20 reference cycles | ≤ 50 ps | 11.37 ps | 1.40 ps | 16.39 ps | loop, settling run |
+| Drift of the mean error across those cycles | ≤ 5 ps | 0.79 ps | 0.18 ps | 0.10 ps | loop, settling run |
+| Model against transistors, phase step | ≤ 20% of step | 4.59% | 1.97% | 9.34% | loop, settling run against the model |
+| Reference spur, no trim | ≤ -32 dBc | -51.96 dBc | -53.22 dBc | -51.40 dBc | loop, settling run ripple and ring gain |
+| Power, whole transistor loop | ≤ 30 mW | 20.19 mW | 16.79 mW | 24.92 mW | loop, ten-cycle run |
+| Ten cycles on transistors: fb edges, correction | one a cycle, toward zero | shown | shown | shown | loop, ten-cycle run |
+| CPU time of the loop bench | | 830 s | 1368 s | 1204 s | loop |
+| Window flag at 0 and ±50 ps / ±1 ns | low / high | low / high | low / high | low / high | pfd_window, schematic |
+| UP and DN overlap | | 0.785 ns | 1.101 ns | 0.571 ns | pfd_window, schematic |
+| div4 ratio at 3.2 GHz and 8.5 GHz | 3.99 to 4.01 | 4.000 / 3.999 | 3.999 / 3.998 | 4.000 / 4.000 | div4, schematic |
+| div678 ratio at ratio 0 / 1 / 2 | N/4 ± 0.01 | 6.001 / 7.001 / 7.998 | 6.001 / 7.004 / 7.999 | 6.002 / 7.001 / 7.999 | div4, schematic |
+| Bias settled after a supply ramp, worst of nine ramps | ≤ 2 µs | 0.38 µs | 0.46 µs | 0.31 µs | powerup, schematic |
+| Logic bench failures / cases, reset test unknown outputs | 0 / ≥ 8, 0 | 0 / 26, 0 | | | logic, model (no corners) |
 
-"not converged" marks a corner whose operating point ngspice does not find yet (see
-`doc/failures.rst`); those rows are open in `signoff/pending`. The rows of the specification that
-need the logic, the model bench, the noise estimate, the gate bench and the drawn ring are not built
-yet and are open too. Random jitter is not estimated yet.
+The `loop` bench runs at N = 32 with the pump trim at its reset code 8. A whole-transistor run long
+enough to settle takes over 30 CPU-minutes a corner (2055 CPU-s to 1.0 µs at typical, `make
+whole_loop`), so the bench uses the specification's two runs. The settling run has the transistor
+phase detector, pumps, filter and bias around a behavioural ring and dividers, fitted to the ring
+measurements of the same corner. It starts from a 0.3 ns phase step and lasts three time constants of
+the measured loop zero, and it gives the phase error, the drift, the step error and the spur. Ten
+reference cycles on the whole transistor loop, started in lock with a small phase error, must show one
+fb edge per reference edge and a correction of the right sign, and they give the power. At typical the settling run comes within 5 ps of drift after 0.77 µs and the loop settles about 11 ps from zero phase error, at slow about 1 ps and at fast 16 ps, from what is left of the pumps' charge mismatch at zero phase error. In the ten-cycle runs the error falls toward zero with UP outweighing DN, as it must for a late fb.
+At fast the bench printed the figures above from clean runs, but signoff took no value from that run,
+because its output quotes an operating-point attempt that stopped in the kit's npn13G2 model before
+another option carried the run. Those four rows stay open in `signoff/pending` with these figures.
 
-At typical the loop bench picks band 4, presets vint to 0.4105 V and measures a ring gain of
-1.641 GHz/V through vint and 1.640 GHz/V through vprop, and pump currents of 12.05 µA and 96.27 µA.
-The first judged reference edge leads fb by 0.287 ns rather than 0.3 ns, because the reference driver's
-delay is only estimated when the edges are placed. Its CPU time
-(1201 s and 1306 s in two runs, depending on the load) covers the block measurements, two free-running runs and the 0.6 µs closed run, with the
-other benches running beside it. The whole `make test` took about 30 minutes on 8 cores.
+The model bench finds 34 to 42 nA of net downward current on vint with the pumps off at every corner, also at 105 °C with the fast process, so the output drifts down, never up, in holdover. A cold start searches the band, counts the gain over 384 cycles at vint 0.3 and 0.5 V, trims the pumps and locks within 18.2 µs at every corner and ratio. Each model run takes 300 to 450 CPU-s.
+
+Random jitter is not estimated yet: the `noise` bench is not built, and a first trial estimate from the
+ring's impulse sensitivity gave about 22 ps rms, mostly frequency noise of the bias path. The gate,
+pump-mismatch and flow rows are not built yet either, and stay open in `signoff/pending` with every
+row that is missed.
+
+The plots below come from the same run at typical (schematic): the lock transient of the `loop`
+bench, written by `make loop`, and the tuning curves of the `ring` bench, written by `make ring`.
 
 ![Lock transient](doc/lock_transient.png)
 
@@ -67,37 +88,90 @@ other benches running beside it. The whole `make test` took about 30 minutes on 
 
 ## Verification
 
-The ``ring`` bench sweeps every band over vint from 0.25 to 0.55 V with vprop at vref, on the ring
-with its bias and its real loads (div4, and the output buffer into 100 fF a side). The ``loop`` bench
-measures the blocks at its corner first: the band table at vint = vref, from which it picks the band as
-the logic's search would, the tuning curve of that band, the gain through vprop, the pump currents at
-trim code 8 and the filter's R, C1 and C2. It feeds these to the linear model in ``model/``. It then
-trims the preset vint on free-running runs of the whole transistor loop until fb is within 0.01% of
-the reference, places the reference 0.3 ns ahead of fb, enables the pumps and runs 0.6 µs. The phase
-error is read at the PFD inputs over the last 20 reference cycles, the spur from the 100 MHz ripple of
-vint and vprop times the measured ring gains, and the power from the supplies over the same window.
+The `ring` bench sweeps every band over vint from 0.25 to 0.55 V with vprop at vref, on the ring with
+its bias and its real loads (div4, and the output buffer into 100 fF a side). Each point is its own
+ngspice run, whose every node is given a `.nodeset` from block operating points made in the same run
+(`benches/pllbench/seed.py`), because the combined blocks do not reach their operating point from the
+default start at slow and fast. A frequency counts only with 200 mV of differential swing in every
+cycle and no decay across the window. The bench also checks that tuning rises with vint and that every
+band code is slower than the one before, as the band search assumes.
 
-The ``pfd_window`` bench checks the window flag at zero phase error and at ±1 ns. The ``div4`` bench
-drives div4, the converter and div678 from npn CML stages at 3.2, 3.6 and 7 GHz. 7 GHz lies above the
-highest frequency that the ring can reach at any corner (6.6 GHz at fast, band 0 with vint and vprop at
-their upper limits).
+The `loop` bench measures the blocks at its corner first: the band table at vint = vref, from which it
+picks the band as the logic's search would, the tuning curve of that band, the gain through vprop, the
+pump currents at trim code 8 and the filter's R, C1 and C2. It trims the preset vint on free-running
+runs of the whole transistor loop until fb is within 0.01% of the reference, and fails when it cannot.
+Every judged reference edge needs exactly one fb edge within half a period. `lock_drift_ps` is the mean
+error of the last five edges of the last 20 reference cycles less that of the first five.
 
-Every npn13G2 instance carries ``selft=0``, because the kit's self-heating node returns NaN at the
+The `model` bench (`benches/loop.py --mode model`) measures the blocks through the same netlists: the
+band table and ring gains, the pump currents at every trim code, the filter, the phase detector's
+overlap and window threshold, the delay from a ring edge to fb, the preset switches, and the net vint
+current with the pumps off from pump, filter and ring together, at the corner and at 105 °C. It writes
+them into the parameter file of the real-number models in `model/`, runs a cold start and 50 µs of
+holdover in Icarus with the logic in `rtl/`, and feeds the linear model in `model/loopmodel.py` with the
+trim code that the logic chose. Holdover uses the most upward and the most downward net current, and
+row `hold_current` requires the net current to flow downward.
+
+The `logic` bench closes the logic's loops around the real-number models in 26 cases, among them cold
+starts at each ratio, a ratio change, reference loss and return, calibrations that cannot succeed, a
+target beside a band edge, a wrong divider modulus, registers, loss of lock, ring gains of half and
+twice nominal, a steady 2 ns phase error of each sign, the monitor started at eight phases, and band
+drift. A reset test in Icarus counts unknown outputs.
+
+The `pfd_window` bench checks the window flag at zero phase error, at ±50 ps and at ±1 ns. The `div4`
+bench drives div4 through a copy of a ring stage and its tap buffer at 3.2, 3.6 and 8.5 GHz, with the
+converter loaded by div678 at ratio 0, 1 and 2, and checks the check divider at the top. 8.5 GHz lies
+above the 7.84 GHz that the ring reaches at fast with band 0 and vint and vprop at their upper limits.
+The `powerup` bench ramps both supplies from 0 V in 100 ns, 1 µs and 10 µs, with vcc 2 µs before, with
+or after vdd, and in 20 mismatch samples.
+
+Three planted faults are patches in `tests/faults/` that `signoff run` applies to a copy: the filter
+resistor drawn at half its length (caught by the `bandwidth` row), the /8 select of div678 read from
+the wrong register output (caught by `div678_top`), and a lock detector that accepts a check count
+within 8 of 2N (caught by the logic bench).
+
+Every npn13G2 instance carries `selft=0`, because the kit's self-heating node returns NaN at the
 operating point and the combined blocks then fail to converge. Self-heating is not simulated, and the
-item stays in ``signoff/pending`` as a problem of the kit.
+item stays in `signoff/pending` as a problem of the kit, with three more kit rows found at the corners.
 
 ## Getting started
 
-Two commands do all the set-up on a fresh machine. Each installs the Python packages that it needs
-(`scripts/setup.sh`) and checks that ngspice, `signoff` and the IHP SG13G2 kit under `$PDK_ROOT` are
-there.
+Two commands do all the set-up on a fresh machine. Each installs the Python packages and Icarus where
+they are missing (`scripts/setup.sh`) and checks that ngspice, `signoff` and the IHP SG13G2 kit under
+`$PDK_ROOT` are there.
 
 ```
 make loop     # typical transistor loop; writes doc/lock_transient.png
 make test     # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make behavioural` runs the behavioural loop of the plan's numbers and prints its settling.
+| Target | What it runs |
+|---|---|
+| `make ring` | ring tuning curves at typical; writes `doc/tuning_curves.png` |
+| `make model` | model bench at typical and N = 32 |
+| `make whole_loop` | the whole transistor loop settling a phase step at typical, outside CI |
+| `make crossings` | the short block benches at six crossings of process, supply, temperature and passives, from `benches/crossings.toml` |
+| `make behavioural`, `make swaps` | the behavioural loop of the plan's numbers, then with the first blocks on transistors |
+
+## Crossings
+
+`make crossings` runs the short block benches at the crossings of `benches/crossings.toml`: slow-cold
+(ss, 1.14 V and 1.425 V, -40 °C, wcs passives), fast-hot at low supply (ff, 1.14 V and 1.425 V, 105 °C),
+ss with bcs passives at 105 °C, ff with wcs passives at -40 °C, and typical process at -40 and 105 °C.
+They were run once, each bench on the cells as they stood when it was run, and were not repeated after
+the last change of the phase detector's output drivers or of the divider bench's top frequency (7 GHz
+then, 8.5 GHz now).
+
+| Bench | Result at the crossings |
+|---|---|
+| `pfd_window` | every row met; the flag's threshold lies between 0.25 ns (fast) and 0.6 ns (slow) |
+| `div4` | every row met at 7 GHz; at fast the chain still counts at 18 GHz |
+| `ring` | met at five crossings (3.968 GHz at slow-cold, 2.092 GHz lowest at fast-hot); at ff with wcs passives band 0 at vint 0.25 V does not reach its operating point |
+| `powerup` | every ramp settles within 0.47 µs; vref 0.397 to 0.406 V |
+| `pumpbias` | K = 7.99 to 8.02, bleed 31 to 46 nA; at slow-cold the pump's reference stack needs 0.757 V |
+
+The filter and the output buffer have no short bench of their own yet, and the whole PLL through a
+100 ns ramp (`powerup_pll`) completes at slow and fast but stops at typical in the kit's npn13G2 model.
 
 ## Sign-off
 
