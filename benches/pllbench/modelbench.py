@@ -247,12 +247,13 @@ def hold_circuit(vdd, vcc, band, vint):
 def hold_seed(vdd, vcc, band, vint, temperature):
     """Return node sets for the hold circuit from block operating points at its vint and temperature."""
     options = seed_options(temperature)
-    bias_values = seed.solve(seed.bias_block(vdd, vcc, name="hold_seed_bias"), options)
+    bias_block = seed.bias_block(vdd, vcc, name="hold_seed_bias")
+    bias_values = seed.solve(bias_block, options)
     bias = seed.bias_point(bias_values)
     ring = seed.ring_block(vdd, vcc, bias, band, vint, 0.0, name="hold_seed_ring")
     off = {"up": 0.0, "dn": 0.0, "upb": vdd, "dnb": vdd}
     pump = seed.pump_block(vdd, vcc, bias, vint, TRIM_RESET, off, 0.0, name="hold_seed_pump")
-    solved = [(seed.bias_block(vdd, vcc, name="hold_seed_bias"), bias_values),
+    solved = [(bias_block, bias_values),
               (ring, seed.solve(ring, options)), (pump, seed.solve(pump, options))]
     return seed.nodeset_lines(seed.merge(solved))
 
