@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from behavioural import fitted  # noqa: E402
 from behavioural.swap import TRANSISTOR_PUMP  # noqa: E402
-from pllbench import blocks, cli, corner, measure, spice, stimulus  # noqa: E402
+from pllbench import cli, corner, measure, spice, stimulus  # noqa: E402
 
 F_REF = 100e6
 PERIOD = 1 / F_REF
