@@ -61,6 +61,12 @@ LOOP_VECTORS = ["ref", "fb", "vint", "vprop", "vref", "up", "dn", "ivdd", "ivcc"
 OPERATING_POINT_OPTIONS = ("rshunt=1e12", "rshunt=1e12 gminsteps=0", "rshunt=1e11", "rshunt=1e12 noopiter",
                            "rshunt=1e9", "rshunt=1e12 itl1=500", "rshunt=1e10 itl1=500")
 
+# Start the whole-transistor runs at the 1 Gohm shunt.  With 1 Tohm their free runs stopped in the
+# bias npn13G2 at slow and fast ("timestep too small" 0.9 ns in), while under gear integration the
+# fast free run gave the same fb period with either shunt to 1e-5.  The settling run keeps 1 Tohm,
+# because at 1 Gohm on every node its locked phase error at typical read 7.8 ps against 11.4 ps.
+TRANSISTOR_OPTIONS = "rshunt=1e9"
+
 
 def log(message):
     print(f"loop: {message}", flush=True)
@@ -349,6 +355,7 @@ def main():
     vdd, vcc = corner.supplies()
     log(f"corner {corner.name()}, vdd {vdd} V, vcc {vcc} V, N = {RATIO}, trim {TRIM_RESET}")
     operating = blocks.measure_ring(vdd, vcc, RATIO)
+    operating["options_index"] = OPERATING_POINT_OPTIONS.index(TRANSISTOR_OPTIONS)
     measured = blocks.measure_pump_filter(vdd, vcc, operating["preset"], TRIM_RESET)
     blocks_cpu = cpu_seconds()
     model = Loop(i_int=measured["i_int"], i_prop=measured["i_prop"], k_int=operating["k_int"], k_prop=operating["k_prop"],
