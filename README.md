@@ -158,15 +158,16 @@ make test     # unit tests, then signoff run on every configuration in signoff/
 `make crossings` runs the short block benches at the crossings of `benches/crossings.toml`: slow-cold
 (ss, 1.14 V and 1.425 V, -40 °C, wcs passives), fast-hot at low supply (ff, 1.14 V and 1.425 V, 105 °C),
 ss with bcs passives at 105 °C, ff with wcs passives at -40 °C, and typical process at -40 and 105 °C.
-They were run once, each bench on the cells as they stood when it was run, and were not repeated after
-the last change of the phase detector's output drivers or of the divider bench's top frequency (7 GHz
-then, 8.5 GHz now).
+They were run once, each bench on the cells as they stood when it was run. The phase-detector and
+divider benches were repeated on the present cells. At the two ss crossings the divider bench clocks
+its top at 7 GHz instead of 8.5 GHz, because the ring's band 0 reaches only 3.97 GHz (slow-cold) and
+4.84 GHz (ss with bcs passives) there, and at 8.5 GHz the converter stops at slow-cold.
 
 | Bench | Result at the crossings |
 |---|---|
-| `pfd_window` | every row met; the flag's threshold lies between 0.25 ns (fast) and 0.6 ns (slow) |
-| `div4` | every row met at 7 GHz; at fast the chain still counts at 18 GHz |
-| `ring` | met at five crossings (3.968 GHz at slow-cold, 2.092 GHz lowest at fast-hot); at ff with wcs passives band 0 at vint 0.25 V does not reach its operating point |
+| `pfd_window` | every row met; UP and DN overlap 0.57 ns (ff, wcs passives) to 1.10 ns (ss, bcs passives) |
+| `div4` | every row met, at 8.5 GHz and at 7 GHz at the ss crossings; div678 at the top reads 7.998 to 8.002 |
+| `ring` | met at five crossings (3.968 GHz at slow-cold, 4.839 GHz at ss with bcs passives, 2.092 GHz lowest at fast-hot); at ff with wcs passives band 0 at vint 0.25 V does not reach its operating point |
 | `powerup` | every ramp settles within 0.47 µs; vref 0.397 to 0.406 V |
 | `pumpbias` | K = 7.99 to 8.02, bleed 31 to 46 nA; at slow-cold the pump's reference stack needs 0.757 V |
 
