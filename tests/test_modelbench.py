@@ -240,3 +240,52 @@ def test_written_file_is_read_by_the_models(tmp_path):
     result = subprocess.run(["vvp", "-n", str(program), f"+params={path}"], capture_output=True, text=True)
     print(result.stdout.strip())
     assert result.returncode == 0 and "t_fb_delay_s = 4.580000e-10" in result.stdout
+
+
+def hold_stand_in(monkeypatch, calls):
+    """Stand in for the hold runs with a current that falls with vint and rises with temperature."""
+    def hold_bias(vdd, vcc, temperature):
+        calls.append(("bias", temperature))
+        return ("bias", temperature)
+
+    def hold_current(vdd, vcc, band, vint, temperature, name, bias):
+        assert bias == ("bias", temperature)
+        calls.append((name, temperature))
+        hot = 0.0 if temperature is None else 1e-9 * temperature
+        return {"hold": -30e-9 - 10e-9 * vint + hot, "vlo": 0.3, "vhi": 0.5}
+
+    monkeypatch.setattr(modelbench, "hold_bias", hold_bias)
+    monkeypatch.setattr(modelbench, "hold_current", hold_current)
+    monkeypatch.setattr(modelbench, "run_values", lambda deck, name, names: {
+        f"preset{code}_{index}": 1e-4 * (1 - index) for code in modelbench.PRESET_POINTS for index in (0, 1)})
+    monkeypatch.setattr(modelbench, "preset_deck", lambda vdd, vcc: "")
+
+
+@pytest.mark.parametrize("corner_temperature", ["27", "105"])
+def test_hold_solves_the_bias_once_a_temperature(monkeypatch, corner_temperature):
+    calls = []
+    hold_stand_in(monkeypatch, calls)
+    monkeypatch.setenv("SIGNOFF_TEMP", corner_temperature)
+    result = modelbench.measure_hold(1.2, 1.5, 4)
+    points = len(modelbench.HOLD_POINTS)
+    biases = [call for call in calls if call[0] == "bias"]
+    runs = [call for call in calls if call[0] != "bias"]
+    print(f"corner at {corner_temperature} C: {len(biases)} bias solves, {len(runs)} hold runs")
+    if corner_temperature == "105":
+        # The hot sweep is the corner's own, so it is not run again
+        assert biases == [("bias", None)] and len(runs) == points
+        assert result["upward"] == pytest.approx(-30e-9 - 10e-9 * modelbench.HOLD_LOW)
+    else:
+        assert biases == [("bias", None), ("bias", modelbench.HOT)] and len(runs) == 2 * points
+        assert result["upward"] == pytest.approx(-30e-9 - 10e-9 * modelbench.HOLD_LOW + 1e-9 * modelbench.HOT)
+    assert result["downward"] == pytest.approx(-30e-9 - 10e-9 * modelbench.HOLD_HIGH)
+
+
+def test_hold_needs_the_corner_temperature(monkeypatch):
+    hold_stand_in(monkeypatch, [])
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    with pytest.raises(RuntimeError):
+        modelbench.measure_hold(1.2, 1.5, 4)
+    monkeypatch.setenv("SIGNOFF_TEMP", "hot")
+    with pytest.raises(RuntimeError):
+        modelbench.measure_hold(1.2, 1.5, 4)

@@ -16,8 +16,12 @@ def measure_ring(vdd, vcc, ratio):
     """Pick the band and preset as the logic would, and measure the ring gains there."""
     target = ratio * F_REF
 
+    # Solve the bias once for the three point sets
+    bias_block = seed.bias_block(vdd, vcc, name="ring_seed_bias")
+    bias = (bias_block, seed.solve(bias_block))
+
     def frequencies(points, name):
-        return ring.frequencies(vdd, vcc, points, name)
+        return ring.frequencies(vdd, vcc, points, name, bias)
 
     # Count every band at vint = vref, then search as the logic does
     log("band table at vint = vref")

@@ -18,5 +18,10 @@ def supplies():
     return _number("SIGNOFF_VDD"), _number("SIGNOFF_VCC")
 
 
+def temperature():
+    """Return the corner's temperature in degrees C."""
+    return _number("SIGNOFF_TEMP")
+
+
 def name():
     return os.environ.get("SIGNOFF_CORNER", "unknown")

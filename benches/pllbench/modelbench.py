@@ -244,17 +244,24 @@ def hold_circuit(vdd, vcc, band, vint):
     return deck
 
 
-def hold_seed(vdd, vcc, band, vint, temperature):
-    """Return node sets for the hold circuit from block operating points at its vint and temperature."""
+def hold_bias(vdd, vcc, temperature):
+    """Return the bias block of the hold seeds and its operating point at the given temperature."""
+    block = seed.bias_block(vdd, vcc, name="hold_seed_bias")
+    return block, seed.solve(block, seed_options(temperature))
+
+
+def hold_seed(vdd, vcc, band, vint, temperature, bias):
+    """Return node sets for the hold circuit from block operating points at its vint and temperature.
+
+    The ring and the pump are solved at every point.  The bias does not see vint, so its
+    (block, values) pair is solved once for each temperature.
+    """
     options = seed_options(temperature)
-    bias_block = seed.bias_block(vdd, vcc, name="hold_seed_bias")
-    bias_values = seed.solve(bias_block, options)
-    bias = seed.bias_point(bias_values)
-    ring = seed.ring_block(vdd, vcc, bias, band, vint, 0.0, name="hold_seed_ring")
+    point = seed.bias_point(bias[1])
+    ring = seed.ring_block(vdd, vcc, point, band, vint, 0.0, name="hold_seed_ring")
     off = {"up": 0.0, "dn": 0.0, "upb": vdd, "dnb": vdd}
-    pump = seed.pump_block(vdd, vcc, bias, vint, TRIM_RESET, off, 0.0, name="hold_seed_pump")
-    solved = [(bias_block, bias_values),
-              (ring, seed.solve(ring, options)), (pump, seed.solve(pump, options))]
+    pump = seed.pump_block(vdd, vcc, point, vint, TRIM_RESET, off, 0.0, name="hold_seed_pump")
+    solved = [bias, (ring, seed.solve(ring, options)), (pump, seed.solve(pump, options))]
     return seed.nodeset_lines(seed.merge(solved))
 
 
@@ -263,10 +270,10 @@ def seed_options(temperature):
     return OP_OPTIONS + (f".temp {temperature}\n" if temperature is not None else "")
 
 
-def hold_current(vdd, vcc, band, vint, temperature, name):
+def hold_current(vdd, vcc, band, vint, temperature, name, bias):
     """Return the net vint current at one point, solved on its own from its own seed."""
     deck = spice.deck_head("Net vint current with the pumps off")
-    deck += hold_circuit(vdd, vcc, band, vint) + hold_seed(vdd, vcc, band, vint, temperature)
+    deck += hold_circuit(vdd, vcc, band, vint) + hold_seed(vdd, vcc, band, vint, temperature, bias)
     deck += seed_options(temperature) + ".control\nset num_threads=1\nop\n"
     deck += echo("hold", "i(vvint)", name) + echo("vlo", "v(vlo)", name) + echo("vhi", "v(vhi)", name)
     deck += ".endc\n.end\n"
@@ -319,9 +326,14 @@ def measure_hold(vdd, vcc, band):
     sweeps = {}
     levels = None
     for label, temperature in (("corner", None), ("hot", HOT)):
+        if label == "hot" and corner.temperature() == HOT:
+            log(f"  the corner runs at {HOT:.0f} C, so its points are also the hot ones")
+            sweeps[label] = list(sweeps["corner"])
+            continue
+        bias = hold_bias(vdd, vcc, temperature)
         sweeps[label] = []
         for index, point in enumerate(HOLD_POINTS):
-            values = hold_current(vdd, vcc, band, point, temperature, f"hold_{label}_{index}")
+            values = hold_current(vdd, vcc, band, point, temperature, f"hold_{label}_{index}", bias)
             sweeps[label].append(values["hold"])
             if label == "corner" and levels is None:
                 levels = values

@@ -22,14 +22,19 @@ def kick(instance, vcc):
     return f".ic v({instance}.ap)={vcc - 0.15:.4f} v({instance}.an)={vcc - 0.2:.4f}\n"
 
 
-def deck(vdd, vcc, point, nodeset):
-    """Bias, ring, div4 and outbuf with the fabric load at one (band, vint, offset) point."""
+def deck(vdd, vcc, point, nodeset, bands=None):
+    """Bias, ring, div4 and outbuf with the fabric load at one (band, vint, offset) point.
+
+    With bands given, the deck runs one transient for each band in turn, each from its own
+    operating point, and writes ring0.dat, ring1.dat and so on.
+    """
     band, vint, offset = point
+    bands = [band] if bands is None else list(bands)
     text = spice.deck_head("Ring frequency point")
     text += stimulus.supplies(vdd, vcc)
     text += stimulus.logic_input("en", "bias_en", vdd)
     text += stimulus.logic_input("gate", "gate_en", vdd)
-    text += stimulus.code_inputs("band", "band", band, stimulus.BAND_BITS, vdd)
+    text += stimulus.code_inputs("band", "band", bands[0], stimulus.BAND_BITS, vdd)
     text += ("Xbias bias_en iref_pump iref_vco iref_div iref_c2c iref_out vref vlo vhi vcc vdd 0 bias\n"
              "XDpump iref_pump iref_pump 0 0 sg13_lv_nmos w=2u l=1u\n"
              "XDc2c iref_c2c iref_c2c 0 0 sg13_lv_nmos w=20u l=1u\n"
@@ -42,39 +47,62 @@ def deck(vdd, vcc, point, nodeset):
              "Cfabp outp 0 100f\nCfabn outn 0 100f\n")
     text += CONVERGENCE + kick("xvco", vcc) + nodeset
     text += (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-             f"tran {STEP} {STOP} 0 {STEP}\n"
-             "wrdata ring.dat v(tap_divp) v(tap_divn) v(vref)\n.endc\n.end\n")
-    return text
+             "save v(tap_divp) v(tap_divn) v(vref)\n")
+    for index, code in enumerate(bands):
+        if index:
+            text += "".join(f"alter vband{bit} dc = {vdd * value}\n"
+                            for bit, value in enumerate(stimulus.bits(code, stimulus.BAND_BITS)))
+        text += (f"tran {STEP} {STOP} 0 {STEP}\n"
+                 f"wrdata ring{index}.dat v(tap_divp) v(tap_divn) v(vref)\n"
+                 "destroy all\n")
+    return text + ".endc\n.end\n"
 
 
-def frequencies(vdd, vcc, points, name):
+def frequencies(vdd, vcc, points, name, bias=None):
     """Return the frequency of each (band, vint, vprop - vref) point and the bias's vref.
 
-    Each point is its own run, seeded with node sets from block operating points
-    solved at that point, because the combined blocks fail Newton at slow and fast
-    from the plain start and a seed from another vint is not close enough.
+    Points of one vint and offset share a seed and one ngspice run, in which every band
+    starts from its own operating point, because the band code moves no DC node but the
+    band inputs (28 uV at most at slow).  Each vint and offset has a seed of its own,
+    because the combined blocks fail Newton at slow and fast from the plain start and a
+    seed from another vint is not close enough.  bias is a (block, values) pair of a bias
+    solved at this corner, which callers with several point sets can share.
     """
     folder = spice.work_dir()
-    bias = seed.bias_block(vdd, vcc, name=f"{name}_seed_bias")
-    bias_values = seed.solve(bias)
-    bias_point = seed.bias_point(bias_values)
+    if bias is None:
+        block = seed.bias_block(vdd, vcc, name=f"{name}_seed_bias")
+        bias = (block, seed.solve(block))
+    bias_point = seed.bias_point(bias[1])
 
-    result = []
+    # Group the points by vint and offset, keeping their order
+    groups = {}
+    for index, (band, vint, offset) in enumerate(points):
+        groups.setdefault((vint, offset), []).append(index)
+
+    result = [None] * len(points)
     vref = None
-    for index, point in enumerate(points):
-        # Seed the point from the bias and from the ring on the measured currents
-        block = seed.ring_block(vdd, vcc, bias_point, *point, name=f"{name}_seed{index}")
-        nodes = seed.merge([(bias, bias_values), (block, seed.solve(block))])
+    count = 0
+    for number, ((vint, offset), members) in enumerate(groups.items()):
+        bands = [points[index][0] for index in members]
 
-        # Run the combined deck and read the ring taps
-        (folder / "ring.dat").unlink(missing_ok=True)
-        spice.run(deck(vdd, vcc, point, seed.nodeset_lines(nodes)), f"{name}{index}")
-        data = spice.read_wrdata(folder / "ring.dat", ["p", "n", "vref"])
-        keep = data["time"] > SETTLE
-        result.append(measure.ring_frequency(data["time"][keep], data["p"][keep], data["n"][keep]))
-        vref = float(data["vref"][-1])
-        print(f"{name}: point {index + 1}/{len(points)} band {point[0]} vint {point[1]:.3f} V "
-              f"offset {point[2]:+.3f} V: {result[-1] / 1e9:.4f} GHz", flush=True)
+        # Seed the group from the bias and from the ring on the measured currents
+        block = seed.ring_block(vdd, vcc, bias_point, bands[0], vint, offset, name=f"{name}_seed{number}")
+        nodes = seed.merge([bias, (block, seed.solve(block))])
+
+        # Run every band of the group and read the ring taps
+        paths = [folder / f"ring{k}.dat" for k in range(len(bands))]
+        for path in paths:
+            path.unlink(missing_ok=True)
+        spice.run(deck(vdd, vcc, points[members[0]], seed.nodeset_lines(nodes), bands), f"{name}{number}")
+        for path, index in zip(paths, members):
+            data = spice.read_wrdata(path, ["p", "n", "vref"])
+            keep = data["time"] > SETTLE
+            result[index] = measure.ring_frequency(data["time"][keep], data["p"][keep], data["n"][keep])
+            vref = float(data["vref"][-1])
+            count += 1
+            band, vint, offset = points[index]
+            print(f"{name}: point {count}/{len(points)} band {band} vint {vint:.3f} V "
+                  f"offset {offset:+.3f} V: {result[index] / 1e9:.4f} GHz", flush=True)
     return result, vref
 
 
