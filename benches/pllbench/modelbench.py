@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from loopmodel import Loop
-from pllbench import blocks, corner, measure, seed, spice, stimulus
+from pllbench import blocks, corner, measure, ring, seed, spice, stimulus
 
 ROOT = Path(__file__).resolve().parents[2]
 F_REF = 100e6
@@ -258,10 +258,10 @@ def hold_seed(vdd, vcc, band, vint, temperature, bias):
     """
     options = seed_options(temperature)
     point = seed.bias_point(bias[1])
-    ring = seed.ring_block(vdd, vcc, point, band, vint, 0.0, name="hold_seed_ring")
+    oscillator = seed.ring_block(vdd, vcc, point, band, vint, 0.0, name="hold_seed_ring")
     off = {"up": 0.0, "dn": 0.0, "upb": vdd, "dnb": vdd}
     pump = seed.pump_block(vdd, vcc, point, vint, TRIM_RESET, off, 0.0, name="hold_seed_pump")
-    solved = [bias, (ring, seed.solve(ring, options)), (pump, seed.solve(pump, options))]
+    solved = [bias, (oscillator, seed.solve(oscillator, options)), (pump, seed.solve(pump, options))]
     return seed.nodeset_lines(seed.merge(solved))
 
 
@@ -271,10 +271,16 @@ def seed_options(temperature):
 
 
 def hold_current(vdd, vcc, band, vint, temperature, name, bias):
-    """Return the net vint current at one point, solved on its own from its own seed."""
+    """Return the net vint current at one point, solved on its own from its own seed.
+
+    The deck skips the plain Newton start.  At 105 C its 500 iterations fail from the seed
+    at every corner, and at slow the solve took 19 s against 3 s for gmin stepping from the
+    start, which gave the same current.  At 27 C Newton converges, and gmin stepping costs
+    0.6 s more.
+    """
     deck = spice.deck_head("Net vint current with the pumps off")
     deck += hold_circuit(vdd, vcc, band, vint) + hold_seed(vdd, vcc, band, vint, temperature, bias)
-    deck += seed_options(temperature) + ".control\nset num_threads=1\nop\n"
+    deck += seed_options(temperature) + ring.NO_NEWTON + ".control\nset num_threads=1\nop\n"
     deck += echo("hold", "i(vvint)", name) + echo("vlo", "v(vlo)", name) + echo("vhi", "v(vhi)", name)
     deck += ".endc\n.end\n"
     return run_values(deck, name, ["hold", "vlo", "vhi"])

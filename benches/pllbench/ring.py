@@ -7,6 +7,10 @@ from pllbench import measure, seed, spice, stimulus
 # A tiny shunt on every node lets the combined blocks reach their operating point
 CONVERGENCE = ".options rshunt=1e12\n"
 
+# Newton from the node sets fails on the combined deck at every corner and ends in gmin
+# stepping, so the ring runs start there and save the 100 failed iterations
+NO_NEWTON = ".options noopiter\n"
+
 STEP = 5e-12
 STOP = 6e-9
 SETTLE = 2e-9
@@ -45,7 +49,7 @@ def deck(vdd, vcc, point, nodeset, bands=None):
              "Xdiv4 tap_divp tap_divn div4p div4n iref_div vcc 0 div4\n"
              "Xout tap_outp tap_outn gate_en outp outn iref_out vcc vdd 0 outbuf\n"
              "Cfabp outp 0 100f\nCfabn outn 0 100f\n")
-    text += CONVERGENCE + kick("xvco", vcc) + nodeset
+    text += CONVERGENCE + NO_NEWTON + kick("xvco", vcc) + nodeset
     text += (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
              "save v(tap_divp) v(tap_divn) v(vref)\n")
     for index, code in enumerate(bands):
