@@ -21,7 +21,7 @@ def write_ring(path, frequency):
     path.write_text("time v(tap_divp) v(tap_divn) v(vref)\n" + "\n".join(rows) + "\n")
 
 
-def stand_in(folder, runs, skip=()):
+def stand_in(folder, runs, skip=(), log=""):
     """Return a spice.run that plays each deck's transients with the band that the deck sets."""
     def run(deck, name):
         runs.append(name)
@@ -38,7 +38,7 @@ def stand_in(folder, runs, skip=()):
             if match and match.group(1) not in skip:
                 band = sum(1 << bit for bit, level in levels.items() if level > VDD / 2)
                 write_ring(folder / match.group(1), frequency_of(band, vint, offset))
-        return ""
+        return log
     return run
 
 
@@ -80,6 +80,13 @@ def test_a_band_that_wrote_no_data_fails(bench, monkeypatch):
     monkeypatch.setattr(spice, "run", stand_in(bench, [], skip=("ring2.dat",)))
     with pytest.raises(spice.SimulationError):
         ring.frequencies(VDD, VCC, [(band, 0.4, 0.0) for band in range(4)], "short")
+
+
+def test_an_operating_point_from_the_transient_fallback_fails(bench, monkeypatch):
+    log = "Note: Starting source stepping\nNote: Transient op started\nNote: Transient op finished successfully\n"
+    monkeypatch.setattr(spice, "run", stand_in(bench, [], log=log))
+    with pytest.raises(spice.SimulationError, match="fallback"):
+        ring.frequencies(VDD, VCC, [(band, 0.4, 0.0) for band in range(2)], "fallback")
 
 
 def test_deck_runs_each_band_from_its_own_operating_point(bench):

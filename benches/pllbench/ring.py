@@ -7,9 +7,9 @@ from pllbench import measure, seed, spice, stimulus
 # A tiny shunt on every node lets the combined blocks reach their operating point
 CONVERGENCE = ".options rshunt=1e12\n"
 
-# Newton from the node sets fails on the combined deck at every corner and ends in gmin
-# stepping, so the ring runs start there and save the 100 failed iterations
-NO_NEWTON = ".options noopiter\n"
+# An operating point that only the transient fallback found is not a DC point, so the ring
+# would start from somewhere else than in a run of its own
+FALLBACK = "Transient op started"
 
 STEP = 5e-12
 STOP = 6e-9
@@ -49,7 +49,7 @@ def deck(vdd, vcc, point, nodeset, bands=None):
              "Xdiv4 tap_divp tap_divn div4p div4n iref_div vcc 0 div4\n"
              "Xout tap_outp tap_outn gate_en outp outn iref_out vcc vdd 0 outbuf\n"
              "Cfabp outp 0 100f\nCfabn outn 0 100f\n")
-    text += CONVERGENCE + NO_NEWTON + kick("xvco", vcc) + nodeset
+    text += CONVERGENCE + kick("xvco", vcc) + nodeset
     text += (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
              "save v(tap_divp) v(tap_divn) v(vref)\n")
     for index, code in enumerate(bands):
@@ -97,7 +97,10 @@ def frequencies(vdd, vcc, points, name, bias=None):
         paths = [folder / f"ring{k}.dat" for k in range(len(bands))]
         for path in paths:
             path.unlink(missing_ok=True)
-        spice.run(deck(vdd, vcc, points[members[0]], seed.nodeset_lines(nodes), bands), f"{name}{number}")
+        text = spice.run(deck(vdd, vcc, points[members[0]], seed.nodeset_lines(nodes), bands), f"{name}{number}")
+        if FALLBACK in text:
+            raise spice.SimulationError(f"ngspice run {name}{number}: {text.count(FALLBACK)} operating point(s) "
+                                        "ended in the transient fallback")
         for path, index in zip(paths, members):
             data = spice.read_wrdata(path, ["p", "n", "vref"])
             keep = data["time"] > SETTLE
