@@ -31,9 +31,9 @@ def measure_ring(vdd, vcc, ratio):
     band = ring.search_band(table, target)
     log(f"search keeps band {band} ({table[band] / 1e9:.4f} GHz at vref = {vref:.4f} V)")
 
-    # Tuning curve of the chosen band, whose middle point is the table's own, and the proportional gain
-    ends, _ = frequencies([(band, v, 0.0) for v in (VINT_LOW, VINT_HIGH)], "ring_curve")
-    curve = [ends[0], table[band], ends[1]]
+    # Tuning curve of the chosen band and the proportional gain
+    points = [(band, v, 0.0) for v in (VINT_LOW, 0.4, VINT_HIGH)]
+    curve, _ = frequencies(points, "ring_curve")
     preset, k_int = ring.preset_for([VINT_LOW, 0.4, VINT_HIGH], curve, target)
     offsets = (-0.05, 0.05)
     prop, _ = frequencies([(band, preset, o) for o in offsets], "ring_prop")
