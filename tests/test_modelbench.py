@@ -289,3 +289,14 @@ def test_hold_needs_the_corner_temperature(monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "hot")
     with pytest.raises(RuntimeError):
         modelbench.measure_hold(1.2, 1.5, 4)
+
+
+def test_hold_deck_skips_the_plain_newton_start(monkeypatch):
+    decks = []
+    monkeypatch.setattr(spice, "deck_head", lambda title: f"* {title}\n")
+    monkeypatch.setattr(modelbench, "hold_seed", lambda *args: ".nodeset v(vref)=0.4\n")
+    monkeypatch.setattr(modelbench, "run_values", lambda deck, name, names: decks.append(deck) or {})
+    modelbench.hold_current(1.2, 1.5, 4, 0.4, modelbench.HOT, "hold_hot_1", ("bias", None))
+    deck = decks[0]
+    assert ".options noopiter" in deck and f".temp {modelbench.HOT}" in deck
+    assert deck.index(".options noopiter") < deck.index(".control") < deck.index("\nop\n")

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from loopmodel import Loop
-from pllbench import blocks, corner, measure, ring, seed, spice, stimulus
+from pllbench import blocks, corner, measure, seed, spice, stimulus
 
 ROOT = Path(__file__).resolve().parents[2]
 F_REF = 100e6
@@ -123,6 +123,7 @@ def parse_values(text, names):
 FIRST_OP = "op\n"
 OP_OPTIONS = ".options rshunt=1e12 itl1=500\n"
 FALLBACK = "Transient op started"
+NO_NEWTON = ".options noopiter\n"
 
 
 def echo(name, expression, deck_name):
@@ -280,7 +281,7 @@ def hold_current(vdd, vcc, band, vint, temperature, name, bias):
     """
     deck = spice.deck_head("Net vint current with the pumps off")
     deck += hold_circuit(vdd, vcc, band, vint) + hold_seed(vdd, vcc, band, vint, temperature, bias)
-    deck += seed_options(temperature) + ring.NO_NEWTON + ".control\nset num_threads=1\nop\n"
+    deck += seed_options(temperature) + NO_NEWTON + ".control\nset num_threads=1\nop\n"
     deck += echo("hold", "i(vvint)", name) + echo("vlo", "v(vlo)", name) + echo("vhi", "v(vhi)", name)
     deck += ".endc\n.end\n"
     return run_values(deck, name, ["hold", "vlo", "vhi"])
