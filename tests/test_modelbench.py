@@ -300,3 +300,12 @@ def test_hold_deck_skips_the_plain_newton_start(monkeypatch):
     deck = decks[0]
     assert ".options noopiter" in deck and f".temp {modelbench.HOT}" in deck
     assert deck.index(".options noopiter") < deck.index(".control") < deck.index("\nop\n")
+
+
+def test_pump_trim_deck_steps_every_code_without_the_newton_start(monkeypatch):
+    monkeypatch.setattr(spice, "deck_head", lambda title: f"* {title}\n")
+    deck = modelbench.pump_trim_deck(1.2, 1.5, 0.42)
+    control = deck[deck.index(".control"):]
+    assert ".options noopiter" in deck[:deck.index(".control")]
+    assert control.count("\nop\n") == 1 + 2 * modelbench.TRIM_CODES
+    assert "dn_int_31" in control and "up_prop_0" in control

@@ -22,8 +22,9 @@ HOT = 105.0
 # Spread allowed in the integral pump's code steps
 PUMP_STEP_SPREAD = 0.25
 
-# At fast up to three of the 65 pump solves ended in the transient fallback.  Four are
-# allowed, because the check on the code steps catches a value that is not a DC point.
+# At fast up to four of the 65 pump solves end in the transient fallback, with or without
+# the plain Newton start.  Four are allowed, because the check on the code steps catches
+# a value that is not a DC point.
 PUMP_FALLBACKS = 4
 
 # vint window of the ring's Gm input, also the hold current points
@@ -123,6 +124,9 @@ def parse_values(text, names):
 FIRST_OP = "op\n"
 OP_OPTIONS = ".options rshunt=1e12 itl1=500\n"
 FALLBACK = "Transient op started"
+
+# Skip the plain Newton start where it fails from the seed or from scratch and costs more
+# than the gmin stepping that follows
 NO_NEWTON = ".options noopiter\n"
 
 
@@ -159,6 +163,12 @@ def run_values(deck, name, names, fallbacks=0):
 # Pump currents at every trim code
 
 def pump_trim_deck(vdd, vcc, vint):
+    """Both pumps at every trim code, DN then UP, in one deck.
+
+    Every solve skips the plain Newton start, which fails from scratch.  The deck took 22 s
+    at slow and 46 s at fast that way against 43 s and 70 s, with the same currents at slow
+    and typ and within 0.1% at fast, where other solves end in the fallback.
+    """
     deck = spice.deck_head("Pump currents at every trim code")
     deck += stimulus.supplies(vdd, vcc)
     deck += stimulus.logic_input("en", "bias_en", vdd)
@@ -170,7 +180,7 @@ def pump_trim_deck(vdd, vcc, vint):
     deck += (f"Vvint vint 0 {vint}\n"
              "Vvprop vprop vref 0\n"
              "Xpump up upb dn dnb pen trim0 trim1 trim2 trim3 trim4 vint vprop vref iref_pump vdd 0 pump\n"
-             + OP_OPTIONS + ".control\nset num_threads=1\n" + FIRST_OP)
+             + OP_OPTIONS + NO_NEWTON + ".control\nset num_threads=1\n" + FIRST_OP)
     # Step the codes with DN on, then with UP on, so that each solve starts from a nearby point
     for kind, levels in (("dn", (0, vdd, vdd, 0)), ("up", (vdd, 0, 0, vdd))):
         deck += "".join(f"alter v{pin} dc = {level}\n" for pin, level in zip(("up", "upb", "dn", "dnb"), levels))
