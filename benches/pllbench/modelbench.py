@@ -22,8 +22,9 @@ HOT = 105.0
 # Spread allowed in the integral pump's code steps
 PUMP_STEP_SPREAD = 0.25
 
-# At fast up to three of the 65 pump solves ended in the transient fallback.  Four are
-# allowed, because the check on the code steps catches a value that is not a DC point.
+# At fast up to four of the 65 pump solves end in the transient fallback, with or without
+# the plain Newton start.  Four are allowed, because the check on the code steps catches
+# a value that is not a DC point.
 PUMP_FALLBACKS = 4
 
 # vint window of the ring's Gm input, also the hold current points
@@ -124,6 +125,10 @@ FIRST_OP = "op\n"
 OP_OPTIONS = ".options rshunt=1e12 itl1=500\n"
 FALLBACK = "Transient op started"
 
+# Skip the plain Newton start where it fails from the seed or from scratch and costs more
+# than the gmin stepping that follows
+NO_NEWTON = ".options noopiter\n"
+
 
 def echo(name, expression, deck_name):
     """Return a control line that appends 'name = value' to the deck's own values file.
@@ -158,6 +163,12 @@ def run_values(deck, name, names, fallbacks=0):
 # Pump currents at every trim code
 
 def pump_trim_deck(vdd, vcc, vint):
+    """Both pumps at every trim code, DN then UP, in one deck.
+
+    Every solve skips the plain Newton start, which fails from scratch.  The deck took 22 s
+    at slow and 46 s at fast that way against 43 s and 70 s, with the same currents at slow
+    and typ and within 0.1% at fast, where other solves end in the fallback.
+    """
     deck = spice.deck_head("Pump currents at every trim code")
     deck += stimulus.supplies(vdd, vcc)
     deck += stimulus.logic_input("en", "bias_en", vdd)
@@ -169,7 +180,7 @@ def pump_trim_deck(vdd, vcc, vint):
     deck += (f"Vvint vint 0 {vint}\n"
              "Vvprop vprop vref 0\n"
              "Xpump up upb dn dnb pen trim0 trim1 trim2 trim3 trim4 vint vprop vref iref_pump vdd 0 pump\n"
-             + OP_OPTIONS + ".control\nset num_threads=1\n" + FIRST_OP)
+             + OP_OPTIONS + NO_NEWTON + ".control\nset num_threads=1\n" + FIRST_OP)
     # Step the codes with DN on, then with UP on, so that each solve starts from a nearby point
     for kind, levels in (("dn", (0, vdd, vdd, 0)), ("up", (vdd, 0, 0, vdd))):
         deck += "".join(f"alter v{pin} dc = {level}\n" for pin, level in zip(("up", "upb", "dn", "dnb"), levels))
@@ -244,17 +255,24 @@ def hold_circuit(vdd, vcc, band, vint):
     return deck
 
 
-def hold_seed(vdd, vcc, band, vint, temperature):
-    """Return node sets for the hold circuit from block operating points at its vint and temperature."""
+def hold_bias(vdd, vcc, temperature):
+    """Return the bias block of the hold seeds and its operating point at the given temperature."""
+    block = seed.bias_block(vdd, vcc, name="hold_seed_bias")
+    return block, seed.solve(block, seed_options(temperature))
+
+
+def hold_seed(vdd, vcc, band, vint, temperature, bias):
+    """Return node sets for the hold circuit from block operating points at its vint and temperature.
+
+    The ring and the pump are solved at every point.  The bias does not see vint, so its
+    (block, values) pair is solved once for each temperature.
+    """
     options = seed_options(temperature)
-    bias_block = seed.bias_block(vdd, vcc, name="hold_seed_bias")
-    bias_values = seed.solve(bias_block, options)
-    bias = seed.bias_point(bias_values)
-    ring = seed.ring_block(vdd, vcc, bias, band, vint, 0.0, name="hold_seed_ring")
+    point = seed.bias_point(bias[1])
+    oscillator = seed.ring_block(vdd, vcc, point, band, vint, 0.0, name="hold_seed_ring")
     off = {"up": 0.0, "dn": 0.0, "upb": vdd, "dnb": vdd}
-    pump = seed.pump_block(vdd, vcc, bias, vint, TRIM_RESET, off, 0.0, name="hold_seed_pump")
-    solved = [(bias_block, bias_values),
-              (ring, seed.solve(ring, options)), (pump, seed.solve(pump, options))]
+    pump = seed.pump_block(vdd, vcc, point, vint, TRIM_RESET, off, 0.0, name="hold_seed_pump")
+    solved = [bias, (oscillator, seed.solve(oscillator, options)), (pump, seed.solve(pump, options))]
     return seed.nodeset_lines(seed.merge(solved))
 
 
@@ -263,11 +281,17 @@ def seed_options(temperature):
     return OP_OPTIONS + (f".temp {temperature}\n" if temperature is not None else "")
 
 
-def hold_current(vdd, vcc, band, vint, temperature, name):
-    """Return the net vint current at one point, solved on its own from its own seed."""
+def hold_current(vdd, vcc, band, vint, temperature, name, bias):
+    """Return the net vint current at one point, solved on its own from its own seed.
+
+    The deck skips the plain Newton start.  At 105 C its 500 iterations fail from the seed
+    at every corner, and at slow the solve took 19 s against 3 s for gmin stepping from the
+    start, which gave the same current.  At 27 C Newton converges, and gmin stepping costs
+    0.6 s more.
+    """
     deck = spice.deck_head("Net vint current with the pumps off")
-    deck += hold_circuit(vdd, vcc, band, vint) + hold_seed(vdd, vcc, band, vint, temperature)
-    deck += seed_options(temperature) + ".control\nset num_threads=1\nop\n"
+    deck += hold_circuit(vdd, vcc, band, vint) + hold_seed(vdd, vcc, band, vint, temperature, bias)
+    deck += seed_options(temperature) + NO_NEWTON + ".control\nset num_threads=1\nop\n"
     deck += echo("hold", "i(vvint)", name) + echo("vlo", "v(vlo)", name) + echo("vhi", "v(vhi)", name)
     deck += ".endc\n.end\n"
     return run_values(deck, name, ["hold", "vlo", "vhi"])
@@ -319,9 +343,14 @@ def measure_hold(vdd, vcc, band):
     sweeps = {}
     levels = None
     for label, temperature in (("corner", None), ("hot", HOT)):
+        if label == "hot" and corner.temperature() == HOT:
+            log(f"  the corner runs at {HOT:.0f} C, so its points are also the hot ones")
+            sweeps[label] = list(sweeps["corner"])
+            continue
+        bias = hold_bias(vdd, vcc, temperature)
         sweeps[label] = []
         for index, point in enumerate(HOLD_POINTS):
-            values = hold_current(vdd, vcc, band, point, temperature, f"hold_{label}_{index}")
+            values = hold_current(vdd, vcc, band, point, temperature, f"hold_{label}_{index}", bias)
             sweeps[label].append(values["hold"])
             if label == "corner" and levels is None:
                 levels = values
