@@ -1,6 +1,7 @@
 """Closed loop at one corner: settling run, ten transistor cycles and the linear model."""
 
 import argparse
+import concurrent.futures
 import json
 import math
 import resource
@@ -57,15 +58,16 @@ PRESET_STEP = 20e-3
 
 LOOP_VECTORS = ["ref", "fb", "vint", "vprop", "vref", "up", "dn", "ivdd", "ivcc", "ivcc_out"]
 
-# Operating-point options, tried in this order
+# Operating-point options of the settling run, tried in this order
 OPERATING_POINT_OPTIONS = ("rshunt=1e12", "rshunt=1e12 gminsteps=0", "rshunt=1e11", "rshunt=1e12 noopiter",
                            "rshunt=1e9", "rshunt=1e12 itl1=500", "rshunt=1e10 itl1=500")
 
-# Start the whole-transistor runs at the 1 Gohm shunt.  With 1 Tohm their free runs stopped in the
-# bias npn13G2 at slow and fast ("timestep too small" 0.9 ns in), while under gear integration the
-# fast free run gave the same fb period with either shunt to 1e-5.  The settling run keeps 1 Tohm,
-# because at 1 Gohm on every node its locked phase error at typical read 7.8 ps against 11.4 ps.
-TRANSISTOR_OPTIONS = "rshunt=1e9"
+# Whole-transistor runs start at a 10 Gohm shunt with 500 Newton iterations.  With 1 Tohm the
+# bias core's npn13G2 stopped some free runs at slow and fast ("timestep too small" at the
+# initial point or 0.9 ns in), and which other option carried a run changed with a 1e-8 V change
+# of the preset.  This option carried each of those decks.  Gear is not used, because at the
+# 10 ps step it gave a 0.77% longer fb period than trap.
+TRANSISTOR_OPTIONS = ("rshunt=1e10 itl1=500", "rshunt=1e9", "rshunt=1e12")
 
 
 def log(message):
@@ -121,7 +123,7 @@ def loop_deck(vdd, vcc, operating, stop, options, ref_delay=None, enable_at=None
     return deck
 
 
-def run_converging(run_once, name, operating):
+def run_converging(run_once, name, operating, ladder=OPERATING_POINT_OPTIONS):
     """Run a deck and return its data, stepping through the operating-point options until one converges.
 
     Newton's method finds the operating point with some of these options and not
@@ -131,9 +133,9 @@ def run_converging(run_once, name, operating):
     model under trap integration came and went with small changes of the deck.
     """
     first = operating.get("options_index", 0)
-    count = len(OPERATING_POINT_OPTIONS)
+    count = len(ladder)
     for index in [(first + step) % count for step in range(count)]:
-        options = OPERATING_POINT_OPTIONS[index]
+        options = ladder[index]
         try:
             data = run_once(options)
             check_preset(data, operating["preset"])
@@ -148,7 +150,7 @@ def run_converging(run_once, name, operating):
         if index:
             log(f"operating point found with .options {options}")
         return data
-    raise spice.SimulationError(f"no operating point for {name} with any of {OPERATING_POINT_OPTIONS}")
+    raise spice.SimulationError(f"no operating point for {name} with any of {ladder}")
 
 
 def check_preset(data, preset):
@@ -168,7 +170,7 @@ def transistor_run(vdd, vcc, operating, stop, name, ref_delay=None, enable_at=No
         spice.run(loop_deck(vdd, vcc, operating, stop, options, ref_delay, enable_at), name)
         return spice.read_wrdata(spice.work_dir() / "loop.dat", LOOP_VECTORS)
 
-    return run_converging(run_once, name, operating)
+    return run_converging(run_once, name, operating, TRANSISTOR_OPTIONS)
 
 
 def free_run(vdd, vcc, operating, name):
@@ -247,13 +249,13 @@ def settling_run(vdd, vcc, operating, model, stop):
     log(f"settling run: fitted ring {ring.k_int / 1e9:.3f} GHz/V on vint, curvature "
         f"{ring.curvature / 1e9:.3f} GHz/V^2, {ring.k_prop / 1e9:.3f} GHz/V on vprop, "
         f"{SETTLE_STEP * 1e9:.2f} ns step, {stop * 1e6:.2f} us")
-    started = cpu_seconds()
+    started = spice.thread_cpu()
 
     def run_once(options):
         return fitted.run(vdd, vcc, ring, TRIM_RESET, SETTLE_STEP, stop, SETTLE_MAX_STEP, options)
 
     data = run_converging(run_once, "settle", dict(preset=ring.preset))
-    log(f"settling run took {cpu_seconds() - started:.0f} CPU-s")
+    log(f"settling run took {spice.thread_cpu() - started:.0f} CPU-s")
     return judge(data, vdd, fitted.ENABLE_AT, operating, model, 0.0)
 
 
@@ -294,14 +296,14 @@ def supply_power(data, vdd, vcc, start):
 
 def check_run(vdd, vcc, operating):
     """Run ten reference cycles on the whole transistor loop, started in lock with a small error."""
-    started = cpu_seconds()
+    started = spice.thread_cpu()
     fb_free, _ = trim_preset(vdd, vcc, operating)
-    free_cpu = cpu_seconds() - started
+    free_cpu = spice.thread_cpu() - started
     ref_delay, enable_at, stop = closed_timing(fb_free, CHECK_STEP, cycles=CHECK_CYCLES)
     log(f"ten-cycle run to {stop * 1e9:.1f} ns, {CHECK_STEP * 1e9:.2f} ns error")
-    started = cpu_seconds()
+    started = spice.thread_cpu()
     data = transistor_run(vdd, vcc, operating, stop, "loop_check", ref_delay, enable_at)
-    run_cpu = cpu_seconds() - started
+    run_cpu = spice.thread_cpu() - started
     log(f"ten-cycle run took {run_cpu:.0f} CPU-s, {run_cpu / (stop * 1e9):.2f} CPU-s a ns")
 
     # One fb edge for every reference edge, and the correction of the right sign
@@ -355,7 +357,6 @@ def main():
     vdd, vcc = corner.supplies()
     log(f"corner {corner.name()}, vdd {vdd} V, vcc {vcc} V, N = {RATIO}, trim {TRIM_RESET}")
     operating = blocks.measure_ring(vdd, vcc, RATIO)
-    operating["options_index"] = OPERATING_POINT_OPTIONS.index(TRANSISTOR_OPTIONS)
     measured = blocks.measure_pump_filter(vdd, vcc, operating["preset"], TRIM_RESET)
     blocks_cpu = cpu_seconds()
     model = Loop(i_int=measured["i_int"], i_prop=measured["i_prop"], k_int=operating["k_int"], k_prop=operating["k_prop"],
@@ -376,9 +377,12 @@ def main():
         print(f"cpu_s = {cpu_seconds():.0f}")
         return
 
+    # Run the settling run beside the transistor runs, which it does not depend on
     stop = args.stop or fitted.ENABLE_AT + SETTLE_ZEROS / (2 * math.pi * model.zero_hz())
-    settle = settling_run(vdd, vcc, dict(operating), model, stop)
-    check = check_run(vdd, vcc, operating)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        settling = pool.submit(settling_run, vdd, vcc, dict(operating), model, stop)
+        check = check_run(vdd, vcc, operating)
+        settle = settling.result()
 
     # Whole transistor loop as long as the settling run needed
     if settle["settled"] is None:

@@ -274,12 +274,12 @@ Fast loop rows without a value in sign-off
   At fast and slow the free runs' first operating-point attempts with a 1 Tohm shunt stopped with
   "timestep too small" in the bias core's npn13G2, at the initial point or 0.9 ns into the run. The
   bench went on with other options and printed its figures, but sign-off voids a run whose output
-  shows an ngspice stop, so lock, spur, model agreement and drift had no value at fast. The
-  whole-transistor runs now start at a 1 Gohm shunt and converge at the first attempt at every corner.
-  Under gear integration the fast free run gave the same fb period with either shunt to 1e-5. The
-  settling run keeps 1 Tohm, because with 1 Gohm on every node its phase error at typical read 7.8 ps
-  against 11.4 ps. Gear itself is not used for the free runs, since it gave a 0.77% longer fb period
-  than trap at the 10 ps step.
+  shows an ngspice stop, so lock, spur, model agreement and drift had no value at fast. A 1 Gohm
+  shunt first carried every corner once, but a 1e-8 V change of the preset made it fail at slow
+  again. Gear integration did not help the operating point, and at the 10 ps step it gave a 0.77%
+  longer fb period than trap. The whole-transistor runs now start at a 10 Gohm shunt with 500 Newton
+  iterations, which carried each deck that had failed. The settling run keeps 1 Tohm, because with
+  1 Gohm on every node its phase error at typical read 7.8 ps against 11.4 ps.
 
 KLU gave no speed
   Seeded with a plain operating point, ``.options klu`` converged, but 30 ns of the whole loop took

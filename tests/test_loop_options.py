@@ -42,3 +42,21 @@ def test_every_option_failing_fails(monkeypatch):
     with pytest.raises(spice.SimulationError):
         loop.run_converging(run_once, "free", {"preset": 0.4})
     assert sorted(calls) == sorted(loop.OPERATING_POINT_OPTIONS)
+
+
+def test_transistor_runs_step_through_their_own_options(monkeypatch):
+    calls = []
+
+    def run(deck, name):
+        calls.append(next(line for line in deck.splitlines() if line.startswith(".options")))
+        if len(calls) == 1:
+            raise spice.SimulationError("ngspice run loop_free0 failed: Error: Transient op failed")
+
+    monkeypatch.setattr(loop, "loop_deck", lambda *args: f".options {args[4]}\n")
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "read_wrdata", lambda path, names: {"time": [0.0], "vint": [0.4]})
+    monkeypatch.setattr(loop, "check_preset", lambda data, preset: None)
+    operating = {"preset": 0.4}
+    loop.transistor_run(1.2, 1.5, operating, 45e-9, "loop_free0")
+    assert calls == [f".options {options}" for options in loop.TRANSISTOR_OPTIONS[:2]]
+    assert operating["options_index"] == 1

@@ -1,6 +1,6 @@
 # ngspice runner and data reader
 
-import shutil
+import threading
 
 import numpy as np
 import pytest
@@ -28,10 +28,25 @@ def test_read_wrdata_fails_on_missing_or_garbled(tmp_path):
         spice.read_wrdata(short, ["a"])
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_run_reports_a_broken_deck(tmp_path):
     good = "* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n"
     assert "v(b) = 5.0" in spice.run(good, "good", tmp_path)
     broken = "* broken\nV1 a 0 1\nR1 a b 1k\nX1 a b nosuchcell\n.control\nop\n.endc\n.end\n"
     with pytest.raises(spice.SimulationError):
         spice.run(broken, "broken", tmp_path)
+
+
+def test_run_counts_cpu_for_its_own_thread(tmp_path):
+    deck = "* rc\nV1 a 0 pulse(0 1 0 1p 1p 1n 2n)\nR1 a b 1k\nC1 b 0 1p\n.control\ntran 1p 0.3u\n.endc\n.end\n"
+    before = spice.thread_cpu()
+    seen = {}
+
+    def worker():
+        spice.run(deck, "rc", tmp_path)
+        seen["cpu"] = spice.thread_cpu()
+
+    thread = threading.Thread(target=worker)
+    thread.start()
+    thread.join()
+    assert seen["cpu"] > 0.01
+    assert spice.thread_cpu() == before

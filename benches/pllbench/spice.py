@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +10,15 @@ import numpy as np
 
 class SimulationError(RuntimeError):
     """An ngspice run that failed, did not converge or wrote no data."""
+
+
+# CPU seconds of the ngspice runs that each thread has made
+_usage = threading.local()
+
+
+def thread_cpu():
+    """Return the CPU seconds of the ngspice runs made so far by the calling thread."""
+    return getattr(_usage, "seconds", 0.0)
 
 
 def corner_files():
@@ -69,15 +79,18 @@ def run(deck, name, folder=None, max_steps=None):
     # Keep to one thread so that parallel corners do not share cores
     env = dict(os.environ, OMP_NUM_THREADS="1")
     with log_path.open("w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT, env=env)
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder,
+                                   stdout=log, stderr=subprocess.STDOUT, env=env)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    _usage.seconds = thread_cpu() + usage.ru_utime + usage.ru_stime
     text = log_path.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if line.lower().startswith(("error", "fatal"))
            or "timestep too small" in line.lower()
            or "simulation(s) aborted" in line.lower()
            or "no such vector" in line.lower()]
-    if result.returncode != 0 or bad:
-        reason = bad[0] if bad else f"exit code {result.returncode}"
+    if process.returncode != 0 or bad:
+        reason = bad[0] if bad else f"exit code {process.returncode}"
         raise SimulationError(f"ngspice run {name} failed: {reason} (see {log_path})")
     return text

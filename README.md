@@ -68,9 +68,11 @@ measurements of the same corner. It starts from a 0.3 ns phase step and lasts th
 the measured loop zero, and it gives the phase error, the drift, the step error and the spur. Ten
 reference cycles on the whole transistor loop, started in lock with a small phase error, must show one
 fb edge per reference edge and a correction of the right sign, and they give the power. At typical the settling run comes within 5 ps of drift after 0.77 µs and the loop settles about 11 ps from zero phase error, at slow about 1 ps and at fast 16 ps, from what is left of the pumps' charge mismatch at zero phase error. In the ten-cycle runs the error falls toward zero with UP outweighing DN, as it must for a late fb.
-At fast the bench printed the figures above from clean runs, but signoff took no value from that run,
-because its output quotes an operating-point attempt that stopped in the kit's npn13G2 model before
-another option carried the run. Those four rows stay open in `signoff/pending` with these figures.
+The settling run is run beside the free runs and the ten-cycle run, which it does not depend on,
+so the bench takes about the time of the longer of the two. The whole-transistor runs solve their
+operating point with a 10 GΩ shunt on every node and 500 Newton iterations, because with the plain
+options the kit's npn13G2 in the bias stopped some of them at slow and fast. The settling run keeps
+a 1 TΩ shunt.
 
 The model bench finds 34 to 42 nA of net downward current on vint with the pumps off at every corner, also at 105 °C with the fast process, so the output drifts down, never up, in holdover. A cold start searches the band, counts the gain over 384 cycles at vint 0.3 and 0.5 V, trims the pumps and locks within 18.2 µs at every corner and ratio. Each model run takes 300 to 450 CPU-s.
 
@@ -89,12 +91,16 @@ bench, written by `make loop`, and the tuning curves of the `ring` bench, writte
 ## Verification
 
 The `ring` bench sweeps every band over vint from 0.25 to 0.55 V with vprop at vref, on the ring with
-its bias and its real loads (div4, and the output buffer into 100 fF a side). Each point is its own
-ngspice run, whose every node is given a `.nodeset` from block operating points made in the same run
-(`benches/pllbench/seed.py`), because the combined blocks do not reach their operating point from the
-default start at slow and fast. A frequency counts only with 200 mV of differential swing in every
-cycle and no decay across the window. The bench also checks that tuning rises with vint and that every
-band code is slower than the one before, as the band search assumes.
+its bias and its real loads (div4, and the output buffer into 100 fF a side). Each point starts from
+its own operating point, and the points of one vint share one ngspice session and one `.nodeset` on
+every node from block operating points made in the same run (`benches/pllbench/seed.py`), because
+the combined blocks do not reach their operating point from the default start at slow and fast. A
+frequency counts only with 200 mV of differential swing in every cycle and no decay across the
+window, and a point whose operating point came from ngspice's transient fallback fails. The bench
+also checks that tuning rises with vint and that every band code is slower than the one before, as
+the band search assumes. The frequency is read 2 to 6 ns after the start, while the ring's swing
+loop is still settling. A 30 ns run at slow read about 0.2% higher (band 2, 3.0854 against
+3.0795 GHz).
 
 The `loop` bench measures the blocks at its corner first: the band table at vint = vref, from which it
 picks the band as the logic's search would, the tuning curve of that band, the gain through vprop, the
