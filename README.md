@@ -29,7 +29,8 @@ the logic, its registers and the real-number models.
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet), from one run of
-`signoff run signoff/pll.toml` as `make test` and CI run it, by the bench named in the last column.
+`signoff run signoff/pll.toml` as `make test` and CI run it, by the bench named in the last column:
+the `.ci/run` of commit 0511208 on a clean clone (2026-12-22), which took 2627 s in all (1000 s for the rows, 1610 s for the three faults).
 The corners are typical (tt, vdd 1.2 V, vcc 1.5 V, 27 °C), slow (ss, 1.14 V, 1.425 V, 105 °C, wcs
 passives) and fast (ff, 1.26 V, 1.575 V, -40 °C, bcs passives). Rows from the model give the worst of
 N = 24, 28 and 32.
@@ -46,13 +47,13 @@ N = 24, 28 and 32.
 | Holdover rise over 50 µs, worst of N | ≤ 0.5% | 0.0003% | 0.0003% | 0.0003% | model |
 | Holdover deviation, 0.2 to 10.2 µs, worst of N | ≤ 3% | 1.06% | 0.77% | 1.48% | model |
 | Net vint current with the pumps off, most upward of the corner and 105 °C | ≤ 0 nA | -37.5 nA | -34.0 nA | -41.6 nA | model bench, schematic blocks |
-| Phase error, last 20 reference cycles | ≤ 50 ps | 11.37 ps | 1.40 ps | 16.39 ps | loop, settling run |
-| Drift of the mean error across those cycles | ≤ 5 ps | 0.79 ps | 0.18 ps | 0.10 ps | loop, settling run |
-| Model against transistors, phase step | ≤ 20% of step | 4.59% | 1.97% | 9.34% | loop, settling run against the model |
+| Phase error, last 20 reference cycles | ≤ 50 ps | 11.37 ps | 1.40 ps | 16.41 ps | loop, settling run |
+| Drift of the mean error across those cycles | ≤ 5 ps | 0.79 ps | 0.18 ps | 0.15 ps | loop, settling run |
+| Model against transistors, phase step | ≤ 20% of step | 4.59% | 1.97% | 9.46% | loop, settling run against the model |
 | Reference spur, no trim | ≤ -32 dBc | -51.96 dBc | -53.22 dBc | -51.40 dBc | loop, settling run ripple and ring gain |
-| Power, whole transistor loop | ≤ 30 mW | 20.19 mW | 16.79 mW | 24.92 mW | loop, ten-cycle run |
+| Power, whole transistor loop | ≤ 30 mW | 20.19 mW | 16.77 mW | 24.90 mW | loop, ten-cycle run |
 | Ten cycles on transistors: fb edges, correction | one a cycle, toward zero | shown | shown | shown | loop, ten-cycle run |
-| CPU time of the loop bench | | 830 s | 1368 s | 1204 s | loop |
+| CPU time of the loop bench, all its ngspice runs | | 734 s | 1119 s | 881 s | loop |
 | Window flag at 0 and ±50 ps / ±1 ns | low / high | low / high | low / high | low / high | pfd_window, schematic |
 | UP and DN overlap | | 0.785 ns | 1.101 ns | 0.571 ns | pfd_window, schematic |
 | div4 ratio at 3.2 GHz and 8.5 GHz | 3.99 to 4.01 | 4.000 / 3.999 | 3.999 / 3.998 | 4.000 / 4.000 | div4, schematic |
@@ -74,7 +75,7 @@ operating point with a 10 GΩ shunt on every node and 500 Newton iterations, bec
 options the kit's npn13G2 in the bias stopped some of them at slow and fast. The settling run keeps
 a 1 TΩ shunt.
 
-The model bench finds 34 to 42 nA of net downward current on vint with the pumps off at every corner, also at 105 °C with the fast process, so the output drifts down, never up, in holdover. A cold start searches the band, counts the gain over 384 cycles at vint 0.3 and 0.5 V, trims the pumps and locks within 18.2 µs at every corner and ratio. Each model run takes 300 to 450 CPU-s.
+The model bench finds 34 to 42 nA of net downward current on vint with the pumps off at every corner, also at 105 °C with the fast process, so the output drifts down, never up, in holdover. A cold start searches the band, counts the gain over 384 cycles at vint 0.3 and 0.5 V, trims the pumps and locks within 18.2 µs at every corner and ratio. Each model run takes 213 to 287 CPU-s.
 
 Random jitter is not estimated yet: the `noise` bench is not built, and a first trial estimate from the
 ring's impulse sensitivity gave about 22 ps rms, mostly frequency noise of the bias path. The gate,
