@@ -53,7 +53,7 @@ N = 24, 28 and 32.
 | Reference spur, no trim | ≤ -32 dBc | -51.96 dBc | -53.22 dBc | -51.40 dBc | loop, settling run ripple and ring gain |
 | Power, whole transistor loop | ≤ 30 mW | 20.19 mW | 16.77 mW | 24.90 mW | loop, ten-cycle run |
 | Ten cycles on transistors: fb edges, correction | one a cycle, toward zero | shown | shown | shown | loop, ten-cycle run |
-| CPU time of the loop bench, all its ngspice runs | | 734 s | 1119 s | 881 s | loop |
+| CPU time of the loop bench, its own and its ngspice runs | | 734 s | 1119 s | 881 s | loop |
 | Window flag at 0 and ±50 ps / ±1 ns | low / high | low / high | low / high | low / high | pfd_window, schematic |
 | UP and DN overlap | | 0.785 ns | 1.101 ns | 0.571 ns | pfd_window, schematic |
 | div4 ratio at 3.2 GHz and 8.5 GHz | 3.99 to 4.01 | 4.000 / 3.999 | 3.999 / 3.998 | 4.000 / 4.000 | div4, schematic |
