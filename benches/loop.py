@@ -71,7 +71,7 @@ TRANSISTOR_OPTIONS = ("rshunt=1e10 itl1=500", "rshunt=1e9", "rshunt=1e12")
 
 
 def log(message):
-    print(f"loop: {message}", flush=True)
+    print(f"loop: {message}\n", end="", flush=True)
 
 
 def cpu_seconds():

@@ -9,7 +9,7 @@ VINT_LOW, VINT_HIGH = 0.3, 0.5
 
 
 def log(message):
-    print(f"blocks: {message}", flush=True)
+    print(f"blocks: {message}\n", end="", flush=True)
 
 
 def measure_ring(vdd, vcc, ratio):

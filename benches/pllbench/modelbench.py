@@ -1,5 +1,6 @@
 """Model bench: block parameters, figure testbench and loop response."""
 
+import concurrent.futures
 import math
 import os
 import re
@@ -64,7 +65,8 @@ BIAS_LOADS = {"iref_vco": "XDvco", "iref_div": "XDdiv", "iref_c2c": "XDc2c", "ir
 
 
 def log(message):
-    print(f"model: {message}", flush=True)
+    # One write a line, so that lines from the two threads do not run together
+    print(f"model: {message}\n", end="", flush=True)
 
 
 def cpu_seconds():
@@ -685,19 +687,25 @@ def main():
     vdd, vcc = corner.supplies()
     log(f"corner {corner.name()}, vdd {vdd} V, vcc {vcc} V, N = {ratio_value}")
 
-    # Measure the blocks at this corner
-    operating = blocks.measure_ring(vdd, vcc, ratio_value)
-    ring_model = ring_parameters(operating)
-    log(f"ring about vref {ring_model['vref']:.4f} V: {ring_model['k_int'] / 1e9:.3f} GHz/V, "
-        f"{ring_model['curve'] / 1e9:+.3f} GHz/V^2, {ring_model['k_prop'] / 1e9:.3f} GHz/V through vprop")
-    filter_values = blocks.measure_pump_filter(vdd, vcc, operating["preset"], TRIM_RESET)
-    i_int, i_prop, mismatch = measure_pumps(vdd, vcc, operating["preset"])
-    if abs(i_int[TRIM_RESET] / filter_values["i_int"] - 1) > 0.01:
-        raise measure.MeasurementError("pump current at the reset code differs between the two pump decks")
-    hold = measure_hold(vdd, vcc, operating["band"])
+    # Measure the blocks at this corner.  The phase detector and the fb delay depend on no other
+    # block, and the hold current only on the band, so they run in a second thread beside the
+    # ring and the pumps; each run solves its own deck, so the figures do not change.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        pfd_timing = pool.submit(measure_pfd, vdd)
+        fb_delay = pool.submit(measure_delay, vdd, vcc, ratio_value)
+        operating = blocks.measure_ring(vdd, vcc, ratio_value)
+        held = pool.submit(measure_hold, vdd, vcc, operating["band"])
+        ring_model = ring_parameters(operating)
+        log(f"ring about vref {ring_model['vref']:.4f} V: {ring_model['k_int'] / 1e9:.3f} GHz/V, "
+            f"{ring_model['curve'] / 1e9:+.3f} GHz/V^2, {ring_model['k_prop'] / 1e9:.3f} GHz/V through vprop")
+        filter_values = blocks.measure_pump_filter(vdd, vcc, operating["preset"], TRIM_RESET)
+        i_int, i_prop, mismatch = measure_pumps(vdd, vcc, operating["preset"])
+        if abs(i_int[TRIM_RESET] / filter_values["i_int"] - 1) > 0.01:
+            raise measure.MeasurementError("pump current at the reset code differs between the two pump decks")
+        hold = held.result()
+        overlap, window = pfd_timing.result()
+        delay = fb_delay.result()
     upward, downward = hold["upward"], hold["downward"]
-    overlap, window = measure_pfd(vdd)
-    delay = measure_delay(vdd, vcc, ratio_value)
 
     # Write the parameter file
     values = dict(f_ref_hz=F_REF, vdd_v=vdd, vcc_v=vcc, vref_v=ring_model["vref"], vlo_v=hold["vlo"],

@@ -109,7 +109,7 @@ def frequencies(vdd, vcc, points, name, bias=None):
             count += 1
             band, vint, offset = points[index]
             print(f"{name}: point {count}/{len(points)} band {band} vint {vint:.3f} V "
-                  f"offset {offset:+.3f} V: {result[index] / 1e9:.4f} GHz", flush=True)
+                  f"offset {offset:+.3f} V: {result[index] / 1e9:.4f} GHz\n", end="", flush=True)
     return result, vref
 
 

@@ -323,6 +323,6 @@ def loop_nodeset(vdd, vcc, operating, ratio_code, trim):
     solved.append((detector, solve(detector)))
 
     nodes = merge(solved)
-    print(f"seed: {len(nodes)} node sets for the loop deck from {len(solved)} blocks", flush=True)
+    print(f"seed: {len(nodes)} node sets for the loop deck from {len(solved)} blocks\n", end="", flush=True)
     _loop_seeds[key] = nodeset_lines(nodes)
     return _loop_seeds[key]

@@ -75,7 +75,7 @@ operating point with a 10 GΩ shunt on every node and 500 Newton iterations, bec
 options the kit's npn13G2 in the bias stopped some of them at slow and fast. The settling run keeps
 a 1 TΩ shunt.
 
-The model bench finds 34 to 42 nA of net downward current on vint with the pumps off at every corner, also at 105 °C with the fast process, so the output drifts down, never up, in holdover. A cold start searches the band, counts the gain over 384 cycles at vint 0.3 and 0.5 V, trims the pumps and locks within 18.2 µs at every corner and ratio. Each model run takes 213 to 287 CPU-s.
+The model bench finds 34 to 42 nA of net downward current on vint with the pumps off at every corner, also at 105 °C with the fast process, so the output drifts down, never up, in holdover. A cold start searches the band, counts the gain over 384 cycles at vint 0.3 and 0.5 V, trims the pumps and locks within 18.2 µs at every corner and ratio. Each model run takes 213 to 287 CPU-s. Since that run, the phase-detector, fb-delay and hold runs go in a second thread beside the ring and pump runs, which they do not depend on: run alone with `signoff sim signoff/pll.toml model --corner typ --at ratio=32 -j 1`, a model run took 200 s against 280 s before (307 against 279 CPU-s), with the same figures and parameter file.
 
 Random jitter is not estimated yet: the `noise` bench is not built, and a first trial estimate from the
 ring's impulse sensitivity gave about 22 ps rms, mostly frequency noise of the bias path. The gate,
