@@ -11,7 +11,7 @@ Xpump up upb dn dnb en trim0 trim1 trim2 trim3 trim4 vint vprop vref iref_pump v
 Xfilter vint vprop vref vlo vhi preset0 preset1 vdd vss filter
 
 * ring
-Xvco vint vprop vref band0 band1 band2 band3 iref_vco tap_divp tap_divn tap_outp tap_outn vcc vdd vss vco
+Xvco vint vprop vref band0 band1 band2 band3 preset0 preset1 iref_vco tap_divp tap_divn tap_outp tap_outn vcc vdd vss vco
 
 * feedback dividers
 Xdiv4 tap_divp tap_divn div4p div4n iref_div vcc vss div4

@@ -1,5 +1,5 @@
 * Gm-tuned three-stage CML ring oscillator with switched bands
-.subckt vco vint vprop vref band0 band1 band2 band3 iref tap_divp tap_divn tap_outp tap_outn vcc vdd vss
+.subckt vco vint vprop vref band0 band1 band2 band3 preset0 preset1 iref tap_divp tap_divn tap_outp tap_outn vcc vdd vss
 
 * reference diode and mirrors
 XMD iref iref vss vss sg13_lv_nmos w=10u l=1u ng=2               $ iref diode, long L for flicker

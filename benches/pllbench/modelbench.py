@@ -250,7 +250,7 @@ def hold_circuit(vdd, vcc, band, vint):
     deck += (f"Vvint vint 0 {vint}\n"
              "Xpump up upb dn dnb pen trim0 trim1 trim2 trim3 trim4 vint vprop vref iref_pump vdd 0 pump\n"
              "Xfilter vint vprop vref vlo vhi preset0 preset1 vdd 0 filter\n"
-             "Xvco vint vprop vref band0 band1 band2 band3 iref_vco tap_divp tap_divn tap_outp tap_outn"
+             "Xvco vint vprop vref band0 band1 band2 band3 preset0 preset1 iref_vco tap_divp tap_divn tap_outp tap_outn"
              " vcc vdd 0 vco\n"
              "Xdiv4 tap_divp tap_divn div4p div4n iref_div vcc 0 div4\n"
              "Xout tap_outp tap_outn gate_en outp outn iref_out vcc vdd 0 outbuf\n")

@@ -39,12 +39,13 @@ def deck(vdd, vcc, point, nodeset, bands=None):
     text += stimulus.logic_input("en", "bias_en", vdd)
     text += stimulus.logic_input("gate", "gate_en", vdd)
     text += stimulus.code_inputs("band", "band", bands[0], stimulus.BAND_BITS, vdd)
+    text += "".join(stimulus.logic_input(n, n, 0) for n in ("preset0", "preset1"))
     text += ("Xbias bias_en iref_pump iref_vco iref_div iref_c2c iref_out vref vlo vhi vcc vdd 0 bias\n"
              "XDpump iref_pump iref_pump 0 0 sg13_lv_nmos w=2u l=1u\n"
              "XDc2c iref_c2c iref_c2c 0 0 sg13_lv_nmos w=20u l=1u\n"
              f"Vvint vint 0 {vint}\n"
              f"Vvprop vprop vref {offset}\n"
-             "Xvco vint vprop vref band0 band1 band2 band3 iref_vco tap_divp tap_divn tap_outp tap_outn"
+             "Xvco vint vprop vref band0 band1 band2 band3 preset0 preset1 iref_vco tap_divp tap_divn tap_outp tap_outn"
              " vcc vdd 0 vco\n"
              "Xdiv4 tap_divp tap_divn div4p div4n iref_div vcc 0 div4\n"
              "Xout tap_outp tap_outn gate_en outp outn iref_out vcc vdd 0 outbuf\n"

@@ -210,11 +210,12 @@ def ring_block(vdd, vcc, bias, band, vint, offset, scope="", renames=None, name=
     body = stimulus.supplies(vdd, vcc)
     body += stimulus.logic_input("gate", "gate_en", vdd)
     body += stimulus.code_inputs("band", "band", band, stimulus.BAND_BITS, vdd)
+    body += "".join(stimulus.logic_input(n, n, 0) for n in ("preset0", "preset1"))
     body += (f"Vvref vref 0 {bias.levels['vref']}\n"
              f"Vvint vint 0 {vint}\n"
              f"Vvprop vprop vref {offset}\n")
     body += bias.feed("vco") + bias.feed("div") + bias.feed("out")
-    body += ("Xvco vint vprop vref band0 band1 band2 band3 iref_vco tap_divp tap_divn tap_outp tap_outn"
+    body += ("Xvco vint vprop vref band0 band1 band2 band3 preset0 preset1 iref_vco tap_divp tap_divn tap_outp tap_outn"
              " vcc vdd 0 vco\n"
              "Xdiv4 tap_divp tap_divn div4p div4n iref_div vcc 0 div4\n"
              "Xout tap_outp tap_outn gate_en outp outn iref_out vcc vdd 0 outbuf\n")
