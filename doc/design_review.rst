@@ -180,7 +180,7 @@ Review of the first loop
 
 The landed first loop was read against the specification and the plan, with trials of the block
 operating points at fast and slow, the short benches at crossings, the loop model against a published
-design example, and a first noise estimate. Each row held on that design. Rows from R22 on were
+design example, and a first noise estimate. Each row held on that design. Rows C1 to C3 were
 found while the loop was taken to its corners.
 
 .. list-table::
@@ -258,7 +258,7 @@ found while the loop was taken to its corners.
      - Not built yet: the bias path is to be redesigned with the ``noise`` bench before the ring is
        drawn.
      - ``pll:spec:jitter`` and ``noise_bench`` in ``signoff/pending``.
-   * - R22
+   * - C1
      - The settling loop sat at a static phase error of about -47 ps at slow, so the lock row passed
        with 1 ps to spare and the model comparison missed at 27% of the step. upb and dnb came from the
        flip-flops' Q_N and reached the pump 115 ps ahead of up and dn, so UP broke its dump path before
@@ -268,13 +268,13 @@ found while the loop was taken to its corners.
        change over together. The settling loop now sits at +1.3 ps at slow, -10.8 ps at typical and
        -16.3 ps at fast.
      - ``loop`` bench at every corner; ``benches/offset.toml`` meters the charge a cycle, outside CI.
-   * - R23
+   * - C2
      - Over 20 mismatch samples at typical, vref spreads from 0.3775 to 0.4203 V and the pump reference
        from 9.45 to 10.57 µA (sigma about 3.4%), so I·R moves where the trim cannot see it.
      - margin
      - Open. The loop model's bandwidth and peaking rows have room for ±20% of loop gain after trim.
      - ``bias_mismatch`` in ``signoff/pending``.
-   * - R24
+   * - C3
      - With vcc_out off while the ring runs, the ring taps at 1.10 V forward-bias both junctions of the
        output buffer's input pair.
      - margin
