@@ -20,9 +20,6 @@ SHARPNESS = 70
 REF_DELAY = 5e-9
 ENABLE_AT = REF_DELAY + 3 / F_REF - 4e-9
 
-# Gate capacitance of one Gm input (4u/1u lv PMOS), an estimate
-GM_INPUT = 40e-15
-
 
 class Ring:
     """Ring and dividers as one phase integrator, fitted to the blocks at one corner.
@@ -59,7 +56,7 @@ class Ring:
         text += "\n".join(driver) + "\n"
 
         # Gm inputs of the ring
-        text += f"Cgm_int vint 0 {GM_INPUT}\nCgm_prop vprop 0 {GM_INPUT}\n"
+        text += f"Cgm_int vint 0 {blocks.GM_INPUT_CAPACITANCE}\nCgm_prop vprop 0 {blocks.GM_INPUT_CAPACITANCE}\n"
         return text
 
 

@@ -7,6 +7,14 @@ from pllbench import measure, ring, seed, spice, stimulus
 F_REF = 100e6
 VINT_LOW, VINT_HIGH = 0.3, 0.5
 
+# Gate capacitance of one Gm input (XMI1b on vint, XMI2b on vprop: lv PMOS 16u/1u, four fingers).
+# From an ngspice .op of the lone device at typical, 27 C, with its source and well fed by 20 uA,
+# gate at 0.4 V and drain on a 4u/1u diode NMOS: PSP's cgg of 116.6 fF plus the source and drain
+# overlaps of 7.0 and 6.6 fF.  The same deck gives 124 fF at ss, 105 C and 137 fF at ff, -40 C.
+# In the vco the source partly follows the gate, so this is the most the input can load its node
+# with.  Recompute it whenever the Gm input devices change.
+GM_INPUT_CAPACITANCE = 130e-15
+
 
 def log(message):
     print(f"blocks: {message}\n", end="", flush=True)
