@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 from behavioural import fitted  # noqa: E402
 from loopmodel import Loop  # noqa: E402
-from pllbench import blocks, cli, corner, measure, modelbench, seed, spice, stimulus  # noqa: E402
+from pllbench import blocks, cli, corner, measure, modelbench, seed, spice, stimulus, tencycle  # noqa: E402
 
 F_REF = 100e6
 RATIO = 32
@@ -294,10 +294,10 @@ def supply_power(data, vdd, vcc, start):
                for supply, current in ((vdd, "ivdd"), (vcc, "ivcc"), (vcc, "ivcc_out")))
 
 
-def check_run(vdd, vcc, operating):
+def check_run(vdd, vcc, operating, model):
     """Run ten reference cycles on the whole transistor loop, started in lock with a small error."""
     started = spice.thread_cpu()
-    fb_free, _ = trim_preset(vdd, vcc, operating)
+    fb_free, drift = trim_preset(vdd, vcc, operating)
     free_cpu = spice.thread_cpu() - started
     ref_delay, enable_at, stop = closed_timing(fb_free, CHECK_STEP, cycles=CHECK_CYCLES)
     log(f"ten-cycle run to {stop * 1e9:.1f} ns, {CHECK_STEP * 1e9:.2f} ns error")
@@ -322,9 +322,21 @@ def check_run(vdd, vcc, operating):
         f"vprop {vprop_offset * 1e3:.3f} mV from vref")
     measure.check_correction(errors, up - dn, vint_change, vprop_offset)
 
+    # Decay against the charge model, and what each path did to the ring
+    vint_areas, vprop_areas = tencycle.ring_areas(time, data["vint"], data["vprop"], data["vref"],
+                                                  ref_times + errors, enable_at)
+    judged = tencycle.judge(model, errors, drift, vint_areas, vprop_areas, 1 / F_REF, blocks.GM_INPUT_CAPACITANCE)
+    log(f"model errors {', '.join(f'{e * 1e12:.1f}' for e in judged['predicted'])} ps "
+        f"from the first error and a free-running error of {drift * 1e6:.1f} ppm")
+    log(f"fitted loop gain {judged['gain']:.3f} of the model's with {judged['offset'] * 1e6:.1f} ppm of offset, "
+        f"{judged['rms'] * 100:.2f}% rms left; ring response to vint {judged['int_gain']:.3f} "
+        f"and to vprop {judged['prop_gain']:.3f} of the ring bench's gains")
+    for failure in judged["failures"]:
+        log(f"ten-cycle check: {failure}")
+
     power = supply_power(data, vdd, vcc, time[-1] - POWER_CYCLES / F_REF)
     return dict(ref_times=ref_times, errors=errors, power=power, free_cpu=free_cpu,
-                cpu_per_s=run_cpu / stop)
+                cpu_per_s=run_cpu / stop, judged=judged, drift=drift)
 
 
 def print_figures(operating, measured, bandwidth, peaking, settle):
@@ -381,7 +393,7 @@ def main():
     stop = args.stop or fitted.ENABLE_AT + SETTLE_ZEROS / (2 * math.pi * model.zero_hz())
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         settling = pool.submit(settling_run, vdd, vcc, dict(operating), model, stop)
-        check = check_run(vdd, vcc, operating)
+        check = check_run(vdd, vcc, operating, model)
         settle = settling.result()
 
     # Whole transistor loop as long as the settling run needed
@@ -400,15 +412,25 @@ def main():
     record = dict(ref_times=settle["ref_times"].tolist(), errors=settle["errors"].tolist(),
                   model_times=settle["model_times"].tolist(), model=settle["model"].tolist(),
                   check_times=check["ref_times"].tolist(), check_errors=check["errors"].tolist(),
+                check_model=check["judged"]["predicted"].tolist(), check_drift=check["drift"],
                   band=operating["band"], preset=operating["preset"], corner=corner.name())
     (spice.work_dir() / "loop_result.json").write_text(json.dumps(record))
 
     settling = "from the settling run, behavioural ring and dividers"
     for name in ("phase_error_ps", "lock_drift_ps", "step_error_pct", "spur_dbc"):
         log(f"{name} {settling}")
-    log("power_mw and first_error_ps from the ten-cycle run, whole transistor loop")
+    log("power_mw and the first_error_ps and check_ figures from the ten-cycle run, whole transistor loop")
     print_figures(operating, measured, bandwidth, peaking, settle)
     print(f"first_error_ps = {check['errors'][0] * 1e12:.1f}")
+    judged = check["judged"]
+    print(f"check_decay_ratio = {judged['ratio']:.4f}")
+    print(f"check_decay_model = {judged['model_ratio']:.4f}")
+    print(f"check_gain = {judged['gain']:.4f}")
+    print(f"check_offset_ppm = {judged['offset'] * 1e6:.2f}")
+    print(f"check_fit_rms_pct = {judged['rms'] * 100:.3f}")
+    print(f"check_int_gain = {judged['int_gain']:.4f}")
+    print(f"check_prop_gain = {judged['prop_gain']:.4f}")
+    print(f"check_ok = {int(judged['ok'])}")
     print(f"power_mw = {check['power'] * 1e3:.3f}")
     print(f"whole_run_cpu_estimate_s = {whole_estimate:.0f}")
     print(f"cpu_s = {cpu_seconds():.0f}")
