@@ -322,15 +322,12 @@ def check_run(vdd, vcc, operating, model):
         f"vprop {vprop_offset * 1e3:.3f} mV from vref")
     measure.check_correction(errors, up - dn, vint_change, vprop_offset)
 
-    # Decay against the charge model, and what each path did to the ring
-    vint_areas, vprop_areas = tencycle.ring_areas(time, data["vint"], data["vprop"], data["vref"],
-                                                  ref_times + errors, enable_at)
-    judged = tencycle.judge(model, errors, drift, vint_areas, vprop_areas, 1 / F_REF, blocks.GM_INPUT_CAPACITANCE)
+    # Decay against the charge model
+    judged = tencycle.judge(model, errors, drift, 1 / F_REF, blocks.GM_INPUT_CAPACITANCE)
     log(f"model errors {', '.join(f'{e * 1e12:.1f}' for e in judged['predicted'])} ps "
         f"from the first error and a free-running error of {drift * 1e6:.1f} ppm")
-    log(f"fitted loop gain {judged['gain']:.3f} of the model's with {judged['offset'] * 1e6:.1f} ppm of offset, "
-        f"{judged['rms'] * 100:.2f}% rms left; ring response to vint {judged['int_gain']:.3f} "
-        f"and to vprop {judged['prop_gain']:.3f} of the ring bench's gains")
+    log(f"fitted loop gain {judged['gain']:.3f} of the model's, ring lag {judged['lag'] * 1e9:.1f} ns, "
+        f"{judged['offset'] * 1e6:.1f} ppm of frequency offset, {judged['rms'] * 100:.2f}% of the first error rms left")
     for failure in judged["failures"]:
         log(f"ten-cycle check: {failure}")
 
@@ -412,7 +409,7 @@ def main():
     record = dict(ref_times=settle["ref_times"].tolist(), errors=settle["errors"].tolist(),
                   model_times=settle["model_times"].tolist(), model=settle["model"].tolist(),
                   check_times=check["ref_times"].tolist(), check_errors=check["errors"].tolist(),
-                check_model=check["judged"]["predicted"].tolist(), check_drift=check["drift"],
+                  check_model=check["judged"]["predicted"].tolist(), check_drift=check["drift"],
                   band=operating["band"], preset=operating["preset"], corner=corner.name())
     (spice.work_dir() / "loop_result.json").write_text(json.dumps(record))
 
@@ -426,10 +423,9 @@ def main():
     print(f"check_decay_ratio = {judged['ratio']:.4f}")
     print(f"check_decay_model = {judged['model_ratio']:.4f}")
     print(f"check_gain = {judged['gain']:.4f}")
+    print(f"check_lag_ns = {judged['lag'] * 1e9:.2f}")
     print(f"check_offset_ppm = {judged['offset'] * 1e6:.2f}")
     print(f"check_fit_rms_pct = {judged['rms'] * 100:.3f}")
-    print(f"check_int_gain = {judged['int_gain']:.4f}")
-    print(f"check_prop_gain = {judged['prop_gain']:.4f}")
     print(f"check_ok = {int(judged['ok'])}")
     print(f"power_mw = {check['power'] * 1e3:.3f}")
     print(f"whole_run_cpu_estimate_s = {whole_estimate:.0f}")

@@ -135,38 +135,49 @@ class Loop:
         """Return the phase error t_fb - t_ref after the reference moves earlier by step (s)."""
         return self.phase_response(step, 0.0, times)
 
-    def cycle_errors(self, first, drift, cycles, period, input_capacitance=0.0):
-        """Return the errors t_fb - t_ref of cycles reference edges, and what the ring saw between them.
+    def cycle_errors(self, first, drift, cycles, period, input_capacitance=0.0, lag=0.0):
+        """Return the errors t_fb - t_ref of cycles reference edges.
 
         The loop closes at the first edge, with vint and vprop where the free run left them,
         and drift is the free-running fb period's error (s per s).  Each edge's pump pulse
         is short against R C2, so its charge lands at the fb edge: the integral part steps
         vint and holds, the proportional part steps vprop and decays through R.  The ring
-        input capacitance loads both nodes.  Besides the errors, the areas of vint and
-        vprop - vref over each fb period follow (V s, one fewer than the errors).
+        input capacitance loads both nodes, and the ring's frequency follows its inputs
+        through a first-order lag (s).
         """
-        if cycles < 2 or not (period > 0 and math.isfinite(first) and math.isfinite(drift)):
-            raise ValueError("need two cycles or more, a positive period and finite start values")
+        if cycles < 2 or not (period > 0 and lag >= 0 and math.isfinite(first) and math.isfinite(drift)):
+            raise ValueError("need two cycles or more, a positive period, no negative lag and finite start values")
         c_int = self.c1 + input_capacitance
         c_prop = self.c2 + input_capacitance
         tau = self.r * c_prop
         decay = math.exp(-period / tau)
         target = self.n / period
 
+        # Keep the lag off the filter's own time constant, where the two exponentials merge
+        if lag and abs(lag - tau) < 1e-3 * tau:
+            lag = tau * 1.001
+        lag_decay = math.exp(-period / lag) if lag else 0.0
+
         errors = [first]
-        vint_areas, vprop_areas = [], []
         vint = vprop = 0.0
+        seen_int = seen_prop = 0.0
         for _ in range(cycles - 1):
             error = errors[-1]
             vint += self.i_int * error / c_int
             vprop += self.i_prop * error / c_prop
-            vint_area = vint * period
-            vprop_area = vprop * tau * (1.0 - decay)
-            vint_areas.append(vint_area)
-            vprop_areas.append(vprop_area)
-            errors.append(error + drift * period - (self.k_int * vint_area + self.k_prop * vprop_area) / target)
+
+            # Areas of what the ring follows over this period, and where its inputs end up
+            if lag:
+                seen_int_area = vint * period + (seen_int - vint) * lag * (1.0 - lag_decay)
+                seen_int = vint + (seen_int - vint) * lag_decay
+                forced = vprop * tau / (tau - lag)
+                seen_prop_area = forced * tau * (1.0 - decay) + (seen_prop - forced) * lag * (1.0 - lag_decay)
+                seen_prop = forced * decay + (seen_prop - forced) * lag_decay
+            else:
+                seen_int_area, seen_prop_area = vint * period, vprop * tau * (1.0 - decay)
+            errors.append(error + drift * period - (self.k_int * seen_int_area + self.k_prop * seen_prop_area) / target)
             vprop *= decay
-        return np.array(errors), np.array(vint_areas), np.array(vprop_areas)
+        return np.array(errors)
 
 
 def plan_loop(n=32):

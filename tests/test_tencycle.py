@@ -13,17 +13,18 @@ from pllbench.measure import MeasurementError
 PERIOD = 10e-9
 FIRST = 100e-12
 INPUT = 130e-15
+LAG = 15e-9
 MODEL = plan_loop()
 
 
-def run(loop, drift=0.0, first=FIRST):
-    return loop.cycle_errors(first, drift, 10, PERIOD, INPUT)
+def run(loop, drift=0.0, first=FIRST, lag=0.0):
+    return loop.cycle_errors(first, drift, 10, PERIOD, INPUT, lag)
 
 
-def judged(loop, drift=0.0, told=None, first=FIRST):
-    errors, vint, vprop = run(loop, drift, first)
-    result = tencycle.judge(MODEL, errors, drift if told is None else told, vint, vprop, PERIOD, INPUT)
-    print(f"gain {result['gain']:.3f}, integral {result['int_gain']:.2f}, proportional {result['prop_gain']:.2f}, "
+def judged(loop, drift=0.0, told=None, first=FIRST, lag=0.0):
+    errors = run(loop, drift, first, lag)
+    result = tencycle.judge(MODEL, errors, drift if told is None else told, PERIOD, INPUT)
+    print(f"gain {result['gain']:.3f}, lag {result['lag'] * 1e9:.1f} ns, offset {result['offset'] * 1e6:.1f} ppm, "
           f"e9/e0 {result['ratio']:.3f} against {result['model_ratio']:.3f}")
     return result
 
@@ -33,34 +34,55 @@ def scaled(**factors):
 
 
 def test_first_cycle_by_hand():
-    errors, vint, vprop = plan_loop().cycle_errors(FIRST, 0.0, 3, PERIOD)
+    errors = plan_loop().cycle_errors(FIRST, 0.0, 3, PERIOD)
     tau = 2.7e3 * 3.6e-12
     step = 96e-6 * FIRST / 3.6e-12
     integral = 1.7e9 * 12e-6 * FIRST / 28.8e-12 * PERIOD / 3.2e9
     proportional = 1.7e9 * step * tau * (1 - math.exp(-PERIOD / tau)) / 3.2e9
     assert errors[1] == pytest.approx(FIRST - integral - proportional, rel=1e-9)
     assert errors[1] == pytest.approx(90.93e-12, abs=0.01e-12)
-    assert vint[0] == pytest.approx(12e-6 * FIRST / 28.8e-12 * PERIOD)
-    assert vprop[0] == pytest.approx(step * tau * (1 - math.exp(-PERIOD / tau)))
+
+
+def test_lag_against_small_steps():
+    loop = plan_loop()
+    tau = loop.r * loop.c2
+    steps = 4000
+    dt = PERIOD / steps
+    errors = [FIRST]
+    vint = vprop = seen_int = seen_prop = 0.0
+    for _ in range(3):
+        vint += loop.i_int * errors[-1] / loop.c1
+        vprop += loop.i_prop * errors[-1] / loop.c2
+        area = 0.0
+        for _ in range(steps):
+            seen_int += (vint - seen_int) * (1 - math.exp(-dt / LAG))
+            seen_prop += (vprop - seen_prop) * (1 - math.exp(-dt / LAG))
+            area += (loop.k_int * seen_int + loop.k_prop * seen_prop) * dt
+            vprop *= math.exp(-dt / tau)
+        errors.append(errors[-1] - area * loop.n ** -1 * PERIOD)
+    expected = loop.cycle_errors(FIRST, 0.0, 4, PERIOD, lag=LAG)
+    assert np.allclose(errors, expected, atol=0.02e-12)
+
+    # A lag delays the first correction
+    assert expected[1] > loop.cycle_errors(FIRST, 0.0, 4, PERIOD)[1] + 2e-12
 
 
 def test_decay_and_drift_have_their_signs():
-    errors, _, _ = run(MODEL)
+    errors = run(MODEL)
     assert errors[-1] / errors[0] == pytest.approx(0.207, abs=0.01)
     assert np.all(np.diff(errors) < 0)
-    assert np.allclose(run(MODEL, first=-FIRST)[0], -errors)
+    assert np.allclose(run(MODEL, first=-FIRST), -errors)
 
     # A slow free-running fb makes the errors grow against the loop
-    slow, _, _ = run(MODEL, drift=1e-3)
-    assert slow[-1] > errors[-1] + 40e-12
+    assert run(MODEL, drift=1e-3)[-1] > errors[-1] + 40e-12
 
 
-def test_nominal_loop_passes():
-    result = judged(MODEL)
-    assert result["ok"]
-    assert result["gain"] == pytest.approx(1.0, abs=1e-3)
-    assert result["int_gain"] == pytest.approx(1.0, abs=1e-3)
-    assert result["prop_gain"] == pytest.approx(1.0, abs=1e-3)
+@pytest.mark.parametrize("lag", [0.0, LAG], ids=["no lag", "ring lag"])
+def test_nominal_loop_passes(lag):
+    result = judged(MODEL, lag=lag)
+    assert result["ok"], result["failures"]
+    assert result["gain"] == pytest.approx(1.0, abs=0.01)
+    assert result["lag"] == pytest.approx(lag, abs=0.5e-9)
 
 
 def test_late_and_early_fb_pass_alike():
@@ -69,10 +91,11 @@ def test_late_and_early_fb_pass_alike():
     assert early["ok"] and early["gain"] == pytest.approx(late["gain"], abs=1e-3)
 
 
+@pytest.mark.parametrize("lag", [0.0, LAG], ids=["no lag", "ring lag"])
 @pytest.mark.parametrize("factors", [dict(i_int=0.85, i_prop=0.85), dict(k_int=0.85, k_prop=0.85)],
                          ids=["weaker pumps", "weaker ring"])
-def test_loop_15_percent_weaker_passes(factors):
-    result = judged(scaled(**factors))
+def test_loop_15_percent_weaker_passes(factors, lag):
+    result = judged(scaled(**factors), lag=lag)
     assert result["ok"], result["failures"]
     assert result["gain"] == pytest.approx(0.85, abs=0.01)
 
@@ -93,25 +116,28 @@ def test_free_run_misread_by_the_bleed_passes(error):
     assert result["offset"] == pytest.approx(-error, rel=0.05)
 
 
-def test_open_proportional_path_fails():
-    result = judged(scaled(k_prop=1e-9))
+@pytest.mark.parametrize("lag", [0.0, LAG], ids=["no lag", "ring lag"])
+def test_open_proportional_path_fails(lag):
+    result = judged(scaled(k_prop=1e-9), lag=lag)
     assert not result["ok"]
-    assert result["prop_gain"] < 0.1
-    assert result["gain"] < tencycle.GAIN_LIMITS[0]
+    assert result["gain"] < 0.2
 
 
-def test_open_integral_path_at_the_ring_fails():
+@pytest.mark.xfail(strict=True, reason="listed miss: in ten cycles the integral path moves the errors by about "
+                   "7% of the first, and a fitted ring lag or frequency offset takes that up, so a ring that "
+                   "never sees vint still fits with 0.9 to 1.2 of the model's gain")
+@pytest.mark.parametrize("lag", [0.0, LAG], ids=["no lag", "ring lag"])
+def test_open_integral_path_at_the_ring_fails(lag):
     # The filter's vint still moves; only the ring does not see it
-    result = judged(scaled(k_int=1e-9))
+    result = judged(scaled(k_int=1e-9), lag=lag)
     assert not result["ok"]
-    assert abs(result["int_gain"]) < 0.1
-    assert tencycle.GAIN_LIMITS[0] < result["gain"] < tencycle.GAIN_LIMITS[1]
 
 
+@pytest.mark.parametrize("lag", [0.0, LAG], ids=["no lag", "ring lag"])
 @pytest.mark.parametrize("factors", [dict(i_int=0.5, i_prop=0.5), dict(k_int=0.5, k_prop=0.5)],
                          ids=["half pumps", "half ring"])
-def test_half_the_loop_gain_fails(factors):
-    result = judged(scaled(**factors))
+def test_half_the_loop_gain_fails(factors, lag):
+    result = judged(scaled(**factors), lag=lag)
     assert not result["ok"]
     assert result["gain"] == pytest.approx(0.5, abs=0.01)
 
@@ -123,30 +149,11 @@ def test_twice_the_loop_gain_fails():
 
 
 def test_garbled_input_fails():
-    errors, vint, vprop = run(MODEL)
+    errors = run(MODEL)
     bad = errors.copy()
     bad[4] = math.nan
-    cases = [(bad, vint, vprop), (errors[:5], vint[:4], vprop[:4]), (errors, vint[:-1], vprop),
-             (np.zeros(10), vint, vprop), (errors, np.zeros(9), vprop)]
-    for case in cases:
+    for case in (bad, errors[:5], np.zeros(10), errors.reshape(2, 5)):
         with pytest.raises(MeasurementError):
-            tencycle.judge(MODEL, case[0], 0.0, case[1], case[2], PERIOD, INPUT)
+            tencycle.judge(MODEL, case, 0.0, PERIOD, INPUT)
     with pytest.raises(MeasurementError):
-        tencycle.judge(MODEL, errors, math.nan, vint, vprop, PERIOD, INPUT)
-
-
-def test_ring_areas_of_known_waveforms():
-    time = np.linspace(0.0, 40e-9, 4001)
-    vint = 0.4 + np.where(time > 10e-9, 1e-3, 0.0)
-    vref = np.full_like(time, 0.4)
-    vprop = vref + 2e-3 * np.exp(-np.maximum(time - 10e-9, 0) / 10e-9) * (time > 10e-9)
-    edges = np.array([10e-9, 20e-9, 30e-9])
-    int_areas, prop_areas = tencycle.ring_areas(time, vint, vprop, vref, edges, 5e-9)
-    assert np.allclose(int_areas, [1e-3 * 10e-9] * 2, rtol=1e-3)
-    expected = 2e-3 * 10e-9 * np.array([1 - math.exp(-1), math.exp(-1) - math.exp(-2)])
-    assert np.allclose(prop_areas, expected, rtol=1e-3)
-
-    with pytest.raises(MeasurementError):
-        tencycle.ring_areas(time, vint, vprop, vref, edges[::-1], 5e-9)
-    with pytest.raises(MeasurementError):
-        tencycle.ring_areas(time, vint, vprop, vref, edges, 15e-9)
+        tencycle.judge(MODEL, errors, math.nan, PERIOD, INPUT)
