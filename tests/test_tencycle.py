@@ -59,7 +59,7 @@ def test_lag_against_small_steps():
             seen_prop += (vprop - seen_prop) * (1 - math.exp(-dt / LAG))
             area += (loop.k_int * seen_int + loop.k_prop * seen_prop) * dt
             vprop *= math.exp(-dt / tau)
-        errors.append(errors[-1] - area * loop.n ** -1 * PERIOD)
+        errors.append(errors[-1] - area * PERIOD / loop.n)
     expected = loop.cycle_errors(FIRST, 0.0, 4, PERIOD, lag=LAG)
     assert np.allclose(errors, expected, atol=0.02e-12)
 
