@@ -326,8 +326,8 @@ Ten-cycle check
 ---------------
 
 Ten-cycle check blind to a cut proportional path
-  The ten-cycle run on the whole transistor loop was judged only by the signs of its correction and
-  a last error below the first. A charge-by-charge calculation with the plan's numbers gives e9/e0 of
+  The ten-cycle run on the whole transistor loop was judged only by the signs of its correction and a
+  last error below the first. A charge-by-charge calculation with the plan's numbers gives e9/e0 of
   0.82 to 0.99 for a ring whose proportional input is tied to vref, against 0.16 to 0.27 for the whole
   loop, and both passed. A ratio held within ±25% of its prediction would instead fail a healthy loop
   15% weaker than its model (0.278 against 0.207 by the same calculation). The ten errors are now
@@ -341,6 +341,6 @@ Healthy loop read as nearly open
   predicted, the errors then fell faster, and the fit read 0.020 of the model's gain with 4.8% of the
   first error left. A free run of the same deck over the same 115 ns showed that the free-running
   frequency moves by only about 1e-5 a cycle, from the bleed on vint, and vprop on the filter rose at
-  the pulse, so the delay lies between the filter's nodes and the ring's frequency. The
-  fit now leaves a first-order lag free beside the gain and the offset, and reads 1.149 of the gain
-  with a 15.3 ns lag and 0.45% left (``loop`` bench at typical, schematic).
+  the pulse, so the delay lies between the filter's nodes and the ring's frequency. The fit now leaves
+  a first-order lag free beside the gain and the offset, and reads 1.155 of the gain with a 15.3 ns
+  lag and 0.47% left (``loop`` bench at typical, schematic).

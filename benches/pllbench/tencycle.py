@@ -9,7 +9,7 @@ from pllbench.measure import MeasurementError
 
 # Loop gain fitted to the errors, as a fraction of the model's.  On the model's own errors a
 # loop 15% weaker reads 0.85, half the gain 0.50 and a ring whose proportional input is cut
-# 0.12 to 0.13, with or without a ring lag.  The typical transistor loop read 1.15.
+# 0.12 to 0.13, with or without a ring lag.  The typical transistor loop read 1.155.
 GAIN_LIMITS = (0.65, 1.5)
 
 MIN_CYCLES = 8

@@ -53,7 +53,7 @@ N = 24, 28 and 32.
 | Reference spur, no trim | ≤ -32 dBc | -51.96 dBc | -53.22 dBc | -51.40 dBc | loop, settling run ripple and ring gain |
 | Power, whole transistor loop | ≤ 30 mW | 20.19 mW | 16.77 mW | 24.90 mW | loop, ten-cycle run |
 | Ten cycles on transistors: fb edges, correction | one a cycle, toward zero | shown | shown | shown | loop, ten-cycle run |
-| Ten cycles on transistors: loop gain fitted to the charge model | 0.65 to 1.5 | 1.149 | not run | not run | loop, ten-cycle run |
+| Ten cycles on transistors: loop gain fitted to the charge model | 0.65 to 1.5 | 1.155 | not run | not run | loop, ten-cycle run |
 | CPU time of the loop bench, its own and its ngspice runs | | 734 s | 1119 s | 881 s | loop |
 | Window flag at 0 and ±50 ps / ±1 ns | low / high | low / high | low / high | low / high | pfd_window, schematic |
 | UP and DN overlap | | 0.785 ns | 1.101 ns | 0.571 ns | pfd_window, schematic |
@@ -78,7 +78,7 @@ and the ring's input capacitance loads both nodes. The fit leaves three things f
 first-order lag between the ring's control inputs and its frequency, and a constant frequency offset
 that takes up the pumps' charge at zero error. Row `loop_check` needs a fitted gain of 0.65 to 1.5 of
 the model's. On errors made by the model, a loop 15% weaker reads 0.85, half the gain 0.50 and a ring
-whose proportional input is cut 0.12 to 0.13. At typical the transistor loop reads 1.149 with a lag of
+whose proportional input is cut 0.12 to 0.13. At typical the transistor loop reads 1.155 with a lag of
 15.3 ns (see `ring_control_lag` in `signoff/pending`), and with the proportional input tied to vref
 by the planted fault `tests/faults/pll_open_proportional.patch` it reads 0.045 (`loop` bench,
 schematic). The check cannot tell a ring that never sees vint (`loop_check_integral`).
