@@ -9,15 +9,15 @@ from pllbench.measure import MeasurementError
 
 # Loop gain fitted to the errors, as a fraction of the model's.  On the model's own errors a
 # loop 15% weaker reads 0.85, half the gain 0.50 and a ring whose proportional input is cut
-# 0.12 to 0.13, with or without a ring lag.  The typical transistor loop read 1.155.
+# 0.13 to 0.14, with or without a ring lag.  The typical transistor loop read 1.155.
 GAIN_LIMITS = (0.65, 1.5)
 
 MIN_CYCLES = 8
 
 # Fit grids.  The ring's lag behind its control inputs is not measured by any block bench,
 # so it is fitted with the gain.
-GAIN_GRID = np.geomspace(0.02, 20.0, 161)
-LAG_GRID = np.arange(0.0, 25.5e-9, 1e-9)
+GAIN_GRID = np.geomspace(0.02, 20.0, 101)
+LAG_GRID = np.arange(0.0, 40.5e-9, 1e-9)
 REFINE_ROUNDS = 4
 REFINE_STEPS = 30
 

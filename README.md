@@ -78,7 +78,7 @@ and the ring's input capacitance loads both nodes. The fit leaves three things f
 first-order lag between the ring's control inputs and its frequency, and a constant frequency offset
 that takes up the pumps' charge at zero error. Row `loop_check` needs a fitted gain of 0.65 to 1.5 of
 the model's. On errors made by the model, a loop 15% weaker reads 0.85, half the gain 0.50 and a ring
-whose proportional input is cut 0.12 to 0.13. At typical the transistor loop reads 1.155 with a lag of
+whose proportional input is cut 0.13 to 0.14. At typical the transistor loop reads 1.155 with a lag of
 15.3 ns (see `ring_control_lag` in `signoff/pending`), and with the proportional input tied to vref
 by the planted fault `tests/faults/pll_open_proportional.patch` it reads 0.045 (`loop` bench,
 schematic). The check cannot tell a ring that never sees vint (`loop_check_integral`).
