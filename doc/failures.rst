@@ -333,7 +333,7 @@ Ten-cycle check blind to a cut proportional path
   15% weaker than its model (0.278 against 0.207 by the same calculation). The ten errors are now
   fitted to a cycle-by-cycle charge model, and the fitted loop gain must lie within 0.65 to 1.5 of the
   model's. With the tie planted at typical the errors went from 86.5 to 84.2 ps, which the old check
-  passed, and the fit reads 0.045 (``loop`` bench, schematic).
+  passed, and the fit reads 0.052 (``loop`` bench, schematic).
 
 Healthy loop read as nearly open
   The first charge model had no lag between the ring's control inputs and its frequency. On the

@@ -80,7 +80,7 @@ that takes up the pumps' charge at zero error. Row `loop_check` needs a fitted g
 the model's. On errors made by the model, a loop 15% weaker reads 0.85, half the gain 0.50 and a ring
 whose proportional input is cut 0.13 to 0.14. At typical the transistor loop reads 1.155 with a lag of
 15.3 ns (see `ring_control_lag` in `signoff/pending`), and with the proportional input tied to vref
-by the planted fault `tests/faults/pll_open_proportional.patch` it reads 0.045 (`loop` bench,
+by the planted fault `tests/faults/pll_open_proportional.patch` it reads 0.052 (`loop` bench,
 schematic). The check cannot tell a ring that never sees vint (`loop_check_integral`).
 
 The settling run is run beside the free runs and the ten-cycle run, which it does not depend on,
