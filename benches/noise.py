@@ -1,0 +1,573 @@
+"""Random jitter estimate of the locked loop at one corner and ratio."""
+
+import json
+import math
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+from loopmodel import Loop  # noqa: E402
+from pllbench import blocks, cli, corner, measure, modelbench, probe, ring, seed, spice, stimulus  # noqa: E402
+from pllbench import phasenoise  # noqa: E402
+
+F_REF = 100e6
+F_LOW, F_HIGH = 10e3, 50e6
+
+# Logic's gain count: fb edges over 384 reference cycles at vlo and at vhi
+GAIN_WINDOW = 384
+GAIN_NOMINAL_X16 = 630
+TRIM_OFFSET = 8
+TRIM_CODES = 32
+
+# Frequency sensitivities: a transient pair for each
+SENS_STEP = 5e-12
+SENS_STOP = 10e-9
+SENS_SETTLE = 4e-9
+TAIL_STEP = 30e-6
+GATE_STEP = 10e-3
+
+# Impulse sensitivity: 24 kicks a few cycles apart, phases spread over one cycle
+KICKS = 24
+KICK_SPACING = 4
+KICK_START = 4e-9
+KICK_WIDTH = 2e-12
+KICK_CHARGES = {"h": 0.5e-15, "f": 1.0e-15}
+STEPS_PER_CYCLE = 200
+LINEARITY_LIMIT = 0.10
+
+# Noise at the cycle's bias points
+PHASES = 12
+NOISE_SWEEP = "dec 5 10k 50meg"
+COPIES = ("r",) + tuple(KICK_CHARGES)
+
+# Edge jitter of the phase detector and dividers, an estimate from kT/C on a 5 fF node
+# with a 30 ps edge, for 12 CMOS and CML stages between the reference and fb
+EDGE_NODE_F = 5e-15
+EDGE_TIME = 30e-12
+EDGE_STAGES = 12
+
+CATEGORIES = ("ring", "gm", "replica", "bias")
+
+
+def log(message):
+    print(f"noise: {message}\n", end="", flush=True)
+
+
+def cpu_seconds():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+
+
+# Operating point as the logic would pick it
+
+class BandTable:
+    """Band frequencies at vint = vref, each measured when the search first asks for it."""
+
+    def __init__(self, measure_point):
+        self.measure_point = measure_point
+        self.values = {}
+
+    def __len__(self):
+        return 16
+
+    def __getitem__(self, band):
+        if band not in self.values:
+            self.values[band] = self.measure_point(band)
+        return self.values[band]
+
+
+def gain_count(frequency, ratio_value):
+    return math.floor(frequency / ratio_value / F_REF * GAIN_WINDOW)
+
+
+def trim_code(difference):
+    """Return the logic's trim for a gain count difference: 8 + trim = round(630 / difference)."""
+    if difference <= 0:
+        raise measure.MeasurementError(f"gain count difference {difference} is not positive: cal_fail")
+    remainder, divisor, quotient = 2 * GAIN_NOMINAL_X16 + difference, 2 * difference, 0
+    while remainder >= divisor and quotient < 40:
+        remainder -= divisor
+        quotient += 1
+    if not TRIM_OFFSET <= quotient < TRIM_OFFSET + TRIM_CODES:
+        raise measure.MeasurementError(f"gain count difference {difference} gives quotient {quotient}: cal_fail")
+    return quotient - TRIM_OFFSET
+
+
+def operating_point(vdd, vcc, ratio_value, bias):
+    target = ratio_value * F_REF
+    point = seed.bias_point(bias[1])
+    vref, vlo, vhi = (point.levels[name] for name in ("vref", "vlo", "vhi"))
+
+    def frequencies(points, name):
+        return ring.frequencies(vdd, vcc, points, name, bias)[0]
+
+    # Binary band search at vint = vref
+    table = BandTable(lambda band: frequencies([(band, vref, 0.0)], f"band{band}")[0])
+    band = ring.search_band(table, target)
+    log(f"band search keeps band {band} after {len(table.values)} points")
+
+    # Gain count at vlo and vhi, preset and gains at the target
+    low, high = frequencies([(band, vlo, 0.0), (band, vhi, 0.0)], "gain")
+    preset, k_int = ring.preset_for([vlo, vref, vhi], [low, table[band], high], target)
+    difference = gain_count(high, ratio_value) - gain_count(low, ratio_value)
+    trim = trim_code(difference)
+    offsets = (-0.05, 0.05)
+    prop = frequencies([(band, preset, o) for o in offsets], "prop")
+    k_prop = (prop[1] - prop[0]) / (offsets[1] - offsets[0])
+    log(f"vlo {vlo:.4f} V {low / 1e9:.4f} GHz, vhi {vhi:.4f} V {high / 1e9:.4f} GHz: gain count difference "
+        f"{difference}, trim {trim}")
+    log(f"preset vint {preset:.4f} V, {k_int / 1e9:.3f} GHz/V on vint, {k_prop / 1e9:.3f} GHz/V on vprop")
+    return dict(band=band, preset=preset, k_int=k_int, k_prop=k_prop, trim=trim, vref=vref, point=point)
+
+
+# Decks around the probe copy of the ring
+
+def probe_nets(ports, suffix="", shared=()):
+    """Map the probe's ports to top-level nets; each copy gets its own nets by suffix."""
+    fixed = {"vcc": "vcc", "vdd": "vdd", "vss": "0"}
+    common = ("vint", "vprop", "vref", "band0", "band1", "band2", "band3", "preset0", "preset1") + tuple(shared)
+    nets = {}
+    for port in ports:
+        if port in fixed:
+            nets[port] = fixed[port]
+        elif port in common:
+            nets[port] = port
+        else:
+            nets[port] = port + suffix
+    return nets
+
+
+def probe_line(name, ports, nets):
+    return f"{name} " + " ".join(nets[port] for port in ports) + f" {probe.PROBE_NAME}\n"
+
+
+def common_inputs(vdd, vcc, band, preset):
+    text = stimulus.supplies(vdd, vcc)
+    text += stimulus.code_inputs("band", "band", band, stimulus.BAND_BITS, vdd)
+    text += "".join(stimulus.logic_input(n, n, 0) for n in ("preset0", "preset1"))
+    return text + f"Vvint vint 0 dc {preset} ac 1\nVvprop vprop vref 0\n"
+
+
+def sensing_deck(vdd, vcc, op, ports, nodeset, steps):
+    """Bias, probe ring, div4 and outbuf; one transient for each (tail current, gate shift) step."""
+    nets = probe_nets(ports)
+    text = spice.deck_head("Ring frequency sensitivity to tail current and load gate", [op["probe_path"]])
+    text += common_inputs(vdd, vcc, op["band"], op["preset"])
+    text += stimulus.logic_input("en", "bias_en", vdd) + stimulus.logic_input("gate", "gate_en", vdd)
+    text += ("Xbias bias_en iref_pump iref_vco iref_div iref_c2c iref_out vref vlo vhi vcc vdd 0 bias\n"
+             "XDpump iref_pump iref_pump 0 0 sg13_lv_nmos w=2u l=1u\n"
+             "XDc2c iref_c2c iref_c2c 0 0 sg13_lv_nmos w=20u l=1u\n")
+    nets["iref"] = "iref_vco"
+    text += probe_line("Xvco", ports, nets)
+    text += sense_sources()
+    text += ("Xdiv4 tap_divp tap_divn div4p div4n iref_div vcc 0 div4\n"
+             "Xout tap_outp tap_outn gate_en outp outn iref_out vcc vdd 0 outbuf\n"
+             "Cfabp outp 0 100f\nCfabn outn 0 100f\n")
+    text += ring.CONVERGENCE + f".ic v(ap)={vcc - 0.15:.4f} v(an)={vcc - 0.2:.4f}\n" + nodeset
+    text += ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nsave v(tap_divp) v(tap_divn)\n"
+    for index, (tail, gate) in enumerate(steps):
+        text += "".join(f"alter iinj_{e} dc = {tail}\n" for e in probe.EMITTERS)
+        text += f"alter vloadgate dc = {gate}\n"
+        text += (f"tran {SENS_STEP} {SENS_STOP} 0 {SENS_STEP}\n"
+                 f"wrdata sens{index}.dat v(tap_divp) v(tap_divn)\ndestroy all\n")
+    return text + ".endc\n.end\n"
+
+
+def sense_sources(suffix=""):
+    text = ""
+    for e in probe.EMITTERS:
+        text += f"Vtail_{e}{suffix} {e}{suffix} {e}_tail{suffix} 0\nIinj_{e}{suffix} {e}{suffix} 0 dc 0\n"
+    return text + f"Vloadgate{suffix} gate_load{suffix} gate_net{suffix} dc 0\n"
+
+
+def probe_seed(vdd, vcc, op, ports, name):
+    """Solve the probe ring with div4 and outbuf on the measured bias currents, under the sensing deck's names."""
+    point = op["point"]
+    nets = probe_nets(ports)
+    nets["iref"] = "iref_vco"
+    body = f".include {op['probe_path']}\n" + common_inputs(vdd, vcc, op["band"], op["preset"])
+    body += stimulus.logic_input("gate", "gate_en", vdd)
+    body += f"Vvref vref 0 {point.levels['vref']}\n"
+    body += point.feed("vco") + point.feed("div") + point.feed("out")
+    body += probe_line("Xvco", ports, nets) + sense_sources()
+    body += ("Xdiv4 tap_divp tap_divn div4p div4n iref_div vcc 0 div4\n"
+             "Xout tap_outp tap_outn gate_en outp outn iref_out vcc vdd 0 outbuf\n")
+    top = [nets[p] for p in ports if nets[p] not in ("vcc", "vdd", "0") and not p.startswith(("band", "preset"))]
+    top = [net for net in top if net not in ("vint", "vprop", "vref")]
+    block = seed.Block(name, body, seed.scoped(("xvco", "xdiv4", "xout"), ""),
+                       seed.scoped(tuple(top) + ("div4p", "div4n", "iref_div", "iref_out"), ""))
+    return block, seed.solve(block)
+
+
+def sensitivities(vdd, vcc, op, ports, bias):
+    """Return the ring frequency and its change per ampere of summed tail current and per volt on the load gate."""
+    block, values = probe_seed(vdd, vcc, op, ports, "sense_seed")
+    nodeset = seed.nodeset_lines(seed.merge([bias, (block, values)]))
+    folder = spice.work_dir()
+    steps = [(0.0, 0.0), (TAIL_STEP, 0.0), (0.0, GATE_STEP)]
+    for index in range(len(steps)):
+        (folder / f"sens{index}.dat").unlink(missing_ok=True)
+    text = spice.run(sensing_deck(vdd, vcc, op, ports, nodeset, steps), "sense")
+    if ring.FALLBACK in text:
+        raise spice.SimulationError("the sensing deck's operating point came from the transient fallback")
+    result = []
+    for index in range(len(steps)):
+        data = spice.read_wrdata(folder / f"sens{index}.dat", ["p", "n"])
+        keep = data["time"] > SENS_SETTLE
+        result.append(measure.ring_frequency(data["time"][keep], data["p"][keep], data["n"][keep]))
+    f0 = result[0]
+    per_amp = (result[1] - f0) / (len(probe.EMITTERS) * TAIL_STEP)
+    per_volt = (result[2] - f0) / GATE_STEP
+    log(f"ring at {f0 / 1e9:.4f} GHz: {per_amp * 1e-6 / 1e6:.3f} MHz/uA of summed tail current "
+        f"({(result[1] - f0) / 1e6:+.2f} MHz for {TAIL_STEP * 1e6:.0f} uA a tail), "
+        f"{per_volt * 1e-9:.3f} MHz/mV on the load gate ({(result[2] - f0) / 1e6:+.2f} MHz)")
+    return f0, per_amp, per_volt
+
+
+# Impulse sensitivity
+
+def isf_deck(vdd, vcc, op, ports, nodeset, period, stop):
+    text = spice.deck_head("Ring impulse sensitivity from charge kicks", [op["probe_path"]])
+    text += common_inputs(vdd, vcc, op["band"], op["preset"])
+    text += f"Vvref vref 0 {op['point'].levels['vref']}\n"
+    kicks = kick_times(period)
+    for copy in COPIES:
+        nets = probe_nets(ports, "_" + copy)
+        for e in probe.EMITTERS:
+            nets[f"{e}_tail"] = nets[e]
+        nets["gate_load"] = nets["gate_net"]
+        text += probe_line(f"X{copy}", ports, nets)
+        text += f"Iref_{copy} 0 {nets['iref']} {op['point'].currents['vco']}\n"
+        text += "".join(f"Ctap_{t}_{copy} {nets[t]} 0 10f\n" for t in ("tap_divp", "tap_divn", "tap_outp", "tap_outn"))
+        text += f".ic v(ap_{copy})={vcc - 0.15:.4f} v(an_{copy})={vcc - 0.2:.4f}\n"
+        if copy in KICK_CHARGES:
+            peak = KICK_CHARGES[copy] / KICK_WIDTH
+            points = ["0 0"]
+            for t in kicks:
+                points.append(f"{t - KICK_WIDTH:.6e} 0 {t:.6e} {peak:.6e} {t + KICK_WIDTH:.6e} 0")
+            text += f"Ikick_{copy} 0 ap_{copy} pwl({' '.join(points)})\n"
+    text += ring.CONVERGENCE + nodeset
+    saved = " ".join(f"v({node}_{copy})" for copy in COPIES for node in probe.RING_NODES)
+    step = period / STEPS_PER_CYCLE
+    text += (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption method=trap\n"
+             f"save {saved}\ntran {step:.4e} {stop:.4e} 0 {step:.4e}\nwrdata isf.dat {saved}\n.endc\n.end\n")
+    return text, kicks
+
+
+def kick_times(period):
+    return KICK_START + np.arange(KICKS) * (KICK_SPACING + 1.0 / KICKS) * period
+
+
+def isf_seed(vdd, vcc, op, ports):
+    """Solve one copy, then place its voltages on every copy."""
+    point = op["point"]
+    nets = probe_nets(ports, "_r")
+    for e in probe.EMITTERS:
+        nets[f"{e}_tail"] = nets[e]
+    nets["gate_load"] = nets["gate_net"]
+    body = f".include {op['probe_path']}\n" + common_inputs(vdd, vcc, op["band"], op["preset"])
+    body += f"Vvref vref 0 {point.levels['vref']}\n"
+    body += probe_line("Xr", ports, nets) + f"Iref_r 0 {nets['iref']} {point.currents['vco']}\n"
+    top = sorted({nets[p] for p in ports if nets[p].endswith("_r")})
+    block = seed.Block("isf_seed", body, {"xr": "xr"}, {net: net for net in top})
+    values = seed.solve(block)
+    solved = []
+    for copy in COPIES:
+        renamed = seed.Block(block.name, body, {"xr": f"x{copy}"}, {net: net[:-2] + "_" + copy for net in top})
+        solved.append((renamed, values))
+    return seed.nodeset_lines(seed.merge(solved))
+
+
+def impulse_sensitivity(vdd, vcc, op, ports, f_estimate):
+    period = 1.0 / f_estimate
+    stop = kick_times(period)[-1] + (KICK_SPACING + 1) * period
+    nodeset = isf_seed(vdd, vcc, op, ports)
+    path = spice.work_dir() / "isf.dat"
+    path.unlink(missing_ok=True)
+    deck, kicks = isf_deck(vdd, vcc, op, ports, nodeset, period, stop)
+    started = cpu_seconds()
+    spice.run(deck, "isf")
+    names = [f"{node}_{copy}" for copy in COPIES for node in probe.RING_NODES]
+    data = spice.read_wrdata(path, names)
+    time = data["time"]
+    edges = {copy: measure.crossings(time, data[f"ap_{copy}"] - data[f"an_{copy}"], 0.0, "rise") for copy in COPIES}
+    reference = edges["r"]
+    reference = reference[reference > KICK_START - 2 * period]
+    measured = float(np.mean(np.diff(reference)))
+    result = {}
+    for copy, charge in KICK_CHARGES.items():
+        phases, sensitivity = phasenoise.isf_from_kicks(reference, edges[copy], kicks, charge, measured)
+        result[copy] = (phases, sensitivity)
+    rms = {copy: phasenoise.isf_statistics(*result[copy])[0] for copy in KICK_CHARGES}
+    spread = abs(rms["f"] / rms["h"] - 1)
+    log(f"impulse sensitivity from {KICKS} kicks a copy at {1 / measured / 1e9:.4f} GHz "
+        f"({cpu_seconds() - started:.0f} CPU-s): rms {rms['h'] * 1e-15:.4f} rad/fC at 0.5 fC, "
+        f"{rms['f'] * 1e-15:.4f} rad/fC at 1 fC ({spread:.1%} apart)")
+    if spread > LINEARITY_LIMIT:
+        raise measure.MeasurementError(f"kicks of 0.5 and 1 fC disagree by {spread:.1%}; the kicks are not small")
+    phases, sensitivity = result["f"]
+    return dict(phases=phases, sensitivity=sensitivity, period=measured, time=time, data=data,
+                edges=reference, linearity=spread)
+
+
+def hold_levels(isf):
+    """Return the ring node levels and the phase (rad after a rising crossing) at PHASES points of the last cycle."""
+    edges, period = isf["edges"], isf["period"]
+    start = edges[-2]
+    times = start + np.arange(PHASES) * period / PHASES
+    levels = [{node: float(np.interp(t, isf["time"], isf["data"][f"{node}_r"])) for node in probe.RING_NODES}
+              for t in times]
+    phases = 2 * math.pi * np.arange(PHASES) / PHASES
+    return levels, phases
+
+
+def charge_capacity(isf):
+    """Return q_max of ap as the charge of its swing on its capacitance, for the log only."""
+    swing = 0.5 * float(np.ptp(isf["data"]["ap_r"][isf["time"] > isf["edges"][-3]]))
+    return swing
+
+
+# Device noise
+
+def noise_deck(vdd, vcc, op, ports, nodeset, levels, per_amp, per_volt, f0):
+    nets = probe_nets(ports)
+    nets["iref"] = "iref_vco"
+    nets["gate_load"] = "gate_net"
+    text = spice.deck_head("Device noise of the ring nodes and the bias path", [op["probe_path"]])
+    text += common_inputs(vdd, vcc, op["band"], op["preset"])
+    text += stimulus.logic_input("en", "bias_en", vdd)
+    text += "Xbias bias_en iref_pump iref_vco iref_div iref_c2c iref_out vref vlo vhi vcc vdd 0 bias\n"
+    for output in ("pump", "div", "c2c", "out"):
+        text += f"XDload_{output} iref_{output} iref_{output} 0 0 sg13_lv_nmos w=20u l=1u\n"
+    text += probe_line("Xvco", ports, nets)
+    text += "".join(f"Ctap_{t} {t} 0 10f\n" for t in ("tap_divp", "tap_divn", "tap_outp", "tap_outn"))
+    text += "".join(f"Vtail_{e} {e} {e}_tail 0\n" for e in probe.EMITTERS)
+    text += "".join(f"Vhold_{node} {node} 0 dc {levels[0][node]:.6f}\n" for node in probe.RING_NODES)
+
+    # Ring node currents, and the frequency noise of the summed tails and the load gate in Hz
+    text += ("Hap nap 0 Vhold_ap 1\nHan nan 0 Vhold_an 1\nHd1 nd1 0 Vhold_ap 1\nHd nd nd1 Vhold_an -1\n"
+             f"Hta nta 0 Vtail_ea {per_amp:.6e}\nHtb ntb nta Vtail_eb {per_amp:.6e}\n"
+             f"Htc ntc ntb Vtail_ec {per_amp:.6e}\nEg nf ntc gate_net vcc {per_volt:.6e}\n")
+    text += ring.CONVERGENCE + nodeset
+    text += ".control\nset num_threads=1\nset filetype=ascii\n"
+    for index, level in enumerate(levels):
+        text += "".join(f"alter vhold_{node} dc = {level[node]:.6f}\n" for node in probe.RING_NODES)
+        runs = [("ap", "nap", NOISE_SWEEP), ("an", "nan", NOISE_SWEEP), ("f", "nf", NOISE_SWEEP),
+                ("ap_w", "nap", f"lin 1 {f0:.6e} {f0:.6e}"), ("an_w", "nan", f"lin 1 {f0:.6e} {f0:.6e}"),
+                ("d_w", "nd", f"lin 1 {f0:.6e} {f0:.6e}")]
+        for tag, output, sweep in runs:
+            text += (f"noise v({output}) vvint {sweep} 1\nsetplot noise1\n"
+                     f"write noise{index}_{tag}.raw\ndestroy all\n")
+    return text + ".endc\n.end\n"
+
+
+def noise_seed(vdd, vcc, op, ports, levels):
+    point = op["point"]
+    nets = probe_nets(ports)
+    nets["iref"] = "iref_vco"
+    nets["gate_load"] = "gate_net"
+    body = f".include {op['probe_path']}\n" + common_inputs(vdd, vcc, op["band"], op["preset"])
+    body += f"Vvref vref 0 {point.levels['vref']}\n" + point.feed("vco")
+    body += probe_line("Xvco", ports, nets)
+    body += "".join(f"Vtail_{e} {e} {e}_tail 0\n" for e in probe.EMITTERS)
+    body += "".join(f"Vhold_{node} {node} 0 dc {levels[0][node]:.6f}\n" for node in probe.RING_NODES)
+    top = ["gate_net"] + [f"{e}_tail" for e in probe.EMITTERS]
+    block = seed.Block("noise_seed", body, {"xvco": "xvco"}, {net: net for net in top})
+    return block, seed.solve(block)
+
+
+def device_noise(vdd, vcc, op, ports, bias, categories, levels, per_amp, per_volt, f0):
+    block, values = noise_seed(vdd, vcc, op, ports, levels)
+    nodeset = seed.nodeset_lines(seed.merge([bias, (block, values)]))
+    folder = spice.work_dir()
+    for path in folder.glob("noise*_*.raw"):
+        path.unlink()
+    spice.run(noise_deck(vdd, vcc, op, ports, nodeset, levels, per_amp, per_volt, f0), "device_noise")
+
+    def grouped(index, tag):
+        vectors = phasenoise.read_raw(folder / f"noise{index}_{tag}.raw")
+        spectra = phasenoise.device_spectra(vectors, "xvco")
+        groups = {name: np.zeros_like(vectors["frequency"]) for name in CATEGORIES + ("bench",)}
+        for device, psd in spectra.items():
+            if device in categories:
+                category = categories[device]
+                groups["bias" if category == "tail" else category] += psd
+            elif device == "bench.xbias":
+                groups["bias"] += psd
+            else:
+                groups["bench"] += psd
+        return vectors["frequency"], groups
+
+    result = []
+    for index in range(len(levels)):
+        entry = {}
+        for tag in ("ap", "an", "f", "ap_w", "an_w", "d_w"):
+            entry[tag] = grouped(index, tag)
+        result.append(entry)
+    return result
+
+
+# In-band sources
+
+def pump_noise_deck(vdd, vcc, preset, trim, nodeset):
+    deck = spice.deck_head("Pump output noise with UP and DN on")
+    deck += stimulus.supplies(vdd, vcc)
+    deck += stimulus.logic_input("en", "bias_en", vdd) + stimulus.logic_input("pen", "pen", vdd)
+    deck += stimulus.code_inputs("trim", "trim", trim, stimulus.TRIM_BITS, vdd)
+    deck += "".join(stimulus.logic_input(n, n, vdd) for n in ("up", "dn"))
+    deck += "".join(stimulus.logic_input(n, n, 0) for n in ("upb", "dnb"))
+    deck += ("Xbias bias_en iref_pump iref_vco iref_div iref_c2c iref_out vref vlo vhi vcc vdd 0 bias\n"
+             + "".join(f"XD{o} iref_{o} iref_{o} 0 0 sg13_lv_nmos w=20u l=1u\n" for o in ("vco", "div", "out", "c2c"))
+             + f"Vvint vint 0 dc {preset} ac 1\nVvprop vprop vref 0\n"
+             "Xpump up upb dn dnb pen trim0 trim1 trim2 trim3 trim4 vint vprop vref iref_pump vdd 0 pump\n"
+             "Hint nint 0 Vvint 1\nHprop nprop 0 Vvprop 1\n")
+    deck += ring.CONVERGENCE + nodeset
+    deck += ".control\nset num_threads=1\nset filetype=ascii\n"
+    for tag in ("int", "prop"):
+        deck += f"noise v(n{tag}) vvint {NOISE_SWEEP} 1\nsetplot noise1\nwrite pump_{tag}.raw\ndestroy all\n"
+    return deck + ".endc\n.end\n"
+
+
+def pump_noise(vdd, vcc, preset, trim):
+    folder = spice.work_dir()
+    for tag in ("int", "prop"):
+        (folder / f"pump_{tag}.raw").unlink(missing_ok=True)
+    nodeset = blocks.pump_filter_seed(vdd, vcc, preset, trim)
+    spice.run(pump_noise_deck(vdd, vcc, preset, trim, nodeset), "pump_noise")
+    result = {}
+    for tag in ("int", "prop"):
+        vectors = phasenoise.read_raw(folder / f"pump_{tag}.raw")
+        result[tag] = (vectors["frequency"], vectors["onoise_spectrum"] ** 2)
+    return result
+
+
+# Budget
+
+def budget(op, loop, f0, isf, phases, noise, pumps, overlap, temperature, ratio_value):
+    frequencies = phasenoise.grid(F_LOW, F_HIGH)
+    error, closed = phasenoise.transfers(loop, frequencies)
+    omega = 2 * math.pi * frequencies
+    kelvin = temperature + 273.15
+    weight_ap = phasenoise.periodic_interp(isf["phases"], isf["sensitivity"], phases)
+    weight_an = phasenoise.periodic_interp(isf["phases"], isf["sensitivity"], phases + math.pi)
+
+    # Ring core through the impulse sensitivity, three stages alike
+    low, white, power = [[], []], [[], []], []
+    for j, entry in enumerate(noise):
+        for side, (tag, weight) in enumerate((("ap", weight_ap[j]), ("an", weight_an[j]))):
+            sweep, groups = entry[tag]
+            low[side].append(weight * np.sqrt(phasenoise.loglog(sweep, groups["ring"], frequencies)))
+            white[side].append(weight * math.sqrt(entry[tag + "_w"][1]["ring"][0]))
+        s_ap, s_an, s_d = (entry[t][1]["ring"][0] for t in ("ap_w", "an_w", "d_w"))
+        cross = 0.5 * (s_ap + s_an - s_d)
+        power.append(weight_ap[j] ** 2 * s_ap + weight_an[j] ** 2 * s_an + 2 * weight_ap[j] * weight_an[j] * cross)
+    rate = np.mean(power) + sum(np.maximum(0.0, np.mean(low[k], axis=0) ** 2 - np.mean(white[k]) ** 2)
+                                for k in range(2))
+    free = {"ring": 3 * rate / omega ** 2}
+
+    # Bias path as frequency noise, averaged over the cycle
+    for category in ("gm", "replica", "bias"):
+        spectra = [phasenoise.loglog(entry["f"][0], np.maximum(entry["f"][1][category], 1e-300), frequencies)
+                   for entry in noise]
+        free[category] = np.mean(spectra, axis=0) / frequencies ** 2
+    shaped = {name: psd * np.abs(error) ** 2 for name, psd in free.items()}
+
+    # Pumps during their on time, the filter resistor and the edges of the detector and dividers
+    duty = overlap * F_REF
+    to_int, to_prop = phasenoise.pump_transfers(loop, frequencies)
+    shaped["pump"] = duty * (phasenoise.loglog(*pumps["int"], frequencies) * np.abs(to_int) ** 2
+                             + phasenoise.loglog(*pumps["prop"], frequencies) * np.abs(to_prop) ** 2)
+    shaped["resistor"] = 4 * phasenoise.BOLTZMANN * kelvin * loop.r * np.abs(phasenoise.resistor_transfer(loop, frequencies)) ** 2
+    sigma = math.sqrt(phasenoise.BOLTZMANN * kelvin / EDGE_NODE_F) / (op["vdd"] / EDGE_TIME) * math.sqrt(EDGE_STAGES)
+    shaped["edges"] = phasenoise.sampled_edge_psd(sigma, F_REF) * ratio_value ** 2 * np.abs(closed) ** 2
+    jitter = {name: phasenoise.jitter_seconds(frequencies, psd, f0) for name, psd in shaped.items()}
+    total = phasenoise.jitter_seconds(frequencies, sum(shaped.values()), f0)
+    return dict(frequencies=frequencies, free=free, shaped=shaped, jitter=jitter, total=total, edge_sigma=sigma)
+
+
+def main():
+    ratio_value = modelbench.ratio()
+    vdd, vcc = corner.supplies()
+    temperature = corner.temperature()
+    log(f"corner {corner.name()}, vdd {vdd} V, vcc {vcc} V, {temperature} C, N = {ratio_value}")
+    log("every figure here is an estimate: ngspice has no periodic noise analysis, so the ring's device noise "
+        "is read at held bias points of its cycle and mapped through its impulse sensitivity")
+
+    # Probe copy of the ring from the corner's netlist
+    netlist = Path(spice.corner_files()[1]).read_text()
+    text, categories, gate = probe.probe_subckt(netlist)
+    probe_path = spice.work_dir() / "vco_probe.spice"
+    probe_path.write_text(text)
+    ports = text.splitlines()[0].split()[2:]
+    counts = {c: sum(1 for v in categories.values() if v == c) for c in CATEGORIES + ("tail",)}
+    log(f"probe ring: load gate {gate}, devices by part {counts}")
+
+    # Band, preset, gains and trim as the logic would pick them
+    bias_block = seed.bias_block(vdd, vcc, name="noise_seed_bias")
+    bias = (bias_block, seed.solve(bias_block))
+    op = operating_point(vdd, vcc, ratio_value, bias)
+    op.update(probe_path=probe_path, vdd=vdd)
+    pumps_filter = blocks.measure_pump_filter(vdd, vcc, op["preset"], op["trim"])
+    loop = Loop(i_int=pumps_filter["i_int"], i_prop=pumps_filter["i_prop"], k_int=op["k_int"], k_prop=op["k_prop"],
+                r=pumps_filter["r"], c1=pumps_filter["c1"], c2=pumps_filter["c2"], n=ratio_value)
+    bandwidth, peaking = loop.bandwidth_and_peaking()
+    log(f"loop at trim {op['trim']}: bandwidth {bandwidth / 1e6:.2f} MHz, peaking {peaking:.2f} dB")
+    setup_cpu = cpu_seconds()
+
+    # Ring sensitivities, impulse sensitivity and device noise
+    f0, per_amp, per_volt = sensitivities(vdd, vcc, op, ports, bias)
+    isf = impulse_sensitivity(vdd, vcc, op, ports, f0)
+    levels, phases = hold_levels(isf)
+    noise = device_noise(vdd, vcc, op, ports, bias, categories, levels, per_amp, per_volt, f0)
+    pumps = pump_noise(vdd, vcc, op["preset"], op["trim"])
+    overlap, _ = modelbench.measure_pfd(vdd)
+    result = budget(op, loop, f0, isf, phases, noise, pumps, overlap, temperature, ratio_value)
+
+    # Log the impulse sensitivity in the usual normalisation
+    swing = charge_capacity(isf)
+    rms, mean = phasenoise.isf_statistics(isf["phases"], isf["sensitivity"])
+    log(f"impulse sensitivity of ap: {rms * 1e-15:.4f} rad/fC rms, {mean * 1e-15:+.5f} rad/fC mean, "
+        f"Gamma_dc/Gamma_rms {mean / rms:+.3f}, node swing {swing * 1e3:.0f} mV")
+    offsets = (1e5, 1e6, 1e7)
+    for offset in offsets:
+        at = int(np.argmin(np.abs(result["frequencies"] - offset)))
+        free = 10 * math.log10(sum(psd[at] for psd in result["free"].values()) / 2)
+        log(f"free-running ring at {offset / 1e6:g} MHz: {free:.1f} dBc/Hz")
+    for name, value in result["jitter"].items():
+        log(f"  {name}: {value * 1e12:.3f} ps rms")
+    record = dict(corner=corner.name(), ratio=ratio_value, band=op["band"], trim=op["trim"], f0_hz=f0,
+                  frequencies=result["frequencies"].tolist(),
+                  free={k: v.tolist() for k, v in result["free"].items()},
+                  shaped={k: v.tolist() for k, v in result["shaped"].items()},
+                  jitter_ps={k: v * 1e12 for k, v in result["jitter"].items()},
+                  isf_phases=isf["phases"].tolist(), isf_rad_per_c=isf["sensitivity"].tolist())
+    (spice.work_dir() / "noise_result.json").write_text(json.dumps(record))
+
+    jitter = {k: v * 1e12 for k, v in result["jitter"].items()}
+    print(f"band = {op['band']}")
+    print(f"trim = {op['trim']}")
+    print(f"bandwidth_mhz = {bandwidth / 1e6:.4f}")
+    print(f"isf_rms_rad_per_fc = {rms * 1e-15:.5f}")
+    print(f"isf_dc_rad_per_fc = {mean * 1e-15:.6f}")
+    print(f"isf_linearity_pct = {isf['linearity'] * 100:.2f}")
+    print(f"df_dtail_mhz_per_ua = {per_amp * 1e-12:.5f}")
+    print(f"df_dgate_mhz_per_mv = {per_volt * 1e-9:.5f}")
+    print(f"jitter_ring_ps = {jitter['ring']:.4f}")
+    print(f"jitter_gm_ps = {jitter['gm']:.4f}")
+    print(f"jitter_replica_ps = {jitter['replica']:.4f}")
+    print(f"jitter_bias_ps = {jitter['bias']:.4f}")
+    inband = math.sqrt(sum(jitter[k] ** 2 for k in ("pump", "resistor", "edges")))
+    print(f"jitter_inband_ps = {inband:.4f}")
+    print(f"jitter_ps = {result['total'] * 1e12:.4f}")
+    log(f"setup took {setup_cpu:.0f} CPU-s")
+    print(f"cpu_s = {cpu_seconds():.0f}")
+
+
+if __name__ == "__main__":
+    cli.guarded(main, "noise")
