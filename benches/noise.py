@@ -449,6 +449,10 @@ def pump_noise(vdd, vcc, preset, trim):
 
 # Budget
 
+def _ring(entry):
+    return entry[0], entry[1]["ring"]
+
+
 def budget(op, loop, f0, isf, phases, noise, pumps, overlap, temperature, ratio_value):
     frequencies = phasenoise.grid(F_LOW, F_HIGH)
     error, closed = phasenoise.transfers(loop, frequencies)
@@ -458,17 +462,11 @@ def budget(op, loop, f0, isf, phases, noise, pumps, overlap, temperature, ratio_
     weight_an = phasenoise.periodic_interp(isf["phases"], isf["sensitivity"], phases + math.pi)
 
     # Ring core through the impulse sensitivity, three stages alike
-    low, white, power = [[], []], [[], []], []
-    for j, entry in enumerate(noise):
-        for side, (tag, weight) in enumerate((("ap", weight_ap[j]), ("an", weight_an[j]))):
-            sweep, groups = entry[tag]
-            low[side].append(weight * np.sqrt(phasenoise.loglog(sweep, groups["ring"], frequencies)))
-            white[side].append(weight * math.sqrt(entry[tag + "_w"][1]["ring"][0]))
-        s_ap, s_an, s_d = (entry[t][1]["ring"][0] for t in ("ap_w", "an_w", "d_w"))
-        cross = 0.5 * (s_ap + s_an - s_d)
-        power.append(weight_ap[j] ** 2 * s_ap + weight_an[j] ** 2 * s_an + 2 * weight_ap[j] * weight_an[j] * cross)
-    rate = np.mean(power) + sum(np.maximum(0.0, np.mean(low[k], axis=0) ** 2 - np.mean(white[k]) ** 2)
-                                for k in range(2))
+    low = [[phasenoise.loglog(*_ring(entry[side]), frequencies) for entry in noise] for side in ("ap", "an")]
+    white = [[entry[side + "_w"][1]["ring"][0] for entry in noise] for side in ("ap", "an")]
+    diff = [entry["d_w"][1]["ring"][0] for entry in noise]
+    cross = [0.5 * (white[0][j] + white[1][j] - diff[j]) for j in range(len(noise))]
+    rate = phasenoise.ring_phase_rate([weight_ap, weight_an], low, white, cross)
     free = {"ring": 3 * rate / omega ** 2}
 
     # Bias path as frequency noise, averaged over the cycle

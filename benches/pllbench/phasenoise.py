@@ -151,21 +151,31 @@ def phase_noise_dbc(gamma_rms, current_psd, q_max, offset):
     return 10 * np.log10(gamma_rms ** 2 * current_psd / (2 * q_max ** 2 * omega ** 2))
 
 
-def ring_phase_psd(offsets, weights_low, weights_white):
-    """Return S_phi (rad^2/Hz) at offsets from weighted current noise of the ring nodes.
+def ring_phase_rate(weights, low, white, white_cross):
+    """Return the density of the phase rate (rad^2/s^2/Hz) from the two nodes of a stage.
 
-    weights_low[j] is the rms phase-rate density (rad/s/sqrt(Hz)) of phase sample j at each
-    offset, with the sign of the sensitivity, and weights_white[j] the same at the ring's
-    frequency.  The low-frequency noise reaches the phase through the cycle's average of
-    the signed weight (flicker up-conversion through Gamma_dc), the white noise through its
-    mean square.
+    weights[side][j] is the phase per charge (rad/C) of side p or n at phase sample j,
+    low[side][j] its node's current noise density (A^2/Hz) over the offsets, white[side][j]
+    the density at the ring's frequency, and white_cross[j] the real cross density of the
+    two sides there.  White noise reaches the phase through the cycle's mean square of the
+    weighted current, with both sides' correlation.  Low-frequency noise, flicker above
+    all, reaches it only through the cycle's mean of the signed weighted amplitude (the
+    Gamma_dc term), counted for each side as the excess over its white level.
     """
-    low = np.asarray(weights_low, dtype=float)
-    white = np.asarray(weights_white, dtype=float)
-    coherent = np.mean(low, axis=0) ** 2
-    spread = np.mean(white ** 2) - np.mean(white) ** 2
-    omega = 2 * math.pi * np.asarray(offsets, dtype=float)
-    return (coherent + spread) / omega ** 2
+    weights = np.asarray(weights, dtype=float)
+    low = np.asarray(low, dtype=float)
+    white = np.asarray(white, dtype=float)
+    cross = np.asarray(white_cross, dtype=float)
+    if weights.shape != white.shape or weights.shape[0] != 2 or low.shape[:2] != weights.shape:
+        raise measure.MeasurementError("weights, low and white noise must be given for both sides at every phase")
+    if np.any(low < 0) or np.any(white < 0):
+        raise measure.MeasurementError("a noise density is negative")
+    power = weights[0] ** 2 * white[0] + weights[1] ** 2 * white[1] + 2 * weights[0] * weights[1] * cross
+    rate = np.full(low.shape[2], float(np.mean(power)))
+    for side in range(2):
+        coherent = np.mean(weights[side][:, None] * np.sqrt(low[side]), axis=0) ** 2
+        rate += np.maximum(0.0, coherent - np.mean(weights[side] * np.sqrt(white[side])) ** 2)
+    return rate
 
 
 # Loop shaping and integration
