@@ -26,21 +26,24 @@ TRIM_CODES = 32
 
 # Frequency sensitivities: a transient pair for each
 SENS_STEP = 5e-12
-SENS_STOP = 10e-9
-SENS_SETTLE = 4e-9
+SENS_STOP = 8e-9
+SENS_SETTLE = 3e-9
 TAIL_STEP = 30e-6
 GATE_STEP = 10e-3
 
 # Impulse sensitivity: 24 kicks a few cycles apart, phases spread over one cycle
 KICKS = 24
-KICK_SPACING = 4
+KICK_SPACING = 3
 KICK_START = 4e-9
 KICK_WIDTH = 2e-12
 KICK_CHARGES = {"h": 0.5e-15, "f": 1.0e-15}
 STEPS_PER_CYCLE = 200
 LINEARITY_LIMIT = 0.10
 
-# Noise at the cycle's bias points
+# Detector's UP and DN overlap
+OVERLAP_EDGE = 2e-9
+
+# Noise at the cycle's bias points; PHASES must be even
 PHASES = 12
 NOISE_SWEEP = "dec 5 10k 50meg"
 COPIES = ("r",) + tuple(KICK_CHARGES)
@@ -351,16 +354,15 @@ def noise_deck(vdd, vcc, op, ports, nodeset, levels, per_amp, per_volt, f0):
     text += "".join(f"Vhold_{node} {node} 0 dc {levels[0][node]:.6f}\n" for node in probe.RING_NODES)
 
     # Ring node currents, and the frequency noise of the summed tails and the load gate in Hz
-    text += ("Hap nap 0 Vhold_ap 1\nHan nan 0 Vhold_an 1\nHd1 nd1 0 Vhold_ap 1\nHd nd nd1 Vhold_an -1\n"
+    text += ("Hap nap 0 Vhold_ap 1\nHd1 nd1 0 Vhold_ap 1\nHd nd nd1 Vhold_an -1\n"
              f"Hta nta 0 Vtail_ea {per_amp:.6e}\nHtb ntb nta Vtail_eb {per_amp:.6e}\n"
              f"Htc ntc ntb Vtail_ec {per_amp:.6e}\nEg nf ntc gate_net vcc {per_volt:.6e}\n")
     text += ring.CONVERGENCE + nodeset
     text += ".control\nset num_threads=1\nset filetype=ascii\n"
     for index, level in enumerate(levels):
         text += "".join(f"alter vhold_{node} dc = {level[node]:.6f}\n" for node in probe.RING_NODES)
-        runs = [("ap", "nap", NOISE_SWEEP), ("an", "nan", NOISE_SWEEP), ("f", "nf", NOISE_SWEEP),
-                ("ap_w", "nap", f"lin 1 {f0:.6e} {f0:.6e}"), ("an_w", "nan", f"lin 1 {f0:.6e} {f0:.6e}"),
-                ("d_w", "nd", f"lin 1 {f0:.6e} {f0:.6e}")]
+        runs = [("ap", "nap", NOISE_SWEEP), ("f", "nf", NOISE_SWEEP),
+                ("ap_w", "nap", f"lin 1 {f0:.6e} {f0:.6e}"), ("d_w", "nd", f"lin 1 {f0:.6e} {f0:.6e}")]
         for tag, output, sweep in runs:
             text += (f"noise v({output}) vvint {sweep} 1\nsetplot noise1\n"
                      f"write noise{index}_{tag}.raw\ndestroy all\n")
@@ -407,7 +409,7 @@ def device_noise(vdd, vcc, op, ports, bias, categories, levels, per_amp, per_vol
     result = []
     for index in range(len(levels)):
         entry = {}
-        for tag in ("ap", "an", "f", "ap_w", "an_w", "d_w"):
+        for tag in ("ap", "f", "ap_w", "d_w"):
             entry[tag] = grouped(index, tag)
         result.append(entry)
     return result
@@ -447,6 +449,36 @@ def pump_noise(vdd, vcc, preset, trim):
     return result
 
 
+def overlap_deck(vdd):
+    deck = spice.deck_head("UP and DN overlap at zero phase error")
+    deck += f"Vvdd vdd 0 {vdd}\nVvbench vbench 0 {vdd}\nVclr winclr 0 0\n"
+    deck += stimulus.clock_driver("r", "ref", vdd, OVERLAP_EDGE, 1 / F_REF)
+    deck += stimulus.clock_driver("f", "fb", vdd, OVERLAP_EDGE, 1 / F_REF)
+    deck += "Xpfd ref fb winclr up upb dn dnb win vdd 0 pfd\n"
+    deck += "".join(f"C{pin} {pin} 0 20f\n" for pin in ("up", "upb", "dn", "dnb")) + "Cwin win 0 5f\n"
+    names = ("uprise", "upfall", "dnrise", "dnfall")
+    deck += ".control\nset num_threads=1\n" + "".join(f"let {name} = -1\n" for name in names)
+    deck += f"tran 5p {OVERLAP_EDGE + 3e-9}\n"
+    for name in names:
+        signal, edge = name[:2], name[2:]
+        deck += f"meas tran {name} when v({signal})={vdd / 2} {edge}=1 td={OVERLAP_EDGE - 0.5e-9}\n"
+    deck += "".join(f'echo "{name} = $&{name}"\n' for name in names)
+    return deck + ".endc\n.end\n", names
+
+
+def detector_overlap(vdd):
+    """Return the time UP and DN are both high at zero phase error, the pumps' on time in lock."""
+    deck, names = overlap_deck(vdd)
+    values = blocks.parse_echo(spice.run(deck, "overlap"), names)
+    if min(values.values()) < 0:
+        raise measure.MeasurementError(f"an UP or DN edge at zero phase error was not found: {values}")
+    overlap = min(values["upfall"], values["dnfall"]) - max(values["uprise"], values["dnrise"])
+    if not 0 < overlap < 5e-9:
+        raise measure.MeasurementError(f"UP and DN overlap {overlap * 1e9:.3f} ns")
+    log(f"UP and DN overlap {overlap * 1e9:.3f} ns at zero phase error")
+    return overlap
+
+
 # Budget
 
 def _ring(entry):
@@ -461,11 +493,15 @@ def budget(op, loop, f0, isf, phases, noise, pumps, overlap, temperature, ratio_
     weight_ap = phasenoise.periodic_interp(isf["phases"], isf["sensitivity"], phases)
     weight_an = phasenoise.periodic_interp(isf["phases"], isf["sensitivity"], phases + math.pi)
 
-    # Ring core through the impulse sensitivity, three stages alike
-    low = [[phasenoise.loglog(*_ring(entry[side]), frequencies) for entry in noise] for side in ("ap", "an")]
-    white = [[entry[side + "_w"][1]["ring"][0] for entry in noise] for side in ("ap", "an")]
+    # Ring core through the impulse sensitivity, three stages alike.  Half a cycle on, the ring is
+    # the mirror image of itself, so an's noise at phase j is ap's at phase j + PHASES / 2.
+    half = [(j + PHASES // 2) % PHASES for j in range(PHASES)]
+    low_ap = [phasenoise.loglog(*_ring(entry["ap"]), frequencies) for entry in noise]
+    white_ap = [entry["ap_w"][1]["ring"][0] for entry in noise]
+    low = [low_ap, [low_ap[j] for j in half]]
+    white = [white_ap, [white_ap[j] for j in half]]
     diff = [entry["d_w"][1]["ring"][0] for entry in noise]
-    cross = [0.5 * (white[0][j] + white[1][j] - diff[j]) for j in range(len(noise))]
+    cross = [0.5 * (white[0][j] + white[1][j] - diff[j]) for j in range(PHASES)]
     rate = phasenoise.ring_phase_rate([weight_ap, weight_an], low, white, cross)
     free = {"ring": 3 * rate / omega ** 2}
 
@@ -524,7 +560,7 @@ def main():
     levels, phases = hold_levels(isf)
     noise = device_noise(vdd, vcc, op, ports, bias, categories, levels, per_amp, per_volt, f0)
     pumps = pump_noise(vdd, vcc, op["preset"], op["trim"])
-    overlap, _ = modelbench.measure_pfd(vdd)
+    overlap = detector_overlap(vdd)
     result = budget(op, loop, f0, isf, phases, noise, pumps, overlap, temperature, ratio_value)
 
     # Log the impulse sensitivity in the usual normalisation
