@@ -30,9 +30,10 @@ SENS_STOP = 8e-9
 SENS_SETTLE = 3e-9
 TAIL_STEP = 30e-6
 GATE_STEP = 10e-3
+PROP_STEP = 20e-3
 
-# Impulse sensitivity: 24 kicks a few cycles apart, phases spread over one cycle
-KICKS = 24
+# Impulse sensitivity: 20 kicks a few cycles apart, phases spread over one cycle
+KICKS = 20
 KICK_SPACING = 3
 KICK_START = 4e-9
 KICK_WIDTH = 2e-12
@@ -120,13 +121,10 @@ def operating_point(vdd, vcc, ratio_value, bias):
     preset, k_int = ring.preset_for([vlo, vref, vhi], [low, table[band], high], target)
     difference = gain_count(high, ratio_value) - gain_count(low, ratio_value)
     trim = trim_code(difference)
-    offsets = (-0.05, 0.05)
-    prop = frequencies([(band, preset, o) for o in offsets], "prop")
-    k_prop = (prop[1] - prop[0]) / (offsets[1] - offsets[0])
     log(f"vlo {vlo:.4f} V {low / 1e9:.4f} GHz, vhi {vhi:.4f} V {high / 1e9:.4f} GHz: gain count difference "
         f"{difference}, trim {trim}")
-    log(f"preset vint {preset:.4f} V, {k_int / 1e9:.3f} GHz/V on vint, {k_prop / 1e9:.3f} GHz/V on vprop")
-    return dict(band=band, preset=preset, k_int=k_int, k_prop=k_prop, trim=trim, vref=vref, point=point)
+    log(f"preset vint {preset:.4f} V, {k_int / 1e9:.3f} GHz/V on vint")
+    return dict(band=band, preset=preset, k_int=k_int, trim=trim, vref=vref, point=point)
 
 
 # Decks around the probe copy of the ring
@@ -158,7 +156,7 @@ def common_inputs(vdd, vcc, band, preset):
 
 
 def sensing_deck(vdd, vcc, op, ports, nodeset, steps):
-    """Bias, probe ring, div4 and outbuf; one transient for each (tail current, gate shift) step."""
+    """Bias, probe ring, div4 and outbuf; one transient for each (tail current, gate shift, vprop offset) step."""
     nets = probe_nets(ports)
     text = spice.deck_head("Ring frequency sensitivity to tail current and load gate", [op["probe_path"]])
     text += common_inputs(vdd, vcc, op["band"], op["preset"])
@@ -174,9 +172,9 @@ def sensing_deck(vdd, vcc, op, ports, nodeset, steps):
              "Cfabp outp 0 100f\nCfabn outn 0 100f\n")
     text += ring.CONVERGENCE + f".ic v(ap)={vcc - 0.15:.4f} v(an)={vcc - 0.2:.4f}\n" + nodeset
     text += ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nsave v(tap_divp) v(tap_divn)\n"
-    for index, (tail, gate) in enumerate(steps):
+    for index, (tail, gate, prop) in enumerate(steps):
         text += "".join(f"alter iinj_{e} dc = {tail}\n" for e in probe.EMITTERS)
-        text += f"alter vloadgate dc = {gate}\n"
+        text += f"alter vloadgate dc = {gate}\nalter vvprop dc = {prop}\n"
         text += (f"tran {SENS_STEP} {SENS_STOP} 0 {SENS_STEP}\n"
                  f"wrdata sens{index}.dat v(tap_divp) v(tap_divn)\ndestroy all\n")
     return text + ".endc\n.end\n"
@@ -213,7 +211,7 @@ def sensitivities(vdd, vcc, op, ports, bias):
     block, values = probe_seed(vdd, vcc, op, ports, "sense_seed")
     nodeset = seed.nodeset_lines(seed.merge([bias, (block, values)]))
     folder = spice.work_dir()
-    steps = [(0.0, 0.0), (TAIL_STEP, 0.0), (0.0, GATE_STEP)]
+    steps = [(0.0, 0.0, 0.0), (TAIL_STEP, 0.0, 0.0), (0.0, GATE_STEP, 0.0), (0.0, 0.0, PROP_STEP)]
     for index in range(len(steps)):
         (folder / f"sens{index}.dat").unlink(missing_ok=True)
     text = spice.run(sensing_deck(vdd, vcc, op, ports, nodeset, steps), "sense")
@@ -227,9 +225,13 @@ def sensitivities(vdd, vcc, op, ports, bias):
     f0 = result[0]
     per_amp = (result[1] - f0) / (len(probe.EMITTERS) * TAIL_STEP)
     per_volt = (result[2] - f0) / GATE_STEP
+    op["k_prop"] = (result[3] - f0) / PROP_STEP
+    if not op["k_prop"] > 0:
+        raise measure.MeasurementError(f"the ring does not speed up with vprop: {op['k_prop'] / 1e9:.3f} GHz/V")
     log(f"ring at {f0 / 1e9:.4f} GHz: {per_amp * 1e-6 / 1e6:.3f} MHz/uA of summed tail current "
         f"({(result[1] - f0) / 1e6:+.2f} MHz for {TAIL_STEP * 1e6:.0f} uA a tail), "
-        f"{per_volt * 1e-9:.3f} MHz/mV on the load gate ({(result[2] - f0) / 1e6:+.2f} MHz)")
+        f"{per_volt * 1e-9:.3f} MHz/mV on the load gate ({(result[2] - f0) / 1e6:+.2f} MHz), "
+        f"{op['k_prop'] / 1e9:.3f} GHz/V on vprop")
     return f0, per_amp, per_volt
 
 
@@ -548,14 +550,16 @@ def main():
     op = operating_point(vdd, vcc, ratio_value, bias)
     op.update(probe_path=probe_path, vdd=vdd)
     pumps_filter = blocks.measure_pump_filter(vdd, vcc, op["preset"], op["trim"])
+    setup_cpu = cpu_seconds()
+
+    # Ring sensitivities, the gain through vprop among them
+    f0, per_amp, per_volt = sensitivities(vdd, vcc, op, ports, bias)
     loop = Loop(i_int=pumps_filter["i_int"], i_prop=pumps_filter["i_prop"], k_int=op["k_int"], k_prop=op["k_prop"],
                 r=pumps_filter["r"], c1=pumps_filter["c1"], c2=pumps_filter["c2"], n=ratio_value)
     bandwidth, peaking = loop.bandwidth_and_peaking()
     log(f"loop at trim {op['trim']}: bandwidth {bandwidth / 1e6:.2f} MHz, peaking {peaking:.2f} dB")
-    setup_cpu = cpu_seconds()
 
-    # Ring sensitivities, impulse sensitivity and device noise
-    f0, per_amp, per_volt = sensitivities(vdd, vcc, op, ports, bias)
+    # Impulse sensitivity and device noise
     isf = impulse_sensitivity(vdd, vcc, op, ports, f0)
     levels, phases = hold_levels(isf)
     noise = device_noise(vdd, vcc, op, ports, bias, categories, levels, per_amp, per_volt, f0)
