@@ -4,7 +4,7 @@ PYTHON ?= python3
 SETUP := build/setup.stamp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test unit signoff loop ring model whole_loop crossings behavioural swaps clean
+.PHONY: all setup test unit signoff loop ring model noise whole_loop crossings behavioural swaps clean
 
 all: test
 
@@ -41,6 +41,11 @@ ring: $(SETUP)
 # Model bench at typical and N = 32
 model: $(SETUP)
 	signoff sim signoff/pll.toml model --corner typ --at ratio=32
+
+# Jitter estimate at typical and N = 32, and its phase noise by source
+noise: $(SETUP)
+	signoff sim signoff/pll.toml noise --corner typ --at ratio=32
+	$(PYTHON) doc/plot_noise.py build/signoff/pll.sim.noise/spec/noise/typ_ratio_32.0/noise_result.json doc/phase_noise.png
 
 # Whole transistor settling run at typical, about 35 CPU-minutes
 whole_loop: $(SETUP)

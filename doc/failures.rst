@@ -321,3 +321,15 @@ Window bench with one reference driver
   moved the apparent window threshold by several tenths of a nanosecond. Every detector of the window
   bench now has its own drivers, and the bench's supply ramps from 0 V, because with five detectors
   the operating point failed at slow-cold.
+
+Noise
+-----
+
+Random jitter estimate of about 20 ps rms
+  The first runs of the ``noise`` bench at N = 32 on the schematic (``signoff sim`` at each corner,
+  commit 5216cfc) estimated 19.8 ps rms at typical, 20.7 ps at slow and 19.8 ps at fast against 8 ps.
+  The ring core gives only 3.1 to 5.0 ps. The rest is frequency noise of the bias path, in nearly equal
+  parts from the Gm cell, the replica amplifier with the load gate, and the bias generator with the
+  tail mirrors, because each 1.5 mA tail is a copy of the Gm's 100 µA master and the load gate moves the
+  ring by 4.2 to 6.4 MHz/mV. The bias path is being redesigned for noise, and the jitter row stays open
+  until that design is run through the bench.

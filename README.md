@@ -77,10 +77,9 @@ a 1 TΩ shunt.
 
 The model bench finds 34 to 42 nA of net downward current on vint with the pumps off at every corner, also at 105 °C with the fast process, so the output drifts down, never up, in holdover. A cold start searches the band, counts the gain over 384 cycles at vint 0.3 and 0.5 V, trims the pumps and locks within 18.2 µs at every corner and ratio. Each model run takes 213 to 287 CPU-s. Since that run, the phase-detector, fb-delay and hold runs go in a second thread beside the ring and pump runs, which they do not depend on: run alone with `signoff sim signoff/pll.toml model --corner typ --at ratio=32 -j 1`, a model run took 200 s against 280 s before (307 against 279 CPU-s), with the same figures and parameter file.
 
-Random jitter is not estimated yet: the `noise` bench is not built, and a first trial estimate from the
-ring's impulse sensitivity gave about 22 ps rms, mostly frequency noise of the bias path. The gate,
-pump-mismatch and flow rows are not built yet either, and stay open in `signoff/pending` with every
-row that is missed.
+Random jitter is estimated by the `noise` bench (below), outside the run above. The gate,
+pump-mismatch and flow rows are not built yet, and stay open in `signoff/pending` with every row that
+is missed.
 
 The plots below come from the same run at typical (schematic): the lock transient of the `loop`
 bench, written by `make loop`, and the tuning curves of the `ring` bench, written by `make ring`.
@@ -88,6 +87,34 @@ bench, written by `make loop`, and the tuning curves of the `ring` bench, writte
 ![Lock transient](doc/lock_transient.png)
 
 ![Tuning curves](doc/tuning_curves.png)
+
+## Random jitter estimate
+
+The `noise` bench estimates the random jitter of the locked output from 10 kHz to 50 MHz. ngspice has
+no periodic noise analysis and its devices are silent in a transient, so every figure of this bench is
+an estimate. On the schematic the estimate is about 20 ps rms at every corner against the
+specification's 8 ps (6 ps stretch). The ring core gives 3 to 5 ps of it. The rest is frequency noise of
+the bias path, in nearly equal parts from the Gm cell, the replica amplifier with the load gate, and the
+bias generator with the tail mirrors. The bias path is being redesigned for noise.
+
+The figures below come from `signoff sim signoff/pll.toml noise --corner CORNER --at ratio=32` at
+commit 5216cfc on the schematic, one run per corner. The sources add as powers.
+
+| Estimate at N = 32 (ps rms) | Typical | Slow | Fast |
+|---|---|---|---|
+| Ring core (impulse sensitivity and node noise) | 3.85 | 5.00 | 3.14 |
+| Gm cell | 9.49 | 9.72 | 9.49 |
+| Replica amplifier, swing reference and load gate | 12.31 | 12.39 | 12.48 |
+| Bias generator, mirrors and ring tails | 11.59 | 12.29 | 11.52 |
+| In-band: pumps, filter resistor, detector and dividers | 1.75 | 2.05 | 1.52 |
+| Total, `jitter_ps` | 19.84 | 20.70 | 19.76 |
+| Band and trim picked as the logic would | 5, 6 | 2, 7 | 9, 4 |
+| Free-running phase noise at 1 MHz | -69.0 dBc/Hz | -69.4 dBc/Hz | -68.7 dBc/Hz |
+| CPU time of the run, its own and its ngspice runs | 182 s | 261 s | 194 s |
+
+`make noise` runs the typical corner at N = 32 and plots the locked phase noise by source:
+
+![Phase noise by source](doc/phase_noise.png)
 
 ## Verification
 
@@ -125,6 +152,32 @@ target beside a band edge, a wrong divider modulus, registers, loss of lock, rin
 twice nominal, a steady 2 ns phase error of each sign, the monitor started at eight phases, and band
 drift. A reset test in Icarus counts unknown outputs.
 
+The `noise` bench first picks the operating point as the logic would: the band by the logic's binary
+search at vint = vref (four or five ring points), the preset vint and the gain through vint from points
+at vlo, vref and vhi, and the trim from the gain count over 384 reference cycles with the logic's
+rounding (8 + trim = round(630 / count difference)). This static count can differ by one code from the
+model bench's cold start (6 against 5 at typical, 7 against 8 at slow, the same at fast), which moves the
+estimate by about 0.9 ps. The bench then builds a probe copy of the ring from the netlist by
+connectivity, not by device names: every device whose drain is on a stage's emitter node is a tail, the
+gate net of the load PMOS on `ap` is the load gate, and the ring core, the Gm cell (what conducts to a
+gate on vint or vprop), the replica (what drives the load gate) and the bias are sorted the same way. It
+fails when it cannot find the tails or the loads. On that copy it measures:
+
+| Step | How |
+|---|---|
+| Frequency per tail current, per load-gate volt and per vprop volt | Transient pairs at the preset: 30 µA more in each tail, 10 mV on the load gate, 20 mV on vprop |
+| Impulse sensitivity of a ring node | One transient of three copies of the ring: one unkicked, one with 20 kicks of 0.5 fC into `ap` and one with 1 fC, at phases spread over a cycle, under trap integration at 200 steps a cycle. Each kick's phase step is read from the edges before the next kick against the unkicked copy; the two kick sizes must agree within 10% |
+| Device noise | `.noise` with the six ring nodes held at 12 points of the cycle: the current into `ap`, and into `ap` less `an`, from the ring core's devices, and the summed tail currents and the load gate of every other device, weighted by the two frequency sensitivities |
+| In-band sources | `.noise` of both pumps' output current with UP and DN on, for the overlap of the phase detector each cycle; 4kTR of the filter resistor; and an edge-jitter estimate of kT/C on 5 fF with a 30 ps edge for 12 stages of the detector and dividers |
+
+The ring's node noise reaches the phase as L(Δf) = Γ_rms²·(i_n²/Δf)/(2·q_max²·Δω²) with Δω = 2πΔf,
+where Γ/q_max is the measured phase step per charge. White noise takes the cycle's mean square of the
+weighted current, and low-frequency noise only its mean (the Γ_dc term). The tails and the load gate
+are mapped through the measured frequency sensitivities, never through Γ. Ring and bias-path noise
+reach the output through |1 - H|², the in-band sources through their own transfers to the output
+(N²|H|² for the detector's edges), with the loop model of `model/loopmodel.py` at the measured pump
+currents, filter and ring gains. Each run takes under 5 CPU-minutes, so that CI can run all nine.
+
 The `pfd_window` bench checks the window flag at zero phase error, at ±50 ps and at ±1 ns. The `div4`
 bench drives div4 through a copy of a ring stage and its tap buffer at 3.2, 3.6 and 8.5 GHz, with the
 converter loaded by div678 at ratio 0, 1 and 2, and checks the check divider at the top. 8.5 GHz lies
@@ -156,6 +209,7 @@ make test     # unit tests, then signoff run on every configuration in signoff/
 |---|---|
 | `make ring` | ring tuning curves at typical; writes `doc/tuning_curves.png` |
 | `make model` | model bench at typical and N = 32 |
+| `make noise` | jitter estimate at typical and N = 32; writes `doc/phase_noise.png` |
 | `make whole_loop` | the whole transistor loop settling a phase step at typical, outside CI |
 | `make crossings` | the short block benches at six crossings of process, supply, temperature and passives, from `benches/crossings.toml` |
 | `make behavioural`, `make swaps` | the behavioural loop of the plan's numbers, then with the first blocks on transistors |
