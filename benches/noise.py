@@ -318,7 +318,7 @@ def impulse_sensitivity(vdd, vcc, op, ports, f_estimate):
         raise measure.MeasurementError(f"kicks of 0.5 and 1 fC disagree by {spread:.1%}; the kicks are not small")
     phases, sensitivity = result["f"]
     return dict(phases=phases, sensitivity=sensitivity, period=measured, time=time, data=data,
-                edges=reference, linearity=spread)
+                edges=reference, linearity=spread, kicks=kicks)
 
 
 def hold_levels(isf):
@@ -332,10 +332,22 @@ def hold_levels(isf):
     return levels, phases
 
 
-def charge_capacity(isf):
-    """Return q_max of ap as the charge of its swing on its capacitance, for the log only."""
-    swing = 0.5 * float(np.ptp(isf["data"]["ap_r"][isf["time"] > isf["edges"][-3]]))
-    return swing
+def charge_capacity(isf, kicks, charge):
+    """Return q_max of ap: its capacitance from the step of each kick times its amplitude.
+
+    The step is read one kick width after the kick's end against the unkicked copy, before
+    the node's RC (about 70 ps) has taken much of it back, so the capacitance reads a few
+    percent high.  It only normalises the logged Gamma; the estimate uses the phase per
+    charge directly.
+    """
+    time, data = isf["time"], isf["data"]
+    steps = [float(np.interp(t + 2 * KICK_WIDTH, time, data["ap_f"] - data["ap_r"])
+                   - np.interp(t - KICK_WIDTH, time, data["ap_f"] - data["ap_r"])) for t in kicks]
+    if min(steps) <= 0:
+        raise measure.MeasurementError("a charge kick into ap did not raise it")
+    capacitance = charge / float(np.mean(steps))
+    amplitude = 0.5 * float(np.ptp(data["ap_r"][time > isf["edges"][-3]]))
+    return capacitance * amplitude, capacitance, amplitude
 
 
 # Device noise
@@ -568,10 +580,11 @@ def main():
     result = budget(op, loop, f0, isf, phases, noise, pumps, overlap, temperature, ratio_value)
 
     # Log the impulse sensitivity in the usual normalisation
-    swing = charge_capacity(isf)
+    q_max, capacitance, amplitude = charge_capacity(isf, isf["kicks"], KICK_CHARGES["f"])
     rms, mean = phasenoise.isf_statistics(isf["phases"], isf["sensitivity"])
-    log(f"impulse sensitivity of ap: {rms * 1e-15:.4f} rad/fC rms, {mean * 1e-15:+.5f} rad/fC mean, "
-        f"Gamma_dc/Gamma_rms {mean / rms:+.3f}, node swing {swing * 1e3:.0f} mV")
+    log(f"impulse sensitivity of ap: {rms * 1e-15:.4f} rad/fC rms, {mean * 1e-15:+.5f} rad/fC mean; with "
+        f"{capacitance * 1e15:.0f} fF and {amplitude * 1e3:.0f} mV of amplitude, q_max {q_max * 1e15:.1f} fC, "
+        f"Gamma_rms {rms * q_max:.3f}, Gamma_dc {mean * q_max:+.4f}")
     offsets = (1e5, 1e6, 1e7)
     for offset in offsets:
         at = int(np.argmin(np.abs(result["frequencies"] - offset)))
