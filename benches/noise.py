@@ -585,6 +585,13 @@ def main():
     log(f"impulse sensitivity of ap: {rms * 1e-15:.4f} rad/fC rms, {mean * 1e-15:+.5f} rad/fC mean; with "
         f"{capacitance * 1e15:.0f} fF and {amplitude * 1e3:.0f} mV of amplitude, q_max {q_max * 1e15:.1f} fC, "
         f"Gamma_rms {rms * q_max:.3f}, Gamma_dc {mean * q_max:+.4f}")
+    # Compare the ring core with the hand form: six nodes alike, uncorrelated, at the mean node noise
+    white = float(np.mean([entry["ap_w"][1]["ring"][0] for entry in noise]))
+    hand = float(phasenoise.phase_noise_dbc(rms * q_max, 6 * white, q_max, 1e6))
+    at = int(np.argmin(np.abs(result["frequencies"] - 1e6)))
+    log(f"ring core alone at 1 MHz: {10 * math.log10(result['free']['ring'][at] / 2):.1f} dBc/Hz, "
+        f"{hand:.1f} dBc/Hz by the hand form with {white * 1e24:.2f} pA^2/Hz a node")
+
     offsets = (1e5, 1e6, 1e7)
     for offset in offsets:
         at = int(np.argmin(np.abs(result["frequencies"] - offset)))

@@ -229,11 +229,3 @@ def probe_subckt(text):
     head = f".subckt {PROBE_NAME} " + " ".join(ports)
     return "\n".join([head] + ring.other + body + [".ends"]) + "\n", categories, gate
 
-
-def instance(name, nets):
-    """Return a probe instance line from a net map over every port."""
-    ring = nets["_ports"]
-    missing = [port for port in ring if port not in nets]
-    if missing:
-        raise ProbeError(f"probe instance {name} lacks nets for {missing}")
-    return f"{name} " + " ".join(nets[port] for port in ring) + f" {PROBE_NAME}\n"
