@@ -42,10 +42,14 @@ ring: $(SETUP)
 model: $(SETUP)
 	signoff sim signoff/pll.toml model --corner typ --at ratio=32
 
-# Jitter estimate at typical and N = 32, and its phase noise by source
+# Jitter estimate at typical and N = 32, and its phase noise by source.  signoff exits non-zero
+# while the jitter row is missed, so the plot goes on; a bench that fails writes no result and
+# stops it.
+NOISE_RESULT := build/signoff/pll.sim.noise/spec/noise/typ_ratio_32.0/noise_result.json
 noise: $(SETUP)
-	signoff sim signoff/pll.toml noise --corner typ --at ratio=32
-	$(PYTHON) doc/plot_noise.py build/signoff/pll.sim.noise/spec/noise/typ_ratio_32.0/noise_result.json doc/phase_noise.png
+	rm -f $(NOISE_RESULT)
+	-signoff sim signoff/pll.toml noise --corner typ --at ratio=32
+	$(PYTHON) doc/plot_noise.py $(NOISE_RESULT) doc/phase_noise.png
 
 # Whole transistor settling run at typical, about 35 CPU-minutes
 whole_loop: $(SETUP)
