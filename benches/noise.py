@@ -129,10 +129,10 @@ def operating_point(vdd, vcc, ratio_value, bias):
 
 # Decks around the probe copy of the ring
 
-def probe_nets(ports, suffix="", shared=()):
+def probe_nets(ports, suffix=""):
     """Map the probe's ports to top-level nets; each copy gets its own nets by suffix."""
     fixed = {"vcc": "vcc", "vdd": "vdd", "vss": "0"}
-    common = ("vint", "vprop", "vref", "band0", "band1", "band2", "band3", "preset0", "preset1") + tuple(shared)
+    common = ("vint", "vprop", "vref", "band0", "band1", "band2", "band3", "preset0", "preset1")
     nets = {}
     for port in ports:
         if port in fixed:

@@ -112,6 +112,8 @@ commit 5216cfc on the schematic, one run per corner. The sources add as powers.
 | Free-running phase noise at 1 MHz | -69.0 dBc/Hz | -69.4 dBc/Hz | -68.7 dBc/Hz |
 | CPU time of the run, its own and its ngspice runs | 182 s | 261 s | 194 s |
 
+At typical the same bench reads 21.5 ps at N = 24 (band 9, trim 5) and 21.1 ps at N = 28 (band 7,
+trim 5), in 150 and 168 CPU-s (`--at ratio=24,28`, commit 325acbb); the split is much as at N = 32.
 `make noise` runs the typical corner at N = 32 and plots the locked phase noise by source:
 
 ![Phase noise by source](doc/phase_noise.png)
@@ -156,8 +158,8 @@ The `noise` bench first picks the operating point as the logic would: the band b
 search at vint = vref (four or five ring points), the preset vint and the gain through vint from points
 at vlo, vref and vhi, and the trim from the gain count over 384 reference cycles with the logic's
 rounding (8 + trim = round(630 / count difference)). This static count can differ by one code from the
-model bench's cold start (6 against 5 at typical, 7 against 8 at slow, the same at fast), which moves the
-estimate by about 0.9 ps. The bench then builds a probe copy of the ring from the netlist by
+model bench's cold start at N = 32 (6 against 5 at typical, 7 against 8 at slow, the same at fast, and
+the same at typical for N = 24 and 28), which moves the estimate by about 0.9 ps. The bench then builds a probe copy of the ring from the netlist by
 connectivity, not by device names: every device whose drain is on a stage's emitter node is a tail, the
 gate net of the load PMOS on `ap` is the load gate, and the ring core, the Gm cell (what conducts to a
 gate on vint or vprop), the replica (what drives the load gate) and the bias are sorted the same way. It
