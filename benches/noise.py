@@ -32,6 +32,9 @@ TAIL_STEP = 30e-6
 GATE_STEP = 10e-3
 PROP_STEP = 20e-3
 
+# A DC current into ap moves the ring by the cycle's mean phase per charge, a check of the kicks
+NODE_STEP = 20e-6
+
 # Impulse sensitivity: 20 kicks a few cycles apart, phases spread over one cycle
 KICKS = 20
 KICK_SPACING = 3
@@ -156,7 +159,7 @@ def common_inputs(vdd, vcc, band, preset):
 
 
 def sensing_deck(vdd, vcc, op, ports, nodeset, steps):
-    """Bias, probe ring, div4 and outbuf; one transient for each (tail current, gate shift, vprop offset) step."""
+    """Bias, probe ring, div4 and outbuf; one transient for each step of tail current, gate, vprop and ap current."""
     nets = probe_nets(ports)
     text = spice.deck_head("Ring frequency sensitivity to tail current and load gate", [op["probe_path"]])
     text += common_inputs(vdd, vcc, op["band"], op["preset"])
@@ -166,15 +169,15 @@ def sensing_deck(vdd, vcc, op, ports, nodeset, steps):
              "XDc2c iref_c2c iref_c2c 0 0 sg13_lv_nmos w=20u l=1u\n")
     nets["iref"] = "iref_vco"
     text += probe_line("Xvco", ports, nets)
-    text += sense_sources()
+    text += sense_sources() + "Inode_ap 0 ap dc 0\n"
     text += ("Xdiv4 tap_divp tap_divn div4p div4n iref_div vcc 0 div4\n"
              "Xout tap_outp tap_outn gate_en outp outn iref_out vcc vdd 0 outbuf\n"
              "Cfabp outp 0 100f\nCfabn outn 0 100f\n")
     text += ring.CONVERGENCE + f".ic v(ap)={vcc - 0.15:.4f} v(an)={vcc - 0.2:.4f}\n" + nodeset
     text += ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nsave v(tap_divp) v(tap_divn)\n"
-    for index, (tail, gate, prop) in enumerate(steps):
+    for index, (tail, gate, prop, node) in enumerate(steps):
         text += "".join(f"alter iinj_{e} dc = {tail}\n" for e in probe.EMITTERS)
-        text += f"alter vloadgate dc = {gate}\nalter vvprop dc = {prop}\n"
+        text += f"alter vloadgate dc = {gate}\nalter vvprop dc = {prop}\nalter inode_ap dc = {node}\n"
         text += (f"tran {SENS_STEP} {SENS_STOP} 0 {SENS_STEP}\n"
                  f"wrdata sens{index}.dat v(tap_divp) v(tap_divn)\ndestroy all\n")
     return text + ".endc\n.end\n"
@@ -211,7 +214,8 @@ def sensitivities(vdd, vcc, op, ports, bias):
     block, values = probe_seed(vdd, vcc, op, ports, "sense_seed")
     nodeset = seed.nodeset_lines(seed.merge([bias, (block, values)]))
     folder = spice.work_dir()
-    steps = [(0.0, 0.0, 0.0), (TAIL_STEP, 0.0, 0.0), (0.0, GATE_STEP, 0.0), (0.0, 0.0, PROP_STEP)]
+    steps = [(0.0, 0.0, 0.0, 0.0), (TAIL_STEP, 0.0, 0.0, 0.0), (0.0, GATE_STEP, 0.0, 0.0), (0.0, 0.0, PROP_STEP, 0.0),
+             (0.0, 0.0, 0.0, NODE_STEP)]
     for index in range(len(steps)):
         (folder / f"sens{index}.dat").unlink(missing_ok=True)
     text = spice.run(sensing_deck(vdd, vcc, op, ports, nodeset, steps), "sense")
@@ -232,6 +236,7 @@ def sensitivities(vdd, vcc, op, ports, bias):
         f"({(result[1] - f0) / 1e6:+.2f} MHz for {TAIL_STEP * 1e6:.0f} uA a tail), "
         f"{per_volt * 1e-9:.3f} MHz/mV on the load gate ({(result[2] - f0) / 1e6:+.2f} MHz), "
         f"{op['k_prop'] / 1e9:.3f} GHz/V on vprop")
+    op["node_shift"] = result[4] - f0
     return f0, per_amp, per_volt
 
 
@@ -585,6 +590,11 @@ def main():
     log(f"impulse sensitivity of ap: {rms * 1e-15:.4f} rad/fC rms, {mean * 1e-15:+.5f} rad/fC mean; with "
         f"{capacitance * 1e15:.0f} fF and {amplitude * 1e3:.0f} mV of amplitude, q_max {q_max * 1e15:.1f} fC, "
         f"Gamma_rms {rms * q_max:.3f}, Gamma_dc {mean * q_max:+.4f}")
+    # Check the kicks' mean against a DC current into ap
+    predicted = mean * NODE_STEP / (2 * math.pi)
+    log(f"{NODE_STEP * 1e6:.0f} uA into ap moves the ring by {op['node_shift'] / 1e6:+.2f} MHz; the kicks' mean "
+        f"predicts {predicted / 1e6:+.2f} MHz")
+
     # Compare the ring core with the hand form: six nodes alike, uncorrelated, at the mean node noise
     white = float(np.mean([entry["ap_w"][1]["ring"][0] for entry in noise]))
     hand = float(phasenoise.phase_noise_dbc(rms * q_max, 6 * white, q_max, 1e6))
@@ -614,6 +624,7 @@ def main():
     print(f"isf_rms_rad_per_fc = {rms * 1e-15:.5f}")
     print(f"isf_dc_rad_per_fc = {mean * 1e-15:.6f}")
     print(f"isf_linearity_pct = {isf['linearity'] * 100:.2f}")
+    print(f"isf_dc_check_ratio = {op['node_shift'] / predicted:.3f}")
     print(f"df_dtail_mhz_per_ua = {per_amp * 1e-12:.5f}")
     print(f"df_dgate_mhz_per_mv = {per_volt * 1e-9:.5f}")
     print(f"jitter_ring_ps = {jitter['ring']:.4f}")

@@ -175,7 +175,10 @@ fails when it cannot find the tails or the loads. On that copy it measures:
 The ring's node noise reaches the phase as L(Δf) = Γ_rms²·(i_n²/Δf)/(2·q_max²·Δω²) with Δω = 2πΔf,
 where Γ/q_max is the measured phase step per charge. White noise takes the cycle's mean square of the
 weighted current, and low-frequency noise only its mean (the Γ_dc term). The tails and the load gate
-are mapped through the measured frequency sensitivities, never through Γ. Ring and bias-path noise
+are mapped through the measured frequency sensitivities, never through Γ. A DC current of 20 µA into
+`ap` checks the kicks' mean (`isf_dc_check_ratio`): at typical it moves the ring 1.46 times as far as
+the kicks predict, because the mean is a small residue of two large lobes, but even three times that
+mean moves the ring core's estimate by under 0.1 ps (run in the development folder, not in CI). Ring and bias-path noise
 reach the output through |1 - H|², the in-band sources through their own transfers to the output
 (N²|H|² for the detector's edges), with the loop model of `model/loopmodel.py` at the measured pump
 currents, filter and ring gains. Each run takes under 5 CPU-minutes, so that CI can run all nine.
