@@ -178,7 +178,7 @@ weighted current, and low-frequency noise only its mean (the Γ_dc term). The ta
 are mapped through the measured frequency sensitivities, never through Γ. A DC current of 20 µA into
 `ap` checks the kicks' mean (`isf_dc_check_ratio`): at typical it moves the ring 1.46 times as far as
 the kicks predict, because the mean is a small residue of two large lobes, but even three times that
-mean moves the ring core's estimate by under 0.1 ps (run in the development folder, not in CI). Ring and bias-path noise
+mean moves the ring core's estimate by under 0.1 ps when the typical budget is recomputed with it. Ring and bias-path noise
 reach the output through |1 - H|², the in-band sources through their own transfers to the output
 (N²|H|² for the detector's edges), with the loop model of `model/loopmodel.py` at the measured pump
 currents, filter and ring gains. Each run takes under 5 CPU-minutes, so that CI can run all nine.
