@@ -159,15 +159,16 @@ search at vint = vref (four or five ring points), the preset vint and the gain t
 at vlo, vref and vhi, and the trim from the gain count over 384 reference cycles with the logic's
 rounding (8 + trim = round(630 / count difference)). This static count can differ by one code from the
 model bench's cold start at N = 32 (6 against 5 at typical, 7 against 8 at slow, the same at fast, and
-the same at typical for N = 24 and 28), which moves the estimate by about 0.9 ps. The bench then builds a probe copy of the ring from the netlist by
-connectivity, not by device names: every device whose drain is on a stage's emitter node is a tail, the
-gate net of the load PMOS on `ap` is the load gate, and the ring core, the Gm cell (what conducts to a
-gate on vint or vprop), the replica (what drives the load gate) and the bias are sorted the same way. It
-fails when it cannot find the tails or the loads. On that copy it measures:
+the same at typical for N = 24 and 28), which moves the estimate by about 0.9 ps. The bench then builds
+a probe copy of the ring from the netlist by connectivity, not by device names: every device whose
+drain is on a stage's emitter node is a tail, the gate net of the load PMOS on `ap` is the load gate,
+and the ring core, the Gm cell (what conducts to a gate on vint or vprop), the replica (what drives the
+load gate) and the bias are sorted the same way. It fails when it cannot find the tails or the loads.
+On that copy it measures:
 
 | Step | How |
 |---|---|
-| Frequency per tail current, per load-gate volt and per vprop volt | Transient pairs at the preset: 30 µA more in each tail, 10 mV on the load gate, 20 mV on vprop |
+| Frequency per tail current, per load-gate volt and per vprop volt | Transient pairs at the preset: 30 µA more in each tail, 10 mV on the load gate, 20 mV on vprop, and 20 µA into `ap` for the check below |
 | Impulse sensitivity of a ring node | One transient of three copies of the ring: one unkicked, one with 20 kicks of 0.5 fC into `ap` and one with 1 fC, at phases spread over a cycle, under trap integration at 200 steps a cycle. Each kick's phase step is read from the edges before the next kick against the unkicked copy; the two kick sizes must agree within 10% |
 | Device noise | `.noise` with the six ring nodes held at 12 points of the cycle: the current into `ap`, and into `ap` less `an`, from the ring core's devices, and the summed tail currents and the load gate of every other device, weighted by the two frequency sensitivities |
 | In-band sources | `.noise` of both pumps' output current with UP and DN on, for the overlap of the phase detector each cycle; 4kTR of the filter resistor; and an edge-jitter estimate of kT/C on 5 fF with a 30 ps edge for 12 stages of the detector and dividers |
@@ -178,10 +179,11 @@ weighted current, and low-frequency noise only its mean (the Γ_dc term). The ta
 are mapped through the measured frequency sensitivities, never through Γ. A DC current of 20 µA into
 `ap` checks the kicks' mean (`isf_dc_check_ratio`): at typical it moves the ring 1.46 times as far as
 the kicks predict, because the mean is a small residue of two large lobes, but even three times that
-mean moves the ring core's estimate by under 0.1 ps when the typical budget is recomputed with it. Ring and bias-path noise
-reach the output through |1 - H|², the in-band sources through their own transfers to the output
-(N²|H|² for the detector's edges), with the loop model of `model/loopmodel.py` at the measured pump
-currents, filter and ring gains. Each run takes under 5 CPU-minutes, so that CI can run all nine.
+mean moves the ring core's estimate by under 0.1 ps when the typical budget is recomputed with it. Ring
+and bias-path noise reach the output through |1 - H|², the in-band sources through their own transfers
+to the output (N²|H|² for the detector's edges), with the loop model of `model/loopmodel.py` at the
+measured pump currents, filter and ring gains. Each run takes under 5 CPU-minutes, so that CI can run
+all nine.
 
 The `pfd_window` bench checks the window flag at zero phase error, at ±50 ps and at ±1 ns. The `div4`
 bench drives div4 through a copy of a ring stage and its tap buffer at 3.2, 3.6 and 8.5 GHz, with the
