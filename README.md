@@ -98,7 +98,8 @@ the bias path, in nearly equal parts from the Gm cell, the replica amplifier wit
 bias generator with the tail mirrors. The bias path is being redesigned for noise.
 
 The figures below come from `signoff sim signoff/pll.toml noise --corner CORNER --at ratio=32` at
-commit 5216cfc on the schematic, one run per corner. The sources add as powers.
+commit 462b6ae on the schematic (`--corner slow,fast,typ -j 2`), one run per corner. The sources add as
+powers.
 
 | Estimate at N = 32 (ps rms) | Typical | Slow | Fast |
 |---|---|---|---|
@@ -110,7 +111,7 @@ commit 5216cfc on the schematic, one run per corner. The sources add as powers.
 | Total, `jitter_ps` | 19.84 | 20.70 | 19.76 |
 | Band and trim picked as the logic would | 5, 6 | 2, 7 | 9, 4 |
 | Free-running phase noise at 1 MHz | -69.0 dBc/Hz | -69.4 dBc/Hz | -68.7 dBc/Hz |
-| CPU time of the run, its own and its ngspice runs | 182 s | 261 s | 194 s |
+| CPU time of the run, its own and its ngspice runs | 177 s | 255 s | 191 s |
 
 At typical the same bench reads 21.5 ps at N = 24 (band 9, trim 5) and 21.1 ps at N = 28 (band 7,
 trim 5), in 150 and 168 CPU-s (`--at ratio=24,28`, commit 325acbb); the split is much as at N = 32.
@@ -177,13 +178,13 @@ The ring's node noise reaches the phase as L(Δf) = Γ_rms²·(i_n²/Δf)/(2·q_
 where Γ/q_max is the measured phase step per charge. White noise takes the cycle's mean square of the
 weighted current, and low-frequency noise only its mean (the Γ_dc term). The tails and the load gate
 are mapped through the measured frequency sensitivities, never through Γ. A DC current of 20 µA into
-`ap` checks the kicks' mean (`isf_dc_check_ratio`): at typical it moves the ring 1.46 times as far as
-the kicks predict, because the mean is a small residue of two large lobes, but even three times that
-mean moves the ring core's estimate by under 0.1 ps when the typical budget is recomputed with it. Ring
-and bias-path noise reach the output through |1 - H|², the in-band sources through their own transfers
-to the output (N²|H|² for the detector's edges), with the loop model of `model/loopmodel.py` at the
-measured pump currents, filter and ring gains. Each run takes under 5 CPU-minutes, so that CI can run
-all nine.
+`ap` checks the kicks' mean (`isf_dc_check_ratio`): it moves the ring 1.46 times as far as the kicks
+predict at typical (1.94 at slow, 1.31 at fast), because the mean is a small residue of two large
+lobes, but even three times that mean moves the ring core's estimate by under 0.1 ps when the typical
+budget is recomputed with it. Ring and bias-path noise reach the output through |1 - H|², the in-band
+sources through their own transfers to the output (N²|H|² for the detector's edges), with the loop
+model of `model/loopmodel.py` at the measured pump currents, filter and ring gains. Each run takes
+under 5 CPU-minutes, so that CI can run all nine.
 
 The `pfd_window` bench checks the window flag at zero phase error, at ±50 ps and at ±1 ns. The `div4`
 bench drives div4 through a copy of a ring stage and its tap buffer at 3.2, 3.6 and 8.5 GHz, with the
