@@ -344,3 +344,15 @@ Healthy loop read as nearly open
   the pulse, so the delay lies between the filter's nodes and the ring's frequency. The fit now leaves
   a first-order lag free beside the gain and the offset, and reads 1.155 of the gain with a 15.3 ns
   lag and 0.47% left (``loop`` bench at typical, schematic).
+
+Noise
+-----
+
+Random jitter estimate of about 20 ps rms
+  The first runs of the ``noise`` bench at N = 32 on the schematic (``signoff sim`` at each corner,
+  commit 5216cfc) estimated 19.8 ps rms at typical, 20.7 ps at slow and 19.8 ps at fast against 8 ps.
+  The ring core gives only 3.1 to 5.0 ps. The rest is frequency noise of the bias path, in nearly equal
+  parts from the Gm cell, the replica amplifier with the load gate, and the bias generator with the
+  tail mirrors, because each 1.5 mA tail is a copy of the Gm's 100 µA master and the load gate moves the
+  ring by 4.2 to 6.4 MHz/mV. The bias path is being redesigned for noise, and the jitter row stays open
+  until that design is run through the bench.
