@@ -4,7 +4,7 @@ PYTHON ?= python3
 SETUP := build/setup.stamp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test unit signoff loop ring model whole_loop crossings behavioural swaps clean
+.PHONY: all setup test unit signoff loop ring model whole_loop crossings kit ringstart behavioural swaps clean
 
 all: test
 
@@ -54,6 +54,22 @@ crossings: $(SETUP)
 	  echo "make: $$bench at $$corner"; \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner; \
 	done; done
+
+# Lone kit devices of the open kit rows at every corner and crossing
+KIT_CORNERS := typ slow fast $(CROSSINGS)
+KIT_BENCHES := kit_hbt_ramp kit_hbt_selfheat kit_hbt_diode_op kit_rppd_op
+kit: $(SETUP)
+	@set -e; for corner in $(KIT_CORNERS); do for bench in $(KIT_BENCHES); do \
+	  echo "make: $$bench at $$corner"; \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --out build/signoff/kit; \
+	done; done
+
+# Combined ring deck powered up under trap at every crossing
+ringstart: $(SETUP)
+	@set -e; for corner in $(CROSSINGS); do \
+	  echo "make: ringstart at $$corner"; \
+	  signoff sim benches/crossings.toml ringstart --corner $$corner --out build/signoff/ringstart_$$corner; \
+	done
 
 # Behavioural loop, then with the phase detector and the pumps on transistors
 behavioural: $(SETUP)
