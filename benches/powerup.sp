@@ -51,9 +51,9 @@ XDout out_ref out_ref 0 0 sg13_lv_nmos w=12u l=0.3u ng=2
 + ad=2.04p as=4.08p pd=12.68u ps=25.36u
 XGout 0 out_ref 0 0 sg13_lv_nmos w=390u l=0.3u ng=65
 
-* Gear integration and a tight reltol, because trap leaves the measured capacitor currents
-* ringing and both trap and the default reltol stop at an npn13G2 of the bias with 'timestep
-* too small' at a smooth point of some ramps
+* Gear integration, because trap leaves the measured mirror currents ringing after a 100 ns ramp
+* (15 us of apparent settling at fast with vdd 2 us late), and a tight reltol, because the default
+* stopped a 1 us ramp at ff with wcs passives at an npn13G2 of the bias
 .tran 2n {stop} 0 20n uic
 .option method=gear reltol=1e-4
 

@@ -32,7 +32,9 @@ Xout tap_outp tap_outn gate_en outp outn iref_out vcc vdd 0 outbuf
 Cfabp outp 0 100f
 Cfabn outn 0 100f
 
-* Trap with the kit's defaults and no aid, because silicon starts from 0 V through this ramp
+* Trap with the kit's defaults and no aid, because silicon starts from 0 V through this ramp.
+* The 10 ps maximum step is the bench's own: with 50 ps, trap stops near 160 ns at typical, when
+* the div4 starts to oscillate by itself on its still balanced input, before the ring runs.
 .tran 10p {stop} 0 10p uic
 .options method=trap
 

@@ -321,3 +321,13 @@ Window bench with one reference driver
   moved the apparent window threshold by several tenths of a nanosecond. Every detector of the window
   bench now has its own drivers, and the bench's supply ramps from 0 V, because with five detectors
   the operating point failed at slow-cold.
+
+Ring start-up under trap stopped near 160 ns
+  The bias, ring, div4 and outbuf together, ramped from 0 V in 100 ns under trap with a 50 ps maximum
+  step, stopped at 159 ns at typical with 'timestep too small' at ``xbias.xq1``. In the last
+  nanosecond the div4's latches swung from step to step with a growing amplitude, because the divider
+  oscillates by itself while the ring has not started and its input is balanced. A test path of about
+  6 µA from ``esw`` to vss moved the stop to 161.7 ns only. With a 10 ps maximum step the deck runs to
+  400 ns at typical, slow, fast and five crossings. At ff, -40 °C with wcs passives the free-running
+  divider reaches about 17 GHz and the 10 ps deck stops at 175 ns, while a 5 ps step completes
+  (``ringstart``, crossings).

@@ -59,6 +59,11 @@ N = 24, 28 and 32.
 | div4 ratio at 3.2 GHz and 8.5 GHz | 3.99 to 4.01 | 4.000 / 3.999 | 3.999 / 3.998 | 4.000 / 4.000 | div4, schematic |
 | div678 ratio at ratio 0 / 1 / 2 | N/4 ± 0.01 | 6.001 / 7.001 / 7.998 | 6.001 / 7.004 / 7.999 | 6.002 / 7.001 / 7.999 | div4, schematic |
 | Bias settled after a supply ramp, worst of nine ramps | ≤ 2 µs | 0.38 µs | 0.46 µs | 0.31 µs | powerup, schematic |
+| Ring start-up under trap from 0 V supplies, band 0 at vint 0.25 V: end reached, ring at 400 ns | 400 ns, running | 400 ns, 4.378 GHz | 400 ns, 3.430 GHz | 400 ns, 5.725 GHz | ringstart, schematic |
+| CPU time of the ring start-up deck | | 179 s | 152 s | 318 s | ringstart |
+| Ring tail gain at vint 0.25 / 0.55 V over its gain at vref | 0.7 to 1.3 | 0.976 / 0.976 | 0.965 / 0.975 | 0.981 / 0.977 | gm_sweep, schematic |
+| Ring tail gain at vprop 0.25 / 0.55 V over its gain at vref | 0.7 to 1.3 | 0.976 / 0.976 | 0.965 / 0.975 | 0.992 / 0.979 | gm_sweep, schematic |
+| Pump currents from 0.25 to 0.55 V, largest deviation from 0.4 V, code 16 | ≤ 10% | 0.127% | 0.130% | 0.134% | pump_sweep, schematic |
 | Logic bench failures / cases, reset test unknown outputs | 0 / ≥ 8, 0 | 0 / 26, 0 | | | logic, model (no corners) |
 
 The `loop` bench runs at N = 32 with the pump trim at its reset code 8. A whole-transistor run long
@@ -137,9 +142,13 @@ resistor drawn at half its length (caught by the `bandwidth` row), the /8 select
 the wrong register output (caught by `div678_top`), and a lock detector that accepts a check count
 within 8 of 2N (caught by the logic bench).
 
-Every npn13G2 instance carries `selft=0`, because the kit's self-heating node returns NaN at the
-operating point and the combined blocks then fail to converge. Self-heating is not simulated, and the
-item stays in `signoff/pending` as a problem of the kit, with three more kit rows found at the corners.
+Every npn13G2 instance carries `selft=0`. A lone npn13G2 with self-heating solves at every corner and
+crossing and rises 10 to 12 K at the ring's 1.5 mA, but with self-heating on every instance the plain
+operating point of the bias, ring, div4 and outbuf together meets NaN in the model's temperature limit
+and fails at typical and slow-cold. Self-heating is not simulated, and the item stays in
+`signoff/pending` as the combined deck's (`ring_self_heating`). The decks in `benches/kit/` hold each
+kit device of the open convergence rows alone with ideal sources, and `make kit` runs them at every
+corner and crossing.
 
 ## Getting started
 
@@ -177,9 +186,14 @@ its top at 7 GHz instead of 8.5 GHz, because the ring's band 0 reaches only 3.97
 | `ring` | met at five crossings (3.968 GHz at slow-cold, 4.839 GHz at ss with bcs passives, 2.092 GHz lowest at fast-hot); at ff with wcs passives band 0 at vint 0.25 V does not reach its operating point |
 | `powerup` | every ramp settles within 0.47 µs; vref 0.397 to 0.406 V |
 | `pumpbias` | K = 7.99 to 8.02, bleed 31 to 46 nA; at slow-cold the pump's reference stack needs 0.757 V |
+| `ringstart` | runs to 400 ns under trap at five crossings (ring 3.385 GHz at slow-cold to 5.143 GHz at fast-hot); at ff with wcs passives the 10 ps step stops at 175 ns and a 5 ps step completes (4.551 GHz) |
+| `gm_sweep` | tail gain at either end 0.944 (fast-hot, vint 0.25 V) to 0.986 of its gain at vref; at slow-cold 0.962 to 0.979, with 352 mV left across the Gm's current sources |
+| `pump_sweep` | every current within 0.30% of its value at 0.4 V; at slow-cold within 0.10%, with 157 mV left across the replica amplifier's tail |
+| `kit_*` | the lone npn13G2 and rppd decks of `benches/kit/` run clean at every crossing and at typical, slow and fast |
 
 The filter and the output buffer have no short bench of their own yet, and the whole PLL through a
-100 ns ramp (`powerup_pll`) completes at slow and fast but stops at typical in the kit's npn13G2 model.
+100 ns ramp (`powerup_pll`) completes at slow and fast but stops at typical at an npn13G2, which runs
+the same ramp clean alone.
 
 ## Sign-off
 
