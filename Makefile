@@ -66,10 +66,12 @@ kit: $(SETUP)
 
 # Combined ring deck powered up under trap at every crossing
 ringstart: $(SETUP)
-	@set -e; for corner in $(CROSSINGS); do \
+	@failed=""; for corner in $(CROSSINGS); do \
 	  echo "make: ringstart at $$corner"; \
-	  signoff sim benches/crossings.toml ringstart --corner $$corner --out build/signoff/ringstart_$$corner; \
-	done
+	  signoff sim benches/crossings.toml ringstart --corner $$corner --out build/signoff/ringstart_$$corner \
+	    || failed="$$failed $$corner"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "make: ringstart failed at$$failed"; exit 1; fi
 
 # Behavioural loop, then with the phase detector and the pumps on transistors
 behavioural: $(SETUP)

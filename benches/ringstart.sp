@@ -44,7 +44,7 @@ run
 
 * preset failing values, kept if a measurement fails
 let ring_ghz = 0
-let tap_swing_v = 0
+let swing = 0
 let ring_cycles_t = 1
 let t_start = 1
 
@@ -56,7 +56,8 @@ let ringstart_end_ns = t_end * 1e9
 * ring over the last 5 ns, and its first swing above 0.1 V
 let tap = v(tap_divp) - v(tap_divn)
 let t_from = t_end - 5e-9
-meas tran tap_swing_v pp tap from=$&t_from to=$&t_end
+meas tran swing pp tap from=$&t_from to=$&t_end
+let tap_swing_v = swing
 meas tran ring_cycles_t trig tap val=0 td=$&t_from rise=1 targ tap val=0 td=$&t_from rise=6
 let ring_ghz = 5 / ring_cycles_t / 1e9
 meas tran t_start when tap=0.1 rise=1
