@@ -145,8 +145,9 @@ within 8 of 2N (caught by the logic bench).
 Every npn13G2 instance carries `selft=0`. A lone npn13G2 with self-heating solves at every corner and
 crossing and rises 10 to 12 K at the ring's 1.5 mA, but with self-heating on every instance the plain
 operating point of the bias, ring, div4 and outbuf together meets NaN in the model's temperature limit
-and fails at typical and slow-cold. Self-heating is not simulated, and the item stays in
-`signoff/pending` as the combined deck's (`ring_self_heating`). The decks in `benches/kit/` hold each
+and fails at typical and slow-cold, while a power-up of the same deck under trap completes there
+with the ring within 0.5% of its frequency without self-heating. Self-heating is not simulated, and
+the item stays in `signoff/pending` as the combined deck's (`ring_self_heating`). The decks in `benches/kit/` hold each
 kit device of the open convergence rows alone with ideal sources, and `make kit` runs them at every
 corner and crossing.
 
