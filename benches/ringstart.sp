@@ -33,10 +33,10 @@ Cfabp outp 0 100f
 Cfabn outn 0 100f
 
 * Trap with the kit's defaults and no aid, because silicon starts from 0 V through this ramp.
-* The 10 ps maximum step is the bench's own: with 50 ps, trap stops near 160 ns at typical, when
-* the div4 starts to oscillate by itself on its still balanced input, before the ring runs. At ff,
-* -40 C with wcs passives the divider runs near 17 GHz, and only a 5 ps step gets through there.
-.tran 10p {stop} 0 10p uic
+* The 7 ps maximum step is the bench's own. Before the ring runs, the div4 oscillates by itself on
+* its balanced input, near 17 GHz at ff, -40 C with wcs passives, where a 10 ps step stops at
+* 175 ns. With 50 ps trap stops near 160 ns already at typical.
+.tran 7p {stop} 0 7p uic
 .options method=trap
 
 .control

@@ -229,8 +229,9 @@ found while the loop was taken to its corners.
      - blocks corners
      - The bias powers up in every ramp at every corner and crossing and in 20 mismatch samples, with
        86 to 90° of phase margin in its core loop. A lone npn13G2 runs the same ramp under trap at
-       every corner, so the stops belong to the combined decks (``powerup_trap`` and ``ringstart`` in
-       ``signoff/pending``). The bias ramps keep gear with reltol 1e-4 for settled mirror currents.
+       every corner, so the stops belong to the combined decks (``powerup_trap`` in ``signoff/pending``).
+       The ``ringstart`` bench powers the bias and ring up under trap at every corner. The bias ramps
+       keep gear with reltol 1e-4 for settled mirror currents.
        Benches seed the combined operating point with node sets from block operating points made in the
        same run (``benches/pllbench/seed.py``).
      - ``powerup`` rows at every corner; ``powerup`` and ``powerup_pll`` in the crossings; every bench

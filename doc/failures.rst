@@ -327,7 +327,6 @@ Ring start-up under trap stopped near 160 ns
   step, stopped at 159 ns at typical with 'timestep too small' at ``xbias.xq1``. In the last
   nanosecond the div4's latches swung from step to step with a growing amplitude, because the divider
   oscillates by itself while the ring has not started and its input is balanced. A test path of about
-  6 µA from ``esw`` to vss moved the stop to 161.7 ns only. With a 10 ps maximum step the deck runs to
-  400 ns at typical, slow, fast and five crossings. At ff, -40 °C with wcs passives the free-running
-  divider reaches about 17 GHz and the 10 ps deck stops at 175 ns, while a 5 ps step completes
-  (``ringstart``, crossings).
+  6 µA from ``esw`` to vss moved the stop to 161.7 ns only. A 10 ps step ran at typical, slow and fast
+  but stopped at 175 ns at ff, -40 °C with wcs passives, where the free-running divider reaches about
+  17 GHz. With a 7 ps step the deck runs to 400 ns at every corner and crossing (``ringstart``).

@@ -59,8 +59,8 @@ N = 24, 28 and 32.
 | div4 ratio at 3.2 GHz and 8.5 GHz | 3.99 to 4.01 | 4.000 / 3.999 | 3.999 / 3.998 | 4.000 / 4.000 | div4, schematic |
 | div678 ratio at ratio 0 / 1 / 2 | N/4 ± 0.01 | 6.001 / 7.001 / 7.998 | 6.001 / 7.004 / 7.999 | 6.002 / 7.001 / 7.999 | div4, schematic |
 | Bias settled after a supply ramp, worst of nine ramps | ≤ 2 µs | 0.38 µs | 0.46 µs | 0.31 µs | powerup, schematic |
-| Ring start-up under trap from 0 V supplies, band 0 at vint 0.25 V: end reached, ring at 400 ns | 400 ns, running | 400 ns, 4.378 GHz | 400 ns, 3.430 GHz | 400 ns, 5.725 GHz | ringstart, schematic |
-| CPU time of the ring start-up deck | | 179 s | 152 s | 318 s | ringstart |
+| Ring start-up under trap from 0 V supplies, band 0 at vint 0.25 V: end reached, ring at 400 ns | 400 ns, running | 400 ns, 4.392 GHz | 400 ns, 3.436 GHz | 400 ns, 5.752 GHz | ringstart, schematic |
+| CPU time of the ring start-up deck | | 201 s | 175 s | 265 s | ringstart |
 | Ring tail gain at vint 0.25 / 0.55 V over its gain at vref | 0.7 to 1.3 | 0.976 / 0.976 | 0.965 / 0.975 | 0.981 / 0.977 | gm_sweep, schematic |
 | Ring tail gain at vprop 0.25 / 0.55 V over its gain at vref | 0.7 to 1.3 | 0.976 / 0.976 | 0.965 / 0.975 | 0.992 / 0.979 | gm_sweep, schematic |
 | Pump currents from 0.25 to 0.55 V, largest deviation from 0.4 V, code 16 | ≤ 10% | 0.127% | 0.130% | 0.134% | pump_sweep, schematic |
@@ -187,7 +187,7 @@ its top at 7 GHz instead of 8.5 GHz, because the ring's band 0 reaches only 3.97
 | `ring` | met at five crossings (3.968 GHz at slow-cold, 4.839 GHz at ss with bcs passives, 2.092 GHz lowest at fast-hot); at ff with wcs passives band 0 at vint 0.25 V does not reach its operating point |
 | `powerup` | every ramp settles within 0.47 µs; vref 0.397 to 0.406 V |
 | `pumpbias` | K = 7.99 to 8.02, bleed 31 to 46 nA; at slow-cold the pump's reference stack needs 0.757 V |
-| `ringstart` | runs to 400 ns under trap at five crossings (ring 3.385 GHz at slow-cold to 5.143 GHz at fast-hot); at ff with wcs passives the 10 ps step stops at 175 ns and a 5 ps step completes (4.551 GHz) |
+| `ringstart` | runs to 400 ns under trap at every crossing, ring 3.391 GHz (slow-cold) to 5.165 GHz (fast-hot), 3.0 to 4.6 CPU-minutes |
 | `gm_sweep` | tail gain at either end 0.944 (fast-hot, vint 0.25 V) to 0.986 of its gain at vref; at slow-cold 0.962 to 0.979, with 352 mV left across the Gm's current sources |
 | `pump_sweep` | every current within 0.30% of its value at 0.4 V; at slow-cold within 0.10%, with 157 mV left across the replica amplifier's tail |
 | `kit_*` | the lone npn13G2 and rppd decks of `benches/kit/` run clean at every crossing and at typical, slow and fast |
