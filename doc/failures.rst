@@ -322,6 +322,18 @@ Window bench with one reference driver
   bench now has its own drivers, and the bench's supply ramps from 0 V, because with five detectors
   the operating point failed at slow-cold.
 
+Start-up
+--------
+
+Ring start-up under trap stopped near 160 ns
+  The bias, ring, div4 and outbuf together, ramped from 0 V in 100 ns under trap with a 50 ps maximum
+  step, stopped at 159 ns at typical with 'timestep too small' at ``xbias.xq1``. In the last
+  nanosecond the div4's latches swung from step to step with a growing amplitude, because the divider
+  oscillates by itself while the ring has not started and its input is balanced. A test path of about
+  6 µA from ``esw`` to vss moved the stop to 161.7 ns only. A 10 ps step ran at typical, slow and fast
+  but stopped at 175 ns at ff, -40 °C with wcs passives, where the free-running divider reaches about
+  17 GHz. With a 7 ps step the deck runs to 400 ns at every corner and crossing (``ringstart``).
+
 Ten-cycle check
 ---------------
 
