@@ -345,3 +345,77 @@ changed plan, which gave the band table, the units, the wire estimate and the ri
        vint = vref (row ``band_order``) and that tuning rises with vint (row ``tuning_monotonic``).
        At typical the steps run from 4.0% to 8.7%.
      - ``ring`` bench rows ``band_order`` and ``tuning_monotonic``.
+
+Review of the control half and the corners
+------------------------------------------
+
+The logic, the real-number models and the three-corner loop were read against the specification
+and the plan, with scenarios on the real-number model and the logic at the nominal parameters and
+the open kit rows tried on the smallest decks that isolate them. Rows R23 to R26 and R30 to R32
+concern the logic and the output buffer under faults and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The ten-cycle run on the whole transistor loop checked only the signs of its correction and a
+       last error below the first. With the ring's proportional input tied to vref the errors went
+       from 86.5 to 84.2 ps at typical, and the check passed.
+     - figure untrue
+     - The ten errors are fitted to a cycle-by-cycle charge model built from the measured pumps,
+       filter and ring gains, started from the measured first error and free-run frequency, with the
+       loop gain, a ring lag and a frequency offset free. The fitted gain must lie within 0.65 to 1.5
+       of the model's (``check_ok``). The healthy typical loop reads 1.155, the planted tie 0.052.
+     - ``loop_check`` at every corner; ``tests/test_tencycle.py``; the planted fault
+       ``pll_open_proportional``, run at release.
+   * - R23
+     - A reset while locked clears the gate and the bias in the same event, and the stale open gate
+       passes runt pulses when the ring restarts.
+     - fabric fault (runt)
+     - Open.
+     - ``gate_bench`` and ``pll:spec:clock_gate`` in ``signoff/pending``.
+   * - R24
+     - A reference runt is taken as an edge, and the proportional pump runs the output up to 3.6%
+       fast with the gate open.
+     - fabric fault (fast clock)
+     - Open.
+     - ``logic_faults`` in ``signoff/pending``.
+   * - R25
+     - With a 50 or 200 MHz reference the logic declares lock at N times that reference.
+     - fabric fault (false lock)
+     - Open.
+     - ``logic_faults`` in ``signoff/pending``.
+   * - R26
+     - Ratio codes 2 and 3 are compared raw, and two missing reference edges cause a full band search.
+     - availability
+     - Open.
+     - ``logic_faults`` in ``signoff/pending``.
+   * - R27
+     - The combined ring deck (bias, ring, div4 and outbuf, band 0, vint 0.25 V, 100 ns ramp) stopped
+       under trap at 159 ns at typical, and four open rows blamed the kit. Each kit device alone runs
+       clean at every corner and crossing. The stop came from the div4, which oscillates by itself
+       while the ring has not started and its input is balanced. A DC path at ``esw`` moved the stop
+       by 2 ns only, and a 7 ps step removed it at every corner and crossing.
+     - figure untrue
+     - The ``ringstart`` bench runs the combined deck under trap with a 7 ps step, named in the deck
+       as the bench's own choice. ``esw`` has a 2.7 Mohm path to vss. The kit rows are restated as
+       what the combined decks show.
+     - ``ringstart`` at every corner; ``make kit`` for the lone devices at every corner and
+       crossing.
+   * - R28
+     - By hand at ss, -40 °C, vcc 1.425 V, the Gm's inputs and the pump's replica amplifier were
+       estimated near the end of their headroom at the ends of the vint window, and the ring bench
+       reads only three vint points.
+     - margin
+     - DC sweeps over 0.25 to 0.55 V. On the first Gm the gain at either end stayed within 0.944 to
+       0.986 of its gain at vref at every crossing, and the pump currents within 0.30% of their value
+       at 0.4 V, so no repair was needed. Rows of the project's own hold the Gm within 0.7 to 1.3 and
+       the pumps within 10%.
+     - ``gm_sweep`` and ``pump_sweep`` at every corner, and at the slow-cold crossing in
+       ``benches/crossings.toml``.
