@@ -4,98 +4,178 @@
 * reference diode and mirrors
 XMD iref iref vss vss sg13_lv_nmos w=10u l=1u ng=2               $ iref diode, long L for flicker
 + ad=2.55p as=2.55p pd=16.02u ps=16.02u
-XMPB pbias iref vss vss sg13_lv_nmos w=2u l=1u ng=1              $ 20 uA sets the PMOS bias
-+ ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMOT otail iref vss vss sg13_lv_nmos w=10u l=1u ng=2             $ 100 uA amplifier tail
-+ ad=2.55p as=2.55p pd=16.02u ps=16.02u
+XMPB pbias iref vss vss sg13_lv_nmos w=10u l=1u ng=5             $ 100 uA, so pbias and its load settle in 0.5 us
++ ad=2.04p as=2.04p pd=14.04u ps=14.04u
+XMOT otail iref vss vss sg13_lv_nmos w=40u l=1u ng=8             $ 400 uA amplifier tail
++ ad=7.65p as=7.65p pd=48.06u ps=48.06u
 XMBD dtail iref vss vss sg13_lv_nmos w=60u l=1u ng=12            $ 600 uA buffer tail
 + ad=11.05p as=11.05p pd=69.42u ps=69.42u
 XMBO otail2 iref vss vss sg13_lv_nmos w=60u l=1u ng=12           $ 600 uA buffer tail
 + ad=11.05p as=11.05p pd=69.42u ps=69.42u
-XMPD pbias pbias vcc vcc sg13_hv_pmos w=40u l=2u ng=4            $ wide, so the Gm sources keep headroom
-+ ad=8.5p as=8.5p pd=51.7u ps=51.7u
+XMPD pbias pbias vcc vcc sg13_hv_pmos w=200u l=2u ng=20          $ wide, so the Gm sources keep headroom
++ ad=35.7p as=35.7p pd=217.1u ps=217.1u
+
+* invert the preset lines for the PMOS bypass switches
+XMIN0 preset0b preset0 vss vss sg13_lv_nmos w=0.5u l=0.13u       $ minimum inverter
++ ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMIP0 preset0b preset0 vdd vdd sg13_lv_pmos w=1u l=0.13u         $ minimum inverter
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMIN1 preset1b preset1 vss vss sg13_lv_nmos w=0.5u l=0.13u       $ minimum inverter
++ ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMIP1 preset1b preset1 vdd vdd sg13_lv_pmos w=1u l=0.13u         $ minimum inverter
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* filtered PMOS bias
+* Two 4 Mohm, 10 pF sections (4 kHz) take the noise of the bias chain and of the bias cell
+* off both master currents. Two parallel switches short each resistor while either preset
+* line is high, so pflt follows pbias through reset and the counts. The capacitors are MIM,
+* because thin-oxide gates leak tens of nA at this size, tens of mV across the resistors.
+XRP1 pbias pflt1 vss rhigh w=0.5u l=1470u                             $ 4 Mohm
+XRP2 pflt1 pflt vss rhigh w=0.5u l=1470u                              $ 4 Mohm
+XCP1 vcc pflt1 cap_cmim w=81u l=81u                                   $ 10 pF to vcc, so the masters keep their supply rejection
+XCP2 vcc pflt cap_cmim w=81u l=81u                                    $ 10 pF to vcc
+XSP1a pbias preset0b pflt1 pbias sg13_lv_pmos w=10u l=0.13u ng=2 $ well on the driven side
++ ad=2.55p as=2.55p pd=16.02u ps=16.02u
+XSP1b pbias preset1b pflt1 pbias sg13_lv_pmos w=10u l=0.13u ng=2
++ ad=2.55p as=2.55p pd=16.02u ps=16.02u
+XSP2a pflt1 preset0b pflt pflt1 sg13_lv_pmos w=4u l=0.13u        $ small, little charge onto the output
++ ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XSP2b pflt1 preset1b pflt pflt1 sg13_lv_pmos w=4u l=0.13u
++ ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * Gm input pairs
-* Each side has its own 20 uA source and the rppd between the sources sets Gm, so the
+* Each side has its own 100 uA source and the rppd between the sources sets Gm, so the
 * gain follows 1/R like the bias current. The inputs are lv PMOS with the well tied to
 * the source, because an hv PMOS leaves no headroom for its tail at -40 C and 1.425 V.
-XMT1a gs1a pbias vcc vcc sg13_hv_pmos w=40u l=2u ng=4            $ 20 uA, copies the bias diode
-+ ad=8.5p as=8.5p pd=51.7u ps=51.7u
-XMT1b gs1b pbias vcc vcc sg13_hv_pmos w=40u l=2u ng=4
-+ ad=8.5p as=8.5p pd=51.7u ps=51.7u
-XMI1a gsum vref gs1a gs1a sg13_lv_pmos w=16u l=1u ng=4           $ wide for headroom at -40 C, L=1u for flicker
-+ ad=3.4p as=3.4p pd=20.91u ps=20.91u
-XMI1b gdif vint gs1b gs1b sg13_lv_pmos w=16u l=1u ng=4
-+ ad=3.4p as=3.4p pd=20.91u ps=20.91u
-XRS1 gs1a gs1b vss rppd w=0.5u l=29.5u                           $ 15.3 kohm, about 2 GHz/V at 3.2 GHz
-XMT2a gs2a pbias vcc vcc sg13_hv_pmos w=40u l=2u ng=4            $ 20 uA, copies the bias diode
-+ ad=8.5p as=8.5p pd=51.7u ps=51.7u
-XMT2b gs2b pbias vcc vcc sg13_hv_pmos w=40u l=2u ng=4
-+ ad=8.5p as=8.5p pd=51.7u ps=51.7u
-XMI2a gsum vref gs2a gs2a sg13_lv_pmos w=16u l=1u ng=4           $ wide for headroom at -40 C, L=1u for flicker
-+ ad=3.4p as=3.4p pd=20.91u ps=20.91u
-XMI2b gdif vprop gs2b gs2b sg13_lv_pmos w=16u l=1u ng=4
-+ ad=3.4p as=3.4p pd=20.91u ps=20.91u
-XRS2 gs2a gs2b vss rppd w=0.5u l=29.5u                           $ 15.3 kohm, about 2 GHz/V at 3.2 GHz
+* The pairs carry five times the current of a 20 uA, 15.3 kohm pair at a fifth of its
+* resistance, which keeps the ring gain through the 1:3 tuning mirror at a lower
+* input noise.
+XMT1a gs1a pbias vcc vcc sg13_hv_pmos w=200u l=2u ng=20          $ 100 uA, copies the bias diode
++ ad=35.7p as=35.7p pd=217.1u ps=217.1u
+XMT1b gs1b pbias vcc vcc sg13_hv_pmos w=200u l=2u ng=20
++ ad=35.7p as=35.7p pd=217.1u ps=217.1u
+XMI1a gsum vreff gs1a gs1a sg13_lv_pmos w=80u l=1u ng=20         $ wide for headroom at -40 C, L=1u for flicker
++ ad=14.28p as=14.28p pd=91.14u ps=91.14u
+XMI1b gdif vint gs1b gs1b sg13_lv_pmos w=80u l=1u ng=20
++ ad=14.28p as=14.28p pd=91.14u ps=91.14u
+XRS1 gs1a gs1b vss rppd w=2u l=23.6u                                  $ 3.1 kohm, about 1.9 GHz/V at 3.2 GHz
+XMT2a gs2a pbias vcc vcc sg13_hv_pmos w=200u l=2u ng=20          $ 100 uA, copies the bias diode
++ ad=35.7p as=35.7p pd=217.1u ps=217.1u
+XMT2b gs2b pbias vcc vcc sg13_hv_pmos w=200u l=2u ng=20
++ ad=35.7p as=35.7p pd=217.1u ps=217.1u
+XMI2a gsum vref gs2a gs2a sg13_lv_pmos w=80u l=1u ng=20          $ wide for headroom at -40 C, L=1u for flicker
++ ad=14.28p as=14.28p pd=91.14u ps=91.14u
+XMI2b gdif vprop gs2b gs2b sg13_lv_pmos w=80u l=1u ng=20
++ ad=14.28p as=14.28p pd=91.14u ps=91.14u
+XRS2 gs2a gs2b vss rppd w=2u l=23.6u                                  $ 3.1 kohm, about 1.9 GHz/V at 3.2 GHz
 
-* fold the input sides into the master diode
-XMG gdif gdif vss vss sg13_lv_nmos w=4u l=1u ng=1                $ 1:1 fold, L=1u for flicker
-+ ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMGM gsum gdif vss vss sg13_lv_nmos w=4u l=1u ng=1               $ subtracts the input sides
-+ ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMF gsum pbias vcc vcc sg13_hv_pmos w=200u l=2u ng=20            $ I0 = 100 uA, five bias units
-+ ad=35.7p as=35.7p pd=217.14u ps=217.14u
-XMM gsum gsum vss vss sg13_lv_nmos w=10u l=0.5u ng=2             $ master, 1/15 of a ring tail
+* reference filter of the vint pair
+* vref carries the noise of the bias cell's core. vprop carries the same noise through the
+* loop filter's resistor, so only the vint pair sees a filtered vref (4 kHz).
+XRVF vref vreff vss rhigh w=0.5u l=1470u                              $ 4 Mohm
+XCVF vreff vss cap_cmim w=81u l=81u                                   $ 10 pF
+XSVa vref preset0 vreff vss sg13_lv_nmos w=1u l=0.13u            $ bypass while either preset line is high
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSVb vref preset1 vreff vss sg13_lv_nmos w=1u l=0.13u
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* fold the input sides into the tuning master
+XMG gdif gdif vss vss sg13_lv_nmos w=20u l=1u ng=4               $ 1:1 fold, L=1u for flicker
++ ad=4.25p as=4.25p pd=26.7u ps=26.7u
+XMGM gsum gdif vss vss sg13_lv_nmos w=20u l=1u ng=4              $ subtracts the input sides
++ ad=4.25p as=4.25p pd=26.7u ps=26.7u
+XMF gsum pflt vcc vcc sg13_hv_pmos w=300u l=2u ng=30             $ I0 = 150 uA from the filtered bias
++ ad=52.7p as=52.7p pd=320.5u ps=320.5u
+XMM gsum gsum vss vss sg13_lv_nmos w=15u l=0.5u ng=3             $ tuning master, 1/3 of a tuning tail
++ ad=3.4p as=3.4p pd=21.36u ps=21.36u
+
+* fixed master
+* The fixed 70% of every tail mirrors its own 100 uA diode through two 1 Mohm, 20 pF
+* sections (8 kHz). The tails' gate leakage drops about 0.5 mV across the resistors.
+XMFX gfx pflt vcc vcc sg13_hv_pmos w=200u l=2u ng=20             $ 100 uA from the filtered bias
++ ad=35.7p as=35.7p pd=217.1u ps=217.1u
+XMX gfx gfx vss vss sg13_lv_nmos w=10u l=0.5u ng=2               $ fixed master, 1/10.5 of a fixed tail
 + ad=2.55p as=2.55p pd=16.02u ps=16.02u
+XRN1 gfx gflt1 vss rhigh w=0.5u l=368u                                $ 1 Mohm
+XRN2 gflt1 gflt vss rhigh w=0.5u l=368u                               $ 1 Mohm
+XCN1 gflt1 vss cap_cmim w=115u l=115u                                 $ 20 pF
+XCN2 gflt vss cap_cmim w=115u l=115u                                  $ 20 pF
+XSN1a gfx preset0 gflt1 vss sg13_lv_nmos w=10u l=0.13u ng=2      $ bypass while either preset line is high
++ ad=2.55p as=2.55p pd=16.02u ps=16.02u
+XSN1b gfx preset1 gflt1 vss sg13_lv_nmos w=10u l=0.13u ng=2
++ ad=2.55p as=2.55p pd=16.02u ps=16.02u
+XSN2a gflt1 preset0 gflt vss sg13_lv_nmos w=4u l=0.13u           $ small, little charge onto the output
++ ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XSN2b gflt1 preset1 gflt vss sg13_lv_nmos w=4u l=0.13u
++ ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * swing reference
-* Half the swing current is a copy of iref and half a copy of I0 made by the same chain
-* and emitter voltage as the replica tail. The chain's rise with temperature offsets the
-* ring's own fall, which leaves under 3.5% of drift from -40 to 105 C in every band.
+* Half the swing current is a copy of iref and half a copy of the bias chain made with the
+* masters' current density and the replica's emitter voltage. The chain's rise with
+* temperature offsets the ring's own fall, which leaves under 3.5% of drift from -40 to
+* 105 C in every band.
 XMSW vsw iref vss vss sg13_lv_nmos w=5u l=1u ng=1                $ 50 uA from iref
 + ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMF2 gfix pbias vcc vcc sg13_hv_pmos w=100u l=2u ng=10           $ 50 uA, half of XMF
-+ ad=17.85p as=17.85p pd=108.57u ps=108.57u
-XMM2 gfix gfix vss vss sg13_lv_nmos w=5u l=0.5u ng=1             $ half of the master
+XMF2 gfix pbias vcc vcc sg13_hv_pmos w=100u l=2u ng=10           $ 50 uA, half of XMPD
++ ad=18.7p as=18.7p pd=113.7u ps=113.7u
+XMM2 gfix gfix vss vss sg13_lv_nmos w=5u l=0.5u ng=1             $ the masters' density
 + ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XMSW2 esw gfix vss vss sg13_lv_nmos w=5u l=0.5u ng=1             $ 50 uA from the chain
 + ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XQSW vsw vcc esw vss npn13G2 Nx=1 selft=0                        $ holds esw at the replica emitter voltage
-XRSW vcc vsw vss rppd w=2u l=27u                                 $ 3.5 kohm, 350 mV swing at 100 uA
+XQSW vsw vcc esw vss npn13G2 Nx=1 selft=0                             $ holds esw at the replica emitter voltage
+XRSE esw vss vss rhigh w=0.5u l=1000u                                 $ 2.7 Mohm, a DC path while XMSW2 is still off at start-up
+XRSW vcc vsw vss rppd w=2u l=27u                                      $ 3.5 kohm, 350 mV swing at 100 uA
+
+* swing reference filter
+* 2 Mohm and 8 pF (10 kHz) to vcc, so the reference still follows vcc. Bypassed like the
+* bias filters.
+XRWF vsw vswf vss rhigh w=0.5u l=735u                                 $ 2 Mohm
+XCWF vcc vswf cap_cmim w=73u l=73u                                    $ 8 pF
+XSWa vsw preset0b vswf vsw sg13_lv_pmos w=1u l=0.13u             $ 1 um, 0.15 mV of charge when it opens
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSWb vsw preset1b vswf vsw sg13_lv_pmos w=1u l=0.13u
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * replica half stage
-XMRT erep gsum vss vss sg13_lv_nmos w=25u l=0.5u ng=5            $ 1/6 of a ring tail
-+ ad=5.1p as=5.1p pd=32.04u ps=32.04u
-XQR crep vcc erep vss npn13G2 Nx=1 selft=0                               $ the on side of a stage
-XMRL crep pgate vcc vcc sg13_hv_pmos w=14u l=0.45u ng=1          $ one finger of a ring load
-+ ad=4.76p as=4.76p pd=28.68u ps=28.68u
-XRRL vcc crep vss rppd w=2u l=18u                                $ six fixed loads in series
+* A third of a stage, twice the first replica, halves its own noise at pgate.
+XMRF erep gflt vss vss sg13_lv_nmos w=35u l=0.5u ng=7            $ 1/3 of a fixed tail
++ ad=6.8p as=6.8p pd=42.72u ps=42.72u
+XMRT erep gsum vss vss sg13_lv_nmos w=15u l=0.5u ng=3            $ 1/3 of a tuning tail
++ ad=3.4p as=3.4p pd=21.36u ps=21.36u
+XQR crep vcc erep vss npn13G2 Nx=1 selft=0                            $ the on side of a stage
+XMRL crep pgate vcc vcc sg13_hv_pmos w=28u l=0.45u ng=2          $ two fingers of a ring load
++ ad=7.14p as=7.14p pd=43.02u ps=43.02u
+XRRL vcc crep vss rppd w=4u l=18u                                     $ three fixed loads in series
 
 * replica amplifier
 * A current-mirror OTA lets the load gate swing down to 0.2 V. Its outputs carry twice
-* the pair current, so the load gates (the dominant pole) settle the loop at 50 MHz.
-XMA1 oa1 vsw otail vss sg13_lv_nmos w=4u l=0.5u ng=1             $ 50 uA a side
-+ ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMA2 oa2 crep otail vss sg13_lv_nmos w=4u l=0.5u ng=1
-+ ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMA3 oa1 oa1 vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2              $ wide for the weak hv PMOS
-+ ad=5.1p as=5.1p pd=31.02u ps=31.02u
-XMA4 oa2 oa2 vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2
-+ ad=5.1p as=5.1p pd=31.02u ps=31.02u
-XMA5 oa3 oa1 vcc vcc sg13_hv_pmos w=40u l=0.5u ng=4              $ 2:1 for loop speed
-+ ad=8.5p as=8.5p pd=51.7u ps=51.7u
-XMA6 pgate oa2 vcc vcc sg13_hv_pmos w=40u l=0.5u ng=4
-+ ad=8.5p as=8.5p pd=51.7u ps=51.7u
-XMA7 oa3 oa3 vss vss sg13_lv_nmos w=8u l=1u ng=2                 $ 100 uA
-+ ad=2.04p as=2.04p pd=13.02u ps=13.02u
-XMA8 pgate oa3 vss vss sg13_lv_nmos w=8u l=1u ng=2
-+ ad=2.04p as=2.04p pd=13.02u ps=13.02u
+* the pair current, so the load gates (the dominant pole) settle the loop in about 3 ns.
+* Its devices and current are four times those of the first amplifier, for a quarter of
+* its noise power at pgate.
+XMA1 oa1 vswf otail vss sg13_lv_nmos w=16u l=0.5u ng=4           $ 200 uA a side
++ ad=3.4p as=3.4p pd=21.7u ps=21.7u
+XMA2 oa2 crep otail vss sg13_lv_nmos w=16u l=0.5u ng=4
++ ad=3.4p as=3.4p pd=21.7u ps=21.7u
+XMA3 oa1 oa1 vcc vcc sg13_hv_pmos w=80u l=0.5u ng=8              $ wide for the weak hv PMOS
++ ad=15.3p as=15.3p pd=93.06u ps=93.06u
+XMA4 oa2 oa2 vcc vcc sg13_hv_pmos w=80u l=0.5u ng=8
++ ad=15.3p as=15.3p pd=93.06u ps=93.06u
+XMA5 oa3 oa1 vcc vcc sg13_hv_pmos w=160u l=0.5u ng=16            $ 2:1 for loop speed
++ ad=28.9p as=28.9p pd=175.8u ps=175.8u
+XMA6 pgate oa2 vcc vcc sg13_hv_pmos w=160u l=0.5u ng=16
++ ad=28.9p as=28.9p pd=175.8u ps=175.8u
+XMA7 oa3 oa3 vss vss sg13_lv_nmos w=32u l=1u ng=8                $ 400 uA
++ ad=6.12p as=6.12p pd=39.06u ps=39.06u
+XMA8 pgate oa3 vss vss sg13_lv_nmos w=32u l=1u ng=8
++ ad=6.12p as=6.12p pd=39.06u ps=39.06u
 
 * ring stage a
 XQap ap cp ea vss npn13G2 Nx=1 selft=0                                   $ Nx=1 is fast enough at 1.5 mA
 XQan an cn ea vss npn13G2 Nx=1 selft=0                                   $ Nx=1 is fast enough at 1.5 mA
-XMTa ea gsum vss vss sg13_lv_nmos w=150u l=0.5u ng=30            $ 1.5 mA, L=0.5u for flicker
-+ ad=26.35p as=26.35p pd=165.54u ps=165.54u
+XMTFa ea gflt vss vss sg13_lv_nmos w=105u l=0.5u ng=21          $ 1.05 mA fixed part, filtered
++ ad=18.7p as=18.7p pd=117.5u ps=117.5u
+XMTTa ea gsum vss vss sg13_lv_nmos w=45u l=0.5u ng=9            $ 450 uA tuning part
++ ad=8.5p as=8.5p pd=53.4u ps=53.4u
 XMLap ap pgate vcc vcc sg13_hv_pmos w=84u l=0.45u ng=6           $ 40% of the load, wide so the gate stays above 0.3 V
 + ad=16.66p as=16.66p pd=100.38u ps=100.38u
 XRLap vcc ap vss rppd w=2u l=3.0u                                $ fixed 60% of the 233 ohm load
@@ -106,8 +186,10 @@ XRLan vcc an vss rppd w=2u l=3.0u                                $ fixed 60% of 
 * ring stage b
 XQbp bp an eb vss npn13G2 Nx=1 selft=0                                   $ Nx=1 is fast enough at 1.5 mA
 XQbn bn ap eb vss npn13G2 Nx=1 selft=0                                   $ Nx=1 is fast enough at 1.5 mA
-XMTb eb gsum vss vss sg13_lv_nmos w=150u l=0.5u ng=30            $ 1.5 mA, L=0.5u for flicker
-+ ad=26.35p as=26.35p pd=165.54u ps=165.54u
+XMTFb eb gflt vss vss sg13_lv_nmos w=105u l=0.5u ng=21          $ 1.05 mA fixed part, filtered
++ ad=18.7p as=18.7p pd=117.5u ps=117.5u
+XMTTb eb gsum vss vss sg13_lv_nmos w=45u l=0.5u ng=9            $ 450 uA tuning part
++ ad=8.5p as=8.5p pd=53.4u ps=53.4u
 XMLbp bp pgate vcc vcc sg13_hv_pmos w=84u l=0.45u ng=6           $ 40% of the load, wide so the gate stays above 0.3 V
 + ad=16.66p as=16.66p pd=100.38u ps=100.38u
 XRLbp vcc bp vss rppd w=2u l=3.0u                                $ fixed 60% of the 233 ohm load
@@ -118,8 +200,10 @@ XRLbn vcc bn vss rppd w=2u l=3.0u                                $ fixed 60% of 
 * ring stage c
 XQcp cp bn ec vss npn13G2 Nx=1 selft=0                                   $ Nx=1 is fast enough at 1.5 mA
 XQcn cn bp ec vss npn13G2 Nx=1 selft=0                                   $ Nx=1 is fast enough at 1.5 mA
-XMTc ec gsum vss vss sg13_lv_nmos w=150u l=0.5u ng=30            $ 1.5 mA, L=0.5u for flicker
-+ ad=26.35p as=26.35p pd=165.54u ps=165.54u
+XMTFc ec gflt vss vss sg13_lv_nmos w=105u l=0.5u ng=21          $ 1.05 mA fixed part, filtered
++ ad=18.7p as=18.7p pd=117.5u ps=117.5u
+XMTTc ec gsum vss vss sg13_lv_nmos w=45u l=0.5u ng=9            $ 450 uA tuning part
++ ad=8.5p as=8.5p pd=53.4u ps=53.4u
 XMLcp cp pgate vcc vcc sg13_hv_pmos w=84u l=0.45u ng=6           $ 40% of the load, wide so the gate stays above 0.3 V
 + ad=16.66p as=16.66p pd=100.38u ps=100.38u
 XRLcp vcc cp vss rppd w=2u l=3.0u                                $ fixed 60% of the 233 ohm load

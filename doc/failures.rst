@@ -321,3 +321,44 @@ Window bench with one reference driver
   moved the apparent window threshold by several tenths of a nanosecond. Every detector of the window
   bench now has its own drivers, and the bench's supply ramps from 0 V, because with five detectors
   the operating point failed at slow-cold.
+
+Ring bias noise
+---------------
+
+The figures in this section are a jitter proxy from ``.noise`` at the ring's operating point at
+typical (band-independent, vint 0.4 V), weighted by the ring's measured sensitivities and a
+fourth-order high-pass at 1.5 MHz, integrated from 10 kHz to 50 MHz. They are estimates of the bias
+path's share only and are not the jitter bench's figure.
+
+Every tail followed the whole bias path
+  Each 1.5 mA tail was a 15-times copy of one 100 µA master fed by the pbias chain, and the replica
+  amplifier's output went straight to the load gates, so the bias path gave a proxy of 24.9 ps. The
+  tails are now split into a fixed 70% from a filtered master and a 30% tuning part from a 1:3 mirror,
+  the Gm carries five times the current at a fifth of the resistance, the swing reference and the
+  vint pair's vref are filtered, and the replica and its amplifier are larger. The proxy is 6.9 ps
+  and the ring bench gives 3.935 GHz at the top of band 0 at slow and 2.187 GHz at the bottom of band
+  15 at fast.
+
+Thin-oxide filter capacitors leaked
+  The first filters used lv MOS capacitors of about 20 pF. Their gate current dropped 106 mV across the
+  PMOS-side resistors and the tail current fell to 40% of its value. The filter capacitors are MIM.
+
+Tail gate leakage across 8 Mohm
+  With two 4 Mohm sections on the tail gate, the gate current of the fixed tails dropped 1.6 mV, about
+  1.4% of frequency between the bypassed and the filtered state. Two 1 Mohm, 20 pF sections keep the
+  noise and drop 0.5 mV.
+
+vref noise through the vint pair
+  After the tail split, the bias cell's core devices still gave 9.5 ps, because the vint pair compares
+  vint with vref. Only the vint pair's reference is filtered, since vprop carries vref's noise through
+  the loop filter's resistor.
+
+Longer amplifier devices raised the noise
+  Replica amplifier devices of four times the area at the same 100 µA (L of 1 to 2 µm) moved the load
+  gate 60 mV and raised the proxy from 10.9 to 16.2 ps. Four times the width and current at the
+  original lengths gives 8.3 ps and a loop that settles in 2.5 ns instead of 11.5 ns.
+
+pbias slowed by the larger Gm
+  The larger Gm sources and the filters loaded pbias with about 32 pF against a 20 µA diode, and the
+  filtered nodes reached 0.5% of their value 1.98 µs after the supplies. A 100 µA pbias chain gives
+  0.67 µs.
