@@ -27,9 +27,10 @@ XMIP1 preset1b preset1 vdd vdd sg13_lv_pmos w=1u l=0.13u         $ minimum inver
 
 * filtered PMOS bias
 * Two 4 Mohm, 10 pF sections (4 kHz) take the noise of the bias chain and of the bias cell
-* off both master currents. Two parallel switches short each resistor while either preset
-* line is high, so pflt follows pbias through reset and the counts. The capacitors are MIM,
-* because thin-oxide gates leak tens of nA at this size, tens of mV across the resistors.
+* off both master currents. Complementary switches, one pair for each preset line, short
+* each resistor while either line is high, so pflt follows pbias through reset and the
+* counts. The capacitors are MIM, because thin-oxide gates leak tens of nA at this size,
+* tens of mV across the resistors.
 XRP1 pbias pflt1 vss rhigh w=0.5u l=1470u                             $ 4 Mohm
 XRP2 pflt1 pflt vss rhigh w=0.5u l=1470u                              $ 4 Mohm
 XCP1 vcc pflt1 cap_cmim w=81u l=81u                                   $ 10 pF to vcc, so the masters keep their supply rejection
@@ -38,9 +39,17 @@ XSP1a pbias preset0b pflt1 pbias sg13_lv_pmos w=10u l=0.13u ng=2 $ well on the d
 + ad=2.55p as=2.55p pd=16.02u ps=16.02u
 XSP1b pbias preset1b pflt1 pbias sg13_lv_pmos w=10u l=0.13u ng=2
 + ad=2.55p as=2.55p pd=16.02u ps=16.02u
+XSN1c pbias preset0 pflt1 vss sg13_lv_nmos w=10u l=0.13u ng=2     $ pbias is only 0.46 V at slow-cold, too low for the PMOS alone
++ ad=2.55p as=2.55p pd=16.02u ps=16.02u
+XSN1d pbias preset1 pflt1 vss sg13_lv_nmos w=10u l=0.13u ng=2
++ ad=2.55p as=2.55p pd=16.02u ps=16.02u
 XSP2a pflt1 preset0b pflt pflt1 sg13_lv_pmos w=4u l=0.13u        $ small, little charge onto the output
 + ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XSP2b pflt1 preset1b pflt pflt1 sg13_lv_pmos w=4u l=0.13u
++ ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XSN2c pflt1 preset0 pflt vss sg13_lv_nmos w=4u l=0.13u
++ ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XSN2d pflt1 preset1 pflt vss sg13_lv_nmos w=4u l=0.13u
 + ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * Gm input pairs
