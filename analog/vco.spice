@@ -6,8 +6,8 @@ XMD iref iref vss vss sg13_lv_nmos w=10u l=1u ng=2               $ iref diode, l
 + ad=2.55p as=2.55p pd=16.02u ps=16.02u
 XMPB pbias iref vss vss sg13_lv_nmos w=10u l=1u ng=5             $ 100 uA, so pbias and its load settle in 0.5 us
 + ad=2.04p as=2.04p pd=14.04u ps=14.04u
-XMOT otail iref vss vss sg13_lv_nmos w=40u l=1u ng=8             $ 400 uA amplifier tail
-+ ad=7.65p as=7.65p pd=48.06u ps=48.06u
+XMOT otail iref vss vss sg13_lv_nmos w=80u l=1u ng=16             $ 800 uA amplifier tail
++ ad=14.45p as=14.45p pd=90.78u ps=90.78u
 XMBD dtail iref vss vss sg13_lv_nmos w=60u l=1u ng=12            $ 600 uA buffer tail
 + ad=11.05p as=11.05p pd=69.42u ps=69.42u
 XMBO otail2 iref vss vss sg13_lv_nmos w=60u l=1u ng=12           $ 600 uA buffer tail
@@ -26,15 +26,15 @@ XMIP1 preset1b preset1 vdd vdd sg13_lv_pmos w=1u l=0.13u         $ minimum inver
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * filtered PMOS bias
-* Two 4 Mohm, 10 pF sections (4 kHz) take the noise of the bias chain and of the bias cell
+* Two 1 Mohm, 20 pF sections (8 kHz) take the noise of the bias chain and of the bias cell
 * off both master currents. Complementary switches, one pair for each preset line, short
 * each resistor while either line is high, so pflt follows pbias through reset and the
 * counts. The capacitors are MIM, because thin-oxide gates leak tens of nA at this size,
 * tens of mV across the resistors.
-XRP1 pbias pflt1 vss rhigh w=0.5u l=1470u                             $ 4 Mohm
-XRP2 pflt1 pflt vss rhigh w=0.5u l=1470u                              $ 4 Mohm
-XCP1 vcc pflt1 cap_cmim w=81u l=81u                                   $ 10 pF to vcc, so the masters keep their supply rejection
-XCP2 vcc pflt cap_cmim w=81u l=81u                                    $ 10 pF to vcc
+XRP1 pbias pflt1 vss rhigh w=0.5u l=368u                              $ 1 Mohm, low enough that a 1 Gohm shunt moves pflt 1.2 mV
+XRP2 pflt1 pflt vss rhigh w=0.5u l=368u                               $ 1 Mohm
+XCP1 vcc pflt1 cap_cmim w=115u l=115u                                 $ 20 pF to vcc, so the masters keep their supply rejection
+XCP2 vcc pflt cap_cmim w=115u l=115u                                  $ 20 pF to vcc
 XSP1a pbias preset0b pflt1 pbias sg13_lv_pmos w=10u l=0.13u ng=2 $ well on the driven side
 + ad=2.55p as=2.55p pd=16.02u ps=16.02u
 XSP1b pbias preset1b pflt1 pbias sg13_lv_pmos w=10u l=0.13u ng=2
@@ -80,19 +80,19 @@ XRS2 gs2a gs2b vss rppd w=2u l=23.6u                                  $ 3.1 kohm
 
 * reference filter of the vint pair
 * vref carries the noise of the bias cell's core. vprop carries the same noise through the
-* loop filter's resistor, so only the vint pair sees a filtered vref (4 kHz).
-XRVF vref vreff vss rhigh w=0.5u l=1470u                              $ 4 Mohm
-XCVF vreff vss cap_cmim w=81u l=81u                                   $ 10 pF
-XSVa vref preset0 vreff vss sg13_lv_nmos w=1u l=0.13u            $ bypass while either preset line is high
-+ ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XSVb vref preset1 vreff vss sg13_lv_nmos w=1u l=0.13u
-+ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* loop filter's resistor, so only the vint pair sees a filtered vref (8 kHz).
+XRVF vref vreff vss rhigh w=0.5u l=368u                               $ 1 Mohm
+XCVF vreff vss cap_cmim w=115u l=115u                                 $ 20 pF
+XSVa vref preset0 vreff vss sg13_lv_nmos w=2u l=0.13u            $ bypass while either preset line is high
++ ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XSVb vref preset1 vreff vss sg13_lv_nmos w=2u l=0.13u
++ ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * fold the input sides into the tuning master
-XMG gdif gdif vss vss sg13_lv_nmos w=20u l=1u ng=4               $ 1:1 fold, L=1u for flicker
-+ ad=4.25p as=4.25p pd=26.7u ps=26.7u
-XMGM gsum gdif vss vss sg13_lv_nmos w=20u l=1u ng=4              $ subtracts the input sides
-+ ad=4.25p as=4.25p pd=26.7u ps=26.7u
+XMG gdif gdif vss vss sg13_lv_nmos w=40u l=2u ng=8               $ 1:1 fold, L=2u for flicker
++ ad=7.65p as=7.65p pd=48.06u ps=48.06u
+XMGM gsum gdif vss vss sg13_lv_nmos w=40u l=2u ng=8              $ subtracts the input sides
++ ad=7.65p as=7.65p pd=48.06u ps=48.06u
 XMF gsum pflt vcc vcc sg13_hv_pmos w=300u l=2u ng=30             $ I0 = 150 uA from the filtered bias
 + ad=52.7p as=52.7p pd=320.5u ps=320.5u
 XMM gsum gsum vss vss sg13_lv_nmos w=15u l=0.5u ng=3             $ tuning master, 1/3 of a tuning tail
@@ -136,47 +136,48 @@ XRSE esw vss vss rhigh w=0.5u l=1000u                                 $ 2.7 Mohm
 XRSW vcc vsw vss rppd w=2u l=27u                                      $ 3.5 kohm, 350 mV swing at 100 uA
 
 * swing reference filter
-* 2 Mohm and 8 pF (10 kHz) to vcc, so the reference still follows vcc. Bypassed like the
-* bias filters.
-XRWF vsw vswf vss rhigh w=0.5u l=735u                                 $ 2 Mohm
-XCWF vcc vswf cap_cmim w=73u l=73u                                    $ 8 pF
+* 1 Mohm and 11.3 pF (14 kHz) to vcc, so the reference still follows vcc. Bypassed like
+* the bias filters.
+XRWF vsw vswf vss rhigh w=0.5u l=368u                                 $ 1 Mohm
+XCWF vcc vswf cap_cmim w=86.3u l=86.3u                                $ 11.3 pF
 XSWa vsw preset0b vswf vsw sg13_lv_pmos w=1u l=0.13u             $ 1 um, 0.15 mV of charge when it opens
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XSWb vsw preset1b vswf vsw sg13_lv_pmos w=1u l=0.13u
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * replica half stage
-* A third of a stage, twice the first replica, halves its own noise at pgate.
-XMRF erep gflt vss vss sg13_lv_nmos w=35u l=0.5u ng=7            $ 1/3 of a fixed tail
-+ ad=6.8p as=6.8p pd=42.72u ps=42.72u
-XMRT erep gsum vss vss sg13_lv_nmos w=15u l=0.5u ng=3            $ 1/3 of a tuning tail
-+ ad=3.4p as=3.4p pd=21.36u ps=21.36u
+* Two thirds of a stage, four times the first replica, for a quarter of its own noise
+* power at pgate.
+XMRF erep gflt vss vss sg13_lv_nmos w=70u l=0.5u ng=14           $ 2/3 of a fixed tail
++ ad=12.75p as=12.75p pd=80.1u ps=80.1u
+XMRT erep gsum vss vss sg13_lv_nmos w=30u l=0.5u ng=6            $ 2/3 of a tuning tail
++ ad=5.95p as=5.95p pd=37.38u ps=37.38u
 XQR crep vcc erep vss npn13G2 Nx=1 selft=0                            $ the on side of a stage
-XMRL crep pgate vcc vcc sg13_hv_pmos w=28u l=0.45u ng=2          $ two fingers of a ring load
-+ ad=7.14p as=7.14p pd=43.02u ps=43.02u
-XRRL vcc crep vss rppd w=4u l=18u                                     $ three fixed loads in series
+XMRL crep pgate vcc vcc sg13_hv_pmos w=56u l=0.45u ng=4          $ four fingers of a ring load
++ ad=11.9p as=11.9p pd=71.7u ps=71.7u
+XRRL vcc crep vss rppd w=8u l=18u                                     $ 1.5 fixed loads in series
 
 * replica amplifier
 * A current-mirror OTA lets the load gate swing down to 0.2 V. Its outputs carry twice
 * the pair current, so the load gates (the dominant pole) settle the loop in about 3 ns.
-* Its devices and current are four times those of the first amplifier, for a quarter of
+* Its devices and current are eight times those of the first amplifier, for an eighth of
 * its noise power at pgate.
-XMA1 oa1 vswf otail vss sg13_lv_nmos w=16u l=0.5u ng=4           $ 200 uA a side
-+ ad=3.4p as=3.4p pd=21.7u ps=21.7u
-XMA2 oa2 crep otail vss sg13_lv_nmos w=16u l=0.5u ng=4
-+ ad=3.4p as=3.4p pd=21.7u ps=21.7u
-XMA3 oa1 oa1 vcc vcc sg13_hv_pmos w=80u l=0.5u ng=8              $ wide for the weak hv PMOS
-+ ad=15.3p as=15.3p pd=93.06u ps=93.06u
-XMA4 oa2 oa2 vcc vcc sg13_hv_pmos w=80u l=0.5u ng=8
-+ ad=15.3p as=15.3p pd=93.06u ps=93.06u
-XMA5 oa3 oa1 vcc vcc sg13_hv_pmos w=160u l=0.5u ng=16            $ 2:1 for loop speed
-+ ad=28.9p as=28.9p pd=175.8u ps=175.8u
-XMA6 pgate oa2 vcc vcc sg13_hv_pmos w=160u l=0.5u ng=16
-+ ad=28.9p as=28.9p pd=175.8u ps=175.8u
-XMA7 oa3 oa3 vss vss sg13_lv_nmos w=32u l=1u ng=8                $ 400 uA
+XMA1 oa1 vswf otail vss sg13_lv_nmos w=32u l=0.5u ng=8           $ 400 uA a side
 + ad=6.12p as=6.12p pd=39.06u ps=39.06u
-XMA8 pgate oa3 vss vss sg13_lv_nmos w=32u l=1u ng=8
+XMA2 oa2 crep otail vss sg13_lv_nmos w=32u l=0.5u ng=8
 + ad=6.12p as=6.12p pd=39.06u ps=39.06u
+XMA3 oa1 oa1 vcc vcc sg13_hv_pmos w=160u l=0.5u ng=16              $ wide for the weak hv PMOS
++ ad=28.9p as=28.9p pd=175.8u ps=175.8u
+XMA4 oa2 oa2 vcc vcc sg13_hv_pmos w=160u l=0.5u ng=16
++ ad=28.9p as=28.9p pd=175.8u ps=175.8u
+XMA5 oa3 oa1 vcc vcc sg13_hv_pmos w=320u l=0.5u ng=32            $ 2:1 for loop speed
++ ad=56.1p as=56.1p pd=341.2u ps=341.2u
+XMA6 pgate oa2 vcc vcc sg13_hv_pmos w=320u l=0.5u ng=32
++ ad=56.1p as=56.1p pd=341.2u ps=341.2u
+XMA7 oa3 oa3 vss vss sg13_lv_nmos w=64u l=1u ng=16                $ 800 uA
++ ad=11.56p as=11.56p pd=73.78u ps=73.78u
+XMA8 pgate oa3 vss vss sg13_lv_nmos w=64u l=1u ng=16
++ ad=11.56p as=11.56p pd=73.78u ps=73.78u
 
 * ring stage a
 XQap ap cp ea vss npn13G2 Nx=1 selft=0                                   $ Nx=1 is fast enough at 1.5 mA

@@ -255,8 +255,12 @@ found while the loop was taken to its corners.
        rms against 8 ps, mostly frequency noise of the bias path, because every 1.5 mA tail is a
        15-times copy of one 100 µA master.
      - blocks the jitter row
-     - Not built yet: the bias path is to be redesigned with the ``noise`` bench before the ring is
-       drawn.
+     - The bias path is redesigned. Each tail is a filtered fixed part (70%) and a tuning part (30%)
+       from a 1:3 mirror behind a Gm of five times the current, the swing reference and the vint
+       pair's vref are filtered, and the replica and its amplifier are four and eight times larger.
+       Every filter is bypassed while either preset line is high. A jitter estimate of the bias path
+       alone, from ``.noise`` at the operating point (typical, high-pass at 1.5 MHz, 10 kHz to
+       50 MHz), falls from 24.9 to 5.6 ps. The ``noise`` bench's estimate is still to come.
      - ``pll:spec:jitter`` and ``noise_bench`` in ``signoff/pending``.
    * - R22
      - The settling loop sat at a static phase error of about -47 ps at slow, so the lock row passed

@@ -335,7 +335,7 @@ Every tail followed the whole bias path
   amplifier's output went straight to the load gates, so the bias path gave a proxy of 24.9 ps. The
   tails are now split into a fixed 70% from a filtered master and a 30% tuning part from a 1:3 mirror,
   the Gm carries five times the current at a fifth of the resistance, the swing reference and the
-  vint pair's vref are filtered, and the replica and its amplifier are larger. The proxy is 6.9 ps
+  vint pair's vref are filtered, and the replica and its amplifier are larger. The proxy is 7.0 ps
   and the ring bench gives 3.935 GHz at the top of band 0 at slow and 2.187 GHz at the bottom of band
   15 at fast.
 
@@ -362,3 +362,21 @@ pbias slowed by the larger Gm
   The larger Gm sources and the filters loaded pbias with about 32 pF against a 20 µA diode, and the
   filtered nodes reached 0.5% of their value 1.98 µs after the supplies. A 100 µA pbias chain gives
   0.67 µs.
+
+PMOS bypass switches off at slow-cold
+  pbias sits 0.46 V above vss at slow-cold, so the PMOS switches across the PMOS-side filter had
+  less gate drive than their threshold. pflt stayed 2.8 mV from pbias with the bypass closed and
+  reached 0.5% of its value 3.13 µs after the supplies. NMOS switches in parallel give 0.97 µs.
+
+Loop bench without an operating point at 4 Mohm
+  With 4 Mohm sections on the PMOS side and on vref, the loop bench's third free run found no
+  operating point with its 10 Gohm shunt, and the 1 Gohm shunt of its next try pulled pflt about 5 mV,
+  so the free-running fb ran 7.1% fast and the bench failed at typical. Every section is now 1 Mohm
+  with a capacitor twice as large (20 pF, 11.3 pF on vsw), which keeps R·C² and so the noise, and
+  leaves a 1 Gohm shunt about 1.2 mV on pflt.
+
+Replica and amplifier noise after the tail split
+  With the tail split in place, the replica's own tail (a third of a stage) and its amplifier gave
+  3.7 and 4.5 ps of the 7.0 ps. Twice the replica (two thirds of a stage), twice the amplifier
+  (800 µA tail) and fold mirrors at L = 2 µm give 5.6 ps, for about 2.2 mA more from vcc. The
+  replica loop settles in 1.3 ns with 5% overshoot.
