@@ -373,10 +373,13 @@ Loop bench without an operating point at 4 Mohm
   operating point with its 10 Gohm shunt, and the 1 Gohm shunt of its next try pulled pflt about 5 mV,
   so the free-running fb ran 7.1% fast and the bench failed at typical. Every section is now 1 Mohm
   with a capacitor twice as large (20 pF, 11.3 pF on vsw), which keeps R·C² and so the noise, and
-  leaves a 1 Gohm shunt about 1.2 mV on pflt.
+  leaves a 1 Gohm shunt about 1.2 mV on pflt. At typical the free runs still need the 1 Gohm step,
+  and then the loop bench meets every row. Why the 10 Gohm operating point fails is not found yet.
 
 Replica and amplifier noise after the tail split
   With the tail split in place, the replica's own tail (a third of a stage) and its amplifier gave
   3.7 and 4.5 ps of the 7.0 ps. Twice the replica (two thirds of a stage), twice the amplifier
   (800 µA tail) and fold mirrors at L = 2 µm give 5.6 ps, for about 2.2 mA more from vcc. The
-  replica loop settles in 1.3 ns with 5% overshoot.
+  replica loop settles in 1.3 ns with 5% overshoot. The ring bench gives 3.888 GHz at the top of band
+  0 at slow (3.885 GHz at slow-cold) and 2.152 GHz at the bottom of band 15 at fast, with 6.24% least
+  overlap, and the loop bench reads 24.92 mW at typical.
