@@ -4,7 +4,7 @@
 * reference diode and mirrors
 XMD iref iref vss vss sg13_lv_nmos w=10u l=1u ng=2               $ iref diode, long L for flicker
 + ad=2.55p as=2.55p pd=16.02u ps=16.02u
-XMPB pbias iref vss vss sg13_lv_nmos w=10u l=1u ng=5             $ 100 uA, so pbias and its load settle in 0.5 us
+XMPB pbias iref vss vss sg13_lv_nmos w=10u l=1u ng=5             $ 100 uA, so pbias and its filters settle within 1.3 us
 + ad=2.04p as=2.04p pd=14.04u ps=14.04u
 XMOT otail iref vss vss sg13_lv_nmos w=80u l=1u ng=16             $ 800 uA amplifier tail
 + ad=14.45p as=14.45p pd=90.78u ps=90.78u
@@ -31,7 +31,7 @@ XMIP1 preset1b preset1 vdd vdd sg13_lv_pmos w=1u l=0.13u         $ minimum inver
 * each resistor while either line is high, so pflt follows pbias through reset and the
 * counts. The capacitors are MIM, because thin-oxide gates leak tens of nA at this size,
 * tens of mV across the resistors.
-XRP1 pbias pflt1 vss rhigh w=0.5u l=368u                              $ 1 Mohm, low enough that a 1 Gohm shunt moves pflt 1.2 mV
+XRP1 pbias pflt1 vss rhigh w=0.5u l=368u                              $ 1 Mohm, so a 1 Gohm node shunt moves pflt only 1.2 mV
 XRP2 pflt1 pflt vss rhigh w=0.5u l=368u                               $ 1 Mohm
 XCP1 vcc pflt1 cap_cmim w=115u l=115u                                 $ 20 pF to vcc, so the masters keep their supply rejection
 XCP2 vcc pflt cap_cmim w=115u l=115u                                  $ 20 pF to vcc
@@ -140,7 +140,7 @@ XRSW vcc vsw vss rppd w=2u l=27u                                      $ 3.5 kohm
 * the bias filters.
 XRWF vsw vswf vss rhigh w=0.5u l=368u                                 $ 1 Mohm
 XCWF vcc vswf cap_cmim w=86.3u l=86.3u                                $ 11.3 pF
-XSWa vsw preset0b vswf vsw sg13_lv_pmos w=1u l=0.13u             $ 1 um, 0.15 mV of charge when it opens
+XSWa vsw preset0b vswf vsw sg13_lv_pmos w=1u l=0.13u             $ 1 um, about 0.1 mV of charge when it opens
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XSWb vsw preset1b vswf vsw sg13_lv_pmos w=1u l=0.13u
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -159,7 +159,7 @@ XRRL vcc crep vss rppd w=8u l=18u                                     $ 1.5 fixe
 
 * replica amplifier
 * A current-mirror OTA lets the load gate swing down to 0.2 V. Its outputs carry twice
-* the pair current, so the load gates (the dominant pole) settle the loop in about 3 ns.
+* the pair current, so the load gates (the dominant pole) settle the loop in about 1.5 ns.
 * Its devices and current are eight times those of the first amplifier, for an eighth of
 * its noise power at pgate.
 XMA1 oa1 vswf otail vss sg13_lv_nmos w=32u l=0.5u ng=8           $ 400 uA a side
