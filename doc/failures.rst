@@ -383,3 +383,10 @@ Replica and amplifier noise after the tail split
   replica loop settles in 1.3 ns with 5% overshoot. The ring bench gives 3.888 GHz at the top of band
   0 at slow (3.885 GHz at slow-cold) and 2.152 GHz at the bottom of band 15 at fast, with 6.24% least
   overlap, and the loop bench reads 24.92 mW at typical.
+
+Loop at fast not settled by the end of its settling run
+  With the filtered ring, the loop bench at fast fitted 2.167 GHz/V on vint with -0.296 GHz/V² of
+  curvature, and its settling run still drifted at its 1.60 µs end (-31 to -21.5 ps over the last
+  25 cycles), so the bench failed and its lock rows had no value at fast. The same deck run to
+  2.6 µs settles at 1.76 µs to -17.2 ps, near the static offset of the first ring at fast. The cause
+  of the late settling is not found yet. Typical and slow meet every loop row.
