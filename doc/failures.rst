@@ -368,3 +368,72 @@ Random jitter estimate of about 20 ps rms
   tail mirrors, because each 1.5 mA tail is a copy of the Gm's 100 µA master and the load gate moves the
   ring by 4.2 to 6.4 MHz/mV. The bias path is being redesigned for noise, and the jitter row stays open
   until that design is run through the bench.
+
+Ring bias noise
+---------------
+
+The figures in this section are a jitter proxy from ``.noise`` at the ring's operating point at
+typical (band-independent, vint 0.4 V), weighted by the ring's measured sensitivities and a
+fourth-order high-pass at 1.5 MHz, integrated from 10 kHz to 50 MHz. They are estimates of the bias
+path's share only and are not the jitter bench's figure.
+
+Every tail followed the whole bias path
+  Each 1.5 mA tail was a 15-times copy of one 100 µA master fed by the pbias chain, and the replica
+  amplifier's output went straight to the load gates, so the bias path gave a proxy of 24.9 ps. The
+  tails are now split into a fixed 70% from a filtered master and a 30% tuning part from a 1:3 mirror,
+  the Gm carries five times the current at a fifth of the resistance, the swing reference and the
+  vint pair's vref are filtered, and the replica and its amplifier are larger. The proxy is 7.0 ps
+  and the ring bench gives 3.935 GHz at the top of band 0 at slow and 2.187 GHz at the bottom of band
+  15 at fast.
+
+Thin-oxide filter capacitors leaked
+  The first filters used lv MOS capacitors of about 20 pF. Their gate current dropped 106 mV across the
+  PMOS-side resistors and the tail current fell to 40% of its value. The filter capacitors are MIM.
+
+Tail gate leakage across 8 Mohm
+  With two 4 Mohm sections on the tail gate, the gate current of the fixed tails dropped 1.6 mV, about
+  1.4% of frequency between the bypassed and the filtered state. Two 1 Mohm, 20 pF sections keep the
+  noise and drop 0.5 mV.
+
+vref noise through the vint pair
+  After the tail split, the bias cell's core devices still gave 9.5 ps, because the vint pair compares
+  vint with vref. Only the vint pair's reference is filtered, since vprop carries vref's noise through
+  the loop filter's resistor.
+
+Longer amplifier devices raised the noise
+  Replica amplifier devices of four times the area at the same 100 µA (L of 1 to 2 µm) moved the load
+  gate 60 mV and raised the proxy from 10.9 to 16.2 ps. Four times the width and current at the
+  original lengths gives 8.3 ps and a loop that settles in 2.5 ns instead of 11.5 ns.
+
+pbias slowed by the larger Gm
+  The larger Gm sources and the filters loaded pbias with about 32 pF against a 20 µA diode, and the
+  filtered nodes reached 0.5% of their value 1.98 µs after the supplies. A 100 µA pbias chain gives
+  0.67 µs.
+
+PMOS bypass switches off at slow-cold
+  pbias sits 0.46 V above vss at slow-cold, so the PMOS switches across the PMOS-side filter had
+  less gate drive than their threshold. pflt stayed 2.8 mV from pbias with the bypass closed and
+  reached 0.5% of its value 3.13 µs after the supplies. NMOS switches in parallel give 0.97 µs.
+
+Loop bench without an operating point at 4 Mohm
+  With 4 Mohm sections on the PMOS side and on vref, the loop bench's third free run found no
+  operating point with its 10 Gohm shunt, and the 1 Gohm shunt of its next try pulled pflt about 5 mV,
+  so the free-running fb ran 7.1% fast and the bench failed at typical. Every section is now 1 Mohm
+  with a capacitor twice as large (20 pF, 11.3 pF on vsw), which keeps R·C² and so the noise, and
+  leaves a 1 Gohm shunt about 1.2 mV on pflt. At typical the free runs still need the 1 Gohm step,
+  and then the loop bench meets every row. Why the 10 Gohm operating point fails is not found yet.
+
+Replica and amplifier noise after the tail split
+  With the tail split in place, the replica's own tail (a third of a stage) and its amplifier gave
+  3.7 and 4.5 ps of the 7.0 ps. Twice the replica (two thirds of a stage), twice the amplifier
+  (800 µA tail) and fold mirrors at L = 2 µm give 5.6 ps, for about 2.2 mA more from vcc. The
+  replica loop settles in 1.3 ns with 5% overshoot. The ring bench gives 3.888 GHz at the top of band
+  0 at slow (3.885 GHz at slow-cold) and 2.152 GHz at the bottom of band 15 at fast, with 6.24% least
+  overlap, and the loop bench reads 24.92 mW at typical.
+
+Loop at fast not settled by the end of its settling run
+  With the filtered ring, the loop bench at fast fitted 2.167 GHz/V on vint with -0.296 GHz/V² of
+  curvature, and its settling run still drifted at its 1.60 µs end (-31 to -21.5 ps over the last
+  25 cycles), so the bench failed and its lock rows had no value at fast. The same deck run to
+  2.6 µs settles at 1.76 µs to -17.2 ps, near the static offset of the first ring at fast. The cause
+  of the late settling is not found yet. Typical and slow meet every loop row.
