@@ -223,12 +223,13 @@ def test_gain_count_counts_fb_edges_in_384_reference_cycles():
 def test_probe_finds_the_ring_parts_by_connectivity():
     text, categories, gate = probe.probe_subckt(VCO)
     assert gate == "pgate"
-    assert {categories[name] for name in ("xmta", "xmtb", "xmtc")} == {"tail"}
+    assert {categories[name] for name in ("xmtfa", "xmtfb", "xmtfc", "xmtta", "xmttb", "xmttc")} == {"tail"}
     assert {categories[name] for name in ("xqap", "xmlap", "xrlap", "xcap0", "xmsa0")} == {"ring"}
-    assert {categories[name] for name in ("xmi1b", "xmi2b", "xrs1", "xmm", "xmf")} == {"gm"}
+    assert {categories[name] for name in ("xmi1b", "xmi2b", "xrs1", "xmm")} == {"gm"}
     assert {categories[name] for name in ("xma6", "xqr", "xmrt", "xqsw", "xma1")} == {"replica"}
     assert {categories[name] for name in ("xmd", "xmpd")} == {"bias"}
-    assert re.search(r"^xmta ea_tail gsum ", text, re.M)
+    assert re.search(r"^xmtfa ea_tail gflt ", text, re.M)
+    assert re.search(r"^xmtta ea_tail gsum ", text, re.M)
     assert re.search(r"^xmlap ap gate_load vcc ", text, re.M)
     assert re.search(r"^xma6 gate_net ", text, re.M)
 
@@ -236,19 +237,20 @@ def test_probe_finds_the_ring_parts_by_connectivity():
 def test_probe_does_not_depend_on_device_names():
     renamed = re.sub(r"^X(\w+)", r"Xnew\1", VCO, flags=re.M)
     _, categories, _ = probe.probe_subckt(renamed)
-    assert categories["xnewmta"] == "tail" and categories["xnewma6"] == "replica"
+    assert categories["xnewmtfa"] == "tail" and categories["xnewmtta"] == "tail"
+    assert categories["xnewma6"] == "replica"
 
 
-def test_a_split_tail_is_sensed_whole():
-    split = VCO.replace("XMTa ea gsum vss vss sg13_lv_nmos w=150u",
-                        "XMTfix ea gfixed vss vss sg13_lv_nmos w=50u l=0.5u\nXMTa ea gsum vss vss sg13_lv_nmos w=100u")
-    text, categories, _ = probe.probe_subckt(split)
-    assert categories["xmtfix"] == "tail" and categories["xmta"] == "tail"
-    assert re.search(r"^xmtfix ea_tail gfixed ", text, re.M)
+def test_a_tail_in_one_piece_is_sensed():
+    whole = VCO.replace("XMTFa ea gflt vss vss", "XMTFa eunused gflt vss vss")
+    text, categories, _ = probe.probe_subckt(whole)
+    assert categories["xmtta"] == "tail" and categories["xmtfa"] != "tail"
+    assert re.search(r"^xmtta ea_tail gsum ", text, re.M)
 
 
 def test_probe_fails_without_a_tail():
-    broken = VCO.replace("XMTb eb gsum vss vss", "XMTb ebx gsum vss vss")
+    broken = VCO.replace("XMTFb eb gflt vss vss", "XMTFb ebx gflt vss vss")
+    broken = broken.replace("XMTTb eb gsum vss vss", "XMTTb ebx gsum vss vss")
     with pytest.raises(probe.ProbeError, match="eb"):
         probe.probe_subckt(broken)
 
