@@ -26,9 +26,10 @@ WINDOW_CYCLES = 20
 DRIFT_EDGES = 5
 DRIFT_LIMIT = 5e-12
 
-# Settling runs.  They last four time constants of the loop zero, which leaves about 2%
-# of the tail; at fast the loop with the filtered ring bias settled only after 3.4.  A 25 ps step limit keeps every edge within 3 ps of a 10 ps run at less
-# than half its CPU, because no ring runs in the behavioural deck.
+# Settling runs.  They last four time constants of the loop zero, because at fast the loop
+# with the filtered ring bias settled only after 3.4.  A 25 ps step limit keeps every edge
+# within 3 ps of a 10 ps run at less than half its CPU, because no ring runs in the
+# behavioural deck.
 SETTLE_STEP = 0.3e-9
 SETTLE_ZEROS = 4
 SETTLE_MAX_STEP = 25e-12
