@@ -34,10 +34,18 @@ SETTLE_ZEROS = 3
 SETTLE_MAX_STEP = 25e-12
 WHOLE_STOP = 1.0e-6
 
-# Ten cycles on transistors, started in lock
-CHECK_STEP = 0.1e-9
+# Ten cycles on transistors, started in lock with fb early.  The net DN charge then moves vint
+# down with the bleed (about 1.3 mV/us), so the hold after the ten cycles finds vint about
+# 0.3 mV from the free run; with fb late the two cancel to a few tens of microvolts.
+CHECK_STEP = -0.1e-9
 CHECK_CYCLES = 10
 POWER_CYCLES = 5
+
+# Pumps off after the ten cycles, fb judged from 30 ns on.  vprop's tail through R C2
+# (about 10 ns) seen through the ring's lag (about 15 ns at typical) is then down to about
+# a tenth of the integral part, and the fitted lag takes the rest off.
+HOLD = 60e-9
+HOLD_WAIT = 30e-9
 
 # About 31 steps a ring cycle at 3.2 GHz; 6.25 ps would take 40 minutes a corner.  KLU is
 # not used.  It reaches the seeded operating point, but device evaluation takes about 85% of
@@ -80,7 +88,7 @@ def cpu_seconds():
     return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
 
 
-def loop_deck(vdd, vcc, operating, stop, options, ref_delay=None, enable_at=None):
+def loop_deck(vdd, vcc, operating, stop, options, ref_delay=None, enable_at=None, disable_at=None):
     """Whole transistor loop; with no reference delay the reference and pumps stay off.
 
     The free-running and closed runs share one deck and differ only in when the
@@ -97,8 +105,10 @@ def loop_deck(vdd, vcc, operating, stop, options, ref_delay=None, enable_at=None
     if ref_delay is None:
         ref_delay = enable_at = stop + 1 / F_REF
     deck += stimulus.clock_driver("ref", "ref", vdd, ref_delay, 1 / F_REF)
-    deck += (f"Ven en_src 0 pwl(0 0 {enable_at} 0 {enable_at + 100e-12} {vdd})\n"
-             "Ren en_src en 1k\n")
+    enable = f"0 0 {enable_at} 0 {enable_at + 100e-12} {vdd}"
+    if disable_at is not None:
+        enable += f" {disable_at} {vdd} {disable_at + 100e-12} 0"
+    deck += f"Ven en_src 0 pwl({enable})\nRen en_src en 1k\n"
     deck += stimulus.logic_input("bias", "bias_en", vdd)
     deck += stimulus.logic_input("gate", "gate_en", vdd)
     deck += stimulus.logic_input("winclr", "winclr", 0)
@@ -164,28 +174,28 @@ def check_preset(data, preset):
         raise spice.SimulationError(f"vint starts at {start:.4f} V, not at the preset {preset:.4f} V")
 
 
-def transistor_run(vdd, vcc, operating, stop, name, ref_delay=None, enable_at=None):
+def transistor_run(vdd, vcc, operating, stop, name, ref_delay=None, enable_at=None, disable_at=None):
     def run_once(options):
         (spice.work_dir() / "loop.dat").unlink(missing_ok=True)
-        spice.run(loop_deck(vdd, vcc, operating, stop, options, ref_delay, enable_at), name)
+        spice.run(loop_deck(vdd, vcc, operating, stop, options, ref_delay, enable_at, disable_at), name)
         return spice.read_wrdata(spice.work_dir() / "loop.dat", LOOP_VECTORS)
 
     return run_converging(run_once, name, operating, TRANSISTOR_OPTIONS)
 
 
 def free_run(vdd, vcc, operating, name):
-    """Return the fb rising edges of the loop with its pumps off."""
+    """Return the fb rising edges of the loop with its pumps off, and the run's data."""
     free = transistor_run(vdd, vcc, operating, FREE_STOP, name)
     edges = measure.crossings(free["time"], free["fb"], vdd / 2, "rise")
     edges = edges[edges >= FREE_START]
     if edges.size < 3:
         raise measure.MeasurementError(f"the free-running loop gives {edges.size} fb edges from "
                                        f"{FREE_START * 1e9:.0f} to {FREE_STOP * 1e9:.0f} ns")
-    return edges
+    return edges, free
 
 
 def trim_preset(vdd, vcc, operating):
-    """Trim the preset on free-running runs until fb runs at the reference; return the fb edges and drift.
+    """Trim the preset on free-running runs until fb runs at the reference; return the fb edges, drift and last run.
 
     The first correction uses the ring bench's gain, later ones the gain between the
     last two runs, which at fast came out above the ring bench's.  A frequency error
@@ -195,13 +205,13 @@ def trim_preset(vdd, vcc, operating):
     target = RATIO * F_REF
     previous = None
     for attempt in range(PRESET_TRIES):
-        edges = free_run(vdd, vcc, operating, f"loop_free{attempt}")
+        edges, free = free_run(vdd, vcc, operating, f"loop_free{attempt}")
         period = float((edges[-1] - edges[0]) / (edges.size - 1))
         drift = (period - 1 / F_REF) * F_REF
         frequency = RATIO / period
         log(f"free-running fb period {period * 1e9:.4f} ns at vint {operating['preset']:.5f} V")
         if abs(drift) < DRIFT_GOAL:
-            return edges, drift
+            return edges, drift, free
         if attempt < PRESET_TRIES - 1:
             gain = operating["k_int"]
             if previous is not None and previous[0] != operating["preset"]:
@@ -215,10 +225,11 @@ def trim_preset(vdd, vcc, operating):
                                    f"{PRESET_TRIES} runs, goal {DRIFT_GOAL * 100:.2f}%")
 
 
-def paired_edges(data, vdd, start):
+def paired_edges(data, vdd, start, stop=None):
     ref_edges = measure.crossings(data["time"], data["ref"], vdd / 2, "rise")
     fb_edges = measure.crossings(data["time"], data["fb"], vdd / 2, "rise")
-    return measure.phase_errors(ref_edges, fb_edges, start, data["time"][-1] - 0.5 / F_REF)
+    stop = data["time"][-1] if stop is None else stop
+    return measure.phase_errors(ref_edges, fb_edges, start, stop - 0.5 / F_REF)
 
 
 def judge(data, vdd, enable_at, operating, model, frequency_error):
@@ -262,9 +273,9 @@ def settling_run(vdd, vcc, operating, model, stop):
 def closed_timing(fb_free, step, stop=None, cycles=None):
     """Return the reference delay, enable time and stop of a closed run after a free run.
 
-    Reference edges lead a free-running fb edge by the step.  They start before it, so
-    the detector cycles normally while the pumps are off, and the pumps are enabled
-    mid-cycle before the first judged edge.
+    Reference edges lead a free-running fb edge by the step, or follow it for a negative
+    step.  They start before that edge, so the detector cycles normally while the pumps
+    are off, and the pumps are enabled mid-cycle before the first judged edge.
     """
     first_fb = float(fb_free[0])
     driver_delay = 70e-12
@@ -278,7 +289,7 @@ def closed_timing(fb_free, step, stop=None, cycles=None):
 def whole_run(vdd, vcc, operating, model, stop):
     """Settle a phase step on the whole transistor loop."""
     started = cpu_seconds()
-    fb_free, frequency_error = trim_preset(vdd, vcc, operating)
+    fb_free, frequency_error, _ = trim_preset(vdd, vcc, operating)
     ref_delay, enable_at, stop = closed_timing(fb_free, SETTLE_STEP, stop)
     log(f"whole transistor settling run to {stop * 1e6:.2f} us, {SETTLE_STEP * 1e9:.2f} ns step")
     data = transistor_run(vdd, vcc, operating, stop, "loop_whole", ref_delay, enable_at)
@@ -295,27 +306,32 @@ def supply_power(data, vdd, vcc, start):
 
 
 def check_run(vdd, vcc, operating, model):
-    """Run ten reference cycles on the whole transistor loop, started in lock with a small error."""
+    """Run ten reference cycles on the whole transistor loop, started in lock with a small error, then a hold with the pumps off."""
     started = spice.thread_cpu()
-    fb_free, drift = trim_preset(vdd, vcc, operating)
+    fb_free, drift, free = trim_preset(vdd, vcc, operating)
     free_cpu = spice.thread_cpu() - started
-    ref_delay, enable_at, stop = closed_timing(fb_free, CHECK_STEP, cycles=CHECK_CYCLES)
-    log(f"ten-cycle run to {stop * 1e9:.1f} ns, {CHECK_STEP * 1e9:.2f} ns error")
+    ref_delay, enable_at, hold_at = closed_timing(fb_free, CHECK_STEP, cycles=CHECK_CYCLES)
+    stop = hold_at + HOLD
+    log(f"ten-cycle run to {hold_at * 1e9:.1f} ns, {CHECK_STEP * 1e9:.2f} ns error, "
+        f"then pumps off to {stop * 1e9:.1f} ns")
     started = spice.thread_cpu()
-    data = transistor_run(vdd, vcc, operating, stop, "loop_check", ref_delay, enable_at)
+    data = transistor_run(vdd, vcc, operating, stop, "loop_check", ref_delay, enable_at, hold_at)
     run_cpu = spice.thread_cpu() - started
-    log(f"ten-cycle run took {run_cpu:.0f} CPU-s, {run_cpu / (stop * 1e9):.2f} CPU-s a ns")
+    log(f"ten-cycle run with its hold took {run_cpu:.0f} CPU-s, {run_cpu / (stop * 1e9):.2f} CPU-s a ns")
+
+    # Ten cycles only, up to the hold
+    closed = {name: values[data["time"] <= hold_at] for name, values in data.items()}
 
     # One fb edge for every reference edge, and the correction of the right sign
-    ref_times, errors = paired_edges(data, vdd, enable_at)
+    ref_times, errors = paired_edges(closed, vdd, enable_at)
     if ref_times.size != CHECK_CYCLES:
         raise measure.MeasurementError(f"{ref_times.size} reference edges in the ten-cycle run, not {CHECK_CYCLES}")
-    time = data["time"]
-    up = measure.high_time(time, data["up"], vdd / 2, enable_at, time[-1])
-    dn = measure.high_time(time, data["dn"], vdd / 2, enable_at, time[-1])
+    time = closed["time"]
+    up = measure.high_time(time, closed["up"], vdd / 2, enable_at, time[-1])
+    dn = measure.high_time(time, closed["dn"], vdd / 2, enable_at, time[-1])
     keep = time >= enable_at
-    vint_change = float(data["vint"][-1] - np.interp(enable_at, time, data["vint"]))
-    offset = data["vprop"][keep] - data["vref"][keep]
+    vint_change = float(closed["vint"][-1] - np.interp(enable_at, time, closed["vint"]))
+    offset = closed["vprop"][keep] - closed["vref"][keep]
     vprop_offset = float(np.trapezoid(offset, time[keep]) / (time[-1] - enable_at))
     log(f"errors {', '.join(f'{e * 1e12:.1f}' for e in errors)} ps")
     log(f"net UP time {(up - dn) * 1e12:.1f} ps, vint moved {vint_change * 1e3:.3f} mV, "
@@ -331,9 +347,22 @@ def check_run(vdd, vcc, operating, model):
     for failure in judged["failures"]:
         log(f"ten-cycle check: {failure}")
 
-    power = supply_power(data, vdd, vcc, time[-1] - POWER_CYCLES / F_REF)
+    # Frequency that vint leaves in the hold, against the last free run
+    free_record = dict(time=free["time"], vint=free["vint"], vprop=free["vprop"], vref=free["vref"],
+                       edges=fb_free, start=FREE_START)
+    hold_record = dict(time=data["time"], vint=data["vint"], vprop=data["vprop"], vref=data["vref"],
+                       edges=measure.crossings(data["time"], data["fb"], vdd / 2, "rise"), start=hold_at + HOLD_WAIT)
+    hold = tencycle.judge_hold(free_record, hold_record, operating["k_int"], operating["k_prop"], RATIO, judged["lag"])
+    log(f"hold: fb period {hold['hold_period'] * 1e9:.5f} ns against {hold['free_period'] * 1e9:.5f} ns free, "
+        f"{hold['measured'] * 1e6:.1f} ppm of frequency, of which {hold['proportional'] * 1e6:.1f} ppm from vprop's tail; "
+        f"vint {hold['vint_change'] * 1e3:.4f} mV above the free run, {hold['predicted'] * 1e6:.1f} ppm through k_int; "
+        f"ratio {hold['ratio']:.3f}")
+    for failure in hold["failures"]:
+        log(f"ten-cycle check: {failure}")
+
+    power = supply_power(closed, vdd, vcc, time[-1] - POWER_CYCLES / F_REF)
     return dict(ref_times=ref_times, errors=errors, power=power, free_cpu=free_cpu,
-                cpu_per_s=run_cpu / stop, judged=judged, drift=drift)
+                cpu_per_s=run_cpu / stop, judged=judged, drift=drift, hold=hold)
 
 
 def print_figures(operating, measured, bandwidth, peaking, settle):
@@ -427,6 +456,10 @@ def main():
     print(f"check_offset_ppm = {judged['offset'] * 1e6:.2f}")
     print(f"check_fit_rms_pct = {judged['rms'] * 100:.3f}")
     print(f"check_ok = {int(judged['ok'])}")
+    hold = check["hold"]
+    print(f"check_integral_ppm = {(hold['measured'] - hold['proportional']) * 1e6:.2f}")
+    print(f"check_integral_model_ppm = {hold['predicted'] * 1e6:.2f}")
+    print(f"check_integral_ratio = {hold['ratio']:.4f}")
     print(f"power_mw = {check['power'] * 1e3:.3f}")
     print(f"whole_run_cpu_estimate_s = {whole_estimate:.0f}")
     print(f"cpu_s = {cpu_seconds():.0f}")

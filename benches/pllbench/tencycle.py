@@ -92,3 +92,88 @@ def judge(loop, errors, drift, period, input_capacitance=0.0):
     return dict(gain=gain, lag=lag, offset=offset, rms=rms, ratio=float(errors[-1] / errors[0]),
                 model_ratio=float(predicted[-1] / predicted[0]), predicted=predicted,
                 failures=failures, ok=not failures)
+
+
+# Frequency that vint leaves behind once the pumps are off after the ten cycles, as a
+# fraction of the ring's gain times vint's move from the free run.  A ring that never sees
+# vint reads near 0 and the whole loop 1.  With fb early at the start the change is about
+# 2e-4 of the frequency.  A free-run misread of 2e-5 moves the ratio by about 0.1, and a
+# fitted lag of 8 or 25 ns against a ring's 15 ns by up to 0.4 on the model's own records.
+# Below 4e-5 the change is too close to the misread to judge.
+HOLD_RATIO_LIMITS = (0.5, 1.5)
+HOLD_MIN_EDGES = 3
+HOLD_MIN_CHANGE = 4e-5
+
+
+def lagged(time, values, lag):
+    """Return values seen through a first-order lag that starts at the first value."""
+    if lag <= 0:
+        return np.asarray(values, dtype=float).copy()
+    seen = np.empty(len(values))
+    seen[0] = values[0]
+    keep = np.exp(-np.diff(time) / lag)
+    middle = 0.5 * (values[1:] + values[:-1])
+    for index in range(1, len(values)):
+        seen[index] = middle[index - 1] + (seen[index - 1] - middle[index - 1]) * keep[index - 1]
+    return seen
+
+
+def _hold_window(record, lag, name):
+    """Return the fb period and the lagged vint and vprop - vref averaged between the fb edges from record['start'] on."""
+    try:
+        time = np.asarray(record["time"], dtype=float)
+        signals = [np.asarray(record[key], dtype=float) for key in ("vint", "vprop", "vref")]
+        edges = np.asarray(record["edges"], dtype=float)
+        start = float(record["start"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise MeasurementError(f"{name} record unreadable: {error}") from None
+    if time.ndim != 1 or time.size < 2 or any(signal.shape != time.shape for signal in signals):
+        raise MeasurementError(f"{name} record: time and the control voltages must be one-dimensional and of one length")
+    if not (np.all(np.isfinite(time)) and all(np.all(np.isfinite(signal)) for signal in signals)
+            and np.all(np.isfinite(edges)) and math.isfinite(start)):
+        raise MeasurementError(f"{name} record holds values that are not finite")
+    if np.any(np.diff(time) <= 0) or np.any(np.diff(edges) <= 0):
+        raise MeasurementError(f"{name} record: time and fb edges must rise")
+
+    edges = edges[(edges >= start) & (edges <= time[-1])]
+    if edges.size < HOLD_MIN_EDGES:
+        raise MeasurementError(f"{name} record has {edges.size} fb edges after {start * 1e9:.1f} ns, "
+                               f"need {HOLD_MIN_EDGES}")
+    period = float((edges[-1] - edges[0]) / (edges.size - 1))
+    keep = (time >= edges[0]) & (time <= edges[-1])
+    span = time[keep][-1] - time[keep][0]
+    vint, vprop, vref = signals
+    means = [float(np.trapezoid(lagged(time, signal, lag)[keep], time[keep]) / span)
+             for signal in (vint, vprop - vref)]
+    return period, means[0], means[1]
+
+
+def judge_hold(free, hold, k_int, k_prop, ratio, lag):
+    """Return the frequency change that vint left in the hold against k_int times its move, and whether it lies in limits.
+
+    Each record holds time, vint, vprop, vref, fb edges and the start of its judged
+    window.  The ring is taken to follow vint and vprop - vref through the fitted lag,
+    and the proportional part's decaying tail is taken off the measured change before
+    it is compared with the integral part's prediction.
+    """
+    if not all(math.isfinite(value) for value in (k_int, k_prop, ratio, lag)) or lag < 0 or ratio <= 0:
+        raise MeasurementError("ring gains, divider ratio and lag must be finite, the lag not negative")
+    free_period, free_int, free_prop = _hold_window(free, lag, "free-run")
+    hold_period, hold_int, hold_prop = _hold_window(hold, lag, "hold")
+    ring = ratio / free_period
+
+    measured = free_period / hold_period - 1
+    proportional = k_prop * (hold_prop - free_prop) / ring
+    predicted = k_int * (hold_int - free_int) / ring
+    if abs(predicted) < HOLD_MIN_CHANGE:
+        raise MeasurementError(f"vint moved {(hold_int - free_int) * 1e3:.4f} mV from the free run, "
+                               f"{predicted * 1e6:.1f} ppm of the frequency, too little to judge the integral path")
+    share = (measured - proportional) / predicted
+
+    failures = []
+    low, high = HOLD_RATIO_LIMITS
+    if not low <= share <= high:
+        failures.append(f"frequency left by vint {share:.3f} of the ring's gain times its move, outside {low} to {high}")
+    return dict(ratio=share, measured=measured, proportional=proportional, predicted=predicted,
+                vint_change=hold_int - free_int, free_period=free_period, hold_period=hold_period,
+                failures=failures, ok=not failures)
