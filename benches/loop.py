@@ -275,14 +275,15 @@ def closed_timing(fb_free, step, stop=None, cycles=None):
 
     Reference edges lead a free-running fb edge by the step, or follow it for a negative
     step.  They start before that edge, so the detector cycles normally while the pumps
-    are off, and the pumps are enabled mid-cycle before the first judged edge.
+    are off, and the pumps are enabled mid-cycle before the first judged edge.  A run of
+    a number of cycles stops half a period after its last reference edge.
     """
     first_fb = float(fb_free[0])
     driver_delay = 70e-12
     ref_delay = (first_fb - step - driver_delay) % (1 / F_REF)
     enable_at = first_fb + 4e-9 - 1 / F_REF
     if cycles is not None:
-        stop = first_fb + (cycles - 0.5) / F_REF
+        stop = first_fb - step + (cycles - 0.5) / F_REF
     return ref_delay, enable_at, stop
 
 
