@@ -225,11 +225,11 @@ def trim_preset(vdd, vcc, operating):
                                    f"{PRESET_TRIES} runs, goal {DRIFT_GOAL * 100:.2f}%")
 
 
-def paired_edges(data, vdd, start, stop=None):
+def paired_edges(data, vdd, start, last=None):
     ref_edges = measure.crossings(data["time"], data["ref"], vdd / 2, "rise")
     fb_edges = measure.crossings(data["time"], data["fb"], vdd / 2, "rise")
-    stop = data["time"][-1] if stop is None else stop
-    return measure.phase_errors(ref_edges, fb_edges, start, stop - 0.5 / F_REF)
+    last = data["time"][-1] - 0.5 / F_REF if last is None else last
+    return measure.phase_errors(ref_edges, fb_edges, start, last)
 
 
 def judge(data, vdd, enable_at, operating, model, frequency_error):
@@ -275,15 +275,14 @@ def closed_timing(fb_free, step, stop=None, cycles=None):
 
     Reference edges lead a free-running fb edge by the step, or follow it for a negative
     step.  They start before that edge, so the detector cycles normally while the pumps
-    are off, and the pumps are enabled mid-cycle before the first judged edge.  A run of
-    a number of cycles stops half a period after its last reference edge.
+    are off, and the pumps are enabled mid-cycle before the first judged edge.
     """
     first_fb = float(fb_free[0])
     driver_delay = 70e-12
     ref_delay = (first_fb - step - driver_delay) % (1 / F_REF)
     enable_at = first_fb + 4e-9 - 1 / F_REF
     if cycles is not None:
-        stop = first_fb - step + (cycles - 0.5) / F_REF
+        stop = first_fb + (cycles - 0.5) / F_REF
     return ref_delay, enable_at, stop
 
 
@@ -323,8 +322,10 @@ def check_run(vdd, vcc, operating, model):
     # Ten cycles only, up to the hold
     closed = {name: values[data["time"] <= hold_at] for name, values in data.items()}
 
-    # One fb edge for every reference edge, and the correction of the right sign
-    ref_times, errors = paired_edges(closed, vdd, enable_at)
+    # One fb edge for every reference edge, and the correction of the right sign.  The
+    # span ends a quarter period before the hold, because with fb early the tenth
+    # reference edge falls a little after the ten-cycle run's half-period mark.
+    ref_times, errors = paired_edges(closed, vdd, enable_at, hold_at - 0.25 / F_REF)
     if ref_times.size != CHECK_CYCLES:
         raise measure.MeasurementError(f"{ref_times.size} reference edges in the ten-cycle run, not {CHECK_CYCLES}")
     time = closed["time"]
