@@ -42,8 +42,8 @@ CHECK_CYCLES = 10
 POWER_CYCLES = 5
 
 # Pumps off after the ten cycles, fb judged from 30 ns on.  vprop's tail through R C2
-# (about 10 ns) seen through the ring's lag (about 15 ns at typical) is then down to about
-# a tenth of the integral part, and the fitted lag takes the rest off.
+# (about 10 ns) seen through the ring's lag (8 to 15 ns fitted at typical) is then down to
+# a tenth of the integral part or less, and the fitted lag takes the rest off.
 HOLD = 60e-9
 HOLD_WAIT = 30e-9
 

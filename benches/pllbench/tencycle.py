@@ -9,7 +9,8 @@ from pllbench.measure import MeasurementError
 
 # Loop gain fitted to the errors, as a fraction of the model's.  On the model's own errors a
 # loop 15% weaker reads 0.85, half the gain 0.50 and a ring whose proportional input is cut
-# 0.13 to 0.14, with or without a ring lag.  The typical transistor loop read 1.155.
+# 0.13 to 0.14, with or without a ring lag.  The typical transistor loop read 1.155 with fb
+# late at the start and 0.844 with fb early.
 GAIN_LIMITS = (0.65, 1.5)
 
 MIN_CYCLES = 8

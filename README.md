@@ -53,8 +53,9 @@ N = 24, 28 and 32.
 | Reference spur, no trim | ≤ -32 dBc | -51.96 dBc | -53.22 dBc | -51.40 dBc | loop, settling run ripple and ring gain |
 | Power, whole transistor loop | ≤ 30 mW | 20.19 mW | 16.77 mW | 24.90 mW | loop, ten-cycle run |
 | Ten cycles on transistors: fb edges, correction | one a cycle, toward zero | shown | shown | shown | loop, ten-cycle run |
-| Ten cycles on transistors: loop gain fitted to the charge model | 0.65 to 1.5 | 1.155 | not run | not run | loop, ten-cycle run |
-| CPU time of the loop bench, its own and its ngspice runs | | 734 s | 1119 s | 881 s | loop |
+| Ten cycles on transistors: loop gain fitted to the charge model | 0.65 to 1.5 | 0.844 | not run | not run | loop, ten-cycle run |
+| Frequency left by vint after the ten cycles, over the ring's gain times vint's move | 0.5 to 1.5 | 1.187 | not run | not run | loop, ten-cycle run and hold |
+| CPU time of the loop bench, its own and its ngspice runs | | 825 s | 1119 s | 881 s | loop (slow and fast before the hold was added) |
 | Window flag at 0 and ±50 ps / ±1 ns | low / high | low / high | low / high | low / high | pfd_window, schematic |
 | UP and DN overlap | | 0.785 ns | 1.101 ns | 0.571 ns | pfd_window, schematic |
 | div4 ratio at 3.2 GHz and 8.5 GHz | 3.99 to 4.01 | 4.000 / 3.999 | 3.999 / 3.998 | 4.000 / 4.000 | div4, schematic |
@@ -69,7 +70,7 @@ phase detector, pumps, filter and bias around a behavioural ring and dividers, f
 measurements of the same corner. It starts from a 0.3 ns phase step and lasts three time constants of
 the measured loop zero, and it gives the phase error, the drift, the step error and the spur. Ten
 reference cycles on the whole transistor loop, started in lock with a small phase error, must show one
-fb edge per reference edge and a correction of the right sign, and they give the power. At typical the settling run comes within 5 ps of drift after 0.77 µs and the loop settles about 11 ps from zero phase error, at slow about 1 ps and at fast 16 ps, from what is left of the pumps' charge mismatch at zero phase error. In the ten-cycle runs the error falls toward zero with UP outweighing DN, as it must for a late fb.
+fb edge per reference edge and a correction of the right sign, and they give the power. At typical the settling run comes within 5 ps of drift after 0.77 µs and the loop settles about 11 ps from zero phase error, at slow about 1 ps and at fast 16 ps, from what is left of the pumps' charge mismatch at zero phase error. In the ten-cycle runs the error falls toward zero with the net pump time of the right sign.
 
 The ten errors are also fitted to a cycle-by-cycle charge model of the loop, built from the same
 block measurements as the linear model and started from the measured first error and the free run's
@@ -78,10 +79,22 @@ and the ring's input capacitance loads both nodes. The fit leaves three things f
 first-order lag between the ring's control inputs and its frequency, and a constant frequency offset
 that takes up the pumps' charge at zero error. Row `loop_check` needs a fitted gain of 0.65 to 1.5 of
 the model's. On errors made by the model, a loop 15% weaker reads 0.85, half the gain 0.50 and a ring
-whose proportional input is cut 0.13 to 0.14. At typical the transistor loop reads 1.155 with a lag of
-15.3 ns (see `ring_control_lag` in `signoff/pending`), and with the proportional input tied to vref
-by the planted fault `tests/faults/pll_open_proportional.patch` it reads 0.052 (`loop` bench,
-schematic). The check cannot tell a ring that never sees vint (`loop_check_integral`).
+whose proportional input is cut 0.13 to 0.14. With fb late at the start the typical transistor loop
+read 1.155 with a lag of 15.3 ns (see `ring_control_lag` in `signoff/pending`), and with the
+proportional input tied to vref by the planted fault `tests/faults/pll_open_proportional.patch` it
+read 0.052. The ten cycles now start with fb 0.1 ns early, and at typical the loop reads 0.844 with a
+lag of 7.6 ns and a frequency offset of -236 ppm (`loop` bench, schematic).
+
+The fit cannot tell a ring that never sees vint, because in ten cycles the integral path moves the
+errors by only about 7% of the first error. After the ten cycles the pumps are therefore disabled
+for 60 ns (about 100 CPU-s at typical), and the fb frequency from 30 ns into this hold is compared
+with the last free run. The proportional path's tail, vprop - vref seen through the fitted lag, is
+taken off, and row `loop_check_integral` needs the rest to be 0.5 to 1.5 of the ring bench's gain on
+vint times the move of vint between the two windows. The bleed pulls vint down by about 1.3 mV/µs,
+which is why fb starts early: the net DN charge then adds to the bleed, where a late start would
+cancel it to a few tens of microvolts. At typical fb ran 232.8 ppm slow in the hold against
+194.2 ppm predicted from a 0.320 mV move of vint, a ratio of 1.187, with 2.4 ppm from the
+proportional tail (`loop` bench, schematic).
 
 The settling run is run beside the free runs and the ten-cycle run, which it does not depend on,
 so the bench takes about the time of the longer of the two. The whole-transistor runs solve their
