@@ -344,3 +344,13 @@ Healthy loop read as nearly open
   the pulse, so the delay lies between the filter's nodes and the ring's frequency. The fit now leaves
   a first-order lag free beside the gain and the offset, and reads 1.155 of the gain with a 15.3 ns
   lag and 0.47% left (``loop`` bench at typical, schematic).
+
+Ten-cycle check blind to a cut integral path
+  In ten cycles the integral path moves the errors by only about 7% of the first error, and the
+  fitted ring lag or frequency offset takes that up. With the ring's vint input held at the preset
+  the fit reads 0.855 of the model's gain and passes. After the ten cycles the pumps are now disabled
+  for 60 ns, and the fb frequency from 30 ns on, less the proportional path's tail through the fitted
+  lag, must be 0.5 to 1.5 of the ring's gain on vint times the move of vint from the free run. The
+  bleed pulls vint down, so with fb late at the start it would cancel most of the pumps' net charge,
+  and the ten cycles now start with fb early. At typical the whole loop reads 1.187 and the planted
+  hold on vint 0.223 (``loop`` bench, schematic).

@@ -94,7 +94,11 @@ vint times the move of vint between the two windows. The bleed pulls vint down b
 which is why fb starts early: the net DN charge then adds to the bleed, where a late start would
 cancel it to a few tens of microvolts. At typical fb ran 232.8 ppm slow in the hold against
 194.2 ppm predicted from a 0.320 mV move of vint, a ratio of 1.187, with 2.4 ppm from the
-proportional tail (`loop` bench, schematic).
+proportional tail. With the ring's vint input held at the preset by the planted fault
+`tests/faults/pll_open_integral.patch`, the fit still passes (0.855 of the gain) but the hold reads
+46.3 ppm against 207.7 ppm predicted, a ratio of 0.223, and the row fails (`loop` bench, schematic).
+Both runs show about 40 ppm of slowing in the hold that vint does not explain, so the ratio of the
+whole loop reads about 0.2 high.
 
 The settling run is run beside the free runs and the ten-cycle run, which it does not depend on,
 so the bench takes about the time of the longer of the two. The whole-transistor runs solve their
