@@ -31,8 +31,8 @@ XMIP1 preset1b preset1 vdd vdd sg13_lv_pmos w=1u l=0.13u         $ minimum inver
 * each resistor while either line is high, so pflt follows pbias through reset and the
 * counts. The capacitors are MIM, because thin-oxide gates leak tens of nA at this size,
 * tens of mV across the resistors.
-XRP1 pbias pflt1 vss rhigh w=0.5u l=368u                              $ 1 Mohm, so a 1 Gohm node shunt moves pflt only 1.2 mV
-XRP2 pflt1 pflt vss rhigh w=0.5u l=368u                               $ 1 Mohm
+XRP1 pbias pflt1 vss rppd w=0.5u l=96.6u b=19                           $ 1 Mohm, so a 1 Gohm node shunt moves pflt only 1.2 mV
+XRP2 pflt1 pflt vss rppd w=0.5u l=96.6u b=19                            $ 1 Mohm
 XCP1 vcc pflt1 cap_cmim w=115u l=115u                                 $ 20 pF to vcc, so the masters keep their supply rejection
 XCP2 vcc pflt cap_cmim w=115u l=115u                                  $ 20 pF to vcc
 XSP1a pbias preset0b pflt1 pbias sg13_lv_pmos w=10u l=0.13u ng=2 $ well on the driven side
@@ -81,7 +81,7 @@ XRS2 gs2a gs2b vss rppd w=2u l=23.6u                                  $ 3.1 kohm
 * reference filter of the vint pair
 * vref carries the noise of the bias cell's core. vprop carries the same noise through the
 * loop filter's resistor, so only the vint pair sees a filtered vref (8 kHz).
-XRVF vref vreff vss rhigh w=0.5u l=368u                               $ 1 Mohm
+XRVF vref vreff vss rppd w=0.5u l=96.6u b=19                            $ 1 Mohm
 XCVF vreff vss cap_cmim w=115u l=115u                                 $ 20 pF
 XSVa vref preset0 vreff vss sg13_lv_nmos w=2u l=0.13u            $ bypass while either preset line is high
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -105,8 +105,8 @@ XMFX gfx pflt vcc vcc sg13_hv_pmos w=200u l=2u ng=20             $ 100 uA from t
 + ad=35.7p as=35.7p pd=217.1u ps=217.1u
 XMX gfx gfx vss vss sg13_lv_nmos w=10u l=0.5u ng=2               $ fixed master, 1/10.5 of a fixed tail
 + ad=2.55p as=2.55p pd=16.02u ps=16.02u
-XRN1 gfx gflt1 vss rhigh w=0.5u l=368u                                $ 1 Mohm
-XRN2 gflt1 gflt vss rhigh w=0.5u l=368u                               $ 1 Mohm
+XRN1 gfx gflt1 vss rppd w=0.5u l=96.6u b=19                             $ 1 Mohm
+XRN2 gflt1 gflt vss rppd w=0.5u l=96.6u b=19                            $ 1 Mohm
 XCN1 gflt1 vss cap_cmim w=115u l=115u                                 $ 20 pF
 XCN2 gflt vss cap_cmim w=115u l=115u                                  $ 20 pF
 XSN1a gfx preset0 gflt1 vss sg13_lv_nmos w=10u l=0.13u ng=2      $ bypass while either preset line is high
@@ -132,13 +132,13 @@ XMM2 gfix gfix vss vss sg13_lv_nmos w=5u l=0.5u ng=1             $ the masters' 
 XMSW2 esw gfix vss vss sg13_lv_nmos w=5u l=0.5u ng=1             $ 50 uA from the chain
 + ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XQSW vsw vcc esw vss npn13G2 Nx=1 selft=0                             $ holds esw at the replica emitter voltage
-XRSE esw vss vss rhigh w=0.5u l=1000u                                 $ 2.7 Mohm, a DC path while XMSW2 is still off at start-up
+XRSE esw vss vss rppd w=0.5u l=105u b=49                               $ 2.7 Mohm, a DC path while XMSW2 is still off at start-up
 XRSW vcc vsw vss rppd w=2u l=27u                                      $ 3.5 kohm, 350 mV swing at 100 uA
 
 * swing reference filter
 * 1 Mohm and 11.3 pF (14 kHz) to vcc, so the reference still follows vcc. Bypassed like
 * the bias filters.
-XRWF vsw vswf vss rhigh w=0.5u l=368u                                 $ 1 Mohm
+XRWF vsw vswf vss rppd w=0.5u l=96.6u b=19                              $ 1 Mohm
 XCWF vcc vswf cap_cmim w=86.3u l=86.3u                                $ 11.3 pF
 XSWa vsw preset0b vswf vsw sg13_lv_pmos w=1u l=0.13u             $ 1 um, about 0.1 mV of charge when it opens
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
