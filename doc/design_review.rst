@@ -423,3 +423,124 @@ concern the logic and the output buffer under faults and are not built yet.
        the pumps within 10%.
      - ``gm_sweep`` and ``pump_sweep`` at every corner, and at the slow-cold crossing in
        ``benches/crossings.toml``.
+
+The plan's changed section was then worked by hand by one more reviewer, with the specification,
+and each finding below changed what was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R29
+     - A fixed tail part from a heavily filtered bias is at 27% of its value when the 2 µs reset ends.
+       The band search then picks a band too fast and the gain count reads a moving ring.
+     - serious
+     - Every filter resistor of the ring's bias has one switch for each preset line, closed while
+       either line is high (reset, band search and the gain counts). Every filtered node is within
+       0.5% of its value at most 0.89 µs (typical), 1.22 µs (slow), 0.64 µs (fast) and 1.29 µs
+       (slow-cold) after both supplies, over ramps of 100 ns to 10 µs and supply lags of ±2 µs.
+       The rule that band search waits for two counts that agree within one is logic, not built yet.
+     - ``ring_filter_settle`` (``ringbias`` bench) at every corner and at the crossings;
+       ``logic_faults`` in ``signoff/pending`` for the count rule.
+   * - R33
+     - The ten-cycle check of R22 as first written, a ratio e9/e0 within ±25% of its prediction,
+       fails a healthy loop 15% weaker than its model and passes a loop whose vint is cut at the
+       ring.
+     - serious
+     - The fit of R22 passes a loop 15% weaker (0.85) and a 0.1% free-run drift, and fails half the
+       gain and an open proportional path. A cut integral path moves the ten errors by only about 7%
+       of the first, so after the ten cycles the pumps are held off for 60 ns and the frequency that
+       vint leaves behind must be 0.5 to 1.5 of the ring's gain times the move of vint. At typical the
+       whole loop reads 1.187 and vint held at the ring 0.223.
+     - ``loop_check`` and ``loop_check_integral`` at every corner; ``tests/test_tencycle.py``; the
+       planted faults ``pll_open_proportional`` and ``pll_open_integral``, run at release.
+
+Review of the quiet ring bias
+-----------------------------
+
+The redesigned bias path of the ring (R21) was reviewed by hand by one reviewer who had only the
+specification and the changed plan, which gave the split tails, the filters and their bypass, the
+Gm, the replica and its amplifier, and the first noise, range and settling figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - At ss, -40 °C and vdd 1.14 V the NMOS bypass of gflt was estimated 0.1 to 0.15 V below its
+       threshold, so gflt would settle in 4.5 µs or more.
+     - none
+     - No fault on the schematic: the filtered nodes settle within 1.29 µs at slow-cold with the
+       bypass.
+     - ``ring_filter_settle`` at ``slow_cold`` in ``benches/crossings.toml``.
+   * - Q2
+     - The transistor loop had figures at typical and slow only.
+     - serious
+     - The loop bench's settling run at fast settled after 3.4 time constants of the loop zero, past
+       its end at 3. It now lasts four.
+     - ``loop`` bench at every corner.
+   * - Q3
+     - The filters used the kit's high-resistance poly, which the specification does not list.
+     - serious
+     - Every filter resistor and the esw path are rppd (1 Mohm at w = 0.5 µm, 20 segments of
+       96.6 µm; 2.7 Mohm, 50 segments of 105 µm).
+     - ``ring``, ``ringbias`` and ``noise`` benches.
+   * - Q4
+     - The thermal noise of the 1 Mohm filter resistors was estimated at about 1.2 ps in all.
+     - margin
+     - No fault: the ``noise`` bench's ``.noise`` holds every device of the probe copy, the filter
+       resistors among them, so they are inside its bias and replica lines.
+     - ``noise`` bench.
+   * - Q5
+     - With the supplies up to 2 µs apart, a reset counted from the earlier supply ends before the
+       filters settle, and 0.5% of gflt is about 1.7% of frequency.
+     - margin
+     - Open. The reset must be released from the later supply.
+     - ``reset_supply_order`` in ``signoff/pending``.
+   * - Q6
+     - gflt moves the ring about ten times as much as a control input, so reference-rate ripple on the
+       bias nodes makes a spur that the control-node spur method does not see.
+     - margin
+     - Open.
+     - ``bias_ripple_spur`` in ``signoff/pending``.
+   * - Q7
+     - The Gm's hv sources were estimated near the edge of saturation at slow-cold and vint 0.55 V.
+     - none
+     - No fault on the schematic: the Gm's gain at either end is within 0.956 to 0.971 of its gain at
+       vref at slow-cold, with 352 mV across its sources.
+     - ``gm_sweep`` at ``slow_cold``.
+   * - Q8
+     - The ring tail's tuning part was estimated to keep about 50 mV of headroom at slow-cold at the top
+       of the window.
+     - none
+     - No fault on the schematic: the ``ring`` bench meets every row at slow-cold, with tuning
+       monotonic up to vint 0.55 V.
+     - ``ring`` at ``slow_cold``.
+   * - Q9
+     - PMOS bypass switches with their wells on vdd would be forward biased while vdd is late.
+     - none
+     - No fault: every PMOS switch has its well on its own source side (pbias, pflt1 or vsw), not
+       on vdd.
+     - ``ring_filter_settle`` with supply lags of ±2 µs.
+   * - Q10
+     - A preset line stuck high shorts every filter, and the bias noise returns with lock reported.
+     - minor
+     - Open. The logic must hold both preset lines low in lock.
+     - ``logic_faults`` in ``signoff/pending``.
+   * - Q11
+     - Two equal RC sections have poles near 3 and 21 kHz, not 8 kHz, so the tails' leakage drop
+       builds with a time constant of about 52 µs and keeps moving after lock.
+     - minor
+     - The corners are given as the two poles. The drift is downward, so holdover is not at risk. The
+       model's lock and holdover runs do not include it yet.
+     - ``ring_filter_drift`` in ``signoff/pending``.
