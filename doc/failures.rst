@@ -447,3 +447,11 @@ Loop at fast not settled by the end of its settling run
   25 cycles), so the bench failed and its lock rows had no value at fast. The same deck run to
   2.6 µs settles at 1.76 µs to -17.2 ps, near the static offset of the first ring at fast. The cause
   of the late settling is not found yet. Typical and slow meet every loop row.
+
+Integral-path hold with the filtered ring bias
+  With the filtered ring bias the hold after the ten cycles read +112 ppm against -165 ppm predicted
+  at slow and -114 ppm against -207 ppm at fast, and the ten errors fitted with frequency offsets of
+  -470 and -499 ppm (``loop`` bench at slow and fast, schematic). The free run before the ten cycles
+  no longer gives the ring's frequency in the hold to within the step that vint leaves, because the
+  ring's bias moves between the two runs. The row stays open until the hold is judged against a
+  reference taken in the same run.
