@@ -446,7 +446,9 @@ Loop at fast not settled by the end of its settling run
   curvature, and its settling run still drifted at its 1.60 µs end (-31 to -21.5 ps over the last
   25 cycles), so the bench failed and its lock rows had no value at fast. The same deck run to
   2.6 µs settles at 1.76 µs to -17.2 ps, near the static offset of the first ring at fast. The cause
-  of the late settling is not found yet. Typical and slow meet every loop row.
+  of the late settling is not found yet. The settling run now lasts four time constants of the loop
+  zero instead of three, and at fast the loop settles after 1.735 µs to -17.3 ps with every loop row
+  met (``loop`` bench at slow and fast, schematic).
 
 Integral-path hold with the filtered ring bias
   With the filtered ring bias the hold after the ten cycles read +112 ppm against -165 ppm predicted
