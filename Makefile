@@ -64,7 +64,7 @@ crossings: $(SETUP)
 	  signoff sim benches/crossings.toml $$bench --corner $$corner; \
 	done; done
 
-# Lone kit devices of the open kit rows at every corner and crossing
+# Lone kit devices at every corner and crossing
 KIT_CORNERS := typ slow fast $(CROSSINGS)
 KIT_BENCHES := kit_hbt_ramp kit_hbt_selfheat kit_hbt_diode_op kit_rppd_op
 kit: $(SETUP)
@@ -73,9 +73,9 @@ kit: $(SETUP)
 	  signoff sim benches/crossings.toml $$bench --corner $$corner --out build/signoff/kit; \
 	done; done
 
-# Combined ring deck powered up under trap at every crossing
+# Combined ring deck powered up under trap at every corner and crossing, about 15 CPU-minutes each
 ringstart: $(SETUP)
-	@failed=""; for corner in $(CROSSINGS); do \
+	@failed=""; for corner in typ slow fast $(CROSSINGS); do \
 	  echo "make: ringstart at $$corner"; \
 	  signoff sim benches/crossings.toml ringstart --corner $$corner --out build/signoff/ringstart_$$corner \
 	    || failed="$$failed $$corner"; \
