@@ -229,10 +229,29 @@ above the 7.84 GHz that the ring reaches at fast with band 0 and vint and vprop 
 The `powerup` bench ramps both supplies from 0 V in 100 ns, 1 µs and 10 µs, with vcc 2 µs before, with
 or after vdd, and in 20 mismatch samples.
 
+The `ringbias` bench powers up the bias cell and the ring with the preset lines high, over the same
+nine ramps and supply lags as `powerup`, then lets the presets fall. Row `ring_filter_settle` needs
+every filtered node of the ring's bias (gflt, pflt, vreff and vswf) within 0.5% of its value at the
+end of the presets at most 2 µs after both supplies have reached 99%. It also prints the step of each
+node when the bypass switches open. The `gm_sweep` bench sweeps vint and then vprop from 0.25 to 0.55 V
+at DC and reads the ring's whole vcc current, whose slope is the tail gain wherever the tail is split,
+and the `pump_sweep` bench reads both pumps' up and down currents over the same window at code 16.
+Rows of the project's own hold the gain at either end within 0.7 to 1.3 of its gain at vref and every
+pump current within 10% of its value at 0.4 V.
+
+`make ringstart` powers up the bias, the ring (band 0, vint 0.25 V), div4 and outbuf together from
+0 V supplies in 100 ns under trap, with a 7 ps step, at typical, slow, fast and every crossing, and
+needs the ring running with at least 0.3 V of swing at 1.5 µs. The ring starts only once its filtered
+bias has come up through the bypass, about 1 µs after the supplies, so the run takes about
+15 CPU-minutes a corner and is kept out of CI.
+
 Three planted faults are patches in `tests/faults/` that `signoff run` applies to a copy: the filter
 resistor drawn at half its length (caught by the `bandwidth` row), the /8 select of div678 read from
 the wrong register output (caught by `div678_top`), and a lock detector that accepts a check count
-within 8 of 2N (caught by the logic bench).
+within 8 of 2N (caught by the logic bench). Two more run only with `signoff run --release`, because
+each reruns the loop bench at every corner (about 48 CPU-minutes): the ring's proportional input tied
+to vref (caught by `loop_check`) and its vint input held at the preset (caught by
+`loop_check_integral`).
 
 Every npn13G2 instance carries `selft=0`. A lone npn13G2 with self-heating solves at every corner and
 crossing and rises 10 to 12 K at the ring's 1.5 mA, but with self-heating on every instance the plain
