@@ -4,8 +4,10 @@ This IP clocks the switch fabric of a network-switch chip. It is an integer-N ch
 multiplies a 100 MHz board reference by 24, 28 or 32 to give 2.4, 2.8 or 3.2 GHz. A tristate phase
 detector drives two replica-biased pumps into a dual-path loop filter: the integral pump charges C1 on
 `vint`, and a proportional pump eight times as strong drives R in parallel with C2 on `vprop`. A
-two-input transconductor adds both nodes into the tail current of a three-stage differential npn13G2
-CML ring with sixteen switched-capacitor bands. A CML divide-by-4 and a TSPC divide-by-6/7/8 close the
+two-input transconductor adds both nodes into the tuning part (30%) of each tail current of a
+three-stage differential npn13G2 CML ring with sixteen switched-capacitor bands, and the fixed part
+(70%) comes from a bias filtered by two RC sections, which the preset lines bypass while the bias
+starts. A CML divide-by-4 and a TSPC divide-by-6/7/8 close the
 loop, and a CML output buffer with a latch-retimed clock gate drives the fabric. The control logic in
 `rtl/` runs on the reference clock. It sequences start-up, searches the band, trims the pump current
 against the measured ring gain, detects lock and owns the registers. A reference-loss monitor on the
