@@ -447,3 +447,44 @@ Loop at fast not settled by the end of its settling run
   25 cycles), so the bench failed and its lock rows had no value at fast. The same deck run to
   2.6 µs settles at 1.76 µs to -17.2 ps, near the static offset of the first ring at fast. The cause
   of the late settling is not found yet. Typical and slow meet every loop row.
+
+Replica amplifier pair in triode at slow
+  After the changes above, the noise bench at slow and N = 24 estimated 8.19 ps on the schematic
+  (ring 4.73, Gm 3.10, replica and amplifier 4.98, bias 2.38, in-band 2.13 ps). The amplifier
+  devices gave 41% of the bias path's frequency noise and the replica's own tail (XMRF, XMRT) 17%.
+  The lv input pair has its drains one hv PMOS gate voltage (0.88 V) under vcc, so at slow they sit
+  0.5 V below its gates. It runs in triode (Vds 0.11 V, gds 2.2 mS against a gm of 1.7 mS), and
+  the noise of the load and mirror devices comes through at full weight. A four times wider lv pair
+  raised its source and left 36 mV across it, so that run was stopped. An hv NMOS pair stays
+  saturated (the amplifier's tail then drops into triode at slow and carries about 600 µA). The
+  noise bench at slow and N = 24 gives these estimates on the schematic:
+
+  ==========================================  =========  ====================================
+  Amplifier and replica                       Jitter     Cost
+  ==========================================  =========  ====================================
+  hv pair 64 µm, output mirrors 1:1           8.10 ps    0.8 mA less from vcc
+  hv pair 64 µm, output mirrors 2:1           8.00 ps    peaking of 4 dB at slow
+  hv pair 128 µm, output mirrors 1:1          7.88 ps    peaking of up to 6 dB
+  hv pair 64 µm, 1:1, replica four thirds     7.66 ps    1 mA more for the replica
+  hv pair 96 µm, 1:1, replica four thirds     7.50 ps    settles in about 3 ns, 34% overshoot
+  hv pair 128 µm, 1:1, replica four thirds    7.42 ps    4.2 ns, 43% overshoot at fast
+  ==========================================  =========  ====================================
+
+  The peaking, settling and overshoot come from a small-signal and a 10 mV step check of the
+  replica loop at the noise bench's operating point, not from a bench. With the 96 µm hv pair the
+  ring bench at slow met every row (3.918 GHz at the top of band 0, 7.81% least overlap), and the
+  ringbias bench at slow (1.23 µs) and the gm_sweep bench at typical met theirs. At fast the ring
+  bench found no operating point (``timestep too small`` at the bias core's npn13G2 after gmin and
+  source stepping), while a plain ``.op`` of the same deck converged. In that deck, with the node
+  sets of the 96 µm run, the 64 and 128 µm pairs, an hv pair of L = 1 µm, the old replica, 2:1
+  mirrors and a half amplifier tail all failed the same way, and only an lv pair converged. The ring
+  bench at fast also failed with the 128 µm pair and with the 96 µm pair in 12 fingers. A replica of
+  four thirds of a stage behind the lv pair failed as well: the noise bench at slow found no ring
+  edges in its impulse run, and the ring bench at fast found no operating point. None of these
+  changes is kept, so the figures at the top of this entry still hold.
+
+Replica tails that do not match the ring's
+  Longer replica tails (L = 1 µm at twice the width) do not track the ring's tails, and the noise
+  bench failed with the ring swing decaying from 342 to 240 mV. A tuning master at L = 1 µm lowered
+  the tails 8 to 10% and raised the load gate about 58 mV in the operating-point check, so it was
+  not run on a bench.
