@@ -481,7 +481,19 @@ Replica amplifier pair in triode at slow
   bench at fast also failed with the 128 µm pair and with the 96 µm pair in 12 fingers. A replica of
   four thirds of a stage behind the lv pair failed as well: the noise bench at slow found no ring
   edges in its impulse run, and the ring bench at fast found no operating point. None of these
-  changes is kept, so the figures at the top of this entry still hold.
+  changes is kept.
+
+Replica of four thirds of a stage
+  The replica is now four thirds of a stage (twice the tails, the load PMOS and the load's
+  conductance) with an Nx=2 transistor, behind the old lv amplifier. This halves the replica's own
+  tail noise at pgate for about 1 mA more from vcc, which adds about 1.5 mW at typical by hand (the
+  loop bench was not run). The noise bench at slow and N = 24 estimates 7.89 ps on the schematic
+  (ring 4.74, Gm 3.10, replica and amplifier 4.48, bias 2.37, in-band 2.13 ps), against 8.19 ps
+  before. The ring bench gives 3.889 GHz at the top of band 0 at slow and 2.153 GHz at the bottom of
+  band 15 at fast, with 6.24% least overlap at slow. The ringbias bench at slow (1.23 µs) and the
+  gm_sweep bench at typical meet their rows.
+  The 7.6 ps aim at slow is not reached, and the amplifier's triode input pair is still the largest
+  single source.
 
 Replica tails that do not match the ring's
   Longer replica tails (L = 1 µm at twice the width) do not track the ring's tails, and the noise
