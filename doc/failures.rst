@@ -489,11 +489,11 @@ Replica of four thirds of a stage
   tail noise at pgate for about 1 mA more from vcc, which adds about 1.5 mW at typical by hand (the
   loop bench was not run). The noise bench at slow and N = 24 estimates 7.89 ps on the schematic
   (ring 4.74, Gm 3.10, replica and amplifier 4.48, bias 2.37, in-band 2.13 ps), against 8.19 ps
-  before. The ring bench gives 3.889 GHz at the top of band 0 at slow and 2.153 GHz at the bottom of
+  before. At slow and N = 28 it estimates 7.80 ps (8.06 before) and at typical and N = 24 7.21 ps
+  (7.54 before). The ring bench gives 3.889 GHz at the top of band 0 at slow and 2.153 GHz at the bottom of
   band 15 at fast, with 6.24% least overlap at slow. The ringbias bench at slow (1.23 µs) and the
-  gm_sweep bench at typical meet their rows.
-  The 7.6 ps aim at slow is not reached, and the amplifier's triode input pair is still the largest
-  single source.
+  gm_sweep bench at typical meet their rows. The 7.6 ps aim at slow is not reached, and the
+  amplifier, with its input pair in triode, is still the largest share of the bias path.
 
 Replica tails that do not match the ring's
   Longer replica tails (L = 1 µm at twice the width) do not track the ring's tails, and the noise
