@@ -367,6 +367,14 @@ Ten-cycle check blind to a cut integral path
   and the ten cycles now start with fb early. At typical the whole loop reads 1.187 and the planted
   hold on vint 0.223 (``loop`` bench, schematic).
 
+Integral-path hold with the filtered ring bias
+  With the filtered ring bias the hold after the ten cycles read +112 ppm against -165 ppm predicted
+  at slow and -114 ppm against -207 ppm at fast, and the ten errors fitted with frequency offsets of
+  -470 and -499 ppm (``loop`` bench at slow and fast, schematic). The free run before the ten cycles
+  no longer gives the ring's frequency in the hold to within the step that vint leaves, because the
+  ring's bias moves between the two runs. The row stays open until the hold is judged against a
+  reference taken in the same run.
+
 Noise
 -----
 
@@ -449,14 +457,6 @@ Loop at fast not settled by the end of its settling run
   of the late settling is not found yet. The settling run now lasts four time constants of the loop
   zero instead of three, and at fast the loop settles after 1.735 µs to -17.3 ps with every loop row
   met (``loop`` bench at slow and fast, schematic).
-
-Integral-path hold with the filtered ring bias
-  With the filtered ring bias the hold after the ten cycles read +112 ppm against -165 ppm predicted
-  at slow and -114 ppm against -207 ppm at fast, and the ten errors fitted with frequency offsets of
-  -470 and -499 ppm (``loop`` bench at slow and fast, schematic). The free run before the ten cycles
-  no longer gives the ring's frequency in the hold to within the step that vint leaves, because the
-  ring's bias moves between the two runs. The row stays open until the hold is judged against a
-  reference taken in the same run.
 
 Replica amplifier pair in triode at slow
   After the changes above, the noise bench at slow and N = 24 estimated 8.19 ps on the schematic
