@@ -26,8 +26,8 @@ XMIP1 preset1b preset1 vdd vdd sg13_lv_pmos w=1u l=0.13u         $ minimum inver
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * filtered PMOS bias
-* Two 1 Mohm, 20 pF sections (8 kHz) take the noise of the bias chain and of the bias cell
-* off both master currents. Complementary switches, one pair for each preset line, short
+* Two 1 Mohm, 20 pF sections (poles near 3 and 21 kHz) take the noise of the bias chain
+* and of the bias cell off both master currents. Complementary switches, one pair for each preset line, short
 * each resistor while either line is high, so pflt follows pbias through reset and the
 * counts. The capacitors are MIM, because thin-oxide gates leak tens of nA at this size,
 * tens of mV across the resistors.
@@ -100,7 +100,8 @@ XMM gsum gsum vss vss sg13_lv_nmos w=15u l=0.5u ng=3             $ tuning master
 
 * fixed master
 * The fixed 70% of every tail mirrors its own 100 uA diode through two 1 Mohm, 20 pF
-* sections (8 kHz). The tails' gate leakage drops about 0.5 mV across the resistors.
+* sections (poles near 3 and 21 kHz). The tails' gate leakage drops about 0.5 mV across
+* the resistors.
 XMFX gfx pflt vcc vcc sg13_hv_pmos w=200u l=2u ng=20             $ 100 uA from the filtered bias
 + ad=35.7p as=35.7p pd=217.1u ps=217.1u
 XMX gfx gfx vss vss sg13_lv_nmos w=10u l=0.5u ng=2               $ fixed master, 1/10.5 of a fixed tail
