@@ -146,18 +146,17 @@ XSWa vsw preset0b vswf vsw sg13_lv_pmos w=1u l=0.13u             $ 1 um, about 0
 XSWb vsw preset1b vswf vsw sg13_lv_pmos w=1u l=0.13u
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* replica stage
-* Four thirds of a stage, so its own tail noise at pgate is half that of a two-thirds
-* replica. The crep pole stays where it was, because the load halves as the current
-* doubles.
-XMRF erep gflt vss vss sg13_lv_nmos w=140u l=0.5u ng=28          $ 4/3 of a fixed tail
-+ ad=24.65p as=24.65p pd=154.9u ps=154.9u
-XMRT erep gsum vss vss sg13_lv_nmos w=60u l=0.5u ng=12           $ 4/3 of a tuning tail
-+ ad=11.05p as=11.05p pd=69.42u ps=69.42u
-XQR crep vcc erep vss npn13G2 Nx=2 selft=0                            $ Nx=1 at 2 mA left the ring bench without an operating point at fast
-XMRL crep pgate vcc vcc sg13_hv_pmos w=112u l=0.45u ng=8         $ eight fingers of a ring load
-+ ad=21.42p as=21.42p pd=129.06u ps=129.06u
-XRRL vcc crep vss rppd w=16u l=18u                                    $ 0.75 of a fixed load
+* replica half stage
+* Two thirds of a stage, four times the first replica, for a quarter of its own noise
+* power at pgate.
+XMRF erep gflt vss vss sg13_lv_nmos w=70u l=0.5u ng=14           $ 2/3 of a fixed tail
++ ad=12.75p as=12.75p pd=80.1u ps=80.1u
+XMRT erep gsum vss vss sg13_lv_nmos w=30u l=0.5u ng=6            $ 2/3 of a tuning tail
++ ad=5.95p as=5.95p pd=37.38u ps=37.38u
+XQR crep vcc erep vss npn13G2 Nx=1 selft=0                            $ the on side of a stage
+XMRL crep pgate vcc vcc sg13_hv_pmos w=56u l=0.45u ng=4          $ four fingers of a ring load
++ ad=11.9p as=11.9p pd=71.7u ps=71.7u
+XRRL vcc crep vss rppd w=8u l=18u                                     $ 1.5 fixed loads in series
 
 * replica amplifier
 * A current-mirror OTA lets the load gate swing down to 0.2 V. Its outputs carry twice

@@ -259,13 +259,13 @@ found while the loop was taken to its corners.
      - blocks the jitter row
      - The bias path is redesigned. Each tail is a filtered fixed part (70%) and a tuning part (30%)
        from a 1:3 mirror behind a Gm of five times the current, the swing reference and the vint
-       pair's vref are filtered, the replica is four thirds of a stage and its amplifier eight times
+       pair's vref are filtered, the replica is two thirds of a stage and its amplifier eight times
        the first. Every filter is bypassed while either preset line is high. The ``noise`` bench's
-       estimate fell from 19.8 to 20.7 ps at N = 32 on the first ring to under 8 ps at every corner
-       and ratio (worst 7.89 ps at slow and N = 24). The stretch row of 6 ps and the aim of 4 ps at
-       typical are not reached, because the ring core alone gives 3.1 to 4.7 ps and the replica
-       amplifier, whose input pair runs in triode at slow, about 4.5 ps.
-     - ``jitter`` at every corner and ratio (``noise`` bench).
+       estimate fell from 19.8 to 20.7 ps at N = 32 on the first ring to 6.65 to 7.66 ps at every
+       corner and ratio except slow at N = 24 and 28 (8.19 and 8.08 ps). The stretch row of 6 ps and
+       the aim of 4 ps at typical are not reached, because the ring core alone gives 3.1 to 4.8 ps
+       and the replica amplifier, whose input pair runs in triode at slow, 4.4 to 5.1 ps.
+     - ``pll:spec:jitter`` in ``signoff/pending``.
    * - C1
      - The settling loop sat at a static phase error of about -47 ps at slow, so the lock row passed
        with 1 ps to spare and the model comparison missed at 27% of the step. upb and dnb came from the
@@ -550,8 +550,7 @@ Gm, the replica and its amplifier, and the first noise, range and settling figur
      - The Gm's noise comes mostly from its hv current sources and fold mirrors, and the replica
        amplifier and the replica's own tails were the largest share of the bias path at slow.
      - margin
-     - The replica is four thirds of a stage with an Nx=2 transistor, which halves its own tail noise
-       at the load gate: 7.89 ps against 8.19 ps at slow and N = 24. An hv input pair for the
-       amplifier reached 7.50 ps but left the ring bench at fast without an operating point, and is
-       not used. The Gm's sources and fold mirrors are unchanged.
-     - ``jitter`` at every corner and ratio (``noise`` bench).
+     - Open. A replica of four thirds of a stage gave 7.89 ps at slow and N = 24 but left the loop
+       bench's free run at slow without an operating point, and an hv input pair for the amplifier
+       gave 7.50 ps but left the ring bench at fast without one. Neither is kept.
+     - ``pll:spec:jitter`` in ``signoff/pending``.

@@ -505,6 +505,14 @@ Replica of four thirds of a stage
   gm_sweep bench at typical meet their rows. The 7.6 ps aim at slow is not reached, and the
   amplifier, with its input pair in triode, is still the largest share of the bias path.
 
+Four-thirds replica without an operating point at slow
+  With the four-thirds replica, the whole ``signoff run`` (commit 8cfb29e) estimated 7.89 ps at slow
+  and N = 24 and under 8 ps at every corner and ratio, but the loop bench's first free run at slow
+  found no operating point with any of its three shunt options ("timestep too small" in the
+  transient op). The run before it, with the two-thirds replica (commit ec6468d), got past the
+  same free runs. The replica is back at two thirds of a stage, and the jitter row is open at slow
+  with 8.19 ps at N = 24 and 8.08 ps at N = 28.
+
 Replica tails that do not match the ring's
   Longer replica tails (L = 1 µm at twice the width) do not track the ring's tails, and the noise
   bench failed with the ring swing decaying from 342 to 240 mV. A tuning master at L = 1 µm lowered

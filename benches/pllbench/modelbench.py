@@ -291,12 +291,21 @@ def hold_current(vdd, vcc, band, vint, temperature, name, bias):
     start, which gave the same current.  At 27 C Newton converges, and gmin stepping costs
     0.6 s more.
     """
-    deck = spice.deck_head("Net vint current with the pumps off")
-    deck += hold_circuit(vdd, vcc, band, vint) + hold_seed(vdd, vcc, band, vint, temperature, bias)
-    deck += seed_options(temperature) + NO_NEWTON + ".control\nset num_threads=1\nop\n"
-    deck += echo("hold", "i(vvint)", name) + echo("vlo", "v(vlo)", name) + echo("vhi", "v(vhi)", name)
-    deck += ".endc\n.end\n"
-    return run_values(deck, name, ["hold", "vlo", "vhi"])
+    body = hold_circuit(vdd, vcc, band, vint) + hold_seed(vdd, vcc, band, vint, temperature, bias)
+    control = ".control\nset num_threads=1\nop\n"
+    control += echo("hold", "i(vvint)", name) + echo("vlo", "v(vlo)", name) + echo("vhi", "v(vhi)", name)
+    control += ".endc\n.end\n"
+    deck = spice.deck_head("Net vint current with the pumps off") + body + seed_options(temperature)
+    try:
+        return run_values(deck + NO_NEWTON + control, name, ["hold", "vlo", "vhi"])
+
+    # Retry with Newton from the seed, because at fast with the filtered ring bias gmin and
+    # source stepping both failed from scratch
+    except spice.SimulationError as error:
+        if "transient fallback" not in str(error):
+            raise
+        log(f"  {name}: gmin and source stepping ended in the fallback, Newton from the seed instead")
+        return run_values(deck + control, name, ["hold", "vlo", "vhi"])
 
 
 def preset_deck(vdd, vcc):
