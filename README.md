@@ -30,18 +30,23 @@ the logic, its registers and the real-number models.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from one run of
-`signoff run signoff/pll.toml` as `make test` and CI run it, by the bench named in the last column:
-the `.ci/run` of commit 0511208 on a clean clone (2026-12-22), which took 2627 s in all (1000 s for the rows, 1610 s for the three faults).
-The corners are typical (tt, vdd 1.2 V, vcc 1.5 V, 27 °C), slow (ss, 1.14 V, 1.425 V, 105 °C, wcs
-passives) and fast (ff, 1.26 V, 1.575 V, -40 °C, bcs passives). Rows from the model give the worst of
-N = 24, 28 and 32.
+Every figure below comes from the schematic (no layout is drawn yet). The rows of the model, loop,
+phase detector, dividers and power-up come from one run of `signoff run signoff/pll.toml` as
+`make test` and CI run it: the `.ci/run` of commit 0511208 on a clean clone (2026-12-22), on the ring
+before its bias was redesigned for noise. No whole run of the redesigned ring has passed yet. The rows
+whose last column names commit ec6468d come from a `signoff run` of the redesigned ring at that commit,
+stopped after those benches had finished, and the slow ring figures from the `ring` bench of the
+same design with its filter resistors in the kit's high-resistance poly (`signoff sim`). The corners
+are typical (tt, vdd 1.2 V, vcc 1.5 V, 27 °C), slow (ss, 1.14 V, 1.425 V, 105 °C, wcs passives) and
+fast (ff, 1.26 V, 1.575 V, -40 °C, bcs passives). Rows from the model give the worst of N = 24, 28
+and 32.
 
 | Figure | Limit | Typical | Slow | Fast | Bench, source |
 |---|---|---|---|---|---|
-| Lowest frequency, band 15 at vint 0.25 V | ≤ 2.4 GHz | 1.662 GHz | 1.298 GHz | 2.209 GHz | ring, schematic |
-| Highest frequency, band 0 at vint 0.55 V | ≥ 3.2 GHz | 5.153 GHz | 3.972 GHz | 6.920 GHz | ring, schematic |
-| Smallest overlap of adjacent bands | ≥ 3% | 8.36% | 6.91% | 10.08% | ring, schematic |
+| Lowest frequency, band 15 at vint 0.25 V | ≤ 2.4 GHz | 1.623 GHz | 1.266 GHz | 2.154 GHz | ring, schematic, commit ec6468d |
+| Highest frequency, band 0 at vint 0.55 V | ≥ 3.2 GHz | 5.045 GHz | 3.888 GHz | 6.769 GHz | ring, schematic, commit ec6468d |
+| Smallest overlap of adjacent bands | ≥ 3% | 7.70% | 6.24% | 9.53% | ring, schematic, commit ec6468d |
+| Random jitter, 10 kHz to 50 MHz, estimate, N = 24 / 28 / 32 | ≤ 8 ps rms | 7.58 / 7.46 / 7.00 ps | 8.19 / 8.08 / 7.66 ps | 6.78 / 6.77 / 6.65 ps | noise, schematic, commit ec6468d |
 | Closed-loop bandwidth after trim, N = 24 / 28 / 32 | 2 to 4 MHz | 3.01 / 2.81 / 2.73 MHz | 3.00 / 3.11 / 2.95 MHz | 2.82 / 2.92 / 2.91 MHz | model, fed with schematic blocks |
 | Peaking after trim, worst of N | ≤ 1.5 dB | 0.72 dB | 0.58 dB | 0.83 dB | model, fed with schematic blocks |
 | Trim code chosen by the logic, N = 24 / 28 / 32 | 0 to 31 | 5 / 5 / 5 | 6 / 7 / 8 | 3 / 4 / 4 | model |
@@ -63,11 +68,11 @@ N = 24, 28 and 32.
 | div4 ratio at 3.2 GHz and 8.5 GHz | 3.99 to 4.01 | 4.000 / 3.999 | 3.999 / 3.998 | 4.000 / 4.000 | div4, schematic |
 | div678 ratio at ratio 0 / 1 / 2 | N/4 ± 0.01 | 6.001 / 7.001 / 7.998 | 6.001 / 7.004 / 7.999 | 6.002 / 7.001 / 7.999 | div4, schematic |
 | Bias settled after a supply ramp, worst of nine ramps | ≤ 2 µs | 0.38 µs | 0.46 µs | 0.31 µs | powerup, schematic |
-| Ring start-up under trap from 0 V supplies, band 0 at vint 0.25 V: end reached, ring at 400 ns | 400 ns, running | 400 ns, 4.392 GHz | 400 ns, 3.436 GHz | 400 ns, 5.752 GHz | ringstart, schematic |
-| CPU time of the ring start-up deck | | 201 s | 175 s | 265 s | ringstart |
-| Ring tail gain at vint 0.25 / 0.55 V over its gain at vref | 0.7 to 1.3 | 0.976 / 0.976 | 0.965 / 0.975 | 0.981 / 0.977 | gm_sweep, schematic |
-| Ring tail gain at vprop 0.25 / 0.55 V over its gain at vref | 0.7 to 1.3 | 0.976 / 0.976 | 0.965 / 0.975 | 0.992 / 0.979 | gm_sweep, schematic |
-| Pump currents from 0.25 to 0.55 V, largest deviation from 0.4 V, code 16 | ≤ 10% | 0.127% | 0.130% | 0.134% | pump_sweep, schematic |
+| Ring start-up under trap from 0 V supplies, band 0 at vint 0.25 V: ring starts, ring at 1.5 µs | running | 744 ns, 4.282 GHz | 964 ns, 3.318 GHz | 560 ns, 5.669 GHz | `make ringstart`, schematic, commit 8cfb29e |
+| Ring's filtered bias settled after the supplies, worst of nine ramps | ≤ 2 µs | 0.89 µs | 1.23 µs | 0.64 µs | ringbias, schematic, commit ec6468d |
+| Ring tail gain at vint 0.25 / 0.55 V over its gain at vref | 0.7 to 1.3 | 0.976 / 0.979 | 0.965 / 0.979 | 0.983 / 0.979 | gm_sweep, schematic, commit ec6468d |
+| Ring tail gain at vprop 0.25 / 0.55 V over its gain at vref | 0.7 to 1.3 | 0.976 / 0.979 | 0.965 / 0.979 | 0.983 / 0.979 | gm_sweep, schematic, commit ec6468d |
+| Pump currents from 0.25 to 0.55 V, largest deviation from 0.4 V, code 16 | ≤ 10% | 0.127% | 0.130% | 0.134% | pump_sweep, schematic, commit ec6468d |
 | Logic bench failures / cases, reset test unknown outputs | 0 / ≥ 8, 0 | 0 / 26, 0 | | | logic, model (no corners) |
 
 The `loop` bench runs at N = 32 with the pump trim at its reset code 8. A whole-transistor run long
