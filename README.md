@@ -68,7 +68,7 @@ and 32.
 | div4 ratio at 3.2 GHz and 8.5 GHz | 3.99 to 4.01 | 4.000 / 3.999 | 3.999 / 3.998 | 4.000 / 4.000 | div4, schematic |
 | div678 ratio at ratio 0 / 1 / 2 | N/4 ± 0.01 | 6.001 / 7.001 / 7.998 | 6.001 / 7.004 / 7.999 | 6.002 / 7.001 / 7.999 | div4, schematic |
 | Bias settled after a supply ramp, worst of nine ramps | ≤ 2 µs | 0.38 µs | 0.46 µs | 0.31 µs | powerup, schematic |
-| Ring start-up under trap from 0 V supplies, band 0 at vint 0.25 V: ring starts, ring at 1.5 µs | running | 744 ns, 4.282 GHz | 964 ns, 3.318 GHz | 560 ns, 5.669 GHz | `make ringstart`, schematic, commit 8cfb29e |
+| Ring start-up under trap from 0 V supplies, band 0 at vint 0.25 V: ring starts, ring at 1.5 µs | running | 744 ns, 4.282 GHz | 964 ns, 3.318 GHz | 560 ns, 5.669 GHz | ringstart by `signoff sim`, schematic, ring of commit ec6468d |
 | Ring's filtered bias settled after the supplies, worst of nine ramps | ≤ 2 µs | 0.89 µs | 1.23 µs | 0.64 µs | ringbias, schematic, commit ec6468d |
 | Ring tail gain at vint 0.25 / 0.55 V over its gain at vref | 0.7 to 1.3 | 0.976 / 0.979 | 0.965 / 0.979 | 0.983 / 0.979 | gm_sweep, schematic, commit ec6468d |
 | Ring tail gain at vprop 0.25 / 0.55 V over its gain at vref | 0.7 to 1.3 | 0.976 / 0.979 | 0.965 / 0.979 | 0.983 / 0.979 | gm_sweep, schematic, commit ec6468d |
@@ -135,29 +135,24 @@ bench, written by `make loop`, and the tuning curves of the `ring` bench, writte
 
 The `noise` bench estimates the random jitter of the locked output from 10 kHz to 50 MHz. ngspice has
 no periodic noise analysis and its devices are silent in a transient, so every figure of this bench is
-an estimate. On the schematic the estimate is about 20 ps rms at every corner against the
-specification's 8 ps (6 ps stretch). The ring core gives 3 to 5 ps of it. The rest is frequency noise of
-the bias path, in nearly equal parts from the Gm cell, the replica amplifier with the load gate, and the
-bias generator with the tail mirrors. The bias path is being redesigned for noise.
+an estimate. On the first ring it estimated 19.8 to 20.7 ps at N = 32, because every 1.5 mA tail was
+a copy of one 100 µA master. With the redesigned bias (split tails, filtered references and a larger
+replica) the estimate is under 8 ps at every corner and ratio except slow at N = 24 and 28, where it
+is 8.19 and 8.08 ps. The ring core and the replica amplifier with the load gate are now the largest
+parts.
 
-The figures below come from `signoff sim signoff/pll.toml noise --corner CORNER --at ratio=32` at
-commit 462b6ae on the schematic (`--corner slow,fast,typ -j 2`), one run per corner. The sources add as
-powers.
+The figures below come from the `noise` bench in the `signoff run` of commit ec6468d, on the schematic,
+one run for each corner and ratio. The sources add as powers.
 
-| Estimate at N = 32 (ps rms) | Typical | Slow | Fast |
+| Estimate (ps rms), N = 24 / 28 / 32 | Typical | Slow | Fast |
 |---|---|---|---|
-| Ring core (impulse sensitivity and node noise) | 3.85 | 5.00 | 3.14 |
-| Gm cell | 9.49 | 9.72 | 9.49 |
-| Replica amplifier, swing reference and load gate | 12.31 | 12.39 | 12.48 |
-| Bias generator, mirrors and ring tails | 11.59 | 12.29 | 11.52 |
-| In-band: pumps, filter resistor, detector and dividers | 1.75 | 2.05 | 1.52 |
-| Total, `jitter_ps` | 19.84 | 20.70 | 19.76 |
-| Band and trim picked as the logic would | 5, 6 | 2, 7 | 9, 4 |
-| Free-running phase noise at 1 MHz | -69.0 dBc/Hz | -69.4 dBc/Hz | -68.7 dBc/Hz |
-| CPU time of the run, its own and its ngspice runs | 177 s | 255 s | 191 s |
+| Ring core (impulse sensitivity and node noise) | 3.83 / 3.92 / 3.73 | 4.73 / 4.84 / 4.58 | 3.14 / 3.25 / 3.19 |
+| Gm cell | 3.08 / 3.03 / 2.87 | 3.10 / 3.05 / 2.95 | 2.90 / 2.89 / 2.86 |
+| Replica amplifier, swing reference and load gate | 5.08 / 4.87 / 4.50 | 4.98 / 4.79 / 4.42 | 4.74 / 4.66 / 4.55 |
+| Bias generator, mirrors and ring tails | 2.03 / 2.04 / 1.89 | 2.38 / 2.29 / 2.25 | 1.74 / 1.72 / 1.71 |
+| In-band: pumps, filter resistor, detector and dividers | 1.80 / 1.80 / 1.76 | 2.13 / 2.09 / 2.09 | 1.50 / 1.47 / 1.47 |
+| Total, `jitter_ps` | 7.58 / 7.46 / 7.00 | 8.19 / 8.08 / 7.66 | 6.78 / 6.77 / 6.65 |
 
-At typical the same bench reads 21.5 ps at N = 24 (band 9, trim 5) and 21.1 ps at N = 28 (band 7,
-trim 5), in 150 and 168 CPU-s (`--at ratio=24,28`, commit 325acbb); the split is much as at N = 32.
 `make noise` runs the typical corner at N = 32 and plots the locked phase noise by source:
 
 ![Phase noise by source](doc/phase_noise.png)
