@@ -153,7 +153,8 @@ one run for each corner and ratio. The sources add as powers.
 | In-band: pumps, filter resistor, detector and dividers | 1.80 / 1.80 / 1.76 | 2.13 / 2.09 / 2.09 | 1.50 / 1.47 / 1.47 |
 | Total, `jitter_ps` | 7.58 / 7.46 / 7.00 | 8.19 / 8.08 / 7.66 | 6.78 / 6.77 / 6.65 |
 
-`make noise` runs the typical corner at N = 32 and plots the locked phase noise by source:
+`make noise` runs the typical corner at N = 32 and plots the locked phase noise by source. The plot
+below comes from the typical run at N = 32 of commit ec6468d:
 
 ![Phase noise by source](doc/phase_noise.png)
 
