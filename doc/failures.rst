@@ -518,3 +518,9 @@ Replica tails that do not match the ring's
   bench failed with the ring swing decaying from 342 to 240 mV. A tuning master at L = 1 µm lowered
   the tails 8 to 10% and raised the load gate about 58 mV in the operating-point check, so it was
   not run on a bench.
+
+Hold solve in the fallback at fast
+  With the filtered ring bias, the model bench's net vint current at fast ended in ngspice's transient
+  fallback at N = 24 and 32, because gmin and source stepping both failed from scratch (``signoff run``
+  at commit 8cfb29e). A solve that falls back is now repeated with Newton from the seed, and at fast
+  every model row is met at N = 24, 28 and 32 (``model`` bench, schematic).
