@@ -79,7 +79,7 @@ The `loop` bench runs at N = 32 with the pump trim at its reset code 8. A whole-
 enough to settle takes over 30 CPU-minutes a corner (2055 CPU-s to 1.0 µs at typical, `make
 whole_loop`), so the bench uses the specification's two runs. The settling run has the transistor
 phase detector, pumps, filter and bias around a behavioural ring and dividers, fitted to the ring
-measurements of the same corner. It starts from a 0.3 ns phase step and lasts three time constants of
+measurements of the same corner. It starts from a 0.3 ns phase step and lasts four time constants of
 the measured loop zero, and it gives the phase error, the drift, the step error and the spur. Ten
 reference cycles on the whole transistor loop, started in lock with a small phase error, must show one
 fb edge per reference edge and a correction of the right sign, and they give the power. At typical the settling run comes within 5 ps of drift after 0.77 µs and the loop settles about 11 ps from zero phase error, at slow about 1 ps and at fast 16 ps, from what is left of the pumps' charge mismatch at zero phase error. In the ten-cycle runs the error falls toward zero with the net pump time of the right sign.
