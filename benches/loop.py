@@ -6,6 +6,7 @@ import json
 import math
 import resource
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -35,18 +36,23 @@ SETTLE_ZEROS = 4
 SETTLE_MAX_STEP = 25e-12
 WHOLE_STOP = 1.0e-6
 
-# Ten cycles on transistors, started in lock with fb early.  The net DN charge then moves vint
-# down with the bleed (about 1.3 mV/us), so the hold after the ten cycles finds vint about
-# 0.3 mV from the free run; with fb late the two cancel to a few tens of microvolts.
-CHECK_STEP = -0.1e-9
+# Ten cycles on transistors, started in lock with fb 0.2 ns early.  The net DN charge moves
+# vint about 0.35 mV below the null run's, about 200 ppm of frequency in the hold; with fb
+# 0.1 ns early and a 60 ns hold the change at fast was 61 ppm and read 0.41 of its prediction,
+# where fb periods of the two runs differ by up to 0.3 ps for other reasons.
+CHECK_STEP = -0.2e-9
 CHECK_CYCLES = 10
 POWER_CYCLES = 5
 
-# Pumps off after the ten cycles, fb judged from 30 ns on.  vprop's tail through R C2
-# (about 10 ns) seen through the ring's lag (8 to 15 ns fitted at typical) is then down to
-# a tenth of the integral part or less, and the fitted lag takes the rest off.
-HOLD = 60e-9
-HOLD_WAIT = 30e-9
+# Pumps off after the ten cycles, fb judged from 40 ns on, over six periods.  vprop's tail
+# through R C2 (about 10 ns) seen through the ring's lag (2 ns fitted on the redesigned ring,
+# 15 ns on the first) is then down to a tenth of the integral part or less, and the fitted
+# lag takes the rest off.  The hold is judged against the same deck run with the pumps never
+# enabled (the null run), over the same window: the filtered ring bias and the bleed on vint
+# move the free ring's frequency while the run goes on, and a free run of 12 to 45 ns read
+# the hold at slow 277 ppm off.
+HOLD = 100e-9
+HOLD_WAIT = 40e-9
 
 # About 31 steps a ring cycle at 3.2 GHz; 6.25 ps would take 40 minutes a corner.  KLU is
 # not used.  It reaches the seeded operating point, but device evaluation takes about 85% of
@@ -89,7 +95,7 @@ def cpu_seconds():
     return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
 
 
-def loop_deck(vdd, vcc, operating, stop, options, ref_delay=None, enable_at=None, disable_at=None):
+def loop_deck(vdd, vcc, operating, stop, options, ref_delay=None, enable_at=None, disable_at=None, data="loop.dat"):
     """Whole transistor loop; with no reference delay the reference and pumps stay off.
 
     The free-running and closed runs share one deck and differ only in when the
@@ -129,7 +135,7 @@ def loop_deck(vdd, vcc, operating, stop, options, ref_delay=None, enable_at=None
              ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
              f"save {vectors}\n"
              f"tran 5p {stop} 0 {MAX_STEP}\n"
-             f"wrdata loop.dat {vectors}\n"
+             f"wrdata {data} {vectors}\n"
              ".endc\n.end\n")
     return deck
 
@@ -175,11 +181,20 @@ def check_preset(data, preset):
         raise spice.SimulationError(f"vint starts at {start:.4f} V, not at the preset {preset:.4f} V")
 
 
+# The seed decks that a loop deck's nodesets come from share their file names, so two runs
+# in parallel write their decks one at a time
+_DECK_LOCK = threading.Lock()
+
+
 def transistor_run(vdd, vcc, operating, stop, name, ref_delay=None, enable_at=None, disable_at=None):
+    data = f"{name}.dat"
+
     def run_once(options):
-        (spice.work_dir() / "loop.dat").unlink(missing_ok=True)
-        spice.run(loop_deck(vdd, vcc, operating, stop, options, ref_delay, enable_at, disable_at), name)
-        return spice.read_wrdata(spice.work_dir() / "loop.dat", LOOP_VECTORS)
+        (spice.work_dir() / data).unlink(missing_ok=True)
+        with _DECK_LOCK:
+            deck = loop_deck(vdd, vcc, operating, stop, options, ref_delay, enable_at, disable_at, data)
+        spice.run(deck, name)
+        return spice.read_wrdata(spice.work_dir() / data, LOOP_VECTORS)
 
     return run_converging(run_once, name, operating, TRANSISTOR_OPTIONS)
 
@@ -309,15 +324,20 @@ def supply_power(data, vdd, vcc, start):
 def check_run(vdd, vcc, operating, model):
     """Run ten reference cycles on the whole transistor loop, started in lock with a small error, then a hold with the pumps off."""
     started = spice.thread_cpu()
-    fb_free, drift, free = trim_preset(vdd, vcc, operating)
+    fb_free, drift, _ = trim_preset(vdd, vcc, operating)
     free_cpu = spice.thread_cpu() - started
     ref_delay, enable_at, hold_at = closed_timing(fb_free, CHECK_STEP, cycles=CHECK_CYCLES)
     stop = hold_at + HOLD
     log(f"ten-cycle run to {hold_at * 1e9:.1f} ns, {CHECK_STEP * 1e9:.2f} ns error, "
         f"then pumps off to {stop * 1e9:.1f} ns")
-    started = spice.thread_cpu()
-    data = transistor_run(vdd, vcc, operating, stop, "loop_check", ref_delay, enable_at, hold_at)
-    run_cpu = spice.thread_cpu() - started
+    # The same deck with the pumps never enabled runs beside it, as the hold's reference
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        null_run = pool.submit(transistor_run, vdd, vcc, dict(operating), stop, "loop_null",
+                               ref_delay, stop + 1 / F_REF)
+        started = spice.thread_cpu()
+        data = transistor_run(vdd, vcc, operating, stop, "loop_check", ref_delay, enable_at, hold_at)
+        run_cpu = spice.thread_cpu() - started
+        null = null_run.result()
     log(f"ten-cycle run with its hold took {run_cpu:.0f} CPU-s, {run_cpu / (stop * 1e9):.2f} CPU-s a ns")
 
     # Ten cycles only, up to the hold
@@ -341,7 +361,13 @@ def check_run(vdd, vcc, operating, model):
         f"vprop {vprop_offset * 1e3:.3f} mV from vref")
     measure.check_correction(errors, up - dn, vint_change, vprop_offset)
 
-    # Decay against the charge model
+    # Decay against the charge model, from the ring's frequency error over the same ten
+    # cycles in the null run: the filtered ring bias still moves it after the free runs
+    null_edges = measure.crossings(null["time"], null["fb"], vdd / 2, "rise")
+    null_drift = measure.period_error(null_edges, enable_at, hold_at, 1 / F_REF)
+    log(f"with the pumps never on, fb runs {null_drift * 1e6:.1f} ppm off over the ten cycles "
+        f"against {drift * 1e6:.1f} ppm in the last free run")
+    drift = null_drift
     judged = tencycle.judge(model, errors, drift, 1 / F_REF, blocks.GM_INPUT_CAPACITANCE)
     log(f"model errors {', '.join(f'{e * 1e12:.1f}' for e in judged['predicted'])} ps "
         f"from the first error and a free-running error of {drift * 1e6:.1f} ppm")
@@ -350,15 +376,15 @@ def check_run(vdd, vcc, operating, model):
     for failure in judged["failures"]:
         log(f"ten-cycle check: {failure}")
 
-    # Frequency that vint leaves in the hold, against the last free run
-    free_record = dict(time=free["time"], vint=free["vint"], vprop=free["vprop"], vref=free["vref"],
-                       edges=fb_free, start=FREE_START)
-    hold_record = dict(time=data["time"], vint=data["vint"], vprop=data["vprop"], vref=data["vref"],
-                       edges=measure.crossings(data["time"], data["fb"], vdd / 2, "rise"), start=hold_at + HOLD_WAIT)
-    hold = tencycle.judge_hold(free_record, hold_record, operating["k_int"], operating["k_prop"], RATIO, judged["lag"])
-    log(f"hold: fb period {hold['hold_period'] * 1e9:.5f} ns against {hold['free_period'] * 1e9:.5f} ns free, "
+    # Frequency that vint leaves in the hold, against the null run over the same window
+    records = [dict(time=run["time"], vint=run["vint"], vprop=run["vprop"], vref=run["vref"],
+                    edges=measure.crossings(run["time"], run["fb"], vdd / 2, "rise"), start=hold_at + HOLD_WAIT)
+               for run in (null, data)]
+    hold = tencycle.judge_hold(*records, operating["k_int"], operating["k_prop"], RATIO, judged["lag"])
+    log(f"hold: fb period {hold['hold_period'] * 1e9:.5f} ns against {hold['free_period'] * 1e9:.5f} ns "
+        "with the pumps never on, "
         f"{hold['measured'] * 1e6:.1f} ppm of frequency, of which {hold['proportional'] * 1e6:.1f} ppm from vprop's tail; "
-        f"vint {hold['vint_change'] * 1e3:.4f} mV above the free run, {hold['predicted'] * 1e6:.1f} ppm through k_int; "
+        f"vint {hold['vint_change'] * 1e3:.4f} mV above it, {hold['predicted'] * 1e6:.1f} ppm through k_int; "
         f"ratio {hold['ratio']:.3f}")
     for failure in hold["failures"]:
         log(f"ten-cycle check: {failure}")

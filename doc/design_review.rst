@@ -456,9 +456,11 @@ and each finding below changed what was built.
      - serious
      - The fit of R22 passes a loop 15% weaker (0.85) and a 0.1% free-run drift, and fails half the
        gain and an open proportional path. A cut integral path moves the ten errors by only about 7%
-       of the first, so after the ten cycles the pumps are held off for 60 ns and the frequency that
-       vint leaves behind must be 0.5 to 1.5 of the ring's gain times the move of vint. At typical the
-       whole loop reads 1.187 and vint held at the ring 0.223.
+       of the first, so after the ten cycles the pumps are held off for 100 ns and the frequency that
+       vint leaves behind must be 0.5 to 1.5 of the ring's gain times the move of vint, both against a
+       null run of the same deck with the pumps never enabled, over the same window (with the filtered
+       ring bias a free run at another time read -0.68 at slow). The whole loop reads 0.994, 1.001 and
+       0.791 at typical, slow and fast, and vint held at the ring 0.094 at typical.
      - ``loop_check`` and ``loop_check_integral`` at every corner; ``tests/test_tencycle.py``; the
        planted faults ``pll_open_proportional`` and ``pll_open_integral``, run at release.
 

@@ -372,8 +372,17 @@ Integral-path hold with the filtered ring bias
   at slow and -114 ppm against -207 ppm at fast, and the ten errors fitted with frequency offsets of
   -470 and -499 ppm (``loop`` bench at slow and fast, schematic). The free run before the ten cycles
   no longer gives the ring's frequency in the hold to within the step that vint leaves, because the
-  ring's bias moves between the two runs. The row stays open until the hold is judged against a
-  reference taken in the same run.
+  ring's bias moves between the two runs.
+
+  Fix, first attempt: the hold is judged against a null run, the same deck run beside the ten-cycle
+  run with the pumps never enabled, over the same window, and the model starts from the null run's
+  frequency error over the ten cycles. With fb 0.1 ns early and a 60 ns hold the ratio read 1.034
+  at typical and 1.016 at slow but 0.411 at fast, where vint moved only 0.09 mV (61 ppm predicted)
+  and fb periods three apart differed by up to 0.3 ps between the two runs (``loop`` bench by
+  ``signoff sim`` at each corner, schematic). Second attempt: fb starts 0.2 ns early, which doubles
+  the move of vint, and the hold lasts 100 ns with the window from 40 ns, six fb periods. The ratio
+  reads 0.994, 1.001 and 0.791 at typical, slow and fast (same benches), and the planted hold of vint
+  at the ring read 0.094 at typical (with the first attempt's step and hold).
 
 Noise
 -----

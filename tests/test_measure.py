@@ -328,3 +328,29 @@ def test_band_steps_reject_bad_tables():
         measure.band_steps_pct([3.0, float("nan")])
     with pytest.raises(measure.MeasurementError):
         measure.band_steps_pct([3.0, 0.0])
+
+
+def test_period_error_of_slow_and_fast_edges():
+    # Edges 10.001 ns apart run 100 ppm slow of 10 ns, 9.998 ns apart 200 ppm fast
+    slow = np.arange(20) * 10.001e-9
+    fast = np.arange(20) * 9.998e-9
+    assert measure.period_error(slow, 0.0, 1e-6, 10e-9) == pytest.approx(1e-4, rel=1e-6)
+    assert measure.period_error(fast, 0.0, 1e-6, 10e-9) == pytest.approx(-2e-4, rel=1e-6)
+
+
+def test_period_error_keeps_to_its_window():
+    # Periods of 10 ns up to 100 ns and 10.01 ns after it; the window takes the later ones only
+    edges = np.concatenate([np.arange(11) * 10e-9, 100e-9 + np.arange(1, 11) * 10.01e-9])
+    assert measure.period_error(edges, 100e-9, 1e-6, 10e-9) == pytest.approx(1e-3, rel=1e-6)
+    assert measure.period_error(edges, 0.0, 100e-9, 10e-9) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("edges, start, stop", [
+    ([0.0, 10e-9], 0.0, 1e-6),                       # two edges: no mean period
+    ([0.0, 20e-9, 10e-9, 30e-9], 0.0, 1e-6),         # edges out of order
+    ([0.0, 10e-9, float("nan"), 30e-9], 0.0, 1e-6),  # garbled edge
+    (list(np.arange(20) * 10e-9), 300e-9, 400e-9),   # window past the edges
+])
+def test_period_error_fails_on_bad_edges(edges, start, stop):
+    with pytest.raises(measure.MeasurementError):
+        measure.period_error(edges, start, stop, 10e-9)

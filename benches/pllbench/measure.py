@@ -87,6 +87,19 @@ def ring_frequency(time, positive, negative, skip=2, min_swing=0.2, max_decay=0.
     return value
 
 
+def period_error(edges, start, stop, period):
+    """Return the mean period of the edges from start to stop as a fraction off the given period (positive: slow)."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasurementError("edges must be finite and rising")
+    if not (math.isfinite(start) and math.isfinite(stop) and period > 0):
+        raise MeasurementError("window and period must be finite, the period positive")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise MeasurementError(f"{edges.size} edges from {start * 1e9:.1f} to {stop * 1e9:.1f} ns, need 3")
+    return float((edges[-1] - edges[0]) / (edges.size - 1) / period - 1)
+
+
 def phase_errors(ref_edges, fb_edges, start=None, stop=None):
     """Pair every reference edge from start to stop with its fb edge; return t_ref and t_fb - t_ref.
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pllbench import measure
+from pllbench import measure, spice
 
 BOLTZMANN = 1.380649e-23
 POINTS_PER_DECADE = 200
@@ -19,33 +19,9 @@ class NoiseFileError(measure.MeasurementError):
 
 def read_raw(path):
     """Return every vector of an ASCII raw file of one real-valued plot, by lower-case name."""
-    path = Path(path)
-    if not path.is_file():
+    if not Path(path).is_file():
         raise NoiseFileError(f"no noise file {path}")
-    lines = path.read_text(errors="replace").splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError, IndexError) as error:
-        raise NoiseFileError(f"{path}: not an ASCII raw file ({error})") from error
-    names = []
-    for line in lines[start:start + count]:
-        fields = line.split()
-        if len(fields) < 3 or fields[0] != str(len(names)):
-            raise NoiseFileError(f"{path}: garbled variable line {line!r}")
-        names.append(fields[1].lower())
-    numbers = " ".join(lines[values_at:]).split()
-    if points < 1 or len(numbers) != points * (count + 1):
-        raise NoiseFileError(f"{path}: {len(numbers)} numbers for {points} points of {count} vectors")
-    try:
-        table = np.array(numbers, dtype=float).reshape(points, count + 1)
-    except ValueError as error:
-        raise NoiseFileError(f"{path}: garbled value ({error})") from error
-    if not np.array_equal(table[:, 0], np.arange(points)) or not np.all(np.isfinite(table[:, 1:])):
-        raise NoiseFileError(f"{path}: bad point index or non-finite values")
-    return {name: table[:, k + 1] for k, name in enumerate(names)}
+    return spice.read_raw(path, NoiseFileError)
 
 
 def device_spectra(vectors, scope):

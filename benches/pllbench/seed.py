@@ -1,6 +1,5 @@
 """Node sets from block operating points."""
 
-import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -33,37 +32,13 @@ class Block:
 
 def read_raw(path):
     """Return the values of a one-point ASCII raw file, by vector name."""
-    path = Path(path)
-    if not path.is_file():
+    if not Path(path).is_file():
         raise SeedError(f"no operating point written to {path}")
-    lines = path.read_text(errors="replace").splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError, IndexError) as error:
-        raise SeedError(f"{path}: not an ASCII raw file ({error})") from error
+    vectors = spice.read_raw(path, SeedError)
+    points = len(next(iter(vectors.values()), []))
     if points != 1:
         raise SeedError(f"{path}: {points} points, expected one operating point")
-
-    # Read the names, then the values of the single point
-    names = []
-    for line in lines[start:start + count]:
-        fields = line.split()
-        if len(fields) < 3 or fields[0] != str(len(names)):
-            raise SeedError(f"{path}: garbled variable line {line!r}")
-        names.append(fields[1].lower())
-    numbers = " ".join(lines[values_at:]).split()
-    if len(numbers) != count + 1 or numbers[0] != "0":
-        raise SeedError(f"{path}: {len(numbers) - 1} values for {count} variables")
-    try:
-        values = [float(number) for number in numbers[1:]]
-    except ValueError as error:
-        raise SeedError(f"{path}: garbled value ({error})") from error
-    if len(names) != count or not all(math.isfinite(value) for value in values):
-        raise SeedError(f"{path}: missing or non-finite values")
-    return dict(zip(names, values))
+    return {name: float(values[0]) for name, values in vectors.items()}
 
 
 def node_voltages(values):

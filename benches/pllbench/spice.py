@@ -69,6 +69,40 @@ def read_wrdata(path, names):
     return result
 
 
+def read_raw(path, error=SimulationError):
+    """Return every vector of an ASCII raw file of one real-valued plot, by lower-case name.
+
+    Any fault of the file raises error with the reason.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"no raw file {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError) as reason:
+        raise error(f"{path}: not an ASCII raw file ({reason})") from None
+    names = []
+    for line in lines[start:start + count]:
+        fields = line.split()
+        if len(fields) < 3 or fields[0] != str(len(names)):
+            raise error(f"{path}: garbled variable line {line!r}")
+        names.append(fields[1].lower())
+    numbers = " ".join(lines[values_at:]).split()
+    if len(names) != count or points < 1 or len(numbers) != points * (count + 1):
+        raise error(f"{path}: {len(numbers)} numbers for {points} points of {count} vectors")
+    try:
+        table = np.array(numbers, dtype=float).reshape(points, count + 1)
+    except ValueError as reason:
+        raise error(f"{path}: garbled value ({reason})") from None
+    if not np.array_equal(table[:, 0], np.arange(points)) or not np.all(np.isfinite(table[:, 1:])):
+        raise error(f"{path}: bad point index or non-finite values")
+    return {name: table[:, k + 1] for k, name in enumerate(names)}
+
+
 def run(deck, name, folder=None, max_steps=None):
     """Run a deck in batch mode and return its log text; raise on any error."""
     folder = Path(folder) if folder else work_dir()

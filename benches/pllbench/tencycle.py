@@ -96,9 +96,9 @@ def judge(loop, errors, drift, period, input_capacitance=0.0):
 
 
 # Frequency that vint leaves behind once the pumps are off after the ten cycles, as a
-# fraction of the ring's gain times vint's move from the free run.  A ring that never sees
-# vint reads near 0 and the whole loop 1.  With fb early at the start the change is about
-# 2e-4 of the frequency.  A free-run misread of 2e-5 moves the ratio by about 0.1, and a
+# fraction of the ring's gain times vint's move against the null run.  A ring that never
+# sees vint reads near 0 and the whole loop 1.  With fb 0.2 ns early at the start the change
+# is about 2e-4 of the frequency.  A misread of 2e-5 moves the ratio by about 0.1, and a
 # fitted lag of 8 or 25 ns against a ring's 15 ns by up to 0.4 on the model's own records.
 # Below 4e-5 the change is too close to the misread to judge.
 HOLD_RATIO_LIMITS = (0.5, 1.5)
@@ -153,7 +153,8 @@ def judge_hold(free, hold, k_int, k_prop, ratio, lag):
     """Return the frequency change that vint left in the hold against k_int times its move, and whether it lies in limits.
 
     Each record holds time, vint, vprop, vref, fb edges and the start of its judged
-    window.  The ring is taken to follow vint and vprop - vref through the fitted lag,
+    window.  free is the loop with its pumps never enabled, over the same window as the
+    hold, so that what the ring's bias does alone falls out.  The ring is taken to follow vint and vprop - vref through the fitted lag,
     and the proportional part's decaying tail is taken off the measured change before
     it is compared with the integral part's prediction.
     """

@@ -85,32 +85,39 @@ reference cycles on the whole transistor loop, started in lock with a small phas
 fb edge per reference edge and a correction of the right sign, and they give the power. At typical the settling run comes within 5 ps of drift after 0.77 µs and the loop settles about 11 ps from zero phase error, at slow about 1 ps and at fast 16 ps, from what is left of the pumps' charge mismatch at zero phase error. In the ten-cycle runs the error falls toward zero with the net pump time of the right sign.
 
 The ten errors are also fitted to a cycle-by-cycle charge model of the loop, built from the same
-block measurements as the linear model and started from the measured first error and the free run's
-frequency error. Each edge's pump charge steps vint, which holds, and vprop, which decays through R,
-and the ring's input capacitance loads both nodes. The fit leaves three things free: the loop gain, a
-first-order lag between the ring's control inputs and its frequency, and a constant frequency offset
-that takes up the pumps' charge at zero error. Row `loop_check` needs a fitted gain of 0.65 to 1.5 of
-the model's. On errors made by the model, a loop 15% weaker reads 0.85, half the gain 0.50 and a ring
-whose proportional input is cut 0.13 to 0.14. With fb late at the start the typical transistor loop
-read 1.155 with a lag of 15.3 ns (see `ring_control_lag` in `signoff/pending`), and with the
+block measurements as the linear model and started from the measured first error and the ring's
+free-running frequency error. Each edge's pump charge steps vint, which holds, and vprop, which
+decays through R, and the ring's input capacitance loads both nodes. The fit leaves three things
+free: the loop gain, a first-order lag between the ring's control inputs and its frequency, and a
+constant frequency offset that takes up the pumps' charge at zero error. Row `loop_check` needs a
+fitted gain of 0.65 to 1.5 of the model's. On errors made by the model, a loop 15% weaker reads 0.85,
+half the gain 0.50 and a ring whose proportional input is cut 0.13 to 0.14. On the first ring, with fb
+late at the start, the typical transistor loop read 1.155 with a lag of 15.3 ns, and with the
 proportional input tied to vref by the planted fault `tests/faults/pll_open_proportional.patch` it
-read 0.052. The ten cycles now start with fb 0.1 ns early, and at typical the loop reads 0.844 with a
-lag of 7.6 ns and a frequency offset of -236 ppm (`loop` bench, schematic).
+read 0.052.
+
+The ring's filtered bias and the bleed on vint move the free ring's frequency while a run goes on, so
+the ten-cycle run now has a twin: the same deck, run beside it, with the pumps never enabled (the
+null run). The free-running error that starts the model is the null run's fb period over the ten
+cycles. The ten cycles start with fb 0.2 ns early. On the redesigned ring the loop reads a gain of
+0.907, 0.867 and 0.963 of the model's at typical, slow and fast, with lags of 1.8 to 2.2 ns and
+frequency offsets of -357, -228 and -524 ppm (`loop` bench by `signoff sim` at each corner,
+schematic). The offsets are not explained yet (`check_offset` in `signoff/pending`).
 
 The fit cannot tell a ring that never sees vint, because in ten cycles the integral path moves the
-errors by only about 7% of the first error. After the ten cycles the pumps are therefore disabled
-for 60 ns (about 100 CPU-s at typical), and the fb frequency from 30 ns into this hold is compared
-with the last free run. The proportional path's tail, vprop - vref seen through the fitted lag, is
+errors by only a few per cent of the first error. After the ten cycles the pumps are therefore
+disabled for 100 ns, and the fb period from 40 ns into this hold is compared with the null run's
+over the same window. The proportional path's tail, vprop - vref seen through the fitted lag, is
 taken off, and row `loop_check_integral` needs the rest to be 0.5 to 1.5 of the ring bench's gain on
-vint times the move of vint between the two windows. The bleed pulls vint down by about 1.3 mV/µs,
-which is why fb starts early: the net DN charge then adds to the bleed, where a late start would
-cancel it to a few tens of microvolts. At typical fb ran 232.8 ppm slow in the hold against
-194.2 ppm predicted from a 0.320 mV move of vint, a ratio of 1.187, with 2.4 ppm from the
-proportional tail. With the ring's vint input held at the preset by the planted fault
-`tests/faults/pll_open_integral.patch`, the fit still passes (0.855 of the gain) but the hold reads
-46.3 ppm against 207.7 ppm predicted, a ratio of 0.223, and the row fails (`loop` bench, schematic).
-Both runs show about 40 ppm of slowing in the hold that vint does not explain, so the ratio of the
-whole loop reads about 0.2 high.
+vint times the difference of vint between the two runs, averaged over the window through the same
+lag. At typical fb ran 208.0 ppm slower than the null run against 213.4 ppm predicted from 0.344 mV
+of vint, a ratio of 0.994; at slow 1.001 and at fast 0.791 (same runs). With the ring's vint input
+held at the preset by the planted fault `tests/faults/pll_open_integral.patch`, the hold at typical
+read 8.1 ppm against 69.6 ppm predicted, a ratio of 0.094, and the row fails (`loop` bench by
+`signoff sim` on a patched copy, with fb 0.1 ns early and a 60 ns hold, the step and hold before
+they were lengthened). Judged against a free run of 12 to 45 ns instead, as first built, the hold
+read -0.68 of its prediction at slow and 0.55 at fast, because the ring's frequency had moved between
+the two windows.
 
 The settling run is run beside the free runs and the ten-cycle run, which it does not depend on,
 so the bench takes about the time of the longer of the two. The whole-transistor runs solve their
@@ -249,7 +256,9 @@ bias has come up through the bypass, about 1 µs after the supplies, so the run 
 15 CPU-minutes a corner and is kept out of CI.
 
 Three planted faults are patches in `tests/faults/` that `signoff run` applies to a copy: the filter
-resistor drawn at half its length (caught by the `bandwidth` row), the /8 select of div678 read from
+resistor drawn at half its length (caught by `bandwidth_typ_32`, the `bandwidth` row at typical and
+N = 32 alone, at 1.63 MHz in a fault run of `signoff run --only faults`; a fault run simulates its
+rows one run after another, and the nine points of the whole row took about 40 minutes there), the /8 select of div678 read from
 the wrong register output (caught by `div678_top`), and a lock detector that accepts a check count
 within 8 of 2N (caught by the logic bench). Two more run only with `signoff run --release`, because
 each reruns the loop bench at every corner (about 48 CPU-minutes): the ring's proportional input tied
