@@ -30,49 +30,45 @@ the logic, its registers and the real-number models.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet). The rows of the model, loop,
-phase detector, dividers and power-up come from one run of `signoff run signoff/pll.toml` as
-`make test` and CI run it: the `.ci/run` of commit 0511208 on a clean clone (2026-12-22), on the ring
-before its bias was redesigned for noise. No whole run of the redesigned ring has passed yet. The rows
-whose last column names commit ec6468d come from a `signoff run` of the redesigned ring at that commit,
-stopped after those benches had finished, and the slow ring figures from the `ring` bench of the
-same design with its filter resistors in the kit's high-resistance poly (`signoff sim`). The corners
-are typical (tt, vdd 1.2 V, vcc 1.5 V, 27 °C), slow (ss, 1.14 V, 1.425 V, 105 °C, wcs passives) and
-fast (ff, 1.26 V, 1.575 V, -40 °C, bcs passives). Rows from the model give the worst of N = 24, 28
-and 32.
+Every figure below comes from the schematic (no layout is drawn yet). Unless its last column names
+another run, each comes from one run of `signoff run signoff/pll.toml` as `make test` and CI run it:
+the `.ci/run` of commit 47c25da on a clean clone (2026-12-23), on the redesigned ring (SIGNOFF OPEN,
+every failure on the open list, 45.4 minutes in all). The corners are typical (tt, vdd 1.2 V, vcc
+1.5 V, 27 °C), slow (ss, 1.14 V, 1.425 V, 105 °C, wcs passives) and fast (ff, 1.26 V, 1.575 V,
+-40 °C, bcs passives). Rows from the model give the worst of N = 24, 28 and 32.
 
 | Figure | Limit | Typical | Slow | Fast | Bench, source |
 |---|---|---|---|---|---|
-| Lowest frequency, band 15 at vint 0.25 V | ≤ 2.4 GHz | 1.623 GHz | 1.266 GHz | 2.154 GHz | ring, schematic, commit ec6468d |
-| Highest frequency, band 0 at vint 0.55 V | ≥ 3.2 GHz | 5.045 GHz | 3.888 GHz | 6.769 GHz | ring, schematic, commit ec6468d |
-| Smallest overlap of adjacent bands | ≥ 3% | 7.70% | 6.24% | 9.53% | ring, schematic, commit ec6468d |
-| Random jitter, 10 kHz to 50 MHz, estimate, N = 24 / 28 / 32 | ≤ 8 ps rms | 7.58 / 7.46 / 7.00 ps | 8.19 / 8.08 / 7.66 ps | 6.78 / 6.77 / 6.65 ps | noise, schematic, commit ec6468d |
-| Closed-loop bandwidth after trim, N = 24 / 28 / 32 | 2 to 4 MHz | 3.01 / 2.81 / 2.73 MHz | 3.00 / 3.11 / 2.95 MHz | 2.82 / 2.92 / 2.91 MHz | model, fed with schematic blocks |
-| Peaking after trim, worst of N | ≤ 1.5 dB | 0.72 dB | 0.58 dB | 0.83 dB | model, fed with schematic blocks |
-| Trim code chosen by the logic, N = 24 / 28 / 32 | 0 to 31 | 5 / 5 / 5 | 6 / 7 / 8 | 3 / 4 / 4 | model |
-| Lock time from a cold start through band search, worst of N | ≤ 30 µs | 18.11 µs | 18.14 µs | 18.10 µs | model |
-| Holdover rise over 50 µs, worst of N | ≤ 0.5% | 0.0003% | 0.0003% | 0.0003% | model |
-| Holdover deviation, 0.2 to 10.2 µs, worst of N | ≤ 3% | 1.06% | 0.77% | 1.48% | model |
-| Net vint current with the pumps off, most upward of the corner and 105 °C | ≤ 0 nA | -37.5 nA | -34.0 nA | -41.6 nA | model bench, schematic blocks |
-| Phase error, last 20 reference cycles | ≤ 50 ps | 11.37 ps | 1.40 ps | 16.41 ps | loop, settling run |
-| Drift of the mean error across those cycles | ≤ 5 ps | 0.79 ps | 0.18 ps | 0.15 ps | loop, settling run |
-| Model against transistors, phase step | ≤ 20% of step | 4.59% | 1.97% | 9.46% | loop, settling run against the model |
-| Reference spur, no trim | ≤ -32 dBc | -51.96 dBc | -53.22 dBc | -51.40 dBc | loop, settling run ripple and ring gain |
-| Power, whole transistor loop | ≤ 30 mW | 20.19 mW | 16.77 mW | 24.90 mW | loop, ten-cycle run |
+| Lowest frequency, band 15 at vint 0.25 V | ≤ 2.4 GHz | 1.623 GHz | 1.266 GHz | 2.154 GHz | ring, schematic |
+| Highest frequency, band 0 at vint 0.55 V | ≥ 3.2 GHz | 5.045 GHz | 3.888 GHz | 6.769 GHz | ring, schematic |
+| Smallest overlap of adjacent bands | ≥ 3% | 7.70% | 6.24% | 9.53% | ring, schematic |
+| Random jitter, 10 kHz to 50 MHz, estimate, N = 24 / 28 / 32 | ≤ 8 ps rms | 7.58 / 7.46 / 7.00 ps | 8.19 / 8.08 / 7.66 ps | 6.78 / 6.77 / 6.65 ps | noise, schematic (estimate) |
+| Closed-loop bandwidth after trim, N = 24 / 28 / 32 | 2 to 4 MHz | 2.84 / 2.86 / 2.80 MHz | 3.02 / 2.90 / 2.90 MHz | 2.92 / 3.00 / 2.81 MHz | model, fed with schematic blocks |
+| Peaking after trim, worst of N | ≤ 1.5 dB | 0.70 dB | 0.58 dB | 0.83 dB | model, fed with schematic blocks |
+| Trim code chosen by the logic, N = 24 / 28 / 32 | 0 to 31 | 5 / 5 / 5 | 7 / 7 / 7 | 4 / 5 / 4 | model |
+| Lock time from a cold start through band search, worst of N | ≤ 30 µs | 18.11 µs | 18.13 µs | 18.11 µs | model |
+| Holdover rise over 50 µs, worst of N | ≤ 0.5% | 0.0003% | 0.0004% | 0.0003% | model |
+| Holdover deviation, 0.2 to 10.2 µs, worst of N | ≤ 3% | 1.03% | 0.73% | 1.41% | model |
+| Net vint current with the pumps off, most upward of the corner and 105 °C | ≤ 0 nA | -37.4 nA | -34.0 nA | -41.4 nA | model bench, schematic blocks |
+| Phase error, last 20 reference cycles | ≤ 50 ps | 18.99 ps | 11.26 ps | 17.30 ps | loop, settling run |
+| Drift of the mean error across those cycles | ≤ 5 ps | 0.02 ps | 0.24 ps | 0.04 ps | loop, settling run |
+| Model against transistors, phase step | ≤ 20% of step | 6.58% | 4.68% | 10.83% | loop, settling run against the model |
+| Reference spur, no trim | ≤ -32 dBc | -51.16 dBc | -52.16 dBc | -57.30 dBc | loop, settling run ripple and ring gain |
+| Power, whole transistor loop (the specification sets it at typical) | ≤ 30 mW | 24.89 mW | 20.39 mW | 30.76 mW | loop, ten-cycle run |
 | Ten cycles on transistors: fb edges, correction | one a cycle, toward zero | shown | shown | shown | loop, ten-cycle run |
-| Ten cycles on transistors: loop gain fitted to the charge model | 0.65 to 1.5 | 0.844 | not run | not run | loop, ten-cycle run |
-| Frequency left by vint after the ten cycles, over the ring's gain times vint's move | 0.5 to 1.5 | 1.187 | not run | not run | loop, ten-cycle run and hold |
-| CPU time of the loop bench, its own and its ngspice runs | | 825 s | 1119 s | 881 s | loop (slow and fast before the hold was added) |
+| Ten cycles on transistors: loop gain fitted to the charge model | 0.65 to 1.5 | 0.907 | 0.867 | 0.963 | loop, ten-cycle run and null run |
+| Frequency left by vint after the ten cycles, over the ring's gain times vint's move | 0.5 to 1.5 | 0.994 | 1.001 | 0.791 | loop, ten-cycle run and hold against the null run |
+| CPU time of the loop bench, its own and its ngspice runs | | 2232 s | 2456 s | 2205 s | loop |
 | Window flag at 0 and ±50 ps / ±1 ns | low / high | low / high | low / high | low / high | pfd_window, schematic |
 | UP and DN overlap | | 0.785 ns | 1.101 ns | 0.571 ns | pfd_window, schematic |
 | div4 ratio at 3.2 GHz and 8.5 GHz | 3.99 to 4.01 | 4.000 / 3.999 | 3.999 / 3.998 | 4.000 / 4.000 | div4, schematic |
 | div678 ratio at ratio 0 / 1 / 2 | N/4 ± 0.01 | 6.001 / 7.001 / 7.998 | 6.001 / 7.004 / 7.999 | 6.002 / 7.001 / 7.999 | div4, schematic |
-| Bias settled after a supply ramp, worst of nine ramps | ≤ 2 µs | 0.38 µs | 0.46 µs | 0.31 µs | powerup, schematic |
+| Bias settled after a supply ramp, worst of nine ramps | ≤ 2 µs | 0.36 µs | 0.46 µs | 0.31 µs | powerup, schematic |
 | Ring start-up under trap from 0 V supplies, band 0 at vint 0.25 V: ring starts, ring at 1.5 µs | running | 744 ns, 4.282 GHz | 964 ns, 3.318 GHz | 560 ns, 5.669 GHz | ringstart by `signoff sim`, schematic, ring of commit ec6468d |
-| Ring's filtered bias settled after the supplies, worst of nine ramps | ≤ 2 µs | 0.89 µs | 1.23 µs | 0.64 µs | ringbias, schematic, commit ec6468d |
-| Ring tail gain at vint 0.25 / 0.55 V over its gain at vref | 0.7 to 1.3 | 0.976 / 0.979 | 0.965 / 0.979 | 0.983 / 0.979 | gm_sweep, schematic, commit ec6468d |
-| Ring tail gain at vprop 0.25 / 0.55 V over its gain at vref | 0.7 to 1.3 | 0.976 / 0.979 | 0.965 / 0.979 | 0.983 / 0.979 | gm_sweep, schematic, commit ec6468d |
-| Pump currents from 0.25 to 0.55 V, largest deviation from 0.4 V, code 16 | ≤ 10% | 0.127% | 0.130% | 0.134% | pump_sweep, schematic, commit ec6468d |
+| Ring's filtered bias settled after the supplies, worst of nine ramps | ≤ 2 µs | 0.89 µs | 1.23 µs | 0.64 µs | ringbias, schematic |
+| Ring tail gain at vint 0.25 / 0.55 V over its gain at vref | 0.7 to 1.3 | 0.976 / 0.979 | 0.965 / 0.979 | 0.983 / 0.979 | gm_sweep, schematic |
+| Ring tail gain at vprop 0.25 / 0.55 V over its gain at vref | 0.7 to 1.3 | 0.976 / 0.979 | 0.965 / 0.979 | 0.983 / 0.979 | gm_sweep, schematic |
+| Pump currents from 0.25 to 0.55 V, largest deviation from 0.4 V, code 16 | ≤ 10% | 0.127% | 0.130% | 0.134% | pump_sweep, schematic |
 | Logic bench failures / cases, reset test unknown outputs | 0 / ≥ 8, 0 | 0 / 26, 0 | | | logic, model (no corners) |
 
 The `loop` bench runs at N = 32 with the pump trim at its reset code 8. A whole-transistor run long
@@ -148,8 +144,9 @@ replica) the estimate is under 8 ps at every corner and ratio except slow at N =
 is 8.19 and 8.08 ps. The ring core and the replica amplifier with the load gate are now the largest
 parts.
 
-The figures below come from the `noise` bench in the `signoff run` of commit ec6468d, on the schematic,
-one run for each corner and ratio. The sources add as powers.
+The figures below come from the `noise` bench in the `.ci/run` of commit 47c25da, on the schematic,
+one run for each corner and ratio (the same figures as the `signoff run` of commit ec6468d, whose
+ring and noise bench are unchanged since). The sources add as powers.
 
 | Estimate (ps rms), N = 24 / 28 / 32 | Typical | Slow | Fast |
 |---|---|---|---|
@@ -256,14 +253,23 @@ bias has come up through the bypass, about 1 µs after the supplies, so the run 
 15 CPU-minutes a corner and is kept out of CI.
 
 Three planted faults are patches in `tests/faults/` that `signoff run` applies to a copy: the filter
-resistor drawn at half its length (caught by `bandwidth_typ_32`, the `bandwidth` row at typical and
-N = 32 alone, at 1.63 MHz in a fault run of `signoff run --only faults`; a fault run simulates its
-rows one run after another, and the nine points of the whole row took about 40 minutes there), the /8 select of div678 read from
-the wrong register output (caught by `div678_top`), and a lock detector that accepts a check count
-within 8 of 2N (caught by the logic bench). Two more run only with `signoff run --release`, because
-each reruns the loop bench at every corner (about 48 CPU-minutes): the ring's proportional input tied
-to vref (caught by `loop_check`) and its vint input held at the preset (caught by
-`loop_check_integral`).
+resistor drawn at half its length, the /8 select of div678 read from the wrong register output, and
+a lock detector that accepts a check count within 8 of 2N (caught by the logic bench). A fault run
+simulates its rows one run after another, where the nine points of the `bandwidth` row took about 40
+minutes and the three corners of `div678_top` about 11. The first two are therefore judged on a copy
+of their row at one point, `bandwidth_typ_32` (typical, N = 32; 1.63 MHz in the fault run of the
+`.ci/run` of commit 47c25da, which still ran `div678_top` at all three corners) and `div678_top_typ` (typical); a wrong resistor or a divider that
+counts 7 for 8 is wrong at every corner, and the rows themselves are judged at every point in the
+main run. Two more run only with `signoff run --release`, because each reruns the loop bench at
+every corner (about 2200 to 2500 CPU-s a corner): the ring's proportional input tied to vref (caught
+by `loop_check`) and its vint input held at the preset (caught by `loop_check_integral`).
+
+Within one signoff run the command benches share equal ngspice runs: a deck whose text, with its
+includes read in, its comments dropped and the unused ratio parameter of the corner header taken
+out, equals one already run there gets that run's log and output files (`benches/pllbench/spice.py`).
+The model bench at N = 24, 28 and 32 and the loop bench at one corner measure the same sixteen ring
+bands, about three CPU-minutes a run. The shared folder lies in the run's own output tree, which
+signoff empties first, so no run reads another run's results.
 
 Every npn13G2 instance carries `selft=0`. A lone npn13G2 with self-heating solves at every corner and
 crossing and rises 10 to 12 K at the ring's 1.5 mA, but with self-heating on every instance the plain
