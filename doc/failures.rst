@@ -541,8 +541,10 @@ CI over 45 minutes
   The ``.ci/run`` of commit ad6a811 on the landing machine took 3337 s, and that of commit 47c25da
   on a clean clone here 2721 s (spec 2242 s, faults 455 s). Causes: a fault run simulates its rows
   one run after another, so the filter fault reran the model bench at nine points (about 40 minutes
-  before it was narrowed) and the div678 fault the div4 deck at three corners (about 11 minutes);
+  before it was narrowed) and the div678 fault the div4 deck at three corners (about 8 minutes);
   the model bench at three ratios and the loop bench each measured the same sixteen ring bands of a
   corner, about three CPU-minutes a run, on a machine whose eight cores the spec check keeps busy.
   Fixes: the two faults are judged on one-point copies of their rows (the rows themselves still run
-  at every point), and equal ngspice decks are run once within a signoff run and shared.
+  at every point), and equal ngspice decks are run once within a signoff run and shared. The
+  ``.ci/run`` of commit d663608 on a clean clone took 1888 s (spec 1662 s, faults 207 s), with every
+  figure equal to that of 47c25da.

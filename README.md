@@ -33,7 +33,8 @@ the logic, its registers and the real-number models.
 Every figure below comes from the schematic (no layout is drawn yet). Unless its last column names
 another run, each comes from one run of `signoff run signoff/pll.toml` as `make test` and CI run it:
 the `.ci/run` of commit 47c25da on a clean clone (2026-12-23), on the redesigned ring (SIGNOFF OPEN,
-every failure on the open list, 45.4 minutes in all). The corners are typical (tt, vdd 1.2 V, vcc
+every failure on the open list, 45.4 minutes in all). The `.ci/run` of commit d663608 on a clean
+clone gave every one of these figures again, equal to the last digit, in 31.5 minutes. The corners are typical (tt, vdd 1.2 V, vcc
 1.5 V, 27 °C), slow (ss, 1.14 V, 1.425 V, 105 °C, wcs passives) and fast (ff, 1.26 V, 1.575 V,
 -40 °C, bcs passives). Rows from the model give the worst of N = 24, 28 and 32.
 
@@ -78,7 +79,7 @@ phase detector, pumps, filter and bias around a behavioural ring and dividers, f
 measurements of the same corner. It starts from a 0.3 ns phase step and lasts four time constants of
 the measured loop zero, and it gives the phase error, the drift, the step error and the spur. Ten
 reference cycles on the whole transistor loop, started in lock with a small phase error, must show one
-fb edge per reference edge and a correction of the right sign, and they give the power. At typical the settling run comes within 5 ps of drift after 0.77 µs and the loop settles about 11 ps from zero phase error, at slow about 1 ps and at fast 16 ps, from what is left of the pumps' charge mismatch at zero phase error. In the ten-cycle runs the error falls toward zero with the net pump time of the right sign.
+fb edge per reference edge and a correction of the right sign, and they give the power. The settling run comes within 5 ps of drift after 0.44 µs at typical, 0.47 µs at slow and 1.79 µs at fast, and the loop settles about 19 ps from zero phase error at typical, 11 ps at slow and 17 ps at fast, from what is left of the pumps' charge mismatch at zero phase error. In the ten-cycle runs the error falls toward zero with the net pump time of the right sign.
 
 The ten errors are also fitted to a cycle-by-cycle charge model of the loop, built from the same
 block measurements as the linear model and started from the measured first error and the ring's
@@ -256,9 +257,9 @@ Three planted faults are patches in `tests/faults/` that `signoff run` applies t
 resistor drawn at half its length, the /8 select of div678 read from the wrong register output, and
 a lock detector that accepts a check count within 8 of 2N (caught by the logic bench). A fault run
 simulates its rows one run after another, where the nine points of the `bandwidth` row took about 40
-minutes and the three corners of `div678_top` about 11. The first two are therefore judged on a copy
-of their row at one point, `bandwidth_typ_32` (typical, N = 32; 1.63 MHz in the fault run of the
-`.ci/run` of commit 47c25da, which still ran `div678_top` at all three corners) and `div678_top_typ` (typical); a wrong resistor or a divider that
+minutes and the three corners of `div678_top` about 8. The first two are therefore judged on a copy
+of their row at one point, `bandwidth_typ_32` (typical, N = 32; 1.63 MHz) and `div678_top_typ`
+(typical; 7.003) in the fault runs of the `.ci/run` of commit d663608; a wrong resistor or a divider that
 counts 7 for 8 is wrong at every corner, and the rows themselves are judged at every point in the
 main run. Two more run only with `signoff run --release`, because each reruns the loop bench at
 every corner (about 2200 to 2500 CPU-s a corner): the ring's proportional input tied to vref (caught
