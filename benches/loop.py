@@ -361,9 +361,11 @@ def check_run(vdd, vcc, operating, model):
         f"vprop {vprop_offset * 1e3:.3f} mV from vref")
     measure.check_correction(errors, up - dn, vint_change, vprop_offset)
 
+    # fb edges of the null run and of the ten-cycle run with its hold
+    null_edges, check_edges = (measure.crossings(run["time"], run["fb"], vdd / 2, "rise") for run in (null, data))
+
     # Decay against the charge model, from the ring's frequency error over the same ten
     # cycles in the null run: the filtered ring bias still moves it after the free runs
-    null_edges = measure.crossings(null["time"], null["fb"], vdd / 2, "rise")
     null_drift = measure.period_error(null_edges, enable_at, hold_at, 1 / F_REF)
     log(f"with the pumps never on, fb runs {null_drift * 1e6:.1f} ppm off over the ten cycles "
         f"against {drift * 1e6:.1f} ppm in the last free run")
@@ -378,8 +380,8 @@ def check_run(vdd, vcc, operating, model):
 
     # Frequency that vint leaves in the hold, against the null run over the same window
     records = [dict(time=run["time"], vint=run["vint"], vprop=run["vprop"], vref=run["vref"],
-                    edges=measure.crossings(run["time"], run["fb"], vdd / 2, "rise"), start=hold_at + HOLD_WAIT)
-               for run in (null, data)]
+                    edges=run_edges, start=hold_at + HOLD_WAIT)
+               for run, run_edges in ((null, null_edges), (data, check_edges))]
     hold = tencycle.judge_hold(*records, operating["k_int"], operating["k_prop"], RATIO, judged["lag"])
     log(f"hold: fb period {hold['hold_period'] * 1e9:.5f} ns against {hold['free_period'] * 1e9:.5f} ns "
         "with the pumps never on, "

@@ -119,8 +119,8 @@ _RATIO_PARAM = re.compile(r"^\.param\s+ratio\s*=\s*\S+\s*$", re.IGNORECASE | re.
 _RATIO_USE = re.compile(r"\bratio\b", re.IGNORECASE)
 _OUTPUT = re.compile(r"^\s*(?:wrdata|write)\s+(\S+)|>>?\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 _FILE_NAME = re.compile(r"^[A-Za-z_][\w-]*\.[A-Za-z]\w*$")
-# Outputs larger than this in all are not kept for sharing: the loop bench's runs write tens
-# of megabytes and are never repeated
+# Outputs larger than this in all are not kept for sharing: the loop bench's settling run
+# writes about 14 MB and is never repeated
 SHARED_MAX_BYTES = 8_000_000
 
 
