@@ -154,9 +154,10 @@ def judge_hold(free, hold, k_int, k_prop, ratio, lag):
 
     Each record holds time, vint, vprop, vref, fb edges and the start of its judged
     window.  free is the loop with its pumps never enabled, over the same window as the
-    hold, so that what the ring's bias does alone falls out.  The ring is taken to follow vint and vprop - vref through the fitted lag,
-    and the proportional part's decaying tail is taken off the measured change before
-    it is compared with the integral part's prediction.
+    hold, so that what the ring's bias does alone falls out.  The ring is taken to follow
+    vint and vprop - vref through the fitted lag, and the proportional part's decaying tail
+    is taken off the measured change before it is compared with the integral part's
+    prediction.
     """
     if not all(math.isfinite(value) for value in (k_int, k_prop, ratio, lag)) or lag < 0 or ratio <= 0:
         raise MeasurementError("ring gains, divider ratio and lag must be finite, the lag not negative")

@@ -259,9 +259,10 @@ a lock detector that accepts a check count within 8 of 2N (caught by the logic b
 simulates its rows one run after another, where the nine points of the `bandwidth` row took about 40
 minutes and the three corners of `div678_top` about 8. The first two are therefore judged on a copy
 of their row at one point, `bandwidth_typ_32` (typical, N = 32; 1.63 MHz) and `div678_top_typ`
-(typical; 7.003) in the fault runs of the `.ci/run` of commit d663608; a wrong resistor or a divider that
-counts 7 for 8 is wrong at every corner, and the rows themselves are judged at every point in the
-main run. Two more run only with `signoff run --release`, because each reruns the loop bench at
+(typical; 7.003) in the fault runs of the `.ci/run` of commit d663608. The planted divider counted 7
+at all three corners when the fault was judged on the whole row (7.002 to 7.003, `.ci/run` of
+commit 47c25da); the half resistor has been run at typical and N = 32 only. The rows themselves are
+judged at every point in the main run. Two more run only with `signoff run --release`, because each reruns the loop bench at
 every corner (about 2200 to 2500 CPU-s a corner): the ring's proportional input tied to vref (caught
 by `loop_check`) and its vint input held at the preset (caught by `loop_check_integral`).
 
