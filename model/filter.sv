@@ -13,7 +13,7 @@ module filter (
   output real        vprop
 );
 
-  real r, c1, c2, r_preset;
+  real r, c1, c2, r_preset, v_low, v_high;
   real state_int, state_prop, t_last;
   real drive_int, drive_prop, ref_level;
   logic [1:0] switch_state;
@@ -23,6 +23,9 @@ module filter (
     c1 = pll_params::value("c1_f");
     c2 = pll_params::value("c2_f");
     r_preset = pll_params::value("r_preset_ohm");
+    v_low = pll_params::value("v_pump_low_v");
+    v_high = pll_params::value("v_pump_high_v");
+    if (v_low >= v_high) $fatal(1, "filter: pump range %g to %g V is empty", v_low, v_high);
     state_int = 0.0;
     state_prop = 0.0;
     drive_int = 0.0;
@@ -58,6 +61,12 @@ module filter (
       end
       target = ref_level + drive_prop * r;
       state_prop = target + (state_prop - target) * $exp(-dt / (r * c2));
+
+      // The pumps push neither node beyond their output range
+      if (switch_state == 2'd0) begin
+        state_int = (state_int < v_low) ? v_low : (state_int > v_high) ? v_high : state_int;
+        state_prop = (state_prop < v_low) ? v_low : (state_prop > v_high) ? v_high : state_prop;
+      end
     end
     t_last = $realtime;
   endtask

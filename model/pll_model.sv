@@ -12,7 +12,7 @@ module pll_model (
 );
 
   logic       fb, chk, win, winclr, up, dn;
-  logic       bias_en, pump_en, gate_en, iref_on;
+  logic       bias_en, pump_en, gate_en, gate_hold, clip, iref_on;
   logic [1:0] preset, ratio;
   logic [4:0] trim;
   logic [3:0] band;
@@ -23,14 +23,14 @@ module pll_model (
   pll_ctrl u_ctrl (
     .clk_ref(ref_clk), .rst_n, .fb, .chk, .win,
     .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-    .bias_en, .pump_en, .preset, .trim, .band, .ratio, .gate_en, .winclr
+    .bias_en, .pump_en, .preset, .trim, .band, .ratio, .gate_en, .gate_hold, .clip, .winclr
   );
 
   // References and currents
   bias u_bias (.en(bias_en), .iref_on, .vref, .vlo, .vhi);
 
   // Phase detector, pumps and filter
-  pfd u_pfd (.ref_clk, .fb, .winclr, .up, .dn, .win);
+  pfd u_pfd (.ref_clk, .fb, .winclr, .clip, .up, .dn, .win);
   pump u_pump (.up, .dn, .en(pump_en), .trim, .iref_on, .i_int, .i_prop);
 
   // The filter publishes its nodes at every ring edge, which is when the ring reads them.
@@ -45,6 +45,6 @@ module pll_model (
   div678 u_div678 (.clk(clk_div), .ratio, .fb, .chk);
 
   // Fabric clock output
-  outbuf u_out (.in(tap_out), .en(gate_en), .out(clk_out));
+  outbuf u_out (.in(tap_out), .en(gate_en), .hold(gate_hold), .iref_on, .out(clk_out));
 
 endmodule

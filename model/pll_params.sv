@@ -3,7 +3,7 @@
 
 package pll_params;
 
-  localparam int KEY_COUNT = 99;
+  localparam int KEY_COUNT = 103;
 
   string keys [KEY_COUNT];
   real values [KEY_COUNT];
@@ -28,13 +28,17 @@ package pll_params;
     for (int c = 0; c < 32; c++) keys[i++] = $sformatf("i_prop_a_%0d", c);
     keys[i++] = "pump_mismatch";
     keys[i++] = "i_hold_a";
+    keys[i++] = "v_pump_low_v";
+    keys[i++] = "v_pump_high_v";
     keys[i++] = "r_ohm";
     keys[i++] = "c1_f";
     keys[i++] = "c2_f";
     keys[i++] = "r_preset_ohm";
     keys[i++] = "t_overlap_s";
     keys[i++] = "t_window_s";
+    keys[i++] = "t_clip_s";
     keys[i++] = "t_fb_delay_s";
+    keys[i++] = "t_bias_off_s";
     if (i != KEY_COUNT) $fatal(1, "params: key list holds %0d names, not %0d", i, KEY_COUNT);
   endfunction
 

@@ -19,6 +19,8 @@ module pll_ctrl (
   output logic [3:0] band,
   output logic [1:0] ratio,
   output logic       gate_en,
+  output logic       gate_hold,
+  output logic       clip,
   output logic       winclr
 );
 
@@ -33,6 +35,8 @@ module pll_ctrl (
   localparam logic [3:0] S_LOCKED = 4'd7;
   localparam logic [3:0] S_CLOSE = 4'd8;
   localparam logic [3:0] S_FAIL = 4'd9;
+  localparam logic [3:0] S_CHECK = 4'd10;
+  localparam logic [3:0] S_VERIFY = 4'd11;
 
   localparam logic [1:0] PRESET_OFF = 2'd0;
   localparam logic [1:0] PRESET_VREF = 2'd1;
@@ -49,8 +53,25 @@ module pll_ctrl (
   localparam logic [8:0] GAIN_WINDOW = 9'd384;
   localparam logic [8:0] LOCK_WINDOW = 9'd64;
   localparam logic [4:0] LOCK_RETRIES = 5'd16;
+  localparam logic [8:0] CHECK_WINDOW = 9'd256;
+  localparam logic [4:0] CHECK_TRIES = 5'd16;
 
   localparam logic [10:0] TARGET_COUNT = 11'd64;
+
+  // Reference check: the check clock (ring/32) counted over 256 reference cycles at band 8 with
+  // vint at vref.  The window takes the ring's spread over the corners and crossings; a count
+  // under CHECK_DEAD means that the ring is not running.
+  localparam logic [3:0]  CHECK_BAND = 4'd8;
+  localparam logic [10:0] CHECK_MIN = 11'd146;
+  localparam logic [10:0] CHECK_MAX = 11'd292;
+  localparam logic [10:0] CHECK_DEAD = 11'd16;
+
+  // A search that ends at an end code this far from the target cannot lock
+  localparam logic [10:0] END_MARGIN = 11'd6;
+
+  // After a trip the band is kept while its count at vref lies this close to the target, half
+  // the ring's tuning range
+  localparam logic [10:0] VERIFY_MARGIN = 11'd3;
 
   // Sixteen times the count difference of the nominal ring (1.64 GHz/V at N = 32 over the 0.2 V
   // between vlo and vhi, 39.4 counts), which maps to trim code 8.
@@ -64,13 +85,13 @@ module pll_ctrl (
   logic [4:0] trim_value;
 
   logic [10:0] fb_total, chk_total;
-  logic        win_sync, trip, ref_lost, absent, ref_absent;
+  logic        win_sync, trip, ref_lost;
 
   logic [3:0] state, next_state;
   logic [2:0] phase;
   logic [8:0] timer;
-  logic       pump_on, arm, locked, cal_fail;
-  logic [1:0] ratio_used;
+  logic       pump_on, arm, locked, cal_fail, ref_fault, relock;
+  logic [1:0] ratio_used, ratio_wanted;
 
   logic        count_start, count_run, count_done;
   logic [8:0]  count_length, count_left;
@@ -85,12 +106,15 @@ module pll_ctrl (
   logic [5:0]  quotient;
   logic [1:0]  good_windows;
   logic [4:0]  bad_windows;
+  logic [10:0] check_last;
+  logic        check_counted;
+  logic [4:0]  check_tries;
 
   // Registers
   pll_regs u_regs (
     .clk_ref, .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .enable, .ratio(ratio_reg), .band_override, .trim_override, .band_value, .trim_value,
-    .locked, .ref_lost, .cal_fail, .state, .band_used(band), .trim_used(trim)
+    .locked, .ref_lost, .cal_fail, .ref_fault, .state, .band_used(band), .trim_used(trim)
   );
 
   // fb counts on its falling edge, which lies half a period from the reference edges in lock
@@ -103,16 +127,18 @@ module pll_ctrl (
   );
 
   // Reference-loss monitor
-  ref_monitor u_monitor (.clk_ref, .fb, .rst_n, .arm, .trip, .absent);
+  ref_monitor u_monitor (.clk_ref, .fb, .rst_n, .arm, .trip);
 
   sync_bit u_win_sync (.clk(clk_ref), .rst_n, .d(win), .q(win_sync));
   sync_bit u_lost_sync (.clk(clk_ref), .rst_n, .d(trip), .q(ref_lost));
-  sync_bit u_absent_sync (.clk(clk_ref), .rst_n, .d(absent), .q(ref_absent));
 
   // The monitor turns the pumps off by itself, because the reference-domain logic stops with the
   // reference.
   assign pump_en = pump_on & ~trip;
   assign ratio = ratio_used;
+
+  // Codes 2 and 3 both select N = 32
+  assign ratio_wanted = (ratio_reg == 2'd3) ? 2'd2 : ratio_reg;
 
   // Window counter
   always_ff @(posedge clk_ref or negedge rst_n) begin
@@ -175,13 +201,18 @@ module pll_ctrl (
       pump_on <= 1'b0;
       preset <= PRESET_VREF;
       trim <= TRIM_RESET;
-      band <= 4'd0;
+      // A reset while locked slows the ring, which can pass no short cycle before the gate closes
+      band <= 4'd15;
       ratio_used <= 2'd2;
       gate_en <= 1'b0;
+      gate_hold <= 1'b1;
+      clip <= 1'b0;
       winclr <= 1'b1;
       arm <= 1'b0;
       locked <= 1'b0;
       cal_fail <= 1'b0;
+      ref_fault <= 1'b0;
+      relock <= 1'b0;
       count_start <= 1'b0;
       count_length <= LOCK_WINDOW;
       step <= '0;
@@ -196,6 +227,9 @@ module pll_ctrl (
       quotient <= '0;
       good_windows <= '0;
       bad_windows <= '0;
+      check_last <= '0;
+      check_counted <= 1'b0;
+      check_tries <= '0;
     end else begin
       count_start <= 1'b0;
 
@@ -203,15 +237,15 @@ module pll_ctrl (
         state <= S_CLOSE;
         next_state <= S_IDLE;
         phase <= '0;
-      end else if (ratio_reg != ratio_used && state != S_IDLE && state != S_RESET
+      end else if (ratio_wanted != ratio_used && state != S_IDLE && state != S_RESET
                    && state != S_CLOSE) begin
         state <= S_CLOSE;
-        next_state <= S_BAND;
+        next_state <= S_CHECK;
         phase <= '0;
       end else if (ref_lost && (state == S_ACQUIRE || state == S_LOCKING || state == S_LOCKED)) begin
-        // A returned reference relocks on the same band, a slip searches again
+        // Any trip, short or long, first counts the band in use
         state <= S_CLOSE;
-        next_state <= ref_absent ? S_ACQUIRE : S_BAND;
+        next_state <= S_VERIFY;
         phase <= '0;
       end else begin
         case (state)
@@ -221,25 +255,110 @@ module pll_ctrl (
             pump_on <= 1'b0;
             preset <= PRESET_VREF;
             gate_en <= 1'b0;
+            gate_hold <= 1'b1;
+            clip <= 1'b0;
             winclr <= 1'b1;
             arm <= 1'b0;
             locked <= 1'b0;
+            relock <= 1'b0;
+            ref_fault <= 1'b0;
             if (enable) begin
               bias_en <= 1'b1;
-              ratio_used <= ratio_reg;
+              ratio_used <= ratio_wanted;
               timer <= RESET_CYCLES - 1'b1;
               state <= S_RESET;
             end
           end
 
-          // Wait for the bias with vint held at vref
+          // Wait for the bias with vint held at vref, then release the gate's hold
           S_RESET: begin
             if (timer == '0) begin
-              state <= S_BAND;
+              gate_hold <= 1'b0;
+              state <= S_CHECK;
               phase <= '0;
             end else begin
               timer <= timer - 1'b1;
             end
+          end
+
+          // Count the ring at a fixed code against the reference until two counts agree
+          S_CHECK: begin
+            case (phase)
+              3'd0: begin
+                pump_on <= 1'b0;
+                preset <= PRESET_VREF;
+                winclr <= 1'b1;
+                relock <= 1'b0;
+                band <= CHECK_BAND;
+                check_counted <= 1'b0;
+                check_tries <= '0;
+                timer <= SETTLE_CYCLES - 1'b1;
+                phase <= 3'd1;
+              end
+              3'd1: begin
+                if (timer == '0) begin
+                  count_length <= CHECK_WINDOW;
+                  count_start <= 1'b1;
+                  phase <= 3'd2;
+                end else begin
+                  timer <= timer - 1'b1;
+                end
+              end
+              default: begin
+                if (count_done) begin
+                  check_last <= chk_count;
+                  check_counted <= 1'b1;
+                  check_tries <= check_tries + 1'b1;
+                  phase <= 3'd1;
+                  if (chk_count < CHECK_DEAD) begin
+                    cal_fail <= 1'b1;
+                    state <= S_FAIL;
+                  end else if (check_counted && chk_count <= check_last + 11'd1
+                               && check_last <= chk_count + 11'd1) begin
+                    if (chk_count < CHECK_MIN || chk_count > CHECK_MAX) begin
+                      ref_fault <= 1'b1;
+                      check_counted <= 1'b0;
+                      check_tries <= '0;
+                    end else begin
+                      state <= S_BAND;
+                      phase <= '0;
+                    end
+                  end else if (check_tries == CHECK_TRIES - 1'b1) begin
+                    cal_fail <= 1'b1;
+                    state <= S_FAIL;
+                  end
+                end
+              end
+            endcase
+          end
+
+          // Keep the band if its count at vref still lies near the target, else search again
+          S_VERIFY: begin
+            case (phase)
+              3'd0: begin
+                pump_on <= 1'b0;
+                preset <= PRESET_VREF;
+                winclr <= 1'b1;
+                timer <= SETTLE_CYCLES - 1'b1;
+                phase <= 3'd1;
+              end
+              3'd1: begin
+                if (timer == '0) begin
+                  count_length <= BAND_WINDOW;
+                  count_start <= 1'b1;
+                  phase <= 3'd2;
+                end else begin
+                  timer <= timer - 1'b1;
+                end
+              end
+              default: begin
+                if (count_done) begin
+                  relock <= 1'b1;
+                  state <= (distance(fb_count) <= VERIFY_MARGIN) ? S_ACQUIRE : S_CHECK;
+                  phase <= '0;
+                end
+              end
+            endcase
           end
 
           // Binary search, then the neighbouring code
@@ -289,7 +408,12 @@ module pll_ctrl (
                       count_code <= fb_count;
                       code_counted <= 1'b1;
                       if (band == 4'd15) begin
-                        state <= S_GAIN;
+                        if (fb_count > TARGET_COUNT + END_MARGIN) begin
+                          ref_fault <= 1'b1;
+                          state <= S_CHECK;
+                        end else begin
+                          state <= S_GAIN;
+                        end
                         phase <= '0;
                       end else begin
                         band <= band + 1'b1;
@@ -310,6 +434,12 @@ module pll_ctrl (
                     end
                     state <= S_GAIN;
                     phase <= '0;
+                    // Code 0 still slow: the reference is above the ring's range
+                    if (!code_counted && band_code == 4'd0 && fb_count < TARGET_COUNT - END_MARGIN
+                        && count_next < TARGET_COUNT - END_MARGIN) begin
+                      ref_fault <= 1'b1;
+                      state <= S_CHECK;
+                    end
                   end
                 end
               end
@@ -450,9 +580,9 @@ module pll_ctrl (
                       good_windows <= good_windows + 1'b1;
                     end
                   end
-                end else if (state == S_LOCKED || bad_windows == LOCK_RETRIES - 1'b1) begin
+                end else if (state == S_LOCKED || relock || bad_windows == LOCK_RETRIES - 1'b1) begin
                   state <= S_CLOSE;
-                  next_state <= S_BAND;
+                  next_state <= S_CHECK;
                   phase <= '0;
                 end else begin
                   good_windows <= '0;
@@ -461,10 +591,13 @@ module pll_ctrl (
                 end
               end
               default: begin
-                // Armed, so open the gate
+                // Armed, so open the gate and bound lone pump pulses
                 if (timer == '0) begin
                   gate_en <= 1'b1;
+                  clip <= 1'b1;
                   locked <= 1'b1;
+                  ref_fault <= 1'b0;
+                  relock <= 1'b0;
                   state <= S_LOCKED;
                   phase <= '0;
                 end else begin
@@ -479,6 +612,7 @@ module pll_ctrl (
             case (phase)
               3'd0: begin
                 gate_en <= 1'b0;
+                clip <= 1'b0;
                 pump_on <= 1'b0;
                 locked <= 1'b0;
                 winclr <= 1'b1;
@@ -495,7 +629,7 @@ module pll_ctrl (
               end
               default: begin
                 if (!ref_lost) begin
-                  if (next_state == S_BAND) ratio_used <= ratio_reg;
+                  if (next_state == S_CHECK) ratio_used <= ratio_wanted;
                   state <= next_state;
                   phase <= '0;
                 end
@@ -507,6 +641,7 @@ module pll_ctrl (
           S_FAIL: begin
             pump_on <= 1'b0;
             gate_en <= 1'b0;
+            clip <= 1'b0;
             preset <= PRESET_VREF;
           end
 

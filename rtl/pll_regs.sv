@@ -18,6 +18,7 @@ module pll_regs (
   input  logic       locked,
   input  logic       ref_lost,
   input  logic       cal_fail,
+  input  logic       ref_fault,
   input  logic [3:0] state,
   input  logic [3:0] band_used,
   input  logic [4:0] trim_used
@@ -65,7 +66,7 @@ module pll_regs (
         ADDR_CTRL: reg_rdata <= {3'd0, trim_override, band_override, ratio, enable};
         ADDR_BAND_OVR: reg_rdata <= {4'd0, band_value};
         ADDR_TRIM_OVR: reg_rdata <= {3'd0, trim_value};
-        ADDR_STATUS: reg_rdata <= {state, 1'b0, cal_fail, ref_lost, locked};
+        ADDR_STATUS: reg_rdata <= {state, ref_fault, cal_fail, ref_lost, locked};
         ADDR_BAND: reg_rdata <= {4'd0, band_used};
         ADDR_TRIM: reg_rdata <= {3'd0, trim_used};
         default: reg_rdata <= 8'd0;

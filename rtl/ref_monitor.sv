@@ -5,13 +5,11 @@ module ref_monitor (
   input  logic fb,
   input  logic rst_n,
   input  logic arm,
-  output logic trip,
-  output logic absent
+  output logic trip
 );
 
   logic ref_toggle, toggle_seen, same;
   logic arm_meta, arm_fb;
-  logic [1:0] quiet;
 
   // Toggle on every reference edge
   always_ff @(posedge clk_ref or negedge rst_n) begin
@@ -35,23 +33,6 @@ module ref_monitor (
       arm_meta <= arm;
       arm_fb <= arm_meta;
       trip <= arm_fb & (trip | same);
-    end
-  end
-
-  // Tell a stopped reference from a cycle slip
-  // A slip of the loop can also see no toggle between two fb edges, but never three times running.
-  always_ff @(negedge fb or negedge rst_n) begin
-    if (!rst_n) begin
-      quiet <= 2'd0;
-      absent <= 1'b0;
-    end else if (!arm_fb) begin
-      quiet <= 2'd0;
-      absent <= 1'b0;
-    end else if (same) begin
-      if (quiet != 2'd3) quiet <= quiet + 1'b1;
-      if (quiet == 2'd2) absent <= 1'b1;
-    end else begin
-      quiet <= 2'd0;
     end
   end
 

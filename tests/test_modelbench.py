@@ -22,7 +22,7 @@ def test_parameter_file_round_trip(tmp_path):
     assert text.startswith("# corner typ\n# N = 32\n")
     print(f"parameter file has {len(text.splitlines())} lines")
     values = modelbench.read_parameters(path)
-    assert len(values) == len(modelbench.PARAMETER_KEYS) == 6 + 16 + 4 + 64 + 9
+    assert len(values) == len(modelbench.PARAMETER_KEYS) == 6 + 16 + 4 + 64 + 13
     assert values["i_hold_a"] == -35e-9 and values["pump_mismatch"] == -0.02
 
 
@@ -309,3 +309,60 @@ def test_pump_trim_deck_steps_every_code_without_the_newton_start(monkeypatch):
     assert ".options noopiter" in deck[:deck.index(".control")]
     assert control.count("\nop\n") == 1 + 2 * modelbench.TRIM_CODES
     assert "dn_int_31" in control and "up_prop_0" in control
+
+
+# Pump output range and bias turn-off
+
+def pump_curve(voltage, low, high, current=12e-6):
+    """A current flat between low and high that falls linearly to zero over 0.1 V outside."""
+    voltage = np.asarray(voltage)
+    fall = np.clip((voltage - (low - 0.1)) / 0.1, 0, 1) * np.clip(((high + 0.1) - voltage) / 0.1, 0, 1)
+    return current * fall
+
+
+def test_pump_range_edges_are_found_on_each_side():
+    voltage = np.arange(0.0, 1.2001, 0.01)
+    current = pump_curve(voltage, 0.2, 0.9)
+    print("edges of a pump flat from 0.2 to 0.9 V")
+    assert modelbench.output_range_edge(voltage, current, 0.4, "up") == pytest.approx(0.95, abs=0.002)
+    assert modelbench.output_range_edge(voltage, current, 0.4, "dn") == pytest.approx(0.15, abs=0.002)
+    # The sign of the current does not matter
+    assert modelbench.output_range_edge(voltage, -current, 0.4, "dn") == pytest.approx(0.15, abs=0.002)
+
+
+def test_pump_range_edges_of_unequal_sides_keep_their_side():
+    voltage = np.arange(0.0, 1.2001, 0.01)
+    current = pump_curve(voltage, 0.35, 0.6)
+    assert modelbench.output_range_edge(voltage, current, 0.4, "up") == pytest.approx(0.65, abs=0.002)
+    assert modelbench.output_range_edge(voltage, current, 0.4, "dn") == pytest.approx(0.30, abs=0.002)
+
+
+def test_pump_range_refuses_a_sweep_that_misses_the_edge_or_is_garbled():
+    voltage = np.arange(0.0, 0.7001, 0.01)
+    with pytest.raises(measure.MeasurementError):
+        modelbench.output_range_edge(voltage, pump_curve(voltage, 0.2, 0.9), 0.4, "up")
+    with pytest.raises(measure.MeasurementError):
+        modelbench.output_range_edge(voltage[::-1], pump_curve(voltage, 0.2, 0.5), 0.4, "up")
+    with pytest.raises(measure.MeasurementError):
+        modelbench.output_range_edge(voltage, np.zeros_like(voltage), 0.4, "dn")
+    with pytest.raises(measure.MeasurementError):
+        modelbench.output_range_edge(voltage, pump_curve(voltage, 0.2, 0.5), 0.9, "up")
+
+
+def test_turn_off_time_of_a_known_decay():
+    time = np.arange(0.0, 200e-9, 0.1e-9)
+    # 100 uA until 60 ns, then an exponential decay with a 10 ns time constant: half at 66.93 ns
+    current = np.where(time < 60e-9, 100e-6, 100e-6 * np.exp(-(time - 60e-9) / 10e-9))
+    print("turn-off of a current held 40 ns after en")
+    assert modelbench.turn_off_time(time, current, 20e-9) == pytest.approx(60e-9 + 10e-9 * math.log(2), abs=0.1e-9)
+    assert modelbench.turn_off_time(time, -current, 20e-9) == pytest.approx(66.93e-9, abs=0.1e-9)
+
+
+def test_turn_off_time_refuses_a_current_that_stays_or_a_bad_run():
+    time = np.arange(0.0, 200e-9, 0.1e-9)
+    with pytest.raises(measure.MeasurementError):
+        modelbench.turn_off_time(time, np.full_like(time, 1e-4), 20e-9)
+    with pytest.raises(measure.MeasurementError):
+        modelbench.turn_off_time(time, np.full_like(time, 1e-4), 300e-9)
+    with pytest.raises(measure.MeasurementError):
+        modelbench.turn_off_time(time[::-1], np.full_like(time, 1e-4), 20e-9)

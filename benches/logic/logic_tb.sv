@@ -5,17 +5,25 @@ module logic_tb;
 
   localparam real LOCK_LIMIT_S = 30e-6;
 
-  logic       ref_clk, rst_n, reg_we, clk_out;
+  // Output rules: pulses against the locked period, cycles against the locked frequency
+  localparam real PULSE_MIN = 0.4;
+  localparam real CYCLE_RISE_MAX = 0.005;
+
+  // A closed gate passes nothing once en = 0 has had a few ring cycles to reach the latch
+  localparam real GATE_CLOSE_S = 5e-9;
+
+  logic       ref_clk, ref_base, skip, glitch, rst_n, reg_we, clk_out;
   logic [3:0] reg_addr;
   logic [7:0] reg_wdata, reg_rdata;
   logic       ref_running, stop_request;
 
   string case_name;
   int    errors;
-  real   f_ref, t_release, t_locked, t_last_ref, t_trip;
+  real   f_ref, f_nominal, t_release, t_locked, t_last_ref, t_trip;
   real   t_gate_close, t_ratio_change;
-  real   out_rise, tap_rise, tap_half, f_holdover_max;
-  int    locks, running_trips, band_searches;
+  real   out_rise, out_fall, f_holdover_max, pulse_min, cycle_rise;
+  int    locks, running_trips, band_searches, closed_pulses;
+  bit    judge_cycles;
 
   pll_model dut (.ref_clk, .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata, .clk_out);
 
@@ -27,29 +35,52 @@ module logic_tb;
     end
   endtask
 
-  // Reference, which stops low after a rising edge and restarts at any phase
+  // Reference, which stops low after a rising edge and restarts at any phase, with missing
+  // edges and runts laid over it
+  assign ref_clk = (ref_base & ~skip) ^ glitch;
+
   initial begin
-    ref_clk = 0;
+    ref_base = 0;
+    skip = 0;
+    glitch = 0;
     ref_running = 0;
     stop_request = 0;
-    f_ref = pll_params::value("f_ref_hz");
+    f_nominal = pll_params::value("f_ref_hz");
+    f_ref = f_nominal;
     forever begin
       wait (ref_running);
       #(0.5 / f_ref);
-      if (!ref_clk && stop_request) begin
+      if (!ref_base && stop_request) begin
         ref_running = 0;
       end else begin
-        ref_clk = ~ref_clk;
-        if (ref_clk) t_last_ref = $realtime;
+        ref_base = ~ref_base;
+        if (ref_base && !skip) t_last_ref = $realtime;
       end
     end
   end
 
   task automatic stop_reference();
-    @(posedge ref_clk);
+    @(posedge ref_base);
     stop_request = 1;
     wait (!ref_running);
     stop_request = 0;
+  endtask
+
+  // Leave out a number of rising edges
+  task automatic skip_edges(input int count);
+    @(negedge ref_base);
+    skip = 1;
+    repeat (count) @(negedge ref_base);
+    skip = 0;
+  endtask
+
+  // One extra pulse a given time after a rising edge: high in the low half, low in the high half
+  task automatic runt(input real position, input real width);
+    @(posedge ref_base);
+    #(position);
+    glitch = 1;
+    #(width);
+    glitch = 0;
   endtask
 
   task automatic start_reference(input real delay);
@@ -66,6 +97,16 @@ module logic_tb;
   always @(dut.ratio) if ($realtime > 0.0) begin
     t_ratio_change = $realtime;
     check(dut.gate_en === 1'b0, "ratio changed with the gate open");
+  end
+
+  // Both preset lines stay low while the gate is open
+  always @(dut.preset or dut.gate_en)
+    if (dut.gate_en === 1'b1) check(dut.preset === 2'd0, "preset driven with the gate open");
+
+  // The gate is closed at the output before the bias goes, and the hold is on while it is gone
+  always @(negedge dut.u_bias.iref_on) if ($realtime > 0.0) begin
+    check(dut.u_out.gate === 1'b0, "bias lost with the gate open at the output");
+    check(dut.gate_hold === 1'b1, "bias lost with the gate hold low");
   end
 
   // The monitor is armed before the gate opens and trips only without a reference
@@ -87,26 +128,50 @@ module logic_tb;
     if (ref_running) running_trips++;
   end
 
-  // No output pulse shorter than 40% of a ring period
-  always @(dut.tap_out) begin
-    if (tap_rise > 0.0) tap_half = $realtime - tap_rise;
-    tap_rise = $realtime;
-  end
+  // Judge every output edge against the locked period of the ratio in use
+  function automatic real locked_period();
+    return 1.0 / (ratio_of(dut.u_ctrl.ratio_used) * f_nominal);
+  endfunction
 
-  // Fastest output cycle while the reference is away
-  always @(posedge clk_out) begin
-    if (!ref_running && out_rise > 0.0 && 1.0 / ($realtime - out_rise) > f_holdover_max)
-      f_holdover_max = 1.0 / ($realtime - out_rise);
-    out_rise = $realtime;
+  always @(clk_out) begin
+    real period, width;
+    period = locked_period();
+    if (clk_out !== 1'b0 && clk_out !== 1'b1) begin
+      check(0, "output unknown");
+    end else if (clk_out) begin
+      if (out_fall > 0.0) begin
+        width = $realtime - out_fall;
+        if (width / period < pulse_min) pulse_min = width / period;
+        check(width >= PULSE_MIN * period,
+              $sformatf("low pulse of %.1f%% of the locked period", 100.0 * width / period));
+      end
+      if (out_rise > 0.0) begin
+        width = $realtime - out_rise;
+        if (judge_cycles && period / width - 1.0 > cycle_rise) cycle_rise = period / width - 1.0;
+        check(!judge_cycles || period / width - 1.0 <= CYCLE_RISE_MAX,
+              $sformatf("cycle %+.3f%% from the locked frequency", 100.0 * (period / width - 1.0)));
+        if (!ref_running && 1.0 / width > f_holdover_max) f_holdover_max = 1.0 / width;
+      end
+      if (dut.gate_en !== 1'b1 && $realtime - t_gate_close > GATE_CLOSE_S) begin
+        closed_pulses++;
+        check(0, "output pulse with the gate closed");
+      end
+      out_rise = $realtime;
+    end else begin
+      if (out_rise > 0.0) begin
+        width = $realtime - out_rise;
+        if (width / period < pulse_min) pulse_min = width / period;
+        check(width >= PULSE_MIN * period,
+              $sformatf("high pulse of %.1f%% of the locked period", 100.0 * width / period));
+      end
+      out_fall = $realtime;
+    end
   end
-
-  always @(negedge clk_out)
-    check($realtime - out_rise >= 0.8 * tap_half, "output pulse shorter than 40% of a period");
 
   // Stop a case that runs too long in model time
   initial begin
-    #150e-6;
-    check(0, "case still running after 150 us");
+    #250e-6;
+    check(0, "case still running after 250 us");
     $display("case %s fail (%0d failed checks)", case_name, errors);
     $finish;
   end
@@ -133,6 +198,11 @@ module logic_tb;
     return (code == 0) ? 24 : (code == 1) ? 28 : 32;
   endfunction
 
+  function automatic int code_of(input string name);
+    return name.substr(name.len() - 2, name.len() - 1) == "24" ? 0
+         : name.substr(name.len() - 2, name.len() - 1) == "28" ? 1 : 2;
+  endfunction
+
   // Cold start from reset at one ratio code
   task automatic cold_start(input int code);
     rst_n = 0;
@@ -151,11 +221,12 @@ module logic_tb;
     t_locked = $realtime;
   endtask
 
+  // A band search starts with the reference check
   task automatic wait_band_search(input real limit);
     real start;
     start = $realtime;
-    while (dut.u_ctrl.state != 4'd2 && $realtime - start < limit) #10e-9;
-    check(dut.u_ctrl.state == 4'd2, "no band search");
+    while (dut.u_ctrl.state != 4'd10 && dut.u_ctrl.state != 4'd2 && $realtime - start < limit) #10e-9;
+    check(dut.u_ctrl.state == 4'd10 || dut.u_ctrl.state == 4'd2, "no band search");
   endtask
 
   task automatic wait_unlocked(input real limit, output bit unlocked);
@@ -221,7 +292,9 @@ module logic_tb;
     bit locked, unlocked;
     real f, k_nominal, lead, t_missing, ratio_scale, target;
     logic [7:0] value;
-    int code, phase_step, band_before, searches;
+    int code, phase_step, band_before, searches, runts;
+    real positions [5];
+    real widths [4];
 
     errors = 0;
     locks = 0;
@@ -231,9 +304,12 @@ module logic_tb;
     t_gate_close = 0.0;
     t_ratio_change = 0.0;
     out_rise = 0.0;
+    out_fall = 0.0;
     f_holdover_max = 0.0;
-    tap_rise = 0.0;
-    tap_half = 0.0;
+    pulse_min = 1e9;
+    cycle_rise = -1.0;
+    closed_pulses = 0;
+    judge_cycles = 1;
     reg_addr = 0;
     reg_wdata = 0;
     reg_we = 0;
@@ -353,13 +429,15 @@ module logic_tb;
       cold_start(2);
       lock_and_check(2, "first lock");
       #2e-6;
-      // Knock vint down by 0.1 V
+      // Knock vint down by 0.1 V.  The band still counts on target at vref, so it is kept.
+      band_before = dut.band;
+      searches = band_searches;
       dut.u_filter.state_int = dut.u_filter.state_int - 0.1;
       wait_unlocked(2e-6, unlocked);
       check(unlocked, "lock kept after a 0.1 V step on vint");
       check(dut.gate_en === 1'b0, "gate open after loss of lock");
-      wait_band_search(2e-6);
       lock_and_check(2, "relock");
+      check(dut.band == band_before && band_searches == searches, "band search after a step on vint");
     end else if (case_name == "gain_half" || case_name == "gain_double") begin
       ratio_scale = (case_name == "gain_half") ? 0.5 : 2.0;
       dut.u_vco.k_int = dut.u_vco.k_int * ratio_scale;
@@ -400,23 +478,121 @@ module logic_tb;
       lock_and_check(2, "first lock");
       band_before = dut.band;
       #2e-6;
-      // Shift every band by 10%, as a large temperature step would
+      // Shift every band by 10%, as a large temperature step would.  The step itself moves the
+      // output 10% at once, so cycles are not judged until the gate has closed.
+      judge_cycles = 0;
       for (int b = 0; b < 16; b++) dut.u_vco.band_hz[b] = dut.u_vco.band_hz[b] * ratio_scale;
       wait_unlocked(3e-6, unlocked);
+      judge_cycles = 1;
       check(unlocked, "lock kept after a 10% band shift");
       check(dut.gate_en === 1'b0, "gate open after the shift");
-      wait_band_search(2e-6);
+      wait_band_search(5e-6);
       lock_and_check(2, "relock after the shift");
       check(dut.band != band_before, $sformatf("band %0d kept after the shift", dut.band));
       $display("%s: band %0d before the shift, %0d after, vint %.3f V", case_name, band_before, dut.band,
                dut.vint);
+    end else if (case_name == "reset_locked_24" || case_name == "reset_locked_28"
+                 || case_name == "reset_locked_32") begin
+      code = code_of(case_name);
+      cold_start(code);
+      lock_and_check(code, "first lock");
+      #2e-6;
+      // A 100 ns reset while locked, then enable again
+      rst_n = 0;
+      #100e-9;
+      check(dut.gate_en === 1'b0 && dut.gate_hold === 1'b1 && dut.bias_en === 1'b0,
+            "gate, hold or bias not reset");
+      rst_n = 1;
+      write_register(4'd0, 8'(1 | (code << 1)));
+      lock_and_check(code, "relock after the reset");
+    end else if (case_name == "reset_holdover") begin
+      cold_start(2);
+      lock_and_check(2, "first lock");
+      #2e-6;
+      stop_reference();
+      #1e-6;
+      // Reset with no reference, so that only the bias cell's delay orders the gate and the bias
+      rst_n = 0;
+      #100e-9;
+      rst_n = 1;
+      #1e-6;
+      start_reference(2.1e-9);
+      write_register(4'd0, 8'h05);
+      lock_and_check(2, "relock after the reset");
+    end else if (case_name == "runt_24" || case_name == "runt_28" || case_name == "runt_32") begin
+      code = code_of(case_name);
+      cold_start(code);
+      lock_and_check(code, "first lock");
+      searches = band_searches;
+      positions = '{1e-9, 2e-9, 5.5e-9, 7e-9, 8.5e-9};
+      widths = '{0.5e-9, 1e-9, 2e-9, 3e-9};
+      runts = 0;
+      foreach (positions[p]) foreach (widths[w]) begin
+        // Keep each runt clear of the reference's own edges
+        if ((positions[p] < 0.5 / f_ref && positions[p] + widths[w] < 0.5 / f_ref - 0.2e-9)
+            || (positions[p] > 0.5 / f_ref && positions[p] + widths[w] < 1.0 / f_ref - 0.2e-9)) begin
+          #2e-6;
+          runt(positions[p], widths[w]);
+          runts++;
+          wait_unlocked(1e-6, unlocked);
+          wait_lock(10e-6, locked);
+          check(locked, $sformatf("no relock within 10 us after a %.1f ns runt %.1f ns after an edge",
+                                  widths[w] * 1e9, positions[p] * 1e9));
+        end
+      end
+      check(band_searches == searches, "band search after a runt");
+      $display("%s: %0d runts", case_name, runts);
+    end else if (case_name == "ref_50_24" || case_name == "ref_50_28" || case_name == "ref_50_32"
+                 || case_name == "ref_200_24" || case_name == "ref_200_28" || case_name == "ref_200_32") begin
+      code = code_of(case_name);
+      f_ref = (case_name.substr(4, 5) == "50") ? 50e6 : 200e6;
+      cold_start(code);
+      #40e-6;
+      check(locks == 0 && dut.gate_en === 1'b0, "lock declared on a wrong reference");
+      read_register(4'd3, value);
+      check(value[3] === 1'b1 && value[0] === 1'b0, $sformatf("STATUS reads %02h", value));
+      $display("%s: check count %0d, STATUS %02h", case_name, dut.u_ctrl.check_last, value);
+      // Mend the reference and lock
+      stop_reference();
+      f_ref = f_nominal;
+      start_reference(3e-9);
+      lock_and_check(code, "lock after the reference is mended");
+    end else if (case_name == "ratio_3_over_2") begin
+      cold_start(2);
+      lock_and_check(2, "first lock at N = 32");
+      searches = band_searches;
+      t_gate_close = 0.0;
+      write_register(4'd0, 8'h07);
+      #10e-6;
+      write_register(4'd0, 8'h05);
+      #10e-6;
+      check(t_gate_close == 0.0 && dut.gate_en === 1'b1, "gate closed by a write of the same N");
+      check(band_searches == searches, "band search after a write of the same N");
+    end else if (case_name == "missing_2_24" || case_name == "missing_2_28" || case_name == "missing_2_32") begin
+      code = code_of(case_name);
+      cold_start(code);
+      lock_and_check(code, "first lock");
+      searches = band_searches;
+      #2e-6;
+      t_missing = $realtime;
+      skip_edges(2);
+      wait_unlocked(1e-6, unlocked);
+      wait_lock(10e-6, locked);
+      check(locked, "no relock within 10 us after two missing edges");
+      check(band_searches == searches, "band search after two missing edges");
+      $display("%s: relock %.2f us after the first missing edge", case_name, (t_locked - t_missing) * 1e6);
     end else begin
       $fatal(1, "logic_tb: unknown case %s", case_name);
     end
 
-    // Only a slip of the loop may trip the monitor with the reference running
-    if (case_name != "loss_of_lock" && case_name != "band_drift_slow" && case_name != "band_drift_fast")
+    // Only a slip of the loop, a missing edge or a runt may trip the monitor with the reference running
+    if (case_name != "loss_of_lock" && case_name != "band_drift_slow" && case_name != "band_drift_fast"
+        && case_name.substr(0, 3) != "runt" && case_name.substr(0, 6) != "missing")
       check(running_trips == 0, "monitor tripped with the reference running");
+
+    if (pulse_min < 1e8)
+      $display("%s: shortest output pulse %.1f%% of the locked period, fastest cycle %+.4f%%", case_name,
+               100.0 * pulse_min, 100.0 * cycle_rise);
 
     $display("case %s %s (%0d failed checks)", case_name, (errors == 0) ? "pass" : "fail", errors);
     $finish;

@@ -8,17 +8,17 @@ module reset_tb;
   logic [7:0] reg_wdata;
 
   logic [7:0] reg_rdata;
-  logic       bias_en, pump_en, gate_en, winclr;
+  logic       bias_en, pump_en, gate_en, gate_hold, clip, winclr;
   logic [1:0] preset, ratio;
   logic [4:0] trim;
   logic [3:0] band;
 
-  logic [29:0] outputs, unknown;
+  logic [31:0] outputs, unknown;
   int samples;
 
   pll_ctrl dut (.*);
 
-  assign outputs = {reg_rdata, bias_en, pump_en, preset, trim, band, ratio, gate_en, winclr};
+  assign outputs = {reg_rdata, bias_en, pump_en, preset, trim, band, ratio, gate_en, gate_hold, clip, winclr};
 
   // Mark every output bit that is x or z
   task automatic sample();

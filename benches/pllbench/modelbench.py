@@ -43,6 +43,19 @@ PFD_FIRST_EDGE = 2e-9
 PFD_READ = 2.3e-9
 PFD_CLEAR = 2.5e-9
 
+# Clipped lone pulses: the late input trails by this much
+CLIP_LEAD = 3e-9
+CLIP_STOP = 12e-9
+
+# Pump output range: sweep step, and the fraction of the current at vref that marks the edge
+RANGE_STEP = 0.01
+RANGE_FRACTION = 0.5
+
+# Bias turn-off run: en falls here, and the run lasts long enough for the slowest off-delay
+BIAS_OFF_AT = 20e-9
+BIAS_OFF_STOP = 400e-9
+BIAS_OFF_STEP = 20e-12
+
 # Feedback delay run
 DELAY_STOP = 26e-9
 DELAY_STEP = 4e-12
@@ -58,8 +71,8 @@ PARAMETER_KEYS = (["f_ref_hz", "vdd_v", "vcc_v", "vref_v", "vlo_v", "vhi_v"]
                   + ["k_band", "k_int_hz_per_v", "k_prop_hz_per_v", "curve_hz_per_v2"]
                   + [f"i_int_a_{code}" for code in range(TRIM_CODES)]
                   + [f"i_prop_a_{code}" for code in range(TRIM_CODES)]
-                  + ["pump_mismatch", "i_hold_a", "r_ohm", "c1_f", "c2_f", "r_preset_ohm", "t_overlap_s",
-                     "t_window_s", "t_fb_delay_s"])
+                  + ["pump_mismatch", "i_hold_a", "v_pump_low_v", "v_pump_high_v", "r_ohm", "c1_f", "c2_f",
+                     "r_preset_ohm", "t_overlap_s", "t_window_s", "t_clip_s", "t_fb_delay_s", "t_bias_off_s"])
 
 BIAS_LOADS = {"iref_vco": "XDvco", "iref_div": "XDdiv", "iref_c2c": "XDc2c", "iref_out": "XDout"}
 
@@ -460,6 +473,167 @@ def measure_pfd(vdd):
     return overlap, min(thresholds)
 
 
+def clip_deck(vdd):
+    """Two PFDs with clip high, one seeing the reference 3 ns ahead of fb and one fb 3 ns ahead."""
+    deck = spice.deck_head("PFD lone pulses with clip high")
+    deck += f"Vvdd vdd 0 {vdd}\nVvbench vbench 0 {vdd}\nVclip clip 0 {vdd}\nVclr winclr 0 0\n"
+    for side in ("up", "dn"):
+        ref_delay, fb_delay = (PFD_FIRST_EDGE, PFD_FIRST_EDGE + CLIP_LEAD) if side == "up" else \
+            (PFD_FIRST_EDGE + CLIP_LEAD, PFD_FIRST_EDGE)
+        deck += stimulus.clock_driver(f"r{side}", f"ref_{side}", vdd, ref_delay, 2 * CLIP_STOP)
+        deck += stimulus.clock_driver(f"f{side}", f"fb_{side}", vdd, fb_delay, 2 * CLIP_STOP)
+        deck += (f"Xpfd_{side} ref_{side} fb_{side} winclr clip up_{side} upb_{side} dn_{side} dnb_{side}"
+                 f" win_{side} vdd 0 pfd\n")
+        for pin in ("up", "upb", "dn", "dnb"):
+            deck += f"C{pin}_{side} {pin}_{side} 0 20f\n"
+        deck += f"Cwin_{side} win_{side} 0 5f\n"
+    deck += (".control\nset num_threads=1\noption method=trap\n"
+             f"tran 10p {CLIP_STOP} 0 10p\n")
+    names = ["clip_up", "clip_dn"]
+    deck += "".join(f"let {name} = -1\n" for name in names)
+    deck += (f"meas tran clip_up trig v(up_up) val={vdd / 2} rise=1 targ v(up_up) val={vdd / 2} fall=1\n"
+             f"meas tran clip_dn trig v(dn_dn) val={vdd / 2} rise=1 targ v(dn_dn) val={vdd / 2} fall=1\n")
+    deck += "".join(echo(name, name, "pfd_clip") for name in names)
+    deck += ".endc\n.end\n"
+    return deck, names
+
+
+def measure_clip(vdd):
+    """Return the longer of the clipped lone UP and DN pulses."""
+    log("PFD lone pulses with clip high")
+    deck, names = clip_deck(vdd)
+    values = run_values(deck, "pfd_clip", names)
+    for name in names:
+        if not 0 < values[name] < CLIP_LEAD:
+            raise measure.MeasurementError(f"{name} {values[name] * 1e9:.3f} ns: the lone pulse was not clipped")
+    log(f"  lone UP {values['clip_up'] * 1e9:.3f} ns, lone DN {values['clip_dn'] * 1e9:.3f} ns")
+    return max(values["clip_up"], values["clip_dn"])
+
+
+# Pump output range
+
+def pump_range_deck(vdd, vcc, side):
+    """Both pumps at the reset code with UP or DN on; vint swept with vprop at vref, then vprop with vint at vref."""
+    deck = spice.deck_head(f"Pump output range with {side.upper()} on")
+    deck += stimulus.supplies(vdd, vcc)
+    deck += stimulus.logic_input("en", "bias_en", vdd)
+    deck += stimulus.logic_input("pen", "pen", vdd)
+    deck += stimulus.code_inputs("trim", "trim", TRIM_RESET, stimulus.TRIM_BITS, vdd)
+    levels = (vdd, 0, 0, vdd) if side == "up" else (0, vdd, vdd, 0)
+    deck += "".join(stimulus.logic_input(pin, pin, level) for pin, level in zip(("up", "upb", "dn", "dnb"), levels))
+    deck += bias_block()
+    deck += ("Vvint vint vref 0\n"
+             "Vvprop vprop vref 0\n"
+             "Xpump up upb dn dnb pen trim0 trim1 trim2 trim3 trim4 vint vprop vref iref_pump vdd 0 pump\n"
+             + OP_OPTIONS + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+             f"dc vvint -0.38 {vdd - 0.42} {RANGE_STEP}\n"
+             f"wrdata range_{side}_int.dat v(vint) i(vvint) v(vref)\n"
+             f"dc vvprop -0.38 {vdd - 0.42} {RANGE_STEP}\n"
+             f"wrdata range_{side}_prop.dat v(vprop) i(vvprop) v(vref)\n"
+             ".endc\n.end\n")
+    return deck
+
+
+def output_range_edge(voltage, current, centre, side):
+    """Return where a pump's current falls to RANGE_FRACTION of its value at centre.
+
+    UP is judged above centre and DN below it.  The sweep must reach the edge.
+    """
+    voltage = np.asarray(voltage, dtype=float)
+    current = np.abs(np.asarray(current, dtype=float))
+    if voltage.size < 3 or voltage.shape != current.shape or np.any(np.diff(voltage) <= 0):
+        raise measure.MeasurementError("pump range sweep needs rising voltages, one current each")
+    if not voltage[0] < centre < voltage[-1]:
+        raise measure.MeasurementError(f"pump range sweep does not span {centre:.3f} V")
+    middle = float(np.interp(centre, voltage, current))
+    if middle <= 0:
+        raise measure.MeasurementError(f"no pump current at {centre:.3f} V")
+    level = RANGE_FRACTION * middle
+    if side == "up":
+        outside = np.nonzero((voltage > centre) & (current < level))[0]
+        if outside.size == 0:
+            raise measure.MeasurementError("UP current stays above the range edge to the end of the sweep")
+        k = outside[0]
+    else:
+        outside = np.nonzero((voltage < centre) & (current < level))[0]
+        if outside.size == 0:
+            raise measure.MeasurementError("DN current stays above the range edge to the start of the sweep")
+        k = outside[-1] + 1
+    # Interpolate between the last point inside and the first outside
+    return float(np.interp(level, sorted([current[k - 1], current[k]]),
+                           [voltage[k - 1], voltage[k]] if current[k - 1] < current[k] else [voltage[k], voltage[k - 1]]))
+
+
+def measure_pump_range(vdd, vcc):
+    """Return the lowest and highest voltage that both pumps drive their nodes to."""
+    log("pump output range")
+    edges = {}
+    for side in ("up", "dn"):
+        for path in ("int", "prop"):
+            (spice.work_dir() / f"range_{side}_{path}.dat").unlink(missing_ok=True)
+        spice.run(pump_range_deck(vdd, vcc, side), f"pump_range_{side}")
+        for path in ("int", "prop"):
+            data = spice.read_wrdata(spice.work_dir() / f"range_{side}_{path}.dat", ["node", "current", "vref"])
+            edges[side, path] = output_range_edge(data["node"], data["current"], float(np.median(data["vref"])), side)
+    low = max(edges["dn", "int"], edges["dn", "prop"])
+    high = min(edges["up", "int"], edges["up", "prop"])
+    log(f"  DN to {edges['dn', 'int']:.3f} and {edges['dn', 'prop']:.3f} V, UP to {edges['up', 'int']:.3f} and "
+        f"{edges['up', 'prop']:.3f} V (integral and proportional)")
+    return low, high
+
+
+# Bias turn-off
+
+def bias_off_deck(vdd, vcc):
+    """The bias with a diode on every current, started on, with en falling at BIAS_OFF_AT."""
+    deck = spice.deck_head("Bias turn-off after en falls")
+    deck += stimulus.supplies(vdd, vcc)
+    deck += (f"Ven bias_en_src 0 pwl(0 {vdd} {BIAS_OFF_AT} {vdd} {BIAS_OFF_AT + 50e-12} 0)\n"
+             "Ren bias_en_src bias_en 1k\n"
+             "Xbias bias_en iref_pump iref_vco iref_div iref_c2c iref_out vref vlo vhi vcc vdd 0 bias\n"
+             "XDpump iref_pump iref_pump 0 0 sg13_lv_nmos w=2u l=1u\n")
+    for node, name in BIAS_LOADS.items():
+        deck += f"V{node} {node} {node}_load 0\n{name} {node}_load {node}_load 0 0 sg13_lv_nmos w=20u l=1u\n"
+    deck += (OP_OPTIONS + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption method=trap\n"
+             f"tran {BIAS_OFF_STEP} {BIAS_OFF_STOP} 0 {BIAS_OFF_STEP}\n"
+             "wrdata bias_off.dat v(bias_en) i(viref_vco) i(viref_out)\n"
+             ".endc\n.end\n")
+    return deck
+
+
+def turn_off_time(time, current, start):
+    """Return the first time after start when the current falls to half its value at start."""
+    time = np.asarray(time, dtype=float)
+    current = np.abs(np.asarray(current, dtype=float))
+    if time.size < 3 or time.shape != current.shape or np.any(np.diff(time) <= 0):
+        raise measure.MeasurementError("turn-off needs rising times, one current each")
+    if not time[0] < start < time[-1]:
+        raise measure.MeasurementError("turn-off start lies outside the run")
+    initial = float(np.interp(start, time, current))
+    if initial <= 0:
+        raise measure.MeasurementError("no current before the turn-off")
+    after = np.nonzero((time > start) & (current < 0.5 * initial))[0]
+    if after.size == 0:
+        raise measure.MeasurementError("current did not fall to half within the run")
+    k = after[0]
+    return float(np.interp(0.5 * initial, [current[k], current[k - 1]], [time[k], time[k - 1]]))
+
+
+def measure_bias_off(vdd, vcc):
+    """Return the delay from en falling to the earlier of the ring's and the buffer's current halving."""
+    log("bias turn-off")
+    path = spice.work_dir() / "bias_off.dat"
+    path.unlink(missing_ok=True)
+    spice.run(bias_off_deck(vdd, vcc), "bias_off")
+    data = spice.read_wrdata(path, ["en", "vco", "out"])
+    falls = measure.crossings(data["time"], data["en"], vdd / 2, "fall")
+    if falls.size != 1:
+        raise measure.MeasurementError(f"en fell {falls.size} times in the turn-off run")
+    delays = [turn_off_time(data["time"], data[name], falls[0]) - falls[0] for name in ("vco", "out")]
+    log(f"  ring current halves {delays[0] * 1e9:.1f} ns and buffer current {delays[1] * 1e9:.1f} ns after en")
+    return min(delays)
+
+
 # Delay from a ring edge to fb
 
 def drive_stage(vcc, half):
@@ -702,6 +876,9 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         pfd_timing = pool.submit(measure_pfd, vdd)
         fb_delay = pool.submit(measure_delay, vdd, vcc, ratio_value)
+        clip = pool.submit(measure_clip, vdd)
+        pump_range = pool.submit(measure_pump_range, vdd, vcc)
+        bias_off = pool.submit(measure_bias_off, vdd, vcc)
         operating = blocks.measure_ring(vdd, vcc, ratio_value)
         held = pool.submit(measure_hold, vdd, vcc, operating["band"])
         ring_model = ring_parameters(operating)
@@ -714,6 +891,7 @@ def main():
         hold = held.result()
         overlap, window = pfd_timing.result()
         delay = fb_delay.result()
+        v_low, v_high = pump_range.result()
     upward, downward = hold["upward"], hold["downward"]
 
     # Write the parameter file
@@ -722,7 +900,8 @@ def main():
                   k_prop_hz_per_v=ring_model["k_prop"], curve_hz_per_v2=ring_model["curve"],
                   pump_mismatch=mismatch, i_hold_a=upward, r_ohm=filter_values["r"], c1_f=filter_values["c1"],
                   c2_f=filter_values["c2"], r_preset_ohm=hold["r_preset"], t_overlap_s=overlap, t_window_s=window,
-                  t_fb_delay_s=delay)
+                  t_fb_delay_s=delay, v_pump_low_v=v_low, v_pump_high_v=v_high, t_clip_s=clip.result(),
+                  t_bias_off_s=bias_off.result())
     values.update({f"band_hz_{band}": value for band, value in enumerate(ring_model["band_hz"])})
     values.update({f"i_int_a_{code}": value for code, value in enumerate(i_int)})
     values.update({f"i_prop_a_{code}": value for code, value in enumerate(i_prop)})
