@@ -6,37 +6,56 @@ module figure_tb;
   localparam real LOCK_LIMIT_S = 60e-6;
   localparam real HOLDOVER_S = 50e-6;
 
-  logic       ref_clk, rst_n, reg_we, clk_out;
+  logic       ref_clk, ref_base, glitch, rst_n, reg_we, clk_out;
   logic [3:0] reg_addr;
   logic [7:0] reg_wdata, reg_rdata;
-  logic       ref_running, holdover;
+  logic       ref_running, holdover, runt_window;
 
   real f_ref, t_release, t_locked, t_last_ref, f_locked;
-  real t_rise, f_cycle, rise_max, dev_max;
+  real t_rise, f_cycle, rise_max, dev_max, runt_rise;
   int  ratio_n, code;
 
   pll_model dut (.ref_clk, .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata, .clk_out);
 
-  // Reference, stopped low after its last rising edge
+  // Reference, stopped low after its last rising edge, with a runt laid over it
+  assign ref_clk = ref_base ^ glitch;
+
   initial begin
-    ref_clk = 0;
+    ref_base = 0;
+    glitch = 0;
     ref_running = 1;
     holdover = 0;
+    runt_window = 0;
     f_ref = pll_params::value("f_ref_hz");
     if (f_ref <= 0.0) $fatal(1, "figure_tb: f_ref_hz %g is not positive", f_ref);
     forever begin
       #(0.5 / f_ref);
       if (ref_running) begin
-        ref_clk = ~ref_clk;
-        if (ref_clk) t_last_ref = $realtime;
+        ref_base = ~ref_base;
+        if (ref_base) t_last_ref = $realtime;
       end
     end
   end
+
+  // One runt a given time after a rising edge, then wait for the relock
+  task automatic runt(input real position, input real width);
+    @(posedge ref_base);
+    runt_window = 1;
+    #(position);
+    glitch = 1;
+    #(width);
+    glitch = 0;
+    wait (dut.u_ctrl.locked !== 1'b1);
+    wait (dut.u_ctrl.locked === 1'b1);
+    runt_window = 0;
+    #2e-6;
+  endtask
 
   // Measure each output cycle
   always @(posedge clk_out) begin
     if (t_rise > 0.0) begin
       f_cycle = 1.0 / ($realtime - t_rise);
+      if (runt_window && f_cycle / f_locked - 1.0 > runt_rise) runt_rise = f_cycle / f_locked - 1.0;
       if (holdover && $realtime - t_last_ref <= HOLDOVER_S) begin
         if (f_cycle / f_locked - 1.0 > rise_max) rise_max = f_cycle / f_locked - 1.0;
         if ($realtime - t_last_ref >= 200e-9 && $realtime - t_last_ref <= 10.2e-6
@@ -67,6 +86,7 @@ module figure_tb;
     t_rise = 0.0;
     rise_max = -1.0;
     dev_max = 0.0;
+    runt_rise = -1.0;
     reg_addr = 0;
     reg_wdata = 0;
     reg_we = 0;
@@ -106,6 +126,20 @@ module figure_tb;
     if (dut.u_ctrl.locked !== 1'b1) $fatal(1, "figure_tb: lock lost before the holdover");
     f_locked = edges / ($realtime - t_first);
 
+    // Runts 7 ns and 2 ns after an edge, each followed by its relock
+    fork
+      begin
+        runt(7e-9, 1e-9);
+        runt(2e-9, 2e-9);
+      end
+      begin
+        #(2 * LOCK_LIMIT_S);
+        $fatal(1, "figure_tb: no relock after a runt within %g us", 2 * LOCK_LIMIT_S * 1e6);
+      end
+    join_any
+    disable fork;
+    if (runt_rise <= -1.0) $fatal(1, "figure_tb: no output cycle after a runt");
+
     // Stop the reference after a rising edge and run the holdover
     @(posedge ref_clk);
     holdover = 1;
@@ -123,6 +157,7 @@ module figure_tb;
     $display("holdover_rise_pct = %.5f", rise_max * 100.0);
     $display("holdover_dev_pct = %.5f", dev_max * 100.0);
     $display("locked_freq_hz = %.6e", f_locked);
+    $display("runt_rise_pct = %.5f", runt_rise * 100.0);
     $finish;
   end
 

@@ -175,7 +175,7 @@ def test_locked_gains_scale_with_the_band():
 
 def test_parse_testbench():
     text = ("cold start\nlock_time_us = 17.5\nband = 4\ntrim = 8\ncal_fail = 0\ngain_count = 41\n"
-            "holdover_rise_pct = -0.12\nholdover_dev_pct = 0.8\nlocked_freq_hz = 3.2e9\n")
+            "holdover_rise_pct = -0.12\nholdover_dev_pct = 0.8\nlocked_freq_hz = 3.2e9\nrunt_rise_pct = 0.28\n")
     figures = modelbench.parse_testbench(text)
     assert figures["holdover_rise_pct"] == -0.12 and figures["trim"] == 8
     with pytest.raises(measure.MeasurementError):

@@ -64,7 +64,7 @@ DELAY_STEP = 4e-12
 DELAY_SETTLE = 4e-9
 
 TESTBENCH_FIGURES = ("lock_time_us", "band", "trim", "cal_fail", "gain_count", "holdover_rise_pct",
-                     "holdover_dev_pct", "locked_freq_hz")
+                     "holdover_dev_pct", "locked_freq_hz", "runt_rise_pct")
 
 PARAMETER_KEYS = (["f_ref_hz", "vdd_v", "vcc_v", "vref_v", "vlo_v", "vhi_v"]
                   + [f"band_hz_{band}" for band in range(16)]
@@ -945,6 +945,7 @@ def main():
     print(f"lock_time_us = {figures['lock_time_us']:.3f}")
     print(f"holdover_rise_pct = {max(figures['holdover_rise_pct'], down['holdover_rise_pct']):.4f}")
     print(f"holdover_dev_pct = {max(figures['holdover_dev_pct'], down['holdover_dev_pct']):.4f}")
+    print(f"runt_rise_pct = {max(figures['runt_rise_pct'], down['runt_rise_pct']):.4f}")
     print(f"hold_current_na = {upward * 1e9:.3f}")
     print(f"hold_current_min_na = {downward * 1e9:.3f}")
     print(f"cpu_s = {cpu_seconds():.0f}")
