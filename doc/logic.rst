@@ -16,20 +16,25 @@ Every time below is counted in reference cycles at 100 MHz.
 ===== ========= ================================================================ ==========
 Code  State     Action                                                           Time
 ===== ========= ================================================================ ==========
-0     IDLE      bias off, pumps off, vint preset to vref, gate closed            until enabled
-1     RESET     bias on, pumps off, vint preset to vref                          2 µs
+0     IDLE      bias off, pumps off, vint preset to vref, gate closed and held   until enabled
+1     RESET     bias on, pumps off, vint preset to vref, gate held               2 µs
+10    CHECK     check clock counted for 256 cycles at band 8 until two counts    2 × 2.76 µs
+                agree, then held against the reference window
 2     BAND      binary search over band[3:0], then the neighbouring code         5 × 0.84 µs
 3     GAIN      fb counted for 384 cycles with vint at vlo, then at vhi          2 × 4.04 µs
 4     TRIM      8 + trim = round(630 / count difference), vint back to vref      up to 0.4 µs
 5     ACQUIRE   preset released, pumps on                                        2 µs
 6     LOCKING   64-cycle windows until two in a row pass, then the monitor arms  1.4 µs
-7     LOCKED    gate open, windows go on                                         
+7     LOCKED    gate open, lone pump pulses clipped, windows go on               
 8     CLOSE     gate closed and pumps off for 8 cycles, then the monitor disarms 
+11    VERIFY    after a trip, fb counted for 64 cycles on the band in use        0.84 µs
 9     FAIL      ``cal_fail`` set, gate closed, pumps off                         until disabled
 ===== ========= ================================================================ ==========
 
 Each band step and each gain count waits 20 cycles before it counts, so that vint and the counters
-settle. The band search keeps the largest code whose fb count reaches 64, then counts the code on
+settle. CHECK counts again until two successive counts agree within one, so that band search never
+starts on a bias that is still settling, and gives up with ``cal_fail`` after 16 counts that do not
+agree or on a count under 16, which means that the ring does not run. The band search keeps the largest code whose fb count reaches 64, then counts the code on
 the other side of the target and keeps whichever count lies nearer 64.
 
 The trim constant 630 is sixteen times the count difference of the nominal ring (1.64 GHz/V at
@@ -42,21 +47,57 @@ window flag stayed low. The flag is cleared by a one-cycle ``winclr`` pulse befo
 starts and read two cycles after it ends, through its synchronizer. After 16 failed windows in a row
 the band search is repeated.
 
+Reference check
+---------------
+
+Every count is timed by the reference itself, so a reference at half or twice its frequency would
+otherwise lock the output at N times that frequency. CHECK counts the check clock (ring/32) for 256
+reference cycles with the band at 8 and vint at vref, which reads 8 f\ :sub:`ring` / f\ :sub:`ref`.
+A count outside 146 to 292 sets ``ref_fault`` (STATUS[3]), and CHECK counts again until the
+reference is mended. A band search that ends at code 0 with both counts still more than 6 short of
+64, or at code 15 more than 6 over, also sets ``ref_fault`` and returns to CHECK, because the ring
+cannot reach the target there. ``ref_fault`` is cleared when the gate opens or the logic is
+disabled. The window and the references that it refuses at each corner and crossing are given in
+the design review.
+
+Gate sequence
+-------------
+
+The gate opens only in LOCKED and closes in CLOSE, IDLE and FAIL, always through the outbuf's
+retiming, so that it changes only while the ring clock is low. Three rules keep it closed whenever
+the ring cannot be trusted:
+
+- ``gate_hold`` is high from reset and in IDLE and RESET, so it is high whenever ``bias_en`` is low.
+  It pulls the outbuf's flip-flops and gate latch towards the closed state with a current that
+  needs no bias, so every stage comes up closed at power-up and after a reset. With the tails on,
+  the current is too small to flip a latch, so asserting it with the gate open cuts no pulse.
+- The bias cell keeps every bias current on for its off-delay after ``bias_en`` falls. A reset
+  clears ``gate_en`` and ``bias_en`` in the same event, and the delay lets the ring retime the
+  closing gate before it stops. No reference edge is needed, so this also holds in holdover.
+- ``band`` resets to 15, the slowest code, so a reset while locked can only slow the ring during the
+  few cycles before the gate closes.
+
+While locked, ``clip`` is high and the phase detector ends a lone UP or DN pulse after its clip
+time (about 0.2 ns) and sets the window flag. A runt on the reference then costs one short pump
+pulse and a trip of the monitor, like a missing edge.
+
 Relock
 ------
 
 A ratio change, a failed window in LOCKED, or a trip of the monitor goes through CLOSE. The gate is
 closed first and the pumps stay off. Only then is the monitor disarmed, and the new ratio reaches
 div678 as CLOSE hands over to band search. A failed window or a ratio change always leads to band
-search.
+search. Ratio codes 2 and 3 both select N = 32, and only a change of the selected N counts as a
+ratio change.
 
 The monitor toggles a flag on every reference edge and compares it on every falling edge of
 ``fb``, which lies half a period from the reference edges in lock. When it is armed and sees no
 toggle, it drives ``pump_en`` low at once, because the reference-domain logic stops with the
-reference. The gate stays open in holdover. If three compares in a row see no toggle, the monitor
-also marks the reference as absent. On return of the reference the logic then relocks on the same
-band through ACQUIRE. A trip without that mark is a cycle slip of the loop, and band search is
-repeated.
+reference. The gate stays open in holdover. Any trip, whether from one missing edge, a long loss, a
+runt or a slip of the loop, leads through CLOSE to VERIFY once the reference runs again. VERIFY
+counts fb for 64 cycles on the band in use with vint at vref. Within 3 of 64 (half the ring's tuning
+range) the band is kept and the loop relocks through ACQUIRE, and a lock window that then fails
+starts a band search at once. Otherwise band search starts at CHECK.
 
 Ports
 -----
@@ -77,9 +118,11 @@ Port                Dir    Use
 ``pump_en``         out    pumps on, forced low by the monitor's trip
 ``preset[1:0]``     out    0 released, 1 vref, 2 vlo, 3 vhi
 ``trim[4:0]``       out    pump trim code, 8 after reset
-``band[3:0]``       out    ring band, code 0 fastest
+``band[3:0]``       out    ring band, code 0 fastest, 15 after reset
 ``ratio[1:0]``      out    div678 ratio, N/4 - 6
 ``gate_en``         out    clock gate of outbuf
+``gate_hold``       out    holds the outbuf's gate closed without a clock while the bias is not good
+``clip``            out    bounds lone UP and DN pulses of the pfd, high while locked
 ``winclr``          out    clears the window flag while high
 =================== ====== ===================================================================
 
@@ -93,8 +136,9 @@ Addr Name      Access Bits                                                      
                       [3] band override, [4] trim override
 1    BAND_OVR  rw     [3:0] band used with the band override                              0x00
 2    TRIM_OVR  rw     [4:0] trim used with the trim override                              0x08
-3    STATUS    r      [0] locked, [1] reference lost, [2] cal_fail, [7:4] state           0x00
-4    BAND      r      [3:0] band in use                                                   0x00
+3    STATUS    r      [0] locked, [1] reference lost, [2] cal_fail, [3] ref_fault,        0x00
+                      [7:4] state
+4    BAND      r      [3:0] band in use                                                   0x0f
 5    TRIM      r      [4:0] trim in use                                                   0x08
 ==== ========= ====== =================================================================== =====
 
@@ -110,8 +154,13 @@ Each analog block has a real-number model of the same name in ``model/`` (``pfd`
 connects them to ``pll_ctrl`` as ``analog/pll.spice`` connects the cells. Every model reads its
 parameters from the file given as ``+params=PATH`` and stops on a missing, repeated, unknown or
 unparsable key. The filter advances vint and vprop exactly between events, and the ring reads them
-once an edge. With the pumps off, ``i_hold_a`` flows into vint. ``tests/cases/model_nominal.params``
-holds the typical design.
+once an edge. With the preset released, both nodes stay within the pumps' output range
+(``v_pump_low_v`` to ``v_pump_high_v``, where the current of either pump falls to half its value at
+vref). With the pumps off, ``i_hold_a`` flows into vint. The bias turns off ``t_bias_off_s`` after
+``en`` falls, and the pfd ends a lone pulse after ``t_clip_s`` while ``clip`` is high. The outbuf
+model holds no state without bias: its stages come back closed if ``hold`` is high and unknown
+otherwise, so an output pulse from a stale gate shows as an unknown output.
+``tests/cases/model_nominal.params`` holds the typical design.
 
 You can run the cold start and holdover of the model at one ratio with::
 
@@ -123,22 +172,31 @@ With the nominal parameters it prints these figures:
 ======================= ========= ========= =========
 Figure                  N = 24    N = 28    N = 32
 ======================= ========= ========= =========
-lock_time_us            18.135    18.145    18.135
+lock_time_us            23.515    23.515    23.515
 band                    10        7         4
-trim                    8         9         8
-gain_count              40        38        39
-holdover_rise_pct       0.00161   0.00192   0.00160
-holdover_dev_pct        0.842     0.853     0.834
+trim                    8         8         8
+gain_count              40        39        40
+runt_rise_pct           0.282     0.277     0.277
+holdover_rise_pct       0.00160   0.00192   0.00128
+holdover_dev_pct        0.736     0.725     0.729
 ======================= ========= ========= =========
+
+After lock, the testbench lays two runts on the reference (1 ns wide 7 ns after a rising edge, then
+2 ns wide 2 ns after one, each followed by its relock) and prints the fastest output cycle against
+the locked frequency as ``runt_rise_pct``, before it stops the reference for the holdover.
 
 Logic bench
 -----------
 
 ``python3 benches/logic.py`` builds the testbench around ``pll_model`` and runs every case, then
 the reset test, which counts the outputs of ``pll_ctrl`` that are x or z after reset. Every case
-also checks that the pumps only start with the gate closed, that the ratio only changes with the
-gate closed, that the monitor is armed before the gate opens and disarmed only after it closed, and
-that no output pulse is shorter than 40% of a ring period.
+also judges ``clk_out`` edge by edge: every high and low pulse must last 40% of the locked period of
+the ratio in use (1 / (N × 100 MHz)), every cycle must stay within +0.5% of the locked frequency,
+no edge may be unknown, and no pulse may pass more than 5 ns after ``gate_en`` fell. Every case also
+checks that the pumps only start with the gate closed, that the ratio only changes with the gate
+closed, that both preset lines stay low while the gate is open, that the gate is closed at the
+output and the hold high whenever the bias turns off, and that the monitor is armed before the gate
+opens and disarmed only after it closed. Each case prints its shortest pulse and fastest cycle.
 
 ===================== =================================================================== ======
 Case                  What it checks                                                      Result
@@ -152,12 +210,27 @@ gain_clamp_high/low   ring gain 0.3 and 4 times nominal: trim clamps, ``cal_fail
 band_edge             target 1% above one band and 4% below the next: the nearer is kept  pass
 wrong_modulus         div678 counts /8 at N = 28: never locked                            pass
 registers             every register read and written, lock on both overrides, disable    pass
-loss_of_lock          0.1 V step on vint: lock lost, gate closed, band search, relock     pass
+loss_of_lock          0.1 V step on vint: lock lost, gate closed, relock on the same band  pass
 gain_half/double      ring gain 0.5 and 2 times nominal: residual loop gain 1.03 and 1.00 pass
 phase_lead/lag        steady +2 ns and -2 ns phase error from unbalanced pumps: no lock   pass
 band_drift_slow/fast  every band 10% slower or faster after lock: band search, new band   pass
+                      (cycles are not judged between the step and the gate's closing,
+                      because the step itself moves the output 10%)
 monitor_phase_0 to 7  dividers started in eight states across the period: no trip         pass
+reset_locked_24/28/32 100 ns reset while locked: gate closed at the output before the     pass
+                      bias goes, stays closed, relock after the enable is written again
+reset_holdover        the same reset in holdover, with no reference running               pass
+runt_24/28/32         16 runts, 0.5 to 3 ns wide at 1, 2, 5.5, 7 and 8.5 ns after an      pass
+                      edge: relock on the same band each time, fastest cycle +0.28%
+ref_50_24/28/32,      50 MHz or 200 MHz reference from the start: no lock, gate closed,   pass
+ref_200_24/28/32      ``ref_fault`` set (counts 431 and 107); lock once it is mended
+ratio_3_over_2        write 3 over 2 and back at N = 32: gate stays open, no search       pass
+missing_2_24/28/32    two missing reference edges: relock on the same band 4.56 µs after  pass
+                      the first
 ===================== =================================================================== ======
 
-The bench takes under a minute with four cases at a time. The fault ``logic_check_window`` in
+The bench takes about a minute with four cases at a time. The runts and the 200 MHz reference are
+judged on the nominal parameters here. The model bench repeats two runts at every corner and ratio
+with the parameters measured there (``runt_rise_pct``), and the pfd's clip time has its own
+transistor bench at every corner. The fault ``logic_check_window`` in
 ``tests/faults/`` widens the check-count window to 2N ± 8, and the wrong_modulus case then fails.
