@@ -21,7 +21,7 @@ CASES = [("cold_24", []), ("cold_28", []), ("cold_32", []), ("ratio_change", [])
 CASES += [(f"monitor_phase_{k}", ["+case=monitor_phase", f"+phase={k}"]) for k in range(8)]
 CASES += [(f"{kind}_{n}", []) for kind in ("reset_locked", "runt", "ref_50", "ref_200", "missing_2")
           for n in (24, 28, 32)]
-CASES += [("reset_holdover", []), ("ratio_3_over_2", [])]
+CASES += [("reset_holdover", []), ("ratio_3_over_2", []), ("bias_settling", [])]
 
 
 class BenchError(Exception):

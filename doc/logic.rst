@@ -227,6 +227,8 @@ ref_200_24/28/32      ``ref_fault`` set (counts 431 and 107); lock once it is me
 ratio_3_over_2        write 3 over 2 and back at N = 32: gate stays open, no search       pass
 missing_2_24/28/32    two missing reference edges: relock on the same band 4.56 µs after  pass
                       the first
+bias_settling         ring at 60% of its speed at enable, settling with 1.5 µs: band      pass
+                      search waits for two agreeing counts (three were needed), trim 8
 ===================== =================================================================== ======
 
 The bench takes about a minute with four cases at a time. The runts and the 200 MHz reference are

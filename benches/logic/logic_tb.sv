@@ -581,6 +581,32 @@ module logic_tb;
       check(locked, "no relock within 10 us after two missing edges");
       check(band_searches == searches, "band search after two missing edges");
       $display("%s: relock %.2f us after the first missing edge", case_name, (t_locked - t_missing) * 1e6);
+    end else if (case_name == "bias_settling") begin
+      // The ring starts at 60% of its speed and settles with a 1.5 us time constant from the enable,
+      // as a filtered tail bias would without its bypass
+      real final_hz [16];
+      foreach (final_hz[b]) final_hz[b] = dut.u_vco.band_hz[b];
+      cold_start(2);
+      fork
+        begin
+          real t_enable;
+          t_enable = $realtime;
+          while ($realtime - t_enable < 20e-6) begin
+            foreach (final_hz[b])
+              dut.u_vco.band_hz[b] = final_hz[b] * (1.0 - 0.4 * $exp(-($realtime - t_enable) / 1.5e-6));
+            #20e-9;
+          end
+          foreach (final_hz[b]) dut.u_vco.band_hz[b] = final_hz[b];
+        end
+      join_none
+      wait (dut.u_ctrl.state == 4'd2);
+      $display("%s: band search after %0d check counts", case_name, dut.u_ctrl.check_tries);
+      check(dut.u_ctrl.check_tries > 2, "band search started before the counts had settled");
+      wait_lock(40e-6, locked);
+      check(locked, "no lock within 40 us");
+      f = residual_gain(k_nominal, 32);
+      $display("%s: residual loop gain %.3f, trim %0d", case_name, f, dut.trim);
+      check(f > 0.8 && f < 1.25, $sformatf("residual loop gain %.3f outside 0.8 to 1.25", f));
     end else begin
       $fatal(1, "logic_tb: unknown case %s", case_name);
     end
