@@ -357,8 +357,7 @@ Review of the control half and the corners
 
 The logic, the real-number models and the three-corner loop were read against the specification
 and the plan, with scenarios on the real-number model and the logic at the nominal parameters and
-the open kit rows tried on the smallest decks that isolate them. Rows R23 to R26 and R30 to R32
-concern the logic and the output buffer under faults and are not built yet.
+the open kit rows tried on the smallest decks that isolate them.
 
 .. list-table::
    :header-rows: 1
@@ -390,18 +389,27 @@ concern the logic and the output buffer under faults and are not built yet.
      - A reference runt is taken as an edge, and the proportional pump runs the output up to 3.6%
        fast with the gate open.
      - fabric fault (fast clock)
-     - Open.
-     - ``logic_faults`` in ``signoff/pending``.
+     - While locked the phase detector ends any lone UP or DN pulse after its clip time (R31). The
+       runt then trips the monitor like a missing edge, and the loop relocks on the same band. In the
+       model at the nominal parameters, 16 runts of 0.5 to 3 ns at five positions give a fastest
+       cycle of +0.28% at every ratio.
+     - logic cases ``runt_24/28/32``; ``runt_rise`` from the model bench at every corner and ratio.
    * - R25
      - With a 50 or 200 MHz reference the logic declares lock at N times that reference.
      - fabric fault (false lock)
-     - Open.
-     - ``logic_faults`` in ``signoff/pending``.
+     - vint and vprop stay within the pumps' output range measured at the corner. Before every band
+       search the check clock is counted over 256 reference cycles at band 8, and a count outside
+       146 to 292 sets ``ref_fault`` and keeps the gate closed; a search that ends at an end code with
+       the count still more than 6 off does the same. The window and the references it refuses are
+       given with R32.
+     - logic cases ``ref_50_24/28/32`` and ``ref_200_24/28/32``.
    * - R26
      - Ratio codes 2 and 3 are compared raw, and two missing reference edges cause a full band search.
      - availability
-     - Open.
-     - ``logic_faults`` in ``signoff/pending``.
+     - Decoded ratios are compared. Every trip of the monitor, short or long, counts the band in use
+       at vref and keeps it if the count lies within 3 of 64. Two missing edges then relock in
+       4.56 µs (model, nominal parameters).
+     - logic cases ``ratio_3_over_2`` and ``missing_2_24/28/32``.
    * - R27
      - The combined ring deck (bias, ring, div4 and outbuf, band 0, vint 0.25 V, 100 ns ramp) stopped
        under trap at 159 ns at typical, and four open rows blamed the kit. Each kit device alone runs
@@ -446,9 +454,10 @@ and each finding below changed what was built.
        either line is high (reset, band search and the gain counts). Every filtered node is within
        0.5% of its value at most 0.89 µs (typical), 1.22 µs (slow), 0.64 µs (fast) and 1.29 µs
        (slow-cold) after both supplies, over ramps of 100 ns to 10 µs and supply lags of ±2 µs.
-       The rule that band search waits for two counts that agree within one is logic, not built yet.
-     - ``ring_filter_settle`` (``ringbias`` bench) at every corner and at the crossings;
-       ``logic_faults`` in ``signoff/pending`` for the count rule.
+       Band search waits until two successive 256-cycle counts of the reference check agree within
+       one.
+     - ``ring_filter_settle`` (``ringbias`` bench) at every corner and at the crossings; logic case
+       ``bias_settling``.
    * - R33
      - The ten-cycle check of R22 as first written, a ratio e9/e0 within ±25% of its prediction,
        fails a healthy loop 15% weaker than its model and passes a loop whose vint is cut at the
