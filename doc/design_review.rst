@@ -398,8 +398,8 @@ the open kit rows tried on the smallest decks that isolate them.
      - With a 50 or 200 MHz reference the logic declares lock at N times that reference.
      - fabric fault (false lock)
      - vint and vprop stay within the pumps' output range measured at the corner. Before every band
-       search the check clock is counted over 256 reference cycles at band 8, and a count outside
-       146 to 292 sets ``ref_fault`` and keeps the gate closed; a search that ends at an end code with
+       search the check clock is counted over 256 reference cycles at band 0, and a count outside
+       266 to 533 sets ``ref_fault`` and keeps the gate closed; a search that ends at an end code with
        the count still more than 6 off does the same. The window and the references it refuses are
        given with R32.
      - logic cases ``ref_50_24/28/32`` and ``ref_200_24/28/32``.

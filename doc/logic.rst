@@ -18,7 +18,7 @@ Code  State     Action                                                          
 ===== ========= ================================================================ ==========
 0     IDLE      bias off, pumps off, vint preset to vref, gate closed and held   until enabled
 1     RESET     bias on, pumps off, vint preset to vref, gate held               2 µs
-10    CHECK     check clock counted for 256 cycles at band 8 until two counts    2 × 2.76 µs
+10    CHECK     check clock counted for 256 cycles at band 0 until two counts    2 × 2.76 µs
                 agree, then held against the reference window
 2     BAND      binary search over band[3:0], then the neighbouring code         5 × 0.84 µs
 3     GAIN      fb counted for 384 cycles with vint at vlo, then at vhi          2 × 4.04 µs
@@ -52,8 +52,8 @@ Reference check
 
 Every count is timed by the reference itself, so a reference at half or twice its frequency would
 otherwise lock the output at N times that frequency. CHECK counts the check clock (ring/32) for 256
-reference cycles with the band at 8 and vint at vref, which reads 8 f\ :sub:`ring` / f\ :sub:`ref`.
-A count outside 146 to 292 sets ``ref_fault`` (STATUS[3]), and CHECK counts again until the
+reference cycles with the band at 0 and vint at vref, which reads 8 f\ :sub:`ring` / f\ :sub:`ref`.
+A count outside 266 to 533 sets ``ref_fault`` (STATUS[3]), and CHECK counts again until the
 reference is mended. A band search that ends at code 0 with both counts still more than 6 short of
 64, or at code 15 more than 6 over, also sets ``ref_fault`` and returns to CHECK, because the ring
 cannot reach the target there. ``ref_fault`` is cleared when the gate opens or the logic is
@@ -175,9 +175,9 @@ Figure                  N = 24    N = 28    N = 32
 lock_time_us            23.515    23.515    23.515
 band                    10        7         4
 trim                    8         8         8
-gain_count              40        39        40
+gain_count              40        40        39
 runt_rise_pct           0.282     0.277     0.277
-holdover_rise_pct       0.00160   0.00192   0.00128
+holdover_rise_pct       0.00161   0.00192   0.00128
 holdover_dev_pct        0.736     0.725     0.729
 ======================= ========= ========= =========
 
@@ -223,7 +223,7 @@ reset_holdover        the same reset in holdover, with no reference running     
 runt_24/28/32         16 runts, 0.5 to 3 ns wide at 1, 2, 5.5, 7 and 8.5 ns after an      pass
                       edge: relock on the same band each time, fastest cycle +0.28%
 ref_50_24/28/32,      50 MHz or 200 MHz reference from the start: no lock, gate closed,   pass
-ref_200_24/28/32      ``ref_fault`` set (counts 431 and 107); lock once it is mended
+ref_200_24/28/32      ``ref_fault`` set (counts 624 and 156); lock once it is mended
 ratio_3_over_2        write 3 over 2 and back at N = 32: gate stays open, no search       pass
 missing_2_24/28/32    two missing reference edges: relock on the same band 4.56 µs after  pass
                       the first

@@ -58,12 +58,14 @@ module pll_ctrl (
 
   localparam logic [10:0] TARGET_COUNT = 11'd64;
 
-  // Reference check: the check clock (ring/32) counted over 256 reference cycles at band 8 with
-  // vint at vref.  The window takes the ring's spread over the corners and crossings; a count
-  // under CHECK_DEAD means that the ring is not running.
-  localparam logic [3:0]  CHECK_BAND = 4'd8;
-  localparam logic [10:0] CHECK_MIN = 11'd146;
-  localparam logic [10:0] CHECK_MAX = 11'd292;
+  // Reference check: the check clock (ring/32) counted over 256 reference cycles at band 0, the
+  // code of least spread, with vint at vref.  Each limit lies halfway between a good and a wrong
+  // reference at the corner that brings them closest: 200 MHz at fast (248) against 100 MHz at
+  // slow-cold (286), and 100 MHz at fast (497) against 50 MHz at slow-cold (571).  A count under
+  // CHECK_DEAD means that the ring is not running.
+  localparam logic [3:0]  CHECK_BAND = 4'd0;
+  localparam logic [10:0] CHECK_MIN = 11'd266;
+  localparam logic [10:0] CHECK_MAX = 11'd533;
   localparam logic [10:0] CHECK_DEAD = 11'd16;
 
   // A search that ends at an end code this far from the target cannot lock
