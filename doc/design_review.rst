@@ -458,6 +458,35 @@ and each finding below changed what was built.
        one.
      - ``ring_filter_settle`` (``ringbias`` bench) at every corner and at the crossings; logic case
        ``bias_settling``.
+   * - R30
+     - A CML latch holds no state without tail current, so at power-up or after a reset the gate
+       latch settles open and the first ring cycles reach the fabric; in holdover no reference clock
+       can sequence the gate.
+     - serious
+     - ``gate_hold`` pulls the flip-flops and the gate latch closed with a current that needs no
+       bias, from reset until the bias is good, and the bias cell keeps every current on for its
+       off-delay after ``bias_en`` falls, so the ring retimes the closing gate with or without a
+       reference. ``band`` resets to the slowest code.
+     - ``gate`` bench (``clock_gate``) at every corner; logic cases ``reset_locked_24/28/32`` and
+       ``reset_holdover``.
+   * - R31
+     - A pulse-width filter before the phase detector spreads about 2:1 over the corners and passes a
+       2.2 ns runt at fast.
+     - serious
+     - No filter. While locked the phase detector ends a lone UP or DN pulse after its clip time and
+       sets the window flag (R24).
+     - ``pfd_window`` clip rows at every corner and crossing; ``runt_rise`` from the model bench.
+   * - R32
+     - At one band code the ring spreads 1.74:1 over the corners, which leaves about 15% between a
+       good 100 MHz reference and one at 50 or 200 MHz, and a 64-cycle count is too coarse.
+     - serious
+     - The check counts 256 cycles at band 0, the code of least spread (1.741:1 over the three
+       corners and six crossings), after the bias has settled, with limits 266 to 533 halfway
+       between the closest good and wrong references. Every part at its corner's nominal speed
+       refuses 50 and 200 MHz. With mismatch (sigma 2.4% at typical, 3.1% at slow_cold, 3.3% at
+       fast) a part beyond about 2.2 sigma at fast accepts 200 MHz, and one at slow_cold 50 MHz.
+     - logic cases ``ref_50_24/28/32`` and ``ref_200_24/28/32``; ``reference_window`` in
+       ``signoff/pending`` for the mismatch tails.
    * - R33
      - The ten-cycle check of R22 as first written, a ratio e9/e0 within ±25% of its prediction,
        fails a healthy loop 15% weaker than its model and passes a loop whose vint is cut at the

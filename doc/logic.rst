@@ -57,8 +57,35 @@ A count outside 266 to 533 sets ``ref_fault`` (STATUS[3]), and CHECK counts agai
 reference is mended. A band search that ends at code 0 with both counts still more than 6 short of
 64, or at code 15 more than 6 over, also sets ``ref_fault`` and returns to CHECK, because the ring
 cannot reach the target there. ``ref_fault`` is cleared when the gate opens or the logic is
-disabled. The window and the references that it refuses at each corner and crossing are given in
-the design review.
+disabled.
+
+The limits lie halfway between a good and a wrong reference where the ring's spread brings them
+closest. The table gives the ring's band 0 at vint = vref from the ring bench on the schematic (the
+corners from the clean-clone CI of the present ring, the crossings from ``signoff sim
+benches/crossings.toml ring``, fast_slow_passives from a bench of bands 0 and 15 alone because the
+ring bench fails there) and the references that a part of that speed accepts.
+
+==================== ========= ============ ====================
+Corner               Band 0    Count at     References accepted
+                     (GHz)     100 MHz      (MHz)
+==================== ========= ============ ====================
+typ                  4.665     373          70.0 to 140.3
+slow                 3.623     290          54.4 to 109.0
+fast                 6.212     497          93.2 to 186.8
+slow_cold            3.569     286          53.6 to 107.3
+fast_hot_low         5.468     437          82.1 to 164.5
+slow_fast_passives   4.479     358          67.2 to 134.7
+fast_slow_passives   4.898     392          73.5 to 147.3
+typ_cold             4.709     377          70.7 to 141.6
+typ_hot              4.553     364          68.3 to 136.9
+==================== ========= ============ ====================
+
+Every part at its corner's nominal speed accepts 100 MHz and refuses 50 and 200 MHz, with 6.8% of
+room at fast and 7.3% at slow_cold. Device mismatch moves the ring by 2.4% (sigma over 20 samples at
+typical), 3.1% at slow_cold and 3.3% at fast (10 samples each), so a part more than about 2.2 sigma
+fast at the fast corner refuses 100 MHz and accepts 200 MHz, and one more than about 2.2 sigma slow
+at slow_cold refuses 100 MHz and accepts 50 MHz. No window can refuse both wrong references on every
+part, because that needs a spread below 1.94:1 and the corners alone take 1.74:1.
 
 Gate sequence
 -------------
