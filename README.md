@@ -10,9 +10,13 @@ three-stage differential npn13G2 CML ring with sixteen switched-capacitor bands,
 starts. A CML divide-by-4 and a TSPC divide-by-6/7/8 close the
 loop, and a CML output buffer with a latch-retimed clock gate drives the fabric. The control logic in
 `rtl/` runs on the reference clock. It sequences start-up, searches the band, trims the pump current
-against the measured ring gain, detects lock and owns the registers. A reference-loss monitor on the
-falling edge of fb tristates both pumps when a reference edge is missing. `doc/logic.rst` describes
-the logic, its registers and the real-number models.
+against the measured ring gain, detects lock and owns the registers. Before every band search it
+counts the ring against the reference and refuses a reference far from 100 MHz. A reference-loss
+monitor on the falling edge of fb tristates both pumps when a reference edge is missing. While
+locked, the phase detector clips any lone UP or DN pulse, so a runt on the reference costs no more
+than a missing edge. The clock gate is held closed without a clock while the bias is not good, and
+the bias cell stays on for about 40 ns after it is disabled, so that the gate always closes on a
+running ring. `doc/logic.rst` describes the logic, its registers and the real-number models.
 
 ```
             +-----+ up/dn +---------+ vint  +----------+ vint,vprop +---------------------+
@@ -191,13 +195,18 @@ current with the pumps off from pump, filter and ring together, at the corner an
 them into the parameter file of the real-number models in `model/`, runs a cold start and 50 µs of
 holdover in Icarus with the logic in `rtl/`, and feeds the linear model in `model/loopmodel.py` with the
 trim code that the logic chose. Holdover uses the most upward and the most downward net current, and
-row `hold_current` requires the net current to flow downward.
+row `hold_current` requires the net current to flow downward. The bench also measures the pumps'
+output range, the clip time of the phase detector and the bias cell's off-delay at the corner, and
+lays two runts on the locked reference (row `runt_rise`).
 
-The `logic` bench closes the logic's loops around the real-number models in 26 cases, among them cold
+The `logic` bench closes the logic's loops around the real-number models in 44 cases, among them cold
 starts at each ratio, a ratio change, reference loss and return, calibrations that cannot succeed, a
 target beside a band edge, a wrong divider modulus, registers, loss of lock, ring gains of half and
-twice nominal, a steady 2 ns phase error of each sign, the monitor started at eight phases, and band
-drift. A reset test in Icarus counts unknown outputs.
+twice nominal, a steady 2 ns phase error of each sign, the monitor started at eight phases, band
+drift, and at every ratio a reset while locked, reference runts of 0.5 to 3 ns at five positions, a
+50 MHz and a 200 MHz reference, and two missing reference edges. Every case judges the output edge by
+edge against 40% of the locked period and +0.5% of the locked frequency. A reset test in Icarus
+counts unknown outputs.
 
 The `noise` bench first picks the operating point as the logic would: the band by the logic's binary
 search at vint = vref (four or five ring points), the preset vint and the gain through vint from points
