@@ -37,14 +37,33 @@ XMND nbias nbias vss vss sg13_lv_nmos w=4u l=1u             $ tail bias diode
 + ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XCP pbias vdd cap_cmim w=10u l=10u                          $ dominant pole of the core loop
 
-* Start-up and enable
+* Enable with an off-delay
+* The outputs stay on for about 40 ns after en falls, so that a clock gate closed in the
+* same event still sees a running ring. en rising charges the delay node at once.
 XMEI enb en vss vss sg13_lv_nmos w=0.5u l=0.13u             $ minimum inverter
 + ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMEP enb en vdd vdd sg13_lv_pmos w=1u l=0.13u               $ minimum inverter
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMEN pbias en vdd vdd sg13_lv_pmos w=1u l=0.13u             $ holds pbias at vdd while en is low
+XMDC ndelay enb vdd vdd sg13_lv_pmos w=2u l=0.13u           $ charges the delay node within about 1 ns
++ ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMDD ndelay enb ndischarge vss sg13_lv_nmos w=0.5u l=0.13u  $ a few kohm, small beside the resistor
++ ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XRD1 ndischarge nrd1 vss rppd w=0.5u l=97.3u                $ 100 kohm in two segments
+XRD2 nrd1 vss vss rppd w=0.5u l=97.3u                       $ delay resistor segment
+XCD ndelay vss cap_cmim w=15.5u l=15.5u                     $ sized in simulation for 40 ns at typical
+XMDI1N en_off ndelay vss vss sg13_lv_nmos w=0.5u l=0.13u    $ threshold near half vdd
++ ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMDI1P en_off ndelay vdd vdd sg13_lv_pmos w=1u l=0.13u      $ threshold near half vdd
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMSU nres enb vdd vdd sg13_lv_pmos w=1u l=0.13u             $ switch, opens the start-up leg while en is low
+XMDI2N en_on en_off vss vss sg13_lv_nmos w=0.5u l=0.13u     $ minimum inverter
++ ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMDI2P en_on en_off vdd vdd sg13_lv_pmos w=1u l=0.13u       $ minimum inverter
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* Start-up
+XMEN pbias en_on vdd vdd sg13_lv_pmos w=1u l=0.13u          $ holds pbias at vdd while the bias is off
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMSU nres en_off vdd vdd sg13_lv_pmos w=1u l=0.13u          $ switch, opens the start-up leg while the bias is off
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XRS1 nres nrs1 vss rppd w=0.5u l=97.3u                      $ 200 kohm, I*R tracks the core
 XRS2 nrs1 nrs2 vss rppd w=0.5u l=97.3u                      $ start-up resistor segment
@@ -52,7 +71,7 @@ XRS3 nrs2 nrs3 vss rppd w=0.5u l=97.3u                      $ start-up resistor 
 XRS4 nrs3 ncmp vss rppd w=0.5u l=97.3u                    $ start-up resistor segment
 XMSS ncmp nbias vss vss sg13_lv_nmos w=2u l=1u              $ half core copy, wins over the resistor above 60% of nominal
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMSD ncmp enb vss vss sg13_lv_nmos w=1u l=0.13u           $ clears the start-up node while en is low
+XMSD ncmp en_off vss vss sg13_lv_nmos w=1u l=0.13u        $ clears the start-up node while the bias is off
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMC1N nkickb ncmp vss vss sg13_lv_nmos w=0.5u l=0.13u        $ minimum inverter
 + ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -78,7 +97,7 @@ XMHS pvcc nhv vss vss sg13_hv_nmos w=10.7u l=1u ng=2        $ 2.5x, trimmed for 
 + ad=2.728p as=2.728p pd=17.07u ps=17.07u
 XMHP pvcc pvcc vcc vcc sg13_hv_pmos w=20u l=1u ng=2         $ 25 uA diode on vcc
 + ad=5.1p as=5.1p pd=31.02u ps=31.02u
-XMHE pvcc en vcc vcc sg13_hv_pmos w=1u l=0.5u               $ shuts the vcc mirrors off while en is low
+XMHE pvcc en_on vcc vcc sg13_hv_pmos w=1u l=0.5u            $ shuts the vcc mirrors off while the bias is off
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMVCO iref_vco pvcc vcc vcc sg13_hv_pmos w=80u l=1u ng=8    $ 4x the diode, 100 uA
 + ad=15.3p as=15.3p pd=93.06u ps=93.06u
@@ -163,6 +182,8 @@ Cw_vhi vhi vss 5f
 Cw_pvcc pvcc vss 5f
 Cw_xref xref vss 3f
 Cw_nstart nstart vss 2f
+Cw_ndelay ndelay vss 2f
+Cw_en_on en_on vss 2f
 Cw_iref_vco iref_vco vss 3f
 Cw_iref_div iref_div vss 3f
 Cw_iref_c2c iref_c2c vss 3f
