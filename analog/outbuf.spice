@@ -1,5 +1,5 @@
 * CML output buffer with retimed clock gate
-.subckt outbuf inp inn en outp outn iref vcc vdd vss
+.subckt outbuf inp inn en hold outp outn iref vcc vdd vss
 
 * reference diode and shift bias
 XMref iref iref vss vss sg13_lv_nmos w=12u l=0.3u ng=2   $ two tail units take the 100 uA reference
@@ -43,6 +43,27 @@ XRenable_p vcc enable_p vss rppd w=0.5u l=13.2u   $ 50 uA gives 0.3 V, CML level
 XRenable_n vcc enable_n vss rppd w=0.5u l=13.2u   $ matches the other load
 XMenable_tail enable_source iref vss vss sg13_lv_nmos w=6u l=0.3u ng=1   $ one unit, 50 uA
 + ad=2.04p as=2.04p pd=12.68u ps=12.68u
+
+* closed-state hold
+* While hold is high, a weak current to vss from every node that is low when closed steers
+* each flip-flop and the gate latch towards closed. It needs no bias, so it
+* decides their state while the tails are off and as they come back, and at 12% of a tail
+* it cannot flip a latch that runs.
+XRpull_first_master first_master_p first_master_pull vss rppd w=0.5u l=122u   $ 62 kohm, 18 uA or 12% of the 150 uA tail at the low level
+XMpull_first_master first_master_pull hold vss vss sg13_hv_nmos w=1u l=0.45u ng=1   $ thick oxide, the drain reaches vcc with hold low
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XRpull_first first_p first_pull vss rppd w=0.5u l=122u   $ matches the master's pull
+XMpull_first first_pull hold vss vss sg13_hv_nmos w=1u l=0.45u ng=1   $ thick oxide, the drain reaches vcc with hold low
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XRpull_second_master second_master_p second_master_pull vss rppd w=0.5u l=122u   $ matches the first flip-flop
+XMpull_second_master second_master_pull hold vss vss sg13_hv_nmos w=1u l=0.45u ng=1   $ thick oxide, the drain reaches vcc with hold low
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XRpull_second second_p second_pull vss rppd w=0.5u l=122u   $ matches the first flip-flop
+XMpull_second second_pull hold vss vss sg13_hv_nmos w=1u l=0.45u ng=1   $ thick oxide, the drain reaches vcc with hold low
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XRpull_gate gate_p gate_pull vss rppd w=0.5u l=69.5u   $ 35 kohm, 30 uA or 12% of the 250 uA tail at the low level
+XMpull_gate gate_pull hold vss vss sg13_hv_nmos w=1u l=0.45u ng=1   $ thick oxide, the drain reaches vcc with hold low
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * first flip-flop, rising edge
 XMfirst_master_track first_master_track clock_n first_master_source vss sg13_lv_nmos w=6u l=0.13u ng=2   $ small pair, en changes rarely
@@ -147,6 +168,7 @@ Cw_clock_p clock_p vss 8f
 Cw_clock_n clock_n vss 8f
 Cw_en en vss 2f
 Cw_en_bar en_bar vss 1f
+Cw_hold hold vss 3f
 Cw_enable_p enable_p vss 2f
 Cw_enable_n enable_n vss 2f
 Cw_first_master_p first_master_p vss 1f

@@ -1,5 +1,5 @@
 * Fabric clock PLL top level
-.subckt pll ref clk_outp clk_outn fb chk win winclr en bias_en gate_en preset0 preset1
+.subckt pll ref clk_outp clk_outn fb chk win winclr en bias_en gate_en gate_hold preset0 preset1
 + trim0 trim1 trim2 trim3 trim4 band0 band1 band2 band3 ratio0 ratio1 vcc vcc_out vdd vss
 
 * references and currents
@@ -20,5 +20,5 @@ Xdiv678 clk_div ratio0 ratio1 fb chk vdd vss div678
 
 * fabric clock output
 * The buffer has its own 1.5 V pin, so that the fabric driver's current stays off the ring's rail.
-Xout tap_outp tap_outn gate_en clk_outp clk_outn iref_out vcc_out vdd vss outbuf
+Xout tap_outp tap_outn gate_en gate_hold clk_outp clk_outn iref_out vcc_out vdd vss outbuf
 .ends pll

@@ -164,6 +164,7 @@ def sensing_deck(vdd, vcc, op, ports, nodeset, steps):
     text = spice.deck_head("Ring frequency sensitivity to tail current and load gate", [op["probe_path"]])
     text += common_inputs(vdd, vcc, op["band"], op["preset"])
     text += stimulus.logic_input("en", "bias_en", vdd) + stimulus.logic_input("gate", "gate_en", vdd)
+    text += stimulus.logic_input("hold", "gate_hold", 0)
     text += ("Xbias bias_en iref_pump iref_vco iref_div iref_c2c iref_out vref vlo vhi vcc vdd 0 bias\n"
              "XDpump iref_pump iref_pump 0 0 sg13_lv_nmos w=2u l=1u\n"
              "XDc2c iref_c2c iref_c2c 0 0 sg13_lv_nmos w=20u l=1u\n")
@@ -171,7 +172,7 @@ def sensing_deck(vdd, vcc, op, ports, nodeset, steps):
     text += probe_line("Xvco", ports, nets)
     text += sense_sources() + "Inode_ap 0 ap dc 0\n"
     text += ("Xdiv4 tap_divp tap_divn div4p div4n iref_div vcc 0 div4\n"
-             "Xout tap_outp tap_outn gate_en outp outn iref_out vcc vdd 0 outbuf\n"
+             "Xout tap_outp tap_outn gate_en gate_hold outp outn iref_out vcc vdd 0 outbuf\n"
              "Cfabp outp 0 100f\nCfabn outn 0 100f\n")
     text += ring.CONVERGENCE + f".ic v(ap)={vcc - 0.15:.4f} v(an)={vcc - 0.2:.4f}\n" + nodeset
     text += ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nsave v(tap_divp) v(tap_divn)\n"
@@ -197,11 +198,12 @@ def probe_seed(vdd, vcc, op, ports, name):
     nets["iref"] = "iref_vco"
     body = f".include {op['probe_path']}\n" + common_inputs(vdd, vcc, op["band"], op["preset"])
     body += stimulus.logic_input("gate", "gate_en", vdd)
+    body += stimulus.logic_input("hold", "gate_hold", 0)
     body += f"Vvref vref 0 {point.levels['vref']}\n"
     body += point.feed("vco") + point.feed("div") + point.feed("out")
     body += probe_line("Xvco", ports, nets) + sense_sources()
     body += ("Xdiv4 tap_divp tap_divn div4p div4n iref_div vcc 0 div4\n"
-             "Xout tap_outp tap_outn gate_en outp outn iref_out vcc vdd 0 outbuf\n")
+             "Xout tap_outp tap_outn gate_en gate_hold outp outn iref_out vcc vdd 0 outbuf\n")
     top = [nets[p] for p in ports if nets[p] not in ("vcc", "vdd", "0") and not p.startswith(("band", "preset"))]
     top = [net for net in top if net not in ("vint", "vprop", "vref")]
     block = seed.Block(name, body, seed.scoped(("xvco", "xdiv4", "xout"), ""),

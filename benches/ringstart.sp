@@ -7,10 +7,11 @@ Vvdd vdd 0 pwl(0 0 1n 0 {1n + ramp} {vdd})
 Vvcc vcc 0 pwl(0 0 1n 0 {1n + ramp} {vcc})
 Vmring vcc vcc_ring 0
 
-* reset levels from kit inverters on vdd: bias on, gate open, band 0, preset to vref
+* reset levels from kit inverters on vdd: bias on, gate open and not held, band 0, preset to vref
 Vlow low 0 0
 Xinv_bias bias_en low vdd 0 sg13g2_inv_1
 Xinv_gate gate_en low vdd 0 sg13g2_inv_1
+Xinv_hold gate_hold vdd vdd 0 sg13g2_inv_1
 Xinv_band0 band0 vdd vdd 0 sg13g2_inv_1
 Xinv_band1 band1 vdd vdd 0 sg13g2_inv_1
 Xinv_band2 band2 vdd vdd 0 sg13g2_inv_1
@@ -28,7 +29,7 @@ Vmiref iref_vco iref_ring 0
 Xvco vint vprop vref band0 band1 band2 band3 preset0 preset1 iref_ring tap_divp tap_divn tap_outp tap_outn
 + vcc_ring vdd 0 vco
 Xdiv4 tap_divp tap_divn div4p div4n iref_div vcc 0 div4
-Xout tap_outp tap_outn gate_en outp outn iref_out vcc vdd 0 outbuf
+Xout tap_outp tap_outn gate_en gate_hold outp outn iref_out vcc vdd 0 outbuf
 Cfabp outp 0 100f
 Cfabn outn 0 100f
 

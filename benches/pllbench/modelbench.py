@@ -241,6 +241,7 @@ def hold_circuit(vdd, vcc, band, vint):
     deck += stimulus.logic_input("en", "bias_en", vdd)
     deck += stimulus.logic_input("pen", "pen", 0)
     deck += stimulus.logic_input("gate", "gate_en", vdd)
+    deck += stimulus.logic_input("hold", "gate_hold", 0)
     deck += stimulus.code_inputs("trim", "trim", TRIM_RESET, stimulus.TRIM_BITS, vdd)
     deck += stimulus.code_inputs("band", "band", band, stimulus.BAND_BITS, vdd)
     deck += "".join(stimulus.logic_input(n, n, 0) for n in ("up", "dn"))
@@ -253,7 +254,7 @@ def hold_circuit(vdd, vcc, band, vint):
              "Xvco vint vprop vref band0 band1 band2 band3 preset0 preset1 iref_vco tap_divp tap_divn tap_outp tap_outn"
              " vcc vdd 0 vco\n"
              "Xdiv4 tap_divp tap_divn div4p div4n iref_div vcc 0 div4\n"
-             "Xout tap_outp tap_outn gate_en outp outn iref_out vcc vdd 0 outbuf\n")
+             "Xout tap_outp tap_outn gate_en gate_hold outp outn iref_out vcc vdd 0 outbuf\n")
     return deck
 
 

@@ -38,6 +38,7 @@ def deck(vdd, vcc, point, nodeset, bands=None):
     text += stimulus.supplies(vdd, vcc)
     text += stimulus.logic_input("en", "bias_en", vdd)
     text += stimulus.logic_input("gate", "gate_en", vdd)
+    text += stimulus.logic_input("hold", "gate_hold", 0)
     text += stimulus.code_inputs("band", "band", bands[0], stimulus.BAND_BITS, vdd)
     text += "".join(stimulus.logic_input(n, n, 0) for n in ("preset0", "preset1"))
     text += ("Xbias bias_en iref_pump iref_vco iref_div iref_c2c iref_out vref vlo vhi vcc vdd 0 bias\n"
@@ -48,7 +49,7 @@ def deck(vdd, vcc, point, nodeset, bands=None):
              "Xvco vint vprop vref band0 band1 band2 band3 preset0 preset1 iref_vco tap_divp tap_divn tap_outp tap_outn"
              " vcc vdd 0 vco\n"
              "Xdiv4 tap_divp tap_divn div4p div4n iref_div vcc 0 div4\n"
-             "Xout tap_outp tap_outn gate_en outp outn iref_out vcc vdd 0 outbuf\n"
+             "Xout tap_outp tap_outn gate_en gate_hold outp outn iref_out vcc vdd 0 outbuf\n"
              "Cfabp outp 0 100f\nCfabn outn 0 100f\n")
     text += CONVERGENCE + kick("xvco", vcc) + nodeset
     text += (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"

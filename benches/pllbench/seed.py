@@ -184,6 +184,7 @@ def ring_block(vdd, vcc, bias, band, vint, offset, scope="", renames=None, name=
     """Ring, div4 and output buffer on the measured bias currents and vref."""
     body = stimulus.supplies(vdd, vcc)
     body += stimulus.logic_input("gate", "gate_en", vdd)
+    body += stimulus.logic_input("hold", "gate_hold", 0)
     body += stimulus.code_inputs("band", "band", band, stimulus.BAND_BITS, vdd)
     body += "".join(stimulus.logic_input(n, n, 0) for n in ("preset0", "preset1"))
     body += (f"Vvref vref 0 {bias.levels['vref']}\n"
@@ -193,7 +194,7 @@ def ring_block(vdd, vcc, bias, band, vint, offset, scope="", renames=None, name=
     body += ("Xvco vint vprop vref band0 band1 band2 band3 preset0 preset1 iref_vco tap_divp tap_divn tap_outp tap_outn"
              " vcc vdd 0 vco\n"
              "Xdiv4 tap_divp tap_divn div4p div4n iref_div vcc 0 div4\n"
-             "Xout tap_outp tap_outn gate_en outp outn iref_out vcc vdd 0 outbuf\n")
+             "Xout tap_outp tap_outn gate_en gate_hold outp outn iref_out vcc vdd 0 outbuf\n")
     nets = scoped(("tap_divp", "tap_divn", "tap_outp", "tap_outn", "div4p", "div4n",
                    "iref_vco", "iref_div", "iref_out", "outp", "outn"), scope, renames)
     return Block(name, body, scoped(("xvco", "xdiv4", "xout"), scope), nets)
