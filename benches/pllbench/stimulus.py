@@ -41,3 +41,24 @@ def clock_driver(name, node, vdd, delay, period, edge=50e-12):
             f"X{name}p1 {name}_b {name}_a vbench vbench sg13_lv_pmos w=2u l=0.13u\n"
             f"X{name}n2 {node} {name}_b 0 0 sg13_lv_nmos w=2u l=0.13u\n"
             f"X{name}p2 {node} {name}_b vbench vbench sg13_lv_pmos w=4u l=0.13u\n")
+
+
+def logic_line(name, node, start, changes, vdd, edge=100e-12):
+    """Return a control line that steps through its changes, driven as a logic cell would drive it.
+
+    start is the level at time zero (0 or 1) and changes a list of (time, level) pairs in
+    rising time.  The source has 100 ps edges and feeds an inverter of kit devices on the
+    bench supply, so the line has a real edge and output impedance.
+    """
+    points = [(0.0, 1 - start)]
+    level = start
+    for when, new in changes:
+        if new not in (0, 1) or when <= points[-1][0] + edge:
+            raise ValueError(f"line {name}: change to {new!r} at {when} s is not a logic level in rising time")
+        if new != level:
+            points += [(when, 1 - level), (when + edge, 1 - new)]
+            level = new
+    source = " ".join(f"{when:.6g} {vdd * value:.6g}" for when, value in points)
+    return (f"V{name} {name}_src 0 pwl({source})\n"
+            f"X{name}n {node} {name}_src 0 0 sg13_lv_nmos w=2u l=0.13u\n"
+            f"X{name}p {node} {name}_src vbench vbench sg13_lv_pmos w=4u l=0.13u\n")

@@ -1,0 +1,161 @@
+"""Output pulses of the clock gate against the ring's period."""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from pllbench.measure import MeasurementError, _checked
+
+# A crossing counts once the signal has gone this far past zero on both sides, so that an
+# unbiased output resting at zero differential gives no pulses
+HYSTERESIS = 0.02
+
+# The last time point of a run may lie this far past the stop that the run was given
+END_TOLERANCE = 1e-12
+
+
+@dataclass
+class Phase:
+    """A span of the run in which the gate should be open or closed."""
+    name: str
+    start: float
+    stop: float
+    open: bool
+
+
+@dataclass
+class Result:
+    """Pulses of a run, by phase, and what is wrong with them."""
+    counts: dict
+    closed_pulses: int
+    min_pulse_pct: float = None
+    shortest: tuple = None
+    problems: list = field(default_factory=list)
+
+
+def zero_crossings(time, values, hysteresis=HYSTERESIS):
+    """Return the times and directions (+1 rising, -1 falling) of zero crossings with hysteresis.
+
+    The signal must pass -hysteresis and +hysteresis in turn.  Each crossing is the first
+    interpolated zero between the two samples that did.
+    """
+    time, values = _checked(time, values)
+    side = np.where(values > hysteresis, 1, np.where(values < -hysteresis, -1, 0))
+    marked = np.nonzero(side)[0]
+    if marked.size == 0:
+        return np.array([]), np.array([], dtype=int)
+    changes = np.nonzero(np.diff(side[marked]))[0]
+    times, directions = [], []
+    for change in changes:
+        first, last = marked[change], marked[change + 1]
+        segment = values[first:last + 1]
+        sign = np.sign(segment)
+        index = first + int(np.nonzero(sign[:-1] != sign[1:])[0][0])
+        v0, v1 = values[index], values[index + 1]
+        t0, t1 = time[index], time[index + 1]
+        times.append(t0 if v1 == v0 else t0 - v0 * (t1 - t0) / (v1 - v0))
+        directions.append(int(side[last]))
+    return np.array(times), np.array(directions)
+
+
+def ring_periods(time, tap):
+    """Return the rising zero crossings of the ring tap and the period that starts at each."""
+    times, directions = zero_crossings(time, tap)
+    rising = times[directions > 0]
+    return rising[:-1], np.diff(rising)
+
+
+def period_at(when, starts, periods):
+    """Return the ring period of the cycle that holds the time, or None outside every cycle."""
+    index = np.searchsorted(starts, when, side="right") - 1
+    if index < 0 or index >= periods.size or when > starts[index] + periods[index]:
+        return None
+    return float(periods[index])
+
+
+def judge(time, output, tap, phases):
+    """Return every pulse of the differential output against the ring period, by phase.
+
+    A pulse runs from one output crossing to the next.  A pulse that starts and ends in one
+    open phase is judged in percent of the ring's period at its middle.  A high pulse that
+    starts or ends in a closed phase, or a high level left at the end of the run in one,
+    passed while the gate should be closed.  The closed gate rests low, so the low level
+    that spans a closed phase, from the last edge of one open phase to the first of the
+    next, is not a pulse.
+    """
+    if not phases:
+        raise MeasurementError("no phases to judge")
+    for before, after in zip(phases[:-1], phases[1:]):
+        if after.start != before.stop or before.stop <= before.start:
+            raise MeasurementError(f"phases {before.name} and {after.name} do not follow each other")
+    time, output = _checked(time, output)
+    _, tap = _checked(time, tap)
+    edges, directions = zero_crossings(time, output)
+    if edges.size < 2:
+        raise MeasurementError(f"the output crossed zero {edges.size} times, it never toggled")
+    starts, periods = ring_periods(time, tap)
+
+    def phase_of(when):
+        for phase in phases:
+            if phase.start <= when < phase.stop:
+                return phase
+        return phases[-1] if 0 <= when - phases[-1].stop <= END_TOLERANCE else None
+
+    counts = {phase.name: 0 for phase in phases}
+    closed = 0
+    shortest = None
+    problems = []
+    ends = list(edges[1:]) + [time[-1]]
+    for begin, end, direction in zip(edges, ends, directions):
+        first, last = phase_of(begin), phase_of(end)
+        if first is None or last is None:
+            problems.append(f"pulse from {begin * 1e9:.3f} to {end * 1e9:.3f} ns lies outside the phases")
+            continue
+        if not first.open or not last.open:
+            if direction > 0:
+                closed += 1
+                counts[(last if first.open else first).name] += 1
+            continue
+        if first is not last or end == time[-1]:
+            continue
+        counts[first.name] += 1
+        period = period_at(0.5 * (begin + end), starts, periods)
+        if period is None:
+            problems.append(f"no ring cycle around the pulse from {begin * 1e9:.3f} to {end * 1e9:.3f} ns")
+            continue
+        percent = 100.0 * (end - begin) / period
+        if shortest is None or percent < shortest[0]:
+            shortest = (percent, begin, end, first.name)
+
+    if closed:
+        problems.append(f"{closed} pulses passed while the gate should be closed")
+    for phase in phases:
+        if phase.open and counts[phase.name] == 0:
+            problems.append(f"phase {phase.name} passed no pulse")
+    result = Result(counts, closed, problems=problems)
+    if shortest is not None:
+        result.min_pulse_pct, result.shortest = shortest[0], shortest[1:]
+    return result
+
+
+def closing(time, output, tap, reset, gap=5e-9):
+    """Return how long after the reset the output's last edge and the end of the ring's run came.
+
+    The run ends at the first gap of more than gap between the ring's rising crossings,
+    one period after the last crossing before it.
+    """
+    time, output = _checked(time, output)
+    _, tap = _checked(time, tap)
+    edges, _ = zero_crossings(time, output)
+    starts, periods = ring_periods(time, tap)
+    running = starts[starts + periods > reset]
+    if running.size == 0 or running[0] > reset:
+        raise MeasurementError("the ring was not running at the reset")
+    stops = np.nonzero(np.diff(running) > gap)[0]
+    if stops.size == 0:
+        raise MeasurementError("the ring did not stop after the reset")
+    index = int(np.searchsorted(starts, running[stops[0]]))
+    ring_end = running[stops[0]] + periods[max(index - 1, 0)]
+    last = edges[(edges > reset) & (edges < ring_end)]
+    output_end = last[-1] if last.size else reset
+    return float(output_end - reset), float(ring_end - reset)

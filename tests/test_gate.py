@@ -1,0 +1,187 @@
+# Clock gate pulses against signals of known answer
+
+import math
+
+import numpy as np
+import pytest
+
+from pllbench import gate
+from pllbench.measure import MeasurementError
+
+STEP = 1e-12
+PERIOD = 1e-9
+STOP = 30e-9
+EDGE = 20e-12
+
+
+def ring_tap(period=PERIOD):
+    time = np.arange(0.0, STOP, STEP)
+    return time, 0.2 * np.sin(2 * math.pi * time / period)
+
+
+def output(time, edges):
+    # Differential output of +-0.4 V with linear 20 ps edges, low before the first edge
+    values = np.full(time.size, -0.4)
+    level = -0.4
+    for when in edges:
+        level = -level
+        ramp = np.clip((time - when) / EDGE + 0.5, 0.0, 1.0)
+        values = np.where(time >= when - EDGE / 2, -level + 2 * level * ramp, values)
+    return values
+
+
+def clock_edges(first=3, last=25, high=0.5, changes=None):
+    # Rising edges at k + 0.1 ns and falling ones high later; changes maps a cycle to its (rise, fall)
+    edges = []
+    for cycle in range(first, last + 1):
+        rise, fall = (changes or {}).get(cycle, (0.1, 0.1 + high))
+        edges += [(cycle + rise) * PERIOD, (cycle + fall) * PERIOD]
+    return edges
+
+
+def phases(*spans):
+    return [gate.Phase(name, start * PERIOD, stop * PERIOD, is_open) for name, start, stop, is_open in spans]
+
+
+ONE_OPEN = phases(("powerup", 0, 2, False), ("enable", 2, 28, True), ("disable", 28, 30, False))
+
+
+def test_steady_clock_reads_half_a_period():
+    time, tap = ring_tap()
+    result = gate.judge(time, output(time, clock_edges()), tap, ONE_OPEN)
+    print(f"steady clock: {result.min_pulse_pct:.2f}%")
+    assert result.problems == []
+    assert result.min_pulse_pct == pytest.approx(50.0, abs=0.3)
+    assert result.counts == {"powerup": 0, "enable": 45, "disable": 0}
+
+
+def test_known_high_runt_reads_30_percent():
+    time, tap = ring_tap()
+    edges = clock_edges(changes={12: (0.1, 0.4)})
+    result = gate.judge(time, output(time, edges), tap, ONE_OPEN)
+    print(f"high runt: {result.min_pulse_pct:.2f}%")
+    assert result.min_pulse_pct == pytest.approx(30.0, abs=0.3)
+    assert result.shortest[0] == pytest.approx(12.1e-9, abs=5e-12)
+
+
+def test_known_low_runt_reads_30_percent():
+    time, tap = ring_tap()
+    edges = clock_edges(changes={12: (0.1, 0.6), 13: (-0.1, 0.6)})
+    result = gate.judge(time, output(time, edges), tap, ONE_OPEN)
+    print(f"low runt: {result.min_pulse_pct:.2f}%")
+    assert result.min_pulse_pct == pytest.approx(30.0, abs=0.3)
+    assert result.shortest[0] == pytest.approx(12.6e-9, abs=5e-12)
+
+
+def test_ring_twice_as_fast_doubles_the_percentage():
+    time, tap = ring_tap(PERIOD / 2)
+    edges = clock_edges(changes={12: (0.1, 0.4)})
+    result = gate.judge(time, output(time, edges), tap, ONE_OPEN)
+    assert result.min_pulse_pct == pytest.approx(60.0, abs=0.6)
+
+
+@pytest.mark.parametrize("high_first", [True, False])
+def test_shortest_of_unequal_pulses_in_both_orders(high_first):
+    # A 35% pulse and a 42% pulse of the other level, in either order
+    time, tap = ring_tap()
+    high_runt = {6: (0.1, 0.45)} if high_first else {18: (0.1, 0.45)}
+    low_runt = {17: (0.1, 0.6), 18: (0.02, 0.6)} if high_first else {5: (0.1, 0.6), 6: (0.02, 0.6)}
+    wider = {6: (0.1, 0.52)} if not high_first else {18: (0.1, 0.52)}
+    changes = dict(high_runt)
+    for cycle, value in low_runt.items():
+        changes[cycle] = (value[0], changes.get(cycle, value)[1])
+    for cycle, value in wider.items():
+        changes.setdefault(cycle, value)
+    edges = clock_edges(changes=changes)
+    result = gate.judge(time, output(time, edges), tap, ONE_OPEN)
+    start = (6.1 if high_first else 18.1) * PERIOD
+    print(f"unequal pulses, high first {high_first}: {result.min_pulse_pct:.2f}% at {result.shortest[0] * 1e9:.2f} ns")
+    assert result.min_pulse_pct == pytest.approx(35.0, abs=0.3)
+    assert result.shortest[0] == pytest.approx(start, abs=5e-12)
+
+
+def test_closed_gap_is_not_a_pulse():
+    time, tap = ring_tap()
+    edges = clock_edges(3, 9) + clock_edges(16, 25)
+    spans = phases(("powerup", 0, 2, False), ("enable", 2, 11, True), ("disable", 11, 15, False),
+                   ("ratio_open", 15, 30, True))
+    result = gate.judge(time, output(time, edges), tap, spans)
+    assert result.problems == []
+    assert result.closed_pulses == 0
+    assert result.counts["ratio_open"] == 19
+
+
+def test_pulse_while_closed_is_counted_and_fails():
+    time, tap = ring_tap()
+    edges = clock_edges(3, 25) + [28.3 * PERIOD, 28.8 * PERIOD]
+    result = gate.judge(time, output(time, edges), tap, ONE_OPEN)
+    print(f"closed pulses: {result.closed_pulses}; {result.problems}")
+    assert result.closed_pulses == 1
+    assert result.counts["disable"] == 1
+    assert any("closed" in problem for problem in result.problems)
+
+
+def test_output_left_high_while_closed_is_counted():
+    time, tap = ring_tap()
+    edges = clock_edges(3, 25) + [28.3 * PERIOD]
+    result = gate.judge(time, output(time, edges), tap, ONE_OPEN)
+    assert result.closed_pulses == 1
+
+
+def test_open_phase_without_pulses_fails():
+    time, tap = ring_tap()
+    spans = phases(("powerup", 0, 2, False), ("enable", 2, 27, True), ("disable", 27, 28, False),
+                   ("final", 28, 30, True))
+    result = gate.judge(time, output(time, clock_edges()), tap, spans)
+    assert "phase final passed no pulse" in result.problems
+
+
+def test_pulse_without_a_running_ring_fails():
+    time, tap = ring_tap()
+    tap = np.where(time > 20e-9, 0.0, tap)
+    result = gate.judge(time, output(time, clock_edges()), tap, ONE_OPEN)
+    assert any("no ring cycle" in problem for problem in result.problems)
+
+
+def test_output_that_never_toggles_fails():
+    time, tap = ring_tap()
+    with pytest.raises(MeasurementError):
+        gate.judge(time, np.full(time.size, -0.4), tap, ONE_OPEN)
+    # An unbiased output at zero differential with numerical noise gives no crossing
+    noise = 1e-4 * np.sin(2 * math.pi * time / 7e-12)
+    with pytest.raises(MeasurementError):
+        gate.judge(time, noise, tap, ONE_OPEN)
+
+
+def test_empty_or_garbled_input_fails():
+    time, tap = ring_tap()
+    values = output(time, clock_edges())
+    with pytest.raises(MeasurementError):
+        gate.judge(np.array([]), np.array([]), np.array([]), ONE_OPEN)
+    with pytest.raises(MeasurementError):
+        gate.judge(time, np.where(time > 10e-9, np.nan, values), tap, ONE_OPEN)
+    with pytest.raises(MeasurementError):
+        gate.judge(time, values[:-5], tap, ONE_OPEN)
+    with pytest.raises(MeasurementError):
+        gate.judge(time, values, tap, [])
+    with pytest.raises(MeasurementError):
+        gate.judge(time, values, tap, phases(("enable", 2, 20, True), ("disable", 21, 30, False)))
+
+
+def test_closing_after_a_reset():
+    # Reset at 10 ns, the output's last edge at 11.6 ns, the ring's last cycle from 20 to 21 ns
+    time, tap = ring_tap()
+    tap = np.where((time > 20.5e-9) & (time < 25e-9), 0.0, tap)
+    edges = clock_edges(3, 11)
+    output_end, ring_end = gate.closing(time, output(time, edges), tap, 10e-9)
+    print(f"closing: output {output_end * 1e9:.3f} ns, ring {ring_end * 1e9:.3f} ns after the reset")
+    assert output_end == pytest.approx(1.6e-9, abs=5e-12)
+    assert ring_end == pytest.approx(11e-9, abs=5e-12)
+
+
+def test_closing_without_a_stopping_ring_fails():
+    time, tap = ring_tap()
+    with pytest.raises(MeasurementError):
+        gate.closing(time, output(time, clock_edges(3, 11)), tap, 10e-9)
+    with pytest.raises(MeasurementError):
+        gate.closing(time, output(time, clock_edges(3, 11)), np.where(time > 5e-9, 0.0, tap), 10e-9)
