@@ -514,7 +514,11 @@ def measure_clip(vdd):
 # Pump output range
 
 def pump_range_deck(vdd, vcc, side):
-    """Both pumps at the reset code with UP or DN on; vint swept with vprop at vref, then vprop with vint at vref."""
+    """Both pumps at the reset code with UP or DN on; vint swept with vprop at vref, then vprop with vint at vref.
+
+    Each sweep runs from about 50 mV below ground to 50 mV above vdd, because the pumps keep most of
+    their current to within a few tens of millivolts of either rail.
+    """
     deck = spice.deck_head(f"Pump output range with {side.upper()} on")
     deck += stimulus.supplies(vdd, vcc)
     deck += stimulus.logic_input("en", "bias_en", vdd)
@@ -527,9 +531,9 @@ def pump_range_deck(vdd, vcc, side):
              "Vvprop vprop vref 0\n"
              "Xpump up upb dn dnb pen trim0 trim1 trim2 trim3 trim4 vint vprop vref iref_pump vdd 0 pump\n"
              + OP_OPTIONS + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-             f"dc vvint -0.38 {vdd - 0.42} {RANGE_STEP}\n"
+             f"dc vvint -0.45 {vdd - 0.35} {RANGE_STEP}\n"
              f"wrdata range_{side}_int.dat v(vint) i(vvint) v(vref)\n"
-             f"dc vvprop -0.38 {vdd - 0.42} {RANGE_STEP}\n"
+             f"dc vvprop -0.45 {vdd - 0.35} {RANGE_STEP}\n"
              f"wrdata range_{side}_prop.dat v(vprop) i(vvprop) v(vref)\n"
              ".endc\n.end\n")
     return deck
