@@ -1,12 +1,12 @@
 * Fabric clock PLL top level
-.subckt pll ref clk_outp clk_outn fb chk win winclr en bias_en gate_en preset0 preset1
+.subckt pll ref clk_outp clk_outn fb chk win winclr clip en bias_en gate_en preset0 preset1
 + trim0 trim1 trim2 trim3 trim4 band0 band1 band2 band3 ratio0 ratio1 vcc vcc_out vdd vss
 
 * references and currents
 Xbias bias_en iref_pump iref_vco iref_div iref_c2c iref_out vref vlo vhi vcc vdd vss bias
 
 * phase detector, pumps and filter
-Xpfd ref fb winclr up upb dn dnb win vdd vss pfd
+Xpfd ref fb winclr clip up upb dn dnb win vdd vss pfd
 Xpump up upb dn dnb en trim0 trim1 trim2 trim3 trim4 vint vprop vref iref_pump vdd vss pump
 Xfilter vint vprop vref vlo vhi preset0 preset1 vdd vss filter
 

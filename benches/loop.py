@@ -119,13 +119,14 @@ def loop_deck(vdd, vcc, operating, stop, options, ref_delay=None, enable_at=None
     deck += stimulus.logic_input("bias", "bias_en", vdd)
     deck += stimulus.logic_input("gate", "gate_en", vdd)
     deck += stimulus.logic_input("winclr", "winclr", 0)
+    deck += stimulus.logic_input("clip", "clip", 0)
     deck += stimulus.code_inputs("preset", "preset", 0, 2, vdd)
     deck += stimulus.code_inputs("trim", "trim", TRIM_RESET, stimulus.TRIM_BITS, vdd)
     deck += stimulus.code_inputs("band", "band", operating["band"], stimulus.BAND_BITS, vdd)
     deck += stimulus.code_inputs("ratio", "ratio", 2, 2, vdd)
     vectors = ("v(ref) v(fb) v(xpll.vint) v(xpll.vprop) v(xpll.vref) v(xpll.up) v(xpll.dn)"
                " i(vvdd) i(vvcc) i(vvcc_out)")
-    deck += ("Xpll ref clk_outp clk_outn fb chk win winclr en bias_en gate_en preset0 preset1"
+    deck += ("Xpll ref clk_outp clk_outn fb chk win winclr clip en bias_en gate_en preset0 preset1"
              " trim0 trim1 trim2 trim3 trim4 band0 band1 band2 band3 ratio0 ratio1 vcc vcc_out vdd 0 pll\n"
              "Cfabp clk_outp 0 100f\nCfabn clk_outn 0 100f\n")
     deck += seed.loop_nodeset(vdd, vcc, operating, 2, TRIM_RESET)

@@ -470,10 +470,10 @@ def pump_noise(vdd, vcc, preset, trim):
 
 def overlap_deck(vdd):
     deck = spice.deck_head("UP and DN overlap at zero phase error")
-    deck += f"Vvdd vdd 0 {vdd}\nVvbench vbench 0 {vdd}\nVclr winclr 0 0\n"
+    deck += f"Vvdd vdd 0 {vdd}\nVvbench vbench 0 {vdd}\nVclr winclr 0 0\nVclip clip 0 0\n"
     deck += stimulus.clock_driver("r", "ref", vdd, OVERLAP_EDGE, 1 / F_REF)
     deck += stimulus.clock_driver("f", "fb", vdd, OVERLAP_EDGE, 1 / F_REF)
-    deck += "Xpfd ref fb winclr up upb dn dnb win vdd 0 pfd\n"
+    deck += "Xpfd ref fb winclr clip up upb dn dnb win vdd 0 pfd\n"
     deck += "".join(f"C{pin} {pin} 0 20f\n" for pin in ("up", "upb", "dn", "dnb")) + "Cwin win 0 5f\n"
     names = ("uprise", "upfall", "dnrise", "dnfall")
     deck += ".control\nset num_threads=1\n" + "".join(f"let {name} = -1\n" for name in names)

@@ -9,10 +9,11 @@ Vvcc vcc 0 pwl(0 0 1n 0 {1n + ramp} {vcc})
 Vvcc_out vcc_out 0 pwl(0 0 1n 0 {1n + ramp} {vcc})
 
 * reset levels from kit inverters on vdd: bias on, pumps off, vint preset to vref,
-* gate closed, trim 8, band 4, ratio 32, reference held low
+* gate closed, clip low, trim 8, band 4, ratio 32, reference held low
 Vlow low 0 0
 Xinv_ref ref vdd vdd 0 sg13g2_inv_1
 Xinv_winclr winclr vdd vdd 0 sg13g2_inv_1
+Xinv_clip clip vdd vdd 0 sg13g2_inv_1
 Xinv_en en vdd vdd 0 sg13g2_inv_1
 Xinv_bias bias_en low vdd 0 sg13g2_inv_1
 Xinv_gate gate_en vdd vdd 0 sg13g2_inv_1
@@ -30,7 +31,7 @@ Xinv_band3 band3 vdd vdd 0 sg13g2_inv_1
 Xinv_ratio0 ratio0 vdd vdd 0 sg13g2_inv_1
 Xinv_ratio1 ratio1 low vdd 0 sg13g2_inv_1
 
-Xpll ref clk_outp clk_outn fb chk win winclr en bias_en gate_en preset0 preset1
+Xpll ref clk_outp clk_outn fb chk win winclr clip en bias_en gate_en preset0 preset1
 + trim0 trim1 trim2 trim3 trim4 band0 band1 band2 band3 ratio0 ratio1 vcc vcc_out vdd 0 pll
 Cfabp clk_outp 0 100f
 Cfabn clk_outn 0 100f

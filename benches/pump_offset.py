@@ -42,9 +42,10 @@ def deck(vdd, vcc, preset, fb_delay):
              "Ren en_src en 1k\n")
     text += stimulus.logic_input("bias", "bias_en", vdd)
     text += stimulus.logic_input("winclr", "winclr", 0)
+    text += stimulus.logic_input("clip", "clip", 0)
     text += stimulus.code_inputs("preset", "preset", 0, 2, vdd)
     text += stimulus.code_inputs("trim", "trim", TRIM, stimulus.TRIM_BITS, vdd)
-    text += "Xpfd ref fb winclr up upb dn dnb win vdd 0 pfd\n"
+    text += "Xpfd ref fb winclr clip up upb dn dnb win vdd 0 pfd\n"
     text += TRANSISTOR_PUMP
 
     # Hold vint at the preset and vprop at vref, and meter the charge into each

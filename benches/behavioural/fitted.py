@@ -78,9 +78,10 @@ def deck(vdd, vcc, ring, trim, ref_delay, fb_first, enable_at, stop, max_step, o
              "Ren en_src en 1k\n")
     text += stimulus.logic_input("bias", "bias_en", vdd)
     text += stimulus.logic_input("winclr", "winclr", 0)
+    text += stimulus.logic_input("clip", "clip", 0)
     text += stimulus.code_inputs("preset", "preset", 0, 2, vdd)
     text += stimulus.code_inputs("trim", "trim", trim, stimulus.TRIM_BITS, vdd)
-    text += "Xpfd ref fb winclr up upb dn dnb win vdd 0 pfd\n"
+    text += "Xpfd ref fb winclr clip up upb dn dnb win vdd 0 pfd\n"
     text += TRANSISTOR_PUMP
     text += ring.lines(vdd, fb_first)
     text += nodeset(vdd, vcc, ring.preset, trim)

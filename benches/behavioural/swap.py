@@ -52,7 +52,8 @@ def deck(vdd, vcc, stage):
     text += stimulus.supplies(vdd, vcc).replace("{vdd}", str(vdd))
     text += stimulus.clock_driver("ref", "ref", vdd, 5e-9 - STEP - 35e-12, 1 / F_REF)
     text += stimulus.logic_input("winclr", "winclr", 0)
-    text += "Xpfd ref fb winclr up upb dn dnb win vdd 0 pfd\n"
+    text += stimulus.logic_input("clip", "clip", 0)
+    text += "Xpfd ref fb winclr clip up upb dn dnb win vdd 0 pfd\n"
     text += f"Ven en_src 0 pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + 100e-12} {vdd})\nRen en_src en 1k\n"
     text += BEHAVIOURAL_RING.replace("{vdd}", str(vdd))
     if stage == "pfd":

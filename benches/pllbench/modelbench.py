@@ -390,14 +390,15 @@ def pfd_deck(vdd):
     deck = spice.deck_head("PFD overlap and window threshold")
     deck += f"Vvdd vdd 0 {vdd}\nVvbench vbench 0 {vdd}\n"
     deck += (f"Vclr winclr_src 0 pulse(0 {vdd} {PFD_FIRST_EDGE + PFD_CLEAR} 50p 50p 0.45n {PFD_PERIOD})\n"
-             "Rclr winclr_src winclr 1k\n")
+             "Rclr winclr_src winclr 1k\n"
+             "Vclip clip 0 0\n")
     for side in ("up", "dn"):
         ref_delay, fb_delay = (PFD_FIRST_EDGE, late) if side == "up" else (late, PFD_FIRST_EDGE)
         ref_period = PFD_PERIOD + (WINDOW_STEP if side == "dn" else 0.0)
         fb_period = PFD_PERIOD + (WINDOW_STEP if side == "up" else 0.0)
         deck += stimulus.clock_driver(f"r{side}", f"ref_{side}", vdd, ref_delay, ref_period)
         deck += stimulus.clock_driver(f"f{side}", f"fb_{side}", vdd, fb_delay, fb_period)
-        deck += (f"Xpfd_{side} ref_{side} fb_{side} winclr up_{side} upb_{side} dn_{side} dnb_{side} win_{side}"
+        deck += (f"Xpfd_{side} ref_{side} fb_{side} winclr clip up_{side} upb_{side} dn_{side} dnb_{side} win_{side}"
                  " vdd 0 pfd\n")
 
         # pump switch gates and the logic input

@@ -253,9 +253,9 @@ def detector_block(vdd, vcc, bias, vint, trim, ref, fb, scope="", name="seed_det
     """Phase detector, pumps and filter with the pumps off and vint, vprop and the bias levels held."""
     body = _held_levels(vdd, vcc, bias, vint, trim)
     body += "".join(stimulus.logic_input(node, node, level)
-                    for node, level in (("ref", ref), ("fb", fb), ("winclr", 0), ("en", 0),
+                    for node, level in (("ref", ref), ("fb", fb), ("winclr", 0), ("clip", 0), ("en", 0),
                                         ("preset0", 0), ("preset1", 0)))
-    body += ("Xpfd ref fb winclr up upb dn dnb win vdd 0 pfd\n"
+    body += ("Xpfd ref fb winclr clip up upb dn dnb win vdd 0 pfd\n"
              "Xpump up upb dn dnb en trim0 trim1 trim2 trim3 trim4 vint vprop vref iref_pump vdd 0 pump\n"
              "Xfilter vint vprop vref vlo vhi preset0 preset1 vdd 0 filter\n")
     nets = scoped(("up", "upb", "dn", "dnb", "iref_pump"), scope, {"win": "win"})
