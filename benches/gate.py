@@ -225,6 +225,7 @@ def main():
     begin, end, name = result.shortest
     log(f"shortest pulse in phase {name}, {begin * 1e9:.3f} to {end * 1e9:.3f} ns")
     print(f"min_pulse_pct = {result.min_pulse_pct:.3f}")
+    print(f"min_pulse_phase_pct = {result.min_phase_pct:.3f}")
 
 
 if __name__ == "__main__":

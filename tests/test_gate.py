@@ -61,6 +61,7 @@ def test_known_high_runt_reads_30_percent():
     result = gate.judge(time, output(time, edges), tap, ONE_OPEN)
     print(f"high runt: {result.min_pulse_pct:.2f}%")
     assert result.min_pulse_pct == pytest.approx(30.0, abs=0.3)
+    assert result.min_phase_pct == pytest.approx(30.0, abs=0.3)
     assert result.shortest[0] == pytest.approx(12.1e-9, abs=5e-12)
 
 
@@ -78,6 +79,18 @@ def test_ring_twice_as_fast_doubles_the_percentage():
     edges = clock_edges(changes={12: (0.1, 0.4)})
     result = gate.judge(time, output(time, edges), tap, ONE_OPEN)
     assert result.min_pulse_pct == pytest.approx(60.0, abs=0.6)
+
+
+def test_pulse_after_a_jump_of_the_ring_reads_short_against_its_phase():
+    # The ring runs twice as fast from 24 ns and the last high pulse lasts half of its new period
+    time = np.arange(0.0, STOP, STEP)
+    phase = np.where(time < 24e-9, time / PERIOD, 24 + 2 * (time - 24e-9) / PERIOD)
+    tap = 0.2 * np.sin(2 * math.pi * phase)
+    edges = clock_edges(3, 23) + [24.1 * PERIOD, 24.35 * PERIOD]
+    result = gate.judge(time, output(time, edges), tap, ONE_OPEN)
+    print(f"after a jump: {result.min_pulse_pct:.2f}% of the ring, {result.min_phase_pct:.2f}% of the phase")
+    assert result.min_pulse_pct == pytest.approx(50.0, abs=0.5)
+    assert result.min_phase_pct == pytest.approx(25.0, abs=0.5)
 
 
 @pytest.mark.parametrize("high_first", [True, False])
@@ -141,6 +154,15 @@ def test_pulse_without_a_running_ring_fails():
     tap = np.where(time > 20e-9, 0.0, tap)
     result = gate.judge(time, output(time, clock_edges()), tap, ONE_OPEN)
     assert any("no ring cycle" in problem for problem in result.problems)
+
+
+def test_pulse_in_the_last_unfinished_ring_cycle_is_left_out():
+    time, tap = ring_tap()
+    spans = phases(("powerup", 0, 2, False), ("enable", 2, 30, True))
+    edges = clock_edges(3, 29)
+    result = gate.judge(time, output(time, edges), tap, spans)
+    assert result.problems == []
+    assert result.min_pulse_pct == pytest.approx(50.0, abs=0.3)
 
 
 def test_output_that_never_toggles_fails():

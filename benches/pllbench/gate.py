@@ -30,6 +30,7 @@ class Result:
     closed_pulses: int
     min_pulse_pct: float = None
     shortest: tuple = None
+    min_phase_pct: float = None
     problems: list = field(default_factory=list)
 
 
@@ -77,7 +78,9 @@ def judge(time, output, tap, phases):
     """Return every pulse of the differential output against the ring period, by phase.
 
     A pulse runs from one output crossing to the next.  A pulse that starts and ends in one
-    open phase is judged in percent of the ring's period at its middle.  A high pulse that
+    open phase is judged in percent of the ring's period at its middle, and also in percent
+    of the median ring period of its phase, which a band change inside the phase moves
+    away from the first.  A high pulse that
     starts or ends in a closed phase, or a high level left at the end of the run in one,
     passed while the gate should be closed.  The closed gate rests low, so the low level
     that spans a closed phase, from the last edge of one open phase to the first of the
@@ -104,6 +107,7 @@ def judge(time, output, tap, phases):
     counts = {phase.name: 0 for phase in phases}
     closed = 0
     shortest = None
+    phase_shortest = None
     problems = []
     ends = list(edges[1:]) + [time[-1]]
     for begin, end, direction in zip(edges, ends, directions):
@@ -119,13 +123,22 @@ def judge(time, output, tap, phases):
         if first is not last or end == time[-1]:
             continue
         counts[first.name] += 1
-        period = period_at(0.5 * (begin + end), starts, periods)
+        middle = 0.5 * (begin + end)
+        period = period_at(middle, starts, periods)
+        if period is None and first is phases[-1] and starts.size and middle > starts[-1] + periods[-1]:
+            # The run ended inside this ring cycle
+            continue
         if period is None:
             problems.append(f"no ring cycle around the pulse from {begin * 1e9:.3f} to {end * 1e9:.3f} ns")
             continue
         percent = 100.0 * (end - begin) / period
         if shortest is None or percent < shortest[0]:
             shortest = (percent, begin, end, first.name)
+        inside = periods[(starts >= first.start) & (starts < first.stop)]
+        typical = float(np.median(inside)) if inside.size else period
+        phase_percent = 100.0 * (end - begin) / typical
+        if phase_shortest is None or phase_percent < phase_shortest:
+            phase_shortest = phase_percent
 
     if closed:
         problems.append(f"{closed} pulses passed while the gate should be closed")
@@ -135,6 +148,7 @@ def judge(time, output, tap, phases):
     result = Result(counts, closed, problems=problems)
     if shortest is not None:
         result.min_pulse_pct, result.shortest = shortest[0], shortest[1:]
+        result.min_phase_pct = phase_shortest
     return result
 
 
