@@ -384,8 +384,13 @@ concern the logic and the output buffer under faults and are not built yet.
      - A reset while locked clears the gate and the bias in the same event, and the stale open gate
        passes runt pulses when the ring restarts.
      - fabric fault (runt)
-     - Open.
-     - ``gate_bench`` and ``pll:spec:clock_gate`` in ``signoff/pending``.
+     - The bias holds its outputs on for 30 to 59 ns after ``en`` falls, so the gate closes on a
+       running ring (within 0.72 ns), and the output buffer's ``hold``, raised in the same event,
+       steers its flip-flops and gate latch closed while the tails are off, so the bias returns with
+       the gate closed. The band code, cleared in the same event, still shortens the last pulse to
+       17.5 to 31.6% of the locked period.
+     - ``clock_gate`` and ``gate_closed`` (``gate`` bench) and ``bias_off_delay`` at every corner;
+       ``gate_reset_band`` in ``signoff/pending``.
    * - R24
      - A reference runt is taken as an edge, and the proportional pump runs the output up to 3.6%
        fast with the gate open.

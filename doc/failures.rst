@@ -548,3 +548,22 @@ CI over 45 minutes
   at every point), and equal ngspice decks are run once within a signoff run and shared. The
   ``.ci/run`` of commit d663608 on a clean clone took 1888 s (spec 1662 s, faults 207 s), with every
   figure equal to that of 47c25da.
+
+Clock gate and bias off-delay
+-----------------------------
+
+Off-delay of 66 ns at typical
+  The first off-delay of the bias, 100 kΩ of rppd discharging 0.6 pF of cap_cmim into an inverter,
+  held the outputs on for 65.6 ns at typical, 85.9 ns at slow and 49.2 ns at fast (``biasoff``
+  bench), against an aim of 40 ns, because the node's capacitance and the inverter's threshold gave
+  a longer delay than the hand estimate. The capacitor is now 15.5 µm square, which gives 40.4,
+  53.0 and 30.3 ns, and 30.5 to 59.3 ns at the six crossings.
+
+Short pulses when a reset returns the band to 0
+  On a reset the logic clears ``band`` in the same event as ``gate_en`` and ``bias_en``. The ring
+  then jumps to band 0 within one cycle (from 413 to 162 ps at fast), while the bias off-delay keeps
+  it running and the gate passes its last one or two pulses. Those pulses read 40.2% (fast), 46.5%
+  (typical) and 46.7% (slow) of the ring's period at the time, but only 17.5%, 24.3% and 31.6% of the
+  locked period (``gate`` bench, schematic, first runs at each corner). The gate itself closes
+  0.37 to 0.72 ns after the reset. Not fixed: the band code must hold its value until the gate has
+  closed, which is the logic's, and ``gate_reset_band`` in ``signoff/pending`` keeps it open.

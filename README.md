@@ -70,6 +70,9 @@ clone gave every one of these figures again, equal to the last digit, in 31.5 mi
 | Ring tail gain at vint 0.25 / 0.55 V over its gain at vref | 0.7 to 1.3 | 0.976 / 0.979 | 0.965 / 0.979 | 0.983 / 0.979 | gm_sweep, schematic |
 | Ring tail gain at vprop 0.25 / 0.55 V over its gain at vref | 0.7 to 1.3 | 0.976 / 0.979 | 0.965 / 0.979 | 0.983 / 0.979 | gm_sweep, schematic |
 | Pump currents from 0.25 to 0.55 V, largest deviation from 0.4 V, code 16 | ≤ 10% | 0.127% | 0.130% | 0.134% | pump_sweep, schematic |
+| Shortest output pulse across enable, disable, ratio change and reset | ≥ 40% of a period | 46.5% | 46.7% | 40.2% | gate by `signoff sim`, schematic |
+| Output pulses while the gate should be closed | 0 | 0 | 0 | 0 | gate by `signoff sim`, schematic |
+| Bias outputs held on after `en` falls | ≥ 15 ns | 40.4 ns | 53.0 ns | 30.3 ns | biasoff by `signoff sim`, schematic |
 | Logic bench failures / cases, reset test unknown outputs | 0 / ≥ 8, 0 | 0 / 26, 0 | | | logic, model (no corners) |
 
 The `loop` bench runs at N = 32 with the pump trim at its reset code 8. A whole-transistor run long
@@ -124,7 +127,8 @@ a 1 TΩ shunt.
 
 The model bench finds 34 to 42 nA of net downward current on vint with the pumps off at every corner, also at 105 °C with the fast process, so the output drifts down, never up, in holdover. A cold start searches the band, counts the gain over 384 cycles at vint 0.3 and 0.5 V, trims the pumps and locks within 18.2 µs at every corner and ratio. Each model run takes 213 to 287 CPU-s. Since that run, the phase-detector, fb-delay and hold runs go in a second thread beside the ring and pump runs, which they do not depend on: run alone with `signoff sim signoff/pll.toml model --corner typ --at ratio=32 -j 1`, a model run took 200 s against 280 s before (307 against 279 CPU-s), with the same figures and parameter file.
 
-Random jitter is estimated by the `noise` bench (below), outside the run above. The gate,
+Random jitter is estimated by the `noise` bench (below), outside the run above. The gate and
+bias off-delay rows come from `signoff sim` runs of their benches, not from that run. The
 pump-mismatch and flow rows are not built yet, and stay open in `signoff/pending` with every row that
 is missed.
 
@@ -134,6 +138,92 @@ bench, written by `make loop`, and the tuning curves of the `ring` bench, writte
 ![Lock transient](doc/lock_transient.png)
 
 ![Tuning curves](doc/tuning_curves.png)
+
+## Output buffer and clock gate
+
+The output buffer (`analog/outbuf.spice`) takes the ring's output tap through a differential buffer
+and couples it onto the NMOS clock pairs of its CML stages at a 0.9 V common mode. The gate enable
+`en` is turned into CML levels and retimed by two CML flip-flops, the first on the rising and the
+second on the falling clock edge. A gate latch, transparent while the clock is low, holds the
+retimed enable through every high phase, and the AND gate behind it passes the clock to the output
+stage, which drives the fabric's 100 fF a side with 0.4 V of swing. Because the enable can only
+change while the clock is low, the gate starts and ends on whole pulses, three ring cycles after
+`en` changes.
+
+A CML latch holds no state without tail current, and a reset removes the bias of the buffer and the
+ring together. Two parts keep the gate closed whenever the ring's bias is not good:
+
+| Part | Cell | Design |
+|---|---|---|
+| Closed-state hold | `outbuf`, port `hold` | While `hold` is high, an hv NMOS and a 62 kΩ rppd (35 kΩ at the gate latch) draw about 12% of the stage's tail current from the node of each flip-flop and of the gate latch that is low when the gate is closed. It needs no bias, so it decides every stage's state, closed, while the tails are off and as they return. With the tails on it is too weak to flip a latch, so asserting `hold` while the gate runs cuts no pulse. |
+| Bias off-delay | `bias`, no new port | Every output stays on after `en` falls, for 40.4 ns at typical and 30.3 to 59.3 ns over the corners and crossings, from a 100 kΩ rppd discharging a cap_cmim into an inverter. A rising `en` charges the capacitor within about 1 ns, so the turn-on is as fast as before. |
+
+The logic drives `gate_hold` high from reset until the end of its RESET state and whenever `bias_en`
+is low. On a reset it lowers `gate_en` and `bias_en` and raises `gate_hold` in the same event. The
+gate then closes through its normal retiming while the off-delay keeps the ring running, and when
+the bias returns every stage comes up closed.
+
+| Port | Direction | Use |
+|---|---|---|
+| `inp`, `inn` | in | ring output tap |
+| `en` | in | gate enable, CMOS on vdd |
+| `hold` | in | closed-state hold, CMOS on vdd, active high |
+| `outp`, `outn` | out | CML clock to the fabric |
+| `iref` | in | 100 µA reference from `bias` |
+| `vcc`, `vdd`, `vss` | supply | 1.5 V for the CML stages, 1.2 V for the enable inverter, ground |
+
+The `gate` bench runs the transistor bias, ring, div4 and outbuf with the fabric load in one
+transient at its corner. Every control line comes from a pulse source through an inverter of kit
+devices, and vint and vprop sit at vref, as the filter holds them in reset. Before the run it picks
+the bands for N = 32 and N = 24 by the logic's binary search at vint = vref. The run then goes
+through these steps:
+
+1. Supplies on, the bias off, `gate_hold` high and `gate_en` low, then `bias_en` rises with the
+   preset lines bypassing the ring's filters. `gate_hold` falls after the ring's filtered bias has
+   settled (1.0, 1.3 and 0.7 µs at typical, slow and fast, the `ringbias` figure at the corner
+   rounded up, in place of the logic's 2 µs RESET state). The preset falls and `gate_en` rises.
+2. 20 ns with the gate open, then `gate_en` falls.
+3. A ratio change with the gate closed: the preset bypasses the filters again and the band moves
+   to that of N = 24, then the preset falls and the gate opens for 20 ns.
+4. A reset as the logic drives it: `gate_en` and `bias_en` fall and `gate_hold` and the preset rise
+   in the same event, and the band returns to 0. The bias stays off for 300 ns.
+5. A second power-up with `gate_hold` high, the band of N = 32 again, and a final 20 ns with the
+   gate open.
+
+Every output pulse between two zero crossings of `outp - outn` (each crossing with 20 mV of
+hysteresis, so that an output without bias gives none) that lies in an open span, from `gate_en`
+rising to 2 ns after it falls, is judged against the ring's period taken from the output tap's own
+crossings at its middle. `min_pulse_pct` is the shortest. A high pulse with an edge outside the open
+spans counts in `closed_pulses` (row `gate_closed`, at most 0), and the bench fails without a figure
+when the output never toggles, an open span passes no pulse or a closed one passes any.
+`min_pulse_phase_pct` also gives each pulse against the median ring period of its span, and is not
+judged by any row.
+
+| Figure (schematic, `gate` bench by `signoff sim`) | Typical | Slow | Fast |
+|---|---|---|---|
+| Bands for N = 32 and N = 24 | 4 and 9 | 1 and 5 | 9 and 15 |
+| Shortest pulse, `min_pulse_pct` (limit 40%) | 46.5% | 46.7% | 40.2% |
+| Pulses while closed, `closed_pulses` | 0 | 0 | 0 |
+| Pulses passed with the gate open, first enable / ratio change / final | 131 / 95 / 128 | 129 / 95 / 127 | 127 / 95 / 124 |
+| Ring running after `bias_en` rises | 480 ns | 694 ns | 288 ns |
+| Bias off-delay at the reset, to 90% of the outbuf's reference | 40.1 ns | 52.6 ns | 30.2 ns |
+| Last output edge / end of the ring's run after the reset | 0.40 / 75 ns | 0.72 / 94 ns | 0.37 / 60 ns |
+| Shortest pulse against its span's median period, `min_pulse_phase_pct` | 24.3% | 31.6% | 17.5% |
+| CPU time | 1848 s | 2196 s | 1771 s |
+
+The shortest pulses come at the reset. The logic clears `band` in the same event, so the ring jumps
+to band 0 within one cycle while the gate passes its last pulse or two. Against the ring's period at
+the time they meet the specification's 40%, but against the locked period they are 17.5 to 31.6%
+long, and the item stays open in `signoff/pending` (`gate_reset_band`) until the band code holds
+until the gate has closed. Away from the reset every pulse lies within 48.8 to 50.6% of its period.
+The run costs 30 to 37 CPU-minutes a corner, because a 7 ps maximum step (as in `ringstart`, whose
+div4 runs by itself before the ring starts) spans two power-ups that wait for the ring's filters.
+
+The `biasoff` bench switches the bias alone, loaded by diodes, off and on again. Row
+`bias_off_delay` needs at least 15 ns from `en` falling to the first output below 90% of its
+current, eight times the three ring cycles that the gate needs to close. It reads 40.4, 53.0 and
+30.3 ns at typical, slow and fast, and 30.5 to 59.3 ns at the six crossings. The internal enable
+follows a rising `en` within 0.60 to 1.36 ns.
 
 ## Random jitter estimate
 
@@ -318,6 +408,7 @@ its top at 7 GHz instead of 8.5 GHz, because the ring's band 0 reaches only 3.97
 | `div4` | every row met, at 8.5 GHz and at 7 GHz at the ss crossings; div678 at the top reads 7.998 to 8.002 |
 | `ring` | met at five crossings (3.968 GHz at slow-cold, 4.839 GHz at ss with bcs passives, 2.092 GHz lowest at fast-hot); at ff with wcs passives band 0 at vint 0.25 V does not reach its operating point |
 | `powerup` | every ramp settles within 0.47 µs; vref 0.397 to 0.406 V |
+| `biasoff` | bias off-delay 30.5 ns (fast-hot at low supply) to 59.3 ns (slow-cold), on the present bias |
 | `pumpbias` | K = 7.99 to 8.02, bleed 31 to 46 nA; at slow-cold the pump's reference stack needs 0.757 V |
 | `ringstart` | runs to 400 ns under trap at every crossing, ring 3.391 GHz (slow-cold) to 5.165 GHz (fast-hot), 3.0 to 4.6 CPU-minutes |
 | `gm_sweep` | tail gain at either end 0.944 (fast-hot, vint 0.25 V) to 0.986 of its gain at vref; at slow-cold 0.962 to 0.979, with 352 mV left across the Gm's current sources |
@@ -344,7 +435,7 @@ the specification that is not built yet.
 | `analog/` | One SPICE subcircuit per cell, and `pll.spice`, which only connects the cells |
 | `rtl/` | The control logic (`pll_ctrl` and its register block, counters and reference-loss monitor) in synthesisable SystemVerilog |
 | `model/` | Real-number SystemVerilog models of every cell, their top level and figure testbench, and the linear loop model |
-| `benches/` | Command benches (`ring.py`, `loop.py`, `logic.py`), deck benches, the `pllbench` measurement package, and the configurations run outside CI (`crossings.toml`, `whole_loop.toml`, `offset.toml`) |
+| `benches/` | Command benches (`ring.py`, `loop.py`, `logic.py`, `noise.py`, `gate.py`), deck benches, the `pllbench` measurement package, and the configurations run outside CI (`crossings.toml`, `whole_loop.toml`, `offset.toml`) |
 | `layout/` | The first placement of the ring core, which sets its wire estimate |
 | `signoff/` | The configuration, the locked limits and the open items |
 | `tests/` | Unit tests, test inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
