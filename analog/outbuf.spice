@@ -46,9 +46,9 @@ XMenable_tail enable_source iref vss vss sg13_lv_nmos w=6u l=0.3u ng=1   $ one u
 
 * closed-state hold
 * While hold is high, a weak current to vss from every node that is low when closed steers
-* each flip-flop and the gate latch towards closed. It needs no bias, so it
-* decides their state while the tails are off and as they come back, and at 12% of a tail
-* it cannot flip a latch that runs.
+* each flip-flop and the gate latch towards closed. It needs no bias, so it decides their
+* state while the tails are off and as they come back, and at 12% of a tail it cannot flip
+* a latch that runs.
 XRpull_first_master first_master_p first_master_pull vss rppd w=0.5u l=122u   $ 62 kohm, 18 uA or 12% of the 150 uA tail at the low level
 XMpull_first_master first_master_pull hold vss vss sg13_hv_nmos w=1u l=0.45u ng=1   $ thick oxide, the drain reaches vcc with hold low
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u

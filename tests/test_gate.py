@@ -207,3 +207,15 @@ def test_closing_without_a_stopping_ring_fails():
         gate.closing(time, output(time, clock_edges(3, 11)), tap, 10e-9)
     with pytest.raises(MeasurementError):
         gate.closing(time, output(time, clock_edges(3, 11)), np.where(time > 5e-9, 0.0, tap), 10e-9)
+
+
+def test_logic_line_drives_an_inverter_from_the_inverted_steps():
+    from pllbench import stimulus
+    text = stimulus.logic_line("gate", "gate_en", 0, [(1e-6, 1), (1.02e-6, 0)], 1.2)
+    print(text)
+    assert "pwl(0 1.2 1e-06 1.2 1.0001e-06 0 1.02e-06 0 1.0201e-06 1.2)" in text
+    assert "Xgaten gate_en gate_src 0 0 sg13_lv_nmos" in text
+    with pytest.raises(ValueError):
+        stimulus.logic_line("gate", "gate_en", 0, [(1e-6, 2)], 1.2)
+    with pytest.raises(ValueError):
+        stimulus.logic_line("gate", "gate_en", 0, [(1e-6, 1), (0.5e-6, 0)], 1.2)

@@ -58,7 +58,7 @@ def logic_line(name, node, start, changes, vdd, edge=100e-12):
         if new != level:
             points += [(when, 1 - level), (when + edge, 1 - new)]
             level = new
-    source = " ".join(f"{when:.6g} {vdd * value:.6g}" for when, value in points)
+    source = " ".join(f"{when:.9g} {vdd * value:.6g}" for when, value in points)
     return (f"V{name} {name}_src 0 pwl({source})\n"
             f"X{name}n {node} {name}_src 0 0 sg13_lv_nmos w=2u l=0.13u\n"
             f"X{name}p {node} {name}_src vbench vbench sg13_lv_pmos w=4u l=0.13u\n")
