@@ -564,6 +564,6 @@ Short pulses when a reset returns the band to 0
   then jumps to band 0 within one cycle (from 413 to 162 ps at fast), while the bias off-delay keeps
   it running and the gate passes its last one or two pulses. Those pulses read 40.2% (fast), 46.5%
   (typical) and 46.7% (slow) of the ring's period at the time, but only 17.5%, 24.3% and 31.6% of the
-  locked period (``gate`` bench, schematic, first runs at each corner). The gate itself closes
+  locked period (``gate`` bench by ``signoff sim`` at each corner, schematic). The gate itself closes
   0.37 to 0.72 ns after the reset. Not fixed: the band code must hold its value until the gate has
   closed, which is the logic's, and ``gate_reset_band`` in ``signoff/pending`` keeps it open.

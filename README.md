@@ -209,14 +209,14 @@ judged by any row.
 | Bias off-delay at the reset, to 90% of the outbuf's reference | 40.1 ns | 52.6 ns | 30.2 ns |
 | Last output edge / end of the ring's run after the reset | 0.40 / 75 ns | 0.72 / 94 ns | 0.37 / 60 ns |
 | Shortest pulse against its span's median period, `min_pulse_phase_pct` | 24.3% | 31.6% | 17.5% |
-| CPU time | 1848 s | 2196 s | 1771 s |
+| CPU time of the bench | 1722 s | 2051 s | 1627 s |
 
 The shortest pulses come at the reset. The logic clears `band` in the same event, so the ring jumps
 to band 0 within one cycle while the gate passes its last pulse or two. Against the ring's period at
 the time they meet the specification's 40%, but against the locked period they are 17.5 to 31.6%
 long, and the item stays open in `signoff/pending` (`gate_reset_band`) until the band code holds
 until the gate has closed. Away from the reset every pulse lies within 48.8 to 50.6% of its period.
-The run costs 30 to 37 CPU-minutes a corner, because a 7 ps maximum step (as in `ringstart`, whose
+The run costs 27 to 34 CPU-minutes a corner, because a 7 ps maximum step (as in `ringstart`, whose
 div4 runs by itself before the ring starts) spans two power-ups that wait for the ring's filters.
 
 The `biasoff` bench switches the bias alone, loaded by diodes, off and on again. Row
