@@ -8,11 +8,12 @@ from pllbench import cli, corner, gate, measure, ring, seed, spice, stimulus
 F_REF = 100e6
 STEP = 7e-12
 
-# The hold falls once the ring's filtered bias has settled, which the ringbias bench finds
-# 0.89, 1.23 and 0.64 us after the supplies at typical, slow and fast.  The logic waits the
-# whole 2 us of its RESET state; the bench waits the ringbias figure rounded up, so that the
-# run stays short.
-SETTLE = {"tt": 1.0e-6, "ss": 1.3e-6, "ff": 0.7e-6}
+# The hold falls about 200 ns after the ring has started, which this bench finds 480, 694 and
+# 288 ns after bias_en at typical, slow and fast.  The logic waits the whole 2 us of its RESET
+# state, by which time the ring's filtered bias has also settled; the bench opens the gate on a
+# ring that is still settling, which the pulse judgment against the ring's own period allows,
+# so that the run stays short.
+SETTLE = {"tt": 0.65e-6, "ss": 0.9e-6, "ff": 0.45e-6}
 
 # Each closed gate gets this long to stop the output after gate_en falls: three ring cycles
 # through the retiming flops and the gate latch
@@ -20,7 +21,7 @@ CLOSING = 2e-9
 
 ON = 20e-9
 GAP = 5e-9
-RESET = 300e-9
+RESET = 150e-9
 
 
 class Bands(dict):
@@ -60,7 +61,8 @@ def schedule(settle, first_band, second_band):
     """Return the control lines' changes, the phases and the time of the reset.
 
     The ratio change moves the ring from the first band to the second, and the reset
-    returns the band to 0 until the search would have kept the first band again.
+    moves the band to 15, the logic's reset code, until the search would have kept the first
+    band again.
     """
     lines = {name: [] for name in ("bias", "hold", "gate", "preset", "band")}
     phases = []
@@ -100,7 +102,7 @@ def schedule(settle, first_band, second_band):
 
     # Reset as the logic drives it: gate, hold and bias in one event
     reset = now
-    for name, level in (("gate", 0), ("hold", 1), ("bias", 0), ("preset", 1), ("band", 0)):
+    for name, level in (("gate", 0), ("hold", 1), ("bias", 0), ("preset", 1), ("band", 15)):
         at(name, level)
     phases.append(gate.Phase("ratio_open", opened, now + CLOSING, True))
     closed = now + CLOSING
