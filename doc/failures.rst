@@ -548,3 +548,26 @@ CI over 45 minutes
   at every point), and equal ngspice decks are run once within a signoff run and shared. The
   ``.ci/run`` of commit d663608 on a clean clone took 1888 s (spec 1662 s, faults 207 s), with every
   figure equal to that of 47c25da.
+
+Phase detector clip
+-------------------
+
+Clip through the flip-flop reset alone
+  A clip that only resets the flip-flops cannot end a lone pulse within 0.35 ns, because the kit
+  flip-flop takes 0.28 ns at typical and 0.39 ns at slow from reset to Q (a one-off deck of the
+  detector by ``signoff sim`` at typical, slow and fast). The clip now pulls the pump gate low at
+  the driver and resets the flip-flops behind it.
+
+Clip through and2_2 gate drivers
+  With and2_2 drivers whose second input blanks the gate, the lone pulse lasted 0.28 ns at typical
+  and 0.40 ns at slow, and still 0.27 to 0.29 ns at typical with stronger fire gates (one-off decks
+  of the detector beside the old one, by ``signoff sim``). The blanking edge passes both stages of
+  the and2_2 and takes 0.12 ns. A nor2b_2 blanks through one NMOS, and the lone pulse lasts 0.17 ns
+  at typical.
+
+Overlap 35 ps short with nor2b_2 drivers
+  The series PMOS of the nor2b_2 delays the rise of up and dn more than their fall, so the overlap
+  fell from 0.785 to 0.750 ns at typical, and upb rose 29 ps after up fell (one-off deck at
+  typical). The reset now leaves through two NOR stages, whose series PMOS delays it by about as
+  much, and or2_2 cells drive upb and dnb. The overlap reads 0.788, 1.102 and 0.577 ns at typical,
+  slow and fast (``pfd_window`` by ``signoff sim`` at commit d80ea6a).

@@ -11,8 +11,10 @@ starts. A CML divide-by-4 and a TSPC divide-by-6/7/8 close the
 loop, and a CML output buffer with a latch-retimed clock gate drives the fabric. The control logic in
 `rtl/` runs on the reference clock. It sequences start-up, searches the band, trims the pump current
 against the measured ring gain, detects lock and owns the registers. A reference-loss monitor on the
-falling edge of fb tristates both pumps when a reference edge is missing. `doc/logic.rst` describes
-the logic, its registers and the real-number models.
+falling edge of fb tristates both pumps when a reference edge is missing. A `clip` input of the phase
+detector, meant to be held high in lock, cuts every lone UP or DN pulse short, so that a runt on the
+reference costs the loop no more than a missing edge. `doc/logic.rst` describes the logic, its
+registers and the real-number models.
 
 ```
             +-----+ up/dn +---------+ vint  +----------+ vint,vprop +---------------------+
@@ -37,6 +39,9 @@ every failure on the open list, 45.4 minutes in all). The `.ci/run` of commit d6
 clone gave every one of these figures again, equal to the last digit, in 31.5 minutes. The corners are typical (tt, vdd 1.2 V, vcc
 1.5 V, 27 °C), slow (ss, 1.14 V, 1.425 V, 105 °C, wcs passives) and fast (ff, 1.26 V, 1.575 V,
 -40 °C, bcs passives). Rows from the model give the worst of N = 24, 28 and 32.
+The gate drivers and the reset stage of the phase detector changed when the clip was added (commit
+d80ea6a). Only `pfd_window` has been run on the new detector, so the `loop`, `model` and `noise` rows
+come from the detector before the clip.
 
 | Figure | Limit | Typical | Slow | Fast | Bench, source |
 |---|---|---|---|---|---|
@@ -60,8 +65,10 @@ clone gave every one of these figures again, equal to the last digit, in 31.5 mi
 | Ten cycles on transistors: loop gain fitted to the charge model | 0.65 to 1.5 | 0.907 | 0.867 | 0.963 | loop, ten-cycle run and null run |
 | Frequency left by vint after the ten cycles, over the ring's gain times vint's move | 0.5 to 1.5 | 0.994 | 1.001 | 0.791 | loop, ten-cycle run and hold against the null run |
 | CPU time of the loop bench, its own and its ngspice runs | | 2232 s | 2456 s | 2205 s | loop |
-| Window flag at 0 and ±50 ps / ±1 ns | low / high | low / high | low / high | low / high | pfd_window, schematic |
-| UP and DN overlap | | 0.785 ns | 1.101 ns | 0.571 ns | pfd_window, schematic |
+| Window flag at 0 and ±50 ps / ±1 ns | low / high | low / high | low / high | low / high | pfd_window, schematic; the same by `signoff sim` at commit d80ea6a |
+| UP and DN overlap | | 0.788 ns | 1.102 ns | 0.577 ns | pfd_window by `signoff sim` at commit d80ea6a, schematic |
+| Lone UP / DN pulse with clip high, worst of a runt and ±3 ns | ≤ 0.35 ns | 0.170 / 0.170 ns | 0.236 / 0.235 ns | 0.129 / 0.128 ns | pfd_window by `signoff sim` at commit d80ea6a, schematic |
+| Locked UP and DN widths at ±50 ps, clip high against low | ≤ 20 ps | 0 ps | 0 ps | 0 ps | pfd_window by `signoff sim` at commit d80ea6a, schematic |
 | div4 ratio at 3.2 GHz and 8.5 GHz | 3.99 to 4.01 | 4.000 / 3.999 | 3.999 / 3.998 | 4.000 / 4.000 | div4, schematic |
 | div678 ratio at ratio 0 / 1 / 2 | N/4 ± 0.01 | 6.001 / 7.001 / 7.998 | 6.001 / 7.004 / 7.999 | 6.002 / 7.001 / 7.999 | div4, schematic |
 | Bias settled after a supply ramp, worst of nine ramps | ≤ 2 µs | 0.36 µs | 0.46 µs | 0.31 µs | powerup, schematic |
@@ -230,7 +237,26 @@ sources through their own transfers to the output (N²|H|² for the detector's e
 model of `model/loopmodel.py` at the measured pump currents, filter and ring gains. Each run takes
 under 5 CPU-minutes, so that CI can run all nine.
 
-The `pfd_window` bench checks the window flag at zero phase error, at ±50 ps and at ±1 ns. The `div4`
+The phase detector is a pair of kit flip-flops reset through a delay, so that UP and DN overlap by
+about 0.8 ns at typical. A lone UP or DN that lasts longer than about 0.5 ns sets a sticky window flag
+(`win`), which `winclr` clears. While `clip` is high, a lone UP or DN that outlasts one or2 delay
+pulls its pump gate low through the gate driver and resets both flip-flops, and it sets the window
+flag too, so the logic reads a clipped pulse as a failed lock window. The flip-flops alone take
+0.28 ns (0.39 ns at slow) from reset to Q, which is why the clip acts at the drivers. The pulses of a
+locked loop, whose lone part lasts at most 50 ps, never reach the clip. With `clip` low the detector
+works as it did before the clip was added. The benches that pull in, settle or measure the loop hold
+`clip` low, and the logic does not drive it yet.
+
+The `pfd_window` bench checks the window flag at zero phase error, at ±50 ps and at ±1 ns with `clip`
+low. Five more detectors with `clip` high see a 1 ns reference runt 7 ns after each reference edge,
+fb 3 ns late, fb 3 ns early and the two 50 ps errors. It measures the lone part of each clipped UP
+and DN at the loaded pump gates, from its rise to its fall (`clip_up_ns`, `clip_dn_ns`), the change
+of the locked UP and DN widths when `clip` goes high (`clip_locked_shift_ps`), and the window flags.
+Project rows hold the lone part to 0.35 ns and the change to 20 ps at every corner. Worked by hand
+with the typical proportional pump and filter (96 µA, 3.6 pF, 2.7 kΩ) and a ring gain of 1.64 GHz/V,
+a lone UP pulse steps the output frequency by about 1.35% per ns of its width, so 0.35 ns keeps a
+runt within the 0.5% by which the specification lets the output exceed its locked frequency once a
+reference edge is missing. The `div4`
 bench drives div4 through a copy of a ring stage and its tap buffer at 3.2, 3.6 and 8.5 GHz, with the
 converter loaded by div678 at ratio 0, 1 and 2, and checks the check divider at the top. 8.5 GHz lies
 above the 7.84 GHz that the ring reaches at fast with band 0 and vint and vprop at their upper limits.
@@ -314,7 +340,7 @@ its top at 7 GHz instead of 8.5 GHz, because the ring's band 0 reaches only 3.97
 
 | Bench | Result at the crossings |
 |---|---|
-| `pfd_window` | every row met; UP and DN overlap 0.57 ns (ff, wcs passives) to 1.10 ns (ss, bcs passives) |
+| `pfd_window` | every row met, the clip rows included; UP and DN overlap 0.58 ns (ff, wcs passives) to 1.10 ns (ss, bcs passives); lone UP or DN with clip high 0.13 ns (ff, wcs passives) to 0.24 ns (slow-cold) |
 | `div4` | every row met, at 8.5 GHz and at 7 GHz at the ss crossings; div678 at the top reads 7.998 to 8.002 |
 | `ring` | met at five crossings (3.968 GHz at slow-cold, 4.839 GHz at ss with bcs passives, 2.092 GHz lowest at fast-hot); at ff with wcs passives band 0 at vint 0.25 V does not reach its operating point |
 | `powerup` | every ramp settles within 0.47 µs; vref 0.397 to 0.406 V |
