@@ -479,7 +479,9 @@ and each finding below changed what was built.
        2.2 ns runt at fast.
      - serious
      - No filter. While locked the phase detector ends a lone UP or DN pulse after its clip time and
-       sets the window flag (R24).
+       sets the window flag (R24). The lone part lasts 0.17 ns at typical and 0.129 to 0.240 ns over
+       the corners and crossings (``pfd_window`` by ``signoff sim``, schematic), and the locked
+       pulses at 50 ps of error are unchanged.
      - ``pfd_window`` clip rows at every corner and crossing; ``runt_rise`` from the model bench.
    * - R32
      - At one band code the ring spreads 1.74:1 over the corners, which leaves about 15% between a
