@@ -390,10 +390,12 @@ concern the logic and the output buffer under faults and are not built yet.
      - A reference runt is taken as an edge, and the proportional pump runs the output up to 3.6%
        fast with the gate open.
      - fabric fault (fast clock)
-     - Open. The phase detector has a ``clip`` input that ends a lone UP or DN pulse within 0.35 ns
-       (0.13 to 0.24 ns over the corners and crossings, ``pfd_window`` by ``signoff sim`` at commit
-       d80ea6a), and the logic does not drive it yet.
-     - Rows ``clip_lone_up`` and ``clip_lone_dn``; ``logic_faults`` in ``signoff/pending``.
+     - Open. The phase detector has a ``clip`` input that ends a long lone UP or DN pulse within
+       0.35 ns (0.13 to 0.24 ns over the corners and crossings, ``pfd_window`` by ``signoff sim`` at
+       commit d80ea6a). Shorter lone pulses up to the clip's onset still pass, up to 0.45 ns at slow
+       (``pfd_clip_onset``), and the logic does not drive ``clip`` yet.
+     - Rows ``clip_lone_up`` and ``clip_lone_dn``; ``pfd_clip_onset`` and ``logic_faults`` in
+       ``signoff/pending``.
    * - R25
      - With a 50 or 200 MHz reference the logic declares lock at N times that reference.
      - fabric fault (false lock)

@@ -571,3 +571,11 @@ Overlap 35 ps short with nor2b_2 drivers
   typical). The reset now leaves through two NOR stages, whose series PMOS delays it by about as
   much, and or2_2 cells drive upb and dnb. The overlap reads 0.788, 1.102 and 0.577 ns at typical,
   slow and fast (``pfd_window`` by ``signoff sim`` at commit d80ea6a).
+
+Clip onset above 0.35 ns at slow
+  The delayed copy that keeps the reset glitch and the locked lone part from firing also delays the
+  clip, so a lone pulse shorter than the onset reaches the pump whole. At slow the onset lies between
+  0.45 and 0.5 ns of phase error, and lone parts of up to 0.45 ns pass (one-off deck by ``signoff
+  sim`` on the detector of commit d80ea6a). Without the delayed copy the lone part at slow stayed at
+  or under 0.25 ns, but at fast the clipped UP never reached half the supply and ``pfd_window`` found
+  no edge to measure. The onset is open (``pfd_clip_onset`` in ``signoff/pending``).

@@ -12,8 +12,8 @@ loop, and a CML output buffer with a latch-retimed clock gate drives the fabric.
 `rtl/` runs on the reference clock. It sequences start-up, searches the band, trims the pump current
 against the measured ring gain, detects lock and owns the registers. A reference-loss monitor on the
 falling edge of fb tristates both pumps when a reference edge is missing. A `clip` input of the phase
-detector, meant to be held high in lock, cuts every lone UP or DN pulse short, so that a runt on the
-reference costs the loop no more than a missing edge. `doc/logic.rst` describes the logic, its
+detector, meant to be held high in lock, cuts long lone UP or DN pulses short, so that a runt on the
+reference cannot hold the proportional pump on until the next fb edge (design review R24). `doc/logic.rst` describes the logic, its
 registers and the real-number models.
 
 ```
@@ -243,7 +243,10 @@ about 0.8 ns at typical. A lone UP or DN that lasts longer than about 0.5 ns set
 pulls its pump gate low through the gate driver and resets both flip-flops, and it sets the window
 flag too, so the logic reads a clipped pulse as a failed lock window. The flip-flops alone take
 0.28 ns (0.39 ns at slow) from reset to Q, which is why the clip acts at the drivers. The pulses of a
-locked loop, whose lone part lasts at most 50 ps, never reach the clip. With `clip` low the detector
+locked loop, whose lone part lasts at most 50 ps, never reach the clip. A lone pulse shorter than the
+clip's onset reaches the pump whole, and at slow the onset lies between 0.45 and 0.5 ns of phase error,
+so lone parts of up to 0.45 ns still pass there (`pfd_clip_onset` in `signoff/pending`, from one-off
+decks with fb late by 0.06 to 0.5 ns). With `clip` low the detector
 works as it did before the clip was added. The benches that pull in, settle or measure the loop hold
 `clip` low, and the logic does not drive it yet.
 
