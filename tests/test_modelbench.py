@@ -366,3 +366,31 @@ def test_turn_off_time_refuses_a_current_that_stays_or_a_bad_run():
         modelbench.turn_off_time(time, np.full_like(time, 1e-4), 300e-9)
     with pytest.raises(measure.MeasurementError):
         modelbench.turn_off_time(time[::-1], np.full_like(time, 1e-4), 20e-9)
+
+
+# Longest lone pulse with clip high
+
+def gate_levels(time, spans):
+    return np.where(np.any([(time >= a) & (time < b) for a, b in spans], axis=0), 1.2, 0.0)
+
+
+def test_longest_lone_picks_the_widest_lone_part_in_either_order():
+    time = np.arange(0.0, 40e-9, 5e-12)
+    # UP alone 0.3 ns then both for 0.8 ns; then UP alone 0.45 ns; then a clipped 0.2 ns
+    up = gate_levels(time, [(1e-9, 2.1e-9), (10e-9, 11.25e-9), (20e-9, 20.2e-9)])
+    dn = gate_levels(time, [(1.3e-9, 2.1e-9), (10.45e-9, 11.25e-9)])
+    print("lone parts of 0.3, 0.45 and 0.2 ns")
+    assert modelbench.longest_lone(time, up, dn, 0.6) == pytest.approx(0.45e-9, abs=10e-12)
+    up_late = gate_levels(time, [(1e-9, 1.45e-9), (10e-9, 10.3e-9)])
+    assert modelbench.longest_lone(time, up_late, np.zeros_like(time), 0.6) == pytest.approx(0.45e-9, abs=10e-12)
+    # DN is never alone here, so its side has no lone pulse
+    with pytest.raises(measure.MeasurementError):
+        modelbench.longest_lone(time, dn, up, 0.6)
+
+
+def test_longest_lone_refuses_no_pulse_or_a_garbled_run():
+    time = np.arange(0.0, 10e-9, 5e-12)
+    with pytest.raises(measure.MeasurementError):
+        modelbench.longest_lone(time, np.zeros_like(time), np.zeros_like(time), 0.6)
+    with pytest.raises(measure.MeasurementError):
+        modelbench.longest_lone(time[::-1], gate_levels(time, [(1e-9, 2e-9)]), np.zeros_like(time), 0.6)

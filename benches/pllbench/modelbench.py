@@ -43,10 +43,6 @@ PFD_FIRST_EDGE = 2e-9
 PFD_READ = 2.3e-9
 PFD_CLEAR = 2.5e-9
 
-# Clipped lone pulses: the late input trails by this much
-CLIP_LEAD = 3e-9
-CLIP_STOP = 12e-9
-
 # Pump output range: sweep step, and the fraction of the current at vref that marks the edge
 RANGE_STEP = 0.01
 RANGE_FRACTION = 0.5
@@ -476,40 +472,67 @@ def measure_pfd(vdd):
 
 
 def clip_deck(vdd):
-    """Two PFDs with clip high, one seeing the reference 3 ns ahead of fb and one fb 3 ns ahead."""
+    """Two PFDs with clip high whose lone UP or lone DN widens by one step each cycle, as in pfd_deck.
+
+    A lone pulse shorter than the clip's onset passes whole and a longer one is cut, so the widest
+    lone part over the sweep is the longest that can reach the pumps.
+    """
+    stop = PFD_FIRST_EDGE + WINDOW_CYCLES * PFD_PERIOD
+    late = PFD_FIRST_EDGE + WINDOW_FIRST
     deck = spice.deck_head("PFD lone pulses with clip high")
-    deck += f"Vvdd vdd 0 {vdd}\nVvbench vbench 0 {vdd}\nVclip clip 0 {vdd}\nVclr winclr 0 0\n"
+    deck += f"Vvdd vdd 0 {vdd}\nVvbench vbench 0 {vdd}\nVclip clip 0 {vdd}\n"
+    deck += (f"Vclr winclr_src 0 pulse(0 {vdd} {PFD_FIRST_EDGE + PFD_CLEAR} 50p 50p 0.45n {PFD_PERIOD})\n"
+             "Rclr winclr_src winclr 1k\n")
     for side in ("up", "dn"):
-        ref_delay, fb_delay = (PFD_FIRST_EDGE, PFD_FIRST_EDGE + CLIP_LEAD) if side == "up" else \
-            (PFD_FIRST_EDGE + CLIP_LEAD, PFD_FIRST_EDGE)
-        deck += stimulus.clock_driver(f"r{side}", f"ref_{side}", vdd, ref_delay, 2 * CLIP_STOP)
-        deck += stimulus.clock_driver(f"f{side}", f"fb_{side}", vdd, fb_delay, 2 * CLIP_STOP)
+        ref_delay, fb_delay = (PFD_FIRST_EDGE, late) if side == "up" else (late, PFD_FIRST_EDGE)
+        ref_period = PFD_PERIOD + (WINDOW_STEP if side == "dn" else 0.0)
+        fb_period = PFD_PERIOD + (WINDOW_STEP if side == "up" else 0.0)
+        deck += stimulus.clock_driver(f"r{side}", f"ref_{side}", vdd, ref_delay, ref_period)
+        deck += stimulus.clock_driver(f"f{side}", f"fb_{side}", vdd, fb_delay, fb_period)
         deck += (f"Xpfd_{side} ref_{side} fb_{side} winclr clip up_{side} upb_{side} dn_{side} dnb_{side}"
                  f" win_{side} vdd 0 pfd\n")
         for pin in ("up", "upb", "dn", "dnb"):
             deck += f"C{pin}_{side} {pin}_{side} 0 20f\n"
         deck += f"Cwin_{side} win_{side} 0 5f\n"
-    deck += (".control\nset num_threads=1\noption method=trap\n"
-             f"tran 10p {CLIP_STOP} 0 10p\n")
-    names = ["clip_up", "clip_dn"]
-    deck += "".join(f"let {name} = -1\n" for name in names)
-    deck += (f"meas tran clip_up trig v(up_up) val={vdd / 2} rise=1 targ v(up_up) val={vdd / 2} fall=1\n"
-             f"meas tran clip_dn trig v(dn_dn) val={vdd / 2} rise=1 targ v(dn_dn) val={vdd / 2} fall=1\n")
-    deck += "".join(echo(name, name, "pfd_clip") for name in names)
-    deck += ".endc\n.end\n"
-    return deck, names
+    deck += (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption method=trap\n"
+             f"tran 5p {stop} 0 5p\n"
+             "wrdata pfd_clip.dat v(up_up) v(dn_up) v(up_dn) v(dn_dn)\n"
+             ".endc\n.end\n")
+    return deck
+
+
+def longest_lone(time, lone, other, level):
+    """Return the longest span in which lone is above level while other is below it."""
+    time = np.asarray(time, dtype=float)
+    inside = (np.asarray(lone) > level) & (np.asarray(other) < level)
+    if time.size < 3 or inside.shape != time.shape or np.any(np.diff(time) <= 0):
+        raise measure.MeasurementError("lone pulse needs rising times, one level of each gate each")
+    edges = np.diff(inside.astype(int))
+    starts = time[1:][edges == 1]
+    ends = time[1:][edges == -1]
+    if starts.size == 0 or ends.size == 0:
+        raise measure.MeasurementError("no lone pulse in the run")
+    widths = [ends[ends > start][0] - start for start in starts if np.any(ends > start)]
+    if not widths:
+        raise measure.MeasurementError("no lone pulse ends within the run")
+    return float(max(widths))
 
 
 def measure_clip(vdd):
-    """Return the longer of the clipped lone UP and DN pulses."""
-    log("PFD lone pulses with clip high")
-    deck, names = clip_deck(vdd)
-    values = run_values(deck, "pfd_clip", names)
-    for name in names:
-        if not 0 < values[name] < CLIP_LEAD:
-            raise measure.MeasurementError(f"{name} {values[name] * 1e9:.3f} ns: the lone pulse was not clipped")
-    log(f"  lone UP {values['clip_up'] * 1e9:.3f} ns, lone DN {values['clip_dn'] * 1e9:.3f} ns")
-    return max(values["clip_up"], values["clip_dn"])
+    """Return the longest lone UP or DN pulse at the pump gates with clip high."""
+    log("PFD lone pulses with clip high, lone width swept")
+    path = spice.work_dir() / "pfd_clip.dat"
+    path.unlink(missing_ok=True)
+    spice.run(clip_deck(vdd), "pfd_clip")
+    data = spice.read_wrdata(path, ["up_up", "dn_up", "up_dn", "dn_dn"])
+    widths = {"up": longest_lone(data["time"], data["up_up"], data["dn_up"], vdd / 2),
+              "dn": longest_lone(data["time"], data["dn_dn"], data["up_dn"], vdd / 2)}
+    widest = WINDOW_WIDTHS[-1]
+    for side, width in widths.items():
+        if width >= widest - WINDOW_STEP:
+            raise measure.MeasurementError(f"lone {side.upper()} of {width * 1e9:.3f} ns: the clip did not act")
+    log(f"  longest lone UP {widths['up'] * 1e9:.3f} ns, lone DN {widths['dn'] * 1e9:.3f} ns")
+    return max(widths.values())
 
 
 # Pump output range
