@@ -386,10 +386,11 @@ the open kit rows tried on the smallest decks that isolate them.
      - The bias holds its outputs on for 30 to 59 ns after ``en`` falls, so the gate closes on a
        running ring (within 0.72 ns), and the output buffer's ``hold``, raised in the same event,
        steers its flip-flops and gate latch closed while the tails are off, so the bias returns with
-       the gate closed. The band code, cleared in the same event, still shortens the last pulse to
-       17.5 to 31.6% of the locked period.
+       the gate closed. The band code resets to 15, the slowest, so the ring can only slow before
+       the gate closes. The shortest pulse reads 47.4%, 42.0% and 49.4% of the ring's period at
+       typical, slow and fast.
      - ``clock_gate`` and ``gate_closed`` (``gate`` bench) and ``bias_off_delay`` at every corner;
-       ``gate_reset_band`` in ``signoff/pending``.
+       logic cases ``reset_locked_24/28/32`` and ``reset_holdover``.
    * - R24
      - A reference runt is taken as an edge, and the proportional pump runs the output up to 3.6%
        fast with the gate open.

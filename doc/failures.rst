@@ -565,8 +565,10 @@ Short pulses when a reset returns the band to 0
   it running and the gate passes its last one or two pulses. Those pulses read 40.2% (fast), 46.5%
   (typical) and 46.7% (slow) of the ring's period at the time, but only 17.5%, 24.3% and 31.6% of the
   locked period (``gate`` bench by ``signoff sim`` at each corner, schematic). The gate itself closes
-  0.37 to 0.72 ns after the reset. Not fixed: the band code must hold its value until the gate has
-  closed, which is the logic's, and ``gate_reset_band`` in ``signoff/pending`` keeps it open.
+  0.37 to 0.72 ns after the reset. Fix: ``band`` resets to 15, the slowest code, so the ring can
+  only slow while the gate closes. The shortest pulse then reads 47.4%, 42.0% and 49.4% of the
+  ring's period at the time, and 48.9 to 49.4% of the locked period at worst (``gate`` bench by
+  ``signoff sim`` at each corner, schematic).
 Phase detector clip
 -------------------
 

@@ -188,14 +188,16 @@ the bands for N = 32 and N = 24 by the logic's binary search at vint = vref. The
 through these steps:
 
 1. Supplies on, the bias off, `gate_hold` high and `gate_en` low, then `bias_en` rises with the
-   preset lines bypassing the ring's filters. `gate_hold` falls after the ring's filtered bias has
-   settled (1.0, 1.3 and 0.7 µs at typical, slow and fast, the `ringbias` figure at the corner
-   rounded up, in place of the logic's 2 µs RESET state). The preset falls and `gate_en` rises.
+   preset lines bypassing the ring's filters. `gate_hold` falls about 200 ns after the ring has
+   started (0.65, 0.9 and 0.45 µs at typical, slow and fast, in place of the logic's 2 µs RESET
+   state, so that the gate opens on a ring that is still settling). The preset falls and `gate_en`
+   rises.
 2. 20 ns with the gate open, then `gate_en` falls.
 3. A ratio change with the gate closed: the preset bypasses the filters again and the band moves
    to that of N = 24, then the preset falls and the gate opens for 20 ns.
 4. A reset as the logic drives it: `gate_en` and `bias_en` fall and `gate_hold` and the preset rise
-   in the same event, and the band returns to 0. The bias stays off for 300 ns.
+   in the same event, and the band moves to 15, the logic's reset code. The bias stays off for
+   150 ns.
 5. A second power-up with `gate_hold` high, the band of N = 32 again, and a final 20 ns with the
    gate open.
 
@@ -211,22 +213,22 @@ judged by any row.
 | Figure (schematic, `gate` bench by `signoff sim`) | Typical | Slow | Fast |
 |---|---|---|---|
 | Bands for N = 32 and N = 24 | 4 and 9 | 1 and 5 | 9 and 15 |
-| Shortest pulse, `min_pulse_pct` (limit 40%) | 46.5% | 46.7% | 40.2% |
+| Shortest pulse, `min_pulse_pct` (limit 40%) | 47.4% | 42.0% | 49.4% |
 | Pulses while closed, `closed_pulses` | 0 | 0 | 0 |
-| Pulses passed with the gate open, first enable / ratio change / final | 131 / 95 / 128 | 129 / 95 / 127 | 127 / 95 / 124 |
+| Pulses passed with the gate open, first enable / ratio change / final | 115 / 85 / 126 | 115 / 83 / 126 | 113 / 89 / 123 |
 | Ring running after `bias_en` rises | 480 ns | 694 ns | 288 ns |
-| Bias off-delay at the reset, to 90% of the outbuf's reference | 40.1 ns | 52.6 ns | 30.2 ns |
-| Last output edge / end of the ring's run after the reset | 0.40 / 75 ns | 0.72 / 94 ns | 0.37 / 60 ns |
-| Shortest pulse against its span's median period, `min_pulse_phase_pct` | 24.3% | 31.6% | 17.5% |
-| CPU time of the bench | 1722 s | 2051 s | 1627 s |
+| Bias off-delay at the reset, to 90% of the outbuf's reference | 40.3 ns | 52.7 ns | 30.2 ns |
+| Last output edge / end of the ring's run after the reset | 0.68 / 76 ns | 0.99 / 94 ns | 0.58 / 61 ns |
+| Shortest pulse against its span's median period, `min_pulse_phase_pct` | 49.4% | 48.9% | 49.4% |
+| CPU time of the bench | 1163 s | 1398 s | 1106 s |
 
-The shortest pulses come at the reset. The logic clears `band` in the same event, so the ring jumps
-to band 0 within one cycle while the gate passes its last pulse or two. Against the ring's period at
-the time they meet the specification's 40%, but against the locked period they are 17.5 to 31.6%
-long, and the item stays open in `signoff/pending` (`gate_reset_band`) until the band code holds
-until the gate has closed. Away from the reset every pulse lies within 48.8 to 50.6% of its period.
-The run costs 27 to 34 CPU-minutes a corner, because a 7 ps maximum step (as in `ringstart`, whose
-div4 runs by itself before the ring starts) spans two power-ups that wait for the ring's filters.
+The shortest pulses come at the reset. The logic resets `band` to 15, the slowest code, in the same
+event, so the ring slows while the gate passes its last pulse or two. The last high pulse then spans
+the change, and against the slower period of band 15 it reads 42.0% at slow, while against the
+locked period every pulse lies within 48.9 to 50.6%. The run costs 18 to 23 CPU-minutes a corner,
+because a 7 ps maximum step (as in `ringstart`, whose div4 runs by itself before the ring starts)
+spans two power-ups. A first version that reset the band to 0 passed pulses of 17.5 to 31.6% of the
+locked period (`doc/failures.rst`).
 
 The `biasoff` bench switches the bias alone, loaded by diodes, off and on again. Row
 `bias_off_delay` needs at least 15 ns from `en` falling to the first output below 90% of its
