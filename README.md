@@ -225,7 +225,7 @@ judged by any row.
 The shortest pulses come at the reset. The logic resets `band` to 15, the slowest code, in the same
 event, so the ring slows while the gate passes its last pulse or two. The last high pulse then spans
 the change, and against the slower period of band 15 it reads 42.0% at slow, while against the
-locked period every pulse lies within 48.9 to 50.6%. The run costs 18 to 23 CPU-minutes a corner,
+locked period no pulse is shorter than 48.9%. The run costs 18 to 23 CPU-minutes a corner,
 because a 7 ps maximum step (as in `ringstart`, whose div4 runs by itself before the ring starts)
 spans two power-ups. A first version that reset the band to 0 passed pulses of 17.5 to 31.6% of the
 locked period (`doc/failures.rst`).
