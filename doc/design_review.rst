@@ -398,7 +398,8 @@ the open kit rows tried on the smallest decks that isolate them.
      - While locked the phase detector ends any lone UP or DN pulse after its clip time (R31). The
        runt then trips the monitor like a missing edge, and the loop relocks on the same band. In the
        model at the nominal parameters, 16 runts of 0.5 to 3 ns at five positions give a fastest
-       cycle of +0.24% at every ratio.
+       cycle of +0.42% at every ratio, with the clip time of 0.30 ns that the model bench finds at
+       typical (the longest lone pulse, since a shorter one passes whole below the clip's onset).
      - logic cases ``runt_24/28/32``; ``runt_rise`` from the model bench at every corner and ratio.
    * - R25
      - With a 50 or 200 MHz reference the logic declares lock at N times that reference.

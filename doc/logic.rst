@@ -105,8 +105,10 @@ the ring cannot be trusted:
   few cycles before the gate closes.
 
 While locked, ``clip`` is high and the phase detector ends a lone UP or DN pulse after its clip
-time (0.17 ns at typical) and sets the window flag. A runt on the reference then costs one short pump
-pulse and a trip of the monitor, like a missing edge.
+time and sets the window flag. A runt on the reference then costs one short pump pulse and a trip of
+the monitor, like a missing edge. The model takes as its clip time the longest lone pulse that
+reaches the pumps over a swept width (0.30 ns at typical and 0.415 ns at slow, N = 32), because a
+pulse shorter than the clip's onset passes whole.
 
 Relock
 ------
@@ -203,9 +205,9 @@ lock_time_us            23.515    23.515    23.515
 band                    10        7         4
 trim                    8         8         8
 gain_count              40        40        39
-runt_rise_pct           0.240     0.237     0.237
+runt_rise_pct           0.413     0.414     0.415
 holdover_rise_pct       0.00161   0.00192   0.00128
-holdover_dev_pct        0.736     0.724     0.728
+holdover_dev_pct        0.738     0.727     0.731
 ======================= ========= ========= =========
 
 After lock, the testbench lays two runts on the reference (1 ns wide 7 ns after a rising edge, then
@@ -248,7 +250,7 @@ reset_locked_24/28/32 100 ns reset while locked: gate closed at the output befor
                       bias goes, stays closed, relock after the enable is written again
 reset_holdover        the same reset in holdover, with no reference running               pass
 runt_24/28/32         16 runts, 0.5 to 3 ns wide at 1, 2, 5.5, 7 and 8.5 ns after an      pass
-                      edge: relock on the same band each time, fastest cycle +0.24%
+                      edge: relock on the same band each time, fastest cycle +0.42%
 ref_50_24/28/32,      50 MHz or 200 MHz reference from the start: no lock, gate closed,   pass
 ref_200_24/28/32      ``ref_fault`` set (counts 624 and 156); lock once it is mended
 ratio_3_over_2        write 3 over 2 and back at N = 32: gate stays open, no search       pass
