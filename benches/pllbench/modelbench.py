@@ -388,20 +388,14 @@ def measure_hold(vdd, vcc, band):
 
 # PFD overlap and window threshold
 
-def pfd_deck(vdd):
-    """Two PFDs whose lone UP or lone DN pulse widens by one step each cycle.
-
-    The sticky flag is cleared in the middle of every cycle and read just before,
-    so each cycle judges one width.  The first cycle of the UP case gives the
-    overlap, which the later edge's reset sets at any phase error.
-    """
-    stop = PFD_FIRST_EDGE + WINDOW_CYCLES * PFD_PERIOD
+def sweep_circuit(title, vdd, clip_level):
+    """Return two PFDs, clip at clip_level, whose lone UP or lone DN pulse widens by one step each cycle."""
     late = PFD_FIRST_EDGE + WINDOW_FIRST
-    deck = spice.deck_head("PFD overlap and window threshold")
+    deck = spice.deck_head(title)
     deck += f"Vvdd vdd 0 {vdd}\nVvbench vbench 0 {vdd}\n"
     deck += (f"Vclr winclr_src 0 pulse(0 {vdd} {PFD_FIRST_EDGE + PFD_CLEAR} 50p 50p 0.45n {PFD_PERIOD})\n"
              "Rclr winclr_src winclr 1k\n"
-             "Vclip clip 0 0\n")
+             f"Vclip clip 0 {clip_level}\n")
     for side in ("up", "dn"):
         ref_delay, fb_delay = (PFD_FIRST_EDGE, late) if side == "up" else (late, PFD_FIRST_EDGE)
         ref_period = PFD_PERIOD + (WINDOW_STEP if side == "dn" else 0.0)
@@ -415,6 +409,18 @@ def pfd_deck(vdd):
         for pin in ("up", "upb", "dn", "dnb"):
             deck += f"C{pin}_{side} {pin}_{side} 0 20f\n"
         deck += f"Cwin_{side} win_{side} 0 5f\n"
+    return deck
+
+
+def pfd_deck(vdd):
+    """Two PFDs whose lone UP or lone DN pulse widens by one step each cycle.
+
+    The sticky flag is cleared in the middle of every cycle and read just before,
+    so each cycle judges one width.  The first cycle of the UP case gives the
+    overlap, which the later edge's reset sets at any phase error.
+    """
+    stop = PFD_FIRST_EDGE + WINDOW_CYCLES * PFD_PERIOD
+    deck = sweep_circuit("PFD overlap and window threshold", vdd, 0)
     deck += (".control\nset num_threads=1\noption method=trap\n"
              f"tran 10p {stop} 0 40p\n")
 
@@ -478,22 +484,7 @@ def clip_deck(vdd):
     lone part over the sweep is the longest that can reach the pumps.
     """
     stop = PFD_FIRST_EDGE + WINDOW_CYCLES * PFD_PERIOD
-    late = PFD_FIRST_EDGE + WINDOW_FIRST
-    deck = spice.deck_head("PFD lone pulses with clip high")
-    deck += f"Vvdd vdd 0 {vdd}\nVvbench vbench 0 {vdd}\nVclip clip 0 {vdd}\n"
-    deck += (f"Vclr winclr_src 0 pulse(0 {vdd} {PFD_FIRST_EDGE + PFD_CLEAR} 50p 50p 0.45n {PFD_PERIOD})\n"
-             "Rclr winclr_src winclr 1k\n")
-    for side in ("up", "dn"):
-        ref_delay, fb_delay = (PFD_FIRST_EDGE, late) if side == "up" else (late, PFD_FIRST_EDGE)
-        ref_period = PFD_PERIOD + (WINDOW_STEP if side == "dn" else 0.0)
-        fb_period = PFD_PERIOD + (WINDOW_STEP if side == "up" else 0.0)
-        deck += stimulus.clock_driver(f"r{side}", f"ref_{side}", vdd, ref_delay, ref_period)
-        deck += stimulus.clock_driver(f"f{side}", f"fb_{side}", vdd, fb_delay, fb_period)
-        deck += (f"Xpfd_{side} ref_{side} fb_{side} winclr clip up_{side} upb_{side} dn_{side} dnb_{side}"
-                 f" win_{side} vdd 0 pfd\n")
-        for pin in ("up", "upb", "dn", "dnb"):
-            deck += f"C{pin}_{side} {pin}_{side} 0 20f\n"
-        deck += f"Cwin_{side} win_{side} 0 5f\n"
+    deck = sweep_circuit("PFD lone pulses with clip high", vdd, vdd)
     deck += (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption method=trap\n"
              f"tran 5p {stop} 0 5p\n"
              "wrdata pfd_clip.dat v(up_up) v(dn_up) v(up_dn) v(dn_dn)\n"
