@@ -71,15 +71,22 @@ def schedule(settle, first_band, second_band):
     def at(name, level):
         lines[name].append((now, level))
 
+    # Bias on with the gate held, then release the hold and the preset and open the gate
+    def power_up(name, started, band=None):
+        nonlocal now
+        at("bias", 1)
+        now += settle
+        if band is not None:
+            at("band", band)
+        at("hold", 0)
+        now += GAP
+        at("preset", 0)
+        now += GAP
+        at("gate", 1)
+        phases.append(gate.Phase(name, started, now, False))
+
     # Power-up with the gate held, then enable and disable
-    at("bias", 1)
-    now += settle
-    at("hold", 0)
-    now += GAP
-    at("preset", 0)
-    now += GAP
-    at("gate", 1)
-    phases.append(gate.Phase("powerup", 0.0, now, False))
+    power_up("powerup", 0.0)
     opened = now
     now += ON
     at("gate", 0)
@@ -110,16 +117,7 @@ def schedule(settle, first_band, second_band):
     # Second power-up and a final enable
     now += RESET
     phases.append(gate.Phase("reset", closed, now, False))
-    started = now
-    at("bias", 1)
-    now += settle
-    at("band", first_band)
-    at("hold", 0)
-    now += GAP
-    at("preset", 0)
-    now += GAP
-    at("gate", 1)
-    phases.append(gate.Phase("powerup2", started, now, False))
+    power_up("powerup2", now, first_band)
     opened = now
     now += ON
     phases.append(gate.Phase("final", opened, now, True))
