@@ -140,6 +140,10 @@ FALLBACK = "Transient op started"
 # than the gmin stepping that follows
 NO_NEWTON = ".options noopiter\n"
 
+# The operating point's last resort, a transient, in steps of 10 ns for 10 us; the leading
+# 0 1 1 skip the plain Newton start, as NO_NEWTON does, and keep gmin and source stepping
+TRANSIENT_FALLBACK = "optran 0 1 1 10n 10u 0\n"
+
 
 def echo(name, expression, deck_name):
     """Return a control line that appends 'name = value' to the deck's own values file.
@@ -178,7 +182,11 @@ def pump_trim_deck(vdd, vcc, vint):
 
     Every solve skips the plain Newton start, which fails from scratch.  The deck took 22 s
     at slow and 46 s at fast that way against 43 s and 70 s, with the same currents at slow
-    and typ and within 0.1% at fast, where other solves end in the fallback.
+    and typ and within 0.1% at fast, where other solves end in the fallback.  The transient
+    fallback steps 10 ns for 10 us: with ngspice's 100 ns step one solve at fast, N = 28,
+    stopped with 'timestep too small'.  With 10 ns it ended with one fallback, and every
+    current the failed run had written came out equal; at fast, N = 24 and 32, four solves
+    fell back with either step and the currents differ by at most 0.5% between the two.
     """
     deck = spice.deck_head("Pump currents at every trim code")
     deck += stimulus.supplies(vdd, vcc)
@@ -191,7 +199,7 @@ def pump_trim_deck(vdd, vcc, vint):
     deck += (f"Vvint vint 0 {vint}\n"
              "Vvprop vprop vref 0\n"
              "Xpump up upb dn dnb pen trim0 trim1 trim2 trim3 trim4 vint vprop vref iref_pump vdd 0 pump\n"
-             + OP_OPTIONS + NO_NEWTON + ".control\nset num_threads=1\n" + FIRST_OP)
+             + OP_OPTIONS + NO_NEWTON + ".control\nset num_threads=1\n" + TRANSIENT_FALLBACK + FIRST_OP)
     # Step the codes with DN on, then with UP on, so that each solve starts from a nearby point
     for kind, levels in (("dn", (0, vdd, vdd, 0)), ("up", (vdd, 0, 0, vdd))):
         deck += "".join(f"alter v{pin} dc = {level}\n" for pin, level in zip(("up", "upb", "dn", "dnb"), levels))
