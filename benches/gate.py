@@ -6,7 +6,13 @@ import resource
 from pllbench import cli, corner, gate, measure, ring, seed, spice, stimulus
 
 F_REF = 100e6
-STEP = 7e-12
+
+# Maximum step by process.  10 ps, as the loop bench's, at typical and slow: against 7 ps the
+# first 0.75 us at typical took 28% less CPU and gave the same pulse counts, with the shortest
+# pulse 0.3 points longer.  At fast a 10 ps step stopped at 126 ns with 'timestep too small' at
+# xbias.xq1, before the ring had started, while the div4 ran free; fast keeps the 7 ps of the
+# ringstart bench, which runs that combined deck at every corner and crossing.
+STEP = {"tt": 10e-12, "ss": 10e-12, "ff": 7e-12}
 
 # The hold falls about 200 ns after the ring has started, which this bench finds 480, 694 and
 # 288 ns after bias_en at typical, slow and fast.  The logic waits the whole 2 us of its RESET
@@ -14,6 +20,14 @@ STEP = 7e-12
 # ring that is still settling, which the pulse judgment against the ring's own period allows,
 # so that the run stays short.
 SETTLE = {"tt": 0.65e-6, "ss": 0.9e-6, "ff": 0.45e-6}
+
+# After the reset's 150 ns without bias the ring restarted 168, 257 and 119 ns after bias_en
+# (typical, slow, fast), because its filtered bias had not run down, so the second power-up
+# releases the hold after a shorter wait with about the same margin
+RESTART = {"tt": 0.35e-6, "ss": 0.47e-6, "ff": 0.28e-6}
+
+# The ring must have run at least this long when the hold falls
+RING_RUN_MIN = 50e-9
 
 # Each closed gate gets this long to stop the output after gate_en falls: three ring cycles
 # through the retiming flops and the gate latch
@@ -57,8 +71,11 @@ def pick_bands(vdd, vcc):
     return picked
 
 
-def schedule(settle, first_band, second_band):
+def schedule(settle, restart, first_band, second_band):
     """Return the control lines' changes, the phases and the time of the reset.
+
+    The hold falls settle after bias_en rises at power-up, and restart after it rises again
+    at the end of the reset.
 
     The ratio change moves the ring from the first band to the second, and the reset
     moves the band to 15, the logic's reset code, until the search would have kept the first
@@ -72,10 +89,10 @@ def schedule(settle, first_band, second_band):
         lines[name].append((now, level))
 
     # Bias on with the gate held, then release the hold and the preset and open the gate
-    def power_up(name, started, band=None):
+    def power_up(name, started, wait, band=None):
         nonlocal now
         at("bias", 1)
-        now += settle
+        now += wait
         if band is not None:
             at("band", band)
         at("hold", 0)
@@ -86,7 +103,7 @@ def schedule(settle, first_band, second_band):
         phases.append(gate.Phase(name, started, now, False))
 
     # Power-up with the gate held, then enable and disable
-    power_up("powerup", 0.0)
+    power_up("powerup", 0.0, settle)
     opened = now
     now += ON
     at("gate", 0)
@@ -117,7 +134,7 @@ def schedule(settle, first_band, second_band):
     # Second power-up and a final enable
     now += RESET
     phases.append(gate.Phase("reset", closed, now, False))
-    power_up("powerup2", now, first_band)
+    power_up("powerup2", now, restart, first_band)
     opened = now
     now += ON
     phases.append(gate.Phase("final", opened, now, True))
@@ -134,7 +151,7 @@ def band_lines(changes, start, vdd):
     return text
 
 
-def deck(vdd, vcc, lines, first_band, stop):
+def deck(vdd, vcc, lines, first_band, stop, step):
     """Bias, ring, div4 and outbuf with the fabric load, every control line from a logic driver."""
     text = spice.deck_head("Clock gate sequence")
     text += stimulus.supplies(vdd, vcc)
@@ -158,7 +175,7 @@ def deck(vdd, vcc, lines, first_band, stop):
              "Cfabp outp 0 100f\nCfabn outn 0 100f\n")
     text += (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
              "save v(outp) v(outn) v(tap_outp) v(tap_outn) i(vmeter_out) v(bias_en)\n"
-             f"tran {STEP} {stop} 0 {STEP}\n"
+             f"tran {step} {stop} 0 {step}\n"
              "let output = v(outp) - v(outn)\n"
              "let tap = v(tap_outp) - v(tap_outn)\n"
              "let iout = i(vmeter_out)\n"
@@ -187,19 +204,20 @@ def main():
     process = os.environ.get("SIGNOFF_PROCESS", "")
     if process not in SETTLE:
         raise RuntimeError(f"no settle time for process {process!r}")
-    settle = SETTLE[process]
-    log(f"corner {corner.name()}, hold released {settle * 1e6:.1f} us after bias_en")
+    settle, restart, step = SETTLE[process], RESTART[process], STEP[process]
+    log(f"corner {corner.name()}, hold released {settle * 1e6:.2f} us after bias_en at power-up and "
+        f"{restart * 1e6:.2f} us after the reset, {step * 1e12:.0f} ps step")
 
     # Bands for the two ratios, as the search would keep them
     (first_band, _), (second_band, _) = pick_bands(vdd, vcc)
 
     # One run through the whole sequence
-    lines, phases, reset = schedule(settle, first_band, second_band)
+    lines, phases, reset = schedule(settle, restart, first_band, second_band)
     stop = phases[-1].stop
     log(f"sequence of {stop * 1e6:.3f} us, reset at {reset * 1e6:.4f} us")
     folder = spice.work_dir()
     (folder / "gate.dat").unlink(missing_ok=True)
-    spice.run(deck(vdd, vcc, lines, first_band, stop), "gate")
+    spice.run(deck(vdd, vcc, lines, first_band, stop, step), "gate")
     data = spice.read_wrdata(folder / "gate.dat", ["output", "tap", "iout", "bias"])
 
     # Judge every pulse, and the bias off-delay at the reset
@@ -209,14 +227,21 @@ def main():
     delay, on = off_delay(data, reset, vdd)
     log(f"outbuf reference {on * 1e6:.2f} uA before the reset")
     output_end, ring_end = gate.closing(data["time"], data["output"], data["tap"], reset)
-    starts, _ = gate.ring_periods(data["time"], data["tap"])
+    rises = [when for when, level in lines["bias"] if level]
+    releases = [when for when, level in lines["hold"] if not level]
+    runs = gate.ring_runs(data["time"], data["tap"], rises, releases)
+    for run in runs:
+        if run < RING_RUN_MIN:
+            result.problems.append(f"the ring had run {run * 1e9:.1f} ns when the hold fell, "
+                                   f"less than {RING_RUN_MIN * 1e9:.0f} ns")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"first_band = {first_band}")
     print(f"second_band = {second_band}")
     print(f"closed_pulses = {result.closed_pulses}")
     print(f"bias_off_delay_ns = {delay * 1e9:.3f}")
-    print(f"ring_start_ns = {(starts[0] - lines['bias'][0][0]) * 1e9:.1f}")
+    print(f"ring_run_at_hold_ns = {runs[0] * 1e9:.1f}")
+    print(f"ring_run_at_second_hold_ns = {runs[1] * 1e9:.1f}")
     print(f"reset_last_edge_ns = {output_end * 1e9:.3f}")
     print(f"reset_ring_stop_ns = {ring_end * 1e9:.1f}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")

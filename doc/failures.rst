@@ -534,6 +534,16 @@ Hold solve in the fallback at fast
   at commit 8cfb29e). A solve that falls back is now repeated with Newton from the seed, and at fast
   every model row is met at N = 24, 28 and 32 (``model`` bench, schematic).
 
+Pump trim solve stopped at fast, N = 28
+  Once the bias cell had its off-delay, one of the 65 solves of the model bench's pump trim deck at
+  fast, N = 28 (UP on, code 22) failed gmin and source stepping from scratch and then ngspice's
+  transient fallback with 'timestep too small' at ``xbias.xq1`` (the ``.ci/run`` of commit 9650f24 on
+  a clean clone), and every model row at that point had no value. Node sets from the bias cell solved
+  alone did not help: five solves fell back. With the fallback's transient in 10 ns steps for 10 µs,
+  against ngspice's 100 ns, the deck ends with one solve in the fallback, and every current that the
+  failed run had written came out equal (hand runs of the deck). The model bench at fast, N = 28 then
+  met all eight of its rows (``signoff sim``, schematic).
+
 Continuous integration
 ----------------------
 

@@ -219,3 +219,39 @@ def test_logic_line_drives_an_inverter_from_the_inverted_steps():
         stimulus.logic_line("gate", "gate_en", 0, [(1e-6, 2)], 1.2)
     with pytest.raises(ValueError):
         stimulus.logic_line("gate", "gate_en", 0, [(1e-6, 1), (0.5e-6, 0)], 1.2)
+
+
+def started_ring(start):
+    # The ring tap at rest until start, then running
+    time, tap = ring_tap()
+    return time, np.where(time >= start, tap, 0.0)
+
+
+def test_ring_run_before_each_hold_release():
+    # Bias rises at 1 and 12 ns, the ring starts at 5 ns and runs on; holds fall at 9 and 20 ns
+    time, tap = started_ring(5e-9)
+    runs = gate.ring_runs(time, tap, [1e-9, 12e-9], [9e-9, 20e-9])
+    print(f"ring runs: {[run * 1e9 for run in runs]} ns")
+    # The first crossing after 5 ns is at 5.5 ns, and after 12 ns at 12.5 ns
+    assert runs[0] == pytest.approx(3.5e-9, abs=5e-12)
+    assert runs[1] == pytest.approx(7.5e-9, abs=5e-12)
+
+
+def test_ring_started_after_the_release_reads_negative():
+    time, tap = started_ring(15e-9)
+    runs = gate.ring_runs(time, tap, [1e-9], [9e-9])
+    assert runs[0] == pytest.approx(-6.5e-9, abs=5e-12)
+
+
+def test_ring_that_never_starts_or_mismatched_lists_fail():
+    time, tap = ring_tap()
+    with pytest.raises(MeasurementError):
+        gate.ring_runs(time, np.zeros(time.size), [1e-9], [9e-9])
+    with pytest.raises(MeasurementError):
+        gate.ring_runs(time, tap, [1e-9, 12e-9], [9e-9])
+    with pytest.raises(MeasurementError):
+        gate.ring_runs(time, tap, [], [])
+    with pytest.raises(MeasurementError):
+        gate.ring_runs(time, tap, [9e-9], [1e-9])
+    with pytest.raises(MeasurementError):
+        gate.ring_runs(time[:-1], tap, [1e-9], [9e-9])

@@ -173,3 +173,25 @@ def closing(time, output, tap, reset, gap=5e-9):
     last = edges[(edges > reset) & (edges < ring_end)]
     output_end = last[-1] if last.size else reset
     return float(output_end - reset), float(ring_end - reset)
+
+
+def ring_runs(time, tap, starts, releases):
+    """Return, for each power-up, how long the ring had run when the hold fell.
+
+    starts holds the times bias_en rose and releases the times the hold fell after them,
+    one each.  The ring starts at its first tap crossing after bias_en rises; a ring that
+    started only after the hold fell reads negative, and one that never started fails.
+    """
+    time, tap = _checked(time, tap)
+    if len(starts) != len(releases) or not len(starts):
+        raise MeasurementError(f"{len(starts)} power-ups against {len(releases)} hold releases")
+    crossings, _ = zero_crossings(time, tap)
+    runs = []
+    for start, release in zip(starts, releases):
+        if release <= start:
+            raise MeasurementError(f"hold released at {release * 1e9:.3f} ns, before bias_en rose")
+        after = crossings[crossings > start]
+        if after.size == 0:
+            raise MeasurementError(f"the ring never started after bias_en rose at {start * 1e9:.3f} ns")
+        runs.append(float(release - after[0]))
+    return runs
