@@ -559,6 +559,18 @@ CI over 45 minutes
   ``.ci/run`` of commit d663608 on a clean clone took 1888 s (spec 1662 s, faults 207 s), with every
   figure equal to that of 47c25da.
 
+CI over 45 minutes with the gate bench
+  The ``.ci/run`` of commit 9650f24 on a clean clone took 3026 s (spec 2740 s, faults 272 s). The
+  gate bench added about 3900 CPU-s at three corners, stepping 7 ps through two power-ups, and its
+  slow run, started after the model and noise runs, ended last. Fixes: the second power-up releases
+  the hold after the ring's shorter restart (0.35, 0.47 and 0.28 µs in place of 0.65, 0.9 and
+  0.45 µs), the bench checks that the ring has run 50 ns at each release, and it steps 10 ps at
+  typical and slow (fast stopped at 10 ps and keeps 7 ps); its CPU time fell from 1163, 1398 and
+  1106 s to 945, 1013 and 1119 s (``signoff sim``). The ``.ci/run`` of commit 50900f7 on a clean
+  clone then took 2743 s (spec 2391 s, faults 337 s), still over. The model bench now runs its
+  independent block measurements in three threads beside the ring and the pumps; at typical, N = 32
+  it printed the same figures as in that CI run, in 211 s of wall time (``signoff sim``).
+
 Clock gate and bias off-delay
 -----------------------------
 

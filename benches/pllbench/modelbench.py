@@ -20,6 +20,9 @@ TRIM_CODES = 32
 TRIM_RESET = 8
 HOT = 105.0
 
+# Threads that run the independent block measurements beside the ring and the pumps
+MEASURE_THREADS = 3
+
 # Spread allowed in the integral pump's code steps
 PUMP_STEP_SPREAD = 0.25
 
@@ -898,10 +901,11 @@ def main():
     vdd, vcc = corner.supplies()
     log(f"corner {corner.name()}, vdd {vdd} V, vcc {vcc} V, N = {ratio_value}")
 
-    # Measure the blocks at this corner.  The phase detector and the fb delay depend on no other
-    # block, and the hold current only on the band, so they run in a second thread beside the
-    # ring and the pumps; each run solves its own deck, so the figures do not change.
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+    # Measure the blocks at this corner.  The phase detector, the fb delay, the clip, the pump
+    # range and the bias off-delay depend on no other block, and the hold current only on the
+    # band, so they run in three more threads beside the ring and the pumps, one ngspice run a
+    # thread; each run solves its own deck, so the figures do not change.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=MEASURE_THREADS) as pool:
         pfd_timing = pool.submit(measure_pfd, vdd)
         fb_delay = pool.submit(measure_delay, vdd, vcc, ratio_value)
         clip = pool.submit(measure_clip, vdd)

@@ -188,8 +188,8 @@ the bands for N = 32 and N = 24 by the logic's binary search at vint = vref. The
 through these steps:
 
 1. Supplies on, the bias off, `gate_hold` high and `gate_en` low, then `bias_en` rises with the
-   preset lines bypassing the ring's filters. `gate_hold` falls about 200 ns after the ring has
-   started (0.65, 0.9 and 0.45 µs at typical, slow and fast, in place of the logic's 2 µs RESET
+   preset lines bypassing the ring's filters. `gate_hold` falls about 170 to 210 ns after the ring
+   has started (0.65, 0.9 and 0.45 µs at typical, slow and fast, in place of the logic's 2 µs RESET
    state, so that the gate opens on a ring that is still settling). The preset falls and `gate_en`
    rises.
 2. 20 ns with the gate open, then `gate_en` falls.
@@ -198,8 +198,14 @@ through these steps:
 4. A reset as the logic drives it: `gate_en` and `bias_en` fall and `gate_hold` and the preset rise
    in the same event, and the band moves to 15, the logic's reset code. The bias stays off for
    150 ns.
-5. A second power-up with `gate_hold` high, the band of N = 32 again, and a final 20 ns with the
-   gate open.
+5. A second power-up with `gate_hold` high and the band of N = 32 again. The ring restarts sooner
+   than at the first power-up (168, 257 and 119 ns after `bias_en` at typical, slow and fast),
+   because its filtered bias has not run down in 150 ns, so `gate_hold` falls 0.35, 0.47 and
+   0.28 µs after `bias_en`. A final 20 ns with the gate open.
+
+The bench fails when the ring has run less than 50 ns when `gate_hold` falls, at either power-up.
+It steps at most 10 ps at typical and slow and 7 ps at fast, where a 10 ps step stopped with
+'timestep too small' at 126 ns, while the div4 ran free before the ring had started.
 
 Every output pulse between two zero crossings of `outp - outn` (each crossing with 20 mV of
 hysteresis, so that an output without bias gives none) that lies in an open span, from `gate_en`
@@ -210,24 +216,26 @@ when the output never toggles, an open span passes no pulse or a closed one pass
 `min_pulse_phase_pct` also gives each pulse against the median ring period of its span, and is not
 judged by any row.
 
-| Figure (schematic, `gate` bench by `signoff sim`) | Typical | Slow | Fast |
+| Figure (schematic, `gate` bench by `signoff sim` at commit 50900f7) | Typical | Slow | Fast |
 |---|---|---|---|
 | Bands for N = 32 and N = 24 | 4 and 9 | 1 and 5 | 9 and 15 |
-| Shortest pulse, `min_pulse_pct` (limit 40%) | 47.4% | 42.0% | 49.4% |
+| Shortest pulse, `min_pulse_pct` (limit 40%) | 47.6% | 46.7% | 49.4% |
 | Pulses while closed, `closed_pulses` | 0 | 0 | 0 |
-| Pulses passed with the gate open, first enable / ratio change / final | 115 / 85 / 126 | 115 / 83 / 126 | 113 / 89 / 123 |
-| Ring running after `bias_en` rises | 480 ns | 694 ns | 288 ns |
-| Bias off-delay at the reset, to 90% of the outbuf's reference | 40.3 ns | 52.7 ns | 30.2 ns |
-| Last output edge / end of the ring's run after the reset | 0.68 / 76 ns | 0.99 / 94 ns | 0.58 / 61 ns |
-| Shortest pulse against its span's median period, `min_pulse_phase_pct` | 49.4% | 48.9% | 49.4% |
-| CPU time of the bench | 1163 s | 1398 s | 1106 s |
+| Ring's run when `gate_hold` falls, first / second power-up | 173 / 182 ns | 208 / 216 ns | 162 / 161 ns |
+| Bias off-delay at the reset, to 90% of the outbuf's reference | 40.1 ns | 52.3 ns | 30.2 ns |
+| Last output edge / end of the ring's run after the reset | 0.66 / 75 ns | 1.37 / 94 ns | 0.58 / 61 ns |
+| Shortest pulse against its span's median period, `min_pulse_phase_pct` | 49.5% | 49.3% | 49.4% |
+| CPU time of the bench | 945 s | 1013 s | 1119 s |
 
 The shortest pulses come at the reset. The logic resets `band` to 15, the slowest code, in the same
 event, so the ring slows while the gate passes its last pulse or two. The last high pulse then spans
-the change, and against the slower period of band 15 it reads 42.0% at slow, while against the
-locked period no pulse is shorter than 48.9%. The run costs 18 to 23 CPU-minutes a corner,
-because a 7 ps maximum step (as in `ringstart`, whose div4 runs by itself before the ring starts)
-spans two power-ups. A first version that reset the band to 0 passed pulses of 17.5 to 31.6% of the
+the change and reads short against the slower period of band 15, while against the median period
+of its span no pulse is shorter than 49.3%. At slow the sequence up to the reset read 42.0% with a
+7 ps step and 46.7% with 10 ps; the step moves the ring's phase at the reset, which most likely
+decides how much of the last pulse falls after the band change. 42.0% is the lowest figure this
+bench has shown, and no sweep of the reset's phase has been run. The run costs 16 to 19 CPU-minutes
+a corner.
+A first version that reset the band to 0 passed pulses of 17.5 to 31.6% of the
 locked period (`doc/failures.rst`).
 
 The `biasoff` bench switches the bias alone, loaded by diodes, off and on again. Row
