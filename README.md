@@ -36,37 +36,36 @@ running ring. `doc/logic.rst` describes the logic, its registers and the real-nu
 
 Every figure below comes from the schematic (no layout is drawn yet). Unless its last column names
 another run, each comes from one run of `signoff run signoff/pll.toml` as `make test` and CI run it:
-the `.ci/run` of commit 47c25da on a clean clone (2026-12-23), on the redesigned ring (SIGNOFF OPEN,
-every failure on the open list, 45.4 minutes in all). The `.ci/run` of commit d663608 on a clean
-clone gave every one of these figures again, equal to the last digit, in 31.5 minutes. The corners are typical (tt, vdd 1.2 V, vcc
+the `.ci/run` of commit 50900f7 on a clean clone (2026-12-23, SIGNOFF OPEN, every failure on the
+open list, 2743 s in all). The corners are typical (tt, vdd 1.2 V, vcc
 1.5 V, 27 °C), slow (ss, 1.14 V, 1.425 V, 105 °C, wcs passives) and fast (ff, 1.26 V, 1.575 V,
 -40 °C, bcs passives). Rows from the model give the worst of N = 24, 28 and 32.
-The gate drivers and the reset stage of the phase detector changed when the clip was added (commit
-d80ea6a). Only `pfd_window` has been run on the new detector, so the `loop`, `model` and `noise` rows
-come from the detector before the clip.
+Every row, the `loop`, `model` and `noise` rows too, now comes from the phase detector with the
+clip (commit d80ea6a) and the logic with the reference check, whose extra states lengthen the lock
+time to about 23.5 µs.
 
 | Figure | Limit | Typical | Slow | Fast | Bench, source |
 |---|---|---|---|---|---|
 | Lowest frequency, band 15 at vint 0.25 V | ≤ 2.4 GHz | 1.623 GHz | 1.266 GHz | 2.154 GHz | ring, schematic |
 | Highest frequency, band 0 at vint 0.55 V | ≥ 3.2 GHz | 5.045 GHz | 3.888 GHz | 6.769 GHz | ring, schematic |
 | Smallest overlap of adjacent bands | ≥ 3% | 7.70% | 6.24% | 9.53% | ring, schematic |
-| Random jitter, 10 kHz to 50 MHz, estimate, N = 24 / 28 / 32 | ≤ 8 ps rms | 7.58 / 7.46 / 7.00 ps | 8.19 / 8.08 / 7.66 ps | 6.78 / 6.77 / 6.65 ps | noise, schematic (estimate) |
-| Closed-loop bandwidth after trim, N = 24 / 28 / 32 | 2 to 4 MHz | 2.84 / 2.86 / 2.80 MHz | 3.02 / 2.90 / 2.90 MHz | 2.92 / 3.00 / 2.81 MHz | model, fed with schematic blocks |
-| Peaking after trim, worst of N | ≤ 1.5 dB | 0.70 dB | 0.58 dB | 0.83 dB | model, fed with schematic blocks |
-| Trim code chosen by the logic, N = 24 / 28 / 32 | 0 to 31 | 5 / 5 / 5 | 7 / 7 / 7 | 4 / 5 / 4 | model |
-| Lock time from a cold start through band search, worst of N | ≤ 30 µs | 18.11 µs | 18.13 µs | 18.11 µs | model |
-| Holdover rise over 50 µs, worst of N | ≤ 0.5% | 0.0003% | 0.0004% | 0.0003% | model |
-| Holdover deviation, 0.2 to 10.2 µs, worst of N | ≤ 3% | 1.03% | 0.73% | 1.41% | model |
+| Random jitter, 10 kHz to 50 MHz, estimate, N = 24 / 28 / 32 | ≤ 8 ps rms | 7.58 / 7.47 / 7.00 ps | 8.19 / 8.08 / 7.66 ps | 6.78 / 6.77 / 6.65 ps | noise, schematic (estimate) |
+| Closed-loop bandwidth after trim, N = 24 / 28 / 32 | 2 to 4 MHz | 2.84 / 2.86 / 3.02 MHz | 3.02 / 2.90 / 2.90 MHz | 2.92 / 3.00 / 2.81 MHz | model, fed with schematic blocks |
+| Peaking after trim, worst of N | ≤ 1.5 dB | 0.69 dB | 0.58 dB | 0.83 dB | model, fed with schematic blocks |
+| Trim code chosen by the logic, N = 24 / 28 / 32 | 0 to 31 | 5 / 5 / 6 | 7 / 7 / 7 | 4 / 5 / 4 | model |
+| Lock time from a cold start through band search, worst of N | ≤ 30 µs | 23.50 µs | 23.51 µs | 23.49 µs | model |
+| Holdover rise over 50 µs, worst of N | ≤ 0.5% | 0.0003% | 0.0007% | 0.0003% | model |
+| Holdover deviation, 0.2 to 10.2 µs, worst of N | ≤ 3% | 0.90% | 0.64% | 1.27% | model |
 | Net vint current with the pumps off, most upward of the corner and 105 °C | ≤ 0 nA | -37.4 nA | -34.0 nA | -41.4 nA | model bench, schematic blocks |
-| Phase error, last 20 reference cycles | ≤ 50 ps | 18.99 ps | 11.26 ps | 17.30 ps | loop, settling run |
-| Drift of the mean error across those cycles | ≤ 5 ps | 0.02 ps | 0.24 ps | 0.04 ps | loop, settling run |
-| Model against transistors, phase step | ≤ 20% of step | 6.58% | 4.68% | 10.83% | loop, settling run against the model |
-| Reference spur, no trim | ≤ -32 dBc | -51.16 dBc | -52.16 dBc | -57.30 dBc | loop, settling run ripple and ring gain |
-| Power, whole transistor loop (the specification sets it at typical) | ≤ 30 mW | 24.89 mW | 20.39 mW | 30.76 mW | loop, ten-cycle run |
+| Phase error, last 20 reference cycles | ≤ 50 ps | 16.03 ps | 5.08 ps | 10.72 ps | loop, settling run |
+| Drift of the mean error across those cycles | ≤ 5 ps | 0.10 ps | 0.07 ps | 0.14 ps | loop, settling run |
+| Model against transistors, phase step | ≤ 20% of step | 5.49% | 3.14% | 5.51% | loop, settling run against the model |
+| Reference spur, no trim | ≤ -32 dBc | -52.92 dBc | -51.73 dBc | -53.93 dBc | loop, settling run ripple and ring gain |
+| Power, whole transistor loop (the specification sets it at typical) | ≤ 30 mW | 24.89 mW | 20.40 mW | 30.76 mW | loop, ten-cycle run |
 | Ten cycles on transistors: fb edges, correction | one a cycle, toward zero | shown | shown | shown | loop, ten-cycle run |
-| Ten cycles on transistors: loop gain fitted to the charge model | 0.65 to 1.5 | 0.907 | 0.867 | 0.963 | loop, ten-cycle run and null run |
-| Frequency left by vint after the ten cycles, over the ring's gain times vint's move | 0.5 to 1.5 | 0.994 | 1.001 | 0.791 | loop, ten-cycle run and hold against the null run |
-| CPU time of the loop bench, its own and its ngspice runs | | 2232 s | 2456 s | 2205 s | loop |
+| Ten cycles on transistors: loop gain fitted to the charge model | 0.65 to 1.5 | 0.887 | 0.834 | 0.945 | loop, ten-cycle run and null run |
+| Frequency left by vint after the ten cycles, over the ring's gain times vint's move | 0.5 to 1.5 | 1.065 | 0.981 | 0.793 | loop, ten-cycle run and hold against the null run |
+| CPU time of the loop bench, its own and its ngspice runs | | 2159 s | 2535 s | 2243 s | loop |
 | Window flag at 0 and ±50 ps / ±1 ns | low / high | low / high | low / high | low / high | pfd_window, schematic; the same by `signoff sim` at commit d80ea6a |
 | UP and DN overlap | | 0.788 ns | 1.102 ns | 0.577 ns | pfd_window by `signoff sim` at commit d80ea6a, schematic |
 | Lone UP / DN pulse with clip high, worst of a runt and ±3 ns | ≤ 0.35 ns | 0.170 / 0.170 ns | 0.236 / 0.235 ns | 0.129 / 0.128 ns | pfd_window by `signoff sim` at commit d80ea6a, schematic |
@@ -75,14 +74,14 @@ come from the detector before the clip.
 | div678 ratio at ratio 0 / 1 / 2 | N/4 ± 0.01 | 6.001 / 7.001 / 7.998 | 6.001 / 7.004 / 7.999 | 6.002 / 7.001 / 7.999 | div4, schematic |
 | Bias settled after a supply ramp, worst of nine ramps | ≤ 2 µs | 0.36 µs | 0.46 µs | 0.31 µs | powerup, schematic |
 | Ring start-up under trap from 0 V supplies, band 0 at vint 0.25 V: ring starts, ring at 1.5 µs | running | 744 ns, 4.282 GHz | 964 ns, 3.318 GHz | 560 ns, 5.669 GHz | ringstart by `signoff sim`, schematic, ring of commit ec6468d |
-| Ring's filtered bias settled after the supplies, worst of nine ramps | ≤ 2 µs | 0.89 µs | 1.23 µs | 0.64 µs | ringbias, schematic |
+| Ring's filtered bias settled after the supplies, worst of nine ramps | ≤ 2 µs | 0.90 µs | 1.24 µs | 0.64 µs | ringbias, schematic |
 | Ring tail gain at vint 0.25 / 0.55 V over its gain at vref | 0.7 to 1.3 | 0.976 / 0.979 | 0.965 / 0.979 | 0.983 / 0.979 | gm_sweep, schematic |
 | Ring tail gain at vprop 0.25 / 0.55 V over its gain at vref | 0.7 to 1.3 | 0.976 / 0.979 | 0.965 / 0.979 | 0.983 / 0.979 | gm_sweep, schematic |
 | Pump currents from 0.25 to 0.55 V, largest deviation from 0.4 V, code 16 | ≤ 10% | 0.127% | 0.130% | 0.134% | pump_sweep, schematic |
-| Shortest output pulse across enable, disable, ratio change and reset | ≥ 40% of a period | 46.5% | 46.7% | 40.2% | gate by `signoff sim`, schematic |
-| Output pulses while the gate should be closed | 0 | 0 | 0 | 0 | gate by `signoff sim`, schematic |
-| Bias outputs held on after `en` falls | ≥ 15 ns | 40.4 ns | 53.0 ns | 30.3 ns | biasoff by `signoff sim`, schematic |
-| Logic bench failures / cases, reset test unknown outputs | 0 / ≥ 8, 0 | 0 / 26, 0 | | | logic, model (no corners) |
+| Shortest output pulse across enable, disable, ratio change and reset | ≥ 40% of a period | 47.6% | 46.7% | 49.4% | gate, schematic |
+| Output pulses while the gate should be closed | 0 | 0 | 0 | 0 | gate, schematic |
+| Bias outputs held on after `en` falls | ≥ 15 ns | 40.4 ns | 53.0 ns | 30.3 ns | biasoff, schematic |
+| Logic bench failures / cases, reset test unknown outputs | 0 / ≥ 8, 0 | 0 / 44, 0 | | | logic, model (no corners) |
 
 The `loop` bench runs at N = 32 with the pump trim at its reset code 8. A whole-transistor run long
 enough to settle takes over 30 CPU-minutes a corner (2055 CPU-s to 1.0 µs at typical, `make
@@ -91,7 +90,7 @@ phase detector, pumps, filter and bias around a behavioural ring and dividers, f
 measurements of the same corner. It starts from a 0.3 ns phase step and lasts four time constants of
 the measured loop zero, and it gives the phase error, the drift, the step error and the spur. Ten
 reference cycles on the whole transistor loop, started in lock with a small phase error, must show one
-fb edge per reference edge and a correction of the right sign, and they give the power. The settling run comes within 5 ps of drift after 0.44 µs at typical, 0.47 µs at slow and 1.79 µs at fast, and the loop settles about 19 ps from zero phase error at typical, 11 ps at slow and 17 ps at fast, from what is left of the pumps' charge mismatch at zero phase error. In the ten-cycle runs the error falls toward zero with the net pump time of the right sign.
+fb edge per reference edge and a correction of the right sign, and they give the power. The settling run comes within 5 ps of drift after 0.42 µs at typical, 0.48 µs at slow and 0.49 µs at fast, and the loop settles with at most 16 ps of phase error at typical, 5 ps at slow and 11 ps at fast over the last 20 cycles, from what is left of the pumps' charge mismatch at zero phase error. In the ten-cycle runs the error falls toward zero with the net pump time of the right sign.
 
 The ten errors are also fitted to a cycle-by-cycle charge model of the loop, built from the same
 block measurements as the linear model and started from the measured first error and the ring's
