@@ -569,7 +569,14 @@ CI over 45 minutes with the gate bench
   1106 s to 945, 1013 and 1119 s (``signoff sim``). The ``.ci/run`` of commit 50900f7 on a clean
   clone then took 2743 s (spec 2391 s, faults 337 s), still over. The model bench now runs its
   independent block measurements in three threads beside the ring and the pumps; at typical, N = 32
-  it printed the same figures as in that CI run, in 211 s of wall time (``signoff sim``).
+  it printed the same figures as in that CI run, in 211 s of wall time (``signoff sim``). The
+  ``.ci/run`` of commit 4755f00 on a clean clone gave every figure of that run again, equal to the
+  last digit, but took 3201 s (spec 2882 s, faults 305 s): the model runs ended by 603 s against
+  717 s, but the loop bench took 2672 to 3282 CPU-s against 2159 to 2535 s and the gate bench 1058
+  to 1343 CPU-s against 945 to 1119 s in the single runs, so the same work ran about a quarter
+  slower on this machine. Still open: CI time needs a cut of about a third to stay under 45 minutes
+  on both runs; the loop bench (about 7000 CPU-s at three corners) and the gate bench start only
+  after the model and noise runs have taken their slots.
 
 Clock gate and bias off-delay
 -----------------------------

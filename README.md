@@ -37,7 +37,8 @@ running ring. `doc/logic.rst` describes the logic, its registers and the real-nu
 Every figure below comes from the schematic (no layout is drawn yet). Unless its last column names
 another run, each comes from one run of `signoff run signoff/pll.toml` as `make test` and CI run it:
 the `.ci/run` of commit 50900f7 on a clean clone (2026-12-23, SIGNOFF OPEN, every failure on the
-open list, 2743 s in all). The corners are typical (tt, vdd 1.2 V, vcc
+open list, 2743 s in all). The `.ci/run` of commit 4755f00 on a clean clone gave every one of these
+figures again, equal to the last digit, in 3201 s. The corners are typical (tt, vdd 1.2 V, vcc
 1.5 V, 27 °C), slow (ss, 1.14 V, 1.425 V, 105 °C, wcs passives) and fast (ff, 1.26 V, 1.575 V,
 -40 °C, bcs passives). Rows from the model give the worst of N = 24, 28 and 32.
 Every row, the `loop`, `model` and `noise` rows too, now comes from the phase detector with the
