@@ -3,7 +3,7 @@
 import os
 import resource
 
-from pllbench import cli, corner, gate, measure, ring, seed, spice, stimulus
+from pllbench import blocks, cli, corner, gate, measure, ring, seed, spice, stimulus
 
 F_REF = 100e6
 
@@ -38,21 +38,6 @@ GAP = 5e-9
 RESET = 150e-9
 
 
-class Bands(dict):
-    """Band frequencies at vint = vref, each measured when the search first asks for it."""
-
-    def __init__(self, measure_point):
-        super().__init__()
-        self.measure_point = measure_point
-
-    def __len__(self):
-        return 16
-
-    def __missing__(self, band):
-        self[band] = self.measure_point(band)
-        return self[band]
-
-
 def log(message):
     print(f"gate: {message}\n", end="", flush=True)
 
@@ -62,7 +47,7 @@ def pick_bands(vdd, vcc):
     block = seed.bias_block(vdd, vcc, name="gate_seed_bias")
     bias = (block, seed.solve(block))
     vref = seed.bias_point(bias[1]).levels["vref"]
-    table = Bands(lambda band: ring.frequencies(vdd, vcc, [(band, vref, 0.0)], f"band{band}", bias)[0][0])
+    table = blocks.Bands(lambda band: ring.frequencies(vdd, vcc, [(band, vref, 0.0)], f"band{band}", bias)[0][0])
     picked = []
     for ratio_value in (32, 24):
         band = ring.search_band(table, ratio_value * F_REF)

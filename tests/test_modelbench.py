@@ -388,6 +388,25 @@ def test_longest_lone_picks_the_widest_lone_part_in_either_order():
         modelbench.longest_lone(time, dn, up, 0.6)
 
 
+def test_longest_lone_interpolates_between_coarse_samples():
+    # Gates with 40 ps edges sampled every 20 ps: UP rises through 0.6 V at 1.013 ns, DN at
+    # 1.320 ns, so UP is alone for 0.307 ns; a span open at the first sample is left out
+    time = np.arange(0.0, 5e-9, 20e-12)
+
+    def gate(rise, fall):
+        return np.clip((time - rise) / 40e-12 + 0.5, 0, 1) * np.clip((fall - time) / 40e-12 + 0.5, 0, 1) * 1.2
+
+    up = gate(1.013e-9, 2.5e-9)
+    dn = gate(1.320e-9, 2.5e-9)
+    print("lone UP of 0.307 ns at a 20 ps step")
+    assert modelbench.longest_lone(time, up, dn, 0.6) == pytest.approx(0.307e-9, abs=1e-12)
+    early = gate(-1e-9, 0.8e-9)
+    assert modelbench.longest_lone(time, np.maximum(up, early), dn, 0.6) == pytest.approx(0.307e-9, abs=1e-12)
+    # The order of the gates matters: DN is never alone
+    with pytest.raises(measure.MeasurementError):
+        modelbench.longest_lone(time, dn, up, 0.6)
+
+
 def test_longest_lone_refuses_no_pulse_or_a_garbled_run():
     time = np.arange(0.0, 10e-9, 5e-12)
     with pytest.raises(measure.MeasurementError):

@@ -20,8 +20,28 @@ def log(message):
     print(f"blocks: {message}\n", end="", flush=True)
 
 
-def measure_ring(vdd, vcc, ratio):
-    """Pick the band and preset as the logic would, and measure the ring gains there."""
+class Bands(dict):
+    """Band frequencies at one vint, each measured when the search first asks for it."""
+
+    def __init__(self, measure_point):
+        super().__init__()
+        self.measure_point = measure_point
+
+    def __len__(self):
+        return 16
+
+    def __missing__(self, band):
+        self[band] = self.measure_point(band)
+        return self[band]
+
+
+def measure_ring(vdd, vcc, ratio, whole_table=True):
+    """Pick the band and preset as the logic would, and measure the ring gains there.
+
+    With whole_table, every band is counted in one run; without, only the bands that the
+    search asks for (five of the sixteen), each in a run of its own, and the table holds
+    only those.
+    """
     target = ratio * F_REF
 
     # Solve the bias once for the three point sets
@@ -31,10 +51,23 @@ def measure_ring(vdd, vcc, ratio):
     def frequencies(points, name):
         return ring.frequencies(vdd, vcc, points, name, bias)
 
-    # Count every band at vint = vref, then search as the logic does
-    log("band table at vint = vref")
-    table, vref = frequencies([(band, 0.4, 0.0) for band in range(16)], "ring_bands")
-    for band, value in enumerate(table):
+    # Count the bands at vint = vref, then search as the logic does
+    if whole_table:
+        log("band table at vint = vref")
+        table, vref = frequencies([(band, 0.4, 0.0) for band in range(16)], "ring_bands")
+    else:
+        log("bands at vint = vref as the search asks for them")
+        levels = {}
+
+        def one_band(code):
+            values, levels["vref"] = frequencies([(code, 0.4, 0.0)], f"ring_band{code}")
+            return values[0]
+
+        table = Bands(one_band)
+        ring.search_band(table, target)
+        vref = levels["vref"]
+    rows = enumerate(table) if whole_table else sorted(table.items())
+    for band, value in rows:
         log(f"  band {band:2d}: {value / 1e9:.4f} GHz")
     band = ring.search_band(table, target)
     log(f"search keeps band {band} ({table[band] / 1e9:.4f} GHz at vref = {vref:.4f} V)")

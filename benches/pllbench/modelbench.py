@@ -46,6 +46,11 @@ PFD_FIRST_EDGE = 2e-9
 PFD_READ = 2.3e-9
 PFD_CLEAR = 2.5e-9
 
+# Largest step of the clip run.  Lone widths come from interpolated crossings: at typical the
+# longest lone UP and DN read 297.6 and 298.4 ps with 20 ps against 298.0 and 298.6 ps with
+# 5 ps, in a third of the CPU.
+CLIP_STEP = 20e-12
+
 # Pump output range: sweep step, and the fraction of the current at vref that marks the edge
 RANGE_STEP = 0.01
 RANGE_FRACTION = 0.5
@@ -497,26 +502,43 @@ def clip_deck(vdd):
     stop = PFD_FIRST_EDGE + WINDOW_CYCLES * PFD_PERIOD
     deck = sweep_circuit("PFD lone pulses with clip high", vdd, vdd)
     deck += (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption method=trap\n"
-             f"tran 5p {stop} 0 5p\n"
+             f"tran 5p {stop} 0 {CLIP_STEP}\n"
              "wrdata pfd_clip.dat v(up_up) v(dn_up) v(up_dn) v(dn_dn)\n"
              ".endc\n.end\n")
     return deck
 
 
 def longest_lone(time, lone, other, level):
-    """Return the longest span in which lone is above level while other is below it."""
+    """Return the longest span in which lone is above level while other is below it.
+
+    Each span begins and ends at interpolated crossings of level, so the run's time step
+    does not set the resolution.
+    """
     time = np.asarray(time, dtype=float)
-    inside = (np.asarray(lone) > level) & (np.asarray(other) < level)
-    if time.size < 3 or inside.shape != time.shape or np.any(np.diff(time) <= 0):
+    if time.size < 3 or np.shape(lone) != time.shape or np.shape(other) != time.shape or np.any(np.diff(time) <= 0):
         raise measure.MeasurementError("lone pulse needs rising times, one level of each gate each")
-    edges = np.diff(inside.astype(int))
-    starts = time[1:][edges == 1]
-    ends = time[1:][edges == -1]
-    if starts.size == 0 or ends.size == 0:
-        raise measure.MeasurementError("no lone pulse in the run")
-    widths = [ends[ends > start][0] - start for start in starts if np.any(ends > start)]
+
+    # Crossings of both gates in time order, with the state each one leaves
+    events = [(when, "lone", edge == "rise") for edge in ("rise", "fall")
+              for when in measure.crossings(time, lone, level, edge)]
+    events += [(when, "other", edge == "rise") for edge in ("rise", "fall")
+               for when in measure.crossings(time, other, level, edge)]
+    state = {"lone": float(lone[0]) > level, "other": float(other[0]) > level}
+
+    # A span already open at the first sample has no start, so it is left out
+    before = state["lone"] and not state["other"]
+    started, widths = None, []
+    for when, name, high in sorted(events):
+        state[name] = high
+        inside = state["lone"] and not state["other"]
+        if inside and started is None and not before:
+            started = when
+        elif not inside:
+            if started is not None:
+                widths.append(when - started)
+            started, before = None, False
     if not widths:
-        raise measure.MeasurementError("no lone pulse ends within the run")
+        raise measure.MeasurementError("no lone pulse starts and ends within the run")
     return float(max(widths))
 
 

@@ -1,10 +1,6 @@
 """ngspice runs for the command benches."""
 
-import fcntl
-import hashlib
 import os
-import re
-import shutil
 import subprocess
 import threading
 from pathlib import Path
@@ -107,111 +103,9 @@ def read_raw(path, error=SimulationError):
     return {name: table[:, k + 1] for k, name in enumerate(names)}
 
 
-# Runs shared within one signoff run.  The model bench runs at every ratio of a corner, and the
-# loop bench at that corner too, and each measures the same sixteen ring bands on the same
-# deck; the ratio reaches those decks only through an unused parameter of the corner header.
-# A deck whose text, with its includes read in, its comments dropped and that parameter taken
-# out where nothing uses it, equals one already run in this signoff run gets that run's log and
-# output files instead of a second ngspice run.  The shared folder lies in the run's own output
-# tree, which signoff empties at the start of each run, so nothing is shared between runs.
-SHARED_FOLDER = "shared_runs"
-_RATIO_PARAM = re.compile(r"^\.param\s+ratio\s*=\s*\S+\s*$", re.IGNORECASE | re.MULTILINE)
-_RATIO_USE = re.compile(r"\bratio\b", re.IGNORECASE)
-_OUTPUT = re.compile(r"^\s*(?:wrdata|write)\s+(\S+)|>>?\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
-_FILE_NAME = re.compile(r"^[A-Za-z_][\w-]*\.[A-Za-z]\w*$")
-# Outputs larger than this in all are not kept for sharing: the loop bench's settling run
-# writes about 14 MB and is never repeated
-SHARED_MAX_BYTES = 8_000_000
-
-
-def _expanded(text, folder, within=()):
-    """Return the deck text with every .include read in and comment lines dropped, or None if an include is missing."""
-    lines = []
-    for line in text.splitlines():
-        fields = line.split()
-        if fields and fields[0].lower() == ".include":
-            if len(fields) != 2:
-                return None
-            path = Path(fields[1].strip("\"'"))
-            path = path if path.is_absolute() else folder / path
-            if not path.is_file() or path in within:
-                return None
-            inner = _expanded(path.read_text(errors="replace"), path.parent, within + (path,))
-            if inner is None:
-                return None
-            lines.append(inner)
-        elif not line.lstrip().startswith("*"):
-            lines.append(line)
-    return "\n".join(lines)
-
-
-def deck_key(deck, folder):
-    """Return the key under which a deck's run is shared, or None if it cannot be shared."""
-    text = _expanded(deck, Path(folder))
-    if text is None:
-        return None
-    unused = _RATIO_PARAM.sub("", text)
-    if not _RATIO_USE.search(unused):
-        text = unused
-    return hashlib.sha256(text.encode()).hexdigest()
-
-
-def deck_outputs(deck):
-    """Return the names of the files a deck writes into its folder, or None if one is not a plain file name there."""
-    names = {first or second for first, second in _OUTPUT.findall(deck)}
-    if not all(_FILE_NAME.match(name) for name in names):
-        return None
-    return sorted(names)
-
-
-def _shared_root(folder):
-    """Return the shared folder of this signoff run, or None outside one."""
-    if "SIGNOFF_DIR" not in os.environ:
-        return None
-    spec = Path(os.environ["SIGNOFF_DIR"]).resolve().parent.parent
-    if spec.name != "spec" or not Path(folder).resolve().is_relative_to(spec):
-        return None
-    return spec / SHARED_FOLDER
-
-
-def run(deck, name, folder=None, max_steps=None):
-    """Run a deck in batch mode and return its log text; raise on any error.
-
-    Within a signoff run, a deck equal to one already run there is not run again (see
-    SHARED_FOLDER above).
-    """
-    folder = Path(folder) if folder else work_dir()
-    root = _shared_root(folder)
-    key = deck_key(deck, folder) if root else None
-    outputs = deck_outputs(deck) if key else None
-    if outputs is None:
-        return _run(deck, name, folder)
-
-    entry = root / key
-    root.mkdir(parents=True, exist_ok=True)
-    with open(root / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (entry / "done").is_file():
-            (folder / f"{name}.sp").write_text(deck)
-            for output in outputs:
-                shutil.copyfile(entry / output, folder / output)
-            shutil.copyfile(entry / "run.log", folder / f"{name}.log")
-            return (folder / f"{name}.log").read_text(errors="replace")
-        text = _run(deck, name, folder)
-        written = [folder / output for output in outputs]
-        if all(path.is_file() for path in written) and sum(path.stat().st_size for path in written) <= SHARED_MAX_BYTES:
-            staging = root / f"{key}.{os.getpid()}.{threading.get_ident()}"
-            staging.mkdir()
-            for output in outputs:
-                shutil.copyfile(folder / output, staging / output)
-            shutil.copyfile(folder / f"{name}.log", staging / "run.log")
-            (staging / "done").touch()
-            staging.rename(entry)
-        return text
-
-
-def _run(deck, name, folder):
+def run(deck, name, folder=None):
     """Run a deck in ngspice in folder and return its log text; raise on any error."""
+    folder = Path(folder) if folder else work_dir()
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)

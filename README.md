@@ -402,12 +402,10 @@ judged at every point in the main run. Two more run only with `signoff run --rel
 every corner (about 2200 to 2500 CPU-s a corner): the ring's proportional input tied to vref (caught
 by `loop_check`) and its vint input held at the preset (caught by `loop_check_integral`).
 
-Within one signoff run the command benches share equal ngspice runs: a deck whose text, with its
-includes read in, its comments dropped and the unused ratio parameter of the corner header taken
-out, equals one already run there gets that run's log and output files (`benches/pllbench/spice.py`).
-The model bench at N = 24, 28 and 32 and the loop bench at one corner measure the same sixteen ring
-bands, about three CPU-minutes a run. The shared folder lies in the run's own output tree, which
-signoff empties first, so no run reads another run's results.
+Every bench run simulates what it reports: no run reads another run's log, output or operating
+point, even where two runs make the same deck (the model bench at N = 24, 28 and 32 each measure the
+sixteen ring bands of their corner). The loop bench measures only the bands its band search asks for
+(`blocks.measure_ring(..., whole_table=False)`), the model bench the whole table.
 
 Every npn13G2 instance carries `selft=0`. A lone npn13G2 with self-heating solves at every corner and
 crossing and rises 10 to 12 K at the ring's 1.5 mA, but with self-heating on every instance the plain
