@@ -14,17 +14,21 @@ F_REF = 100e6
 # ringstart bench, which runs that combined deck at every corner and crossing.
 STEP = {"tt": 10e-12, "ss": 10e-12, "ff": 7e-12}
 
-# The hold falls about 200 ns after the ring has started, which this bench finds 480, 694 and
-# 288 ns after bias_en at typical, slow and fast.  The logic waits the whole 2 us of its RESET
-# state, by which time the ring's filtered bias has also settled; the bench opens the gate on a
-# ring that is still settling, which the pulse judgment against the ring's own period allows,
-# so that the run stays short.
-SETTLE = {"tt": 0.65e-6, "ss": 0.9e-6, "ff": 0.45e-6}
+# The hold falls about 100 ns after the ring has started, twice RING_RUN_MIN; the ring starts
+# 480, 694 and 288 ns after bias_en at typical, slow and fast.  The logic waits the whole 2 us
+# of its RESET state, by which time the ring's filtered bias has also settled; the bench opens
+# the gate on a ring that is still settling, which the pulse judgment against the ring's own
+# period allows, so that the run stays short.  With the hold 170 to 210 ns after the start
+# (0.65, 0.9 and 0.45 us here, 0.35, 0.47 and 0.28 us below) the bench took 847, 966 and
+# 1038 CPU-s at typical, slow and fast in the .ci/run of commit dc089f5; with these it took 647,
+# 723 and 789 CPU-s (signoff sim), with no pulse in a closed phase and the shortest pulse at
+# 45.7%, 44.8% and 49.6% of the ring's period against 47.6%, 46.7% and 49.4%.
+SETTLE = {"tt": 0.58e-6, "ss": 0.80e-6, "ff": 0.39e-6}
 
 # After the reset's 150 ns without bias the ring restarted 168, 257 and 119 ns after bias_en
 # (typical, slow, fast), because its filtered bias had not run down, so the second power-up
 # releases the hold after a shorter wait with about the same margin
-RESTART = {"tt": 0.35e-6, "ss": 0.47e-6, "ff": 0.28e-6}
+RESTART = {"tt": 0.27e-6, "ss": 0.36e-6, "ff": 0.22e-6}
 
 # The ring must have run at least this long when the hold falls
 RING_RUN_MIN = 50e-9
@@ -170,20 +174,6 @@ def deck(vdd, vcc, lines, first_band, stop, step):
     return text
 
 
-def off_delay(data, reset, vdd):
-    """Return the time from bias_en falling to the outbuf's reference current below 90%."""
-    time, current, bias = data["time"], data["iout"], data["bias"]
-    before = time < reset
-    if not before.any():
-        raise measure.MeasurementError("no sample before the reset")
-    on = float(current[before][-1])
-    fall = measure.crossings(time[~before], bias[~before], vdd / 2, "fall")
-    drop = measure.crossings(time[~before], current[~before], 0.9 * on, "fall")
-    if fall.size == 0 or drop.size == 0:
-        raise measure.MeasurementError("bias_en or the outbuf's reference current did not fall at the reset")
-    return float(drop[0] - fall[0]), on
-
-
 def main():
     vdd, vcc = corner.supplies()
     process = os.environ.get("SIGNOFF_PROCESS", "")
@@ -209,7 +199,7 @@ def main():
     result = gate.judge(data["time"], data["output"], data["tap"], phases)
     for name, count in result.counts.items():
         log(f"phase {name}: {count} pulses")
-    delay, on = off_delay(data, reset, vdd)
+    delay, on = gate.off_delay(data["time"], data["iout"], data["bias"], reset, vdd / 2)
     log(f"outbuf reference {on * 1e6:.2f} uA before the reset")
     output_end, ring_end = gate.closing(data["time"], data["output"], data["tap"], reset)
     rises = [when for when, level in lines["bias"] if level]

@@ -427,7 +427,7 @@ def main():
     vdd, vcc = corner.supplies()
     log(f"corner {corner.name()}, vdd {vdd} V, vcc {vcc} V, N = {RATIO}, trim {TRIM_RESET}")
     # The loop needs only the band that the search keeps, not the whole table
-    operating = blocks.measure_ring(vdd, vcc, RATIO, whole_table=False)
+    operating = blocks.measure_ring(vdd, vcc, RATIO)
     measured = blocks.measure_pump_filter(vdd, vcc, operating["preset"], TRIM_RESET)
     blocks_cpu = cpu_seconds()
     model = Loop(i_int=measured["i_int"], i_prop=measured["i_prop"], k_int=operating["k_int"], k_prop=operating["k_prop"],

@@ -255,3 +255,67 @@ def test_ring_that_never_starts_or_mismatched_lists_fail():
         gate.ring_runs(time, tap, [9e-9], [1e-9])
     with pytest.raises(MeasurementError):
         gate.ring_runs(time[:-1], tap, [1e-9], [9e-9])
+
+
+# Bias off-delay: a 110 uA current with 15% ripple at 3.7 GHz that holds for 30 ns after
+# bias_en falls and then decays with 5 ns, so its 90% point lies 30 + 5 ln(1/0.9) ns after the fall
+
+RESET = 100e-9
+BIAS_FALL = 70e-12
+HOLD_ON = 30e-9
+DECAY = 5e-9
+
+
+def reset_run(ripple_phase=0.0, step=7e-12):
+    time = np.arange(0.0, 200e-9, step)
+    fall = RESET + BIAS_FALL
+    envelope = np.where(time < fall + HOLD_ON, 1.0, np.exp(-(time - fall - HOLD_ON) / DECAY))
+    current = 110e-6 * envelope * (1 + 0.15 * np.sin(2 * math.pi * 3.7e9 * time + ripple_phase))
+    bias = np.where(time < fall, 1.2, 0.0)
+    return time, current, bias
+
+
+def test_off_delay_of_a_rippled_current_has_its_known_answer():
+    expected = HOLD_ON + DECAY * math.log(1 / 0.9)
+    for phase in np.linspace(0, 2 * math.pi, 8, endpoint=False):
+        time, current, bias = reset_run(phase)
+        delay, on = gate.off_delay(time, current, bias, RESET, 0.6)
+        assert abs(delay - expected) < 0.3e-9
+        assert abs(on - 110e-6) < 1e-6
+
+
+def test_off_delay_is_not_fooled_by_a_ripple_peak_at_the_reset():
+    # The peak of the ripple at the reset, as the last sample before it, once read 0.24 ns
+    time, current, bias = reset_run(math.pi / 2 - 2 * math.pi * 3.7e9 * RESET)
+    delay, _ = gate.off_delay(time, current, bias, RESET, 0.6)
+    assert delay > 20e-9
+
+
+def test_off_delay_scales_with_the_hold():
+    time, current, bias = reset_run()
+    short, _ = gate.off_delay(time, current, bias, RESET, 0.6)
+    time2 = time * 2
+    long, _ = gate.off_delay(time2, current, bias, 2 * RESET, 0.6)
+    assert abs(long / short - 2) < 0.02
+
+
+def test_off_delay_fails_without_a_fall_or_a_drop():
+    time, current, bias = reset_run()
+    with pytest.raises(MeasurementError):
+        gate.off_delay(time, current, np.full_like(time, 1.2), RESET, 0.6)
+    with pytest.raises(MeasurementError):
+        gate.off_delay(time, np.full_like(time, 110e-6), bias, RESET, 0.6)
+    with pytest.raises(MeasurementError):
+        gate.off_delay(time, current, bias, 5e-9, 0.6)
+    garbled = current.copy()
+    garbled[10] = np.nan
+    with pytest.raises(MeasurementError):
+        gate.off_delay(time, garbled, bias, RESET, 0.6)
+
+
+def test_moving_average_of_a_ramp_is_the_ramp():
+    time = np.sort(np.concatenate((np.linspace(0, 10e-9, 700), np.linspace(2e-9, 3e-9, 90))))
+    values = 5.0 + 1e9 * time
+    average = gate.moving_average(time, values, 2e-9)
+    inside = (time > 1e-9) & (time < 9e-9)
+    assert np.max(np.abs(average[inside] - values[inside])) < 1e-4

@@ -35,12 +35,11 @@ class Bands(dict):
         return self[band]
 
 
-def measure_ring(vdd, vcc, ratio, whole_table=True):
+def measure_ring(vdd, vcc, ratio):
     """Pick the band and preset as the logic would, and measure the ring gains there.
 
-    With whole_table, every band is counted in one run; without, only the bands that the
-    search asks for (five of the sixteen), each in a run of its own, and the table holds
-    only those.
+    Only the bands that the search asks for (five of the sixteen) are counted, each in a
+    run of its own, and the returned table holds only those; rest_of_table counts the others.
     """
     target = ratio * F_REF
 
@@ -51,25 +50,19 @@ def measure_ring(vdd, vcc, ratio, whole_table=True):
     def frequencies(points, name):
         return ring.frequencies(vdd, vcc, points, name, bias)
 
-    # Count the bands at vint = vref, then search as the logic does
-    if whole_table:
-        log("band table at vint = vref")
-        table, vref = frequencies([(band, 0.4, 0.0) for band in range(16)], "ring_bands")
-    else:
-        log("bands at vint = vref as the search asks for them")
-        levels = {}
+    # Count the bands at vint = vref as the logic's search asks for them
+    log("bands at vint = vref as the search asks for them")
+    levels = {}
 
-        def one_band(code):
-            values, levels["vref"] = frequencies([(code, 0.4, 0.0)], f"ring_band{code}")
-            return values[0]
+    def one_band(code):
+        values, levels["vref"] = frequencies([(code, 0.4, 0.0)], f"ring_band{code}")
+        return values[0]
 
-        table = Bands(one_band)
-        ring.search_band(table, target)
-        vref = levels["vref"]
-    rows = enumerate(table) if whole_table else sorted(table.items())
-    for band, value in rows:
-        log(f"  band {band:2d}: {value / 1e9:.4f} GHz")
+    table = Bands(one_band)
     band = ring.search_band(table, target)
+    vref = levels["vref"]
+    for code, value in sorted(table.items()):
+        log(f"  band {code:2d}: {value / 1e9:.4f} GHz")
     log(f"search keeps band {band} ({table[band] / 1e9:.4f} GHz at vref = {vref:.4f} V)")
 
     # Tuning curve of the chosen band and the proportional gain
@@ -82,6 +75,21 @@ def measure_ring(vdd, vcc, ratio, whole_table=True):
     log(f"preset vint = {preset:.4f} V, ring gain {k_int / 1e9:.3f} GHz/V on vint, "
         f"{k_prop / 1e9:.3f} GHz/V on vprop")
     return dict(band=band, preset=preset, k_int=k_int, k_prop=k_prop, vref=vref, table=table, curve=curve)
+
+
+def rest_of_table(vdd, vcc, table):
+    """Return all sixteen bands at vint = 0.4 V: those of table, and the others counted in one run.
+
+    The run writes its own data files, so it may run beside other ring runs of the bench.
+    """
+    missing = [band for band in range(16) if band not in table]
+    counted = dict(table.items())
+    if missing:
+        values, _ = ring.frequencies(vdd, vcc, [(band, 0.4, 0.0) for band in missing], "ring_rest", data="rest")
+        counted.update(zip(missing, values))
+    for band in range(16):
+        log(f"  band {band:2d}: {counted[band] / 1e9:.4f} GHz")
+    return [counted[band] for band in range(16)]
 
 
 def pump_filter_seed(vdd, vcc, preset, trim):

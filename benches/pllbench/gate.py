@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from pllbench.measure import MeasurementError, _checked
+from pllbench.measure import crossings as level_crossings
 
 # A crossing counts once the signal has gone this far past zero on both sides, so that an
 # unbiased output resting at zero differential gives no pulses
@@ -195,3 +196,47 @@ def ring_runs(time, tap, starts, releases):
             raise MeasurementError(f"the ring never started after bias_en rose at {start * 1e9:.3f} ns")
         runs.append(float(release - after[0]))
     return runs
+
+
+def moving_average(time, values, width):
+    """Return the mean of values over a window of width centred on each sample.
+
+    Samples may be unevenly spaced; the window is cut at the ends of the run.
+    """
+    time, values = _checked(time, values)
+    if not width > 0:
+        raise MeasurementError(f"averaging width {width} must be positive")
+    steps = np.diff(time)
+    integral = np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * steps)))
+    low = np.maximum(time - width / 2, time[0])
+    high = np.minimum(time + width / 2, time[-1])
+    span = high - low
+    if np.any(span <= 0):
+        raise MeasurementError("the run is too short to average")
+    return (np.interp(high, time, integral) - np.interp(low, time, integral)) / span
+
+
+def off_delay(time, current, bias, reset, level, before=10e-9, width=2e-9):
+    """Return the time from bias falling through level after reset to the current's drop, and the current.
+
+    The current is the mean over before ending at the reset, and it has dropped where its
+    moving average over width first falls below 90% of that.  The average takes out the
+    ripple that the switching output leaves on a bias current (about 15% at fast), which
+    read off one sample gave a drop within a ripple period.
+    """
+    time, current = _checked(time, current)
+    _, bias = _checked(time, bias)
+    window = (time >= reset - before) & (time <= reset)
+    if np.count_nonzero(window) < 2 or time[0] > reset - before:
+        raise MeasurementError(f"no {before * 1e9:.0f} ns of current before the reset")
+    on = float(np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0]))
+    after = time >= reset
+    fall = level_crossings(time[after], bias[after], level, "fall")
+    if fall.size == 0:
+        raise MeasurementError("bias_en did not fall at the reset")
+    smooth = moving_average(time, current, width)
+    later = time >= fall[0]
+    drop = level_crossings(time[later], smooth[later], 0.9 * on, "fall")
+    if drop.size == 0:
+        raise MeasurementError("the current did not drop below 90% after bias_en fell")
+    return float(drop[0] - fall[0]), on

@@ -926,22 +926,26 @@ def main():
     # Measure the blocks at this corner.  The phase detector, the fb delay, the clip, the pump
     # range and the bias off-delay depend on no other block, and the hold current only on the
     # band, so they run in three more threads beside the ring and the pumps, one ngspice run a
-    # thread; each run solves its own deck, so the figures do not change.
-    with concurrent.futures.ThreadPoolExecutor(max_workers=MEASURE_THREADS) as pool:
+    # thread.  The bands that the search did not ask for are counted in a thread of their own
+    # beside the tuning curve and the pumps.  Each run solves its own deck.
+    with (concurrent.futures.ThreadPoolExecutor(max_workers=MEASURE_THREADS) as pool,
+          concurrent.futures.ThreadPoolExecutor(max_workers=1) as table_pool):
         pfd_timing = pool.submit(measure_pfd, vdd)
         fb_delay = pool.submit(measure_delay, vdd, vcc, ratio_value)
         clip = pool.submit(measure_clip, vdd)
         pump_range = pool.submit(measure_pump_range, vdd, vcc)
         bias_off = pool.submit(measure_bias_off, vdd, vcc)
         operating = blocks.measure_ring(vdd, vcc, ratio_value)
+        table = table_pool.submit(blocks.rest_of_table, vdd, vcc, operating["table"])
         held = pool.submit(measure_hold, vdd, vcc, operating["band"])
-        ring_model = ring_parameters(operating)
-        log(f"ring about vref {ring_model['vref']:.4f} V: {ring_model['k_int'] / 1e9:.3f} GHz/V, "
-            f"{ring_model['curve'] / 1e9:+.3f} GHz/V^2, {ring_model['k_prop'] / 1e9:.3f} GHz/V through vprop")
         filter_values = blocks.measure_pump_filter(vdd, vcc, operating["preset"], TRIM_RESET)
         i_int, i_prop, mismatch = measure_pumps(vdd, vcc, operating["preset"])
         if abs(i_int[TRIM_RESET] / filter_values["i_int"] - 1) > 0.01:
             raise measure.MeasurementError("pump current at the reset code differs between the two pump decks")
+        operating["table"] = table.result()
+        ring_model = ring_parameters(operating)
+        log(f"ring about vref {ring_model['vref']:.4f} V: {ring_model['k_int'] / 1e9:.3f} GHz/V, "
+            f"{ring_model['curve'] / 1e9:+.3f} GHz/V^2, {ring_model['k_prop'] / 1e9:.3f} GHz/V through vprop")
         hold = held.result()
         overlap, window = pfd_timing.result()
         delay = fb_delay.result()

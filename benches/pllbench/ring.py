@@ -26,11 +26,11 @@ def kick(instance, vcc):
     return f".ic v({instance}.ap)={vcc - 0.15:.4f} v({instance}.an)={vcc - 0.2:.4f}\n"
 
 
-def deck(vdd, vcc, point, nodeset, bands=None):
+def deck(vdd, vcc, point, nodeset, bands=None, data="ring"):
     """Bias, ring, div4 and outbuf with the fabric load at one (band, vint, offset) point.
 
     With bands given, the deck runs one transient for each band in turn, each from its own
-    operating point, and writes ring0.dat, ring1.dat and so on.
+    operating point, and writes ring0.dat, ring1.dat and so on (data names the files).
     """
     band, vint, offset = point
     bands = [band] if bands is None else list(bands)
@@ -59,12 +59,12 @@ def deck(vdd, vcc, point, nodeset, bands=None):
             text += "".join(f"alter vband{bit} dc = {vdd * value}\n"
                             for bit, value in enumerate(stimulus.bits(code, stimulus.BAND_BITS)))
         text += (f"tran {STEP} {STOP} 0 {STEP}\n"
-                 f"wrdata ring{index}.dat v(tap_divp) v(tap_divn) v(vref)\n"
+                 f"wrdata {data}{index}.dat v(tap_divp) v(tap_divn) v(vref)\n"
                  "destroy all\n")
     return text + ".endc\n.end\n"
 
 
-def frequencies(vdd, vcc, points, name, bias=None):
+def frequencies(vdd, vcc, points, name, bias=None, data="ring"):
     """Return the frequency of each (band, vint, vprop - vref) point and the bias's vref.
 
     Points of one vint and offset share a seed and one ngspice run, in which every band
@@ -72,7 +72,8 @@ def frequencies(vdd, vcc, points, name, bias=None):
     band inputs (28 uV at most at slow).  Each vint and offset has a seed of its own,
     because the combined blocks fail Newton at slow and fast from the plain start and a
     seed from another vint is not close enough.  bias is a (block, values) pair of a bias
-    solved at this corner, which callers with several point sets can share.
+    solved at this corner, which callers with several point sets can share.  data names the
+    runs' data files, so that two calls with different names may run at once.
     """
     folder = spice.work_dir()
     if bias is None:
@@ -96,18 +97,18 @@ def frequencies(vdd, vcc, points, name, bias=None):
         nodes = seed.merge([bias, (block, seed.solve(block))])
 
         # Run every band of the group and read the ring taps
-        paths = [folder / f"ring{k}.dat" for k in range(len(bands))]
+        paths = [folder / f"{data}{k}.dat" for k in range(len(bands))]
         for path in paths:
             path.unlink(missing_ok=True)
-        text = spice.run(deck(vdd, vcc, points[members[0]], seed.nodeset_lines(nodes), bands), f"{name}{number}")
+        text = spice.run(deck(vdd, vcc, points[members[0]], seed.nodeset_lines(nodes), bands, data), f"{name}{number}")
         if FALLBACK in text:
             raise spice.SimulationError(f"ngspice run {name}{number}: {text.count(FALLBACK)} operating point(s) "
                                         "ended in the transient fallback")
         for path, index in zip(paths, members):
-            data = spice.read_wrdata(path, ["p", "n", "vref"])
-            keep = data["time"] > SETTLE
-            result[index] = measure.ring_frequency(data["time"][keep], data["p"][keep], data["n"][keep])
-            vref = float(data["vref"][-1])
+            wave = spice.read_wrdata(path, ["p", "n", "vref"])
+            keep = wave["time"] > SETTLE
+            result[index] = measure.ring_frequency(wave["time"][keep], wave["p"][keep], wave["n"][keep])
+            vref = float(wave["vref"][-1])
             count += 1
             band, vint, offset = points[index]
             print(f"{name}: point {count}/{len(points)} band {band} vint {vint:.3f} V "

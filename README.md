@@ -286,8 +286,8 @@ the band search assumes. The frequency is read 2 to 6 ns after the start, while 
 loop is still settling. A 30 ns run at slow read about 0.2% higher (band 2, 3.0854 against
 3.0795 GHz).
 
-The `loop` bench measures the blocks at its corner first: the band table at vint = vref, from which it
-picks the band as the logic's search would, the tuning curve of that band, the gain through vprop, the
+The `loop` bench measures the blocks at its corner first: the bands at vint = vref that the logic's
+search asks for, from which it picks the band as the search would, the tuning curve of that band, the gain through vprop, the
 pump currents at trim code 8 and the filter's R, C1 and C2. It trims the preset vint on free-running
 runs of the whole transistor loop until fb is within 0.01% of the reference, and fails when it cannot.
 Every judged reference edge needs exactly one fb edge within half a period. `lock_drift_ps` is the mean
@@ -404,8 +404,10 @@ by `loop_check`) and its vint input held at the preset (caught by `loop_check_in
 
 Every bench run simulates what it reports: no run reads another run's log, output or operating
 point, even where two runs make the same deck (the model bench at N = 24, 28 and 32 each measure the
-sixteen ring bands of their corner). The loop bench measures only the bands its band search asks for
-(`blocks.measure_ring(..., whole_table=False)`), the model bench the whole table.
+sixteen ring bands of their corner). `blocks.measure_ring` counts only the bands that the band
+search asks for, each in a run of its own, which is all the loop bench needs; the model bench counts
+the other bands in one more run (`blocks.rest_of_table`), in a thread beside the tuning curve and the
+pumps.
 
 Every npn13G2 instance carries `selft=0`. A lone npn13G2 with self-heating solves at every corner and
 crossing and rises 10 to 12 K at the ring's 1.5 mA, but with self-heating on every instance the plain
