@@ -578,6 +578,35 @@ CI over 45 minutes with the gate bench
   on both runs; the loop bench (about 7000 CPU-s at three corners) and the gate bench start only
   after the model and noise runs have taken their slots.
 
+Runs that read another run's results
+  Within one signoff run, a bench whose ngspice deck equalled one already run there took that
+  run's log and output files, so the model bench at N = 28 and 32 and the loop bench reported ring
+  bands that another run had simulated. Fix: the sharing is gone from ``benches/pllbench/spice.py``
+  and its tests, and every run simulates what it reports. To pay for it, the loop bench counts only
+  the bands that the search asks for (100 to 116 CPU-s for its blocks against about 180 s), the
+  model bench counts the other bands in one run beside the tuning curve and the pumps (the same
+  sixteen frequencies to the last printed digit and the same model figures at typical, ``signoff
+  sim``), and its clip sweep steps 20 ps. The ``.ci/run`` of commit dc089f5 on a clean clone took
+  2783 s (spec 2550 s, faults 188 s), still over 45 minutes: the loop bench took 1976 to 2414
+  CPU-s a corner, the model bench 389 to 489 CPU-s a run, the gate bench 847 to 1038, the noise
+  bench 218 to 337 and the ring bench 334 to 519, and the gate run at fast, started after the
+  model and noise runs, ended last.
+
+CI over 45 minutes without shared runs
+  The gate bench's holds now fall about 100 ns after the ring starts (its CPU alone fell from 847,
+  966 and 1038 to 647, 723 and 789 CPU-s), and the model bench counts its other bands beside the
+  tuning curve and the pumps. The ``.ci/run`` of commit c4b1c6e on a clean clone still took 2775 s
+  (spec 2565 s, faults 194 s): under the full load of the spec check the same runs took about a
+  quarter more CPU than alone (gate 823, 928 and 1006 CPU-s; loop 2027, 2701 and 2314 against 1976,
+  2414 and 2059 in the run of commit dc089f5), so the five command benches summed 17730 CPU-s
+  against 17031, and the gate runs at slow and fast, started after the loop runs, ended last.
+  Cuts tried by hand and not kept: the settling run at a 50 ps step (phase error 20.97 against
+  16.03 ps at typical) and a settling run of two or two and a half zero time constants (at fast the
+  drift over the last 20 cycles read 1.99 and 4.80 ps against 0.14 ps, so the loop has not settled
+  there); the gate run at fast with a 10 ps step stopped with 'timestep too small' in the bias
+  with a 10 Gohm shunt, with 1 Gohm, and at the second power-up with gmin 1e-11 too. Still open
+  (``ci_time``).
+
 Clock gate and bias off-delay
 -----------------------------
 
@@ -587,6 +616,17 @@ Off-delay of 66 ns at typical
   bench), against an aim of 40 ns, because the node's capacitance and the inverter's threshold gave
   a longer delay than the hand estimate. The capacitor is now 15.5 µm square, which gives 40.4,
   53.0 and 30.3 ns, and 30.5 to 59.3 ns at the six crossings.
+
+Bias off-delay of 0.24 ns read at fast
+  The gate bench read the outbuf's reference current at the reset from the last sample before it,
+  and the drop from the first sample below 90% of that. The switching output leaves about 15% of
+  ripple on that current at the ring's rate, so with the hold released earlier the last sample at
+  fast fell on a ripple peak, and the next trough, 0.24 ns after ``bias_en`` fell, counted as the
+  drop (``signoff sim`` at fast). No row judges this figure; the ``biasoff`` bench gives row
+  ``bias_off_delay``. Fix: the current is the mean over the 10 ns before the reset, and the drop
+  is read on its moving average over 2 ns (``pllbench.gate.off_delay``, with tests on a current
+  with ripple at every phase). On the same three runs it reads 40.4, 53.1 and 30.2 ns, as the
+  ``biasoff`` bench.
 
 Short pulses when a reset returns the band to 0
   On a reset the logic clears ``band`` in the same event as ``gate_en`` and ``bias_en``. The ring

@@ -36,9 +36,13 @@ running ring. `doc/logic.rst` describes the logic, its registers and the real-nu
 
 Every figure below comes from the schematic (no layout is drawn yet). Unless its last column names
 another run, each comes from one run of `signoff run signoff/pll.toml` as `make test` and CI run it:
-the `.ci/run` of commit 50900f7 on a clean clone (2026-12-23, SIGNOFF OPEN, every failure on the
-open list, 2743 s in all). The `.ci/run` of commit 4755f00 on a clean clone gave every one of these
-figures again, equal to the last digit, in 3201 s. The corners are typical (tt, vdd 1.2 V, vcc
+the `.ci/run` of commit c4b1c6e on a clean clone (2026-12-24, SIGNOFF OPEN, every failure on the
+open list, 2775 s in all). Against the `.ci/run` of commit dc089f5 (2783 s) every figure is equal
+to the last digit but the gate bench's, whose holds now fall earlier, and two model figures at fast,
+N = 28 (holdover deviation 1.2091 against 1.2094%, runt rise 0.3958 against 0.396%), where vref read
+from a single-band run moved the band table by about 1e-8. Against that of commit 50900f7 the
+ten-cycle figures moved, because the loop bench now counts its bands one run each and its runs
+start from other node sets. The corners are typical (tt, vdd 1.2 V, vcc
 1.5 V, 27 °C), slow (ss, 1.14 V, 1.425 V, 105 °C, wcs passives) and fast (ff, 1.26 V, 1.575 V,
 -40 °C, bcs passives). Rows from the model give the worst of N = 24, 28 and 32.
 Every row, the `loop`, `model` and `noise` rows too, now comes from the phase detector with the
@@ -62,11 +66,11 @@ time to about 23.5 µs.
 | Drift of the mean error across those cycles | ≤ 5 ps | 0.10 ps | 0.07 ps | 0.14 ps | loop, settling run |
 | Model against transistors, phase step | ≤ 20% of step | 5.49% | 3.14% | 5.51% | loop, settling run against the model |
 | Reference spur, no trim | ≤ -32 dBc | -52.92 dBc | -51.73 dBc | -53.93 dBc | loop, settling run ripple and ring gain |
-| Power, whole transistor loop (the specification sets it at typical) | ≤ 30 mW | 24.89 mW | 20.40 mW | 30.76 mW | loop, ten-cycle run |
+| Power, whole transistor loop (the specification sets it at typical) | ≤ 30 mW | 24.82 mW | 20.40 mW | 30.76 mW | loop, ten-cycle run |
 | Ten cycles on transistors: fb edges, correction | one a cycle, toward zero | shown | shown | shown | loop, ten-cycle run |
-| Ten cycles on transistors: loop gain fitted to the charge model | 0.65 to 1.5 | 0.887 | 0.834 | 0.945 | loop, ten-cycle run and null run |
-| Frequency left by vint after the ten cycles, over the ring's gain times vint's move | 0.5 to 1.5 | 1.065 | 0.981 | 0.793 | loop, ten-cycle run and hold against the null run |
-| CPU time of the loop bench, its own and its ngspice runs | | 2159 s | 2535 s | 2243 s | loop |
+| Ten cycles on transistors: loop gain fitted to the charge model | 0.65 to 1.5 | 0.885 | 0.835 | 0.945 | loop, ten-cycle run and null run |
+| Frequency left by vint after the ten cycles, over the ring's gain times vint's move | 0.5 to 1.5 | 1.080 | 0.980 | 0.785 | loop, ten-cycle run and hold against the null run |
+| CPU time of the loop bench, its own and its ngspice runs, in that CI run | | 2027 s | 2701 s | 2314 s | loop |
 | Window flag at 0 and ±50 ps / ±1 ns | low / high | low / high | low / high | low / high | pfd_window, schematic; the same by `signoff sim` at commit d80ea6a |
 | UP and DN overlap | | 0.788 ns | 1.102 ns | 0.577 ns | pfd_window by `signoff sim` at commit d80ea6a, schematic |
 | Lone UP / DN pulse with clip high, worst of a runt and ±3 ns | ≤ 0.35 ns | 0.170 / 0.170 ns | 0.236 / 0.235 ns | 0.129 / 0.128 ns | pfd_window by `signoff sim` at commit d80ea6a, schematic |
@@ -188,8 +192,8 @@ the bands for N = 32 and N = 24 by the logic's binary search at vint = vref. The
 through these steps:
 
 1. Supplies on, the bias off, `gate_hold` high and `gate_en` low, then `bias_en` rises with the
-   preset lines bypassing the ring's filters. `gate_hold` falls about 170 to 210 ns after the ring
-   has started (0.65, 0.9 and 0.45 µs at typical, slow and fast, in place of the logic's 2 µs RESET
+   preset lines bypassing the ring's filters. `gate_hold` falls about 100 ns after the ring has
+   started (0.58, 0.80 and 0.39 µs at typical, slow and fast, in place of the logic's 2 µs RESET
    state, so that the gate opens on a ring that is still settling). The preset falls and `gate_en`
    rises.
 2. 20 ns with the gate open, then `gate_en` falls.
@@ -200,8 +204,8 @@ through these steps:
    150 ns.
 5. A second power-up with `gate_hold` high and the band of N = 32 again. The ring restarts sooner
    than at the first power-up (168, 257 and 119 ns after `bias_en` at typical, slow and fast),
-   because its filtered bias has not run down in 150 ns, so `gate_hold` falls 0.35, 0.47 and
-   0.28 µs after `bias_en`. A final 20 ns with the gate open.
+   because its filtered bias has not run down in 150 ns, so `gate_hold` falls 0.27, 0.36 and
+   0.22 µs after `bias_en`. A final 20 ns with the gate open.
 
 The bench fails when the ring has run less than 50 ns when `gate_hold` falls, at either power-up.
 It steps at most 10 ps at typical and slow and 7 ps at fast, where a 10 ps step stopped with
@@ -216,25 +220,26 @@ when the output never toggles, an open span passes no pulse or a closed one pass
 `min_pulse_phase_pct` also gives each pulse against the median ring period of its span, and is not
 judged by any row.
 
-| Figure (schematic, `gate` bench by `signoff sim` at commit 50900f7) | Typical | Slow | Fast |
+| Figure (schematic, `gate` bench in the `.ci/run` of commit c4b1c6e) | Typical | Slow | Fast |
 |---|---|---|---|
 | Bands for N = 32 and N = 24 | 4 and 9 | 1 and 5 | 9 and 15 |
-| Shortest pulse, `min_pulse_pct` (limit 40%) | 47.6% | 46.7% | 49.4% |
+| Shortest pulse, `min_pulse_pct` (limit 40%) | 45.7% | 44.8% | 49.6% |
 | Pulses while closed, `closed_pulses` | 0 | 0 | 0 |
-| Ring's run when `gate_hold` falls, first / second power-up | 173 / 182 ns | 208 / 216 ns | 162 / 161 ns |
-| Bias off-delay at the reset, to 90% of the outbuf's reference | 40.1 ns | 52.3 ns | 30.2 ns |
-| Last output edge / end of the ring's run after the reset | 0.66 / 75 ns | 1.37 / 94 ns | 0.58 / 61 ns |
-| Shortest pulse against its span's median period, `min_pulse_phase_pct` | 49.5% | 49.3% | 49.4% |
-| CPU time of the bench | 945 s | 1013 s | 1119 s |
+| Ring's run when `gate_hold` falls, first / second power-up | 103 / 102 ns | 108 / 104 ns | 102 / 100 ns |
+| Bias off-delay at the reset, to 90% of the outbuf's averaged reference current | 40.4 ns | 53.1 ns | 30.2 ns |
+| Last output edge / end of the ring's run after the reset | 1.03 / 75 ns | 0.90 / 95 ns | 0.88 / 60 ns |
+| Shortest pulse against its span's median period, `min_pulse_phase_pct` | 49.5% | 49.4% | 49.5% |
+| CPU time of the bench in that CI run (alone, by `signoff sim`) | 823 s (647 s) | 928 s (723 s) | 1006 s (789 s) |
 
 The shortest pulses come at the reset. The logic resets `band` to 15, the slowest code, in the same
 event, so the ring slows while the gate passes its last pulse or two. The last high pulse then spans
 the change and reads short against the slower period of band 15, while against the median period
-of its span no pulse is shorter than 49.3%. At slow the sequence up to the reset read 42.0% with a
-7 ps step and 46.7% with 10 ps; the step moves the ring's phase at the reset, which most likely
-decides how much of the last pulse falls after the band change. 42.0% is the lowest figure this
-bench has shown, and no sweep of the reset's phase has been run. The run costs 16 to 19 CPU-minutes
-a corner.
+of its span no pulse is shorter than 49.4%. At slow the sequence up to the reset read 42.0% with a
+7 ps step and 46.7% with 10 ps, and 44.8% since the holds fall about 100 ns after the ring starts in
+place of 170 to 210 ns; the step and the sequence move the ring's phase at the reset, which most
+likely decides how much of the last pulse falls after the band change. 42.0% is the lowest figure
+this bench has shown, and no sweep of the reset's phase has been run. The run costs 11 to 17
+CPU-minutes a corner.
 A first version that reset the band to 0 passed pulses of 17.5 to 31.6% of the
 locked period (`doc/failures.rst`).
 
