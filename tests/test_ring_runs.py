@@ -97,3 +97,20 @@ def test_deck_runs_each_band_from_its_own_operating_point(bench):
     second = control[control.index("wrdata ring0.dat"):control.index("wrdata ring1.dat")]
     assert "alter vband0 dc = 0.0" in second and "alter vband1 dc = 1.2" in second
     assert "alter vband2 dc = 0.0" in second and "alter vband3 dc = 1.2" in second
+
+
+def test_named_data_files_keep_a_second_call_apart(bench, monkeypatch):
+    # A call with data="rest" writes and reads rest0.dat..., so ring0.dat of another call stays its own
+    text = ring.deck(VDD, VCC, (5, 0.4, 0.0), ".nodeset v(vref)=0.4\n", [5, 10], "rest")
+    assert "wrdata rest0.dat" in text and "wrdata rest1.dat" in text and "ring0.dat" not in text
+
+    def run(deck, name):
+        for match in re.finditer(r"^wrdata (rest\d+)\.dat", deck, re.M):
+            index = int(match.group(1)[4:])
+            write_ring(bench / f"{match.group(1)}.dat", 2e9 + 0.5e9 * index)
+        return ""
+    monkeypatch.setattr(spice, "run", run)
+    write_ring(bench / "ring0.dat", 1e9)
+    values, _ = ring.frequencies(VDD, VCC, [(3, 0.4, 0.0), (4, 0.4, 0.0)], "rest_call", data="rest")
+    assert abs(values[0] / 2e9 - 1) < 1e-3 and abs(values[1] / 2.5e9 - 1) < 1e-3
+    assert (bench / "ring0.dat").read_text().startswith("time")

@@ -38,7 +38,7 @@ class Bands(dict):
 def measure_ring(vdd, vcc, ratio):
     """Pick the band and preset as the logic would, and measure the ring gains there.
 
-    Only the bands that the search asks for (five of the sixteen) are counted, each in a
+    Only the bands that the search asks for (four or five of the sixteen) are counted, each in a
     run of its own, and the returned table holds only those; rest_of_table counts the others.
     """
     target = ratio * F_REF

@@ -73,7 +73,7 @@ def frequencies(vdd, vcc, points, name, bias=None, data="ring"):
     because the combined blocks fail Newton at slow and fast from the plain start and a
     seed from another vint is not close enough.  bias is a (block, values) pair of a bias
     solved at this corner, which callers with several point sets can share.  data names the
-    runs' data files, so that two calls with different names may run at once.
+    runs' data files, so that two calls with other names and data may run at once.
     """
     folder = spice.work_dir()
     if bias is None:
