@@ -604,8 +604,11 @@ CI over 45 minutes without shared runs
   16.03 ps at typical) and a settling run of two or two and a half zero time constants (at fast the
   drift over the last 20 cycles read 1.99 and 4.80 ps against 0.14 ps, so the loop has not settled
   there); the gate run at fast with a 10 ps step stopped with 'timestep too small' in the bias
-  with a 10 Gohm shunt, with 1 Gohm, and at the second power-up with gmin 1e-11 too. Still open
-  (``ci_time``).
+  with a 10 Gohm shunt, with 1 Gohm, and at the second power-up with gmin 1e-11 too. The
+  ``.ci/run`` of commit 0ba21e0, whose benches equal those of c4b1c6e, then took 2559 s (spec
+  2372 s, faults 177 s) with every figure equal: the command benches summed 16560 CPU-s. Two runs
+  of the same benches thus lie 216 s apart, on either side of 45 minutes, so the CI time has no
+  margin (``ci_time``).
 
 Clock gate and bias off-delay
 -----------------------------

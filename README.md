@@ -36,8 +36,9 @@ running ring. `doc/logic.rst` describes the logic, its registers and the real-nu
 
 Every figure below comes from the schematic (no layout is drawn yet). Unless its last column names
 another run, each comes from one run of `signoff run signoff/pll.toml` as `make test` and CI run it:
-the `.ci/run` of commit c4b1c6e on a clean clone (2026-12-24, SIGNOFF OPEN, every failure on the
-open list, 2775 s in all). Against the `.ci/run` of commit dc089f5 (2783 s) every figure is equal
+the `.ci/run` of commit 0ba21e0 on a clean clone (2026-12-24, SIGNOFF OPEN, every failure on the
+open list, 2559 s in all). That of commit c4b1c6e, with the same benches, gave every figure equal to
+the last digit in 2775 s. Against the `.ci/run` of commit dc089f5 (2783 s) every figure is equal
 to the last digit but the gate bench's, whose holds now fall earlier, and two model figures at fast,
 N = 28 (holdover deviation 1.2091 against 1.2094%, runt rise 0.3958 against 0.396%), where vref read
 from a single-band run moved the band table by about 1e-8. Against that of commit 50900f7 the
@@ -70,7 +71,7 @@ time to about 23.5 µs.
 | Ten cycles on transistors: fb edges, correction | one a cycle, toward zero | shown | shown | shown | loop, ten-cycle run |
 | Ten cycles on transistors: loop gain fitted to the charge model | 0.65 to 1.5 | 0.885 | 0.835 | 0.945 | loop, ten-cycle run and null run |
 | Frequency left by vint after the ten cycles, over the ring's gain times vint's move | 0.5 to 1.5 | 1.080 | 0.980 | 0.785 | loop, ten-cycle run and hold against the null run |
-| CPU time of the loop bench, its own and its ngspice runs, in that CI run | | 2027 s | 2701 s | 2314 s | loop |
+| CPU time of the loop bench, its own and its ngspice runs, in that CI run | | 1944 s | 2423 s | 2107 s | loop |
 | Window flag at 0 and ±50 ps / ±1 ns | low / high | low / high | low / high | low / high | pfd_window, schematic; the same by `signoff sim` at commit d80ea6a |
 | UP and DN overlap | | 0.788 ns | 1.102 ns | 0.577 ns | pfd_window by `signoff sim` at commit d80ea6a, schematic |
 | Lone UP / DN pulse with clip high, worst of a runt and ±3 ns | ≤ 0.35 ns | 0.170 / 0.170 ns | 0.236 / 0.235 ns | 0.129 / 0.128 ns | pfd_window by `signoff sim` at commit d80ea6a, schematic |
@@ -220,7 +221,7 @@ when the output never toggles, an open span passes no pulse or a closed one pass
 `min_pulse_phase_pct` also gives each pulse against the median ring period of its span, and is not
 judged by any row.
 
-| Figure (schematic, `gate` bench in the `.ci/run` of commit c4b1c6e) | Typical | Slow | Fast |
+| Figure (schematic, `gate` bench in the `.ci/run` of commit 0ba21e0, equal in that of c4b1c6e) | Typical | Slow | Fast |
 |---|---|---|---|
 | Bands for N = 32 and N = 24 | 4 and 9 | 1 and 5 | 9 and 15 |
 | Shortest pulse, `min_pulse_pct` (limit 40%) | 45.7% | 44.8% | 49.6% |
@@ -229,7 +230,7 @@ judged by any row.
 | Bias off-delay at the reset, to 90% of the outbuf's averaged reference current | 40.4 ns | 53.1 ns | 30.2 ns |
 | Last output edge / end of the ring's run after the reset | 1.03 / 75 ns | 0.90 / 95 ns | 0.88 / 60 ns |
 | Shortest pulse against its span's median period, `min_pulse_phase_pct` | 49.5% | 49.4% | 49.5% |
-| CPU time of the bench in that CI run (alone, by `signoff sim`) | 823 s (647 s) | 928 s (723 s) | 1006 s (789 s) |
+| CPU time of the bench in that CI run (alone, by `signoff sim`) | 737 s (647 s) | 852 s (723 s) | 917 s (789 s) |
 
 The shortest pulses come at the reset. The logic resets `band` to 15, the slowest code, in the same
 event, so the ring slows while the gate passes its last pulse or two. The last high pulse then spans
