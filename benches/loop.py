@@ -344,12 +344,20 @@ def check_run(vdd, vcc, operating, model):
     # Ten cycles only, up to the hold
     closed = {name: values[data["time"] <= hold_at] for name, values in data.items()}
 
-    # One fb edge for every reference edge, and the correction of the right sign.  The
-    # span ends a quarter period before the hold, because with fb early the tenth
-    # reference edge falls a little after the ten-cycle run's half-period mark.
-    ref_times, errors = paired_edges(closed, vdd, enable_at, hold_at - 0.25 / F_REF)
+    # Count fb edges missing or extra against the reference edges.  The span ends a quarter
+    # period before the hold, because with fb early the tenth reference edge falls a little
+    # after the ten-cycle run's half-period mark.
+    span = (enable_at, hold_at - 0.25 / F_REF)
+    edges = [measure.crossings(closed["time"], closed[name], vdd / 2, "rise") for name in ("ref", "fb")]
+    missing, extra = measure.fb_edge_faults(*edges, *span)
+    if missing or extra:
+        log(f"ten-cycle run: {missing} reference edges without an fb edge, {extra} fb edges extra")
+        return dict(missing=missing, extra=extra)
+    ref_times, errors = paired_edges(closed, vdd, *span)
     if ref_times.size != CHECK_CYCLES:
         raise measure.MeasurementError(f"{ref_times.size} reference edges in the ten-cycle run, not {CHECK_CYCLES}")
+
+    # Correction of the first error by the pumps, vint and vprop
     time = closed["time"]
     up = measure.high_time(time, closed["up"], vdd / 2, enable_at, time[-1])
     dn = measure.high_time(time, closed["dn"], vdd / 2, enable_at, time[-1])
@@ -360,7 +368,7 @@ def check_run(vdd, vcc, operating, model):
     log(f"errors {', '.join(f'{e * 1e12:.1f}' for e in errors)} ps")
     log(f"net UP time {(up - dn) * 1e12:.1f} ps, vint moved {vint_change * 1e3:.3f} mV, "
         f"vprop {vprop_offset * 1e3:.3f} mV from vref")
-    measure.check_correction(errors, up - dn, vint_change, vprop_offset)
+    correction = measure.correction_figures(errors, up - dn, vint_change, vprop_offset)
 
     # fb edges of the null run and of the ten-cycle run with its hold
     null_edges, check_edges = (measure.crossings(run["time"], run["fb"], vdd / 2, "rise") for run in (null, data))
@@ -376,8 +384,6 @@ def check_run(vdd, vcc, operating, model):
         f"from the first error and a free-running error of {drift * 1e6:.1f} ppm")
     log(f"fitted loop gain {judged['gain']:.3f} of the model's, ring lag {judged['lag'] * 1e9:.1f} ns, "
         f"{judged['offset'] * 1e6:.1f} ppm of frequency offset, {judged['rms'] * 100:.2f}% of the first error rms left")
-    for failure in judged["failures"]:
-        log(f"ten-cycle check: {failure}")
 
     # Frequency that vint leaves in the hold, against the null run over the same window
     records = [dict(time=run["time"], vint=run["vint"], vprop=run["vprop"], vref=run["vref"],
@@ -389,12 +395,10 @@ def check_run(vdd, vcc, operating, model):
         f"{hold['measured'] * 1e6:.1f} ppm of frequency, of which {hold['proportional'] * 1e6:.1f} ppm from vprop's tail; "
         f"vint {hold['vint_change'] * 1e3:.4f} mV above it, {hold['predicted'] * 1e6:.1f} ppm through k_int; "
         f"ratio {hold['ratio']:.3f}")
-    for failure in hold["failures"]:
-        log(f"ten-cycle check: {failure}")
 
     power = supply_power(closed, vdd, vcc, time[-1] - POWER_CYCLES / F_REF)
-    return dict(ref_times=ref_times, errors=errors, power=power, free_cpu=free_cpu,
-                cpu_per_s=run_cpu / stop, judged=judged, drift=drift, hold=hold)
+    return dict(missing=missing, extra=extra, ref_times=ref_times, errors=errors, power=power, free_cpu=free_cpu,
+                cpu_per_s=run_cpu / stop, judged=judged, drift=drift, hold=hold, correction=correction)
 
 
 def print_figures(operating, measured, bandwidth, peaking, settle):
@@ -455,6 +459,15 @@ def main():
         check = check_run(vdd, vcc, operating, model)
         settle = settling.result()
 
+    # Without one fb edge for each reference edge the ten cycles cannot be fitted, so only the
+    # edge counts stand for them and the check_ rows find no figure
+    if check["missing"] or check["extra"]:
+        print_figures(operating, measured, bandwidth, peaking, settle)
+        print(f"check_fb_missing = {check['missing']}")
+        print(f"check_fb_extra = {check['extra']}")
+        print(f"cpu_s = {cpu_seconds():.0f}")
+        return
+
     # Whole transistor loop as long as the settling run needed
     if settle["settled"] is None:
         raise measure.MeasurementError("the settling run has not settled by its end")
@@ -481,6 +494,12 @@ def main():
     log("power_mw and the first_error_ps and check_ figures from the ten-cycle run, whole transistor loop")
     print_figures(operating, measured, bandwidth, peaking, settle)
     print(f"first_error_ps = {check['errors'][0] * 1e12:.1f}")
+    print(f"check_fb_missing = {check['missing']}")
+    print(f"check_fb_extra = {check['extra']}")
+    correction = check["correction"]
+    print(f"check_pump_time_ratio = {correction['pump_ratio']:.4f}")
+    print(f"check_vint_move_mv = {correction['vint_move'] * 1e3:.4f}")
+    print(f"check_vprop_offset_mv = {correction['vprop_offset'] * 1e3:.4f}")
     judged = check["judged"]
     print(f"check_decay_ratio = {judged['ratio']:.4f}")
     print(f"check_decay_model = {judged['model_ratio']:.4f}")
@@ -488,7 +507,6 @@ def main():
     print(f"check_lag_ns = {judged['lag'] * 1e9:.2f}")
     print(f"check_offset_ppm = {judged['offset'] * 1e6:.2f}")
     print(f"check_fit_rms_pct = {judged['rms'] * 100:.3f}")
-    print(f"check_ok = {int(judged['ok'])}")
     hold = check["hold"]
     print(f"check_integral_ppm = {(hold['measured'] - hold['proportional']) * 1e6:.2f}")
     print(f"check_integral_model_ppm = {hold['predicted'] * 1e6:.2f}")

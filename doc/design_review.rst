@@ -22,29 +22,31 @@ built.
      - serious
      - Bandwidth taken as the closed-loop -3 dB figure. R = 2.7 kΩ, C1 = 28.8 pF, C2 = 3.6 pF and
        I = 12 µA give 2.8 MHz and 0.7 dB.
-     - ``tests/test_model.py`` holds the model to the hand figures. The ``loop`` bench prints the
-       model's bandwidth and peaking from the measured blocks at typical. The ``model`` bench rows are
-       not built yet (pending).
+     - ``tests/test_model.py`` holds the model to the hand figures. The ``model`` bench rows
+       ``bandwidth`` and ``peaking`` hold the trimmed loop at every corner and ratio, and the ``loop``
+       bench prints the model's bandwidth and peaking from its own measured blocks.
    * - R2
      - The trim set the code proportional to N over gain while the current goes as 8 + trim, so twice
        the nominal gain gave 1.5 times the loop gain and 6.4 MHz.
      - serious
      - 8 + trim = round(8·G0·N/measured gain), clamped to 0..31.
-     - Not built yet: the logic bench case with the ring gain at 0.5 and 2 times nominal is pending.
+     - Logic bench cases ``gain_half`` and ``gain_double``, which need a residual loop gain of 0.8 to
+       1.25 after trim.
    * - R3
      - A pump current of ΔV_BE/R and an rppd filter R make I·R rise with absolute temperature, which the
        trim cannot see (5.4 MHz at slow, 1.74 dB at fast).
      - serious
      - Current-mode bandgap (V_BE/R1 + ΔV_BE/R2 on rppd), so I·R is flat and tracks the filter's R.
-     - The ``bias`` cell is built this way. The ``model`` rows at slow and fast and the temperature
-       crossings are pending.
+     - The ``bias`` cell is built this way. The ``model`` bench rows ``bandwidth`` and ``peaking`` at
+       slow and fast, every ratio. The model bench has not been run at the crossings of typical process
+       at -40 and 105 °C, and the ``crossings`` item in ``signoff/pending`` does not list it yet.
    * - R4
      - A three-step binary band search brackets the target from one side and can end on a band that
        needs more tuning than the ±8% range.
      - serious
      - After the search the neighbouring code is counted too and the nearer kept; 16 bands 3 to 7% apart.
-     - The ``loop`` bench picks its band this way from the measured band table. The logic bench case
-       with a target beside a band edge is pending.
+     - The ``loop`` bench picks its band this way from the measured bands. Logic bench case
+       ``band_edge`` puts the target 1% above band 4 and 4% below band 3 and must keep band 4.
    * - R5
      - The window flag tested UP or DN 0.5 ns after the reference edge, but kit flip-flops keep both
        high for 0.6 to 0.85 ns every cycle, so lock was never declared. A DN-only error was missed.
@@ -57,7 +59,8 @@ built.
      - serious
      - vref = 0.4 V, vint 0.25 to 0.55 V, ring gain about 1.7 GHz/V.
      - ``ring`` bench: tuning curves of all 16 bands over 0.25 to 0.55 V at every corner (rows
-       ``output_low``, ``output_high``, ``band_overlap``). The slow-cold crossing is pending.
+       ``output_low``, ``output_high``, ``band_overlap``). The same rows are met at the slow-cold
+       crossing (``benches/crossings.toml``, run once outside CI).
    * - R7
      - A series-gated npn13G2 latch needs about 2 V. At 1.5 V the clock pair's base-collector junction
        was forward-biased and the dividers and gate latches could not toggle.
@@ -65,37 +68,51 @@ built.
      - npn13G2 pairs on the upper level only; an sg13_lv_nmos clock pair at about 0.8 V common mode
        through a level shifter.
      - ``div4`` bench at 3.2 and 3.6 GHz at every corner (rows ``div4_3g2``, ``div4_3g6``,
-       ``converter_3g6``). The slow-cold crossing and the ``gate`` row are pending.
+       ``converter_3g6``), and at the six crossings, slow-cold among them, in
+       ``benches/crossings.toml``. Rows ``clock_gate`` and ``gate_closed`` (``gate`` bench) run the
+       gate latches at every corner. The gate bench has not been run at the crossings
+       (``crossings`` in ``signoff/pending``).
    * - R8
      - In holdover the preset switches and the off UP branch sit above vint, so leakage pushes the
        frequency up without end.
      - serious
      - A 30 to 60 nA bleed sink on vint while the pumps are off; upward leakage under 20 nA.
-     - The bleed is in the ``pump`` cell. The holdover rows of the ``model`` bench are pending.
+     - The bleed is in the ``pump`` cell. ``model`` bench rows ``hold_current``, ``holdover_rise``
+       and ``holdover_drift`` at every corner and ratio.
    * - R9
      - A PTAT ring bias moved the frequency by -21% at -40 °C and +24% at 105 °C, and the CI corners
        pair process and temperature so that they cancel.
      - serious
      - The replica swing reference comes from the same current through rppd, so frequency follows
        1/(R·C); the band span is 2:1.
-     - ``ring`` bench at every corner. The crossings at typical process and at -40 and 105 °C are pending.
+     - ``ring`` bench at every corner. At the crossings of ``benches/crossings.toml``, run once outside
+       CI, it meets ``output_low``, ``output_high`` and ``band_overlap`` at typical process at -40 and
+       105 °C and at three more. At ff, -40 °C with wcs passives it fails (``crossings`` in
+       ``signoff/pending``).
    * - R10
      - With div678 dividing by 8 at ratio 28 the loop locks 14% fast with lock asserted.
      - serious
      - A separate divide-by-8 check clock must count exactly 2·N per lock window.
-     - The check output ``chk`` is in the ``div678`` cell. The logic case and the div678 circuit fault
-       are pending.
+     - The check output ``chk`` is in the ``div678`` cell, and row ``chk_top`` holds its ratio at the
+       top frequency. Logic case ``wrong_modulus`` (div678 held at /8 at N = 28) must not lock. The
+       planted fault ``div678_select_from_keep6`` fails ``div678_top_typ``, and
+       ``logic_check_window``, a lock detector that accepts a check count within 8 of 2·N, fails the
+       logic bench.
    * - R11
      - The transistor loop of 1.5 µs was estimated at 40 minutes a corner.
      - minor
      - The bench prints its own CPU time, and the run length is set from it (see R14).
-     - ``loop`` bench prints ``cpu_s``: 1201 s and 1306 s at typical in two runs, recorded in the README. The closed run uses a
+     - ``loop`` bench prints ``cpu_s`` at every corner. The README gives it for the clean-clone CI
+       run, and ``ci_time`` in ``signoff/pending`` records the CPU of every bench. The closed run uses a
        10 ps maximum step (about 31 a ring cycle), because 6.25 ps would take about 40 minutes.
    * - R12
      - With a dead ring both gain counts are zero and the trim divides by zero.
      - minor
      - A gain of zero or less sets ``cal_fail`` before the division.
-     - Not built yet: logic bench calibration-failure case pending.
+     - Logic bench case ``dead_ring`` (every band at 0 Hz) must set ``cal_fail`` and keep the gate
+       closed. There the reference check's dead-ring limit sets it before the gain is counted, and no
+       case brings a running ring to the trim with a gain of zero or less, so the guard itself is not
+       run.
    * - R13
      - The spur allowance was stated for an older ring gain.
      - minor
@@ -135,7 +152,9 @@ it stood. Where a part is not built yet, its rule is kept with its row in ``sign
      - The holdover model must use the net vint current of pump, filter and ring input together with
        the pumps off, at fast process and 105 °C too, and require it to flow downward. Dev runs of the
        cells gave +0.41 nA from the off switches and -42 nA of bleed at fast and 105 °C.
-     - Not built yet: the ``model`` bench (``pll:spec:holdover_rise`` in the pending list).
+     - ``model`` bench row ``hold_current`` at every corner and ratio, on the net vint current of
+       pump, filter and ring input with the pumps off at the corner and at 105 °C, and ``holdover_rise``
+       run with the most upward and the most downward of those currents.
    * - S2
      - The dividers were sized for 800 MHz, but band search and acquisition can drive the ring near its
        top. A divider that drops pulses there makes fb look slow and drives the ring to its limit.
@@ -144,28 +163,36 @@ it stood. Where a part is not built yet, its rule is kept with its row in ``sign
        every corner. Band 0 with vint at 0.55 V and vprop at 0.66 V reaches 4.84 GHz at typical, 3.66 GHz
        at slow and 6.58 GHz at fast (dev runs on the ring with its real loads). The chain counted exactly
        from a 7 GHz CML driver at every corner and at both crossings, with no circuit change.
-     - ``div4`` bench rows ``div4_top`` and ``div678_top`` at 7 GHz, every corner.
+     - ``div4`` bench rows ``div4_top``, ``div678_top`` and ``chk_top`` at 8.5 GHz at every corner,
+       and at 7 GHz at the two ss crossings in ``benches/crossings.toml``.
    * - S3
      - With the reference leading by 2 ns the window flag is high only from 0.5 to 2 ns after the edge,
        so logic that samples it on the next reference edge misses it and can declare a false lock.
      - serious
      - ``win`` is a sticky flag in the ``pfd`` cell, set by the pulse-width detector and cleared only by
        ``winclr``. The logic must read it and then clear it.
-     - ``pfd_window`` bench for the flag. The logic part is not built yet (``win_clear``).
+     - ``pfd_window`` bench for the flag. The logic clears it with ``winclr`` before each lock window
+       and reads it two cycles after the count. Logic bench cases ``phase_lead`` and ``phase_lag``
+       settle with a steady 2 ns error, whose counts are right, and must not lock.
    * - S4
      - Lock needs exact counts, but in lock fb edges lie within tens of picoseconds of the window's
        reference edges, so a healthy loop can read 63, 64 or 65.
      - serious
      - Count fb on its falling edge, carry both counts through a safe crossing, and accept 2·N ± 1 for
        the check count (a wrong modulus moves it by at least 8).
-     - Not built yet (``lock_count``).
+     - Built in ``rtl/``. Logic bench cases ``cold_24/28/32`` and ``monitor_phase_0`` to
+       ``monitor_phase_7`` must lock and ``wrong_modulus`` must not. The planted fault
+       ``logic_check_window`` (a check count within 8 accepted) fails the logic bench.
    * - S5
      - The reference-loss monitor can trip during pull-in when fb's falling edge crosses a reference
        edge, tristating the pumps with the reference present.
      - serious
      - Hold the monitor's output inactive until lock is declared, arm it before the gate opens and
        disarm it once the gate has closed for relock; test starts at phases across the whole period.
-     - Not built yet (``monitor_arming``).
+     - Logic bench cases ``monitor_phase_0`` to ``monitor_phase_7`` start the dividers at eight phases
+       across the period and must lock with no trip. Every case checks that the monitor is armed
+       before the gate opens and disarmed only with the gate closed, and only the cases of a slip, a
+       runt or missing edges may trip it with the reference running.
    * - S6
      - A band chosen cold may not hold lock hot. The plan had no drift budget and every run searches its
        band at its own temperature.
@@ -201,8 +228,9 @@ found while the loop was taken to its corners.
        is 60% rppd and 40% PMOS, the Gm inputs are 16/1 µm, and each node carries 23 to 30 fF of wire
        from a first placement of the core (``layout/ring_placement.py``). The top is 3.972 GHz at slow
        and 3.968 GHz at slow-cold, the slowest band 2.209 GHz at fast.
-     - ``ring`` bench at every corner; ``ring`` at the crossings in ``benches/crossings.toml``. The
-       drawn ring's ``core_high`` row is not built yet.
+     - ``ring`` bench at every corner; ``ring`` at the crossings in ``benches/crossings.toml``, which
+       fails at ff, -40 °C with wcs passives (``crossings``). The drawn ring's ``core_high`` row is not
+       built yet (``ring_layout`` and ``vco_config`` in ``signoff/pending``).
    * - R16
      - The lock figure came from 0.4 to 0.6 µs, inside one zero time constant (0.63 µs), where the
        model's error still moved about 6 ps, and spur and step error came from the same window.
@@ -234,11 +262,12 @@ found while the loop was taken to its corners.
        keep gear with reltol 1e-4 for settled mirror currents.
        Benches seed the combined operating point with node sets from block operating points made in the
        same run (``benches/pllbench/seed.py``).
-     - ``powerup`` rows at every corner; ``powerup`` and ``powerup_pll`` in the crossings; every bench
-       at every corner.
+     - ``powerup`` rows at every corner and ``powerup`` at the six crossings. ``powerup_pll`` (in
+       ``benches/crossings.toml``) completes at slow and fast and stops at typical (``powerup_trap``).
+       Every bench at every corner.
    * - R19
-     - The pump's stacked reference diodes and the bias ladder replicas were estimated by hand to need
-       about 1.2 V under 1.14 V at ss, -40 °C.
+     - The pump's stacked reference diodes and the bias ladder replicas were estimated to need about
+       1.2 V under 1.14 V at ss, -40 °C.
      - margin
      - None needed. The stack sits at 0.757 V there, K stays 7.999 to 8.005 and the bleed 31 to 33 nA,
        and vref moves 0.25% at 1.09 V.
@@ -375,8 +404,9 @@ the open kit rows tried on the smallest decks that isolate them.
      - figure untrue
      - The ten errors are fitted to a cycle-by-cycle charge model built from the measured pumps,
        filter and ring gains, started from the measured first error and free-run frequency, with the
-       loop gain, a ring lag and a frequency offset free. The fitted gain must lie within 0.65 to 1.5
-       of the model's (``check_ok``). The healthy typical loop reads 1.155, the planted tie 0.052.
+       loop gain, a ring lag and a frequency offset free. Row ``loop_check`` holds the fitted gain
+       (``loop.check_gain``) within 0.65 to 1.5 of the model's. The healthy typical loop reads 1.155,
+       the planted tie 0.052.
      - ``loop_check`` at every corner; ``tests/test_tencycle.py``; the planted fault
        ``pll_open_proportional``, run at release.
    * - R23
@@ -430,7 +460,7 @@ the open kit rows tried on the smallest decks that isolate them.
      - ``ringstart`` at every corner; ``make kit`` for the lone devices at every corner and
        crossing.
    * - R28
-     - By hand at ss, -40 °C, vcc 1.425 V, the Gm's inputs and the pump's replica amplifier were
+     - At ss, -40 °C, vcc 1.425 V, the Gm's inputs and the pump's replica amplifier were
        estimated near the end of their headroom at the ends of the vint window, and the ring bench
        reads only three vint points.
      - margin
@@ -463,8 +493,8 @@ and each finding below changed what was built.
        (slow-cold) after both supplies, over ramps of 100 ns to 10 µs and supply lags of ±2 µs.
        Band search waits until two successive 256-cycle counts of the reference check agree within
        one.
-     - ``ring_filter_settle`` (``ringbias`` bench) at every corner and at the crossings; logic case
-       ``bias_settling``.
+     - ``ring_filter_settle`` (``ringbias`` bench) at every corner and at the slow-cold crossing, the
+       only crossing it has run at on the present ring; logic case ``bias_settling``.
    * - R30
      - A CML latch holds no state without tail current, so at power-up or after a reset the gate
        latch settles open and the first ring cycles reach the fabric; in holdover no reference clock
@@ -587,7 +617,8 @@ Gm, the replica and its amplifier, and the first noise, range and settling figur
      - A preset line stuck high shorts every filter, and the bias noise returns with lock reported.
      - minor
      - Open. The logic must hold both preset lines low in lock.
-     - ``logic_faults`` in ``signoff/pending``.
+     - Every logic bench case checks that both preset lines stay low while the gate is open. No
+       planted fault holds a line high in lock.
    * - Q11
      - Two equal RC sections have poles near 3 and 21 kHz, not 8 kHz, so the tails' leakage drop
        builds with a time constant of about 52 µs and keeps moving after lock.
@@ -603,3 +634,206 @@ Gm, the replica and its amplifier, and the first noise, range and settling figur
        bench's free run at slow without an operating point, and an hv input pair for the amplifier
        gave 7.50 ps but left the ring bench at fast without one. Neither is kept.
      - ``pll:spec:jitter`` in ``signoff/pending``.
+
+Review of the quiet ring and the safe fabric
+--------------------------------------------
+
+The landed ring redesign, the noise bench, the gate bench and the fabric-fault logic were read
+against the specification and the plan by three reviewers, one on the analog cells, one on the
+jitter estimate, whose every factor was worked by hand, and one on the runs and their figures against
+the project's rules. A clean clone's ``.ci/run`` was timed, and 64 scenarios were run on the
+real-number model and the logic. Among them were runt trains, a low-going glitch just after a
+reference edge, a reset during band search, a disable during a ratio change, and references at 70,
+80, 120 and 150 MHz. The case of R35 was run again on a small idle deck at typical and fast. Every
+fabric fault of R23 to R26 was gone from the model. Rows R34 to R45 held on the landed design. Rows
+R46 to R48 were found when the plan's section "Before drawing" was worked by hand by one more
+reviewer, with the specification and the findings above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R34
+     - Equal ngspice decks were run once within a signoff run, and their log and output files were
+       copied to later runs. The model bench at N = 28 and 32 and the loop bench therefore read the
+       ring runs that the model bench made at N = 24, against the rule that benches share no
+       results. The README and the code said that no run reads another run's results, and the loop
+       bench's CPU time depended on which bench ran first.
+     - rule broken, figure untrue
+     - The sharing, its tests and its paragraph are removed, and every run simulates what it
+       reports (``benches/pllbench/spice.py``, ``tests/test_spice.py``, ``tests/test_ring_runs.py``).
+     - The ``.ci/run`` of a clean clone, whose run tree holds no shared folder. The CPU of each bench
+       is recorded on ``ci_time`` in ``signoff/pending``.
+   * - R35
+     - With the bias off (idle, reset, power-up) and the preset lines high, the ring's lv PMOS bypass
+       switches ``XSWa`` and ``XSWb`` see 1.50 V gate to source at typical and 1.574 V at fast,
+       ``XSP1a`` 1.475 and 1.547 V, and ``XMSW`` about 1.5 V drain to gate. The floating band plates
+       hold 1.08 to 1.34 V on the lv keepers for as long as leakage allows (idle deck, transient,
+       typical and fast). The benches' rshunt gives every node a DC path that silicon does not have,
+       and no bench reads lv terminal voltages.
+     - reliability (oxide)
+     - Open. When the ring is made ready for drawing, every place where a node can sit at vcc gets
+       hv devices or gates driven relative to their own source, ``XMSW``'s drain moves below
+       ``XQSW``, and keepers hold the plates with the bias off.
+     - ``lv_stress`` in ``signoff/pending``. The stress bench, which reads every lv device's largest
+       terminal difference through power-up, idle, reset and run at every corner against the kit's
+       rating, is not built yet.
+   * - R36
+     - The replica amplifier, the largest part of the jitter estimate, is out of saturation at slow.
+       Its lv input pair sits at a common mode of about 1.075 V with its drains near 0.545 V (Vgd
+       about +0.53 V), so gds is 2.2 mS against a gm of 1.7 mS. A saturated pair would give about
+       4 mS and about a fifth of the input-referred noise power. ``XMA8`` needs about 0.30 to 0.35 V
+       of Vdsat, while the load gate reaches about 0.30 V at the top of band 0 at slow. The
+       amplifier's noise reaches the frequency as δf/f = δV/V_swing, three to five times the tuning
+       gain of vint.
+     - jitter, headroom
+     - Open. When the ring is made ready for drawing, the pair and its loads must stay saturated from
+       slow-cold to fast-hot at both supplies, with a cascode where the load gate can fall low, output
+       devices wide enough, L of 1 µm or more and a replica loop no faster than it must be. The swing
+       reference and the amplifier's bias, never the load gate (R46), are to be filtered below the loop
+       bandwidth where that is quieter.
+     - ``replica_saturation`` in ``signoff/pending``. The DC sweep of the amplifier with its devices'
+       saturation margins at the crossings is not built yet.
+   * - R37
+     - The top of band 0 at slow is 3.888 GHz with 23 to 30 fF of estimated wire a node, which leaves
+       about 62 fF a node before 3.2 GHz, and the plan's 3.68 GHz target about 16 fF. The placement in
+       ``layout/ring_placement.py`` holds devices the netlist no longer has (a 14 µm replica load
+       against 56 µm now, a 40 µm amplifier PMOS against 160 to 320 µm, 16 µm Gm inputs against
+       80 µm, and none of the 200 µm hv sources) and no finger straps or TopVia stacks, so the
+       estimate is low.
+     - range after layout
+     - Open. When the ring is made ready for drawing, the placement is run again on the present
+       devices with straps and vias and its wire loads are carried in the schematic. The top at slow
+       and slow-cold is kept at least 15% above 3.2 GHz, with reserve capacitors that can give a
+       further 15% back.
+     - ``ring_wire_estimate`` in ``signoff/pending``. The ring bench at slow and at the slow-cold
+       crossing with the new wire estimate has not been run.
+   * - R38
+     - The noise bench files the ring tails under the bias path and maps them only through their DC
+       frequency sensitivity. A switched pair steers its tail's white noise into whichever node is on,
+       so that noise also reaches the phase through the impulse sensitivity near 2f0 and 4f0. At
+       1.5 mA, with gm about 17 mS, each tail gives 1.8 to 2.6e-22 A²/Hz against 4.4e-22 A²/Hz for the
+       whole ring core a stage, which is 40 to 60% more ring-core noise power.
+     - figure low
+     - The noise bench is being repaired to take the tails' white noise as ring-node sources through
+       the impulse sensitivity, and only their low-frequency part through the DC sensitivity.
+     - The ``noise`` bench's ``jitter`` row at every corner and ratio, and ``tests/test_noise.py``.
+   * - R39
+     - The twelve held points of the cycle fall on the moments when a pair balances (120° and 300° for
+       stage a), where shot and base-resistance noise peak at about ten times the loads' for about
+       15°, but each point weighs 30°. The ring-core power comes out 1.2 to 1.8 times too high, and a
+       few degrees of asymmetry move it by ±50%.
+     - figure unstable
+     - The noise bench is being repaired to hold the ring at more points of the cycle, with the
+       12-point figure logged beside the result.
+     - The ``noise`` bench's ``jitter`` row at every corner and ratio, and ``tests/test_noise.py``.
+   * - R40
+     - The loop transfer that shapes the ring noise is the linear model's at the statically counted
+       trim, while the ten-cycle transistor runs fit 0.83 to 0.95 of the model's gain. At 0.887 the
+       bandwidth falls from 2.83 to 2.51 MHz and more ring noise reaches the output. The pump term
+       applies the on-time fraction to the flicker noise as well as to the white noise.
+     - figure low
+     - The noise bench is being repaired to shape the ring noise with the larger estimate of the
+       model's loop gain and again with 0.8 of it, to apply the on-time fraction to the pumps' white
+       noise and its square to their flicker noise, and to call the detector and divider edge term an
+       allowance.
+     - The ``noise`` bench's ``jitter`` row at every corner and ratio, and ``tests/test_noise.py``.
+   * - R41
+     - Row ``loop_check`` read a pass flag. The limits of 0.65 to 1.5 on the fitted gain lived in the
+       bench's code (``benches/pllbench/tencycle.py``), so the project judged the gain and signoff saw
+       only 0 or 1.
+     - rule broken
+     - The loop bench prints the fitted gain (``loop.check_gain``), and row ``loop_check`` holds it
+       within 0.65 to 1.5. The other parts of the ten-cycle check have rows of their own
+       (``loop_check_fb_missing``, ``loop_check_fb_extra``, ``loop_check_pump_time``,
+       ``loop_check_vint_sign``, ``loop_check_vprop_sign`` and ``loop_check_decay``). The planted
+       fault ``pll_open_proportional`` must still fail ``loop_check`` on the gain.
+     - ``loop_check`` and the other ``loop_check_*`` rows at every corner, ``tests/test_tencycle.py``
+       and ``tests/test_measure.py``, and the planted fault ``pll_open_proportional`` at release.
+   * - R42
+     - Several figures named no run or the wrong one. The README gave a lock time of 18.2 µs beside
+       the table's 23.50 µs, model CPU times with no run, a noise breakdown from a run before the
+       clipping detector and loop gains from an unnamed ``signoff sim``, and it called "the same run"
+       the source of plots that ``make loop`` and ``make ring`` write.
+     - figure untrue
+     - The README and the documents in ``doc/`` are being brought to name the commit, command and
+       source of every figure. Stale figures are run again or removed.
+     - A reading of the README against the report of the clean-clone CI run. This is a reading, not a
+       test.
+   * - R43
+     - ``tests/cases/model_nominal.params`` holds values copied from earlier simulations (clip time
+       0.30 ns, bias off-delay 44 ns, the pump range) with no run named, and "Control logic and
+       models" calls its synthetic band table the typical design.
+     - figure untrue
+     - The file is called a nominal test set. Each measured value in it names its bench, corner and
+       commit, or becomes a round design value.
+     - The same reading as R42, with the parameter file beside the clean-clone report. This is a
+       reading, not a test.
+   * - R44
+     - The model bench accepted up to four pump-trim solves that ended in ngspice's transient
+       fallback, which gives no DC point, and it checked only the integral pump's steps. The
+       unexplained ratio of 6.5 between the proportional and the integral pump at code 31 fits such a
+       value.
+     - a check that cannot run passes
+     - The model bench marks each pump-trim solve in an ordered log. A solve that ended in the
+       transient fallback is solved again with the operating point of the nearest good code as node
+       sets, and the bench fails if it falls back again. The proportional pump's code steps are held
+       as tightly as the integral's, within 25% of their mean.
+     - The ``model`` bench at every corner and ``tests/test_modelbench.py``. Whether the ratio of 6.5
+       at code 31 was such a value is recorded on ``pump_k_ratio`` in ``signoff/pending``.
+   * - R45
+     - References at 70 and 80 MHz lock at N times the reference (1.92 to 2.56 GHz) on the model,
+       inside the window given in "Control logic and models", section "Reference check" (70 to
+       140 MHz at typical). 120 and 150 MHz are refused. The window is set by the ring's spread at one
+       code, so it cannot be made narrower without a timebase that does not come from the reference.
+     - limitation, as documented
+     - None in this design.
+     - ``reference_window`` in ``signoff/pending``. The references at 70, 80, 120 and 150 MHz are not
+       among the logic bench's cases.
+   * - R46
+     - Filtering the load gate below the loop bandwidth freezes the load, and with the load frozen
+       the tail current moves the ring the wrong way (-0.21 GHz/V against +1.99 GHz/V through vint at
+       typical, N = 32). With the filter modelled as a first-order lag on the load, a corner at
+       0.3 MHz puts the closed-loop poles in the right half plane, 1 MHz gives 13.8 dB of peaking and
+       3 MHz 3.7 dB, and even 20 MHz widens the loop to 4.5 MHz at +20% gain. The gain count and the
+       trim see only DC, so only ``loop_check`` would notice.
+     - loop unstable
+     - Open. The load gate is never filtered. Only the swing reference and the amplifier's bias are,
+       and a row holds the ring's lag from vprop to frequency under 3 ns.
+     - A step response of vprop on the ring bench, which is not built yet (``ring_control_lag`` in
+       ``signoff/pending``), and ``loop_check``.
+   * - R47
+     - The stress rule, applied as hv wherever a node can sit at vcc, makes the tail filter's NMOS
+       bypasses hv. At slow-cold pbias is 0.46 V, so an hv NMOS gets 0.68 V of drive against about
+       0.83 V of threshold and stays off. Unbypassed, the two 1 MΩ, 20 pF sections leave pflt 0.96 V
+       off at the end of the 2 µs reset and the ring dead for about 140 µs, and search, reference
+       check and gain count see no ring.
+     - start-up fails (R29 again)
+     - Open. lv bypasses are kept where hv would be off, with their gates driven from a level clamped
+       below vcc (about 1.15 V), so that no terminal difference exceeds the rating and they still turn
+       on. The ring-bias and stress benches ramp vcc 2 µs before vdd at slow-cold.
+     - ``ringbias`` and the stress bench at slow-cold with vcc first, on the changed bypasses. The
+       changed bypasses and the stress bench are not built yet.
+   * - R48
+     - A larger swing costs frequency one for one at the same tails and capacitance, so the top of
+       band 0 at slow falls from 3.888 GHz to 3.02 GHz at 0.45 V and to 2.72 GHz at 0.5 V. Paid in
+       current it costs about 2.4 mW (27.3 mW at typical), and paid in capacitance it leaves about
+       42 fF a node for wire growth at 0.45 V. At 0.5 V with the tails raised, reverse injection of
+       the on-transistor reaches about 9% at 105 °C, and the fixed load resistor leaves the PMOS no
+       share of the load at vint 0.25 V and 105 °C.
+     - range, headroom
+     - Open. The swing is 0.45 V at most, with its price stated. The tails or the reserve are scaled
+       with the new wire estimate, and the fixed load resistor is scaled so that the PMOS keeps about
+       a quarter of the load at the cold and hot ends.
+     - The ring bench at slow and slow-cold and a sweep of the replica, both on the new swing. The
+       swing is not changed yet and the sweep is not built.
+
+Two notes went with the review. With 0.4 times the ring gain the trim lands on code 31 and the loop
+keeps 0.97 to 0.985 of its gain, so calibration succeeds there and no ``cal_fail`` is due. A reset
+moves the divider to N = 32 about 1 ns before the output gate has closed, but the pumps are already
+off and the ring is slowing, and no output cycle changes.

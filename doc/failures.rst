@@ -80,6 +80,28 @@ UP pulse 7 to 10% short with a slow tail of wrong charge
   Disabling stopped the current sources, so the replica loops restarted from zero. With en low both
   pumps now steer into their dump nodes with the sources kept on.
 
+Proportional pump 6.5 times the integral at code 31
+  The model bench's pump-trim deck held vprop at the bias cell's own vref through a 0 V source, so
+  the proportional pump's whole DN current was drawn out of vref. Above about 130 µA vref collapsed
+  (to 0.05 V at code 31 at slow), and the DN current stayed at 132.5 µA from code 17 up at slow and
+  164 µA at fast, while UP kept 8.0 times the integral. The mean of the two read 6.5 at code 31 at
+  every corner, also at slow, where no solve fell back (run folders of the ``.ci/run`` of commit
+  3dc3ad8, and a one-off run of the trim deck at slow on those corner files). It was neither a
+  fallback value nor the pump's own. Fix: vprop follows vref through a voltage follower, so no pump
+  current loads vref. The deck then gives 8.000 times the integral at every code at slow and fast.
+
+Pump-trim solves accepted from the transient fallback
+  At fast up to four of the 65 pump-trim solves ended in ngspice's transient fallback, and the bench
+  accepted them because the integral pump's code steps looked regular. The fallback's values came
+  within 0.2% of the DC solves, but they are not DC points. ngspice writes its notes unbuffered
+  and its echo lines buffered, so the log could not tell which solve fell back. Fix: the trim deck
+  runs with its output line-buffered and marks each solve in the log, and each solve writes its
+  operating point. A solve that fell back is solved again on its own with node sets from the
+  nearest code of the same side that did not, and the bench fails if that one falls back too. At
+  fast, N = 24, three solves fell back (DN at codes 1 and 29, UP at code 2) and each converged from
+  its neighbour (one-off run on the corner files of the same CI run). The proportional pump's code
+  steps are now checked as the integral's, within 25% of their mean.
+
 Output buffer and clock gate
 ----------------------------
 

@@ -189,7 +189,8 @@ vref). With the pumps off, ``i_hold_a`` flows into vint. The bias turns off ``t_
 ``en`` falls, and the pfd ends a lone pulse after ``t_clip_s`` while ``clip`` is high. The outbuf
 model holds no state without bias: its stages come back closed if ``hold`` is high and unknown
 otherwise, so an output pulse from a stale gate shows as an unknown output.
-``tests/cases/model_nominal.params`` holds the typical design.
+``tests/cases/model_nominal.params`` holds a nominal test set of round design values, not the
+figures of any corner.
 
 You can run the cold start and holdover of the model at one ratio with::
 

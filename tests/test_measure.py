@@ -224,28 +224,55 @@ def test_high_time_of_pulses():
         measure.high_time(time, up, 0.6, 0.0, 200e-9)
 
 
-def test_correction_of_the_right_sign():
+def test_correction_figures_are_positive_for_either_sign_of_error():
     falling = np.array([100, 80, 60, 45]) * 1e-12
-    measure.check_correction(falling, 0.3e-9, 1e-3, 2e-3)
-    measure.check_correction(-falling, -0.3e-9, -1e-3, -2e-3)
+    late = measure.correction_figures(falling, 285e-12, 1e-3, 2e-3)
+    early = measure.correction_figures(-falling, -285e-12, -1e-3, -2e-3)
+    for result in (late, early):
+        assert result["pump_ratio"] == pytest.approx(1.0)
+        assert result["vint_move"] == pytest.approx(1e-3)
+        assert result["vprop_offset"] == pytest.approx(2e-3)
+
+    # Half the net UP time reads half
+    assert measure.correction_figures(falling, 142.5e-12, 1e-3, 2e-3)["pump_ratio"] == pytest.approx(0.5)
 
 
-def test_correction_of_the_wrong_sign_fails():
+def test_correction_of_the_wrong_sign_reads_negative():
     falling = np.array([100, 80, 60, 45]) * 1e-12
-    cases = [
-        (falling, -0.3e-9, 1e-3, 2e-3),     # detector gives DN for a late fb
-        (falling, 0.3e-9, -1e-3, 2e-3),     # vint falls on UP
-        (falling, 0.3e-9, 1e-3, -2e-3),     # vprop below vref on UP
-        (falling[::-1], 0.3e-9, 1e-3, 2e-3),  # error grows
-        (-falling, 0.3e-9, 1e-3, 2e-3),     # UP for an early fb
-    ]
+    assert measure.correction_figures(falling, -285e-12, 1e-3, 2e-3)["pump_ratio"] == pytest.approx(-1.0)
+    assert measure.correction_figures(-falling, 285e-12, -1e-3, -2e-3)["pump_ratio"] == pytest.approx(-1.0)
+    assert measure.correction_figures(falling, 285e-12, -1e-3, 2e-3)["vint_move"] == pytest.approx(-1e-3)
+    assert measure.correction_figures(falling, 285e-12, 1e-3, -2e-3)["vprop_offset"] == pytest.approx(-2e-3)
+    assert measure.correction_figures(-falling, -285e-12, 1e-3, -2e-3)["vint_move"] == pytest.approx(-1e-3)
+
+
+def test_correction_figures_refuse_garbled_input():
+    falling = np.array([100, 80, 60, 45]) * 1e-12
+    cases = [(falling, float("nan"), 1e-3, 2e-3), (falling[:2], 285e-12, 1e-3, 2e-3),
+             (np.zeros(4), 285e-12, 1e-3, 2e-3), (np.array([10, -10, 10, -10]) * 1e-12, 0.0, 1e-3, 2e-3),
+             (falling.reshape(2, 2), 285e-12, 1e-3, 2e-3)]
     for case in cases:
         with pytest.raises(measure.MeasurementError):
-            measure.check_correction(*case)
-    with pytest.raises(measure.MeasurementError):
-        measure.check_correction(falling, float("nan"), 1e-3, 2e-3)
-    with pytest.raises(measure.MeasurementError):
-        measure.check_correction(falling[:2], 0.3e-9, 1e-3, 2e-3)
+            measure.correction_figures(*case)
+
+
+def test_fb_edge_faults_count_missing_and_extra_edges():
+    ref = np.arange(10) * 10e-9
+    fb = ref + 0.2e-9
+    assert measure.fb_edge_faults(ref, fb, 5e-9, 95e-9) == (0, 0)
+    assert measure.fb_edge_faults(ref, np.delete(fb, [3, 6]), 5e-9, 95e-9) == (2, 0)
+    assert measure.fb_edge_faults(ref, np.sort(np.append(fb, [42e-9, 71e-9, 72e-9])), 5e-9, 95e-9) == (0, 3)
+
+    # Only the span counts
+    assert measure.fb_edge_faults(ref, np.delete(fb, [0, 9]), 5e-9, 85e-9) == (0, 0)
+
+
+def test_fb_edge_faults_refuse_garbled_input():
+    ref = np.arange(10) * 10e-9
+    for case in [(ref[:1], ref, 0.0, 1e-6), (ref, np.array([math.nan]), 0.0, 1e-6), (ref, ref, 1e-6, 0.0),
+                 (ref, ref, 200e-9, 300e-9), (ref.reshape(2, 5), ref, 0.0, 1e-6)]:
+        with pytest.raises(measure.MeasurementError):
+            measure.fb_edge_faults(*case)
 
 
 def ring_taps(duration=4e-9, freq=2.4e9, swing=0.3, decay=0.0, step=5e-12):

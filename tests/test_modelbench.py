@@ -223,6 +223,106 @@ def test_pump_step_that_is_not_a_dc_point_fails():
         modelbench.pump_currents(values)
 
 
+def linear_pumps(prop_factor=8.0):
+    values = {}
+    for code in range(32):
+        unit = 0.75e-6 * (8 + code)
+        values.update({f"up_int_{code}": unit, f"dn_int_{code}": -unit, f"up_prop_{code}": prop_factor * unit,
+                       f"dn_prop_{code}": -prop_factor * unit})
+    return values
+
+
+def test_proportional_step_that_is_not_a_dc_point_fails():
+    modelbench.pump_currents(linear_pumps())
+
+    # A proportional pump 6.5 times the integral at code 31 only, against 8 below
+    values = linear_pumps()
+    for kind in ("up", "dn"):
+        values[f"{kind}_prop_31"] *= 6.5 / 8
+    with pytest.raises(measure.MeasurementError, match="proportional"):
+        modelbench.pump_currents(values)
+
+
+FALLBACK_LOG = """Circuit: * Pump currents at every trim code
+solve first
+Note: Transient op started
+Note: Transient op finished successfully
+solve dn_0
+solve dn_1
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+Note: Transient op started
+Note: Transient op finished successfully
+solve dn_2
+solve up_5
+Note: Transient op started
+"""
+
+
+def test_fallen_solves_are_placed_by_their_marks():
+    assert modelbench.fallen_solves(FALLBACK_LOG) == ["first", "dn_1", "up_5"]
+    assert modelbench.fallen_solves("solve dn_0\nsolve dn_1\n") == []
+
+
+def test_fallback_before_any_mark_fails():
+    with pytest.raises(spice.SimulationError):
+        modelbench.fallen_solves("Note: Transient op started\nsolve dn_0\n")
+    with pytest.raises(spice.SimulationError):
+        modelbench.fallen_solves("solve \nNote: Transient op started\n")
+
+
+def test_neighbour_is_the_nearest_good_code():
+    assert modelbench.neighbour(5, [5]) == 4
+    assert modelbench.neighbour(5, [4, 5]) == 6
+    assert modelbench.neighbour(5, [5, 6]) == 4
+    assert modelbench.neighbour(0, [0]) == 1
+    assert modelbench.neighbour(31, [30, 31]) == 29
+    with pytest.raises(spice.SimulationError):
+        modelbench.neighbour(1, [0, 1], codes=2)
+
+
+def raw_text(nodes):
+    lines = ["Title: * pump", "Plotname: Operating Point", "Flags: real", f"No. Variables: {len(nodes)}",
+             "No. Points: 1", "Variables:"]
+    lines += [f"\t{index}\tv({name})\tvoltage" for index, name in enumerate(nodes)]
+    lines += ["Values:", " 0\t" + "\n\t".join(f"{value:.6e}" for value in nodes.values())]
+    return "\n".join(lines) + "\n"
+
+
+def fake_pump_runs(monkeypatch, tmp_path, retry_falls_back):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(spice, "deck_head", lambda title: f"* {title}\n")
+    values = linear_pumps()
+    values["dn_int_5"] = -1e-6
+    decks = {}
+
+    def run(deck, name, folder=None, ordered=False):
+        decks[name] = (deck, ordered)
+        if name == "pump_trims":
+            (tmp_path / "pump_trims.values").write_text("".join(f"{k} = {v}\n" for k, v in values.items()))
+            (tmp_path / "pump_dn_4.raw").write_text(raw_text({"vref": 0.4, "xpump.net1": 0.812}))
+            return "solve first\nsolve dn_4\nsolve dn_5\nNote: Transient op started\nsolve dn_6\n"
+        (tmp_path / f"{name}.values").write_text(f"dn_int_5 = {-0.75e-6 * 13}\ndn_prop_5 = {-6e-6 * 13}\n")
+        return "Note: Transient op started\n" if retry_falls_back else ""
+
+    monkeypatch.setattr(spice, "run", run)
+    return decks
+
+
+def test_a_fallen_pump_solve_is_solved_again_from_its_neighbour(monkeypatch, tmp_path):
+    decks = fake_pump_runs(monkeypatch, tmp_path, retry_falls_back=False)
+    i_int, _, _ = modelbench.measure_pumps(1.2, 1.5, 0.42)
+    assert decks["pump_trims"][1], "the trim deck must run with its log in order"
+    retry = decks["pump_retry_dn_5"][0]
+    assert ".nodeset" in retry and "v(xpump.net1)=0.812" in retry and ".options noopiter" not in retry
+    assert i_int[5] == pytest.approx(0.75e-6 * 13)
+
+
+def test_a_pump_solve_that_falls_back_again_fails(monkeypatch, tmp_path):
+    fake_pump_runs(monkeypatch, tmp_path, retry_falls_back=True)
+    with pytest.raises(spice.SimulationError, match="fallback"):
+        modelbench.measure_pumps(1.2, 1.5, 0.42)
+
+
 def test_keys_match_the_models_own_case():
     # The committed test input of the models holds exactly the keys that the bench writes
     values = modelbench.read_parameters(modelbench.ROOT / "tests/cases/model_nominal.params")

@@ -2,6 +2,8 @@
 
 import dataclasses
 import math
+import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -15,6 +17,22 @@ FIRST = 100e-12
 INPUT = 130e-15
 LAG = 15e-9
 MODEL = plan_loop()
+ROWS = {row["name"]: row for row in
+        tomllib.loads((Path(__file__).resolve().parents[1] / "signoff" / "pll.toml").read_text())["spec"]}
+
+
+def meets(row, value):
+    """Return whether a figure meets the limits of a row of the sign-off configuration."""
+    limits = ROWS[row]
+    return limits.get("min", -math.inf) <= value <= limits.get("max", math.inf)
+
+
+def gain_passes(result):
+    return meets("loop_check", result["gain"])
+
+
+def hold_passes(result):
+    return meets("loop_check_integral", result["ratio"])
 
 
 def run(loop, drift=0.0, first=FIRST, lag=0.0):
@@ -80,7 +98,7 @@ def test_decay_and_drift_have_their_signs():
 @pytest.mark.parametrize("lag", [0.0, LAG], ids=["no lag", "ring lag"])
 def test_nominal_loop_passes(lag):
     result = judged(MODEL, lag=lag)
-    assert result["ok"], result["failures"]
+    assert gain_passes(result)
     assert result["gain"] == pytest.approx(1.0, abs=0.01)
     assert result["lag"] == pytest.approx(lag, abs=0.5e-9)
 
@@ -88,7 +106,7 @@ def test_nominal_loop_passes(lag):
 def test_late_and_early_fb_pass_alike():
     late = judged(MODEL)
     early = judged(MODEL, first=-FIRST)
-    assert early["ok"] and early["gain"] == pytest.approx(late["gain"], abs=1e-3)
+    assert gain_passes(early) and early["gain"] == pytest.approx(late["gain"], abs=1e-3)
 
 
 @pytest.mark.parametrize("lag", [0.0, LAG], ids=["no lag", "ring lag"])
@@ -96,14 +114,14 @@ def test_late_and_early_fb_pass_alike():
                          ids=["weaker pumps", "weaker ring"])
 def test_loop_15_percent_weaker_passes(factors, lag):
     result = judged(scaled(**factors), lag=lag)
-    assert result["ok"], result["failures"]
+    assert gain_passes(result)
     assert result["gain"] == pytest.approx(0.85, abs=0.01)
 
 
 @pytest.mark.parametrize("drift", [1e-3, -1e-3], ids=["slow", "fast"])
 def test_free_run_drift_of_a_tenth_percent_passes(drift):
     result = judged(MODEL, drift=drift)
-    assert result["ok"], result["failures"]
+    assert gain_passes(result)
     assert result["ratio"] != pytest.approx(0.207, abs=0.05)
 
 
@@ -112,14 +130,14 @@ def test_free_run_misread_by_the_bleed_passes(error):
     # While the pumps are off the bleed pulls vint down, so the free run's mean frequency can
     # miss the ring's at the enable by about 2e-5
     result = judged(MODEL, drift=1e-3, told=1e-3 + error)
-    assert result["ok"], result["failures"]
+    assert gain_passes(result)
     assert result["offset"] == pytest.approx(-error, rel=0.05)
 
 
 @pytest.mark.parametrize("lag", [0.0, LAG], ids=["no lag", "ring lag"])
 def test_open_proportional_path_fails(lag):
     result = judged(scaled(k_prop=1e-9), lag=lag)
-    assert not result["ok"]
+    assert not gain_passes(result)
     assert result["gain"] < 0.2
 
 
@@ -131,7 +149,7 @@ def test_open_proportional_path_fails(lag):
 def test_open_integral_path_at_the_ring_fails(lag):
     # The filter's vint still moves; only the ring does not see it
     result = judged(scaled(k_int=1e-9), lag=lag)
-    assert not result["ok"]
+    assert not gain_passes(result)
 
 
 @pytest.mark.parametrize("lag", [0.0, LAG], ids=["no lag", "ring lag"])
@@ -139,13 +157,13 @@ def test_open_integral_path_at_the_ring_fails(lag):
                          ids=["half pumps", "half ring"])
 def test_half_the_loop_gain_fails(factors, lag):
     result = judged(scaled(**factors), lag=lag)
-    assert not result["ok"]
+    assert not gain_passes(result)
     assert result["gain"] == pytest.approx(0.5, abs=0.01)
 
 
 def test_twice_the_loop_gain_fails():
     result = judged(scaled(i_int=2.0, i_prop=2.0))
-    assert not result["ok"]
+    assert not gain_passes(result)
     assert result["gain"] == pytest.approx(2.0, abs=0.02)
 
 
@@ -229,7 +247,7 @@ def midpoint(record):
 @pytest.mark.parametrize("lag", [0.0, LAG], ids=["no lag", "ring lag"])
 def test_hold_of_the_whole_loop_passes(lag):
     result = held(MODEL, lag)
-    assert result["ok"], result["failures"]
+    assert hold_passes(result)
     assert result["ratio"] == pytest.approx(1.0, abs=0.01)
 
     # By hand: the ten pulses' charge on C1 and the bleed between the two judged windows
@@ -242,7 +260,7 @@ def test_hold_of_the_whole_loop_passes(lag):
 def test_early_fb_moves_vint_with_the_bleed():
     early, late = held(MODEL), held(MODEL, first=FIRST)
     assert early["predicted"] < -1.5e-4
-    assert late["ok"] and abs(late["predicted"]) < 0.3 * abs(early["predicted"])
+    assert hold_passes(late) and abs(late["predicted"]) < 0.3 * abs(early["predicted"])
 
     # Without a ring lag the late start leaves too little of vint's move to judge by
     with pytest.raises(MeasurementError, match="too little"):
@@ -252,7 +270,7 @@ def test_early_fb_moves_vint_with_the_bleed():
 @pytest.mark.parametrize("told", [8e-9, 25e-9], ids=["short lag", "long lag"])
 def test_hold_with_a_misfitted_lag_passes(told):
     result = held(MODEL, told=told)
-    assert result["ok"], result["failures"]
+    assert hold_passes(result)
     assert result["ratio"] == pytest.approx(1.0, abs=0.4)
 
 
@@ -260,21 +278,21 @@ def test_hold_with_a_misfitted_lag_passes(told):
 def test_open_integral_path_at_the_ring_fails_the_hold(told):
     # The ten-error fit passes this ring (listed miss above); the hold catches it at any fitted lag
     result = held(scaled(k_int=1e-9), told=told)
-    assert not result["ok"]
+    assert not hold_passes(result)
     assert result["ratio"] < 0.35
 
 
 @pytest.mark.parametrize("factor", [2.0, 0.4], ids=["twice", "weak"])
 def test_hold_with_the_wrong_ring_gain_fails(factor):
     result = held(scaled(k_int=factor))
-    assert not result["ok"]
+    assert not hold_passes(result)
     assert result["ratio"] == pytest.approx(factor, abs=0.02)
 
 
 def test_hold_with_the_gain_of_the_wrong_sign_fails():
     free, hold, _ = records(MODEL)
     result = tencycle.judge_hold(free, hold, -MODEL.k_int, MODEL.k_prop, MODEL.n, LAG)
-    assert not result["ok"]
+    assert not hold_passes(result)
     assert result["ratio"] == pytest.approx(-1.0, abs=0.02)
 
 

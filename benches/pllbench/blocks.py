@@ -118,7 +118,7 @@ def pump_filter_deck(vdd, vcc, preset, trim, nodeset):
              "XDout iref_out iref_out 0 0 sg13_lv_nmos w=20u l=1u\n"
              "XDc2c iref_c2c iref_c2c 0 0 sg13_lv_nmos w=20u l=1u\n"
              f"Vvint vint 0 {preset}\n"
-             "Vvprop vprop vref 0\n"
+             + stimulus.held_at("vprop", "vref", "vprop") +
              "Xpump up upb dn dnb pen trim0 trim1 trim2 trim3 trim4 vint vprop vref iref_pump vdd 0 pump\n"
              "* filter impedances, each node on its own copy\n"
              "Xfint fint fint_p vref vlo vhi preset0 preset1 vdd 0 filter\n"

@@ -260,30 +260,43 @@ def high_time(time, values, level, start, stop):
     return float(np.count_nonzero(above[:-1]) * (grid[1] - grid[0]))
 
 
-def check_correction(errors, up_minus_dn, vint_change, vprop_offset):
-    """Fail unless the loop corrects its phase error in the right direction.
+def fb_edge_faults(ref_edges, fb_edges, start, stop):
+    """Return the reference edges from start to stop with no fb edge within half a period, and the fb edges beyond one."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if ref_edges.ndim != 1 or fb_edges.ndim != 1 or ref_edges.size < 2:
+        raise MeasurementError("need two reference edges or more, and the fb edges, as lists")
+    if not (np.all(np.isfinite(ref_edges)) and np.all(np.isfinite(fb_edges))):
+        raise MeasurementError("edge times must be finite")
+    if not (math.isfinite(start) and math.isfinite(stop)) or stop <= start:
+        raise MeasurementError("the span must be finite and end after it starts")
+    period = np.median(np.diff(ref_edges))
+    chosen = ref_edges[(ref_edges >= start) & (ref_edges <= stop)]
+    if chosen.size == 0:
+        raise MeasurementError("no reference edge in the judged span")
+    counts = np.array([np.count_nonzero(np.abs(fb_edges - edge) < 0.5 * period) for edge in chosen])
+    return int(np.count_nonzero(counts == 0)), int(np.sum(np.maximum(counts - 1, 0)))
 
-    A positive error (fb late) must give more UP than DN, which must raise vint and hold
-    vprop above vref; the error must then shrink.  up_minus_dn is the net UP time,
-    vprop_offset the mean of vprop - vref over the same cycles.
+
+def correction_figures(errors, up_minus_dn, vint_change, vprop_offset):
+    """Return the loop's correction of a phase error, each part signed so that a correction is positive.
+
+    A positive error (fb late) must give more UP than DN, which raises vint and holds vprop
+    above vref.  The net UP time is returned as a fraction of the errors summed over the
+    same cycles, which a linear detector makes 1, and vint's move and vprop's mean offset
+    from vref in volts, in the direction that corrects the first error.
     """
     errors = np.asarray(errors, dtype=float)
-    if errors.size < 3 or not np.all(np.isfinite(errors)):
+    if errors.ndim != 1 or errors.size < 3 or not np.all(np.isfinite(errors)):
         raise MeasurementError("need three finite errors or more")
     values = (up_minus_dn, vint_change, vprop_offset)
     if not all(math.isfinite(v) for v in values):
         raise MeasurementError("correction figures must be finite")
-    if errors[0] == 0 or up_minus_dn == 0:
-        raise MeasurementError("no phase error or no net pump time to judge the sign by")
+    if errors[0] == 0 or np.sum(errors) == 0:
+        raise MeasurementError("no phase error to judge the correction by")
     sign = math.copysign(1.0, errors[0])
-    if math.copysign(1.0, up_minus_dn) != sign:
-        raise MeasurementError(f"error {errors[0] * 1e12:.1f} ps but net UP time {up_minus_dn * 1e12:.1f} ps")
-    if vint_change * sign <= 0 or vprop_offset * sign <= 0:
-        raise MeasurementError(f"net UP time {up_minus_dn * 1e12:.1f} ps but vint moved "
-                               f"{vint_change * 1e3:.3f} mV and vprop sat {vprop_offset * 1e3:.3f} mV from vref")
-    if abs(errors[-1]) >= abs(errors[0]):
-        raise MeasurementError(f"error went from {errors[0] * 1e12:.1f} ps to {errors[-1] * 1e12:.1f} ps, "
-                               "not toward zero")
+    return dict(pump_ratio=float(up_minus_dn / np.sum(errors)), vint_move=vint_change * sign,
+                vprop_offset=vprop_offset * sign)
 
 
 def band_steps_pct(centres):

@@ -26,10 +26,8 @@ MEASURE_THREADS = 3
 # Spread allowed in the integral pump's code steps
 PUMP_STEP_SPREAD = 0.25
 
-# At fast up to four of the 65 pump solves end in the transient fallback, with or without
-# the plain Newton start.  Four are allowed, because the check on the code steps catches
-# a value that is not a DC point.
-PUMP_FALLBACKS = 4
+# Spread allowed in the proportional pump's code steps, as the integral's
+PROP_STEP_SPREAD = 0.25
 
 # vint window of the ring's Gm input, also the hold current points
 HOLD_LOW, HOLD_HIGH, HOLD_STEP = 0.25, 0.55, 0.15
@@ -162,60 +160,111 @@ def echo(name, expression, deck_name):
     return f"echo \"{name} = $&{expression}\" >> {deck_name}.values\n"
 
 
-def run_values(deck, name, names, fallbacks=0):
-    """Run a deck and return its values; fail when more solves than allowed ended in the fallback.
-
-    The log does not tell which solve fell back, so a deck whose values must all be DC
-    points allows none.
-    """
+def run_values(deck, name, names):
+    """Run a deck and return its values; fail when any solve ended in the transient fallback."""
     path = spice.work_dir() / f"{name}.values"
     path.unlink(missing_ok=True)
     text = spice.run(deck, name)
     if not path.is_file():
         raise spice.SimulationError(f"ngspice run {name} wrote no values")
     count = text.count(FALLBACK)
-    if count > fallbacks:
+    if count:
         raise spice.SimulationError(f"ngspice run {name}: {count} solves ended in the transient fallback, "
                                     "so a value may not be a DC point")
-    if count:
-        log(f"  {count} solve(s) of {name} ended in the transient fallback")
     return parse_values(path.read_text(), names)
 
 
+SOLVE_MARK = "solve "
+
+
+def mark(solve):
+    """Return a control line that names the solve that follows in the log."""
+    return f"echo \"{SOLVE_MARK}{solve}\"\n"
+
+
+def fallen_solves(text):
+    """Return the names of the marked solves of a log that ended in the transient fallback.
+
+    The log must come from an ordered run, so that each fallback note follows its own mark.
+    A note before the first mark belongs to no solve and fails.
+    """
+    fallen, current = [], None
+    for line in text.splitlines():
+        if line.startswith(SOLVE_MARK):
+            current = line[len(SOLVE_MARK):].strip()
+            if not current:
+                raise spice.SimulationError("a solve mark without a name in the log")
+        elif FALLBACK in line:
+            if current is None:
+                raise spice.SimulationError("a transient fallback before the first marked solve")
+            if current not in fallen:
+                fallen.append(current)
+    return fallen
+
+
+def neighbour(code, fallen, codes=TRIM_CODES):
+    """Return the nearest code to a fallen one whose own solve did not fall back, the lower first."""
+    for distance in range(1, codes):
+        for candidate in (code - distance, code + distance):
+            if 0 <= candidate < codes and candidate not in fallen:
+                return candidate
+    raise spice.SimulationError(f"no solve near code {code} converged without the transient fallback")
+
 
 # Pump currents at every trim code
+
+def pump_circuit(vdd, vcc, vint, code=0):
+    deck = stimulus.supplies(vdd, vcc)
+    deck += stimulus.logic_input("en", "bias_en", vdd)
+    deck += stimulus.logic_input("pen", "pen", vdd)
+    deck += stimulus.code_inputs("trim", "trim", code, stimulus.TRIM_BITS, vdd)
+    deck += bias_block()
+    deck += f"Vvint vint 0 {vint}\n" + stimulus.held_at("vprop", "vref", "vprop")
+    deck += "Xpump up upb dn dnb pen trim0 trim1 trim2 trim3 trim4 vint vprop vref iref_pump vdd 0 pump\n"
+    return deck
+
+
+PUMP_LEVELS = {"dn": (0, 1, 1, 0), "up": (1, 0, 0, 1)}
+
 
 def pump_trim_deck(vdd, vcc, vint):
     """Both pumps at every trim code, DN then UP, in one deck.
 
     Every solve skips the plain Newton start, which fails from scratch.  The deck took 22 s
     at slow and 46 s at fast that way against 43 s and 70 s, with the same currents at slow
-    and typ and within 0.1% at fast, where other solves end in the fallback.  The transient
-    fallback steps 10 ns for 10 us: with ngspice's 100 ns step one solve at fast, N = 28,
-    stopped with 'timestep too small'.  With 10 ns it ended with one fallback, and every
-    current the failed run had written came out equal; at fast, N = 24 and 32, four solves
-    fell back with either step and the currents differ by at most 0.5% between the two.
+    and typ and within 0.1% at fast.  The transient fallback steps 10 ns for 10 us: with
+    ngspice's 100 ns step one solve at fast, N = 28, stopped with 'timestep too small'.
+    Each solve is marked in the log and writes its operating point, so that one which ends
+    in the fallback can be solved again from a neighbour's point.
     """
     deck = spice.deck_head("Pump currents at every trim code")
-    deck += stimulus.supplies(vdd, vcc)
-    deck += stimulus.logic_input("en", "bias_en", vdd)
-    deck += stimulus.logic_input("pen", "pen", vdd)
-    deck += stimulus.code_inputs("trim", "trim", 0, stimulus.TRIM_BITS, vdd)
+    deck += pump_circuit(vdd, vcc, vint)
     deck += "".join(stimulus.logic_input(n, n, 0) for n in ("up", "dnb"))
     deck += "".join(stimulus.logic_input(n, n, vdd) for n in ("upb", "dn"))
-    deck += bias_block()
-    deck += (f"Vvint vint 0 {vint}\n"
-             "Vvprop vprop vref 0\n"
-             "Xpump up upb dn dnb pen trim0 trim1 trim2 trim3 trim4 vint vprop vref iref_pump vdd 0 pump\n"
-             + OP_OPTIONS + NO_NEWTON + ".control\nset num_threads=1\n" + TRANSIENT_FALLBACK + FIRST_OP)
+    deck += (OP_OPTIONS + NO_NEWTON + ".control\nset num_threads=1\nset filetype=ascii\n" + TRANSIENT_FALLBACK
+             + mark("first") + FIRST_OP)
+
     # Step the codes with DN on, then with UP on, so that each solve starts from a nearby point
-    for kind, levels in (("dn", (0, vdd, vdd, 0)), ("up", (vdd, 0, 0, vdd))):
-        deck += "".join(f"alter v{pin} dc = {level}\n" for pin, level in zip(("up", "upb", "dn", "dnb"), levels))
+    for kind, levels in PUMP_LEVELS.items():
+        deck += "".join(f"alter v{pin} dc = {vdd * level}\n" for pin, level in zip(("up", "upb", "dn", "dnb"), levels))
         for code in range(TRIM_CODES):
             for bit, value in enumerate(stimulus.bits(code, stimulus.TRIM_BITS)):
                 deck += f"alter vtrim{bit} dc = {vdd * value}\n"
-            deck += "op\n" + echo(f"{kind}_int_{code}", "i(vvint)", "pump_trims")
+            deck += mark(f"{kind}_{code}") + "op\n" + f"write pump_{kind}_{code}.raw\n"
+            deck += echo(f"{kind}_int_{code}", "i(vvint)", "pump_trims")
             deck += echo(f"{kind}_prop_{code}", "i(vvprop)", "pump_trims")
+    deck += ".endc\n.end\n"
+    return deck
+
+
+def pump_retry_deck(vdd, vcc, vint, kind, code, nodesets, name):
+    """One pump solve at a code, from node sets of a neighbouring code's operating point, with the Newton start."""
+    deck = spice.deck_head(f"Pump currents at trim code {code} from a neighbour's point")
+    deck += pump_circuit(vdd, vcc, vint, code)
+    deck += "".join(stimulus.logic_input(pin, pin, vdd * level)
+                    for pin, level in zip(("up", "upb", "dn", "dnb"), PUMP_LEVELS[kind]))
+    deck += nodesets + OP_OPTIONS + ".control\nset num_threads=1\n" + TRANSIENT_FALLBACK + "op\n"
+    deck += echo(f"{kind}_int_{code}", "i(vvint)", name) + echo(f"{kind}_prop_{code}", "i(vvprop)", name)
     deck += ".endc\n.end\n"
     return deck
 
@@ -239,8 +288,10 @@ def pump_currents(values):
     if np.any(np.abs(steps / np.mean(steps) - 1.0) > PUMP_STEP_SPREAD):
         raise measure.MeasurementError(f"integral pump step of {np.min(steps):.3g} to {np.max(steps):.3g} A "
                                        f"between codes, more than {PUMP_STEP_SPREAD:.0%} from its mean")
-    if np.any(np.diff(i_prop) <= 0):
-        raise measure.MeasurementError("proportional pump current does not rise with every trim code")
+    steps = np.diff(i_prop)
+    if np.any(np.abs(steps / np.mean(steps) - 1.0) > PROP_STEP_SPREAD):
+        raise measure.MeasurementError(f"proportional pump step of {np.min(steps):.3g} to {np.max(steps):.3g} A "
+                                       f"between codes, more than {PROP_STEP_SPREAD:.0%} from its mean")
     up, dn = values[f"up_int_{TRIM_RESET}"], -values[f"dn_int_{TRIM_RESET}"]
     mismatch = (up - dn) / (0.5 * (up + dn))
     return i_int, i_prop, mismatch
@@ -248,13 +299,32 @@ def pump_currents(values):
 
 def measure_pumps(vdd, vcc, vint):
     log(f"pump currents at every trim code, vint {vint:.4f} V")
-    names = [f"{kind}_{path}_{code}" for code in range(TRIM_CODES) for kind in ("up", "dn")
+    names = [f"{kind}_{path}_{code}" for code in range(TRIM_CODES) for kind in PUMP_LEVELS
              for path in ("int", "prop")]
-    values = run_values(pump_trim_deck(vdd, vcc, vint), "pump_trims", names, fallbacks=PUMP_FALLBACKS)
+    path = spice.work_dir() / "pump_trims.values"
+    path.unlink(missing_ok=True)
+    text = spice.run(pump_trim_deck(vdd, vcc, vint), "pump_trims", ordered=True)
+    if not path.is_file():
+        raise spice.SimulationError("ngspice run pump_trims wrote no values")
+    values = parse_values(path.read_text(), names)
+
+    # Solve each code that fell back again from its nearest good neighbour of the same kind
+    fallen = [solve for solve in fallen_solves(text) if solve != "first"]
+    for solve in fallen:
+        kind, code = solve.split("_")
+        code = int(code)
+        near = neighbour(code, [int(other.split("_")[1]) for other in fallen if other.startswith(kind + "_")])
+        voltages = seed.node_voltages(seed.read_raw(spice.work_dir() / f"pump_{kind}_{near}.raw"))
+        name = f"pump_retry_{solve}"
+        log(f"  {kind.upper()} at code {code} ended in the transient fallback; solved again from code {near}")
+        retry = pump_retry_deck(vdd, vcc, vint, kind, code, seed.nodeset_lines(voltages), name)
+        values.update(run_values(retry, name, [f"{kind}_int_{code}", f"{kind}_prop_{code}"]))
+
     i_int, i_prop, mismatch = pump_currents(values)
     log(f"  integral {i_int[0] * 1e6:.2f} to {i_int[-1] * 1e6:.2f} uA, proportional {i_prop[0] * 1e6:.1f} to "
         f"{i_prop[-1] * 1e6:.1f} uA, {i_int[TRIM_RESET] * 1e6:.2f} and {i_prop[TRIM_RESET] * 1e6:.2f} uA at code "
-        f"{TRIM_RESET}, mismatch {mismatch * 100:+.2f}%")
+        f"{TRIM_RESET}, mismatch {mismatch * 100:+.2f}%, proportional over integral {i_prop[0] / i_int[0]:.3f} "
+        f"to {i_prop[-1] / i_int[-1]:.3f}")
     return i_int, i_prop, mismatch
 
 

@@ -103,8 +103,12 @@ def read_raw(path, error=SimulationError):
     return {name: table[:, k + 1] for k, name in enumerate(names)}
 
 
-def run(deck, name, folder=None):
-    """Run a deck in ngspice in folder and return its log text; raise on any error."""
+def run(deck, name, folder=None, ordered=False):
+    """Run a deck in ngspice in folder and return its log text; raise on any error.
+
+    ngspice writes its notes to stderr unbuffered and echo lines to a buffered stdout, so
+    ordered runs it with stdout line-buffered where a note must be placed between echoes.
+    """
     folder = Path(folder) if folder else work_dir()
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
@@ -113,7 +117,8 @@ def run(deck, name, folder=None):
     # Keep to one thread so that parallel corners do not share cores
     env = dict(os.environ, OMP_NUM_THREADS="1")
     with log_path.open("w") as log:
-        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder,
+        command = (["stdbuf", "-oL"] if ordered else []) + ["ngspice", "-b", deck_path.name]
+        process = subprocess.Popen(command, cwd=folder,
                                    stdout=log, stderr=subprocess.STDOUT, env=env)
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)

@@ -23,6 +23,16 @@ def logic_input(name, node, level):
             f"R{name} {node}_src {node} 1k\n")
 
 
+def held_at(node, reference, name):
+    """Return a 0 V source V{name} that holds node at the reference's voltage through a follower.
+
+    The follower keeps the held node's current out of the reference, so that a bias output
+    such as vref is not loaded by a pump.
+    """
+    return (f"E{name} {node}_hold 0 {reference} 0 1\n"
+            f"V{name} {node} {node}_hold 0\n")
+
+
 def code_inputs(prefix, node, code, width, vdd):
     return "".join(logic_input(f"{prefix}{bit}", f"{node}{bit}", vdd * value)
                    for bit, value in enumerate(bits(code, width)))

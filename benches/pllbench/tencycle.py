@@ -7,12 +7,6 @@ import numpy as np
 
 from pllbench.measure import MeasurementError
 
-# Loop gain fitted to the errors, as a fraction of the model's.  On the model's own errors a
-# loop 15% weaker reads 0.85, half the gain 0.50 and a ring whose proportional input is cut
-# 0.13 to 0.14, with or without a ring lag.  The typical transistor loop read 1.155 with fb
-# late at the start and 0.844 with fb early.
-GAIN_LIMITS = (0.65, 1.5)
-
 MIN_CYCLES = 8
 
 # Fit grids.  The ring's lag behind its control inputs is not measured by any block bench,
@@ -79,29 +73,18 @@ def fit(loop, errors, drift, period, input_capacitance=0.0):
 
 
 def judge(loop, errors, drift, period, input_capacitance=0.0):
-    """Return the figures of a ten-cycle run and whether the fitted loop gain lies within its limits."""
+    """Return the figures of a ten-cycle run: fitted gain, lag, offset, misfit and the decay against the model's."""
     errors = _checked(errors)
     if not math.isfinite(drift):
         raise MeasurementError("the free-running frequency error must be finite")
     gain, lag, offset, rms = fit(loop, errors, drift, period, input_capacitance)
     predicted = loop.cycle_errors(errors[0], drift, errors.size, period, input_capacitance)
-
-    failures = []
-    low, high = GAIN_LIMITS
-    if not low <= gain <= high:
-        failures.append(f"loop gain {gain:.3f} of the model's, outside {low} to {high}")
     return dict(gain=gain, lag=lag, offset=offset, rms=rms, ratio=float(errors[-1] / errors[0]),
-                model_ratio=float(predicted[-1] / predicted[0]), predicted=predicted,
-                failures=failures, ok=not failures)
+                model_ratio=float(predicted[-1] / predicted[0]), predicted=predicted)
 
 
-# Frequency that vint leaves behind once the pumps are off after the ten cycles, as a
-# fraction of the ring's gain times vint's move against the null run.  A ring that never
-# sees vint reads near 0 and the whole loop 1.  With fb 0.2 ns early at the start the change
-# is about 2e-4 of the frequency.  A misread of 2e-5 moves the ratio by about 0.1, and a
-# fitted lag of 8 or 25 ns against a ring's 15 ns by up to 0.4 on the model's own records.
-# Below 4e-5 the change is too close to the misread to judge.
-HOLD_RATIO_LIMITS = (0.5, 1.5)
+# Below 4e-5 of the frequency, vint's move after the ten cycles is too close to a misread of
+# the free run (about 2e-5) to judge the integral path by.
 HOLD_MIN_EDGES = 3
 HOLD_MIN_CHANGE = 4e-5
 
@@ -150,7 +133,7 @@ def _hold_window(record, lag, name):
 
 
 def judge_hold(free, hold, k_int, k_prop, ratio, lag):
-    """Return the frequency change that vint left in the hold against k_int times its move, and whether it lies in limits.
+    """Return the frequency change that vint left in the hold, as a fraction of k_int times its move.
 
     Each record holds time, vint, vprop, vref, fb edges and the start of its judged
     window.  free is the loop with its pumps never enabled, over the same window as the
@@ -172,11 +155,5 @@ def judge_hold(free, hold, k_int, k_prop, ratio, lag):
         raise MeasurementError(f"vint moved {(hold_int - free_int) * 1e3:.4f} mV from the free run, "
                                f"{predicted * 1e6:.1f} ppm of the frequency, too little to judge the integral path")
     share = (measured - proportional) / predicted
-
-    failures = []
-    low, high = HOLD_RATIO_LIMITS
-    if not low <= share <= high:
-        failures.append(f"frequency left by vint {share:.3f} of the ring's gain times its move, outside {low} to {high}")
     return dict(ratio=share, measured=measured, proportional=proportional, predicted=predicted,
-                vint_change=hold_int - free_int, free_period=free_period, hold_period=hold_period,
-                failures=failures, ok=not failures)
+                vint_change=hold_int - free_int, free_period=free_period, hold_period=hold_period)
