@@ -783,9 +783,12 @@ reviewer, with the specification and the findings above.
      - The model bench marks each pump-trim solve in an ordered log. A solve that ended in the
        transient fallback is solved again with the operating point of the nearest good code as node
        sets, and the bench fails if it falls back again. The proportional pump's code steps are held
-       as tightly as the integral's, within 25% of their mean.
-     - The ``model`` bench at every corner and ``tests/test_modelbench.py``. Whether the ratio of 6.5
-       at code 31 was such a value is recorded on ``pump_k_ratio`` in ``signoff/pending``.
+       as tightly as the integral's, within 25% of their mean. The ratio of 6.5 was not a fallback
+       value: it read the same at slow, where no solve fell back, because the deck held vprop at the
+       bias cell's own vref and the proportional DN current pulled vref down above about 130 µA. vprop
+       now follows vref through a voltage follower, and the ratio reads 8.000 at every code.
+     - The ``model`` bench at every corner, ``tests/test_modelbench.py``, and "Design failures",
+       section "Pumps".
    * - R45
      - References at 70 and 80 MHz lock at N times the reference (1.92 to 2.56 GHz) on the model,
        inside the window given in "Control logic and models", section "Reference check" (70 to

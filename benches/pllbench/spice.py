@@ -122,7 +122,9 @@ def run(deck, name, folder=None, ordered=False):
                                    stdout=log, stderr=subprocess.STDOUT, env=env)
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
-    _usage.seconds = thread_cpu() + usage.ru_utime + usage.ru_stime
+    seconds = usage.ru_utime + usage.ru_stime
+    _usage.seconds = thread_cpu() + seconds
+    print(f"spice: {name} took {seconds:.1f} CPU-s\n", end="", flush=True)
     text = log_path.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if line.lower().startswith(("error", "fatal"))
