@@ -1,5 +1,6 @@
 """Random jitter estimate of the locked loop at one corner and ratio."""
 
+import dataclasses
 import json
 import math
 import resource
@@ -47,18 +48,27 @@ LINEARITY_LIMIT = 0.10
 # Detector's UP and DN overlap
 OVERLAP_EDGE = 2e-9
 
-# Noise at the cycle's bias points; PHASES must be even
-PHASES = 12
+# Noise at held points of the cycle.  The ring is its own image every sixth of a cycle with
+# its nodes relabelled, so points spread over one sixth and read at all six nodes give
+# six phases of stage a each.  HELD_POINTS must be even, so that the former 12-phase
+# sampling (every 30 degrees) is a subset and can be logged beside the estimate.
+HELD_POINTS = 8
+COARSE_PHASES = 12
+LAG_TOLERANCE = math.radians(10)
 NOISE_SWEEP = "dec 5 10k 50meg"
 COPIES = ("r",) + tuple(KICK_CHARGES)
+STAGES = tuple(zip(probe.RING_NODES[0::2], probe.RING_NODES[1::2]))
 
-# Edge jitter of the phase detector and dividers, an estimate from kT/C on a 5 fF node
-# with a 30 ps edge, for 12 CMOS and CML stages between the reference and fb
+# Loops that shape the ring: the model's gain and a weaker one, as the ten-cycle runs fit
+LOOP_GAINS = (1.0, 0.8)
+
+# Edge allowance of the phase detector and dividers: kT/C on a 5 fF node with a 30 ps
+# edge, for 12 CMOS and CML stages between the reference and fb.  Nothing simulates it.
 EDGE_NODE_F = 5e-15
 EDGE_TIME = 30e-12
 EDGE_STAGES = 12
 
-CATEGORIES = ("ring", "gm", "replica", "bias")
+CATEGORIES = ("ring", "tail", "gm", "replica", "bias")
 
 
 def log(message):
@@ -328,14 +338,24 @@ def impulse_sensitivity(vdd, vcc, op, ports, f_estimate):
                 edges=reference, linearity=spread, kicks=kicks)
 
 
+def ring_lags(isf):
+    """Return each ring node's lag behind ap, read off the unkicked copy, after checking the ring's symmetry."""
+    waves = {node: isf["data"][f"{node}_r"] for node in probe.RING_NODES}
+    lags = phasenoise.node_lags(isf["time"], waves, isf["period"], isf["edges"][-5])
+    slots = phasenoise.ring_slots(lags, STAGES, LAG_TOLERANCE)
+    log("ring nodes lag ap by " + ", ".join(f"{node} {math.degrees(lags[node]):.1f}" for node in probe.RING_NODES)
+        + f" deg (slots {slots})")
+    return lags
+
+
 def hold_levels(isf):
-    """Return the ring node levels and the phase (rad after a rising crossing) at PHASES points of the last cycle."""
+    """Return the ring node levels and the phase (rad after ap's rising crossing) at HELD_POINTS points of one sixth."""
     edges, period = isf["edges"], isf["period"]
     start = edges[-2]
-    times = start + np.arange(PHASES) * period / PHASES
+    phases = 2 * math.pi / len(probe.RING_NODES) * np.arange(HELD_POINTS) / HELD_POINTS
+    times = start + phases / (2 * math.pi) * period
     levels = [{node: float(np.interp(t, isf["time"], isf["data"][f"{node}_r"])) for node in probe.RING_NODES}
               for t in times]
-    phases = 2 * math.pi * np.arange(PHASES) / PHASES
     return levels, phases
 
 
@@ -374,16 +394,21 @@ def noise_deck(vdd, vcc, op, ports, nodeset, levels, per_amp, per_volt, f0):
     text += "".join(f"Vtail_{e} {e} {e}_tail 0\n" for e in probe.EMITTERS)
     text += "".join(f"Vhold_{node} {node} 0 dc {levels[0][node]:.6f}\n" for node in probe.RING_NODES)
 
-    # Ring node currents, and the frequency noise of the summed tails and the load gate in Hz
-    text += ("Hap nap 0 Vhold_ap 1\nHd1 nd1 0 Vhold_ap 1\nHd nd nd1 Vhold_an -1\n"
-             f"Hta nta 0 Vtail_ea {per_amp:.6e}\nHtb ntb nta Vtail_eb {per_amp:.6e}\n"
+    # Each ring node's current, each stage's p less n, and the frequency noise of the summed
+    # tails and the load gate in Hz
+    text += "".join(f"Hn_{node} n_{node} 0 Vhold_{node} 1\n" for node in probe.RING_NODES)
+    text += "".join(f"Hd1_{p} d1_{p} 0 Vhold_{p} 1\nHd_{p} d_{p} d1_{p} Vhold_{n} -1\n" for p, n in STAGES)
+    text += (f"Hta nta 0 Vtail_ea {per_amp:.6e}\nHtb ntb nta Vtail_eb {per_amp:.6e}\n"
              f"Htc ntc ntb Vtail_ec {per_amp:.6e}\nEg nf ntc gate_net vcc {per_volt:.6e}\n")
     text += ring.CONVERGENCE + nodeset
     text += ".control\nset num_threads=1\nset filetype=ascii\n"
+    single = f"lin 1 {f0:.6e} {f0:.6e}"
+    runs = [(node, f"n_{node}", NOISE_SWEEP) for node in probe.RING_NODES]
+    runs += [(f"{node}_w", f"n_{node}", single) for node in probe.RING_NODES]
+    runs += [(f"d_{p}_w", f"d_{p}", single) for p, _ in STAGES]
+    runs += [("f", "nf", NOISE_SWEEP)]
     for index, level in enumerate(levels):
         text += "".join(f"alter vhold_{node} dc = {level[node]:.6f}\n" for node in probe.RING_NODES)
-        runs = [("ap", "nap", NOISE_SWEEP), ("f", "nf", NOISE_SWEEP),
-                ("ap_w", "nap", f"lin 1 {f0:.6e} {f0:.6e}"), ("d_w", "nd", f"lin 1 {f0:.6e} {f0:.6e}")]
         for tag, output, sweep in runs:
             text += (f"noise v({output}) vvint {sweep} 1\nsetplot noise1\n"
                      f"write noise{index}_{tag}.raw\ndestroy all\n")
@@ -406,12 +431,15 @@ def noise_seed(vdd, vcc, op, ports, levels):
 
 
 def device_noise(vdd, vcc, op, ports, bias, categories, levels, per_amp, per_volt, f0):
+    """Return, at every held point, each node's and each stage's noise by part, and the bias path's frequency noise."""
     block, values = noise_seed(vdd, vcc, op, ports, levels)
     nodeset = seed.nodeset_lines(seed.merge([bias, (block, values)]))
     folder = spice.work_dir()
     for path in folder.glob("noise*_*.raw"):
         path.unlink()
+    started = cpu_seconds()
     spice.run(noise_deck(vdd, vcc, op, ports, nodeset, levels, per_amp, per_volt, f0), "device_noise")
+    simulated = cpu_seconds()
 
     def grouped(index, tag):
         vectors = phasenoise.read_raw(folder / f"noise{index}_{tag}.raw")
@@ -419,20 +447,28 @@ def device_noise(vdd, vcc, op, ports, bias, categories, levels, per_amp, per_vol
         groups = {name: np.zeros_like(vectors["frequency"]) for name in CATEGORIES + ("bench",)}
         for device, psd in spectra.items():
             if device in categories:
-                category = categories[device]
-                groups["bias" if category == "tail" else category] += psd
+                groups[categories[device]] += psd
             elif device == "bench.xbias":
                 groups["bias"] += psd
             else:
                 groups["bench"] += psd
         return vectors["frequency"], groups
 
+    def at_carrier(index, tag):
+        return {name: float(psd[0]) for name, psd in grouped(index, tag)[1].items()}
+
     result = []
     for index in range(len(levels)):
-        entry = {}
-        for tag in ("ap", "f", "ap_w", "d_w"):
-            entry[tag] = grouped(index, tag)
+        entry = dict(low={}, white={}, diff={})
+        for node in probe.RING_NODES:
+            entry["sweep"], entry["low"][node] = grouped(index, node)
+            entry["white"][node] = at_carrier(index, f"{node}_w")
+        for p, _ in STAGES:
+            entry["diff"][p] = at_carrier(index, f"d_{p}_w")
+        entry["f"] = grouped(index, "f")
         result.append(entry)
+    log(f"device noise at {len(levels)} held points: {simulated - started:.0f} CPU-s in ngspice, "
+        f"{cpu_seconds() - simulated:.0f} CPU-s reading")
     return result
 
 
@@ -502,57 +538,105 @@ def detector_overlap(vdd):
 
 # Budget
 
-def _ring(entry):
-    return entry[0], entry[1]["ring"]
+def node_samples(noise, held, lags, group, frequencies=None):
+    """Return stage a's samples of one part's node noise; with frequencies, its low-frequency noise too."""
+    white = [{node: entry["white"][node][group] for node in probe.RING_NODES} for entry in noise]
+    diff = [{p: entry["diff"][p][group] for p, _ in STAGES} for entry in noise]
+    low = None
+    if frequencies is not None:
+        low = [{node: phasenoise.loglog(entry["sweep"], entry["low"][node][group], frequencies)
+                for node in probe.RING_NODES} for entry in noise]
+    return phasenoise.stage_samples(held, lags, STAGES, white, diff, low)
 
 
-def budget(op, loop, f0, isf, phases, noise, pumps, overlap, temperature, ratio_value):
-    frequencies = phasenoise.grid(F_LOW, F_HIGH)
-    error, closed = phasenoise.transfers(loop, frequencies)
-    omega = 2 * math.pi * frequencies
-    kelvin = temperature + 273.15
-    weight_ap = phasenoise.periodic_interp(isf["phases"], isf["sensitivity"], phases)
-    weight_an = phasenoise.periodic_interp(isf["phases"], isf["sensitivity"], phases + math.pi)
+def node_phase_noise(isf, samples, frequencies, stages=len(STAGES)):
+    """Return the free-running phase density (rad^2/Hz) of node sources through the impulse sensitivity.
 
-    # Ring core through the impulse sensitivity, three stages alike.  Half a cycle on, the ring is
-    # the mirror image of itself, so an's noise at phase j is ap's at phase j + PHASES / 2.
-    half = [(j + PHASES // 2) % PHASES for j in range(PHASES)]
-    low_ap = [phasenoise.loglog(*_ring(entry["ap"]), frequencies) for entry in noise]
-    white_ap = [entry["ap_w"][1]["ring"][0] for entry in noise]
-    low = [low_ap, [low_ap[j] for j in half]]
-    white = [white_ap, [white_ap[j] for j in half]]
-    diff = [entry["d_w"][1]["ring"][0] for entry in noise]
-    cross = [0.5 * (white[0][j] + white[1][j] - diff[j]) for j in range(PHASES)]
-    rate = phasenoise.ring_phase_rate([weight_ap, weight_an], low, white, cross)
-    free = {"ring": 3 * rate / omega ** 2}
+    Samples with low-frequency densities also reach the phase through the mean weight;
+    without them only the white level counts.
+    """
+    weights = [phasenoise.periodic_interp(isf["phases"], isf["sensitivity"], samples["weight_phase"][side])
+               for side in range(2)]
+    omega = 2 * math.pi * np.asarray(frequencies, dtype=float)
+    if "low" in samples:
+        rate = phasenoise.ring_phase_rate(weights, samples["low"], samples["white"], samples["cross"])
+    else:
+        rate = phasenoise.white_phase_rate(weights, samples["white"], samples["cross"])
+    return stages * rate / omega ** 2
 
-    # Bias path as frequency noise, averaged over the cycle
+
+def bias_path_noise(frequencies, noise):
+    """Return the bias path's free-running phase densities, and the tails' mean frequency noise and white fit.
+
+    The tails' white noise is a ring-node source, so only their excess over the fitted
+    white level goes through the frequency sensitivity, filed with the bias.
+    """
+    sweep = noise[0]["f"][0]
+    if any(not np.array_equal(entry["f"][0], sweep) for entry in noise):
+        raise measure.MeasurementError("the held points' frequency-noise sweeps differ")
+    free = {}
     for category in ("gm", "replica", "bias"):
-        spectra = [phasenoise.loglog(entry["f"][0], np.maximum(entry["f"][1][category], 1e-300), frequencies)
+        spectra = [phasenoise.loglog(sweep, np.maximum(entry["f"][1][category], 1e-300), frequencies)
                    for entry in noise]
         free[category] = np.mean(spectra, axis=0) / frequencies ** 2
+    tails = np.mean([entry["f"][1]["tail"] for entry in noise], axis=0)
+    _, slow = phasenoise.flicker_split_at(sweep, tails, frequencies)
+    free["bias"] = free["bias"] + slow / frequencies ** 2
+    return free, (sweep, tails)
+
+
+def scaled_loop(loop, gain):
+    """Return the loop with both pump currents scaled by gain."""
+    return dataclasses.replace(loop, i_int=loop.i_int * gain, i_prop=loop.i_prop * gain)
+
+
+def locked(loop, frequencies, free, pumps, edge_sigma, kelvin, ratio_value, f0):
+    """Return each source's locked phase density, its jitter and the total, for one loop."""
+    error, closed = phasenoise.transfers(loop, frequencies)
     shaped = {name: psd * np.abs(error) ** 2 for name, psd in free.items()}
 
-    # Pumps during their on time, the filter resistor and the edges of the detector and dividers
-    duty = overlap * F_REF
+    # Gated pumps, the filter resistor and the edge allowance
     to_int, to_prop = phasenoise.pump_transfers(loop, frequencies)
-    shaped["pump"] = duty * (phasenoise.loglog(*pumps["int"], frequencies) * np.abs(to_int) ** 2
-                             + phasenoise.loglog(*pumps["prop"], frequencies) * np.abs(to_prop) ** 2)
-    shaped["resistor"] = 4 * phasenoise.BOLTZMANN * kelvin * loop.r * np.abs(phasenoise.resistor_transfer(loop, frequencies)) ** 2
-    sigma = math.sqrt(phasenoise.BOLTZMANN * kelvin / EDGE_NODE_F) / (op["vdd"] / EDGE_TIME) * math.sqrt(EDGE_STAGES)
-    shaped["edges"] = phasenoise.sampled_edge_psd(sigma, F_REF) * ratio_value ** 2 * np.abs(closed) ** 2
+    shaped["pump"] = pumps["int"] * np.abs(to_int) ** 2 + pumps["prop"] * np.abs(to_prop) ** 2
+    shaped["resistor"] = (4 * phasenoise.BOLTZMANN * kelvin * loop.r
+                          * np.abs(phasenoise.resistor_transfer(loop, frequencies)) ** 2)
+    shaped["edge_allowance"] = phasenoise.sampled_edge_psd(edge_sigma, F_REF) * ratio_value ** 2 * np.abs(closed) ** 2
     jitter = {name: phasenoise.jitter_seconds(frequencies, psd, f0) for name, psd in shaped.items()}
     total = phasenoise.jitter_seconds(frequencies, sum(shaped.values()), f0)
-    return dict(frequencies=frequencies, free=free, shaped=shaped, jitter=jitter, total=total, edge_sigma=sigma)
+    return dict(shaped=shaped, jitter=jitter, total=total)
+
+
+def gated_pumps(pumps, overlap, frequencies):
+    """Return both pumps' noise as it reaches the filter, gated by the detector's overlap in each cycle."""
+    duty = overlap * F_REF
+    result = {}
+    for tag in ("int", "prop"):
+        slope, white = phasenoise.split_flicker(*pumps[tag])
+        corner = slope / white / 1e6 if white > 0 else math.inf
+        log(f"{tag} pump: white {white * 1e24:.3f} pA^2/Hz with its 1/f corner at {corner:.3f} MHz; "
+            f"white gated by {duty:.4f}, the rest by {duty ** 2:.6f}")
+        result[tag] = phasenoise.gated_psd(*pumps[tag], duty, frequencies)
+    return result
+
+
+def edge_allowance_sigma(vdd, kelvin):
+    return math.sqrt(phasenoise.BOLTZMANN * kelvin / EDGE_NODE_F) / (vdd / EDGE_TIME) * math.sqrt(EDGE_STAGES)
 
 
 def main():
     ratio_value = modelbench.ratio()
     vdd, vcc = corner.supplies()
     temperature = corner.temperature()
+    kelvin = temperature + 273.15
     log(f"corner {corner.name()}, vdd {vdd} V, vcc {vcc} V, {temperature} C, N = {ratio_value}")
     log("every figure here is an estimate: ngspice has no periodic noise analysis, so the ring's device noise "
         "is read at held bias points of its cycle and mapped through its impulse sensitivity")
+    steps_cpu = {}
+
+    def lap(step, since):
+        now = cpu_seconds()
+        steps_cpu[step] = now - since
+        return now
 
     # Probe copy of the ring from the corner's netlist
     netlist = Path(spice.corner_files()[1]).read_text()
@@ -560,7 +644,7 @@ def main():
     probe_path = spice.work_dir() / "vco_probe.spice"
     probe_path.write_text(text)
     ports = text.splitlines()[0].split()[2:]
-    counts = {c: sum(1 for v in categories.values() if v == c) for c in CATEGORIES + ("tail",)}
+    counts = {c: sum(1 for v in categories.values() if v == c) for c in CATEGORIES}
     log(f"probe ring: load gate {gate}, devices by part {counts}")
 
     # Band, preset, gains and trim as the logic would pick them
@@ -569,22 +653,58 @@ def main():
     op = operating_point(vdd, vcc, ratio_value, bias)
     op.update(probe_path=probe_path, vdd=vdd)
     pumps_filter = blocks.measure_pump_filter(vdd, vcc, op["preset"], op["trim"])
-    setup_cpu = cpu_seconds()
+    mark = lap("operating point, pumps and filter", 0.0)
 
     # Ring sensitivities, the gain through vprop among them
     f0, per_amp, per_volt = sensitivities(vdd, vcc, op, ports, bias)
     loop = Loop(i_int=pumps_filter["i_int"], i_prop=pumps_filter["i_prop"], k_int=op["k_int"], k_prop=op["k_prop"],
                 r=pumps_filter["r"], c1=pumps_filter["c1"], c2=pumps_filter["c2"], n=ratio_value)
-    bandwidth, peaking = loop.bandwidth_and_peaking()
-    log(f"loop at trim {op['trim']}: bandwidth {bandwidth / 1e6:.2f} MHz, peaking {peaking:.2f} dB")
+    loops = {gain: scaled_loop(loop, gain) for gain in LOOP_GAINS}
+    for gain, each in loops.items():
+        bandwidth, peaking = each.bandwidth_and_peaking()
+        log(f"loop at trim {op['trim']} and {gain:.2f} of the model's gain: bandwidth {bandwidth / 1e6:.2f} MHz, "
+            f"peaking {peaking:.2f} dB")
+    bandwidth, _ = loop.bandwidth_and_peaking()
+    mark = lap("frequency sensitivities", mark)
 
-    # Impulse sensitivity and device noise
+    # Impulse sensitivity, the ring's symmetry and device noise
     isf = impulse_sensitivity(vdd, vcc, op, ports, f0)
-    levels, phases = hold_levels(isf)
+    lags = ring_lags(isf)
+    mark = lap("impulse sensitivity", mark)
+    levels, held = hold_levels(isf)
     noise = device_noise(vdd, vcc, op, ports, bias, categories, levels, per_amp, per_volt, f0)
+    mark = lap("device noise", mark)
     pumps = pump_noise(vdd, vcc, op["preset"], op["trim"])
     overlap = detector_overlap(vdd)
-    result = budget(op, loop, f0, isf, phases, noise, pumps, overlap, temperature, ratio_value)
+    mark = lap("pump noise and overlap", mark)
+
+    # Free-running sources: the ring nodes at every held point and at the former 12 phases
+    frequencies = phasenoise.grid(F_LOW, F_HIGH)
+    bias_free, (sweep, tails) = bias_path_noise(frequencies, noise)
+    samples = {group: node_samples(noise, held, lags, group, frequencies if group == "ring" else None)
+               for group in ("ring", "tail")}
+    coarse_points = set(range(0, HELD_POINTS, HELD_POINTS * len(probe.RING_NODES) // COARSE_PHASES))
+    free = {group: node_phase_noise(isf, samples[group], frequencies) for group in samples}
+    coarse = {group: node_phase_noise(isf, phasenoise.subset(samples[group], coarse_points), frequencies)
+              for group in samples}
+    free.update(bias_free)
+    coarse.update(bias_free)
+    log(f"ring nodes sampled at {samples['ring']['phase'].size} phases of stage a "
+        f"({HELD_POINTS} held points over a sixth of the cycle, six nodes each); "
+        f"the former sampling uses {COARSE_PHASES} of them")
+
+    # Locked, at the model's loop gain and at 0.8 of it
+    pumps_gated = gated_pumps(pumps, overlap, frequencies)
+    sigma = edge_allowance_sigma(vdd, kelvin)
+    results = {gain: locked(each, frequencies, free, pumps_gated, sigma, kelvin, ratio_value, f0)
+               for gain, each in loops.items()}
+    coarse_results = {gain: locked(each, frequencies, coarse, pumps_gated, sigma, kelvin, ratio_value, f0)
+                      for gain, each in loops.items()}
+    coarse_totals = {gain: result["total"] for gain, result in coarse_results.items()}
+    held_gain, total = phasenoise.larger_jitter({gain: result["total"] for gain, result in results.items()})
+    _, coarse_total = phasenoise.larger_jitter(coarse_totals)
+    result = results[held_gain]
+    lap("budget", mark)
 
     # Log the impulse sensitivity in the usual normalisation
     q_max, capacitance, amplitude = charge_capacity(isf, isf["kicks"], KICK_CHARGES["f"])
@@ -592,34 +712,54 @@ def main():
     log(f"impulse sensitivity of ap: {rms * 1e-15:.4f} rad/fC rms, {mean * 1e-15:+.5f} rad/fC mean; with "
         f"{capacitance * 1e15:.0f} fF and {amplitude * 1e3:.0f} mV of amplitude, q_max {q_max * 1e15:.1f} fC, "
         f"Gamma_rms {rms * q_max:.3f}, Gamma_dc {mean * q_max:+.4f}")
+
     # Check the kicks' mean against a DC current into ap
     predicted = mean * NODE_STEP / (2 * math.pi)
     log(f"{NODE_STEP * 1e6:.0f} uA into ap moves the ring by {op['node_shift'] / 1e6:+.2f} MHz; the kicks' mean "
         f"predicts {predicted / 1e6:+.2f} MHz")
 
     # Compare the ring core with the hand form: six nodes alike, uncorrelated, at the mean node noise
-    white = float(np.mean([entry["ap_w"][1]["ring"][0] for entry in noise]))
+    white = float(np.mean(samples["ring"]["white"]))
     hand = float(phasenoise.phase_noise_dbc(rms * q_max, 6 * white, q_max, 1e6))
-    at = int(np.argmin(np.abs(result["frequencies"] - 1e6)))
-    log(f"ring core alone at 1 MHz: {10 * math.log10(result['free']['ring'][at] / 2):.1f} dBc/Hz, "
+    at = int(np.argmin(np.abs(frequencies - 1e6)))
+    log(f"ring core alone at 1 MHz: {10 * math.log10(free['ring'][at] / 2):.1f} dBc/Hz, "
         f"{hand:.1f} dBc/Hz by the hand form with {white * 1e24:.2f} pA^2/Hz a node")
+
+    # White noise into the ring nodes by part, and the tails' split
+    into_nodes = {group: float(np.mean([[entry["white"][node][group] for node in probe.RING_NODES]
+                                        for entry in noise])) for group in CATEGORIES}
+    log("white noise into a ring node at the carrier, mean over nodes and held points: "
+        + ", ".join(f"{group} {value * 1e24:.3f}" for group, value in into_nodes.items()) + " pA^2/Hz")
+    slope, level = phasenoise.split_flicker(sweep, tails)
+    log(f"tails through the frequency sensitivity: white {level:.4g} Hz^2/Hz (counted as ring-node noise instead), "
+        f"1/f corner {slope / level / 1e6 if level > 0 else math.inf:.3f} MHz (the excess is filed with the bias)")
 
     offsets = (1e5, 1e6, 1e7)
     for offset in offsets:
-        at = int(np.argmin(np.abs(result["frequencies"] - offset)))
-        free = 10 * math.log10(sum(psd[at] for psd in result["free"].values()) / 2)
-        log(f"free-running ring at {offset / 1e6:g} MHz: {free:.1f} dBc/Hz")
-    for name, value in result["jitter"].items():
-        log(f"  {name}: {value * 1e12:.3f} ps rms")
+        at = int(np.argmin(np.abs(frequencies - offset)))
+        level_dbc = 10 * math.log10(sum(psd[at] for psd in free.values()) / 2)
+        log(f"free-running ring at {offset / 1e6:g} MHz: {level_dbc:.1f} dBc/Hz")
+    for gain in LOOP_GAINS:
+        log(f"at {gain:.2f} of the model's loop gain: random jitter estimate {results[gain]['total'] * 1e12:.3f} ps "
+            f"rms, {coarse_totals[gain] * 1e12:.3f} ps from the former {COARSE_PHASES} phases")
+        for name, value in results[gain]["jitter"].items():
+            log(f"  {name}: {value * 1e12:.3f} ps rms")
+        log(f"  at the former {COARSE_PHASES} phases: ring {coarse_results[gain]['jitter']['ring'] * 1e12:.3f} ps rms, "
+            f"tail {coarse_results[gain]['jitter']['tail'] * 1e12:.3f} ps rms")
+    for step, seconds in steps_cpu.items():
+        log(f"{step}: {seconds:.0f} CPU-s")
+
+    jitter = {k: v * 1e12 for k, v in result["jitter"].items()}
     record = dict(corner=corner.name(), ratio=ratio_value, band=op["band"], trim=op["trim"], f0_hz=f0,
-                  frequencies=result["frequencies"].tolist(),
-                  free={k: v.tolist() for k, v in result["free"].items()},
+                  loop_gain=held_gain, frequencies=frequencies.tolist(),
+                  free={k: v.tolist() for k, v in free.items()},
                   shaped={k: v.tolist() for k, v in result["shaped"].items()},
-                  jitter_ps={k: v * 1e12 for k, v in result["jitter"].items()},
+                  jitter_ps=jitter,
+                  total_ps={str(gain): r["total"] * 1e12 for gain, r in results.items()},
+                  coarse_total_ps={str(gain): value * 1e12 for gain, value in coarse_totals.items()},
                   isf_phases=isf["phases"].tolist(), isf_rad_per_c=isf["sensitivity"].tolist())
     (spice.work_dir() / "noise_result.json").write_text(json.dumps(record))
 
-    jitter = {k: v * 1e12 for k, v in result["jitter"].items()}
     print(f"band = {op['band']}")
     print(f"trim = {op['trim']}")
     print(f"bandwidth_mhz = {bandwidth / 1e6:.4f}")
@@ -629,14 +769,18 @@ def main():
     print(f"isf_dc_check_ratio = {op['node_shift'] / predicted:.3f}")
     print(f"df_dtail_mhz_per_ua = {per_amp * 1e-12:.5f}")
     print(f"df_dgate_mhz_per_mv = {per_volt * 1e-9:.5f}")
-    print(f"jitter_ring_ps = {jitter['ring']:.4f}")
-    print(f"jitter_gm_ps = {jitter['gm']:.4f}")
-    print(f"jitter_replica_ps = {jitter['replica']:.4f}")
-    print(f"jitter_bias_ps = {jitter['bias']:.4f}")
-    inband = math.sqrt(sum(jitter[k] ** 2 for k in ("pump", "resistor", "edges")))
+    for name in ("ring", "tail", "gm", "replica", "bias", "pump", "resistor", "edge_allowance"):
+        print(f"jitter_{name}_ps = {jitter[name]:.4f}")
+    inband = math.sqrt(sum(jitter[k] ** 2 for k in ("pump", "resistor", "edge_allowance")))
     print(f"jitter_inband_ps = {inband:.4f}")
-    print(f"jitter_ps = {result['total'] * 1e12:.4f}")
-    log(f"setup took {setup_cpu:.0f} CPU-s")
+    print(f"jitter_model_gain_ps = {results[1.0]['total'] * 1e12:.4f}")
+    print(f"jitter_0p8_gain_ps = {results[0.8]['total'] * 1e12:.4f}")
+    print(f"jitter_12_phase_ps = {coarse_total * 1e12:.4f}")
+    print(f"loop_gain_held = {held_gain:.2f}")
+    log(f"random jitter estimate {total * 1e12:.3f} ps rms, the larger of the model's loop gain "
+        f"({results[1.0]['total'] * 1e12:.3f} ps) and 0.8 of it ({results[0.8]['total'] * 1e12:.3f} ps); "
+        f"the former {COARSE_PHASES} phases give {coarse_total * 1e12:.3f} ps")
+    print(f"jitter_ps = {total * 1e12:.4f}")
     print(f"cpu_s = {cpu_seconds():.0f}")
 
 
