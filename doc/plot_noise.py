@@ -10,9 +10,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-LABELS = {"ring": "ring core", "gm": "Gm cell", "replica": "replica and load gate",
-          "bias": "bias generator and mirrors", "pump": "pumps", "resistor": "filter resistor",
-          "edges": "detector and dividers"}
+LABELS = {"ring": "ring core", "tail": "ring tails", "gm": "Gm cell", "replica": "replica and load gate",
+          "bias": "bias generator, mirrors and tail flicker", "pump": "pumps", "resistor": "filter resistor",
+          "edge_allowance": "detector and dividers, allowance"}
 
 
 def dbc(values):
@@ -43,7 +43,8 @@ def main():
     axis.set_ylabel("L (dBc/Hz)")
     axis.set_ylim(bottom=-160)
     axis.set_title(f"Locked phase noise estimate by source, {record['corner']}, N = {record['ratio']:.0f}, "
-                   f"band {record['band']}, trim {record['trim']} (schematic)", fontsize=9)
+                   f"band {record['band']}, trim {record['trim']},\n"
+                   f"loop gain {record['loop_gain']:g} of the model's (schematic)", fontsize=9)
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7, loc="lower left")
     figure.tight_layout()
