@@ -720,8 +720,12 @@ reviewer, with the specification and the findings above.
        1.5 mA, with gm about 17 mS, each tail gives 1.8 to 2.6e-22 A²/Hz against 4.4e-22 A²/Hz for the
        whole ring core a stage, which is 40 to 60% more ring-core noise power.
      - figure low
-     - The noise bench is being repaired to take the tails' white noise as ring-node sources through
-       the impulse sensitivity, and only their low-frequency part through the DC sensitivity.
+     - The tails are sorted apart from the bias. Their white noise is read as current into the held
+       ring nodes and reaches the phase through the impulse sensitivity, with the measured correlation
+       of each stage's two nodes, and only their excess over a fitted white level goes through the DC
+       sensitivity. Because the tail's current goes into both nodes fully correlated while its pair
+       switches, where the two nodes' sensitivities cancel, the tails add about an eighth of the ring
+       core's power, not 40 to 60%.
      - The ``noise`` bench's ``jitter`` row at every corner and ratio, and ``tests/test_noise.py``.
    * - R39
      - The twelve held points of the cycle fall on the moments when a pair balances (120° and 300° for
@@ -729,8 +733,11 @@ reviewer, with the specification and the findings above.
        15°, but each point weighs 30°. The ring-core power comes out 1.2 to 1.8 times too high, and a
        few degrees of asymmetry move it by ±50%.
      - figure unstable
-     - The noise bench is being repaired to hold the ring at more points of the cycle, with the
-       12-point figure logged beside the result.
+     - Eight held points over one sixth of the cycle, read at all six nodes, give 48 phases of stage a
+       7.5° apart, because the ring repeats itself every sixth of a cycle with its nodes relabelled
+       (checked on each run's waveforms). The 12-point figure is printed beside the estimate as
+       ``jitter_12_phase_ps``. The simulated peak at balance is about 3.7 times the floor over about
+       40°, so the two agree within 1%.
      - The ``noise`` bench's ``jitter`` row at every corner and ratio, and ``tests/test_noise.py``.
    * - R40
      - The loop transfer that shapes the ring noise is the linear model's at the statically counted
@@ -738,10 +745,10 @@ reviewer, with the specification and the findings above.
        bandwidth falls from 2.83 to 2.51 MHz and more ring noise reaches the output. The pump term
        applies the on-time fraction to the flicker noise as well as to the white noise.
      - figure low
-     - The noise bench is being repaired to shape the ring noise with the larger estimate of the
-       model's loop gain and again with 0.8 of it, to apply the on-time fraction to the pumps' white
-       noise and its square to their flicker noise, and to call the detector and divider edge term an
-       allowance.
+     - Every source is shaped by the loop at the logic's trim twice, with the model's pump currents
+       and with both scaled by 0.8, and ``jitter_ps`` holds the larger. The pumps' white noise is
+       scaled by the on-time fraction and their flicker noise by its square, and the detector and
+       divider term is printed as an allowance. With 0.8 of the gain the estimate rises by about 14%.
      - The ``noise`` bench's ``jitter`` row at every corner and ratio, and ``tests/test_noise.py``.
    * - R41
      - Row ``loop_check`` read a pass flag. The limits of 0.65 to 1.5 on the fitted gain lived in the

@@ -61,9 +61,9 @@ disabled.
 
 The limits lie halfway between a good and a wrong reference where the ring's spread brings them
 closest. The table gives the ring's band 0 at vint = vref from the ring bench on the schematic (the
-corners from the clean-clone CI of the present ring, the crossings from ``signoff sim
-benches/crossings.toml ring``, fast_slow_passives from a bench of bands 0 and 15 alone because the
-ring bench fails there) and the references that a part of that speed accepts.
+corners from a clean-clone CI, the crossings from ``signoff sim benches/crossings.toml ring``,
+fast_slow_passives from a bench of bands 0 and 15 alone because the ring bench fails there, all
+recorded at commit a283b1a) and the references that a part of that speed accepts.
 
 ==================== ========= ============ ====================
 Corner               Band 0    Count at     References accepted
@@ -197,7 +197,7 @@ You can run the cold start and holdover of the model at one ratio with::
     iverilog -g2012 -o build/figure.vvp -f model/model.f
     vvp -n build/figure.vvp +params=tests/cases/model_nominal.params +ratio=32
 
-With the nominal parameters it prints these figures:
+With the nominal test set it printed these figures (Icarus Verilog, at commit 72afbc9):
 
 ======================= ========= ========= =========
 Figure                  N = 24    N = 28    N = 32
@@ -206,8 +206,8 @@ lock_time_us            23.515    23.515    23.515
 band                    10        7         4
 trim                    8         8         8
 gain_count              40        40        39
-runt_rise_pct           0.413     0.414     0.415
-holdover_rise_pct       0.00161   0.00192   0.00128
+runt_rise_pct           0.412     0.413     0.414
+holdover_rise_pct       0.00185   0.00192   0.00160
 holdover_dev_pct        0.738     0.727     0.731
 ======================= ========= ========= =========
 
@@ -227,6 +227,8 @@ checks that the pumps only start with the gate closed, that the ratio only chang
 closed, that both preset lines stay low while the gate is open, that the gate is closed at the
 output and the hold high whenever the bias turns off, and that the monitor is armed before the gate
 opens and disarmed only after it closed. Each case prints its shortest pulse and fastest cycle.
+The results below come from the ``logic`` bench by ``signoff sim`` at commit 72afbc9, on the
+nominal test set.
 
 ===================== =================================================================== ======
 Case                  What it checks                                                      Result
@@ -241,7 +243,7 @@ band_edge             target 1% above one band and 4% below the next: the nearer
 wrong_modulus         div678 counts /8 at N = 28: never locked                            pass
 registers             every register read and written, lock on both overrides, disable    pass
 loss_of_lock          0.1 V step on vint: lock lost, gate closed, relock on the same band  pass
-gain_half/double      ring gain 0.5 and 2 times nominal: residual loop gain 1.03 and 1.00 pass
+gain_half/double      ring gain 0.5 and 2 times nominal: residual loop gain 1.00 and 1.00 pass
 phase_lead/lag        steady +2 ns and -2 ns phase error from unbalanced pumps: no lock   pass
 band_drift_slow/fast  every band 10% slower or faster after lock: band search, new band   pass
                       (cycles are not judged between the step and the gate's closing,

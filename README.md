@@ -335,20 +335,37 @@ On that copy it measures:
 |---|---|
 | Frequency per tail current, per load-gate volt and per vprop volt | Transient pairs at the preset: 30 µA more in each tail, 10 mV on the load gate, 20 mV on vprop, and 20 µA into `ap` for the check below |
 | Impulse sensitivity of a ring node | One transient of three copies of the ring: one unkicked, one with 20 kicks of 0.5 fC into `ap` and one with 1 fC, at phases spread over a cycle, under trap integration at 200 steps a cycle. Each kick's phase step is read from the edges before the next kick against the unkicked copy; the two kick sizes must agree within 10% |
-| Device noise | `.noise` with the six ring nodes held at 12 points of the cycle: the current into `ap`, and into `ap` less `an`, from the ring core's devices, and the summed tail currents and the load gate of every other device, weighted by the two frequency sensitivities |
-| In-band sources | `.noise` of both pumps' output current with UP and DN on, for the overlap of the phase detector each cycle; 4kTR of the filter resistor; and an edge-jitter estimate of kT/C on 5 fF with a 30 ps edge for 12 stages of the detector and dividers |
+| Device noise | `.noise` with the six ring nodes held at 8 points over one sixth of the cycle: the current into each of the six ring nodes and into each stage's p less n node from the ring core's devices and the tails, and the frequency noise of every other device through the tail-current and load-gate sensitivities |
+| In-band sources | `.noise` of both pumps' output current with UP and DN on, for the overlap of the phase detector each cycle; 4kTR of the filter resistor; and an allowance for the detector and dividers of kT/C on 5 fF with a 30 ps edge for 12 stages |
 
 The ring's node noise reaches the phase as L(Δf) = Γ_rms²·(i_n²/Δf)/(2·q_max²·Δω²) with Δω = 2πΔf,
 where Γ/q_max is the measured phase step per charge. White noise takes the cycle's mean square of the
-weighted current, and low-frequency noise only its mean (the Γ_dc term). The tails and the load gate
-are mapped through the measured frequency sensitivities, never through Γ. A DC current of 20 µA into
-`ap` checks the kicks' mean (`isf_dc_check_ratio`): it moves the ring 1.46 times as far as the kicks
-predict at typical (1.94 at slow, 1.31 at fast), because the mean is a small residue of two large
-lobes, but even three times that mean moves the ring core's estimate by under 0.1 ps when the typical
-budget is recomputed with it. Ring and bias-path noise reach the output through |1 - H|², the in-band
-sources through their own transfers to the output (N²|H|² for the detector's edges), with the loop
-model of `model/loopmodel.py` at the measured pump currents, filter and ring gains. Each run takes
-under 5 CPU-minutes, so that CI can run all nine.
+weighted current, and low-frequency noise only its mean (the Γ_dc term). The ring repeats itself
+every sixth of a cycle with its nodes relabelled, which the bench checks on the unkicked copy's
+waveforms (every node within 10° of a whole sixth, each stage's nodes half a cycle apart). The eight
+held points, read at all six nodes, therefore give 48 phases of stage a, 7.5° apart. The 12 of them
+that lie 30° apart give the figure of the former 12-point sampling, printed as `jitter_12_phase_ps`.
+
+A switched pair steers its tail's white noise into whichever node is on, so the ring tails are sorted
+apart from the bias. Their white noise is read as current into the held ring nodes, like the ring
+core's, and reaches the phase through the impulse sensitivity with the measured correlation of each
+stage's two nodes. Only their excess over a fitted white level, their flicker noise, goes through the
+measured frequency sensitivity, and it is reported with the bias. The Gm cell, the replica and its
+amplifier with the load gate, and the bias are mapped through the measured frequency sensitivities,
+never through Γ. A DC current of 20 µA into `ap` checks the kicks' mean (`isf_dc_check_ratio`): it
+moves the ring 1.3 to 1.9 times as far as the kicks predict, because the mean is a small residue of
+two large lobes, but even three times that mean moves the ring core's estimate by under 0.1 ps.
+
+Ring and bias-path noise reach the output through |1 - H|², the in-band sources through their own
+transfers to the output, with the loop model of `model/loopmodel.py` at the measured pump currents,
+filter and ring gains and the logic's trim. Each pump's output noise is fitted as 1/f plus white
+noise. The white part is scaled by the detector's on-time fraction and the rest by its square,
+because slow noise stays nearly constant through each on-time. Every source is shaped twice, by the
+loop with the model's pump currents and by the loop with both scaled by 0.8, because the ten-cycle
+transistor runs of the `loop` bench fit 0.83 to 0.95 of the model's gain and the noise bench does
+not read another bench's results. `jitter_ps` holds the larger of the two (`jitter_model_gain_ps`,
+`jitter_0p8_gain_ps`), and the log line that prints it says which. Each run takes under 5
+CPU-minutes, so that CI can run all nine.
 
 The phase detector is a pair of kit flip-flops reset through a delay, so that UP and DN overlap by
 about 0.8 ns at typical. A lone UP or DN that lasts longer than about 0.5 ns sets a sticky window flag
