@@ -3,82 +3,91 @@ Design failures
 
 Each entry is a failure met while the loop was built and taken to its corners, with its cause and
 the fix that was kept. Figures come from schematic runs at the corner named.
+Where the figures of an entry name no run of their own, the entry gives the commit at which it was
+recorded.
 
 Behavioural loop
 ----------------
 
 Loop did not settle within 0.6 µs
   The behavioural loop with the plan's numbers still had 78 ps of error between 0.4 and 0.6 µs after a
-  1 ns step. The cause is the slow tail of a type-II loop: the integral path must give back the charge
-  of the first lobe through a negative error that decays with the loop zero (0.25 MHz). The loop was
-  kept, because the tail follows from the bandwidth and peaking rows, and the transistor run was
-  lengthened instead.
+  1 ns step (behavioural model, recorded at commit e0b1d9b). The cause is the slow tail of a type-II
+  loop: the integral path must give back the charge of the first lobe through a negative error that
+  decays with the loop zero (0.25 MHz). The loop was kept, because the tail follows from the bandwidth
+  and peaking rows, and the transistor run was lengthened instead.
 
 First behavioural run started with a 9 ns DN pulse
   The feedback phase integrator started at a whole cycle, so the PFD saw an fb edge at time zero and
-  held DN until the first reference edge. The integrator now starts half a cycle in.
+  held DN until the first reference edge (behavioural model, recorded at commit e0b1d9b). The
+  integrator now starts half a cycle in.
 
 Filter and bias
 ---------------
 
 vref moved 2.2 mV for 20 µA
   Drain-induced barrier lowering in the 0.5 µm follower as its drain swings about 27 mV. The follower
-  and its replica were lengthened to 2 µm, which gives 1.7 mV.
+  and its replica were lengthened to 2 µm, which gives 1.7 mV (schematic, recorded at commit e0b1d9b).
 
 vhi was first 10 mV low, then 13 mV high
   The PMOS source of the vhi ladder ran out of headroom, and the follower's internal node drifted with
-  temperature. A four times wider replica, a wider mirror diode and one more follower finger fixed both.
+  temperature. A four times wider replica, a wider mirror diode and one more follower finger fixed
+  both (schematic, recorded at commit e0b1d9b).
 
 vref dipped 26 mV for a 100 µA pulse of 3 ns with 5.4 pF of decoupling
   The follower's internal pole near 60 MHz is too slow for the pulse, so the capacitor carries the
-  charge. The decoupling was raised to 27 pF. An early bench also had the two pulses of opposite sign
-  swapped, which hid the dip.
+  charge (schematic, recorded at commit e0b1d9b). The decoupling was raised to 27 pF. An early bench
+  also had the two pulses of opposite sign swapped, which hid the dip.
 
 Bias start-up stalled for about 6 µs at the fast-hot and slow-cold crossings
   Below the diode knee both core nodes are equal, so the amplifier sees no error. A threshold sense
   released too early and a resistor compare had too little gain. A half copy of the core current
   against a 200 kΩ rppd, followed by two inverters, now holds the kick until the current passes about
-  60% of nominal.
+  60% of nominal (schematic, recorded at commit e0b1d9b).
 
 Mirror currents ringing after a fast supply ramp
   After a 100 ns ramp the mirror currents had not settled within 15 µs at slow-cold, and their finals
   differed by 0.5% between ramps. Trap integration kept the capacitor currents ringing. Gear
-  integration settles them in 0.41 µs with equal finals, so every ramp uses gear.
+  integration settles them in 0.41 µs with equal finals, so every ramp uses gear (schematic, recorded
+  at commit cda331a).
 
 Power-up stopped at the bias core's npn13G2
   With vcc 2 µs after vdd and a 1 µs ramp at ff with wcs passives, the ramp stopped at ``xbias.xq1``
   at the default reltol. reltol 1e-4 completes every ramp. Under trap, a 100 ns ramp of the ring bench's
   deck stops at a smooth point at ``xbias.xq1`` or ``xvco.xqr``, and no model or option change found a
-  cause in the circuit. The core loop has 86 to 90° of phase margin at every corner.
+  cause in the circuit. The core loop has 86 to 90° of phase margin at every corner (schematic,
+  recorded at commit cda331a).
 
 False DC states of the bias at fast with slow passives
   At ff, -40 °C with wcs passives Newton lands on DC states in which the diode-connected Q2 carries
-  substrate current and the bias currents read 2 to 18% high. The pump and bias bench measures by
-  transient from power-up instead.
+  substrate current and the bias currents read 2 to 18% high (schematic, recorded at commit cda331a).
+  The pump and bias bench measures by transient from power-up instead.
 
 Pumps
 -----
 
 Trim steps off by ±4%
   A shared cascode's gate-source voltage moved with the code, and the NMOS mirrors had a low output
-  resistance. Each branch got its own cascode at the reference density.
+  resistance. Each branch got its own cascode at the reference density (schematic, recorded at commit
+  e0b1d9b).
 
 Bleed at twice its target
   A single 1/11 µm device in weak inversion did not scale with W/L against the 2 µm reference fingers.
-  Six reference fingers in series give 35 to 42 nA at every corner.
+  Six reference fingers in series give 35 to 42 nA at every corner (schematic, recorded at commit
+  e0b1d9b).
 
 Integral mismatch up to 5% in five mismatch samples
   Sink against replica threshold mismatch in weak inversion with 1 µm devices. Length 2 µm and four
-  times the area bring the worst of 20 samples to 4.4%.
+  times the area bring the worst of 20 samples to 4.4% (schematic, recorded at commit e0b1d9b).
 
 UP pulse 7 to 10% short with a slow tail of wrong charge
   The dump node drooped 50 to 80 mV during a lone pulse and the sink's drain then shared charge with
   the output. Dump capacitors of 0.73 pF and 3 pF and a 16 µA tail on the proportional dump buffer
-  bring the charge within 2%.
+  bring the charge within 2% (schematic, recorded at commit e0b1d9b).
 
 ±40 fC a cycle on vprop for 250 ns after enable
   Disabling stopped the current sources, so the replica loops restarted from zero. With en low both
-  pumps now steer into their dump nodes with the sources kept on.
+  pumps now steer into their dump nodes with the sources kept on (schematic, recorded at commit
+  e0b1d9b).
 
 Proportional pump 6.5 times the integral at code 31
   The model bench's pump-trim deck held vprop at the bias cell's own vref through a 0 V source, so
@@ -107,32 +116,35 @@ Output buffer and clock gate
 
 Clock bias came out at 0.68 V instead of 0.8 V
   Narrow rppd (0.5 µm) gives less resistance per length than the first hand estimate. The lengths were
-  resized from simulation.
+  resized from simulation (schematic, recorded at commit e0b1d9b).
 
 Tails in triode at slow-cold
   A 0.75 V clock common mode left too little headroom against the NMOS threshold at ss and -40 °C.
   The common mode was raised to 0.9 V, and the clock pairs, the mirror unit and the converter pair were
-  widened. Tail headroom is now 0.17 to 0.27 V.
+  widened. Tail headroom is now 0.17 to 0.27 V (schematic, recorded at commit e0b1d9b).
 
 Output duty cycle drifted from 41.5% to 47% in the first 10 ns of a bench run
   The bench clock started from an unbalanced operating point and the coupling capacitors took about
-  9 ns to recentre. The bench clock now starts at mid level. On chip the ring runs long before the gate
-  opens.
+  9 ns to recentre (schematic, recorded at commit e0b1d9b). The bench clock now starts at mid level.
+  On chip the ring runs long before the gate opens.
 
 Divide-by-4 and converter
 -------------------------
 
 div4 swing fell to 254 mV at slow-cold
-  The tails, at 50 µA/µm, sat at 0.11 to 0.15 V under a 0.8 V clock common mode and were in triode.
-  The clock bias was raised to 0.88 V and the tail and reference widths doubled.
+  The tails, at 50 µA/µm, sat at 0.11 to 0.15 V under a 0.8 V clock common mode and were in triode
+  (schematic, recorded at commit e0b1d9b). The clock bias was raised to 0.88 V and the tail and
+  reference widths doubled.
 
 Converter duty cycle of 30% at 3.6 GHz, slow-cold
   At ss, -40 °C and 1.14 V the supply is barely above two thresholds, so the first self-biased
   inverter was too weak at 900 MHz. It was widened three times, the second stage to match, and the
-  coupling capacitor raised to 216 fF. The duty cycle is now 49.6%.
+  coupling capacitor raised to 216 fF. The duty cycle is now 49.6% (schematic, recorded at commit
+  e0b1d9b).
 
 Divider bench read a ratio of 3.43
-  The measures counted glitches while the divider started. They now start at 8 ns.
+  The measures counted glitches while the divider started (schematic, recorded at commit e0b1d9b).
+  They now start at 8 ns.
 
 Divider bench printed no power
   A deck parameter is not evaluated inside a control-section expression. The bench reads the supply
@@ -144,42 +156,48 @@ Ring
 No headroom for the Gm at -40 °C
   With sg13_hv_pmos inputs the pair needs \|V_GS\| of 0.75 to 0.8 V when cold, so vint at 0.55 V left
   under 0.15 V for the source current at 1.425 V. The inputs are sg13_lv_pmos with each n-well tied to
-  its source, fed from sg13_hv_pmos sources; no lv terminal pair exceeds 1.32 V.
+  its source, fed from sg13_hv_pmos sources; no lv terminal pair exceeds 1.32 V (schematic, recorded
+  at commit e0b1d9b).
 
 Replica loop did not regulate
   The replica collector sat at 0.97 V against a 1.10 V target, because small hv PMOS mirror diodes
   needed 1.25 V of gate drive and pushed the amplifier pair into triode. Wider diodes, a 2:1 output
-  mirror and a 100 µA tail fixed it, with 52 MHz of loop bandwidth.
+  mirror and a 100 µA tail fixed it, with 52 MHz of loop bandwidth (schematic, recorded at commit
+  e0b1d9b).
 
 First ring ran at 12 to 15 GHz
-  The hand estimate of the device capacitance on each ring node was far too high. A fixed 158 fF
-  cap_cmim on each of the six nodes sets the band plan.
+  The hand estimate of the device capacitance on each ring node was far too high (ring frequency from
+  the schematic, recorded at commit e0b1d9b). A fixed 158 fF cap_cmim on each of the six nodes sets
+  the band plan.
 
 Low bands drifted +12% from -40 to 105 °C
   The band switches' on-resistance against 25 fF units was significant at 2 GHz and grows when hot,
-  so f_low at fast-hot rose to 2.59 GHz. Switches three times wider cut the drift to +6%.
+  so f_low at fast-hot rose to 2.59 GHz. Switches three times wider cut the drift to +6% (schematic,
+  recorded at commit e0b1d9b).
 
 Band-plate keeper overstressed
   With its gate on vdd the keeper saw 1.37 V from gate to drain at fast, because an off plate dips to
-  -0.1 V. The keeper gate now hangs on the iref node.
+  -0.1 V (schematic, recorded at commit e0b1d9b). The keeper gate now hangs on the iref node.
 
 Fastest band too slow for layout
   The fastest band reached 3.229 GHz at ss, -40 °C on the ring bench, because each node carried a
   fixed 158 fF and the loads were half PMOS. A 107 fF fixed capacitor, 431 fF of switched units, a 60%
-  rppd share of the load and the wire estimate of a first placement give 3.968 GHz there.
+  rppd share of the load and the wire estimate of a first placement give 3.968 GHz there (ring bench,
+  schematic, recorded at commit cda331a).
 
 Overlap lost when hot with a narrow load PMOS
   With 54 µm load PMOS devices the overlap was 2.37% at ss with bcs passives and 105 °C, because the
-  replica ran the load gate out of range. 84 µm devices give 5.79%.
+  replica ran the load gate out of range. 84 µm devices give 5.79% (schematic, recorded at commit
+  cda331a).
 
 Too little downward tuning when cold
   With two thirds of the load in rppd, band 0 tuned only -5.9% downward at slow-cold and the overlap
-  was 3.9%. A 60% rppd share gives -8.2% and 7.9%.
+  was 3.9%. A 60% rppd share gives -8.2% and 7.9% (schematic, recorded at commit cda331a).
 
 Ring operating point at fast with slow passives
   Band 0 at vint 0.25 V fails the combined operating point at ff, -40 °C with wcs passives
   (``timestep too small`` after gmin and source stepping), also when run alone, while the same band at
-  0.4 V converges. This crossing stays open.
+  0.4 V converges (schematic, recorded at commit cda331a). This crossing stays open.
 
 Phase detector and dividers
 ---------------------------
@@ -206,15 +224,16 @@ Swapping blocks one at a time
   and the rest behavioural, then with phase detector, pumps, filter and bias on transistors and only the
   ring and dividers behavioural (``make swaps``), and last as the whole transistor loop. Each step stayed
   locked. With a 0.3 ns step the error over the last 20 cycles was 36.9 ps with the transistor phase
-  detector and 49.4 ps with the transistor pumps as well, against 23 ps for the linear model. About
-  15 ps of the difference comes with the transistor phase detector and about 10 ps more with the pumps.
-  Both stay after settling, so they are static offsets, which the linear model does not have. The
-  behavioural fb edge is quantised to the 10 ps time step, so these two figures carry ±5 ps.
+  detector and 49.4 ps with the transistor pumps as well (``make swaps``, recorded at commit 0be0369),
+  against 23 ps for the linear model. About 15 ps of the difference comes with the transistor phase
+  detector and about 10 ps more with the pumps. Both stay after settling, so they are static offsets,
+  which the linear model does not have. The behavioural fb edge is quantised to the 10 ps time step,
+  so these two figures carry ±5 ps.
 
 The first swap started with a 9 ns DN pulse
-  The pumps were on from time zero, and the kit flip-flops power up in either state. The swap benches
-  and the loop bench now run three reference cycles with the pumps off before they are enabled in the
-  middle of a cycle.
+  The pumps were on from time zero, and the kit flip-flops power up in either state (first swap bench,
+  recorded at commit 0be0369). The swap benches and the loop bench now run three reference cycles with
+  the pumps off before they are enabled in the middle of a cycle.
 
 Operating points of the combined blocks did not converge
   Each block converged alone, but bias, ring, divider and output buffer together failed the operating
@@ -228,16 +247,17 @@ Whole loop did not reach its operating point
   With the output buffer in the loop the operating point failed, because its latches sit on AC-coupled
   clocks that are balanced at DC. The buffer's supply was first ramped after the operating point, but
   the first time step then failed at ``xout.xqbuffer_p``: the ring taps at 1.10 V forward-biased both
-  junctions of the unpowered input pair. The buffer is now powered from the start and the whole deck
-  is seeded (see below). A 50 mV kick on one ring stage, which starts the ring bench at once, stops the
-  whole loop from converging when the preset is also held on vint, so the loop bench does without it.
+  junctions of the unpowered input pair (schematic, recorded at commit cda331a). The buffer is now
+  powered from the start and the whole deck is seeded (see below). A 50 mV kick on one ring stage,
+  which starts the ring bench at once, stops the whole loop from converging when the preset is also
+  held on vint, so the loop bench does without it.
 
 Preset vint was not held
   Solving a plain operating point before the transient, which helped convergence, made ngspice start
-  the transient from that solution with vint near 0 V, where the bleed pulls it, instead of the preset.
-  The plain operating point was dropped. Even then ngspice sometimes settled the operating point with
-  the .ic line relaxed, so vint now also has a node set at the preset, and the bench fails when a run
-  does not start within 2 mV of the preset.
+  the transient from that solution with vint near 0 V, where the bleed pulls it, instead of the preset
+  (schematic, recorded at commit 0be0369). The plain operating point was dropped. Even then ngspice
+  sometimes settled the operating point with the .ic line relaxed, so vint now also has a node set at
+  the preset, and the bench fails when a run does not start within 2 mV of the preset.
 
 Closed run failed its operating point after the free runs had converged
   The closed run had a reference driver and an enable source that the free runs did not. All loop runs
@@ -246,8 +266,9 @@ Closed run failed its operating point after the free runs had converged
 
 Free-running fb 0.2% fast at the preset
   The preset from the ring bench's tuning curve, taken at a 5 ps step, gave fb 0.18% fast in the loop
-  at its 10 ps step. A frequency error that size leaves a tail of about 80 ps at 0.6 µs. The loop bench
-  now corrects vint from a free-running run and checks it on a second one (9.9999 ns at typical).
+  at its 10 ps step (schematic, recorded at commit 0be0369). A frequency error that size leaves a tail
+  of about 80 ps at 0.6 µs. The loop bench now corrects vint from a free-running run and checks it on
+  a second one (9.9999 ns at typical).
 
 No operating point at the slow and fast corners
   Newton failed on bias, ring, div4 and outbuf together from the default start, while each block
@@ -256,37 +277,43 @@ No operating point at the slow and fast corners
   vint (bias with diode loads, then ring, div4 and outbuf on the measured currents, then the
   converter, div678, and pfd with pump and filter), and sets every node of the cells with
   ``.nodeset`` (``benches/pllbench/seed.py``). The ring bench then converges at every corner in 6.6
-  to 9.1 CPU-s a point with the typical and slow figures unchanged.
+  to 9.1 CPU-s a point with the typical and slow figures unchanged (schematic, recorded at commit
+  cda331a).
 
 Seed block outside the rails
   An ideal current source into a diode gave 9e7 V on ``iref_c2c`` at slow, and Newton still called
-  the block converged. Each bias current now feeds the later blocks with a node set near the load
-  voltage, and a seed outside the rails fails the bench.
+  the block converged (schematic, recorded at commit cda331a). Each bias current now feeds the later
+  blocks with a node set near the load voltage, and a seed outside the rails fails the bench.
 
 Converter and div678 at mid-rail
   At slow the converter rests at 0.37 V at DC, and the converter and div678 together failed even when
-  seeded with each half's own solution. The seed latches the converter with its output low, which its
-  weak cross-coupled pair allows, and solves div678 on a 0 V clock.
+  seeded with each half's own solution (schematic, recorded at commit cda331a). The seed latches the
+  converter with its output low, which its weak cross-coupled pair allows, and solves div678 on a 0 V
+  clock.
 
 Operating point from the end of a transient
   Ring points run one after another in one ngspice session started their operating point from the end
   of the previous transient and failed to converge. Each point is now its own run, seeded at its own
-  band and vint, because a seed taken at vint 0.4 V did not converge a 0.55 V point at fast.
+  band and vint, because a seed taken at vint 0.4 V did not converge a 0.55 V point at fast
+  (schematic, recorded at commit cda331a).
 
 Divider chain at 7 GHz did not reach its operating point at slow
   With the converter's output near mid-rail on the TSPC gates the counter had no stable operating
-  point. In the divider bench the counter's supply now ramps up after the operating point.
+  point (schematic, recorded at commit 0be0369). In the divider bench the counter's supply now ramps
+  up after the operating point.
 
 Whole transistor run too long to settle
-  A whole-transistor loop run to 1.0 µs took 2055 CPU-s at typical and gave 4.32 ps of drift, so a
-  settled run takes over 30 CPU-minutes a corner. The loop bench now uses a settling run with a
-  behavioural ring and dividers fitted at its corner, beside ten reference cycles on the whole
-  transistor loop. The settling run read 4.09 ps of drift at 1.0 µs, against 4.32 ps on transistors.
+  A whole-transistor loop run to 1.0 µs took 2055 CPU-s at typical and gave 4.32 ps of drift
+  (schematic, recorded at commit cda331a), so a settled run takes over 30 CPU-minutes a corner. The
+  loop bench now uses a settling run with a behavioural ring and dividers fitted at its corner, beside
+  ten reference cycles on the whole transistor loop. The settling run read 4.09 ps of drift at 1.0 µs,
+  against 4.32 ps on transistors.
 
 Preset trim missed its goal on the seeded deck
   35 ns free runs gave fb periods scattered by 0.05%, because the first period moves 0.1% while the
-  ring starts. Free runs now last 45 ns and count only periods after 12 ns, and the correction uses the
-  gain measured between the last two runs, in up to four runs.
+  ring starts (schematic, recorded at commit cda331a). Free runs now last 45 ns and count only periods
+  after 12 ns, and the correction uses the gain measured between the last two runs, in up to four
+  runs.
 
 Settling deck without an operating point
   The settling deck converged only with vprop held by ``.ic`` as well as vint, and with node sets for
@@ -296,17 +323,19 @@ Fast loop rows without a value in sign-off
   At fast and slow the free runs' first operating-point attempts with a 1 Tohm shunt stopped with
   "timestep too small" in the bias core's npn13G2, at the initial point or 0.9 ns into the run. The
   bench went on with other options and printed its figures, but sign-off voids a run whose output
-  shows an ngspice stop, so lock, spur, model agreement and drift had no value at fast. A 1 Gohm
-  shunt first carried every corner once, but a 1e-8 V change of the preset made it fail at slow
-  again. Gear integration did not help the operating point, and at the 10 ps step it gave a 0.77%
-  longer fb period than trap. The whole-transistor runs now start at a 10 Gohm shunt with 500 Newton
-  iterations, which carried each deck that had failed. The settling run keeps 1 Tohm, because with
-  1 Gohm on every node its phase error at typical read 7.8 ps against 11.4 ps.
+  shows an ngspice stop, so lock, spur, model agreement and drift had no value at fast (schematic,
+  recorded at commit 0b54283). A 1 Gohm shunt first carried every corner once, but a 1e-8 V change of
+  the preset made it fail at slow again. Gear integration did not help the operating point, and at the
+  10 ps step it gave a 0.77% longer fb period than trap. The whole-transistor runs now start at a
+  10 Gohm shunt with 500 Newton iterations, which carried each deck that had failed. The settling run
+  keeps 1 Tohm, because with 1 Gohm on every node its phase error at typical read 7.8 ps against
+  11.4 ps (recorded at commit 0511208).
 
 KLU gave no speed
   Seeded with a plain operating point, ``.options klu`` converged, but 30 ns of the whole loop took
   81.2 CPU-s against 78.5 s with the default solver, because device evaluation takes about 85% of the
-  time. Unseeded, KLU still fails the operating point at ``xpll.xbias.xq1``. KLU stays off.
+  time (schematic, recorded at commit cda331a). Unseeded, KLU still fails the operating point at
+  ``xpll.xbias.xq1``. KLU stays off.
 
 Static phase offset at slow
   At slow the settling loop settled to about -47 ps, so the lock row passed with 1 ps to spare and the
@@ -318,12 +347,14 @@ Static phase offset at slow
   ``int_p`` went into vint, while DN made its output path before breaking its dump path and split its
   current. upb and dnb now pass one more kit buffer and leave through a smaller one, and the switch
   gates change over within 12 ps. The settling loop now sits at +1.3 ps at slow, -10.8 ps at typical
-  and -16.3 ps at fast. A delay cell in place of the extra buffer overshot to -0.22 fC at slow.
+  and -16.3 ps at fast. A delay cell in place of the extra buffer overshot to -0.22 fC at slow
+  (recorded at commit 07c4561).
 
 Phase detector operating point with its drivers first
   With the new gate drivers placed before the window flag in the cell, the slow operating point of the
-  phase detector's seed solved to a false point (``rstb`` at 2 V on a 1.14 V supply). With the drivers
-  after the window flag it converges by source stepping at every corner.
+  phase detector's seed solved to a false point (``rstb`` at 2 V on a 1.14 V supply, schematic,
+  recorded at commit 07c4561). With the drivers after the window flag it converges by source stepping
+  at every corner.
 
 Logic
 -----
@@ -334,15 +365,16 @@ Endless close loop on a ratio change
 
 Cycle slip read as a lost reference
   In the band drift case a cycle slip tripped the reference-loss monitor with the reference running,
-  and the logic relocked on the old band with vint at 0.572 V, outside its window. The monitor now
-  also marks the reference absent after three compares in a row with no reference toggle. Only an
-  absent reference relocks on the same band, and a plain trip repeats band search.
+  and the logic relocked on the old band with vint at 0.572 V, outside its window (logic testbench on
+  the model, recorded at commit cda331a). The monitor now also marks the reference absent after three
+  compares in a row with no reference toggle. Only an absent reference relocks on the same band, and a
+  plain trip repeats band search.
 
 Window bench with one reference driver
   With one reference driver shared among many detectors, the extra load skewed the reference edge and
-  moved the apparent window threshold by several tenths of a nanosecond. Every detector of the window
-  bench now has its own drivers, and the bench's supply ramps from 0 V, because with five detectors
-  the operating point failed at slow-cold.
+  moved the apparent window threshold by several tenths of a nanosecond (schematic, recorded at commit
+  cda331a). Every detector of the window bench now has its own drivers, and the bench's supply ramps
+  from 0 V, because with five detectors the operating point failed at slow-cold.
 
 Start-up
 --------
@@ -352,9 +384,10 @@ Ring start-up under trap stopped near 160 ns
   step, stopped at 159 ns at typical with 'timestep too small' at ``xbias.xq1``. In the last
   nanosecond the div4's latches swung from step to step with a growing amplitude, because the divider
   oscillates by itself while the ring has not started and its input is balanced. A test path of about
-  6 µA from ``esw`` to vss moved the stop to 161.7 ns only. A 10 ps step ran at typical, slow and fast
-  but stopped at 175 ns at ff, -40 °C with wcs passives, where the free-running divider reaches about
-  17 GHz. With a 7 ps step the deck runs to 400 ns at every corner and crossing (``ringstart``).
+  6 µA from ``esw`` to vss moved the stop to 161.7 ns only (schematic, recorded at commit 5b17bc4). A
+  10 ps step ran at typical, slow and fast but stopped at 175 ns at ff, -40 °C with wcs passives,
+  where the free-running divider reaches about 17 GHz. With a 7 ps step the deck runs to 400 ns at
+  every corner and crossing (``ringstart``, recorded at commit 85b17db).
 
 Ten-cycle check
 ---------------
@@ -364,20 +397,22 @@ Ten-cycle check blind to a cut proportional path
   last error below the first. A charge-by-charge calculation with the plan's numbers gives e9/e0 of
   0.82 to 0.99 for a ring whose proportional input is tied to vref, against 0.16 to 0.27 for the whole
   loop, and both passed. A ratio held within ±25% of its prediction would instead fail a healthy loop
-  15% weaker than its model (0.278 against 0.207 by the same calculation). The ten errors are now
-  fitted to a cycle-by-cycle charge model, and the fitted loop gain must lie within 0.65 to 1.5 of the
-  model's. With the tie planted at typical the errors went from 86.5 to 84.2 ps, which the old check
-  passed, and the fit reads 0.052 (``loop`` bench, schematic).
+  15% weaker than its model (0.278 against 0.207 by the same calculation, recorded at commit f76b996).
+  The ten errors are now fitted to a cycle-by-cycle charge model, and the fitted loop gain must lie
+  within 0.65 to 1.5 of the model's. With the tie planted at typical the errors went from 86.5 to
+  84.2 ps, which the old check passed, and the fit reads 0.052 (``loop`` bench, schematic, the errors
+  recorded at commit f76b996 and the fit at commit 4aeb710).
 
 Healthy loop read as nearly open
   The first charge model had no lag between the ring's control inputs and its frequency. On the
   healthy typical loop the first correction after the first pump pulse was 3.5 ps against 9.1 ps
   predicted, the errors then fell faster, and the fit read 0.020 of the model's gain with 4.8% of the
-  first error left. A free run of the same deck over the same 115 ns showed that the free-running
-  frequency moves by only about 1e-5 a cycle, from the bleed on vint, and vprop on the filter rose at
-  the pulse, so the delay lies between the filter's nodes and the ring's frequency. The fit now leaves
-  a first-order lag free beside the gain and the offset, and reads 1.155 of the gain with a 15.3 ns
-  lag and 0.47% left (``loop`` bench at typical, schematic).
+  first error left (recorded at commit f76b996). A free run of the same deck over the same 115 ns
+  showed that the free-running frequency moves by only about 1e-5 a cycle, from the bleed on vint, and
+  vprop on the filter rose at the pulse, so the delay lies between the filter's nodes and the ring's
+  frequency. The fit now leaves a first-order lag free beside the gain and the offset, and reads 1.155
+  of the gain with a 15.3 ns lag and 0.47% left (``loop`` bench at typical, schematic, recorded at
+  commit 79ff700).
 
 Ten-cycle check blind to a cut integral path
   In ten cycles the integral path moves the errors by only about 7% of the first error, and the
@@ -387,24 +422,24 @@ Ten-cycle check blind to a cut integral path
   lag, must be 0.5 to 1.5 of the ring's gain on vint times the move of vint from the free run. The
   bleed pulls vint down, so with fb late at the start it would cancel most of the pumps' net charge,
   and the ten cycles now start with fb early. At typical the whole loop reads 1.187 and the planted
-  hold on vint 0.223 (``loop`` bench, schematic).
+  hold on vint 0.223 (``loop`` bench, schematic, recorded at commit 0cde099).
 
 Integral-path hold with the filtered ring bias
   With the filtered ring bias the hold after the ten cycles read +112 ppm against -165 ppm predicted
   at slow and -114 ppm against -207 ppm at fast, and the ten errors fitted with frequency offsets of
-  -470 and -499 ppm (``loop`` bench at slow and fast, schematic). The free run before the ten cycles
-  no longer gives the ring's frequency in the hold to within the step that vint leaves, because the
-  ring's bias moves between the two runs.
+  -470 and -499 ppm (``loop`` bench at slow and fast, schematic, recorded at commit cb7a34d). The free
+  run before the ten cycles no longer gives the ring's frequency in the hold to within the step that
+  vint leaves, because the ring's bias moves between the two runs.
 
   Fix, first attempt: the hold is judged against a null run, the same deck run beside the ten-cycle
   run with the pumps never enabled, over the same window, and the model starts from the null run's
   frequency error over the ten cycles. With fb 0.1 ns early and a 60 ns hold the ratio read 1.034
   at typical and 1.016 at slow but 0.411 at fast, where vint moved only 0.09 mV (61 ppm predicted)
   and fb periods three apart differed by up to 0.3 ps between the two runs (``loop`` bench by
-  ``signoff sim`` at each corner, schematic). Second attempt: fb starts 0.2 ns early, which doubles
-  the move of vint, and the hold lasts 100 ns with the window from 40 ns, six fb periods. The ratio
-  reads 0.994, 1.001 and 0.791 at typical, slow and fast (same benches), and the planted hold of vint
-  at the ring read 0.094 at typical (with the first attempt's step and hold).
+  ``signoff sim`` at each corner, schematic, recorded at commit 47c25da). Second attempt: fb starts
+  0.2 ns early, which doubles the move of vint, and the hold lasts 100 ns with the window from 40 ns,
+  six fb periods. The ratio reads 0.994, 1.001 and 0.791 at typical, slow and fast (same benches), and
+  the planted hold of vint at the ring read 0.094 at typical (with the first attempt's step and hold).
 
 Noise
 -----
@@ -428,76 +463,83 @@ path's share only and are not the jitter bench's figure.
 
 Every tail followed the whole bias path
   Each 1.5 mA tail was a 15-times copy of one 100 µA master fed by the pbias chain, and the replica
-  amplifier's output went straight to the load gates, so the bias path gave a proxy of 24.9 ps. The
-  tails are now split into a fixed 70% from a filtered master and a 30% tuning part from a 1:3 mirror,
-  the Gm carries five times the current at a fifth of the resistance, the swing reference and the
-  vint pair's vref are filtered, and the replica and its amplifier are larger. The proxy is 7.0 ps
-  and the ring bench gives 3.935 GHz at the top of band 0 at slow and 2.187 GHz at the bottom of band
-  15 at fast.
+  amplifier's output went straight to the load gates, so the bias path gave a proxy of 24.9 ps
+  (recorded at commit f724406). The tails are now split into a fixed 70% from a filtered master and a
+  30% tuning part from a 1:3 mirror, the Gm carries five times the current at a fifth of the
+  resistance, the swing reference and the vint pair's vref are filtered, and the replica and its
+  amplifier are larger. The proxy is 7.0 ps (recorded at commit a1e75ee) and the ring bench gives
+  3.935 GHz at the top of band 0 at slow and 2.187 GHz at the bottom of band 15 at fast (schematic,
+  recorded at commit f724406).
 
 Thin-oxide filter capacitors leaked
   The first filters used lv MOS capacitors of about 20 pF. Their gate current dropped 106 mV across the
-  PMOS-side resistors and the tail current fell to 40% of its value. The filter capacitors are MIM.
+  PMOS-side resistors and the tail current fell to 40% of its value (schematic, recorded at commit
+  f724406). The filter capacitors are MIM.
 
 Tail gate leakage across 8 Mohm
   With two 4 Mohm sections on the tail gate, the gate current of the fixed tails dropped 1.6 mV, about
-  1.4% of frequency between the bypassed and the filtered state. Two 1 Mohm, 20 pF sections keep the
-  noise and drop 0.5 mV.
+  1.4% of frequency between the bypassed and the filtered state (schematic, recorded at commit
+  f724406). Two 1 Mohm, 20 pF sections keep the noise and drop 0.5 mV.
 
 vref noise through the vint pair
   After the tail split, the bias cell's core devices still gave 9.5 ps, because the vint pair compares
-  vint with vref. Only the vint pair's reference is filtered, since vprop carries vref's noise through
-  the loop filter's resistor.
+  vint with vref (recorded at commit f724406). Only the vint pair's reference is filtered, since vprop
+  carries vref's noise through the loop filter's resistor.
 
 Longer amplifier devices raised the noise
   Replica amplifier devices of four times the area at the same 100 µA (L of 1 to 2 µm) moved the load
   gate 60 mV and raised the proxy from 10.9 to 16.2 ps. Four times the width and current at the
-  original lengths gives 8.3 ps and a loop that settles in 2.5 ns instead of 11.5 ns.
+  original lengths gives 8.3 ps and a loop that settles in 2.5 ns instead of 11.5 ns (schematic,
+  recorded at commit f724406).
 
 pbias slowed by the larger Gm
   The larger Gm sources and the filters loaded pbias with about 32 pF against a 20 µA diode, and the
   filtered nodes reached 0.5% of their value 1.98 µs after the supplies. A 100 µA pbias chain gives
-  0.67 µs.
+  0.67 µs (schematic, recorded at commit f724406).
 
 PMOS bypass switches off at slow-cold
   pbias sits 0.46 V above vss at slow-cold, so the PMOS switches across the PMOS-side filter had
   less gate drive than their threshold. pflt stayed 2.8 mV from pbias with the bypass closed and
-  reached 0.5% of its value 3.13 µs after the supplies. NMOS switches in parallel give 0.97 µs.
+  reached 0.5% of its value 3.13 µs after the supplies. NMOS switches in parallel give 0.97 µs
+  (schematic, recorded at commit a1e75ee).
 
 Loop bench without an operating point at 4 Mohm
   With 4 Mohm sections on the PMOS side and on vref, the loop bench's third free run found no
   operating point with its 10 Gohm shunt, and the 1 Gohm shunt of its next try pulled pflt about 5 mV,
   so the free-running fb ran 7.1% fast and the bench failed at typical. Every section is now 1 Mohm
   with a capacitor twice as large (20 pF, 11.3 pF on vsw), which keeps R·C² and so the noise, and
-  leaves a 1 Gohm shunt about 1.2 mV on pflt. At typical the free runs still need the 1 Gohm step,
-  and then the loop bench meets every row. Why the 10 Gohm operating point fails is not found yet.
+  leaves a 1 Gohm shunt about 1.2 mV on pflt (schematic, recorded at commit a1e75ee). At typical the
+  free runs still need the 1 Gohm step, and then the loop bench meets every row (recorded at commit
+  0e1a174). Why the 10 Gohm operating point fails is not found yet.
 
 Replica and amplifier noise after the tail split
   With the tail split in place, the replica's own tail (a third of a stage) and its amplifier gave
   3.7 and 4.5 ps of the 7.0 ps. Twice the replica (two thirds of a stage), twice the amplifier
   (800 µA tail) and fold mirrors at L = 2 µm give 5.6 ps, for about 2.2 mA more from vcc. The
-  replica loop settles in 1.3 ns with 5% overshoot. The ring bench gives 3.888 GHz at the top of band
-  0 at slow (3.885 GHz at slow-cold) and 2.152 GHz at the bottom of band 15 at fast, with 6.24% least
-  overlap, and the loop bench reads 24.92 mW at typical.
+  replica loop settles in 1.3 ns with 5% overshoot (schematic, recorded at commit a1e75ee). The ring
+  bench gives 3.888 GHz at the top of band 0 at slow (3.885 GHz at slow-cold) and 2.152 GHz at the
+  bottom of band 15 at fast, with 6.24% least overlap, and the loop bench reads 24.92 mW at typical
+  (schematic, recorded at commit 0e1a174).
 
 Loop at fast not settled by the end of its settling run
   With the filtered ring, the loop bench at fast fitted 2.167 GHz/V on vint with -0.296 GHz/V² of
   curvature, and its settling run still drifted at its 1.60 µs end (-31 to -21.5 ps over the last
   25 cycles), so the bench failed and its lock rows had no value at fast. The same deck run to
-  2.6 µs settles at 1.76 µs to -17.2 ps, near the static offset of the first ring at fast. The cause
-  of the late settling is not found yet. The settling run now lasts four time constants of the loop
-  zero instead of three, and at fast the loop settles after 1.735 µs to -17.3 ps with every loop row
-  met (``loop`` bench at slow and fast, schematic).
+  2.6 µs settles at 1.76 µs to -17.2 ps, near the static offset of the first ring at fast (recorded at
+  commit a7d6118). The cause of the late settling is not found yet. The settling run now lasts four
+  time constants of the loop zero instead of three, and at fast the loop settles after 1.735 µs to
+  -17.3 ps with every loop row met (``loop`` bench at slow and fast, schematic, recorded at commit
+  a45954c).
 
 Replica amplifier pair in triode at slow
   After the changes above, the noise bench at slow and N = 24 estimated 8.19 ps on the schematic
-  (ring 4.73, Gm 3.10, replica and amplifier 4.98, bias 2.38, in-band 2.13 ps). The amplifier
-  devices gave 41% of the bias path's frequency noise and the replica's own tail (XMRF, XMRT) 17%.
-  The lv input pair has its drains one hv PMOS gate voltage (0.88 V) under vcc, so at slow they sit
-  0.5 V below its gates. It runs in triode (Vds 0.11 V, gds 2.2 mS against a gm of 1.7 mS), and
-  the noise of the load and mirror devices comes through at full weight. A four times wider lv pair
-  raised its source and left 36 mV across it, so that run was stopped. An hv NMOS pair stays
-  saturated (the amplifier's tail then drops into triode at slow and carries about 600 µA). The
+  (ring 4.73, Gm 3.10, replica and amplifier 4.98, bias 2.38, in-band 2.13 ps), recorded at commit
+  9b5b08b. The amplifier devices gave 41% of the bias path's frequency noise and the replica's own
+  tail (XMRF, XMRT) 17%. The lv input pair has its drains one hv PMOS gate voltage (0.88 V) under vcc,
+  so at slow they sit 0.5 V below its gates. It runs in triode (Vds 0.11 V, gds 2.2 mS against a gm of
+  1.7 mS), and the noise of the load and mirror devices comes through at full weight. A four times
+  wider lv pair raised its source and left 36 mV across it, so that run was stopped. An hv NMOS pair
+  stays saturated (the amplifier's tail then drops into triode at slow and carries about 600 µA). The
   noise bench at slow and N = 24 gives these estimates on the schematic:
 
   ==========================================  =========  ====================================
@@ -530,11 +572,12 @@ Replica of four thirds of a stage
   tail noise at pgate for about 1 mA more from vcc, which adds about 1.5 mW at typical by hand (the
   loop bench was not run). The noise bench at slow and N = 24 estimates 7.89 ps on the schematic
   (ring 4.74, Gm 3.10, replica and amplifier 4.48, bias 2.37, in-band 2.13 ps), against 8.19 ps
-  before. At slow and N = 28 it estimates 7.80 ps (8.06 before) and at typical and N = 24 7.21 ps
-  (7.54 before). The ring bench gives 3.889 GHz at the top of band 0 at slow and 2.153 GHz at the bottom of
-  band 15 at fast, with 6.24% least overlap at slow. The ringbias bench at slow (1.23 µs) and the
-  gm_sweep bench at typical meet their rows. The 7.6 ps aim at slow is not reached, and the
-  amplifier, with its input pair in triode, is still the largest share of the bias path.
+  before (recorded at commit 98ce3d4). At slow and N = 28 it estimates 7.80 ps (8.06 before) and at
+  typical and N = 24 7.21 ps (7.54 before), recorded at commit 8609464. The ring bench gives 3.889 GHz
+  at the top of band 0 at slow and 2.153 GHz at the bottom of band 15 at fast, with 6.24% least
+  overlap at slow. The ringbias bench at slow (1.23 µs) and the gm_sweep bench at typical meet their
+  rows (recorded at commit 98ce3d4). The 7.6 ps aim at slow is not reached, and the amplifier, with
+  its input pair in triode, is still the largest share of the bias path.
 
 Four-thirds replica without an operating point at slow
   With the four-thirds replica, the whole ``signoff run`` (commit 8cfb29e) estimated 7.89 ps at slow
@@ -542,29 +585,31 @@ Four-thirds replica without an operating point at slow
   found no operating point with any of its three shunt options ("timestep too small" in the
   transient op). The run before it, with the two-thirds replica (commit ec6468d), got past the
   same free runs. The replica is back at two thirds of a stage, and the jitter row is open at slow
-  with 8.19 ps at N = 24 and 8.08 ps at N = 28.
+  with 8.19 ps at N = 24 and 8.08 ps at N = 28 (schematic, recorded at commit 0df7631).
 
 Replica tails that do not match the ring's
   Longer replica tails (L = 1 µm at twice the width) do not track the ring's tails, and the noise
-  bench failed with the ring swing decaying from 342 to 240 mV. A tuning master at L = 1 µm lowered
-  the tails 8 to 10% and raised the load gate about 58 mV in the operating-point check, so it was
-  not run on a bench.
+  bench failed with the ring swing decaying from 342 to 240 mV (schematic, recorded at commit
+  9b5b08b). A tuning master at L = 1 µm lowered the tails 8 to 10% and raised the load gate about
+  58 mV in the operating-point check, so it was not run on a bench.
 
 Hold solve in the fallback at fast
   With the filtered ring bias, the model bench's net vint current at fast ended in ngspice's transient
   fallback at N = 24 and 32, because gmin and source stepping both failed from scratch (``signoff run``
   at commit 8cfb29e). A solve that falls back is now repeated with Newton from the seed, and at fast
-  every model row is met at N = 24, 28 and 32 (``model`` bench, schematic).
+  every model row is met at N = 24, 28 and 32 (``model`` bench, schematic, recorded at commit
+  ad6a811).
 
 Pump trim solve stopped at fast, N = 28
   Once the bias cell had its off-delay, one of the 65 solves of the model bench's pump trim deck at
   fast, N = 28 (UP on, code 22) failed gmin and source stepping from scratch and then ngspice's
   transient fallback with 'timestep too small' at ``xbias.xq1`` (the ``.ci/run`` of commit 9650f24 on
   a clean clone), and every model row at that point had no value. Node sets from the bias cell solved
-  alone did not help: five solves fell back. With the fallback's transient in 10 ns steps for 10 µs,
-  against ngspice's 100 ns, the deck ends with one solve in the fallback, and every current that the
-  failed run had written came out equal (hand runs of the deck). The model bench at fast, N = 28 then
-  met all eight of its rows (``signoff sim``, schematic).
+  alone did not help: five solves fell back (schematic, recorded at commit 50900f7). With the
+  fallback's transient in 10 ns steps for 10 µs, against ngspice's 100 ns, the deck ends with one
+  solve in the fallback, and every current that the failed run had written came out equal (hand runs
+  of the deck, recorded at commit 50900f7). The model bench at fast, N = 28 then met all eight of its
+  rows (``signoff sim``, schematic, recorded at commit 50900f7).
 
 Continuous integration
 ----------------------
@@ -575,11 +620,11 @@ CI over 45 minutes
   one run after another, so the filter fault reran the model bench at nine points (about 40 minutes
   before it was narrowed) and the div678 fault the div4 deck at three corners (about 8 minutes);
   the model bench at three ratios and the loop bench each measured the same sixteen ring bands of a
-  corner, about three CPU-minutes a run, on a machine whose eight cores the spec check keeps busy.
-  Fixes: the two faults are judged on one-point copies of their rows (the rows themselves still run
-  at every point), and equal ngspice decks are run once within a signoff run and shared. The
-  ``.ci/run`` of commit d663608 on a clean clone took 1888 s (spec 1662 s, faults 207 s), with every
-  figure equal to that of 47c25da.
+  corner, about three CPU-minutes a run, on a machine whose eight cores the spec check keeps busy
+  (recorded at commit d663608, the div678 fault's time at commit 08ce27e). Fixes: the two faults are
+  judged on one-point copies of their rows (the rows themselves still run at every point), and equal
+  ngspice decks are run once within a signoff run and shared. The ``.ci/run`` of commit d663608 on a
+  clean clone took 1888 s (spec 1662 s, faults 207 s), with every figure equal to that of 47c25da.
 
 CI over 45 minutes with the gate bench
   The ``.ci/run`` of commit 9650f24 on a clean clone took 3026 s (spec 2740 s, faults 272 s). The
@@ -588,48 +633,48 @@ CI over 45 minutes with the gate bench
   the hold after the ring's shorter restart (0.35, 0.47 and 0.28 µs in place of 0.65, 0.9 and
   0.45 µs), the bench checks that the ring has run 50 ns at each release, and it steps 10 ps at
   typical and slow (fast stopped at 10 ps and keeps 7 ps); its CPU time fell from 1163, 1398 and
-  1106 s to 945, 1013 and 1119 s (``signoff sim``). The ``.ci/run`` of commit 50900f7 on a clean
-  clone then took 2743 s (spec 2391 s, faults 337 s), still over. The model bench now runs its
-  independent block measurements in three threads beside the ring and the pumps; at typical, N = 32
-  it printed the same figures as in that CI run, in 211 s of wall time (``signoff sim``). The
-  ``.ci/run`` of commit 4755f00 on a clean clone gave every figure of that run again, equal to the
-  last digit, but took 3201 s (spec 2882 s, faults 305 s): the model runs ended by 603 s against
-  717 s, but the loop bench took 2672 to 3282 CPU-s against 2159 to 2535 s and the gate bench 1058
-  to 1343 CPU-s against 945 to 1119 s in the single runs, so the same work ran about a quarter
-  slower on this machine. Still open: CI time needs a cut of about a third to stay under 45 minutes
-  on both runs; the loop bench (about 7000 CPU-s at three corners) and the gate bench start only
-  after the model and noise runs have taken their slots.
+  1106 s to 945, 1013 and 1119 s (``signoff sim``, recorded at commit 4755f00). The ``.ci/run`` of
+  commit 50900f7 on a clean clone then took 2743 s (spec 2391 s, faults 337 s), still over. The model
+  bench now runs its independent block measurements in three threads beside the ring and the pumps; at
+  typical, N = 32 it printed the same figures as in that CI run, in 211 s of wall time (``signoff
+  sim``, recorded at commit 4755f00). The ``.ci/run`` of commit 4755f00 on a clean clone gave every
+  figure of that run again, equal to the last digit, but took 3201 s (spec 2882 s, faults 305 s): the
+  model runs ended by 603 s against 717 s, but the loop bench took 2672 to 3282 CPU-s against 2159 to
+  2535 s and the gate bench 1058 to 1343 CPU-s against 945 to 1119 s in the single runs, so the same
+  work ran about a quarter slower on this machine. Still open: CI time needs a cut of about a third to
+  stay under 45 minutes on both runs; the loop bench (about 7000 CPU-s at three corners) and the gate
+  bench start only after the model and noise runs have taken their slots.
 
 Runs that read another run's results
   Within one signoff run, a bench whose ngspice deck equalled one already run there took that
   run's log and output files, so the model bench at N = 28 and 32 and the loop bench reported ring
   bands that another run had simulated. Fix: the sharing is gone from ``benches/pllbench/spice.py``
   and its tests, and every run simulates what it reports. To pay for it, the loop bench counts only
-  the bands that the search asks for (100 to 116 CPU-s for its blocks against about 180 s), the
-  model bench counts the other bands in one run beside the tuning curve and the pumps (the same
-  sixteen frequencies to the last printed digit and the same model figures at typical, ``signoff
-  sim``), and its clip sweep steps 20 ps. The ``.ci/run`` of commit dc089f5 on a clean clone took
-  2783 s (spec 2550 s, faults 188 s), still over 45 minutes: the loop bench took 1976 to 2414
-  CPU-s a corner, the model bench 389 to 489 CPU-s a run, the gate bench 847 to 1038, the noise
-  bench 218 to 337 and the ring bench 334 to 519, and the gate run at fast, started after the
-  model and noise runs, ended last.
+  the bands that the search asks for (100 to 116 CPU-s for its blocks against about 180 s, recorded at
+  commit 09f9a22), the model bench counts the other bands in one run beside the tuning curve and the
+  pumps (the same sixteen frequencies to the last printed digit and the same model figures at typical,
+  ``signoff sim``, recorded at commit 09f9a22), and its clip sweep steps 20 ps. The ``.ci/run`` of
+  commit dc089f5 on a clean clone took 2783 s (spec 2550 s, faults 188 s), still over 45 minutes: the
+  loop bench took 1976 to 2414 CPU-s a corner, the model bench 389 to 489 CPU-s a run, the gate bench
+  847 to 1038, the noise bench 218 to 337 and the ring bench 334 to 519, and the gate run at fast,
+  started after the model and noise runs, ended last.
 
 CI over 45 minutes without shared runs
   The gate bench's holds now fall about 100 ns after the ring starts (its CPU alone fell from 847,
-  966 and 1038 to 647, 723 and 789 CPU-s), and the model bench counts its other bands beside the
-  tuning curve and the pumps. The ``.ci/run`` of commit c4b1c6e on a clean clone still took 2775 s
-  (spec 2565 s, faults 194 s): under the full load of the spec check the same runs took about a
-  quarter more CPU than alone (gate 823, 928 and 1006 CPU-s; loop 2027, 2701 and 2314 against 1976,
-  2414 and 2059 in the run of commit dc089f5), so the five command benches summed 17730 CPU-s
-  against 17031, and the gate runs at slow and fast, started after the loop runs, ended last.
-  Cuts tried by hand and not kept: the settling run at a 50 ps step (phase error 20.97 against
+  966 and 1038 to 647, 723 and 789 CPU-s, recorded at commit 09f9a22), and the model bench counts its
+  other bands beside the tuning curve and the pumps. The ``.ci/run`` of commit c4b1c6e on a clean
+  clone still took 2775 s (spec 2565 s, faults 194 s): under the full load of the spec check the same
+  runs took about a quarter more CPU than alone (gate 823, 928 and 1006 CPU-s; loop 2027, 2701 and
+  2314 against 1976, 2414 and 2059 in the run of commit dc089f5), so the five command benches summed
+  17730 CPU-s against 17031, and the gate runs at slow and fast, started after the loop runs, ended
+  last. Cuts tried by hand and not kept: the settling run at a 50 ps step (phase error 20.97 against
   16.03 ps at typical) and a settling run of two or two and a half zero time constants (at fast the
   drift over the last 20 cycles read 1.99 and 4.80 ps against 0.14 ps, so the loop has not settled
-  there); the gate run at fast with a 10 ps step stopped with 'timestep too small' in the bias
-  with a 10 Gohm shunt, with 1 Gohm, and at the second power-up with gmin 1e-11 too. The
-  ``.ci/run`` of commit 0ba21e0, whose benches equal those of c4b1c6e, then took 2559 s (spec
-  2372 s, faults 177 s) with every figure equal: the command benches summed 16560 CPU-s. Two runs
-  of the same benches thus lie 216 s apart, on either side of 45 minutes, so the CI time has no
+  there); the gate run at fast with a 10 ps step stopped with 'timestep too small' in the bias with a
+  10 Gohm shunt, with 1 Gohm, and at the second power-up with gmin 1e-11 too (recorded at commit
+  09f9a22). The ``.ci/run`` of commit 0ba21e0, whose benches equal those of c4b1c6e, then took 2559 s
+  (spec 2372 s, faults 177 s) with every figure equal: the command benches summed 16560 CPU-s. Two
+  runs of the same benches thus lie 216 s apart, on either side of 45 minutes, so the CI time has no
   margin (``ci_time``).
 
 Clock gate and bias off-delay
@@ -638,53 +683,54 @@ Clock gate and bias off-delay
 Off-delay of 66 ns at typical
   The first off-delay of the bias, 100 kΩ of rppd discharging 0.6 pF of cap_cmim into an inverter,
   held the outputs on for 65.6 ns at typical, 85.9 ns at slow and 49.2 ns at fast (``biasoff``
-  bench), against an aim of 40 ns, because the node's capacitance and the inverter's threshold gave
-  a longer delay than the hand estimate. The capacitor is now 15.5 µm square, which gives 40.4,
-  53.0 and 30.3 ns, and 30.5 to 59.3 ns at the six crossings.
+  bench, schematic, recorded at commit ca250a1), against an aim of 40 ns, because the node's
+  capacitance and the inverter's threshold gave a longer delay than the hand estimate. The capacitor
+  is now 15.5 µm square, which gives 40.4, 53.0 and 30.3 ns, and 30.5 to 59.3 ns at the six crossings.
 
 Bias off-delay of 0.24 ns read at fast
   The gate bench read the outbuf's reference current at the reset from the last sample before it,
   and the drop from the first sample below 90% of that. The switching output leaves about 15% of
   ripple on that current at the ring's rate, so with the hold released earlier the last sample at
   fast fell on a ripple peak, and the next trough, 0.24 ns after ``bias_en`` fell, counted as the
-  drop (``signoff sim`` at fast). No row judges this figure; the ``biasoff`` bench gives row
-  ``bias_off_delay``. Fix: the current is the mean over the 10 ns before the reset, and the drop
-  is read on its moving average over 2 ns (``pllbench.gate.off_delay``, with tests on a current
-  with ripple at every phase). On the same three runs it reads 40.4, 53.1 and 30.2 ns, as the
-  ``biasoff`` bench.
+  drop (``signoff sim`` at fast, recorded at commit 09f9a22). No row judges this figure; the
+  ``biasoff`` bench gives row ``bias_off_delay``. Fix: the current is the mean over the 10 ns before
+  the reset, and the drop is read on its moving average over 2 ns (``pllbench.gate.off_delay``, with
+  tests on a current with ripple at every phase). On the same three runs it reads 40.4, 53.1 and
+  30.2 ns, as the ``biasoff`` bench.
 
 Short pulses when a reset returns the band to 0
   On a reset the logic clears ``band`` in the same event as ``gate_en`` and ``bias_en``. The ring
   then jumps to band 0 within one cycle (from 413 to 162 ps at fast), while the bias off-delay keeps
   it running and the gate passes its last one or two pulses. Those pulses read 40.2% (fast), 46.5%
   (typical) and 46.7% (slow) of the ring's period at the time, but only 17.5%, 24.3% and 31.6% of the
-  locked period (``gate`` bench by ``signoff sim`` at each corner, schematic). The gate itself closes
-  0.37 to 0.72 ns after the reset. Fix: ``band`` resets to 15, the slowest code, so the ring can
-  only slow while the gate closes. The shortest pulse then reads 47.4%, 42.0% and 49.4% of the
-  ring's period at the time, and 48.9 to 49.4% of the locked period at worst (``gate`` bench by
-  ``signoff sim`` at each corner, schematic).
+  locked period (``gate`` bench by ``signoff sim`` at each corner, schematic, recorded at commit
+  ca250a1). The gate itself closes 0.37 to 0.72 ns after the reset. Fix: ``band`` resets to 15, the
+  slowest code, so the ring can only slow while the gate closes. The shortest pulse then reads 47.4%,
+  42.0% and 49.4% of the ring's period at the time, and 48.9 to 49.4% of the locked period at worst
+  (``gate`` bench by ``signoff sim`` at each corner, schematic, recorded at commit fd4a7c9).
+
 Phase detector clip
 -------------------
 
 Clip through the flip-flop reset alone
   A clip that only resets the flip-flops cannot end a lone pulse within 0.35 ns, because the kit
   flip-flop takes 0.28 ns at typical and 0.39 ns at slow from reset to Q (a one-off deck of the
-  detector by ``signoff sim`` at typical, slow and fast). The clip now pulls the pump gate low at
-  the driver and resets the flip-flops behind it.
+  detector by ``signoff sim`` at typical, slow and fast, recorded at commit 5a395d4). The clip now
+  pulls the pump gate low at the driver and resets the flip-flops behind it.
 
 Clip through and2_2 gate drivers
   With and2_2 drivers whose second input blanks the gate, the lone pulse lasted 0.28 ns at typical
   and 0.40 ns at slow, and still 0.27 to 0.29 ns at typical with stronger fire gates (one-off decks
-  of the detector beside the old one, by ``signoff sim``). The blanking edge passes both stages of
-  the and2_2 and takes 0.12 ns. A nor2b_2 blanks through one NMOS, and the lone pulse lasts 0.17 ns
-  at typical.
+  of the detector beside the old one, by ``signoff sim``, recorded at commit 5a395d4). The blanking
+  edge passes both stages of the and2_2 and takes 0.12 ns. A nor2b_2 blanks through one NMOS, and the
+  lone pulse lasts 0.17 ns at typical (schematic, recorded at commit 5a395d4).
 
 Overlap 35 ps short with nor2b_2 drivers
   The series PMOS of the nor2b_2 delays the rise of up and dn more than their fall, so the overlap
   fell from 0.785 to 0.750 ns at typical, and upb rose 29 ps after up fell (one-off deck at
-  typical). The reset now leaves through two NOR stages, whose series PMOS delays it by about as
-  much, and or2_2 cells drive upb and dnb. The overlap reads 0.788, 1.102 and 0.577 ns at typical,
-  slow and fast (``pfd_window`` by ``signoff sim`` at commit d80ea6a).
+  typical, schematic, recorded at commit 5a395d4). The reset now leaves through two NOR stages, whose
+  series PMOS delays it by about as much, and or2_2 cells drive upb and dnb. The overlap reads 0.788,
+  1.102 and 0.577 ns at typical, slow and fast (``pfd_window`` by ``signoff sim`` at commit d80ea6a).
 
 Clip onset above 0.35 ns at slow
   The delayed copy that keeps the reset glitch and the locked lone part from firing also delays the
@@ -692,4 +738,5 @@ Clip onset above 0.35 ns at slow
   0.45 and 0.5 ns of phase error, and lone parts of up to 0.45 ns pass (one-off deck by ``signoff
   sim`` on the detector of commit d80ea6a). Without the delayed copy the lone part at slow stayed at
   or under 0.25 ns, but at fast the clipped UP never reached half the supply and ``pfd_window`` found
-  no edge to measure. The onset is open (``pfd_clip_onset`` in ``signoff/pending``).
+  no edge to measure (schematic, recorded at commit 022c6eb). The onset is open (``pfd_clip_onset`` in
+  ``signoff/pending``).
