@@ -379,7 +379,7 @@ def charge_capacity(isf, kicks, charge):
 
 # Device noise
 
-def noise_deck(vdd, vcc, op, ports, nodeset, levels, per_amp, per_volt, f0):
+def noise_deck(vdd, vcc, op, ports, nodeset, levels, per_amp, per_volt, f0, newton=True, analyses=True):
     nets = probe_nets(ports)
     nets["iref"] = "iref_vco"
     nets["gate_load"] = "gate_net"
@@ -400,8 +400,10 @@ def noise_deck(vdd, vcc, op, ports, nodeset, levels, per_amp, per_volt, f0):
     text += "".join(f"Hd1_{p} d1_{p} 0 Vhold_{p} 1\nHd_{p} d_{p} d1_{p} Vhold_{n} -1\n" for p, n in STAGES)
     text += (f"Hta nta 0 Vtail_ea {per_amp:.6e}\nHtb ntb nta Vtail_eb {per_amp:.6e}\n"
              f"Htc ntc ntb Vtail_ec {per_amp:.6e}\nEg nf ntc gate_net vcc {per_volt:.6e}\n")
-    text += ring.CONVERGENCE + nodeset
+    text += ring.CONVERGENCE + ("" if newton else NO_NEWTON) + nodeset
     text += ".control\nset num_threads=1\nset filetype=ascii\n"
+    if not analyses:
+        return text + "op\n.endc\n.end\n"
     single = f"lin 1 {f0:.6e} {f0:.6e}"
     runs = [(node, f"n_{node}", NOISE_SWEEP) for node in probe.RING_NODES]
     runs += [(f"{node}_w", f"n_{node}", single) for node in probe.RING_NODES]
@@ -413,6 +415,17 @@ def noise_deck(vdd, vcc, op, ports, nodeset, levels, per_amp, per_volt, f0):
             text += (f"noise v({output}) vvint {sweep} 1\nsetplot noise1\n"
                      f"write noise{index}_{tag}.raw\ndestroy all\n")
     return text + ".endc\n.end\n"
+
+
+GMIN_STEPPING = "Starting dynamic gmin stepping"
+NO_NEWTON = ".options noopiter\n"
+
+
+def newton_failed(log_text):
+    """Return whether an operating point of the log needed gmin stepping after the plain Newton start."""
+    if "Doing analysis" not in log_text and "No. of Data Rows" not in log_text:
+        raise spice.SimulationError("the operating-point log shows no analysis")
+    return GMIN_STEPPING in log_text
 
 
 def noise_seed(vdd, vcc, op, ports, levels):
@@ -438,7 +451,16 @@ def device_noise(vdd, vcc, op, ports, bias, categories, levels, per_amp, per_vol
     for path in folder.glob("noise*_*.raw"):
         path.unlink()
     started = cpu_seconds()
-    spice.run(noise_deck(vdd, vcc, op, ports, nodeset, levels, per_amp, per_volt, f0), "device_noise")
+
+    # Skip the plain Newton start of every analysis where it fails at the first held point.  At slow
+    # (105 C) it failed at all 128 operating points of the deck and cost three quarters of its CPU
+    # before the gmin stepping that found each point.
+    probe_text = spice.run(noise_deck(vdd, vcc, op, ports, nodeset, levels, per_amp, per_volt, f0, analyses=False),
+                           "device_noise_start")
+    newton = not newton_failed(probe_text)
+    if not newton:
+        log("the plain Newton start failed at the first held point, so every analysis starts with gmin stepping")
+    spice.run(noise_deck(vdd, vcc, op, ports, nodeset, levels, per_amp, per_volt, f0, newton), "device_noise")
     simulated = cpu_seconds()
 
     def grouped(index, tag):

@@ -759,7 +759,9 @@ reviewer, with the specification and the findings above.
        within 0.65 to 1.5. The other parts of the ten-cycle check have rows of their own
        (``loop_check_fb_missing``, ``loop_check_fb_extra``, ``loop_check_pump_time``,
        ``loop_check_vint_sign``, ``loop_check_vprop_sign`` and ``loop_check_decay``). The planted
-       fault ``pll_open_proportional`` must still fail ``loop_check`` on the gain.
+       fault ``pll_open_proportional`` still fails ``loop_check`` on the gain: 0.282 at typical, against
+       0.885 for the healthy loop (``loop`` bench by ``signoff sim`` at typical on a patched copy and on
+       the project, commit 72afbc9, schematic).
      - ``loop_check`` and the other ``loop_check_*`` rows at every corner, ``tests/test_tencycle.py``
        and ``tests/test_measure.py``, and the planted fault ``pll_open_proportional`` at release.
    * - R42
@@ -768,8 +770,11 @@ reviewer, with the specification and the findings above.
        clipping detector and loop gains from an unnamed ``signoff sim``, and it called "the same run"
        the source of plots that ``make loop`` and ``make ring`` write.
      - figure untrue
-     - The README and the documents in ``doc/`` are being brought to name the commit, command and
-       source of every figure. Stale figures are run again or removed.
+     - The README's figures name the clean-clone CI run, or the ``signoff sim`` or ``make`` command and
+       commit that made them, and whether they come from the model or the schematic. The lock time,
+       the model CPU and the noise breakdown are taken from that CI run, the ten-cycle figures from its
+       rows, and the plots name the command and commit that wrote them. Entries of "Design failures"
+       whose figures name no run give the commit at which they were recorded.
      - A reading of the README against the report of the clean-clone CI run. This is a reading, not a
        test.
    * - R43
@@ -777,8 +782,10 @@ reviewer, with the specification and the findings above.
        0.30 ns, bias off-delay 44 ns, the pump range) with no run named, and "Control logic and
        models" calls its synthetic band table the typical design.
      - figure untrue
-     - The file is called a nominal test set. Each measured value in it names its bench, corner and
-       commit, or becomes a round design value.
+     - The file is called a nominal test set, and every value in it is a round design value: the
+       pumps give 0.75 and 6.0 µA a unit, the pump range is 0.02 to 1.15 V, the overlap 0.8 ns and the
+       bias off-delay 40 ns. "Control logic and models" calls it a test set and gives the figures that
+       the model prints with it.
      - The same reading as R42, with the parameter file beside the clean-clone report. This is a
        reading, not a test.
    * - R44

@@ -441,6 +441,15 @@ Integral-path hold with the filtered ring bias
   six fb periods. The ratio reads 0.994, 1.001 and 0.791 at typical, slow and fast (same benches), and
   the planted hold of vint at the ring read 0.094 at typical (with the first attempt's step and hold).
 
+Ten-cycle check judged by a pass flag
+  Row ``loop_check`` read ``check_ok``, a 0 or 1 that the bench set from limits of 0.65 to 1.5 in
+  its own code, and the fb edge count and the signs of the correction ended the bench with an error
+  instead of a figure. Fix: the bench prints the fitted gain, the missing and extra fb edges, the net
+  UP time over the summed errors, vint's move, vprop's mean offset and the decay as figures, and the
+  rows hold them with the limits. At typical they read 0.885, 0 and 0, 0.936, 0.455 mV, 2.50 mV and
+  0.255, and the planted open proportional path reads 0.282 and fails ``loop_check`` (``loop`` bench
+  by ``signoff sim`` at typical on the project and on a patched copy, commit 72afbc9, schematic).
+
 Noise
 -----
 

@@ -9,7 +9,7 @@ import pytest
 
 import noise
 from loopmodel import plan_loop
-from pllbench import measure, phasenoise, probe
+from pllbench import measure, phasenoise, probe, spice
 
 CASES = Path(__file__).parent / "cases"
 VCO = (Path(__file__).parents[1] / "analog" / "vco.spice").read_text()
@@ -581,3 +581,16 @@ def test_the_budget_adds_every_source_as_power_at_both_loops():
         assert results[gain]["total"] == pytest.approx(math.sqrt(sum(v ** 2 for v in parts.values())), rel=1e-9)
     held, total = phasenoise.larger_jitter({gain: r["total"] for gain, r in results.items()})
     assert total == max(r["total"] for r in results.values())
+
+
+# Newton start of the device-noise deck
+
+def test_newton_failure_is_read_from_the_gmin_note():
+    failed = ("Doing analysis at TEMP = 105.000000 and TNOM = 27.000000\n"
+              "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+              "No. of Data Rows : 1\n")
+    converged = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nNo. of Data Rows : 1\n"
+    assert noise.newton_failed(failed)
+    assert not noise.newton_failed(converged)
+    with pytest.raises(spice.SimulationError):
+        noise.newton_failed("Error: no such vector\n")

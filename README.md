@@ -90,33 +90,43 @@ time to about 23.5 µs.
 | Logic bench failures / cases, reset test unknown outputs | 0 / ≥ 8, 0 | 0 / 44, 0 | | | logic, model (no corners) |
 
 The `loop` bench runs at N = 32 with the pump trim at its reset code 8. A whole-transistor run long
-enough to settle takes over 30 CPU-minutes a corner (2055 CPU-s to 1.0 µs at typical, `make
-whole_loop`), so the bench uses the specification's two runs. The settling run has the transistor
+enough to settle takes over 30 CPU-minutes a corner (2055 CPU-s to 1.0 µs at typical by `make
+whole_loop`, recorded at commit 7118034), so the bench uses the specification's two runs. The settling run has the transistor
 phase detector, pumps, filter and bias around a behavioural ring and dividers, fitted to the ring
 measurements of the same corner. It starts from a 0.3 ns phase step and lasts four time constants of
 the measured loop zero, and it gives the phase error, the drift, the step error and the spur. Ten
-reference cycles on the whole transistor loop, started in lock with a small phase error, must show one
-fb edge per reference edge and a correction of the right sign, and they give the power. The settling run comes within 5 ps of drift after 0.42 µs at typical, 0.48 µs at slow and 0.49 µs at fast, and the loop settles with at most 16 ps of phase error at typical, 5 ps at slow and 11 ps at fast over the last 20 cycles, from what is left of the pumps' charge mismatch at zero phase error. In the ten-cycle runs the error falls toward zero with the net pump time of the right sign.
+reference cycles on the whole transistor loop, started in lock with fb 0.2 ns early, give the power
+and the ten-cycle figures. In the run above the settling run comes within 5 ps of drift after
+«SETTLED», and the loop settles with at most «PHASE» of phase error over the last 20 cycles, from
+what is left of the pumps' charge mismatch at zero phase error.
+
+Each part of the ten-cycle check is a figure in a row of its own. Every reference edge must have
+exactly one fb edge within half a period (`loop_check_fb_missing`, `loop_check_fb_extra`). The
+detector's net UP time over the ten cycles must be 0.5 to 1.5 of the phase errors summed over the
+same cycles, which a linear detector makes 1 (`loop_check_pump_time`), and vint's move and vprop's
+mean offset from vref must both lie in the direction that corrects the first error
+(`loop_check_vint_sign`, `loop_check_vprop_sign`). The last error over the first must lie within ±1
+(`loop_check_decay`).
 
 The ten errors are also fitted to a cycle-by-cycle charge model of the loop, built from the same
 block measurements as the linear model and started from the measured first error and the ring's
 free-running frequency error. Each edge's pump charge steps vint, which holds, and vprop, which
 decays through R, and the ring's input capacitance loads both nodes. The fit leaves three things
 free: the loop gain, a first-order lag between the ring's control inputs and its frequency, and a
-constant frequency offset that takes up the pumps' charge at zero error. Row `loop_check` needs a
-fitted gain of 0.65 to 1.5 of the model's. On errors made by the model, a loop 15% weaker reads 0.85,
-half the gain 0.50 and a ring whose proportional input is cut 0.13 to 0.14. On the first ring, with fb
-late at the start, the typical transistor loop read 1.155 with a lag of 15.3 ns, and with the
-proportional input tied to vref by the planted fault `tests/faults/pll_open_proportional.patch` it
-read 0.052.
+constant frequency offset that takes up the pumps' charge at zero error. Row `loop_check` holds the
+fitted gain (`check_gain`) to 0.65 to 1.5 of the model's. On errors made by the model, a loop 15%
+weaker reads 0.85, half the gain 0.50 and a ring whose proportional input is cut 0.13 to 0.14
+(`tests/test_tencycle.py`). With the proportional input tied to vref by the planted fault
+`tests/faults/pll_open_proportional.patch`, the typical transistor loop reads 0.282 against 0.885
+without it, and the row fails (`loop` bench by `signoff sim` at typical on a patched copy and on the
+project, commit 72afbc9, schematic).
 
 The ring's filtered bias and the bleed on vint move the free ring's frequency while a run goes on, so
-the ten-cycle run now has a twin: the same deck, run beside it, with the pumps never enabled (the
-null run). The free-running error that starts the model is the null run's fb period over the ten
-cycles. The ten cycles start with fb 0.2 ns early. On the redesigned ring the loop reads a gain of
-0.907, 0.867 and 0.963 of the model's at typical, slow and fast, with lags of 1.8 to 2.2 ns and
-frequency offsets of -357, -228 and -524 ppm (`loop` bench by `signoff sim` at each corner,
-schematic). The offsets are not explained yet (`check_offset` in `signoff/pending`).
+the ten-cycle run has a twin: the same deck, run beside it, with the pumps never enabled (the null
+run). The free-running error that starts the model is the null run's fb period over the ten cycles.
+In the run above the loop reads a gain of «GAIN» of the model's at typical, slow and fast, with lags
+of «LAG» ns and frequency offsets of «OFFSET» ppm. The offsets are not explained yet
+(`check_offset` in `signoff/pending`).
 
 The fit cannot tell a ring that never sees vint, because in ten cycles the integral path moves the
 errors by only a few per cent of the first error. After the ten cycles the pumps are therefore
@@ -124,14 +134,13 @@ disabled for 100 ns, and the fb period from 40 ns into this hold is compared wit
 over the same window. The proportional path's tail, vprop - vref seen through the fitted lag, is
 taken off, and row `loop_check_integral` needs the rest to be 0.5 to 1.5 of the ring bench's gain on
 vint times the difference of vint between the two runs, averaged over the window through the same
-lag. At typical fb ran 208.0 ppm slower than the null run against 213.4 ppm predicted from 0.344 mV
-of vint, a ratio of 0.994; at slow 1.001 and at fast 0.791 (same runs). With the ring's vint input
-held at the preset by the planted fault `tests/faults/pll_open_integral.patch`, the hold at typical
-read 8.1 ppm against 69.6 ppm predicted, a ratio of 0.094, and the row fails (`loop` bench by
+lag. In the run above the ratio reads «HOLDRATIO» at typical, slow and fast. With the ring's vint
+input held at the preset by the planted fault `tests/faults/pll_open_integral.patch`, the hold at
+typical read 8.1 ppm against 69.6 ppm predicted, a ratio of 0.094, and the row fails (`loop` bench by
 `signoff sim` on a patched copy, with fb 0.1 ns early and a 60 ns hold, the step and hold before
-they were lengthened). Judged against a free run of 12 to 45 ns instead, as first built, the hold
-read -0.68 of its prediction at slow and 0.55 at fast, because the ring's frequency had moved between
-the two windows.
+they were lengthened, recorded at commit 47c25da). Judged against a free run of 12 to 45 ns instead,
+as first built, the hold read -0.68 of its prediction at slow and 0.55 at fast, because the ring's
+frequency had moved between the two windows.
 
 The settling run is run beside the free runs and the ten-cycle run, which it does not depend on,
 so the bench takes about the time of the longer of the two. The whole-transistor runs solve their
@@ -139,15 +148,19 @@ operating point with a 10 GΩ shunt on every node and 500 Newton iterations, bec
 options the kit's npn13G2 in the bias stopped some of them at slow and fast. The settling run keeps
 a 1 TΩ shunt.
 
-The model bench finds 34 to 42 nA of net downward current on vint with the pumps off at every corner, also at 105 °C with the fast process, so the output drifts down, never up, in holdover. A cold start searches the band, counts the gain over 384 cycles at vint 0.3 and 0.5 V, trims the pumps and locks within 18.2 µs at every corner and ratio. Each model run takes 213 to 287 CPU-s. Since that run, the phase-detector, fb-delay and hold runs go in a second thread beside the ring and pump runs, which they do not depend on: run alone with `signoff sim signoff/pll.toml model --corner typ --at ratio=32 -j 1`, a model run took 200 s against 280 s before (307 against 279 CPU-s), with the same figures and parameter file.
+The model bench finds «HOLD» nA of net downward current on vint with the pumps off at every corner,
+also at 105 °C, so the output drifts down, never up, in holdover. A cold start searches the band,
+counts the gain over 384 cycles at vint 0.3 and 0.5 V, trims the pumps and locks within «LOCK» µs at
+every corner and ratio. The phase-detector, fb-delay and hold runs go in a second thread beside the
+ring and pump runs, and the other bands in a third.
 
-Random jitter is estimated by the `noise` bench (below), outside the run above. The gate and
-bias off-delay rows come from `signoff sim` runs of their benches, not from that run. The
+Every row of the table comes from the run above, the `noise`, `gate` and `biasoff` rows too. The
 pump-mismatch and flow rows are not built yet, and stay open in `signoff/pending` with every row that
 is missed.
 
-The plots below come from the same run at typical (schematic): the lock transient of the `loop`
-bench, written by `make loop`, and the tuning curves of the `ring` bench, written by `make ring`.
+The lock transient below was written by `make loop` at commit 72afbc9 (the `loop` bench by `signoff
+sim` at typical, schematic), and the tuning curves by `make ring` at the same commit (the `ring`
+bench by `signoff sim` at typical, schematic). Both benches are unchanged since.
 
 ![Lock transient](doc/lock_transient.png)
 
@@ -256,25 +269,21 @@ The `noise` bench estimates the random jitter of the locked output from 10 kHz t
 no periodic noise analysis and its devices are silent in a transient, so every figure of this bench is
 an estimate. On the first ring it estimated 19.8 to 20.7 ps at N = 32, because every 1.5 mA tail was
 a copy of one 100 µA master. With the redesigned bias (split tails, filtered references and a larger
-replica) the estimate is under 8 ps at every corner and ratio except slow at N = 24 and 28, where it
-is 8.19 and 8.08 ps. The ring core and the replica amplifier with the load gate are now the largest
-parts.
+replica) the estimate fell under 8 ps at most corners. The estimate was then made truer: the tails
+count as ring-node sources, the cycle is sampled at 48 phases, and the larger of two loop gains is
+held. With these it rises by about 14%, nearly all of it from the loop with 0.8 of the model's gain,
+and it now misses 8 ps at typical for N = 24 and 28 and at slow for every ratio. The replica
+amplifier with the load gate is the largest part, then the ring core and the Gm cell.
 
-The figures below come from the `noise` bench in the `.ci/run` of commit 47c25da, on the schematic,
-one run for each corner and ratio (the same figures as the `signoff run` of commit ec6468d, whose
-ring and noise bench are unchanged since). The sources add as powers.
+The figures below come from the `noise` bench in the run above, on the schematic, one run for each
+corner and ratio, with 0.8 of the model's loop gain, which gave the larger estimate at every point.
+The sources add as powers.
 
-| Estimate (ps rms), N = 24 / 28 / 32 | Typical | Slow | Fast |
-|---|---|---|---|
-| Ring core (impulse sensitivity and node noise) | 3.83 / 3.92 / 3.73 | 4.73 / 4.84 / 4.58 | 3.14 / 3.25 / 3.19 |
-| Gm cell | 3.08 / 3.03 / 2.87 | 3.10 / 3.05 / 2.95 | 2.90 / 2.89 / 2.86 |
-| Replica amplifier, swing reference and load gate | 5.08 / 4.87 / 4.50 | 4.98 / 4.79 / 4.42 | 4.74 / 4.66 / 4.55 |
-| Bias generator, mirrors and ring tails | 2.03 / 2.04 / 1.89 | 2.38 / 2.29 / 2.25 | 1.74 / 1.72 / 1.71 |
-| In-band: pumps, filter resistor, detector and dividers | 1.80 / 1.80 / 1.76 | 2.13 / 2.09 / 2.09 | 1.50 / 1.47 / 1.47 |
-| Total, `jitter_ps` | 7.58 / 7.46 / 7.00 | 8.19 / 8.08 / 7.66 | 6.78 / 6.77 / 6.65 |
+«NOISETABLE»
 
 `make noise` runs the typical corner at N = 32 and plots the locked phase noise by source. The plot
-below comes from the typical run at N = 32 of commit ec6468d:
+below was written by `make noise` at commit «NOISECOMMIT» (the `noise` bench by `signoff sim` at
+typical and N = 32, schematic, 0.8 of the model's loop gain):
 
 ![Phase noise by source](doc/phase_noise.png)
 
