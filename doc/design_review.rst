@@ -724,8 +724,8 @@ reviewer, with the specification and the findings above.
        ring nodes and reaches the phase through the impulse sensitivity, with the measured correlation
        of each stage's two nodes, and only their excess over a fitted white level goes through the DC
        sensitivity. Because the tail's current goes into both nodes fully correlated while its pair
-       switches, where the two nodes' sensitivities cancel, the tails add about an eighth of the ring
-       core's power, not 40 to 60%.
+       switches, where the two nodes' sensitivities cancel, the tails add 7 to 17% of the ring
+       core's power, not 40 to 60% (``noise`` bench in the ``.ci/run`` of commit a901af3).
      - The ``noise`` bench's ``jitter`` row at every corner and ratio, and ``tests/test_noise.py``.
    * - R39
      - The twelve held points of the cycle fall on the moments when a pair balances (120° and 300° for
@@ -736,8 +736,8 @@ reviewer, with the specification and the findings above.
      - Eight held points over one sixth of the cycle, read at all six nodes, give 48 phases of stage a
        7.5° apart, because the ring repeats itself every sixth of a cycle with its nodes relabelled
        (checked on each run's waveforms). The 12-point figure is printed beside the estimate as
-       ``jitter_12_phase_ps``. The simulated peak at balance is about 3.7 times the floor over about
-       40°, so the two agree within 1%.
+       ``jitter_12_phase_ps``. The two agree within 0.3% at every corner and ratio (``noise`` bench in
+       the ``.ci/run`` of commit a901af3), so the balance moments carry less weight than feared.
      - The ``noise`` bench's ``jitter`` row at every corner and ratio, and ``tests/test_noise.py``.
    * - R40
      - The loop transfer that shapes the ring noise is the linear model's at the statically counted
@@ -748,7 +748,9 @@ reviewer, with the specification and the findings above.
      - Every source is shaped by the loop at the logic's trim twice, with the model's pump currents
        and with both scaled by 0.8, and ``jitter_ps`` holds the larger. The pumps' white noise is
        scaled by the on-time fraction and their flicker noise by its square, and the detector and
-       divider term is printed as an allowance. With 0.8 of the gain the estimate rises by about 14%.
+       divider term is printed as an allowance. With 0.8 of the gain the estimate rises by about 14%,
+       to 7.71 to 9.24 ps, which misses 8 ps at typical and slow (``noise`` bench in the ``.ci/run`` of
+       commit a901af3, and ``pll:spec:jitter`` in ``signoff/pending``).
      - The ``noise`` bench's ``jitter`` row at every corner and ratio, and ``tests/test_noise.py``.
    * - R41
      - Row ``loop_check`` read a pass flag. The limits of 0.65 to 1.5 on the fitted gain lived in the

@@ -620,6 +620,16 @@ Pump trim solve stopped at fast, N = 28
   of the deck, recorded at commit 50900f7). The model bench at fast, N = 28 then met all eight of its
   rows (``signoff sim``, schematic, recorded at commit 50900f7).
 
+Jitter estimate over 8 ps once the tails and the weaker loop were counted
+  With the ring tails as ring-node sources, the cycle sampled at 48 phases and the loop held at the
+  larger estimate of the model's gain and 0.8 of it, the estimate rose from 6.65 to 8.19 ps to 7.71
+  to 9.24 ps and misses 8 ps at typical for N = 24 and 28 and at slow for every ratio (``noise``
+  bench in the ``.ci/run`` of commit a901af3). Nearly all of the rise comes from the loop at 0.8 of
+  the model's gain. With the model's gain alone it reads 6.71 to 8.15 ps, because the tails add less
+  than expected and the pumps' flicker noise, gated by the square of the on-time, less than before.
+  Open: the replica amplifier with the load gate is the largest part (``pll:spec:jitter``,
+  ``replica_saturation``).
+
 Continuous integration
 ----------------------
 
@@ -685,6 +695,17 @@ CI over 45 minutes without shared runs
   (spec 2372 s, faults 177 s) with every figure equal: the command benches summed 16560 CPU-s. Two
   runs of the same benches thus lie 216 s apart, on either side of 45 minutes, so the CI time has no
   margin (``ci_time``).
+
+CI over 45 minutes with the repaired jitter estimate
+  The ``.ci/run`` of commit 3dc3ad8, whose benches equal those of 0ba21e0, took 2840 s on a clean
+  clone (spec 2636 s, faults 182 s), and that of commit a901af3 3219 s (spec 3006 s, faults 198 s).
+  The ring bench, unchanged between the two, took 323, 513 and 404 CPU-s in the first and 444, 651
+  and 512 CPU-s in the second, so the machine's load moved every run by 10 to 35%. The repaired noise
+  bench added its own share at slow, where the plain Newton start of the device-noise deck failed at
+  all 128 of its operating points before gmin stepping found them (185 CPU-s of the deck, ``noise``
+  bench by ``signoff sim`` at slow, commit d758c87). Fix, in part: the deck starts every analysis with
+  gmin stepping where the first held point needs it, 122 to 137 CPU-s at slow with the same figures
+  (commit 318560d). The CI time stays open (``ci_time``).
 
 Clock gate and bias off-delay
 -----------------------------

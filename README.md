@@ -36,42 +36,42 @@ running ring. `doc/logic.rst` describes the logic, its registers and the real-nu
 
 Every figure below comes from the schematic (no layout is drawn yet). Unless its last column names
 another run, each comes from one run of `signoff run signoff/pll.toml` as `make test` and CI run it:
-the `.ci/run` of commit 0ba21e0 on a clean clone (2026-12-24, SIGNOFF OPEN, every failure on the
-open list, 2559 s in all). That of commit c4b1c6e, with the same benches, gave every figure equal to
-the last digit in 2775 s. Against the `.ci/run` of commit dc089f5 (2783 s) every figure is equal
-to the last digit but the gate bench's, whose holds now fall earlier, and two model figures at fast,
-N = 28 (holdover deviation 1.2091 against 1.2094%, runt rise 0.3958 against 0.396%), where vref read
-from a single-band run moved the band table by about 1e-8. Against that of commit 50900f7 the
-ten-cycle figures moved, because the loop bench now counts its bands one run each and its runs
-start from other node sets. The corners are typical (tt, vdd 1.2 V, vcc
-1.5 V, 27 °C), slow (ss, 1.14 V, 1.425 V, 105 °C, wcs passives) and fast (ff, 1.26 V, 1.575 V,
--40 °C, bcs passives). Rows from the model give the worst of N = 24, 28 and 32.
-Every row, the `loop`, `model` and `noise` rows too, now comes from the phase detector with the
-clip (commit d80ea6a) and the logic with the reference check, whose extra states lengthen the lock
-time to about 23.5 µs.
+the `.ci/run` of commit a901af3 on a clean clone (2026-12-24, SIGNOFF OPEN, every failure on the
+open list, 3219 s in all). Against the `.ci/run` of commit 3dc3ad8 the jitter rows moved with the
+repaired estimate. The ten-cycle figures, the model's bandwidths (by up to 0.03 MHz), the runt rise
+(by 0.0002%) and the spur (by up to 1.0 dB) moved too, because the pump and filter measurements now
+hold vprop through a follower of vref, which leaves vref unloaded, and the settling run's length
+follows the measured loop zero. Every other figure is equal. The
+corners are typical (tt, vdd 1.2 V, vcc 1.5 V, 27 °C), slow (ss, 1.14 V, 1.425 V, 105 °C, wcs
+passives) and fast (ff, 1.26 V, 1.575 V, -40 °C, bcs passives). Rows from the model give the worst
+of N = 24, 28 and 32. Every row comes from the phase detector with the clip and the logic with the
+reference check, whose extra states lengthen the lock time to about 23.5 µs.
 
 | Figure | Limit | Typical | Slow | Fast | Bench, source |
 |---|---|---|---|---|---|
 | Lowest frequency, band 15 at vint 0.25 V | ≤ 2.4 GHz | 1.623 GHz | 1.266 GHz | 2.154 GHz | ring, schematic |
 | Highest frequency, band 0 at vint 0.55 V | ≥ 3.2 GHz | 5.045 GHz | 3.888 GHz | 6.769 GHz | ring, schematic |
 | Smallest overlap of adjacent bands | ≥ 3% | 7.70% | 6.24% | 9.53% | ring, schematic |
-| Random jitter, 10 kHz to 50 MHz, estimate, N = 24 / 28 / 32 | ≤ 8 ps rms | 7.58 / 7.47 / 7.00 ps | 8.19 / 8.08 / 7.66 ps | 6.78 / 6.77 / 6.65 ps | noise, schematic (estimate) |
-| Closed-loop bandwidth after trim, N = 24 / 28 / 32 | 2 to 4 MHz | 2.84 / 2.86 / 3.02 MHz | 3.02 / 2.90 / 2.90 MHz | 2.92 / 3.00 / 2.81 MHz | model, fed with schematic blocks |
-| Peaking after trim, worst of N | ≤ 1.5 dB | 0.69 dB | 0.58 dB | 0.83 dB | model, fed with schematic blocks |
+| Random jitter, 10 kHz to 50 MHz, estimate, N = 24 / 28 / 32 | ≤ 8 ps rms | 8.67 / 8.52 / 7.98 ps | 9.24 / 9.10 / 8.64 ps | 7.87 / 7.84 / 7.71 ps | noise, schematic (estimate, 0.8 of the model's loop gain) |
+| Closed-loop bandwidth after trim, N = 24 / 28 / 32 | 2 to 4 MHz | 2.85 / 2.87 / 3.04 MHz | 3.00 / 2.89 / 2.88 MHz | 2.93 / 3.02 / 2.83 MHz | model, fed with schematic blocks |
+| Peaking after trim, worst of N | ≤ 1.5 dB | 0.69 dB | 0.59 dB | 0.83 dB | model, fed with schematic blocks |
 | Trim code chosen by the logic, N = 24 / 28 / 32 | 0 to 31 | 5 / 5 / 6 | 7 / 7 / 7 | 4 / 5 / 4 | model |
 | Lock time from a cold start through band search, worst of N | ≤ 30 µs | 23.50 µs | 23.51 µs | 23.49 µs | model |
 | Holdover rise over 50 µs, worst of N | ≤ 0.5% | 0.0003% | 0.0007% | 0.0003% | model |
 | Holdover deviation, 0.2 to 10.2 µs, worst of N | ≤ 3% | 0.90% | 0.64% | 1.27% | model |
 | Net vint current with the pumps off, most upward of the corner and 105 °C | ≤ 0 nA | -37.4 nA | -34.0 nA | -41.4 nA | model bench, schematic blocks |
-| Phase error, last 20 reference cycles | ≤ 50 ps | 16.03 ps | 5.08 ps | 10.72 ps | loop, settling run |
+| Phase error, last 20 reference cycles | ≤ 50 ps | 16.03 ps | 5.08 ps | 10.70 ps | loop, settling run |
 | Drift of the mean error across those cycles | ≤ 5 ps | 0.10 ps | 0.07 ps | 0.14 ps | loop, settling run |
-| Model against transistors, phase step | ≤ 20% of step | 5.49% | 3.14% | 5.51% | loop, settling run against the model |
-| Reference spur, no trim | ≤ -32 dBc | -52.92 dBc | -51.73 dBc | -53.93 dBc | loop, settling run ripple and ring gain |
+| Model against transistors, phase step | ≤ 20% of step | 5.49% | 3.12% | 5.51% | loop, settling run against the model |
+| Reference spur, no trim | ≤ -32 dBc | -53.54 dBc | -50.71 dBc | -53.64 dBc | loop, settling run ripple and ring gain |
 | Power, whole transistor loop (the specification sets it at typical) | ≤ 30 mW | 24.82 mW | 20.40 mW | 30.76 mW | loop, ten-cycle run |
-| Ten cycles on transistors: fb edges, correction | one a cycle, toward zero | shown | shown | shown | loop, ten-cycle run |
-| Ten cycles on transistors: loop gain fitted to the charge model | 0.65 to 1.5 | 0.885 | 0.835 | 0.945 | loop, ten-cycle run and null run |
+| Ten cycles on transistors: reference edges without an fb edge, fb edges extra | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop, ten-cycle run |
+| Ten cycles: net UP time over the summed phase errors | 0.5 to 1.5 | 0.936 | 0.926 | 0.947 | loop, ten-cycle run |
+| Ten cycles: vint's move and vprop's mean offset, toward the correction | ≥ 0, ≥ 0 | 0.455, 2.500 mV | 0.462, 3.067 mV | 0.508, 2.171 mV | loop, ten-cycle run |
+| Ten cycles: last error over the first | -1 to 1 | 0.255 | 0.319 | 0.209 | loop, ten-cycle run |
+| Ten cycles on transistors: loop gain fitted to the charge model | 0.65 to 1.5 | 0.885 | 0.836 | 0.943 | loop, ten-cycle run and null run |
 | Frequency left by vint after the ten cycles, over the ring's gain times vint's move | 0.5 to 1.5 | 1.080 | 0.980 | 0.785 | loop, ten-cycle run and hold against the null run |
-| CPU time of the loop bench, its own and its ngspice runs, in that CI run | | 1944 s | 2423 s | 2107 s | loop |
+| CPU time of the loop bench, its own and its ngspice runs, in that CI run | | 2425 s | 2921 s | 2549 s | loop |
 | Window flag at 0 and ±50 ps / ±1 ns | low / high | low / high | low / high | low / high | pfd_window, schematic; the same by `signoff sim` at commit d80ea6a |
 | UP and DN overlap | | 0.788 ns | 1.102 ns | 0.577 ns | pfd_window by `signoff sim` at commit d80ea6a, schematic |
 | Lone UP / DN pulse with clip high, worst of a runt and ±3 ns | ≤ 0.35 ns | 0.170 / 0.170 ns | 0.236 / 0.235 ns | 0.129 / 0.128 ns | pfd_window by `signoff sim` at commit d80ea6a, schematic |
@@ -84,7 +84,7 @@ time to about 23.5 µs.
 | Ring tail gain at vint 0.25 / 0.55 V over its gain at vref | 0.7 to 1.3 | 0.976 / 0.979 | 0.965 / 0.979 | 0.983 / 0.979 | gm_sweep, schematic |
 | Ring tail gain at vprop 0.25 / 0.55 V over its gain at vref | 0.7 to 1.3 | 0.976 / 0.979 | 0.965 / 0.979 | 0.983 / 0.979 | gm_sweep, schematic |
 | Pump currents from 0.25 to 0.55 V, largest deviation from 0.4 V, code 16 | ≤ 10% | 0.127% | 0.130% | 0.134% | pump_sweep, schematic |
-| Shortest output pulse across enable, disable, ratio change and reset | ≥ 40% of a period | 47.6% | 46.7% | 49.4% | gate, schematic |
+| Shortest output pulse across enable, disable, ratio change and reset | ≥ 40% of a period | 45.7% | 44.8% | 49.6% | gate, schematic |
 | Output pulses while the gate should be closed | 0 | 0 | 0 | 0 | gate, schematic |
 | Bias outputs held on after `en` falls | ≥ 15 ns | 40.4 ns | 53.0 ns | 30.3 ns | biasoff, schematic |
 | Logic bench failures / cases, reset test unknown outputs | 0 / ≥ 8, 0 | 0 / 44, 0 | | | logic, model (no corners) |
@@ -97,7 +97,7 @@ measurements of the same corner. It starts from a 0.3 ns phase step and lasts fo
 the measured loop zero, and it gives the phase error, the drift, the step error and the spur. Ten
 reference cycles on the whole transistor loop, started in lock with fb 0.2 ns early, give the power
 and the ten-cycle figures. In the run above the settling run comes within 5 ps of drift after
-«SETTLED», and the loop settles with at most «PHASE» of phase error over the last 20 cycles, from
+0.42, 0.48 and 0.49 µs at typical, slow and fast, and the loop settles with at most 16, 5 and 11 ps of phase error over the last 20 cycles, from
 what is left of the pumps' charge mismatch at zero phase error.
 
 Each part of the ten-cycle check is a figure in a row of its own. Every reference edge must have
@@ -124,8 +124,8 @@ project, commit 72afbc9, schematic).
 The ring's filtered bias and the bleed on vint move the free ring's frequency while a run goes on, so
 the ten-cycle run has a twin: the same deck, run beside it, with the pumps never enabled (the null
 run). The free-running error that starts the model is the null run's fb period over the ten cycles.
-In the run above the loop reads a gain of «GAIN» of the model's at typical, slow and fast, with lags
-of «LAG» ns and frequency offsets of «OFFSET» ppm. The offsets are not explained yet
+In the run above the loop reads a gain of 0.885, 0.836 and 0.943 of the model's at typical, slow and fast, with lags
+of 2.2 to 2.4 ns and frequency offsets of -268, -97 and -462 ppm. The offsets are not explained yet
 (`check_offset` in `signoff/pending`).
 
 The fit cannot tell a ring that never sees vint, because in ten cycles the integral path moves the
@@ -134,7 +134,7 @@ disabled for 100 ns, and the fb period from 40 ns into this hold is compared wit
 over the same window. The proportional path's tail, vprop - vref seen through the fitted lag, is
 taken off, and row `loop_check_integral` needs the rest to be 0.5 to 1.5 of the ring bench's gain on
 vint times the difference of vint between the two runs, averaged over the window through the same
-lag. In the run above the ratio reads «HOLDRATIO» at typical, slow and fast. With the ring's vint
+lag. In the run above the ratio reads 1.080, 0.980 and 0.785 at typical, slow and fast. With the ring's vint
 input held at the preset by the planted fault `tests/faults/pll_open_integral.patch`, the hold at
 typical read 8.1 ppm against 69.6 ppm predicted, a ratio of 0.094, and the row fails (`loop` bench by
 `signoff sim` on a patched copy, with fb 0.1 ns early and a 60 ns hold, the step and hold before
@@ -148,9 +148,9 @@ operating point with a 10 GΩ shunt on every node and 500 Newton iterations, bec
 options the kit's npn13G2 in the bias stopped some of them at slow and fast. The settling run keeps
 a 1 TΩ shunt.
 
-The model bench finds «HOLD» nA of net downward current on vint with the pumps off at every corner,
+The model bench finds 34 to 41 nA of net downward current on vint with the pumps off at every corner,
 also at 105 °C, so the output drifts down, never up, in holdover. A cold start searches the band,
-counts the gain over 384 cycles at vint 0.3 and 0.5 V, trims the pumps and locks within «LOCK» µs at
+counts the gain over 384 cycles at vint 0.3 and 0.5 V, trims the pumps and locks within 23.51 µs at
 every corner and ratio. The phase-detector, fb-delay and hold runs go in a second thread beside the
 ring and pump runs, and the other bands in a third.
 
@@ -234,7 +234,7 @@ when the output never toggles, an open span passes no pulse or a closed one pass
 `min_pulse_phase_pct` also gives each pulse against the median ring period of its span, and is not
 judged by any row.
 
-| Figure (schematic, `gate` bench in the `.ci/run` of commit 0ba21e0, equal in that of c4b1c6e) | Typical | Slow | Fast |
+| Figure (schematic, `gate` bench in the `.ci/run` of commit a901af3, equal in those of 0ba21e0 and 3dc3ad8) | Typical | Slow | Fast |
 |---|---|---|---|
 | Bands for N = 32 and N = 24 | 4 and 9 | 1 and 5 | 9 and 15 |
 | Shortest pulse, `min_pulse_pct` (limit 40%) | 45.7% | 44.8% | 49.6% |
@@ -243,7 +243,7 @@ judged by any row.
 | Bias off-delay at the reset, to 90% of the outbuf's averaged reference current | 40.4 ns | 53.1 ns | 30.2 ns |
 | Last output edge / end of the ring's run after the reset | 1.03 / 75 ns | 0.90 / 95 ns | 0.88 / 60 ns |
 | Shortest pulse against its span's median period, `min_pulse_phase_pct` | 49.5% | 49.4% | 49.5% |
-| CPU time of the bench in that CI run (alone, by `signoff sim`) | 737 s (647 s) | 852 s (723 s) | 917 s (789 s) |
+| CPU time of the bench in that CI run (alone, by `signoff sim` at commit c4b1c6e) | 919 s (647 s) | 1016 s (723 s) | 1090 s (789 s) |
 
 The shortest pulses come at the reset. The logic resets `band` to 15, the slowest code, in the same
 event, so the ring slows while the gate passes its last pulse or two. The last high pulse then spans
@@ -252,7 +252,7 @@ of its span no pulse is shorter than 49.4%. At slow the sequence up to the reset
 7 ps step and 46.7% with 10 ps, and 44.8% since the holds fall about 100 ns after the ring starts in
 place of 170 to 210 ns; the step and the sequence move the ring's phase at the reset, which most
 likely decides how much of the last pulse falls after the band change. 42.0% is the lowest figure
-this bench has shown, and no sweep of the reset's phase has been run. The run costs 11 to 17
+this bench has shown, and no sweep of the reset's phase has been run. The run costs 11 to 18
 CPU-minutes a corner.
 A first version that reset the band to 0 passed pulses of 17.5 to 31.6% of the
 locked period (`doc/failures.rst`).
@@ -279,10 +279,30 @@ The figures below come from the `noise` bench in the run above, on the schematic
 corner and ratio, with 0.8 of the model's loop gain, which gave the larger estimate at every point.
 The sources add as powers.
 
-«NOISETABLE»
+| Estimate (ps rms), N = 24 / 28 / 32 | Typical | Slow | Fast |
+|---|---|---|---|
+| Ring core (impulse sensitivity and node noise) | 4.30 / 4.38 / 4.16 | 5.26 / 5.37 / 5.10 | 3.53 / 3.66 / 3.60 |
+| Ring tails as node sources | 1.48 / 1.42 / 1.42 | 1.44 / 1.35 / 1.43 | 1.45 / 1.39 / 1.43 |
+| Gm cell | 3.51 / 3.44 / 3.25 | 3.51 / 3.46 / 3.34 | 3.31 / 3.30 / 3.27 |
+| Replica amplifier, swing reference and load gate | 5.86 / 5.62 / 5.18 | 5.73 / 5.51 / 5.08 | 5.49 / 5.41 / 5.28 |
+| Bias generator, mirrors and tail flicker | 2.46 / 2.47 / 2.28 | 2.84 / 2.74 / 2.69 | 2.16 / 2.13 / 2.12 |
+| In-band: pumps, filter resistor, detector and divider allowance | 1.38 / 1.38 / 1.34 | 1.54 / 1.52 / 1.52 | 1.22 / 1.20 / 1.20 |
+| Total, `jitter_ps` (0.8 of the model's loop gain) | 8.67 / 8.52 / 7.98 | 9.24 / 9.10 / 8.64 | 7.87 / 7.84 / 7.71 |
+| Total with the model's loop gain, `jitter_model_gain_ps` | 7.59 / 7.46 / 7.01 | 8.15 / 8.03 / 7.63 | 6.84 / 6.81 / 6.71 |
+| Total from the 12 phases 30° apart, `jitter_12_phase_ps` | 8.66 / 8.51 / 7.98 | 9.24 / 9.10 / 8.64 | 7.85 / 7.82 / 7.70 |
+| CPU time of the run (s) | 249 / 239 / 240 | 508 / 547 / 538 | 303 / 295 / 290 |
+
+The tails add 7 to 17% of the ring core's power, not the 40 to 60% a hand estimate gave,
+because while a pair switches the tail's current goes into both nodes fully correlated, where the
+two nodes' impulse sensitivities cancel. The 12 phases and the 48 agree within 0.3% in the run
+above, so the moments when a pair balances carry less weight than a hand estimate gave them. At slow the plain Newton start of the device-noise deck failed at all 128 of
+its operating points before the gmin stepping that found each of them, so the deck now starts every
+analysis with gmin stepping where the first held point needs it. That cut the slow runs'
+device-noise deck from 185 to 122 to 137 CPU-s with the same figures (the `noise` bench by `signoff
+sim` at slow, commits d758c87 and 318560d, each run beside other simulations).
 
 `make noise` runs the typical corner at N = 32 and plots the locked phase noise by source. The plot
-below was written by `make noise` at commit «NOISECOMMIT» (the `noise` bench by `signoff sim` at
+below was written by `make noise` at commit 318560d (the `noise` bench by `signoff sim` at
 typical and N = 32, schematic, 0.8 of the model's loop gain):
 
 ![Phase noise by source](doc/phase_noise.png)
@@ -431,7 +451,7 @@ of their row at one point, `bandwidth_typ_32` (typical, N = 32; 1.63 MHz) and `d
 at all three corners when the fault was judged on the whole row (7.002 to 7.003, `.ci/run` of
 commit 47c25da); the half resistor has been run at typical and N = 32 only. The rows themselves are
 judged at every point in the main run. Two more run only with `signoff run --release`, because each reruns the loop bench at
-every corner (about 2200 to 2500 CPU-s a corner): the ring's proportional input tied to vref (caught
+every corner (2425 to 2921 CPU-s a corner in the run above): the ring's proportional input tied to vref (caught
 by `loop_check`) and its vint input held at the preset (caught by `loop_check_integral`).
 
 Every bench run simulates what it reports: no run reads another run's log, output or operating
@@ -449,6 +469,29 @@ with the ring within 0.5% of its frequency without self-heating. Self-heating is
 the item stays in `signoff/pending` as the combined deck's (`ring_self_heating`). The decks in `benches/kit/` hold each
 kit device of the open convergence rows alone with ideal sources, and `make kit` runs them at every
 corner and crossing.
+
+## CI time
+
+The `.ci/run` of commit a901af3 took 3219 s on a clean clone, 2-3 minutes of set-up and unit tests,
+3006 s for the rows and 198 s for the planted faults, against the 45 minutes that CI may take
+(`ci_time` in `signoff/pending`). `signoff run` keeps eight runs going at a time, and the loop and
+gate runs, which are the longest, start last. Each command bench prints its CPU time (`cpu_s`, its
+own and its ngspice runs), and each ngspice run logs its own in the bench's log. In that run:
+
+| CPU time a run (s), in the `.ci/run` of commit a901af3 | Typical | Slow | Fast |
+|---|---|---|---|
+| `loop` | 2425 | 2921 | 2549 |
+| `gate` | 919 | 1016 | 1090 |
+| `ring` | 444 | 651 | 512 |
+| `model`, N = 24 / 28 / 32 | 539 / 511 / 525 | 577 / 583 / 581 | 602 / 597 / 527 |
+| `noise`, N = 24 / 28 / 32 | 249 / 239 / 240 | 508 / 547 / 538 | 303 / 295 / 290 |
+| `pfd_window`, wall time | 531 | 548 | 574 |
+| `div4`, wall time | 332 | 224 | 292 |
+
+The same benches took 10 to 35% less CPU in the `.ci/run` of commit 3dc3ad8 (ring 323, 513 and
+404 s), and runs alone take less again, so the machine's load decides much of the total. In the
+loop bench the settling run took 661 to 1034 CPU-s of ngspice, the ten-cycle run and its null run
+592 to 708 CPU-s each, and the two free runs 138 to 217 CPU-s each.
 
 ## Getting started
 
