@@ -154,13 +154,12 @@ counts the gain over 384 cycles at vint 0.3 and 0.5 V, trims the pumps and locks
 every corner and ratio. The phase-detector, fb-delay and hold runs go in a second thread beside the
 ring and pump runs, and the other bands in a third.
 
-Every row of the table comes from the run above, the `noise`, `gate` and `biasoff` rows too. The
-pump-mismatch and flow rows are not built yet, and stay open in `signoff/pending` with every row that
-is missed.
+The `noise`, `gate` and `biasoff` rows of the table come from the run above too. The pump-mismatch
+and flow rows are not built yet, and stay open in `signoff/pending` with every row that is missed.
 
-The lock transient below was written by `make loop` at commit 72afbc9 (the `loop` bench by `signoff
-sim` at typical, schematic), and the tuning curves by `make ring` at the same commit (the `ring`
-bench by `signoff sim` at typical, schematic). Both benches are unchanged since.
+The lock transient below comes from the `loop` bench by `signoff sim` at typical and commit 72afbc9,
+plotted by `doc/plot_lock.py` as `make loop` does, and the tuning curves from `make ring` at the same
+commit (schematic). Neither bench has changed its figures since.
 
 ![Lock transient](doc/lock_transient.png)
 
@@ -295,8 +294,8 @@ The sources add as powers.
 The tails add 7 to 17% of the ring core's power, not the 40 to 60% a hand estimate gave,
 because while a pair switches the tail's current goes into both nodes fully correlated, where the
 two nodes' impulse sensitivities cancel. The 12 phases and the 48 agree within 0.3% in the run
-above, so the moments when a pair balances carry less weight than a hand estimate gave them. At slow the plain Newton start of the device-noise deck failed at all 128 of
-its operating points before the gmin stepping that found each of them, so the deck now starts every
+above, so the moments when a pair balances carry less weight than a hand estimate gave them.
+At slow the plain Newton start of the device-noise deck failed at all 128 of its operating points before the gmin stepping that found each of them, so the deck now starts every
 analysis with gmin stepping where the first held point needs it. That cut the slow runs'
 device-noise deck from 185 to 122 to 137 CPU-s with the same figures (the `noise` bench by `signoff
 sim` at slow, commits d758c87 and 318560d, each run beside other simulations).
@@ -352,8 +351,8 @@ The `noise` bench first picks the operating point as the logic would: the band b
 search at vint = vref (four or five ring points), the preset vint and the gain through vint from points
 at vlo, vref and vhi, and the trim from the gain count over 384 reference cycles with the logic's
 rounding (8 + trim = round(630 / count difference)). This static count can differ by one code from the
-model bench's cold start at N = 32 (6 against 5 at typical, 7 against 8 at slow, the same at fast, and
-the same at typical for N = 24 and 28), which moves the estimate by about 0.9 ps. The bench then builds
+model bench's cold start: in the run above the two agree at typical and slow, and at fast and N = 28
+the noise bench keeps code 4 against the model's 5. The bench then builds
 a probe copy of the ring from the netlist by connectivity, not by device names: every device whose
 drain is on a stage's emitter node is a tail, the gate net of the load PMOS on `ap` is the load gate,
 and the ring core, the Gm cell (what conducts to a gate on vint or vprop), the replica (what drives the
@@ -382,7 +381,7 @@ stage's two nodes. Only their excess over a fitted white level, their flicker no
 measured frequency sensitivity, and it is reported with the bias. The Gm cell, the replica and its
 amplifier with the load gate, and the bias are mapped through the measured frequency sensitivities,
 never through Γ. A DC current of 20 µA into `ap` checks the kicks' mean (`isf_dc_check_ratio`): it
-moves the ring 1.3 to 1.9 times as far as the kicks predict, because the mean is a small residue of
+moves the ring 1.18 to 2.23 times as far as the kicks predict in the run above, because the mean is a small residue of
 two large lobes, but even three times that mean moves the ring core's estimate by under 0.1 ps.
 
 Ring and bias-path noise reach the output through |1 - H|², the in-band sources through their own
