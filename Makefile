@@ -1,10 +1,11 @@
 # Fabric clock PLL
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 SETUP := build/setup.stamp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test unit signoff loop ring model noise whole_loop crossings kit ringstart behavioural swaps clean
+.PHONY: all setup test unit signoff loop ring model noise whole_loop crossings kit ringstart behavioural swaps layout clean
 
 all: test
 
@@ -89,6 +90,10 @@ behavioural: $(SETUP)
 swaps: $(SETUP)
 	signoff sim benches/behavioural/swaps.toml swap_pfd --corner typ
 	signoff sim benches/behavioural/swaps.toml swap_pump --corner typ
+
+# Ring core placement from the schematic's devices, and its wire estimate
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -n sg13g2 -r layout/ring_placement.py
 
 clean:
 	rm -rf build

@@ -511,6 +511,7 @@ make test     # unit tests, then signoff run on every configuration in signoff/
 | `make whole_loop` | the whole transistor loop settling a phase step at typical, outside CI |
 | `make crossings` | the short block benches at six crossings of process, supply, temperature and passives, from `benches/crossings.toml` |
 | `make behavioural`, `make swaps` | the behavioural loop of the plan's numbers, then with the first blocks on transistors |
+| `make layout` | the ring core placed from the devices of `analog/vco.spice`, with its wire estimate; writes `build/layout/ring_placement.gds` and `doc/ring_placement.png` |
 
 ## Crossings
 
@@ -556,7 +557,7 @@ the specification that is not built yet.
 | `rtl/` | The control logic (`pll_ctrl` and its register block, counters and reference-loss monitor) in synthesisable SystemVerilog |
 | `model/` | Real-number SystemVerilog models of every cell, their top level and figure testbench, and the linear loop model |
 | `benches/` | Command benches (`ring.py`, `loop.py`, `logic.py`, `noise.py`, `gate.py`), deck benches, the `pllbench` measurement package, and the configurations run outside CI (`crossings.toml`, `whole_loop.toml`, `offset.toml`) |
-| `layout/` | The first placement of the ring core, which sets its wire estimate |
+| `layout/` | The placement of the ring core, which sets its wire estimate |
 | `signoff/` | The configuration, the locked limits and the open items |
 | `tests/` | Unit tests, test inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | Design review, design failures, the logic's description, plots |
