@@ -4,8 +4,10 @@
 * reference diode and mirrors
 XMD iref iref vss vss sg13_lv_nmos w=10u l=1u ng=2               $ iref diode, long L for flicker
 + ad=2.55p as=2.55p pd=16.02u ps=16.02u
-XMPB pbias iref vss vss sg13_lv_nmos w=10u l=1u ng=5             $ 100 uA, so pbias and its filters settle within 1.3 us
+XMPB pcas iref vss vss sg13_lv_nmos w=10u l=1u ng=5              $ 100 uA, so pbias and its filters settle within 1.3 us
 + ad=2.04p as=2.04p pd=14.04u ps=14.04u
+XMPC pbias vcc pcas vss sg13_hv_nmos w=20u l=0.5u ng=4           $ cascode, takes pbias's rise to vcc while the bias is off; in triode at slow-cold
++ ad=3.4p as=3.4p pd=22.28u ps=22.28u
 XMOT otail iref vss vss sg13_lv_nmos w=80u l=1u ng=16             $ 800 uA amplifier tail
 + ad=14.45p as=14.45p pd=90.78u ps=90.78u
 XMBD dtail iref vss vss sg13_lv_nmos w=60u l=1u ng=12            $ 600 uA buffer tail
@@ -25,32 +27,46 @@ XMIN1 preset1b preset1 vss vss sg13_lv_nmos w=0.5u l=0.13u       $ minimum inver
 XMIP1 preset1b preset1 vdd vdd sg13_lv_pmos w=1u l=0.13u         $ minimum inverter
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
+* decode the preset lines
+XMRN0 run preset0 vss vss sg13_lv_nmos w=0.5u l=0.13u            $ NOR, run is high only while the pumps run
++ ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMRN1 run preset1 vss vss sg13_lv_nmos w=0.5u l=0.13u
++ ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMRP0 nrun preset0 vdd vdd sg13_lv_pmos w=2u l=0.13u             $ series pair at twice the inverter width
++ ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMRP1 run preset1 nrun vdd sg13_lv_pmos w=2u l=0.13u
++ ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* idle levels from vcc
+* These hold without vdd and without the bias, so that vcc first, IDLE and reset leave no
+* thin-oxide device across vcc. vkeep (0.45 vcc) holds the band plates, and nbyp (0.82 vcc,
+* pulled to vss while run is high) drives the NMOS bypasses of the pbias filter, which must
+* still turn on at slow-cold.
+XRK1 vcc vkeep vss rppd w=0.5u l=93.76u b=16                           $ 825 kohm
+XRK3 vkeep vss vss rppd w=0.5u l=93.2u b=13                            $ 675 kohm, 1 uA in the string
+XRB1 vcc nbyp vss rppd w=0.5u l=86.9u b=5                              $ 270 kohm, nbyp at 0.82 vcc (1.17 to 1.29 V)
+XRB2 nbyp vss vss rppd w=0.5u l=95.06u b=24                            $ 1.23 Mohm
+XMBY nbyp run vss vss sg13_hv_nmos w=1u l=0.45u                   $ sinks 5.8 uA at vdd 1.14 V, nbyp under 10 mV
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
 * filtered PMOS bias
 * Two 1 Mohm, 20 pF sections (poles near 3 and 21 kHz) take the noise of the bias chain
-* and of the bias cell off both master currents. Complementary switches, one pair for each preset line, short
-* each resistor while either line is high, so pflt follows pbias through reset and the
+* and of the bias cell off both master currents. Complementary switches short each
+* resistor while either preset line is high, so pflt follows pbias through reset and the
 * counts. The capacitors are MIM, because thin-oxide gates leak tens of nA at this size,
 * tens of mV across the resistors.
 XRP1 pbias pflt1 vss rppd w=0.5u l=96.6u b=19                           $ 1 Mohm, so a 1 Gohm node shunt moves pflt only 1.2 mV
 XRP2 pflt1 pflt vss rppd w=0.5u l=96.6u b=19                            $ 1 Mohm
 XCP1 vcc pflt1 cap_cmim w=115u l=115u                                 $ 20 pF to vcc, so the masters keep their supply rejection
 XCP2 vcc pflt cap_cmim w=115u l=115u                                  $ 20 pF to vcc
-XSP1a pbias preset0b pflt1 pbias sg13_lv_pmos w=10u l=0.13u ng=2 $ well on the driven side
-+ ad=2.55p as=2.55p pd=16.02u ps=16.02u
-XSP1b pbias preset1b pflt1 pbias sg13_lv_pmos w=10u l=0.13u ng=2
-+ ad=2.55p as=2.55p pd=16.02u ps=16.02u
-XSN1c pbias preset0 pflt1 vss sg13_lv_nmos w=10u l=0.13u ng=2     $ pbias is only 0.46 V at slow-cold, too low for the PMOS alone
-+ ad=2.55p as=2.55p pd=16.02u ps=16.02u
-XSN1d pbias preset1 pflt1 vss sg13_lv_nmos w=10u l=0.13u ng=2
-+ ad=2.55p as=2.55p pd=16.02u ps=16.02u
-XSP2a pflt1 preset0b pflt pflt1 sg13_lv_pmos w=4u l=0.13u        $ small, little charge onto the output
-+ ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XSP2b pflt1 preset1b pflt pflt1 sg13_lv_pmos w=4u l=0.13u
-+ ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XSN2c pflt1 preset0 pflt vss sg13_lv_nmos w=4u l=0.13u
-+ ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XSN2d pflt1 preset1 pflt vss sg13_lv_nmos w=4u l=0.13u
-+ ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XSP1 pbias run pflt1 pbias sg13_hv_pmos w=40u l=0.4u ng=4       $ hv, as its gate sits at 0 V while pbias is at vcc; wide for the weak hv PMOS
++ ad=7.65p as=7.65p pd=48.06u ps=48.06u
+XSN1 pbias nbyp pflt1 vss sg13_lv_nmos w=40u l=0.13u ng=8        $ pbias is only 0.46 V at slow-cold, too low for the PMOS alone
++ ad=6.8p as=6.8p pd=43.4u ps=43.4u
+XSP2 pflt1 run pflt pflt1 sg13_hv_pmos w=16u l=0.4u ng=2         $ a quarter of XSP1, little charge onto the output
++ ad=4.08p as=4.08p pd=26.04u ps=26.04u
+XSN2 pflt1 nbyp pflt vss sg13_lv_nmos w=16u l=0.13u ng=4
++ ad=3.4p as=3.4p pd=20.91u ps=20.91u
 
 * Gm input pairs
 * Each side has its own 100 uA source and the rppd between the sources sets Gm, so the
@@ -226,42 +242,59 @@ XRLcn vcc cn vss rppd w=2u l=3.0u                                $ fixed 60% of 
 * Each bit is a pair of cap_cmim from the two nodes of a stage with one switch between
 * their bottom plates, so each side sees half the switch's on-resistance. The unit is
 * 29 fF a node with 4u of switch. Long keepers hold an off plate at vss, so that no lv
-* switch sees the 1.3 V ring level. The keeper gate sits on iref, not vdd, because an off
-* plate dips below vss.
+* switch sees the 1.3 V ring level. Their gates sit on vkeep, which is there whenever vcc
+* is, so that a plate cannot float up to the ring level while the bias is off or vdd is
+* absent. vkeep stays under 0.72 V, because an off plate dips below vss.
 
 * stage a bits and fixed capacitors
 XCap0 ap kap0 cap_cmim w=4.35u l=4.35u
 XCan0 an kan0 cap_cmim w=4.35u l=4.35u
 XMSa0 kap0 band0 kan0 vss sg13_lv_nmos w=4u l=0.13u ng=1
 + ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMKap0 kap0 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+XMKap0 kap0 vkeep vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMKan0 kan0 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+XMCap0 kap0 kap0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   $ diode clamp, holds a plate under 0.7 V through a fast vcc ramp
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMKan0 kan0 vkeep vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMCan0 kan0 kan0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XCap1 ap kap1 cap_cmim w=4.35u l=8.7u
 XCan1 an kan1 cap_cmim w=4.35u l=8.7u
 XMSa1 kap1 band1 kan1 vss sg13_lv_nmos w=8u l=0.13u ng=2
 + ad=2.04p as=2.04p pd=13.02u ps=13.02u
-XMKap1 kap1 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+XMKap1 kap1 vkeep vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMKan1 kan1 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+XMCap1 kap1 kap1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMKan1 kan1 vkeep vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMCan1 kan1 kan1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XCap2 ap kap2 cap_cmim w=8.7u l=8.7u
 XCan2 an kan2 cap_cmim w=8.7u l=8.7u
 XMSa2 kap2 band2 kan2 vss sg13_lv_nmos w=16u l=0.13u ng=4
 + ad=3.4p as=3.4p pd=20.91u ps=20.91u
-XMKap2 kap2 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+XMKap2 kap2 vkeep vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMKan2 kan2 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+XMCap2 kap2 kap2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMKan2 kan2 vkeep vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMCan2 kan2 kan2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XCap3 ap kap3 cap_cmim w=8.7u l=17.4u
 XCan3 an kan3 cap_cmim w=8.7u l=17.4u
 XMSa3 kap3 band3 kan3 vss sg13_lv_nmos w=32u l=0.13u ng=8
 + ad=6.8p as=6.8p pd=41.8u ps=41.8u
-XMKap3 kap3 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+XMKap3 kap3 vkeep vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMKan3 kan3 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+XMCap3 kap3 kap3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMKan3 kan3 vkeep vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMCan3 kan3 kan3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XCFap ap vss cap_cmim w=8.4u l=8.4u                         $ 107 fF, the reserve for re-centring after extraction
 XCFan an vss cap_cmim w=8.4u l=8.4u                         $ 107 fF, the reserve for re-centring after extraction
 
@@ -270,34 +303,50 @@ XCbp0 bp kbp0 cap_cmim w=4.35u l=4.35u
 XCbn0 bn kbn0 cap_cmim w=4.35u l=4.35u
 XMSb0 kbp0 band0 kbn0 vss sg13_lv_nmos w=4u l=0.13u ng=1
 + ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMKbp0 kbp0 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+XMKbp0 kbp0 vkeep vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMKbn0 kbn0 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+XMCbp0 kbp0 kbp0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMKbn0 kbn0 vkeep vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMCbn0 kbn0 kbn0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XCbp1 bp kbp1 cap_cmim w=4.35u l=8.7u
 XCbn1 bn kbn1 cap_cmim w=4.35u l=8.7u
 XMSb1 kbp1 band1 kbn1 vss sg13_lv_nmos w=8u l=0.13u ng=2
 + ad=2.04p as=2.04p pd=13.02u ps=13.02u
-XMKbp1 kbp1 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+XMKbp1 kbp1 vkeep vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMKbn1 kbn1 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+XMCbp1 kbp1 kbp1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMKbn1 kbn1 vkeep vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMCbn1 kbn1 kbn1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XCbp2 bp kbp2 cap_cmim w=8.7u l=8.7u
 XCbn2 bn kbn2 cap_cmim w=8.7u l=8.7u
 XMSb2 kbp2 band2 kbn2 vss sg13_lv_nmos w=16u l=0.13u ng=4
 + ad=3.4p as=3.4p pd=20.91u ps=20.91u
-XMKbp2 kbp2 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+XMKbp2 kbp2 vkeep vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMKbn2 kbn2 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+XMCbp2 kbp2 kbp2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMKbn2 kbn2 vkeep vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMCbn2 kbn2 kbn2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XCbp3 bp kbp3 cap_cmim w=8.7u l=17.4u
 XCbn3 bn kbn3 cap_cmim w=8.7u l=17.4u
 XMSb3 kbp3 band3 kbn3 vss sg13_lv_nmos w=32u l=0.13u ng=8
 + ad=6.8p as=6.8p pd=41.8u ps=41.8u
-XMKbp3 kbp3 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+XMKbp3 kbp3 vkeep vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMKbn3 kbn3 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+XMCbp3 kbp3 kbp3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMKbn3 kbn3 vkeep vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMCbn3 kbn3 kbn3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XCFbp bp vss cap_cmim w=8.4u l=8.4u                         $ 107 fF, the reserve for re-centring after extraction
 XCFbn bn vss cap_cmim w=8.4u l=8.4u                         $ 107 fF, the reserve for re-centring after extraction
 
@@ -306,34 +355,50 @@ XCcp0 cp kcp0 cap_cmim w=4.35u l=4.35u
 XCcn0 cn kcn0 cap_cmim w=4.35u l=4.35u
 XMSc0 kcp0 band0 kcn0 vss sg13_lv_nmos w=4u l=0.13u ng=1
 + ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMKcp0 kcp0 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+XMKcp0 kcp0 vkeep vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMKcn0 kcn0 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+XMCcp0 kcp0 kcp0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMKcn0 kcn0 vkeep vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMCcn0 kcn0 kcn0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XCcp1 cp kcp1 cap_cmim w=4.35u l=8.7u
 XCcn1 cn kcn1 cap_cmim w=4.35u l=8.7u
 XMSc1 kcp1 band1 kcn1 vss sg13_lv_nmos w=8u l=0.13u ng=2
 + ad=2.04p as=2.04p pd=13.02u ps=13.02u
-XMKcp1 kcp1 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+XMKcp1 kcp1 vkeep vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMKcn1 kcn1 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+XMCcp1 kcp1 kcp1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMKcn1 kcn1 vkeep vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMCcn1 kcn1 kcn1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XCcp2 cp kcp2 cap_cmim w=8.7u l=8.7u
 XCcn2 cn kcn2 cap_cmim w=8.7u l=8.7u
 XMSc2 kcp2 band2 kcn2 vss sg13_lv_nmos w=16u l=0.13u ng=4
 + ad=3.4p as=3.4p pd=20.91u ps=20.91u
-XMKcp2 kcp2 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+XMKcp2 kcp2 vkeep vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMKcn2 kcn2 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+XMCcp2 kcp2 kcp2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMKcn2 kcn2 vkeep vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMCcn2 kcn2 kcn2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XCcp3 cp kcp3 cap_cmim w=8.7u l=17.4u
 XCcn3 cn kcn3 cap_cmim w=8.7u l=17.4u
 XMSc3 kcp3 band3 kcn3 vss sg13_lv_nmos w=32u l=0.13u ng=8
 + ad=6.8p as=6.8p pd=41.8u ps=41.8u
-XMKcp3 kcp3 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+XMKcp3 kcp3 vkeep vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMKcn3 kcn3 iref vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+XMCcp3 kcp3 kcp3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMKcn3 kcn3 vkeep vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMCcn3 kcn3 kcn3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XCFcp cp vss cap_cmim w=8.4u l=8.4u                         $ 107 fF, the reserve for re-centring after extraction
 XCFcn cn vss cap_cmim w=8.4u l=8.4u                         $ 107 fF, the reserve for re-centring after extraction
 
@@ -349,18 +414,73 @@ XRoutp vcc tap_outp vss rppd w=2u l=4.6u                         $ 600 ohm
 XRoutn vcc tap_outn vss rppd w=2u l=4.6u                         $ 600 ohm
 
 * wire load estimate
-* Ring nodes, pgate and gsum from the first placement of the core (layout/ring_placement.py),
-* spanning-tree length on Metal3 at 148 aF/um including the partner node.
-Cw_ap ap vss 27f
-Cw_an an vss 27f
-Cw_bp bp vss 24f
-Cw_bn bn vss 23f
-Cw_cp cp vss 28f
-Cw_cn cn vss 30f
-Cw_pgate pgate vss 45f
-Cw_gsum gsum vss 35f
+* Written by make layout (layout/ring_placement.py) from a placement of the devices above,
+* with finger straps and via stacks. The taps keep 5 fF for their run on to div4 and outbuf.
+Cw_ap ap vss 30f
+Cw_an an vss 30f
+Cw_bp bp vss 29f
+Cw_bn bn vss 30f
+Cw_cp cp vss 29f
+Cw_cn cn vss 29f
+Cw_pgate pgate vss 58f
+Cw_gsum gsum vss 62f
 Cw_tap_divp tap_divp vss 5f
 Cw_tap_divn tap_divn vss 5f
 Cw_tap_outp tap_outp vss 5f
 Cw_tap_outn tap_outn vss 5f
+Cw_band0 band0 vss 33f
+Cw_band1 band1 vss 36f
+Cw_band2 band2 vss 42f
+Cw_band3 band3 vss 48f
+Cw_crep crep vss 18f
+Cw_dtail dtail vss 8f
+Cw_ea ea vss 21f
+Cw_eb eb vss 22f
+Cw_ec ec vss 26f
+Cw_erep erep vss 17f
+Cw_esw esw vss 13f
+Cw_gdif gdif vss 36f
+Cw_gfix gfix vss 16f
+Cw_gflt gflt vss 118f
+Cw_gflt1 gflt1 vss 73f
+Cw_gfx gfx vss 33f
+Cw_gs1a gs1a vss 29f
+Cw_gs1b gs1b vss 21f
+Cw_gs2a gs2a vss 26f
+Cw_gs2b gs2b vss 24f
+Cw_iref iref vss 107f
+Cw_kan2 kan2 vss 5f
+Cw_kan3 kan3 vss 8f
+Cw_kap2 kap2 vss 5f
+Cw_kap3 kap3 vss 8f
+Cw_kbn1 kbn1 vss 5f
+Cw_kbn2 kbn2 vss 6f
+Cw_kbn3 kbn3 vss 9f
+Cw_kbp2 kbp2 vss 6f
+Cw_kbp3 kbp3 vss 9f
+Cw_kcn2 kcn2 vss 5f
+Cw_kcn3 kcn3 vss 8f
+Cw_kcp2 kcp2 vss 5f
+Cw_kcp3 kcp3 vss 8f
+Cw_nbyp nbyp vss 30f
+Cw_oa1 oa1 vss 39f
+Cw_oa2 oa2 vss 41f
+Cw_oa3 oa3 vss 39f
+Cw_otail otail vss 14f
+Cw_otail2 otail2 vss 8f
+Cw_pbias pbias vss 120f
+Cw_pflt pflt vss 107f
+Cw_pflt1 pflt1 vss 61f
+Cw_preset0 preset0 vss 23f
+Cw_preset0b preset0b vss 11f
+Cw_preset1 preset1 vss 23f
+Cw_preset1b preset1b vss 11f
+Cw_run run vss 7f
+Cw_vint vint vss 18f
+Cw_vkeep vkeep vss 118f
+Cw_vprop vprop vss 14f
+Cw_vref vref vss 56f
+Cw_vreff vreff vss 125f
+Cw_vsw vsw vss 28f
+Cw_vswf vswf vss 111f
 .ends

@@ -199,6 +199,39 @@ Ring operating point at fast with slow passives
   (``timestep too small`` after gmin and source stepping), also when run alone, while the same band at
   0.4 V converges (schematic, recorded at commit cda331a). This crossing stays open.
 
+Thin oxide across vcc with the bias off
+  With the bias off and the preset lines high, pbias and the swing reference float up to vcc, so
+  the lv PMOS bypasses of the pbias filter saw 1.47 to 1.55 V from gate to source, the lv NMOS
+  bypass on the preset line that is low 1.5 V from gate to drain, and the pbias sink ``XMPB`` about
+  1.5 V from drain to gate. The band plates, coupled up by the ring nodes during the supply ramp,
+  held 1.06 to 1.40 V on lv keepers whose gates sat on iref, which is 0 V with the bias off (idle
+  deck of bias and ring, vcc 2 µs before vdd, typical and fast, schematic, at commit 855c63a). Fix:
+  the pbias filter has one hv PMOS and one lv NMOS bypass a resistor, driven by a NOR of the preset
+  lines (``run``) and by ``nbyp``, a level at 0.82 vcc made from vcc alone and pulled to vss while
+  ``run`` is high. ``XMPB`` sits under an hv cascode with its gate on vcc. The keepers' gates sit on
+  ``vkeep`` (0.45 vcc), and a small diode-connected lv NMOS holds each plate under 0.6 V through a
+  100 ns vcc ramp. The same deck then reads at most 0.87 V on these devices.
+
+Filter bypass too slow with an hv PMOS
+  With the bypass PMOS made hv at the old width (10 µm and 4 µm) and the NMOS gate at 0.77 vcc, the
+  filtered bias settled 2.86 µs after the supplies at slow (``ringbias`` by ``signoff sim`` at
+  typical, slow and fast, schematic), against 2 µs, because pbias sits at 0.58 V at slow, where the
+  hv PMOS is barely on. hv PMOS four times wider read 2.05 µs. With the NMOS four times wider and its
+  gate level at 0.82 vcc, it reads 1.35 µs (``ringbias`` by ``signoff sim`` at slow, schematic).
+
+Ring 7% slow after cascoding the pbias sink
+  With the cascode's gate at 0.77 vcc, the pbias sink ``XMPB`` sat at about 0.35 V of drain voltage,
+  near the edge of saturation at slow, and every mirrored current fell. Every band read 6.4 to 7.3%
+  slower (``ring`` by ``signoff sim`` at slow, schematic, with the old wire estimate). With the
+  cascode's gate on vcc the sink keeps its old drain voltage, and the bands came back.
+
+Fastest band at slow under 3.68 GHz with the placement's wire
+  The placement of the present devices, with finger straps, via stacks and the wire of the band
+  plates, the emitters and the bias nets, put the top of band 0 at slow at 3.651 GHz, against
+  3.888 GHz with the first placement's six ring-node figures (``ring`` by ``signoff sim`` at slow,
+  schematic). The ring nodes themselves gained only 0 to 7 fF. The plates gained 5 to 9 fF each,
+  which raises every off bit's capacitance.
+
 Phase detector and dividers
 ---------------------------
 

@@ -324,7 +324,8 @@ def arm_rows(stage):
     """Rows of a stage arm from the core outward as (centre, left side, right side)."""
     rows = [([], [f"XML{stage}p", f"XRL{stage}p"], [f"XML{stage}n", f"XRL{stage}n"])]
     for bit in range(4):
-        rows.append(([f"XMK{stage}p{bit}", f"XMS{stage}{bit}", f"XMK{stage}n{bit}"],
+        rows.append(([f"XMC{stage}p{bit}", f"XMK{stage}p{bit}", f"XMS{stage}{bit}",
+                      f"XMK{stage}n{bit}", f"XMC{stage}n{bit}"],
                      [f"XC{stage}p{bit}"], [f"XC{stage}n{bit}"]))
     rows.append(([], [f"XCF{stage}p"], [f"XCF{stage}n"]))
     if stage == "a":
@@ -375,10 +376,11 @@ SOUTH = [
     ["XMT1a", "XMT1b", "XMT2a", "XMT2b"],
     ["XMA1", "XMA2", "XMOT", "XMA3", "XMA4"],
     ["XMSW", "XMM2", "XMSW2", "XQSW", "XRSW", "XRSE", "XSWa", "XSWb", "XMF2"],
-    ["XMD", "XMPB", "XMPD", "XMFX", "XMX"],
-    ["XMIN0", "XMIP0", "XMIN1", "XMIP1", "XSP1a", "XSP1b", "XSN1c", "XSN1d", "XSP2a", "XSP2b",
-     "XSN2c", "XSN2d", "XSN1a", "XSN1b", "XSN2a", "XSN2b", "XSVa", "XSVb"],
+    ["XMD", "XMPB", "XMPC", "XMPD", "XMFX", "XMX"],
+    ["XMIN0", "XMIP0", "XMIN1", "XMIP1", "XMRN0", "XMRN1", "XMRP0", "XMRP1", "XMBY",
+     "XSP1", "XSN1", "XSP2", "XSN2", "XSN1a", "XSN1b", "XSN2a", "XSN2b", "XSVa", "XSVb"],
     ["XRP1", "XRP2", "XRN1", "XRN2", "XRVF", "XRWF"],
+    ["XRK1", "XRK3", "XRB1", "XRB2"],
     ["XCP1", "XCP2"],
     ["XCN1", "XCN2"],
     ["XCVF", "XCWF"],
