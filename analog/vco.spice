@@ -6,8 +6,6 @@ XMD iref iref vss vss sg13_lv_nmos w=10u l=1u ng=2               $ iref diode, l
 + ad=2.55p as=2.55p pd=16.02u ps=16.02u
 XMPB pbias iref vss vss sg13_lv_nmos w=10u l=1u ng=5             $ 100 uA, so pbias and its filters settle within 1.3 us
 + ad=2.04p as=2.04p pd=14.04u ps=14.04u
-XMOT otail iref vss vss sg13_lv_nmos w=80u l=1u ng=16             $ 800 uA amplifier tail
-+ ad=14.45p as=14.45p pd=90.78u ps=90.78u
 XMBD dtail iref vss vss sg13_lv_nmos w=60u l=1u ng=12            $ 600 uA buffer tail
 + ad=11.05p as=11.05p pd=69.42u ps=69.42u
 XMBO otail2 iref vss vss sg13_lv_nmos w=60u l=1u ng=12           $ 600 uA buffer tail
@@ -95,7 +93,7 @@ XMGM gsum gdif vss vss sg13_lv_nmos w=40u l=2u ng=8              $ subtracts the
 + ad=7.65p as=7.65p pd=48.06u ps=48.06u
 XMF gsum pflt vcc vcc sg13_hv_pmos w=300u l=2u ng=30             $ I0 = 150 uA from the filtered bias
 + ad=52.7p as=52.7p pd=320.5u ps=320.5u
-XMM gsum gsum vss vss sg13_lv_nmos w=15u l=0.5u ng=3             $ tuning master, 1/3 of a tuning tail
+XMM gsum gsum vss vss sg13_lv_nmos w=15u l=0.5u ng=3             $ tuning master, 1/3.84 of a tuning tail
 + ad=3.4p as=3.4p pd=21.36u ps=21.36u
 
 * fixed master
@@ -104,7 +102,7 @@ XMM gsum gsum vss vss sg13_lv_nmos w=15u l=0.5u ng=3             $ tuning master
 * the resistors.
 XMFX gfx pflt vcc vcc sg13_hv_pmos w=200u l=2u ng=20             $ 100 uA from the filtered bias
 + ad=35.7p as=35.7p pd=217.1u ps=217.1u
-XMX gfx gfx vss vss sg13_lv_nmos w=10u l=0.5u ng=2               $ fixed master, 1/10.5 of a fixed tail
+XMX gfx gfx vss vss sg13_lv_nmos w=10u l=0.5u ng=2               $ fixed master, 1/13.5 of a fixed tail
 + ad=2.55p as=2.55p pd=16.02u ps=16.02u
 XRN1 gfx gflt1 vss rppd w=0.5u l=96.6u b=19                             $ 1 Mohm
 XRN2 gflt1 gflt vss rppd w=0.5u l=96.6u b=19                            $ 1 Mohm
@@ -124,7 +122,7 @@ XSN2b gflt1 preset1 gflt vss sg13_lv_nmos w=4u l=0.13u
 * masters' current density and the replica's emitter voltage. The chain's rise with
 * temperature offsets the ring's own fall, which leaves under 3.5% of drift from -40 to
 * 105 C in every band.
-XMSW vsw iref vss vss sg13_lv_nmos w=5u l=1u ng=1                $ 50 uA from iref
+XMSW esw iref vss vss sg13_lv_nmos w=5u l=1u ng=1                $ 50 uA from iref, below XQSW so its drain never sees vcc
 + ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XMF2 gfix pbias vcc vcc sg13_hv_pmos w=100u l=2u ng=10           $ 50 uA, half of XMPD
 + ad=18.7p as=18.7p pd=113.7u ps=113.7u
@@ -132,94 +130,129 @@ XMM2 gfix gfix vss vss sg13_lv_nmos w=5u l=0.5u ng=1             $ the masters' 
 + ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XMSW2 esw gfix vss vss sg13_lv_nmos w=5u l=0.5u ng=1             $ 50 uA from the chain
 + ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XQSW vsw vcc esw vss npn13G2 Nx=1 selft=0                             $ holds esw at the replica emitter voltage
+XQSW vsw vcc esw vss npn13G2 Nx=1 selft=0                             $ carries both halves, holds esw near the replica emitter
 XRSE esw vss vss rppd w=0.5u l=105u b=49                               $ 2.7 Mohm, a DC path while XMSW2 is still off at start-up
-XRSW vcc vsw vss rppd w=2u l=27u                                      $ 3.5 kohm, 350 mV swing at 100 uA
+XRSW vcc vsw vss rppd w=2u l=34.7u                                    $ 4.5 kohm, 450 mV swing at 100 uA
 
 * swing reference filter
 * 1 Mohm and 11.3 pF (14 kHz) to vcc, so the reference still follows vcc. Bypassed like
 * the bias filters.
 XRWF vsw vswf vss rppd w=0.5u l=96.6u b=19                              $ 1 Mohm
 XCWF vcc vswf cap_cmim w=86.3u l=86.3u                                $ 11.3 pF
-XSWa vsw preset0b vswf vsw sg13_lv_pmos w=1u l=0.13u             $ 1 um, about 0.1 mV of charge when it opens
-+ ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XSWb vsw preset1b vswf vsw sg13_lv_pmos w=1u l=0.13u
-+ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSWa vsw preset0b vswf vsw sg13_hv_pmos w=10u l=0.45u           $ hv, because vsw rises to vcc with the bias off
++ ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XSWb vsw preset1b vswf vsw sg13_hv_pmos w=10u l=0.45u
++ ad=3.4p as=3.4p pd=20.68u ps=20.68u
 
 * replica half stage
 * Two thirds of a stage, four times the first replica, for a quarter of its own noise
 * power at pgate.
-XMRF erep gflt vss vss sg13_lv_nmos w=70u l=0.5u ng=14           $ 2/3 of a fixed tail
-+ ad=12.75p as=12.75p pd=80.1u ps=80.1u
-XMRT erep gsum vss vss sg13_lv_nmos w=30u l=0.5u ng=6            $ 2/3 of a tuning tail
-+ ad=5.95p as=5.95p pd=37.38u ps=37.38u
+XMRF erep gflt vss vss sg13_lv_nmos w=90u l=0.5u ng=18           $ 2/3 of a fixed tail
++ ad=16.15p as=16.15p pd=101.5u ps=101.5u
+XMRT erep gsum vss vss sg13_lv_nmos w=38.4u l=0.5u ng=6          $ 2/3 of a tuning tail
++ ad=7.616p as=7.616p pd=47.18u ps=47.18u
 XQR crep vcc erep vss npn13G2 Nx=1 selft=0                            $ the on side of a stage
-XMRL crep pgate vcc vcc sg13_hv_pmos w=56u l=0.45u ng=4          $ four fingers of a ring load
-+ ad=11.9p as=11.9p pd=71.7u ps=71.7u
+XMRL crep pgate vcc vcc sg13_hv_pmos w=72u l=0.4u ng=4           $ four fingers of a ring load
++ ad=15.3p as=15.3p pd=91.7u ps=91.7u
 XRRL vcc crep vss rppd w=8u l=18u                                     $ 1.5 fixed loads in series
 
 * replica amplifier
-* A current-mirror OTA lets the load gate swing down to 0.2 V. Its outputs carry twice
-* the pair current, so the load gates (the dominant pole) settle the loop in about 1.5 ns.
-* Its devices and current are eight times those of the first amplifier, for an eighth of
-* its noise power at pgate.
-XMA1 oa1 vswf otail vss sg13_lv_nmos w=32u l=0.5u ng=8           $ 400 uA a side
-+ ad=6.12p as=6.12p pd=39.06u ps=39.06u
-XMA2 oa2 crep otail vss sg13_lv_nmos w=32u l=0.5u ng=8
-+ ad=6.12p as=6.12p pd=39.06u ps=39.06u
-XMA3 oa1 oa1 vcc vcc sg13_hv_pmos w=160u l=0.5u ng=16              $ wide for the weak hv PMOS
-+ ad=28.9p as=28.9p pd=175.8u ps=175.8u
-XMA4 oa2 oa2 vcc vcc sg13_hv_pmos w=160u l=0.5u ng=16
-+ ad=28.9p as=28.9p pd=175.8u ps=175.8u
-XMA5 oa3 oa1 vcc vcc sg13_hv_pmos w=320u l=0.5u ng=32            $ 2:1 for loop speed
+* A folded cascode keeps the lv input pair saturated with its drains 0.45 V under vcc,
+* while the load gate can fall to about 0.25 V. The pair's crep side folds into the mirror
+* diode, the vswf side drives pgate. Pull-ups on the folding nodes and a pull-down on pgate
+* hold them with the bias off, when every source of the amplifier leaks only.
+XMA1 oa1 vswf otail vss sg13_lv_nmos w=96u l=1u ng=12            $ 400 uA a side, L=1u for flicker
++ ad=17.68p as=17.68p pd=108.4u ps=108.4u
+XMA2 oa2 crep otail vss sg13_lv_nmos w=96u l=1u ng=12
++ ad=17.68p as=17.68p pd=108.4u ps=108.4u
+XMA3 oa1 foldbias vcc vcc sg13_hv_pmos w=320u l=1u ng=32            $ 600 uA source, saturated in 0.45 V
 + ad=56.1p as=56.1p pd=341.2u ps=341.2u
-XMA6 pgate oa2 vcc vcc sg13_hv_pmos w=320u l=0.5u ng=32
+XMA4 oa2 foldbias vcc vcc sg13_hv_pmos w=320u l=1u ng=32
 + ad=56.1p as=56.1p pd=341.2u ps=341.2u
-XMA7 oa3 oa3 vss vss sg13_lv_nmos w=64u l=1u ng=16                $ 800 uA
-+ ad=11.56p as=11.56p pd=73.78u ps=73.78u
-XMA8 pgate oa3 vss vss sg13_lv_nmos w=64u l=1u ng=16
-+ ad=11.56p as=11.56p pd=73.78u ps=73.78u
+XMA5 oa3 cascbias oa2 vcc sg13_hv_pmos w=160u l=0.5u ng=16           $ 200 uA cascode
++ ad=28.9p as=28.9p pd=175.8u ps=175.8u
+XMA6 pgate cascbias oa1 vcc sg13_hv_pmos w=160u l=0.5u ng=16
++ ad=28.9p as=28.9p pd=175.8u ps=175.8u
+XMA7 oa3 oa3 vss vss sg13_lv_nmos w=45u l=0.5u ng=9              $ short, so the mirror pole stays near 1 GHz
++ ad=8.5p as=8.5p pd=53.4u ps=53.4u
+XMA8 pgate oa3 vss vss sg13_lv_nmos w=45u l=0.5u ng=9
++ ad=8.5p as=8.5p pd=53.4u ps=53.4u
+XMOT otail ampbiasf vss vss sg13_hv_nmos w=160u l=1u ng=16          $ 800 uA, hv because otail follows vcc with the bias off
++ ad=28.9p as=28.9p pd=175.8u ps=175.8u
+XMTC vcc crep otail vss sg13_hv_nmos w=80u l=0.45u ng=8         $ off in use; holds otail within 1.1 V of crep while a folding source lags the tail at start-up
++ ad=14.69p as=14.69p pd=92.26u ps=92.26u
+XRU1 vcc oa1 vss rppd w=0.5u l=96.6u b=3                         $ 200 kohm pull-up
+XRU2 vcc oa2 vss rppd w=0.5u l=96.6u b=3
+XRD pgate vss vss rppd w=0.5u l=96.6u b=3                        $ 200 kohm pull-down, under 5 uA in use
+XCC vcc pgate cap_cmim w=18.2u l=18.2u                           $ 0.5 pF, damps the replica loop against the mirror pole
+
+* amplifier bias
+* The tail, fold and cascode currents all mirror one hv NMOS diode fed from pbias. Its
+* gate is filtered like the tails' (8 kHz) and bypassed while either preset line is high.
+* The cascode gate sits one hv diode under vcc less 50 uA through 8 kohm, so the folding
+* nodes stay 0.43 to 0.5 V under vcc at every corner. The diode hangs on a resistor, because
+* its gate is only 0.07 to 0.3 V above vss, too little for a current sink.
+XMAB ampbias pbias vcc vcc sg13_hv_pmos w=100u l=2u ng=10           $ 50 uA, half of XMPD
++ ad=18.7p as=18.7p pd=113.7u ps=113.7u
+XMAD ampbias ampbias vss vss sg13_hv_nmos w=10u l=1u ng=1              $ 1/16 of the tail
++ ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XRAF ampbias ampbiasf vss rppd w=0.5u l=96.6u b=19                     $ 1 Mohm
+XCAF ampbiasf vss cap_cmim w=115u l=115u                            $ 20 pF
+XSAa ampbias preset0b ampbiasf ampbias sg13_lv_pmos w=2u l=0.13u          $ the diode sits 0.8 to 1.1 V up, too high for an lv NMOS switch
++ ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XSAb ampbias preset1b ampbiasf ampbias sg13_lv_pmos w=2u l=0.13u
++ ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMFS foldbias ampbiasf vss vss sg13_hv_nmos w=20u l=1u ng=2            $ 100 uA
++ ad=5.1p as=5.1p pd=31.02u ps=31.02u
+XMFD foldbias foldbias vcc vcc sg13_hv_pmos w=53.3u l=1u ng=6          $ 1/6 of a folding source
++ ad=10.57p as=10.57p pd=64.56u ps=64.56u
+XMCS cascsrc ampbiasf vss vss sg13_hv_nmos w=10u l=1u ng=1         $ 50 uA, on the source side where it has headroom
++ ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XMCD cascbias cascbias cascsrc vcc sg13_hv_pmos w=8u l=0.5u ng=1    $ 1/20 of a cascode for about 10 uA
++ ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XRCS vcc cascsrc vss rppd w=1u l=30.8u                              $ 8 kohm, 0.4 V at 50 uA
+XRCB cascbias vss vss rppd w=0.5u l=38.5u                          $ 20 kohm, 3 to 15 uA through the diode
 
 * ring stage a
-XQap ap cp ea vss npn13G2 Nx=1 selft=0                                   $ Nx=1 is fast enough at 1.5 mA
-XQan an cn ea vss npn13G2 Nx=1 selft=0                                   $ Nx=1 is fast enough at 1.5 mA
-XMTFa ea gflt vss vss sg13_lv_nmos w=105u l=0.5u ng=21          $ 1.05 mA fixed part, filtered
-+ ad=18.7p as=18.7p pd=117.5u ps=117.5u
-XMTTa ea gsum vss vss sg13_lv_nmos w=45u l=0.5u ng=9            $ 450 uA tuning part
-+ ad=8.5p as=8.5p pd=53.4u ps=53.4u
-XMLap ap pgate vcc vcc sg13_hv_pmos w=84u l=0.45u ng=6           $ 40% of the load, wide so the gate stays above 0.3 V
-+ ad=16.66p as=16.66p pd=100.38u ps=100.38u
+XQap ap cp ea vss npn13G2 Nx=1 selft=0                                   $ Nx=1 is fast enough at 1.93 mA
+XQan an cn ea vss npn13G2 Nx=1 selft=0                                   $ Nx=1 is fast enough at 1.93 mA
+XMTFa ea gflt vss vss sg13_lv_nmos w=135u l=0.5u ng=27          $ 1.35 mA fixed part, filtered, 9/7 for the 0.45 V swing
++ ad=23.8p as=23.8p pd=149.5u ps=149.5u
+XMTTa ea gsum vss vss sg13_lv_nmos w=57.6u l=0.5u ng=9          $ 576 uA tuning part
++ ad=10.88p as=10.88p pd=67.4u ps=67.4u
+XMLap ap pgate vcc vcc sg13_hv_pmos w=108u l=0.4u ng=6           $ shortest hv length and wide, so the gate stays above 0.25 V
++ ad=21.42p as=21.42p pd=128.4u ps=128.4u
 XRLap vcc ap vss rppd w=2u l=3.0u                                $ fixed 60% of the 233 ohm load
-XMLan an pgate vcc vcc sg13_hv_pmos w=84u l=0.45u ng=6           $ 40% of the load, wide so the gate stays above 0.3 V
-+ ad=16.66p as=16.66p pd=100.38u ps=100.38u
+XMLan an pgate vcc vcc sg13_hv_pmos w=108u l=0.4u ng=6           $ shortest hv length and wide, so the gate stays above 0.25 V
++ ad=21.42p as=21.42p pd=128.4u ps=128.4u
 XRLan vcc an vss rppd w=2u l=3.0u                                $ fixed 60% of the 233 ohm load
 
 * ring stage b
-XQbp bp an eb vss npn13G2 Nx=1 selft=0                                   $ Nx=1 is fast enough at 1.5 mA
-XQbn bn ap eb vss npn13G2 Nx=1 selft=0                                   $ Nx=1 is fast enough at 1.5 mA
-XMTFb eb gflt vss vss sg13_lv_nmos w=105u l=0.5u ng=21          $ 1.05 mA fixed part, filtered
-+ ad=18.7p as=18.7p pd=117.5u ps=117.5u
-XMTTb eb gsum vss vss sg13_lv_nmos w=45u l=0.5u ng=9            $ 450 uA tuning part
-+ ad=8.5p as=8.5p pd=53.4u ps=53.4u
-XMLbp bp pgate vcc vcc sg13_hv_pmos w=84u l=0.45u ng=6           $ 40% of the load, wide so the gate stays above 0.3 V
-+ ad=16.66p as=16.66p pd=100.38u ps=100.38u
+XQbp bp an eb vss npn13G2 Nx=1 selft=0                                   $ Nx=1 is fast enough at 1.93 mA
+XQbn bn ap eb vss npn13G2 Nx=1 selft=0                                   $ Nx=1 is fast enough at 1.93 mA
+XMTFb eb gflt vss vss sg13_lv_nmos w=135u l=0.5u ng=27          $ 1.35 mA fixed part, filtered, 9/7 for the 0.45 V swing
++ ad=23.8p as=23.8p pd=149.5u ps=149.5u
+XMTTb eb gsum vss vss sg13_lv_nmos w=57.6u l=0.5u ng=9          $ 576 uA tuning part
++ ad=10.88p as=10.88p pd=67.4u ps=67.4u
+XMLbp bp pgate vcc vcc sg13_hv_pmos w=108u l=0.4u ng=6           $ shortest hv length and wide, so the gate stays above 0.25 V
++ ad=21.42p as=21.42p pd=128.4u ps=128.4u
 XRLbp vcc bp vss rppd w=2u l=3.0u                                $ fixed 60% of the 233 ohm load
-XMLbn bn pgate vcc vcc sg13_hv_pmos w=84u l=0.45u ng=6           $ 40% of the load, wide so the gate stays above 0.3 V
-+ ad=16.66p as=16.66p pd=100.38u ps=100.38u
+XMLbn bn pgate vcc vcc sg13_hv_pmos w=108u l=0.4u ng=6           $ shortest hv length and wide, so the gate stays above 0.25 V
++ ad=21.42p as=21.42p pd=128.4u ps=128.4u
 XRLbn vcc bn vss rppd w=2u l=3.0u                                $ fixed 60% of the 233 ohm load
 
 * ring stage c
-XQcp cp bn ec vss npn13G2 Nx=1 selft=0                                   $ Nx=1 is fast enough at 1.5 mA
-XQcn cn bp ec vss npn13G2 Nx=1 selft=0                                   $ Nx=1 is fast enough at 1.5 mA
-XMTFc ec gflt vss vss sg13_lv_nmos w=105u l=0.5u ng=21          $ 1.05 mA fixed part, filtered
-+ ad=18.7p as=18.7p pd=117.5u ps=117.5u
-XMTTc ec gsum vss vss sg13_lv_nmos w=45u l=0.5u ng=9            $ 450 uA tuning part
-+ ad=8.5p as=8.5p pd=53.4u ps=53.4u
-XMLcp cp pgate vcc vcc sg13_hv_pmos w=84u l=0.45u ng=6           $ 40% of the load, wide so the gate stays above 0.3 V
-+ ad=16.66p as=16.66p pd=100.38u ps=100.38u
+XQcp cp bn ec vss npn13G2 Nx=1 selft=0                                   $ Nx=1 is fast enough at 1.93 mA
+XQcn cn bp ec vss npn13G2 Nx=1 selft=0                                   $ Nx=1 is fast enough at 1.93 mA
+XMTFc ec gflt vss vss sg13_lv_nmos w=135u l=0.5u ng=27          $ 1.35 mA fixed part, filtered, 9/7 for the 0.45 V swing
++ ad=23.8p as=23.8p pd=149.5u ps=149.5u
+XMTTc ec gsum vss vss sg13_lv_nmos w=57.6u l=0.5u ng=9          $ 576 uA tuning part
++ ad=10.88p as=10.88p pd=67.4u ps=67.4u
+XMLcp cp pgate vcc vcc sg13_hv_pmos w=108u l=0.4u ng=6           $ shortest hv length and wide, so the gate stays above 0.25 V
++ ad=21.42p as=21.42p pd=128.4u ps=128.4u
 XRLcp vcc cp vss rppd w=2u l=3.0u                                $ fixed 60% of the 233 ohm load
-XMLcn cn pgate vcc vcc sg13_hv_pmos w=84u l=0.45u ng=6           $ 40% of the load, wide so the gate stays above 0.3 V
-+ ad=16.66p as=16.66p pd=100.38u ps=100.38u
+XMLcn cn pgate vcc vcc sg13_hv_pmos w=108u l=0.4u ng=6           $ shortest hv length and wide, so the gate stays above 0.25 V
++ ad=21.42p as=21.42p pd=128.4u ps=128.4u
 XRLcn vcc cn vss rppd w=2u l=3.0u                                $ fixed 60% of the 233 ohm load
 
 * band capacitors

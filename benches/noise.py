@@ -184,7 +184,7 @@ def sensing_deck(vdd, vcc, op, ports, nodeset, steps):
     text += ("Xdiv4 tap_divp tap_divn div4p div4n iref_div vcc 0 div4\n"
              "Xout tap_outp tap_outn gate_en gate_hold outp outn iref_out vcc vdd 0 outbuf\n"
              "Cfabp outp 0 100f\nCfabn outn 0 100f\n")
-    text += ring.CONVERGENCE + f".ic v(ap)={vcc - 0.15:.4f} v(an)={vcc - 0.2:.4f}\n" + nodeset
+    text += ring.CONVERGENCE + f".ic v(ap)={vcc - ring.KICK_HIGH:.4f} v(an)={vcc - ring.KICK_LOW:.4f}\n" + nodeset
     text += ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nsave v(tap_divp) v(tap_divn)\n"
     for index, (tail, gate, prop, node) in enumerate(steps):
         text += "".join(f"alter iinj_{e} dc = {tail}\n" for e in probe.EMITTERS)
@@ -267,7 +267,7 @@ def isf_deck(vdd, vcc, op, ports, nodeset, period, stop):
         text += probe_line(f"X{copy}", ports, nets)
         text += f"Iref_{copy} 0 {nets['iref']} {op['point'].currents['vco']}\n"
         text += "".join(f"Ctap_{t}_{copy} {nets[t]} 0 10f\n" for t in ("tap_divp", "tap_divn", "tap_outp", "tap_outn"))
-        text += f".ic v(ap_{copy})={vcc - 0.15:.4f} v(an_{copy})={vcc - 0.2:.4f}\n"
+        text += f".ic v(ap_{copy})={vcc - ring.KICK_HIGH:.4f} v(an_{copy})={vcc - ring.KICK_LOW:.4f}\n"
         if copy in KICK_CHARGES:
             peak = KICK_CHARGES[copy] / KICK_WIDTH
             points = ["0 0"]

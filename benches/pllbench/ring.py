@@ -16,14 +16,19 @@ STOP = 6e-9
 SETTLE = 2e-9
 
 
+# Kick levels under vcc, 30 mV apart about the balanced level of the 0.45 V swing
+KICK_HIGH = 0.21
+KICK_LOW = 0.24
+
+
 def kick(instance, vcc):
-    """Start one ring stage 50 mV apart, so the ring starts at once.
+    """Start one ring stage 30 mV apart, so the ring starts at once.
 
     From its balanced operating point the ring grows only from numerical noise, which
-    takes several nanoseconds in the slow bands.  A larger kick stops the operating
-    point from converging.
+    takes several nanoseconds in the slow bands.  A kick off the balanced level, or one
+    of 40 mV or more, stopped the operating point of band 0 at fast from converging.
     """
-    return f".ic v({instance}.ap)={vcc - 0.15:.4f} v({instance}.an)={vcc - 0.2:.4f}\n"
+    return f".ic v({instance}.ap)={vcc - KICK_HIGH:.4f} v({instance}.an)={vcc - KICK_LOW:.4f}\n"
 
 
 def deck(vdd, vcc, point, nodeset, bands=None, data="ring"):
