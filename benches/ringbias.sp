@@ -43,6 +43,7 @@ let t_gflt = 1
 let t_pflt = 1
 let t_vreff = 1
 let t_vswf = 1
+let t_ampbiasf = 1
 
 * values just before the presets fall
 let t_before = open - 10e-9
@@ -50,6 +51,7 @@ meas tran gflt_v find v(xvco.gflt) at=$&t_before
 meas tran pflt_v find v(xvco.pflt) at=$&t_before
 meas tran vreff_v find v(xvco.vreff) at=$&t_before
 meas tran vswf_v find v(xvco.vswf) at=$&t_before
+meas tran ampbiasf_v find v(xvco.ampbiasf) at=$&t_before
 
 * supplies within 1 %
 let vdd_99 = 0.99 * vdd_level
@@ -62,12 +64,14 @@ let e_gflt = abs(v(xvco.gflt) / gflt_v - 1)
 let e_pflt = abs(v(xvco.pflt) / pflt_v - 1)
 let e_vreff = abs(v(xvco.vreff) / vreff_v - 1)
 let e_vswf = abs(v(xvco.vswf) / vswf_v - 1)
+let e_ampbiasf = abs(v(xvco.ampbiasf) / ampbiasf_v - 1)
 meas tran t_gflt when e_gflt=0.005 cross=last to=$&t_before
 meas tran t_pflt when e_pflt=0.005 cross=last to=$&t_before
 meas tran t_vreff when e_vreff=0.005 cross=last to=$&t_before
 meas tran t_vswf when e_vswf=0.005 cross=last to=$&t_before
+meas tran t_ampbiasf when e_ampbiasf=0.005 cross=last to=$&t_before
 let ready = max(t_vdd, t_vcc)
-let worst = max(max(t_gflt, t_pflt), max(t_vreff, t_vswf))
+let worst = max(max(max(t_gflt, t_pflt), max(t_vreff, t_vswf)), t_ampbiasf)
 let filter_settle_us = max(worst - ready, 0) * 1e6
 
 * step of each filtered node once the presets have fallen
@@ -76,16 +80,19 @@ meas tran gflt_after find v(xvco.gflt) at=$&t_after
 meas tran pflt_after find v(xvco.pflt) at=$&t_after
 meas tran vreff_after find v(xvco.vreff) at=$&t_after
 meas tran vswf_after find v(xvco.vswf) at=$&t_after
+meas tran ampbiasf_after find v(xvco.ampbiasf) at=$&t_after
 let gflt_step_mv = (gflt_after - gflt_v) * 1e3
 let pflt_step_mv = (pflt_after - pflt_v) * 1e3
 let vreff_step_mv = (vreff_after - vreff_v) * 1e3
 let vswf_step_mv = (vswf_after - vswf_v) * 1e3
+let ampbiasf_step_mv = (ampbiasf_after - ampbiasf_v) * 1e3
 
 echo "filter_settle_us = $&filter_settle_us"
 echo "gflt_step_mv = $&gflt_step_mv"
 echo "pflt_step_mv = $&pflt_step_mv"
 echo "vreff_step_mv = $&vreff_step_mv"
 echo "vswf_step_mv = $&vswf_step_mv"
+echo "ampbiasf_step_mv = $&ampbiasf_step_mv"
 echo "gflt_v = $&gflt_v"
 .endc
 .end

@@ -311,3 +311,44 @@ def band_steps_pct(centres):
     if not (np.all(np.isfinite(centres)) and np.all(centres > 0)):
         raise MeasurementError("band centres must be finite and positive")
     return (centres[:-1] - centres[1:]) / centres[:-1] * 100.0
+
+
+def cycle_frequencies(time, positive, negative):
+    """Return the centre time and frequency of every whole cycle of a differential signal."""
+    time, positive = _checked(time, positive)
+    _, negative = _checked(time, negative)
+    edges = crossings(time, positive - negative, 0.0, "rise")
+    if edges.size < 3:
+        raise MeasurementError(f"only {edges.size} rising zero crossings")
+    return (edges[:-1] + edges[1:]) / 2, 1 / np.diff(edges)
+
+
+def step_lag(centres, frequencies, step_at, end, window, fraction=0.9, least=0.002):
+    """Return the time from a control step until the cycle frequency first completes a fraction of its change.
+
+    The level before is the mean of the cycles centred within window before step_at, the level
+    after the mean of those within window before end.  A change under least of the level before
+    is no step response and fails.
+    """
+    centres = np.asarray(centres, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if centres.ndim != 1 or centres.shape != frequencies.shape or centres.size < 2:
+        raise MeasurementError("centres and frequencies must be equal 1-D arrays")
+    if not (np.all(np.isfinite(centres)) and np.all(np.isfinite(frequencies))):
+        raise MeasurementError("cycle data holds non-finite values")
+    if not step_at + window < end:
+        raise MeasurementError("the window after the step is longer than the run after it")
+    before = frequencies[(centres >= step_at - window) & (centres < step_at)]
+    after = frequencies[(centres >= end - window) & (centres < end)]
+    if before.size < 3 or after.size < 3:
+        raise MeasurementError(f"{before.size} cycles before and {after.size} after the step, need 3 each")
+    start, final = before.mean(), after.mean()
+    change = final - start
+    if abs(change) < least * start:
+        raise MeasurementError(f"frequency moves {change / start:+.2%}, no step to time")
+    following = (centres >= step_at) & (centres < end)
+    progress = (frequencies[following] - start) / change
+    reached = np.nonzero(progress >= fraction)[0]
+    if reached.size == 0:
+        raise MeasurementError(f"the cycle frequency never completes {fraction:.0%} of its change")
+    return float(centres[following][reached[0]] - step_at)
