@@ -374,16 +374,19 @@ SOUTH = [
     ["XMG", "XMGM", "XMM", "XMF"],
     ["XMI1a", "XMI1b", "XRS1", "XMI2a", "XMI2b", "XRS2"],
     ["XMT1a", "XMT1b", "XMT2a", "XMT2b"],
-    ["XMA1", "XMA2", "XMOT", "XMA3", "XMA4"],
+    ["XMA1", "XMA2", "XMOT", "XMTC", "XMA3", "XMA4"],
+    ["XRU1", "XRU2", "XRD", "XCC"],
+    ["XMAB", "XMAD", "XMFS", "XMFD", "XMCS", "XMCD", "XRCS", "XRCB", "XSAa", "XSAb"],
     ["XMSW", "XMM2", "XMSW2", "XQSW", "XRSW", "XRSE", "XSWa", "XSWb", "XMF2"],
     ["XMD", "XMPB", "XMPC", "XMPD", "XMFX", "XMX"],
     ["XMIN0", "XMIP0", "XMIN1", "XMIP1", "XMRN0", "XMRN1", "XMRP0", "XMRP1", "XMBY",
      "XSP1", "XSN1", "XSP2", "XSN2", "XSN1a", "XSN1b", "XSN2a", "XSN2b", "XSVa", "XSVb"],
-    ["XRP1", "XRP2", "XRN1", "XRN2", "XRVF", "XRWF"],
+    ["XRP1", "XRP2", "XRN1", "XRN2", "XRVF", "XRWF", "XRAF"],
     ["XRK1", "XRK3", "XRB1", "XRB2"],
     ["XCP1", "XCP2"],
     ["XCN1", "XCN2"],
     ["XCVF", "XCWF"],
+    ["XCAF"],
 ]
 
 
