@@ -328,8 +328,8 @@ XMKan3 kan3 vkeep vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMCan3 kan3 kan3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 + ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XCFap ap vss cap_cmim w=8.4u l=8.4u                         $ 107 fF, the reserve for re-centring after extraction
-XCFan an vss cap_cmim w=8.4u l=8.4u                         $ 107 fF, the reserve for re-centring after extraction
+XCFap ap vss cap_cmim w=8.8u l=8.8u                         $ 117 fF, the reserve for re-centring after extraction
+XCFan an vss cap_cmim w=8.8u l=8.8u                         $ 117 fF, the reserve for re-centring after extraction
 
 * stage b bits and fixed capacitors
 XCbp0 bp kbp0 cap_cmim w=4.35u l=4.35u
@@ -380,8 +380,8 @@ XMKbn3 kbn3 vkeep vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMCbn3 kbn3 kbn3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 + ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XCFbp bp vss cap_cmim w=8.4u l=8.4u                         $ 107 fF, the reserve for re-centring after extraction
-XCFbn bn vss cap_cmim w=8.4u l=8.4u                         $ 107 fF, the reserve for re-centring after extraction
+XCFbp bp vss cap_cmim w=8.8u l=8.8u                         $ 117 fF, the reserve for re-centring after extraction
+XCFbn bn vss cap_cmim w=8.8u l=8.8u                         $ 117 fF, the reserve for re-centring after extraction
 
 * stage c bits and fixed capacitors
 XCcp0 cp kcp0 cap_cmim w=4.35u l=4.35u
@@ -432,8 +432,8 @@ XMKcn3 kcn3 vkeep vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 + ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMCcn3 kcn3 kcn3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 + ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XCFcp cp vss cap_cmim w=8.4u l=8.4u                         $ 107 fF, the reserve for re-centring after extraction
-XCFcn cn vss cap_cmim w=8.4u l=8.4u                         $ 107 fF, the reserve for re-centring after extraction
+XCFcp cp vss cap_cmim w=8.8u l=8.8u                         $ 117 fF, the reserve for re-centring after extraction
+XCFcn cn vss cap_cmim w=8.8u l=8.8u                         $ 117 fF, the reserve for re-centring after extraction
 
 * tap buffers
 * 600 ohm and 600 uA give 360 mV. The taps sit on stages a and b.
