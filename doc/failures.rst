@@ -199,6 +199,47 @@ Ring operating point at fast with slow passives
   (``timestep too small`` after gmin and source stepping), also when run alone, while the same band at
   0.4 V converges (schematic, recorded at commit cda331a). This crossing stays open.
 
+Load gate too low for the output mirror at the 0.45 V swing
+  With the tails raised by 9/7 and the 84 µm, 0.45 µm load PMOS devices kept, the replica drove the
+  load gate down to 109 mV at ss with bcs passives and 105 °C (vint and vprop at 0.55 V), and the
+  folded cascode's output NMOS was 91 mV into triode (replica bench by ``signoff sim``, schematic,
+  recorded at commit e8c3883). Loads of 108 µm at the shortest hv length of 0.4 µm, with the
+  replica's load at four of their fingers, keep the gate at 253 mV or more and every margin at
+  73 mV or more.
+
+Cascode bias starved at its gate
+  The first cascode bias drew its 50 µA through an hv NMOS whose drain sat on the cascode gate, only
+  0.07 to 0.3 V above vss. It carried 39 µA at ss with bcs passives and 105 °C, and the folding
+  sources kept 22 mV of margin (same bench and commit). The sink now draws from the diode's source
+  side and the diode hangs on 20 kΩ.
+
+Replica loop rang near 300 MHz
+  With a 90 µm, 1 µm output mirror the ring's cycle frequency rang with a 3.3 ns period and decayed
+  over about 10 ns after its start and after a vprop step (vprop_step bench at typical, schematic,
+  recorded at commit e8c3883). The mirror's gates put a pole near 250 MHz. A 45 µm, 0.5 µm mirror and
+  0.5 pF on the load gate damp it, with a 2.85 ns lag at typical. 2.5 pF and 1 pF on the gate gave
+  3.73 and 3.15 ns.
+
+Input pair overstressed as the bias starts
+  In an idle and power-up transient (vcc 2 µs ahead of vdd, bias off, then on with the presets high)
+  the amplifier's tail came on before its folding sources and pulled the pair's source down, so
+  XMA2 saw 1.43 V gate to source at ff, -40 °C (one-off deck with a 10 ns step, schematic, recorded
+  at commit e8c3883). An hv NMOS from vcc with its gate on crep holds the tail node within about
+  1.1 V of crep, and the pair then sees 0.80 V at most.
+
+Ring kick off the new balanced level
+  The ring bench's ``.ic`` kick put ap and an 150 and 200 mV under vcc, around the balanced level of
+  the 0.35 V swing. At the 0.45 V swing band 0 at vint 0.25 V failed its operating point at fast
+  (``timestep too small``), also with a 50 mV kick about the new level, and converged with 20 and
+  30 mV about it (one-off decks of the ring bench at fast, schematic, recorded at commit e8c3883).
+  The kick is now 30 mV about vcc - 0.225 V.
+
+False states in the replica sweep
+  At ff, -40 °C with wcs passives a DC sweep of vint and vprop landed on states with half the
+  replica current where each sweep restarted (replica bench by ``signoff sim``, recorded at commit
+  e8c3883). The sweeps now start 10 mV beyond the window at the high-current end and drop their first
+  point, and row ``replica_swing_error`` fails any point where the replica does not regulate.
+
 Phase detector and dividers
 ---------------------------
 
