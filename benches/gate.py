@@ -14,16 +14,13 @@ F_REF = 100e6
 # ringstart bench, which runs that combined deck at every corner and crossing.
 STEP = {"tt": 10e-12, "ss": 10e-12, "ff": 7e-12}
 
-# The hold falls about 100 ns after the ring has started, twice RING_RUN_MIN; the ring starts
-# 480, 694 and 288 ns after bias_en at typical, slow and fast.  The logic waits the whole 2 us
-# of its RESET state, by which time the ring's filtered bias has also settled; the bench opens
-# the gate on a ring that is still settling, which the pulse judgment against the ring's own
-# period allows, so that the run stays short.  With the hold 170 to 210 ns after the start
-# (0.65, 0.9 and 0.45 us here, 0.35, 0.47 and 0.28 us below) the bench took 847, 966 and
-# 1038 CPU-s at typical, slow and fast in the .ci/run of commit dc089f5; with these it took 647,
-# 723 and 789 CPU-s (signoff sim), with no pulse in a closed phase and the shortest pulse at
-# 45.7%, 44.8% and 49.6% of the ring's period against 47.6%, 46.7% and 49.4%.
-SETTLE = {"tt": 0.58e-6, "ss": 0.80e-6, "ff": 0.39e-6}
+# The hold falls about 110 ns after the ring has started, twice RING_RUN_MIN. The ring starts
+# 621, 813 and 474 ns after bias_en at typical, slow and fast (480, 694 and 288 ns before the
+# ring's bias was made safe with the bias off and the replica amplifier was folded). The logic
+# waits the whole 2 us of its RESET state, by which time the ring's filtered bias has also
+# settled; the bench opens the gate on a ring that is still settling, which the pulse judgment
+# against the ring's own period allows, so that the run stays short.
+SETTLE = {"tt": 0.73e-6, "ss": 0.92e-6, "ff": 0.58e-6}
 
 # After the reset's 150 ns without bias the ring restarted 168, 257 and 119 ns after bias_en
 # (typical, slow, fast), because its filtered bias had not run down, so the second power-up

@@ -38,7 +38,7 @@ NODE_STEP = 20e-6
 
 # Impulse sensitivity: 20 kicks a few cycles apart, phases spread over one cycle
 KICKS = 20
-KICK_SPACING = 3
+KICK_SPACING = 4
 KICK_START = 4e-9
 KICK_WIDTH = 2e-12
 KICK_CHARGES = {"h": 0.5e-15, "f": 1.0e-15}

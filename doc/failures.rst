@@ -232,6 +232,26 @@ Fastest band at slow under 3.68 GHz with the placement's wire
   schematic). The ring nodes themselves gained only 0 to 7 fF. The plates gained 5 to 9 fF each,
   which raises every off bit's capacitance.
 
+Slowest band at fast too close to 2.4 GHz after the 0.45 V swing
+  With the larger swing paid in tail current and the 108 µm loads, the whole band table rose, and
+  the slowest band at fast read 2.293 GHz, 4.5% under 2.4 GHz against the 5% the band plan keeps,
+  while band 0 at slow reached 4.048 GHz (``ring`` by ``signoff sim`` at typical, slow and fast,
+  schematic). Reserve capacitors of 117 fF in place of 107 fF give 2.253 GHz and 3.894 GHz.
+
+Gate bench released the hold before the ring had started
+  After the ring's bias was made safe with the bias off and the replica amplifier was folded, the
+  ring started 621, 813 and 474 ns after ``bias_en`` at typical, slow and fast, against 480, 694 and
+  288 ns, so the bench's shortened hold fell before the ring ran and the first enable passed no
+  pulse (``gate`` in a ``signoff run`` on the schematic). The logic itself waits 2 µs. The bench now
+  releases the hold about 110 ns after the new start times. Which change delays the start has not
+  been isolated.
+
+No edge in an impulse-sensitivity window at slow, N = 28
+  The kicks were spaced 3 periods and a twentieth apart at the expected frequency, so the window
+  between two settling intervals was about one period wide, and at slow, N = 28 it held no edge of
+  the unkicked copy (``noise`` in a ``signoff run`` on the schematic). The kicks are now 4 periods
+  apart, which leaves about two periods in each window.
+
 Load gate too low for the output mirror at the 0.45 V swing
   With the tails raised by 9/7 and the 84 µm, 0.45 µm load PMOS devices kept, the replica drove the
   load gate down to 109 mV at ss with bcs passives and 105 °C (vint and vprop at 0.55 V), and the
