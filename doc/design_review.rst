@@ -700,7 +700,7 @@ reviewer, with the specification and the findings above.
        0.45 V under vcc. Its bias has its own filtered diode, bypassed by the preset lines. The load
        PMOS devices are 108 µm at 0.4 µm, so the load gate stays at 0.25 V or more.
      - ``replica_margin`` (at least 50 mV of Vds above Vdsat on every signal-path device, vint and
-       vprop 0.25 to 0.55 V): 159, 105 and 217 mV at typical, slow and fast in the clean-clone run
+       vprop 0.25 to 0.55 V): 159, 105 and 216 mV at typical, slow and fast in the clean-clone run
        that the README names, and 73 to 221 mV at the six crossings (``signoff sim`` of
        ``benches/crossings.toml``, schematic). ``jitter`` at every corner.
    * - R37
@@ -842,8 +842,9 @@ reviewer, with the specification and the findings above.
      - Mended. The lv NMOS bypasses of the pbias filter stay, with their gates on ``nbyp``, a level at
        0.82 vcc (1.17 to 1.29 V) from vcc alone, pulled to vss while the pumps run. The hv PMOS beside
        them takes over where pbias is high.
-     - ``ring_filter_settle``: 1.35 µs at slow over the nine ramps and lags, vcc 2 µs first among them
-       (``signoff sim``, schematic). The slow-cold crossing has not been rerun.
+     - ``ring_filter_settle``: 1.22, 1.63 and 0.91 µs at typical, slow and fast over the nine ramps and
+       lags, vcc 2 µs first among them (the clean-clone run that the README names, schematic). The
+       slow-cold crossing has not been rerun.
    * - R48
      - A larger swing costs frequency one for one at the same tails and capacitance, so the top of
        band 0 at slow falls from 3.888 GHz to 3.02 GHz at 0.45 V and to 2.72 GHz at 0.5 V. Paid in

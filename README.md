@@ -36,42 +36,39 @@ running ring. `doc/logic.rst` describes the logic, its registers and the real-nu
 
 Every figure below comes from the schematic (no layout is drawn yet). Unless its last column names
 another run, each comes from one run of `signoff run signoff/pll.toml` as `make test` and CI run it:
-the `.ci/run` of commit a901af3 on a clean clone (2026-12-24, SIGNOFF OPEN, every failure on the
-open list, 3219 s in all). Against the `.ci/run` of commit 3dc3ad8 the jitter rows moved with the
-repaired estimate. The ten-cycle figures, the model's bandwidths (by up to 0.03 MHz), the runt rise
-(by 0.0002%) and the spur (by up to 1.0 dB) moved too, because the pump and filter measurements now
-hold vprop through a follower of vref, which leaves vref unloaded, and the settling run's length
-follows the measured loop zero. Every other figure is equal. The
-corners are typical (tt, vdd 1.2 V, vcc 1.5 V, 27 °C), slow (ss, 1.14 V, 1.425 V, 105 °C, wcs
-passives) and fast (ff, 1.26 V, 1.575 V, -40 °C, bcs passives). Rows from the model give the worst
-of N = 24, 28 and 32. Every row comes from the phase detector with the clip and the logic with the
-reference check, whose extra states lengthen the lock time to about 23.5 µs.
+the `.ci/run` of commit 67a4f7b on a clean clone (2026-12-24, SIGNOFF OPEN, every failure on the
+open list, 2690 s in all), on the ring with the 0.45 V swing, the folded-cascode replica amplifier,
+the bias made safe with the bias off and the placement's wire estimate. The corners are typical
+(tt, vdd 1.2 V, vcc 1.5 V, 27 °C), slow (ss, 1.14 V, 1.425 V, 105 °C, wcs passives) and fast (ff,
+1.26 V, 1.575 V, -40 °C, bcs passives). Rows from the model give the worst of N = 24, 28 and 32.
+Every row comes from the phase detector with the clip and the logic with the reference check, whose
+extra states lengthen the lock time to about 23.5 µs.
 
 | Figure | Limit | Typical | Slow | Fast | Bench, source |
 |---|---|---|---|---|---|
-| Lowest frequency, band 15 at vint 0.25 V | ≤ 2.4 GHz | 1.623 GHz | 1.266 GHz | 2.154 GHz | ring, schematic |
-| Highest frequency, band 0 at vint 0.55 V | ≥ 3.2 GHz | 5.045 GHz | 3.888 GHz | 6.769 GHz | ring, schematic |
-| Smallest overlap of adjacent bands | ≥ 3% | 7.70% | 6.24% | 9.53% | ring, schematic |
-| Random jitter, 10 kHz to 50 MHz, estimate, N = 24 / 28 / 32 | ≤ 8 ps rms | 8.67 / 8.52 / 7.98 ps | 9.24 / 9.10 / 8.64 ps | 7.87 / 7.84 / 7.71 ps | noise, schematic (estimate, 0.8 of the model's loop gain) |
-| Closed-loop bandwidth after trim, N = 24 / 28 / 32 | 2 to 4 MHz | 2.85 / 2.87 / 3.04 MHz | 3.00 / 2.89 / 2.88 MHz | 2.93 / 3.02 / 2.83 MHz | model, fed with schematic blocks |
-| Peaking after trim, worst of N | ≤ 1.5 dB | 0.69 dB | 0.59 dB | 0.83 dB | model, fed with schematic blocks |
-| Trim code chosen by the logic, N = 24 / 28 / 32 | 0 to 31 | 5 / 5 / 6 | 7 / 7 / 7 | 4 / 5 / 4 | model |
-| Lock time from a cold start through band search, worst of N | ≤ 30 µs | 23.50 µs | 23.51 µs | 23.49 µs | model |
+| Lowest frequency, band 15 at vint 0.25 V | ≤ 2.4 GHz | 1.715 GHz | 1.345 GHz | 2.253 GHz | ring, schematic |
+| Highest frequency, band 0 at vint 0.55 V | ≥ 3.2 GHz | 5.035 GHz | 3.894 GHz | 6.733 GHz | ring, schematic |
+| Smallest overlap of adjacent bands | ≥ 3% | 13.00% | 11.49% | 14.88% | ring, schematic |
+| Random jitter, 10 kHz to 50 MHz, estimate, N = 24 / 28 / 32 | ≤ 8 ps rms | 7.75 / 7.64 / 7.60 ps | 8.52 / 8.14 / 7.49 ps | 7.67 / 7.37 / 7.30 ps | noise, schematic (estimate, 0.8 of the model's loop gain) |
+| Closed-loop bandwidth after trim, N = 24 / 28 / 32 | 2 to 4 MHz | 3.00 / 2.94 / 2.81 MHz | 2.90 / 2.90 / 3.08 MHz | 2.97 / 2.95 / 2.88 MHz | model, fed with schematic blocks |
+| Peaking after trim, worst of N | ≤ 1.5 dB | 0.70 dB | 0.58 dB | 0.81 dB | model, fed with schematic blocks |
+| Trim code chosen by the logic, N = 24 / 28 / 32 | 0 to 31 | 3 / 3 / 3 | 4 / 4 / 5 | 1 / 2 / 2 | model |
+| Lock time from a cold start through band search, worst of N | ≤ 30 µs | 23.47 µs | 23.49 µs | 23.46 µs | model |
 | Holdover rise over 50 µs, worst of N | ≤ 0.5% | 0.0003% | 0.0007% | 0.0003% | model |
-| Holdover deviation, 0.2 to 10.2 µs, worst of N | ≤ 3% | 0.90% | 0.64% | 1.27% | model |
+| Holdover deviation, 0.2 to 10.2 µs, worst of N | ≤ 3% | 1.11% | 0.78% | 1.71% | model |
 | Net vint current with the pumps off, most upward of the corner and 105 °C | ≤ 0 nA | -37.4 nA | -34.0 nA | -41.4 nA | model bench, schematic blocks |
-| Phase error, last 20 reference cycles | ≤ 50 ps | 16.03 ps | 5.08 ps | 10.70 ps | loop, settling run |
-| Drift of the mean error across those cycles | ≤ 5 ps | 0.10 ps | 0.07 ps | 0.14 ps | loop, settling run |
-| Model against transistors, phase step | ≤ 20% of step | 5.49% | 3.12% | 5.51% | loop, settling run against the model |
-| Reference spur, no trim | ≤ -32 dBc | -53.54 dBc | -50.71 dBc | -53.64 dBc | loop, settling run ripple and ring gain |
-| Power, whole transistor loop (the specification sets it at typical) | ≤ 30 mW | 24.82 mW | 20.40 mW | 30.76 mW | loop, ten-cycle run |
+| Phase error, last 20 reference cycles | ≤ 50 ps | 6.88 ps | 3.49 ps | 10.74 ps | loop, settling run |
+| Drift of the mean error across those cycles | ≤ 5 ps | 0.15 ps | 0.05 ps | 0.11 ps | loop, settling run |
+| Model against transistors, phase step | ≤ 20% of step | 3.85% | 2.68% | 6.65% | loop, settling run against the model |
+| Reference spur, no trim | ≤ -32 dBc | -51.92 dBc | -50.07 dBc | -50.80 dBc | loop, settling run ripple and ring gain |
+| Power, whole transistor loop (the specification sets it at typical) | ≤ 30 mW | 25.39 mW | 20.52 mW | 31.13 mW | loop, ten-cycle run |
 | Ten cycles on transistors: reference edges without an fb edge, fb edges extra | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop, ten-cycle run |
-| Ten cycles: net UP time over the summed phase errors | 0.5 to 1.5 | 0.936 | 0.926 | 0.947 | loop, ten-cycle run |
-| Ten cycles: vint's move and vprop's mean offset, toward the correction | ≥ 0, ≥ 0 | 0.455, 2.500 mV | 0.462, 3.067 mV | 0.508, 2.171 mV | loop, ten-cycle run |
-| Ten cycles: last error over the first | -1 to 1 | 0.255 | 0.319 | 0.209 | loop, ten-cycle run |
-| Ten cycles on transistors: loop gain fitted to the charge model | 0.65 to 1.5 | 0.885 | 0.836 | 0.943 | loop, ten-cycle run and null run |
-| Frequency left by vint after the ten cycles, over the ring's gain times vint's move | 0.5 to 1.5 | 1.080 | 0.980 | 0.785 | loop, ten-cycle run and hold against the null run |
-| CPU time of the loop bench, its own and its ngspice runs, in that CI run | | 2425 s | 2921 s | 2549 s | loop |
+| Ten cycles: net UP time over the summed phase errors | 0.5 to 1.5 | 1.503 (missed) | 0.915 | 0.941 | loop, ten-cycle run |
+| Ten cycles: vint's move and vprop's mean offset, toward the correction | ≥ 0, ≥ 0 | 0.148, 1.242 mV | 0.413, 2.754 mV | 0.443, 1.900 mV | loop, ten-cycle run |
+| Ten cycles: last error over the first | -1 to 1 | -0.203 | 0.214 | 0.139 | loop, ten-cycle run |
+| Ten cycles on transistors: loop gain fitted to the charge model | 0.65 to 1.5 | 0.913 | 0.817 | 0.925 | loop, ten-cycle run and null run |
+| Frequency left by vint after the ten cycles, over the ring's gain times vint's move | 0.5 to 1.5 | 0.835 | 1.019 | 0.982 | loop, ten-cycle run and hold against the null run |
+| CPU time of the loop bench, its own and its ngspice runs, in that CI run | | see CI time | | | loop |
 | Window flag at 0 and ±50 ps / ±1 ns | low / high | low / high | low / high | low / high | pfd_window, schematic; the same by `signoff sim` at commit d80ea6a |
 | UP and DN overlap | | 0.788 ns | 1.102 ns | 0.577 ns | pfd_window by `signoff sim` at commit d80ea6a, schematic |
 | Lone UP / DN pulse with clip high, worst of a runt and ±3 ns | ≤ 0.35 ns | 0.170 / 0.170 ns | 0.236 / 0.235 ns | 0.129 / 0.128 ns | pfd_window by `signoff sim` at commit d80ea6a, schematic |
@@ -80,11 +77,14 @@ reference check, whose extra states lengthen the lock time to about 23.5 µs.
 | div678 ratio at ratio 0 / 1 / 2 | N/4 ± 0.01 | 6.001 / 7.001 / 7.998 | 6.001 / 7.004 / 7.999 | 6.002 / 7.001 / 7.999 | div4, schematic |
 | Bias settled after a supply ramp, worst of nine ramps | ≤ 2 µs | 0.36 µs | 0.46 µs | 0.31 µs | powerup, schematic |
 | Ring start-up under trap from 0 V supplies, band 0 at vint 0.25 V: ring starts, ring at 1.5 µs | running | 744 ns, 4.282 GHz | 964 ns, 3.318 GHz | 560 ns, 5.669 GHz | ringstart by `signoff sim`, schematic, ring of commit ec6468d |
-| Ring's filtered bias settled after the supplies, worst of nine ramps | ≤ 2 µs | 0.90 µs | 1.24 µs | 0.64 µs | ringbias, schematic |
-| Ring tail gain at vint 0.25 / 0.55 V over its gain at vref | 0.7 to 1.3 | 0.976 / 0.979 | 0.965 / 0.979 | 0.983 / 0.979 | gm_sweep, schematic |
-| Ring tail gain at vprop 0.25 / 0.55 V over its gain at vref | 0.7 to 1.3 | 0.976 / 0.979 | 0.965 / 0.979 | 0.983 / 0.979 | gm_sweep, schematic |
+| Ring's filtered bias settled after the supplies, worst of nine ramps | ≤ 2 µs | 1.22 µs | 1.63 µs | 0.91 µs | ringbias, schematic |
+| Ring tail gain at vint 0.25 / 0.55 V over its gain at vref | 0.7 to 1.3 | 0.988 / 0.971 | 0.975 / 0.973 | 0.994 / 0.974 | gm_sweep, schematic |
+| Ring tail gain at vprop 0.25 / 0.55 V over its gain at vref | 0.7 to 1.3 | 0.988 / 0.971 | 0.975 / 0.973 | 0.998 / 0.971 | gm_sweep, schematic |
 | Pump currents from 0.25 to 0.55 V, largest deviation from 0.4 V, code 16 | ≤ 10% | 0.127% | 0.130% | 0.134% | pump_sweep, schematic |
-| Shortest output pulse across enable, disable, ratio change and reset | ≥ 40% of a period | 45.7% | 44.8% | 49.6% | gate, schematic |
+| Shortest output pulse across enable, disable, ratio change and reset | ≥ 40% of a period | 48.0% | 43.3% | 49.2% | gate, schematic |
+| Replica amplifier, smallest Vds above Vdsat over vint and vprop | ≥ 50 mV | 159 mV | 105 mV | 216 mV | replica, schematic |
+| Replica collector against the swing reference, largest error | ≤ 20 mV | 8.8 mV | 8.4 mV | 9.5 mV | replica, schematic |
+| Ring frequency after a 20 mV vprop step, 90% of its change | ≤ 3 ns | 3.06 ns (missed) | 4.00 ns (missed) | 2.27 ns | vprop_step, schematic |
 | Output pulses while the gate should be closed | 0 | 0 | 0 | 0 | gate, schematic |
 | Bias outputs held on after `en` falls | ≥ 15 ns | 40.4 ns | 53.0 ns | 30.3 ns | biasoff, schematic |
 | Logic bench failures / cases, reset test unknown outputs | 0 / ≥ 8, 0 | 0 / 44, 0 | | | logic, model (no corners) |
@@ -96,8 +96,8 @@ phase detector, pumps, filter and bias around a behavioural ring and dividers, f
 measurements of the same corner. It starts from a 0.3 ns phase step and lasts four time constants of
 the measured loop zero, and it gives the phase error, the drift, the step error and the spur. Ten
 reference cycles on the whole transistor loop, started in lock with fb 0.2 ns early, give the power
-and the ten-cycle figures. In the run above the settling run comes within 5 ps of drift after
-0.42, 0.48 and 0.49 µs at typical, slow and fast, and the loop settles with at most 16, 5 and 11 ps of phase error over the last 20 cycles, from
+and the ten-cycle figures. In the run above the loop settles with at most 7, 3 and 11 ps of phase error over the last 20 cycles
+at typical, slow and fast, from
 what is left of the pumps' charge mismatch at zero phase error.
 
 Each part of the ten-cycle check is a figure in a row of its own. Every reference edge must have
@@ -124,9 +124,10 @@ project, commit 72afbc9, schematic).
 The ring's filtered bias and the bleed on vint move the free ring's frequency while a run goes on, so
 the ten-cycle run has a twin: the same deck, run beside it, with the pumps never enabled (the null
 run). The free-running error that starts the model is the null run's fb period over the ten cycles.
-In the run above the loop reads a gain of 0.885, 0.836 and 0.943 of the model's at typical, slow and fast, with lags
-of 2.2 to 2.4 ns and frequency offsets of -268, -97 and -462 ppm. The offsets are not explained yet
-(`check_offset` in `signoff/pending`).
+In the run above the loop reads a gain of 0.913, 0.817 and 0.925 of the model's at typical, slow and fast, with lags
+of 8.17, 3.16 and 2.31 ns and frequency offsets of -420, -62 and -514 ppm. The offsets are not explained yet
+(`check_offset` in `signoff/pending`). At typical the errors changed sign within the ten cycles, so
+the net UP time over their small sum reads 1.503 and misses its row (`signoff/pending`).
 
 The fit cannot tell a ring that never sees vint, because in ten cycles the integral path moves the
 errors by only a few per cent of the first error. After the ten cycles the pumps are therefore
@@ -134,7 +135,7 @@ disabled for 100 ns, and the fb period from 40 ns into this hold is compared wit
 over the same window. The proportional path's tail, vprop - vref seen through the fitted lag, is
 taken off, and row `loop_check_integral` needs the rest to be 0.5 to 1.5 of the ring bench's gain on
 vint times the difference of vint between the two runs, averaged over the window through the same
-lag. In the run above the ratio reads 1.080, 0.980 and 0.785 at typical, slow and fast. With the ring's vint
+lag. In the run above the ratio reads 0.835, 1.019 and 0.982 at typical, slow and fast. With the ring's vint
 input held at the preset by the planted fault `tests/faults/pll_open_integral.patch`, the hold at
 typical read 8.1 ppm against 69.6 ppm predicted, a ratio of 0.094, and the row fails (`loop` bench by
 `signoff sim` on a patched copy, with fb 0.1 ns early and a 60 ns hold, the step and hold before
@@ -150,7 +151,7 @@ a 1 TΩ shunt.
 
 The model bench finds 34 to 41 nA of net downward current on vint with the pumps off at every corner,
 also at 105 °C, so the output drifts down, never up, in holdover. A cold start searches the band,
-counts the gain over 384 cycles at vint 0.3 and 0.5 V, trims the pumps and locks within 23.51 µs at
+counts the gain over 384 cycles at vint 0.3 and 0.5 V, trims the pumps and locks within 23.49 µs at
 every corner and ratio. The phase-detector, fb-delay and hold runs go in a second thread beside the
 ring and pump runs, and the other bands in a third.
 
@@ -159,7 +160,9 @@ and flow rows are not built yet, and stay open in `signoff/pending` with every r
 
 The lock transient below comes from the `loop` bench by `signoff sim` at typical and commit 72afbc9,
 plotted by `doc/plot_lock.py` as `make loop` does, and the tuning curves from `make ring` at the same
-commit (schematic). Neither bench has changed its figures since.
+commit (schematic). Both show the ring before the 0.45 V swing, the folded-cascode replica amplifier
+and the placement's wire estimate, and have not been replotted; the table above holds the present
+ring's figures.
 
 ![Lock transient](doc/lock_transient.png)
 
@@ -233,16 +236,16 @@ when the output never toggles, an open span passes no pulse or a closed one pass
 `min_pulse_phase_pct` also gives each pulse against the median ring period of its span, and is not
 judged by any row.
 
-| Figure (schematic, `gate` bench in the `.ci/run` of commit a901af3, equal in those of 0ba21e0 and 3dc3ad8) | Typical | Slow | Fast |
+| Figure (schematic, `gate` bench in the `.ci/run` of commit 67a4f7b) | Typical | Slow | Fast |
 |---|---|---|---|
-| Bands for N = 32 and N = 24 | 4 and 9 | 1 and 5 | 9 and 15 |
-| Shortest pulse, `min_pulse_pct` (limit 40%) | 45.7% | 44.8% | 49.6% |
+| Bands for N = 32 and N = 24 | 5 and 10 | 1 and 6 | 10 and 15 |
+| Shortest pulse, `min_pulse_pct` (limit 40%) | 48.0% | 43.3% | 49.2% |
 | Pulses while closed, `closed_pulses` | 0 | 0 | 0 |
-| Ring's run when `gate_hold` falls, first / second power-up | 103 / 102 ns | 108 / 104 ns | 102 / 100 ns |
+| Ring's run when `gate_hold` falls, first / second power-up | 109 / 116 ns | 107 / 107 ns | 126 / 124 ns |
 | Bias off-delay at the reset, to 90% of the outbuf's averaged reference current | 40.4 ns | 53.1 ns | 30.2 ns |
-| Last output edge / end of the ring's run after the reset | 1.03 / 75 ns | 0.90 / 95 ns | 0.88 / 60 ns |
-| Shortest pulse against its span's median period, `min_pulse_phase_pct` | 49.5% | 49.4% | 49.5% |
-| CPU time of the bench in that CI run (alone, by `signoff sim` at commit c4b1c6e) | 919 s (647 s) | 1016 s (723 s) | 1090 s (789 s) |
+| Last output edge / end of the ring's run after the reset | 1.05 / 71 ns | 1.08 / 92 ns | 0.47 / 56 ns |
+| Shortest pulse against its span's median period, `min_pulse_phase_pct` | 49.5% | 49.4% | 49.3% |
+| CPU time of the bench in that CI run | 855 s | 946 s | 1087 s |
 
 The shortest pulses come at the reset. The logic resets `band` to 15, the slowest code, in the same
 event, so the ring slows while the gate passes its last pulse or two. The last high pulse then spans
@@ -262,6 +265,46 @@ current, eight times the three ring cycles that the gate needs to close. It read
 30.3 ns at typical, slow and fast, and 30.5 to 59.3 ns at the six crossings. The internal enable
 follows a rising `en` within 0.60 to 1.36 ns.
 
+## Ring bias, idle and the replica amplifier
+
+The ring's differential swing is 0.45 V, set by 100 µA through the 4.5 kΩ swing resistor and held
+by the replica amplifier on the load gate. The swing grew from 0.35 V because the replica's and the
+ring core's noise fall with it. It was paid in tail current, so the band table stays where the
+wire estimate wants it: every tail and the replica carry 9/7 of their former current (1.93 mA a
+stage), which costs about 0.6 mW at typical against the former ring (`power` in the run above).
+
+The replica amplifier is a folded cascode. Its lv NMOS input pair (96 µm, 1 µm) folds into hv PMOS
+sources and cascodes, so its drains sit about 0.45 V under vcc and the pair stays saturated at every
+corner and crossing, and an lv NMOS mirror drives the load gate down to about 0.25 V. The load gate
+itself is never filtered, because the tail current moves the frequency only through the replica's
+move of the load. It carries 0.5 pF to vcc, which damps the replica loop. The swing reference and
+the amplifier's bias are filtered, and bypassed while either preset line is high. The `replica`
+bench sweeps vint and vprop from 0.25 to 0.55 V at DC and prints the smallest margin of Vds above
+Vdsat of the amplifier's signal-path devices (row `replica_margin`, at least 50 mV) and the largest
+error of the replica's collector against the swing reference (row `replica_swing_error`, at most
+20 mV). The `vprop_step` bench steps vprop by 20 mV on the free ring and times the cycle frequency
+to 90% of its change (row `vprop_lag`, at most 3 ns). It misses at typical and slow, because the Gm
+cell's fold mirror takes about 3 ns there (`signoff/pending`).
+
+With the bias off, as in IDLE, after a reset and while vcc comes up before vdd, pbias and the swing
+reference float up to vcc. Every device that can then see more than 1.32 V is an hv device, or its
+gate is driven from a level made from vcc alone. The pbias filter is bypassed by an hv PMOS and an
+lv NMOS, whose gate level `nbyp` is 0.82 vcc and is pulled to vss while the pumps run. The pbias
+sink sits under an hv cascode with its gate on vcc. The band plates are held by keepers on `vkeep`
+(0.45 vcc) and by a small diode-connected NMOS each, which holds a plate under 0.6 V through a
+100 ns vcc ramp. One-off idle and power-up decks of the bias and the ring, vcc 2 µs before vdd,
+read at most 1.04 V on these devices at typical, slow and fast (schematic, no shunt resistors).
+The stress bench of the whole IP, which is to read every MOS device's terminal differences through
+power-up, idle, reset and run, is not part of CI yet (`lv_stress` in `signoff/pending`).
+
+The wire estimate in the ring's schematic is written by `make layout`, which places the ring core
+from the devices of `analog/vco.spice` (`layout/ring_placement.py`) and adds finger straps and via
+stacks to each net. It gives 29.6 to 32 fF a ring node and 5 to 9 fF a band plate. With it, and with
+reserve capacitors of 117 fF a node, band 0 at slow tops out at 3.89 GHz and the slowest band at
+fast sits at 2.25 GHz (`ring` in the run above).
+
+![Ring placement](doc/ring_placement.png)
+
 ## Random jitter estimate
 
 The `noise` bench estimates the random jitter of the locked output from 10 kHz to 50 MHz. ngspice has
@@ -270,9 +313,11 @@ an estimate. On the first ring it estimated 19.8 to 20.7 ps at N = 32, because e
 a copy of one 100 µA master. With the redesigned bias (split tails, filtered references and a larger
 replica) the estimate fell under 8 ps at most corners. The estimate was then made truer: the tails
 count as ring-node sources, the cycle is sampled at 48 phases, and the larger of two loop gains is
-held. With these it rises by about 14%, nearly all of it from the loop with 0.8 of the model's gain,
-and it now misses 8 ps at typical for N = 24 and 28 and at slow for every ratio. The replica
-amplifier with the load gate is the largest part, then the ring core and the Gm cell.
+held, which raised it by about 14%, to 8.52 to 9.24 ps at slow. The 0.45 V swing and the saturated
+replica amplifier brought it back under 8 ps at typical and fast, and to 8.53 and 8.14 ps at slow for
+N = 24 and 28, which still miss. The replica amplifier with the load gate, the ring core and the Gm
+cell are the largest parts, about equal. The Gm cell's part grew from 3.5 to about 4.2 ps, because
+each tuning tail is now 3.84 times its master instead of 3 times.
 
 The figures below come from the `noise` bench in the run above, on the schematic, one run for each
 corner and ratio, with 0.8 of the model's loop gain, which gave the larger estimate at every point.
@@ -280,18 +325,18 @@ The sources add as powers.
 
 | Estimate (ps rms), N = 24 / 28 / 32 | Typical | Slow | Fast |
 |---|---|---|---|
-| Ring core (impulse sensitivity and node noise) | 4.30 / 4.38 / 4.16 | 5.26 / 5.37 / 5.10 | 3.53 / 3.66 / 3.60 |
-| Ring tails as node sources | 1.48 / 1.42 / 1.42 | 1.44 / 1.35 / 1.43 | 1.45 / 1.39 / 1.43 |
-| Gm cell | 3.51 / 3.44 / 3.25 | 3.51 / 3.46 / 3.34 | 3.31 / 3.30 / 3.27 |
-| Replica amplifier, swing reference and load gate | 5.86 / 5.62 / 5.18 | 5.73 / 5.51 / 5.08 | 5.49 / 5.41 / 5.28 |
-| Bias generator, mirrors and tail flicker | 2.46 / 2.47 / 2.28 | 2.84 / 2.74 / 2.69 | 2.16 / 2.13 / 2.12 |
-| In-band: pumps, filter resistor, detector and divider allowance | 1.38 / 1.38 / 1.34 | 1.54 / 1.52 / 1.52 | 1.22 / 1.20 / 1.20 |
-| Total, `jitter_ps` (0.8 of the model's loop gain) | 8.67 / 8.52 / 7.98 | 9.24 / 9.10 / 8.64 | 7.87 / 7.84 / 7.71 |
-| Total with the model's loop gain, `jitter_model_gain_ps` | 7.59 / 7.46 / 7.01 | 8.15 / 8.03 / 7.63 | 6.84 / 6.81 / 6.71 |
-| Total from the 12 phases 30° apart, `jitter_12_phase_ps` | 8.66 / 8.51 / 7.98 | 9.24 / 9.10 / 8.64 | 7.85 / 7.82 / 7.70 |
-| CPU time of the run (s) | 249 / 239 / 240 | 508 / 547 / 538 | 303 / 295 / 290 |
+| Ring core (impulse sensitivity and node noise) | 3.60 / 3.64 / 3.63 | 4.61 / 4.45 / 4.13 | 3.04 / 3.07 / 3.05 |
+| Ring tails as node sources | 1.31 / 1.23 / 1.24 | 1.26 / 1.17 / 1.18 | 1.43 / 1.28 / 1.28 |
+| Gm cell | 4.19 / 4.14 / 4.09 | 4.36 / 4.26 / 3.97 | 4.21 / 3.98 / 3.95 |
+| Replica amplifier, swing reference and load gate | 4.49 / 4.36 / 4.33 | 4.71 / 4.39 / 3.92 | 4.59 / 4.43 / 4.36 |
+| Bias generator, mirrors and tail flicker | 2.30 / 2.26 / 2.29 | 2.34 / 2.12 / 1.88 | 2.59 / 2.43 / 2.42 |
+| In-band: pumps, filter resistor, detector and divider allowance | 1.56 / 1.55 / 1.52 | 1.75 / 1.76 / 1.71 | 1.48 / 1.37 / 1.36 |
+| Total, `jitter_ps` (0.8 of the model's loop gain) | 7.75 / 7.64 / 7.60 | 8.52 / 8.14 / 7.49 | 7.67 / 7.37 / 7.30 |
+| Total with the model's loop gain, `jitter_model_gain_ps` | 6.75 / 6.66 / 6.62 | 7.48 / 7.15 / 6.60 | 6.64 / 6.38 / 6.31 |
+| Total from the 12 phases 30° apart, `jitter_12_phase_ps` | 7.74 / 7.64 / 7.59 | 8.53 / 8.13 / 7.48 | 7.66 / 7.35 / 7.28 |
+| CPU time of the run (s) | 235 / 238 / 263 | 420 / 419 / 431 | 290 / 295 / 299 |
 
-The tails add 7 to 17% of the ring core's power, not the 40 to 60% a hand estimate gave,
+The tails add 7 to 22% of the ring core's power, not the 40 to 60% a hand estimate gave,
 because while a pair switches the tail's current goes into both nodes fully correlated, where the
 two nodes' impulse sensitivities cancel. The 12 phases and the 48 agree within 0.3% in the run
 above, so the moments when a pair balances carry less weight than a hand estimate gave them.
@@ -302,7 +347,9 @@ sim` at slow, commits d758c87 and 318560d, each run beside other simulations).
 
 `make noise` runs the typical corner at N = 32 and plots the locked phase noise by source. The plot
 below was written by `make noise` at commit 318560d (the `noise` bench by `signoff sim` at
-typical and N = 32, schematic, 0.8 of the model's loop gain):
+typical and N = 32, schematic, 0.8 of the model's loop gain), on the ring before the 0.45 V swing and
+the folded-cascode replica amplifier, so its levels are those of the former table (7.98 ps), not of
+the one above. It has not been replotted:
 
 ![Phase noise by source](doc/phase_noise.png)
 
@@ -471,26 +518,22 @@ corner and crossing.
 
 ## CI time
 
-The `.ci/run` of commit a901af3 took 3219 s on a clean clone, 2-3 minutes of set-up and unit tests,
-3006 s for the rows and 198 s for the planted faults, against the 45 minutes that CI may take
-(`ci_time` in `signoff/pending`). `signoff run` keeps eight runs going at a time, and the loop and
-gate runs, which are the longest, start last. Each command bench prints its CPU time (`cpu_s`, its
-own and its ngspice runs), and each ngspice run logs its own in the bench's log. In that run:
+The `.ci/run` of commit 67a4f7b took 2690 s on a clean clone, with no other simulation on the
+machine: 2-3 minutes of set-up and unit tests, 2542 s for the rows and 138 s for the planted faults,
+against the 45 minutes that CI may take. That leaves about 10 s of margin, and runs with other work on
+the cores took 2840 to 3219 s (`ci_time` in `signoff/pending`). `signoff run` keeps eight runs going
+at a time, and the loop and gate runs, which are the longest, start last. Each command bench prints
+its CPU time (`cpu_s`, its own and its ngspice runs), and each ngspice run logs its own in the
+bench's log. In that run:
 
-| CPU time a run (s), in the `.ci/run` of commit a901af3 | Typical | Slow | Fast |
+| CPU time a run (s), in the `.ci/run` of commit 67a4f7b | Typical | Slow | Fast |
 |---|---|---|---|
-| `loop` | 2425 | 2921 | 2549 |
-| `gate` | 919 | 1016 | 1090 |
-| `ring` | 444 | 651 | 512 |
-| `model`, N = 24 / 28 / 32 | 539 / 511 / 525 | 577 / 583 / 581 | 602 / 597 / 527 |
-| `noise`, N = 24 / 28 / 32 | 249 / 239 / 240 | 508 / 547 / 538 | 303 / 295 / 290 |
-| `pfd_window`, wall time | 531 | 548 | 574 |
-| `div4`, wall time | 332 | 224 | 292 |
-
-The same benches took 10 to 35% less CPU in the `.ci/run` of commit 3dc3ad8 (ring 323, 513 and
-404 s), and runs alone take less again, so the machine's load decides much of the total. In the
-loop bench the settling run took 661 to 1034 CPU-s of ngspice, the ten-cycle run and its null run
-592 to 708 CPU-s each, and the two free runs 138 to 217 CPU-s each.
+| `loop` | 1947 | 2279 | 2070 |
+| `gate` | 855 | 946 | 1087 |
+| `ring` | 320 | 480 | 412 |
+| `model`, N = 24 / 28 / 32 | 362 / 366 / 384 | 422 / 430 / 417 | 472 / 471 / 453 |
+| `noise`, N = 24 / 28 / 32 | 235 / 238 / 263 | 420 / 419 / 431 | 290 / 295 / 299 |
+| `vprop_step` | 32 | 35 | 39 |
 
 ## Getting started
 
