@@ -4,7 +4,7 @@
 * reference diode and mirrors
 XMD iref iref vss vss sg13_lv_nmos w=10u l=1u ng=2               $ iref diode, long L for flicker
 + ad=2.55p as=2.55p pd=16.02u ps=16.02u
-XMPB pcas iref vss vss sg13_lv_nmos w=10u l=1u ng=5              $ 100 uA, so pbias and its filters settle within 1.3 us
+XMPB pcas iref vss vss sg13_lv_nmos w=10u l=1u ng=5              $ 100 uA, so pbias and its filters settle within the 2 us reset (1.63 us at slow)
 + ad=2.04p as=2.04p pd=14.04u ps=14.04u
 XMPC pbias vcc pcas vss sg13_hv_nmos w=20u l=0.5u ng=4           $ cascode, takes pbias's rise to vcc while the bias is off; in triode at slow-cold
 + ad=3.4p as=3.4p pd=22.28u ps=22.28u
@@ -15,22 +15,12 @@ XMBO otail2 iref vss vss sg13_lv_nmos w=60u l=1u ng=12           $ 600 uA buffer
 XMPD pbias pbias vcc vcc sg13_hv_pmos w=200u l=2u ng=20          $ wide, so the Gm sources keep headroom
 + ad=35.7p as=35.7p pd=217.1u ps=217.1u
 
-* invert the preset lines for the PMOS bypass switches
-XMIN0 preset0b preset0 vss vss sg13_lv_nmos w=0.5u l=0.13u       $ minimum inverter
-+ ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMIP0 preset0b preset0 vdd vdd sg13_lv_pmos w=1u l=0.13u         $ minimum inverter
-+ ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMIN1 preset1b preset1 vss vss sg13_lv_nmos w=0.5u l=0.13u       $ minimum inverter
-+ ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMIP1 preset1b preset1 vdd vdd sg13_lv_pmos w=1u l=0.13u         $ minimum inverter
-+ ad=0.34p as=0.34p pd=2.68u ps=2.68u
-
 * decode the preset lines
 XMRN0 run preset0 vss vss sg13_lv_nmos w=0.5u l=0.13u            $ NOR, run is high only while the pumps run
 + ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMRN1 run preset1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 + ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMRP0 nrun preset0 vdd vdd sg13_lv_pmos w=2u l=0.13u             $ series pair at twice the inverter width
+XMRP0 nrun preset0 vdd vdd sg13_lv_pmos w=2u l=0.13u             $ series pair, each four times the NMOS width
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMRP1 run preset1 nrun vdd sg13_lv_pmos w=2u l=0.13u
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -155,10 +145,8 @@ XRSW vcc vsw vss rppd w=2u l=34.7u                                    $ 4.5 kohm
 * the bias filters.
 XRWF vsw vswf vss rppd w=0.5u l=96.6u b=19                              $ 1 Mohm
 XCWF vcc vswf cap_cmim w=86.3u l=86.3u                                $ 11.3 pF
-XSWa vsw preset0b vswf vsw sg13_hv_pmos w=10u l=0.45u           $ hv, because vsw rises to vcc with the bias off
-+ ad=3.4p as=3.4p pd=20.68u ps=20.68u
-XSWb vsw preset1b vswf vsw sg13_hv_pmos w=10u l=0.45u
-+ ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XSW vsw run vswf vsw sg13_hv_pmos w=20u l=0.45u            $ hv, because vsw rises to vcc with the bias off
++ ad=6.8p as=6.8p pd=40.68u ps=40.68u
 
 * replica half stage
 * Two thirds of a stage, four times the first replica, for a quarter of its own noise
@@ -214,10 +202,8 @@ XMAD ampbias ampbias vss vss sg13_hv_nmos w=10u l=1u ng=1              $ 1/16 of
 + ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XRAF ampbias ampbiasf vss rppd w=0.5u l=96.6u b=19                     $ 1 Mohm
 XCAF ampbiasf vss cap_cmim w=115u l=115u                            $ 20 pF
-XSAa ampbias preset0b ampbiasf ampbias sg13_lv_pmos w=2u l=0.13u          $ the diode sits 0.8 to 1.1 V up, too high for an lv NMOS switch
-+ ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XSAb ampbias preset1b ampbiasf ampbias sg13_lv_pmos w=2u l=0.13u
-+ ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XSA ampbias run ampbiasf ampbias sg13_lv_pmos w=4u l=0.13u           $ the diode sits 0.8 to 1.1 V up, too high for an lv NMOS switch
++ ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMFS foldbias ampbiasf vss vss sg13_hv_nmos w=20u l=1u ng=2            $ 100 uA
 + ad=5.1p as=5.1p pd=31.02u ps=31.02u
 XMFD foldbias foldbias vcc vcc sg13_hv_pmos w=53.3u l=1u ng=6          $ 1/6 of a folding source
@@ -465,7 +451,7 @@ Cw_ampbias ampbias vss 44f
 Cw_ampbiasf ampbiasf vss 156f
 Cw_band0 band0 vss 35f
 Cw_band1 band1 vss 39f
-Cw_band2 band2 vss 44f
+Cw_band2 band2 vss 45f
 Cw_band3 band3 vss 50f
 Cw_cascbias cascbias vss 42f
 Cw_crep crep vss 28f
@@ -479,13 +465,13 @@ Cw_foldbias foldbias vss 44f
 Cw_gdif gdif vss 36f
 Cw_gfix gfix vss 16f
 Cw_gflt gflt vss 144f
-Cw_gflt1 gflt1 vss 73f
+Cw_gflt1 gflt1 vss 72f
 Cw_gfx gfx vss 34f
 Cw_gs1a gs1a vss 29f
 Cw_gs1b gs1b vss 21f
 Cw_gs2a gs2a vss 26f
 Cw_gs2b gs2b vss 24f
-Cw_iref iref vss 110f
+Cw_iref iref vss 111f
 Cw_kan2 kan2 vss 5f
 Cw_kan3 kan3 vss 8f
 Cw_kap2 kap2 vss 5f
@@ -499,25 +485,23 @@ Cw_kcn2 kcn2 vss 5f
 Cw_kcn3 kcn3 vss 8f
 Cw_kcp2 kcp2 vss 5f
 Cw_kcp3 kcp3 vss 8f
-Cw_nbyp nbyp vss 30f
+Cw_nbyp nbyp vss 31f
 Cw_oa1 oa1 vss 71f
 Cw_oa2 oa2 vss 79f
 Cw_oa3 oa3 vss 24f
 Cw_otail otail vss 31f
 Cw_otail2 otail2 vss 8f
-Cw_pbias pbias vss 145f
+Cw_pbias pbias vss 144f
 Cw_pflt pflt vss 131f
 Cw_pflt1 pflt1 vss 61f
-Cw_preset0 preset0 vss 23f
-Cw_preset0b preset0b vss 30f
-Cw_preset1 preset1 vss 23f
-Cw_preset1b preset1b vss 30f
-Cw_run run vss 7f
+Cw_preset0 preset0 vss 22f
+Cw_preset1 preset1 vss 22f
+Cw_run run vss 31f
 Cw_vint vint vss 18f
 Cw_vkeep vkeep vss 142f
 Cw_vprop vprop vss 14f
-Cw_vref vref vss 83f
-Cw_vreff vreff vss 146f
+Cw_vref vref vss 82f
+Cw_vreff vreff vss 144f
 Cw_vsw vsw vss 27f
 Cw_vswf vswf vss 140f
 .ends

@@ -359,15 +359,16 @@ def check_run(vdd, vcc, operating, model):
 
     # Correction of the first error by the pumps, vint and vprop
     time = closed["time"]
-    up = measure.high_time(time, closed["up"], vdd / 2, enable_at, time[-1])
-    dn = measure.high_time(time, closed["dn"], vdd / 2, enable_at, time[-1])
+    up = measure.cycle_high_times(time, closed["up"], vdd / 2, ref_times, enable_at, time[-1])
+    dn = measure.cycle_high_times(time, closed["dn"], vdd / 2, ref_times, enable_at, time[-1])
     keep = time >= enable_at
     vint_change = float(closed["vint"][-1] - np.interp(enable_at, time, closed["vint"]))
     offset = closed["vprop"][keep] - closed["vref"][keep]
     vprop_offset = float(np.trapezoid(offset, time[keep]) / (time[-1] - enable_at))
     log(f"errors {', '.join(f'{e * 1e12:.1f}' for e in errors)} ps")
-    log(f"net UP time {(up - dn) * 1e12:.1f} ps, vint moved {vint_change * 1e3:.3f} mV, "
-        f"vprop {vprop_offset * 1e3:.3f} mV from vref")
+    log(f"net UP time by cycle {', '.join(f'{n * 1e12:.1f}' for n in up - dn)} ps, "
+        f"{np.sum(up - dn) * 1e12:.1f} ps in all")
+    log(f"vint moved {vint_change * 1e3:.3f} mV, vprop {vprop_offset * 1e3:.3f} mV from vref")
     correction = measure.correction_figures(errors, up - dn, vint_change, vprop_offset)
 
     # fb edges of the null run and of the ten-cycle run with its hold

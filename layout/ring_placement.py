@@ -12,6 +12,10 @@ SUPPLIES = {"vcc", "vdd", "vss"}
 RING_NODES = ["ap", "an", "bp", "bn", "cp", "cn"]
 REPORTED = RING_NODES + ["pgate", "gsum", "tap_divp", "tap_divn", "tap_outp", "tap_outn"]
 THRESHOLD = 5.0
+TAP_LOAD = 5
+ESTIMATE_HEADING = "* wire load estimate\n"
+ESTIMATE_NOTE = ("* Written by make layout (layout/ring_placement.py) from a placement of the devices above,\n"
+                 "* with finger straps and via stacks. The taps keep 5 fF for their run on to div4 and outbuf.\n")
 
 # Nominal figures of the kit's Magic extraction rules (libs.tech/magic/ihp-sg13g2-extract.tech,
 # variant "()"): area in aF/um^2, fringe in aF/um of edge, sidewall in aF/um at 1 um and its
@@ -376,10 +380,10 @@ SOUTH = [
     ["XMT1a", "XMT1b", "XMT2a", "XMT2b"],
     ["XMA1", "XMA2", "XMOT", "XMTC", "XMA3", "XMA4"],
     ["XRU1", "XRU2", "XRD", "XCC"],
-    ["XMAB", "XMAD", "XMFS", "XMFD", "XMCS", "XMCD", "XRCS", "XRCB", "XSAa", "XSAb"],
-    ["XMSW", "XMM2", "XMSW2", "XQSW", "XRSW", "XRSE", "XSWa", "XSWb", "XMF2"],
+    ["XMAB", "XMAD", "XMFS", "XMFD", "XMCS", "XMCD", "XRCS", "XRCB", "XSA"],
+    ["XMSW", "XMM2", "XMSW2", "XQSW", "XRSW", "XRSE", "XSW", "XMF2"],
     ["XMD", "XMPB", "XMPC", "XMPD", "XMFX", "XMX"],
-    ["XMIN0", "XMIP0", "XMIN1", "XMIP1", "XMRN0", "XMRN1", "XMRP0", "XMRP1", "XMBY",
+    ["XMRN0", "XMRN1", "XMRP0", "XMRP1", "XMBY",
      "XSP1", "XSN1", "XSP2", "XSN2", "XSN1a", "XSN1b", "XSN2a", "XSN2b", "XSVa", "XSVb"],
     ["XRP1", "XRP2", "XRN1", "XRN2", "XRVF", "XRWF", "XRAF"],
     ["XRK1", "XRK3", "XRB1", "XRB2"],
@@ -507,9 +511,28 @@ def main():
         before = f"{old[net]:6.0f}" if net in old else "     -"
         print(f"ring_placement: {net:9s} {count:4d}  {length:8.1f}  {route:8.1f}  {strap:9.1f}  "
               f"{via:7.1f}  {route + strap + via:8.1f}  {before}", flush=True)
-    print("ring_placement: wire capacitors for analog/vco.spice", flush=True)
-    for net in shown:
-        print(f"Cw_{net} {net} vss {round(sum(table[net][2:]))}f", flush=True)
+    lines = [f"Cw_{net} {net} vss {wire_load(net, sum(table[net][2:]))}f" for net in shown]
+    write_estimate(NETLIST, lines)
+    print(f"ring_placement: {len(lines)} wire capacitors written to {NETLIST}", flush=True)
+
+
+def wire_load(net, estimate):
+    """Return a net's wire capacitor in fF; a tap keeps TAP_LOAD for its run on out of the cell."""
+    value = round(estimate)
+    return max(value, TAP_LOAD) if net.startswith("tap_") else value
+
+
+def write_estimate(path, lines):
+    """Replace the netlist's wire load block, which runs from its heading to .ends."""
+    with open(path) as handle:
+        text = handle.read()
+    start = text.find(ESTIMATE_HEADING)
+    end = text.find(".ends", start)
+    if start < 0 or end < 0:
+        raise RuntimeError(f"no wire load block in {path}")
+    block = ESTIMATE_HEADING + ESTIMATE_NOTE + "\n".join(lines) + "\n"
+    with open(path, "w") as handle:
+        handle.write(text[:start] + block + text[end:])
 
 
 if __name__ == "__main__":

@@ -226,34 +226,73 @@ def test_high_time_of_pulses():
 
 def test_correction_figures_are_positive_for_either_sign_of_error():
     falling = np.array([100, 80, 60, 45]) * 1e-12
-    late = measure.correction_figures(falling, 285e-12, 1e-3, 2e-3)
-    early = measure.correction_figures(-falling, -285e-12, -1e-3, -2e-3)
+    late = measure.correction_figures(falling, falling, 1e-3, 2e-3)
+    early = measure.correction_figures(-falling, -falling, -1e-3, -2e-3)
     for result in (late, early):
         assert result["pump_ratio"] == pytest.approx(1.0)
         assert result["vint_move"] == pytest.approx(1e-3)
         assert result["vprop_offset"] == pytest.approx(2e-3)
 
     # Half the net UP time reads half
-    assert measure.correction_figures(falling, 142.5e-12, 1e-3, 2e-3)["pump_ratio"] == pytest.approx(0.5)
+    assert measure.correction_figures(falling, 0.5 * falling, 1e-3, 2e-3)["pump_ratio"] == pytest.approx(0.5)
+
+
+def test_correction_ratio_holds_where_the_errors_cross_zero():
+    crossing = np.array([85.7, 77.3, 62.7, 46.5, 30.6, 17.0, 5.6, -4.1, -11.7, -17.4]) * 1e-12
+    assert measure.correction_figures(crossing, crossing, 1e-3, 2e-3)["pump_ratio"] == pytest.approx(1.0)
+    assert measure.correction_figures(crossing, 2 * crossing, 1e-3, 2e-3)["pump_ratio"] == pytest.approx(2.0)
+
+    # A net UP time one cycle late tracks the errors less well
+    late = np.concatenate([[0.0], crossing[:-1]])
+    assert 0.5 < measure.correction_figures(crossing, late, 1e-3, 2e-3)["pump_ratio"] < 1.0
 
 
 def test_correction_of_the_wrong_sign_reads_negative():
     falling = np.array([100, 80, 60, 45]) * 1e-12
-    assert measure.correction_figures(falling, -285e-12, 1e-3, 2e-3)["pump_ratio"] == pytest.approx(-1.0)
-    assert measure.correction_figures(-falling, 285e-12, -1e-3, -2e-3)["pump_ratio"] == pytest.approx(-1.0)
-    assert measure.correction_figures(falling, 285e-12, -1e-3, 2e-3)["vint_move"] == pytest.approx(-1e-3)
-    assert measure.correction_figures(falling, 285e-12, 1e-3, -2e-3)["vprop_offset"] == pytest.approx(-2e-3)
-    assert measure.correction_figures(-falling, -285e-12, 1e-3, -2e-3)["vint_move"] == pytest.approx(-1e-3)
+    assert measure.correction_figures(falling, -falling, 1e-3, 2e-3)["pump_ratio"] == pytest.approx(-1.0)
+    assert measure.correction_figures(-falling, falling, -1e-3, -2e-3)["pump_ratio"] == pytest.approx(-1.0)
+    assert measure.correction_figures(falling, falling, -1e-3, 2e-3)["vint_move"] == pytest.approx(-1e-3)
+    assert measure.correction_figures(falling, falling, 1e-3, -2e-3)["vprop_offset"] == pytest.approx(-2e-3)
+    assert measure.correction_figures(-falling, -falling, 1e-3, -2e-3)["vint_move"] == pytest.approx(-1e-3)
 
 
 def test_correction_figures_refuse_garbled_input():
     falling = np.array([100, 80, 60, 45]) * 1e-12
-    cases = [(falling, float("nan"), 1e-3, 2e-3), (falling[:2], 285e-12, 1e-3, 2e-3),
-             (np.zeros(4), 285e-12, 1e-3, 2e-3), (np.array([10, -10, 10, -10]) * 1e-12, 0.0, 1e-3, 2e-3),
-             (falling.reshape(2, 2), 285e-12, 1e-3, 2e-3)]
+    cases = [(falling, falling * math.nan, 1e-3, 2e-3), (falling[:2], falling[:2], 1e-3, 2e-3),
+             (falling, falling[:3], 1e-3, 2e-3), (falling, falling, math.nan, 2e-3),
+             (np.zeros(4), falling, 1e-3, 2e-3), (falling.reshape(2, 2), falling.reshape(2, 2), 1e-3, 2e-3),
+             (falling, 285e-12, 1e-3, 2e-3)]
     for case in cases:
         with pytest.raises(measure.MeasurementError):
             measure.correction_figures(*case)
+
+
+def test_cycle_high_times_split_pulses_by_cycle():
+    time = np.linspace(0.0, 50e-9, 50001)
+    centres = np.arange(1, 5) * 10e-9
+
+    # Pulses of 100, 200, 300 and 400 ps after each centre, and one before the first window
+    widths = np.array([100, 200, 300, 400]) * 1e-12
+    up = np.zeros_like(time)
+    for centre, width in zip(centres, widths):
+        up[(time >= centre) & (time < centre + width)] = 1.2
+    up[(time >= 1e-9) & (time < 1.5e-9)] = 1.2
+    assert measure.cycle_high_times(time, up, 0.6, centres, 4e-9, 45e-9) == pytest.approx(widths, abs=3e-12)
+
+    # A pulse just before its centre stays in its own cycle
+    early = np.zeros_like(time)
+    early[(time >= 29.7e-9) & (time < 30e-9)] = 1.2
+    assert measure.cycle_high_times(time, early, 0.6, centres, 4e-9, 45e-9) == pytest.approx([0, 0, 300e-12, 0], abs=3e-12)
+
+
+def test_cycle_high_times_refuse_garbled_input():
+    time = np.linspace(0.0, 50e-9, 5001)
+    up = np.zeros_like(time)
+    centres = np.arange(1, 5) * 10e-9
+    for case in [(centres[::-1], 4e-9, 45e-9), (centres[:1], 4e-9, 45e-9), (centres, 15e-9, 45e-9),
+                 (centres, 4e-9, 60e-9), (centres * math.nan, 4e-9, 45e-9)]:
+        with pytest.raises(measure.MeasurementError):
+            measure.cycle_high_times(time, up, 0.6, *case)
 
 
 def test_fb_edge_faults_count_missing_and_extra_edges():

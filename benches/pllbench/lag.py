@@ -1,6 +1,6 @@
 """Ring frequency step response to vprop."""
 
-from pllbench import measure, ring, seed, spice, stimulus
+from pllbench import measure, ring, seed, spice
 
 STEP = 5e-12
 UP_AT = 12e-9
@@ -13,24 +13,7 @@ WINDOW = 1.5e-9
 def deck(vdd, vcc, band, vint, size, nodeset):
     """Bias, ring, div4 and outbuf as the ring bench has them, with vprop stepped up by size and back."""
     steps = (f"0 0 {UP_AT} 0 {UP_AT + EDGE} {size} {DOWN_AT} {size} {DOWN_AT + EDGE} 0")
-    text = spice.deck_head("Ring frequency step response to vprop")
-    text += stimulus.supplies(vdd, vcc)
-    text += stimulus.logic_input("en", "bias_en", vdd)
-    text += stimulus.logic_input("gate", "gate_en", vdd)
-    text += stimulus.logic_input("hold", "gate_hold", 0)
-    text += stimulus.code_inputs("band", "band", band, stimulus.BAND_BITS, vdd)
-    text += "".join(stimulus.logic_input(n, n, 0) for n in ("preset0", "preset1"))
-    text += ("Xbias bias_en iref_pump iref_vco iref_div iref_c2c iref_out vref vlo vhi vcc vdd 0 bias\n"
-             "XDpump iref_pump iref_pump 0 0 sg13_lv_nmos w=2u l=1u\n"
-             "XDc2c iref_c2c iref_c2c 0 0 sg13_lv_nmos w=20u l=1u\n"
-             f"Vvint vint 0 {vint}\n"
-             f"Vvprop vprop vref pwl({steps})\n"
-             "Xvco vint vprop vref band0 band1 band2 band3 preset0 preset1 iref_vco tap_divp tap_divn tap_outp tap_outn"
-             " vcc vdd 0 vco\n"
-             "Xdiv4 tap_divp tap_divn div4p div4n iref_div vcc 0 div4\n"
-             "Xout tap_outp tap_outn gate_en gate_hold outp outn iref_out vcc vdd 0 outbuf\n"
-             "Cfabp outp 0 100f\nCfabn outn 0 100f\n")
-    text += ring.CONVERGENCE + ring.kick("xvco", vcc) + nodeset
+    text = ring.circuit("Ring frequency step response to vprop", vdd, vcc, band, vint, f"pwl({steps})", nodeset)
     text += (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
              "save v(tap_divp) v(tap_divn) v(vprop) v(vref)\n"
              f"tran {STEP} {STOP} 0 {STEP}\n"

@@ -278,25 +278,46 @@ def fb_edge_faults(ref_edges, fb_edges, start, stop):
     return int(np.count_nonzero(counts == 0)), int(np.sum(np.maximum(counts - 1, 0)))
 
 
-def correction_figures(errors, up_minus_dn, vint_change, vprop_offset):
+def correction_figures(errors, net_up, vint_change, vprop_offset):
     """Return the loop's correction of a phase error, each part signed so that a correction is positive.
 
     A positive error (fb late) must give more UP than DN, which raises vint and holds vprop
-    above vref.  The net UP time is returned as a fraction of the errors summed over the
-    same cycles, which a linear detector makes 1, and vint's move and vprop's mean offset
-    from vref in volts, in the direction that corrects the first error.
+    above vref.  net_up holds each cycle's UP minus DN time.  Their ratio to the errors is
+    the least-squares slope over the cycles, which a linear detector makes 1 whatever the
+    errors' signs; a plain ratio of sums falls apart where the errors cross zero.  vint's
+    move and vprop's mean offset from vref are returned in volts, in the direction that
+    corrects the first error.
     """
     errors = np.asarray(errors, dtype=float)
+    net_up = np.asarray(net_up, dtype=float)
     if errors.ndim != 1 or errors.size < 3 or not np.all(np.isfinite(errors)):
         raise MeasurementError("need three finite errors or more")
-    values = (up_minus_dn, vint_change, vprop_offset)
-    if not all(math.isfinite(v) for v in values):
+    if net_up.shape != errors.shape or not np.all(np.isfinite(net_up)):
+        raise MeasurementError("need one finite net UP time for each error")
+    if not all(math.isfinite(v) for v in (vint_change, vprop_offset)):
         raise MeasurementError("correction figures must be finite")
-    if errors[0] == 0 or np.sum(errors) == 0:
+    spread = float(np.sum(errors ** 2))
+    if errors[0] == 0 or spread < (1e-12) ** 2 * errors.size:
         raise MeasurementError("no phase error to judge the correction by")
     sign = math.copysign(1.0, errors[0])
-    return dict(pump_ratio=float(up_minus_dn / np.sum(errors)), vint_move=vint_change * sign,
+    return dict(pump_ratio=float(np.sum(net_up * errors) / spread), vint_move=vint_change * sign,
                 vprop_offset=vprop_offset * sign)
+
+
+def cycle_high_times(time, values, level, centres, start, stop):
+    """Return how long values stay above level in each cycle, a window of one period around each centre.
+
+    The windows are clipped to start and stop, so that together they cover the span once.
+    """
+    centres = np.asarray(centres, dtype=float)
+    if centres.ndim != 1 or centres.size < 2 or not np.all(np.isfinite(centres)):
+        raise MeasurementError("need two finite cycle centres or more")
+    if np.any(np.diff(centres) <= 0):
+        raise MeasurementError("cycle centres must rise")
+    if centres[0] <= start or centres[-1] >= stop:
+        raise MeasurementError("a cycle centre lies outside the span")
+    bounds = np.concatenate([[start], 0.5 * (centres[:-1] + centres[1:]), [stop]])
+    return np.array([high_time(time, values, level, low, high) for low, high in zip(bounds[:-1], bounds[1:])])
 
 
 def band_steps_pct(centres):

@@ -31,6 +31,31 @@ def kick(instance, vcc):
     return f".ic v({instance}.ap)={vcc - KICK_HIGH:.4f} v({instance}.an)={vcc - KICK_LOW:.4f}\n"
 
 
+def circuit(title, vdd, vcc, band, vint, vprop, nodeset):
+    """Return the deck's head and circuit: bias, ring, div4 and outbuf with the fabric load.
+
+    vprop is the source value of vprop above vref, a level or a transient function.
+    """
+    text = spice.deck_head(title)
+    text += stimulus.supplies(vdd, vcc)
+    text += stimulus.logic_input("en", "bias_en", vdd)
+    text += stimulus.logic_input("gate", "gate_en", vdd)
+    text += stimulus.logic_input("hold", "gate_hold", 0)
+    text += stimulus.code_inputs("band", "band", band, stimulus.BAND_BITS, vdd)
+    text += "".join(stimulus.logic_input(n, n, 0) for n in ("preset0", "preset1"))
+    text += ("Xbias bias_en iref_pump iref_vco iref_div iref_c2c iref_out vref vlo vhi vcc vdd 0 bias\n"
+             "XDpump iref_pump iref_pump 0 0 sg13_lv_nmos w=2u l=1u\n"
+             "XDc2c iref_c2c iref_c2c 0 0 sg13_lv_nmos w=20u l=1u\n"
+             f"Vvint vint 0 {vint}\n"
+             f"Vvprop vprop vref {vprop}\n"
+             "Xvco vint vprop vref band0 band1 band2 band3 preset0 preset1 iref_vco tap_divp tap_divn tap_outp tap_outn"
+             " vcc vdd 0 vco\n"
+             "Xdiv4 tap_divp tap_divn div4p div4n iref_div vcc 0 div4\n"
+             "Xout tap_outp tap_outn gate_en gate_hold outp outn iref_out vcc vdd 0 outbuf\n"
+             "Cfabp outp 0 100f\nCfabn outn 0 100f\n")
+    return text + CONVERGENCE + kick("xvco", vcc) + nodeset
+
+
 def deck(vdd, vcc, point, nodeset, bands=None, data="ring"):
     """Bias, ring, div4 and outbuf with the fabric load at one (band, vint, offset) point.
 
@@ -39,24 +64,7 @@ def deck(vdd, vcc, point, nodeset, bands=None, data="ring"):
     """
     band, vint, offset = point
     bands = [band] if bands is None else list(bands)
-    text = spice.deck_head("Ring frequency point")
-    text += stimulus.supplies(vdd, vcc)
-    text += stimulus.logic_input("en", "bias_en", vdd)
-    text += stimulus.logic_input("gate", "gate_en", vdd)
-    text += stimulus.logic_input("hold", "gate_hold", 0)
-    text += stimulus.code_inputs("band", "band", bands[0], stimulus.BAND_BITS, vdd)
-    text += "".join(stimulus.logic_input(n, n, 0) for n in ("preset0", "preset1"))
-    text += ("Xbias bias_en iref_pump iref_vco iref_div iref_c2c iref_out vref vlo vhi vcc vdd 0 bias\n"
-             "XDpump iref_pump iref_pump 0 0 sg13_lv_nmos w=2u l=1u\n"
-             "XDc2c iref_c2c iref_c2c 0 0 sg13_lv_nmos w=20u l=1u\n"
-             f"Vvint vint 0 {vint}\n"
-             f"Vvprop vprop vref {offset}\n"
-             "Xvco vint vprop vref band0 band1 band2 band3 preset0 preset1 iref_vco tap_divp tap_divn tap_outp tap_outn"
-             " vcc vdd 0 vco\n"
-             "Xdiv4 tap_divp tap_divn div4p div4n iref_div vcc 0 div4\n"
-             "Xout tap_outp tap_outn gate_en gate_hold outp outn iref_out vcc vdd 0 outbuf\n"
-             "Cfabp outp 0 100f\nCfabn outn 0 100f\n")
-    text += CONVERGENCE + kick("xvco", vcc) + nodeset
+    text = circuit("Ring frequency point", vdd, vcc, bands[0], vint, offset, nodeset)
     text += (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
              "save v(tap_divp) v(tap_divn) v(vref)\n")
     for index, code in enumerate(bands):
