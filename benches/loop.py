@@ -370,6 +370,8 @@ def check_run(vdd, vcc, operating, model):
         f"{np.sum(up - dn) * 1e12:.1f} ps in all")
     log(f"vint moved {vint_change * 1e3:.3f} mV, vprop {vprop_offset * 1e3:.3f} mV from vref")
     correction = measure.correction_figures(errors, up - dn, vint_change, vprop_offset)
+    log(f"net UP time against the errors: slope {correction['pump_ratio']:.3f}, "
+        f"{correction['pump_offset'] * 1e12:.1f} ps at zero error")
 
     # fb edges of the null run and of the ten-cycle run with its hold
     null_edges, check_edges = (measure.crossings(run["time"], run["fb"], vdd / 2, "rise") for run in (null, data))

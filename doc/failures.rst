@@ -535,6 +535,19 @@ Integral-path hold with the filtered ring bias
   six fb periods. The ratio reads 0.994, 1.001 and 0.791 at typical, slow and fast (same benches), and
   the planted hold of vint at the ring read 0.094 at typical (with the first attempt's step and hold).
 
+Pump time over a sum of errors that crosses zero
+  The ten-cycle run at typical read a net UP time of 1.503 times its summed phase errors against 0.5
+  to 1.5 (``.ci/run`` of commit 67a4f7b, schematic). Its first error came out at +85.7 ps instead of
+  the planned -200 ps, and the ten errors crossed zero, so their sum was small. The first fb edge of
+  that run fell 298 ps, about one ring cycle, after the free run's. The ring starts from its operating
+  point, and the cycle in which it gets going moves with small changes of the deck (the two free runs
+  differed by one cycle as well). Each cycle's net UP time also held about 13 ps more than its error,
+  a static offset of the detector and pumps. Fix: the bench splits the net UP time by reference
+  cycle, and the row reads the slope of a straight-line fit of it against the errors, with the
+  offset as the intercept. On the same run's figures the slope is 1.057 at 12.7 ps offset, where the
+  fit through zero read 1.233 (``loop`` bench by ``signoff sim`` at typical, schematic, recorded at
+  commit 3a0de45, refitted by hand).
+
 Ten-cycle check judged by a pass flag
   Row ``loop_check`` read ``check_ok``, a 0 or 1 that the bench set from limits of 0.65 to 1.5 in
   its own code, and the fb edge count and the signs of the correction ended the bench with an error

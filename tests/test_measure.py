@@ -242,8 +242,14 @@ def test_correction_ratio_holds_where_the_errors_cross_zero():
     assert measure.correction_figures(crossing, crossing, 1e-3, 2e-3)["pump_ratio"] == pytest.approx(1.0)
     assert measure.correction_figures(crossing, 2 * crossing, 1e-3, 2e-3)["pump_ratio"] == pytest.approx(2.0)
 
+    # A static offset of the detector moves the intercept, not the ratio
+    offset = measure.correction_figures(crossing, crossing + 14e-12, 1e-3, 2e-3)
+    assert offset["pump_ratio"] == pytest.approx(1.0)
+    assert offset["pump_offset"] == pytest.approx(14e-12)
+    assert measure.correction_figures(crossing, crossing - 14e-12, 1e-3, 2e-3)["pump_offset"] == pytest.approx(-14e-12)
+
     # A net UP time one cycle late tracks the errors less well
-    late = np.concatenate([[0.0], crossing[:-1]])
+    late = np.concatenate([[crossing[0]], crossing[:-1]])
     assert 0.5 < measure.correction_figures(crossing, late, 1e-3, 2e-3)["pump_ratio"] < 1.0
 
 
@@ -260,7 +266,7 @@ def test_correction_figures_refuse_garbled_input():
     falling = np.array([100, 80, 60, 45]) * 1e-12
     cases = [(falling, falling * math.nan, 1e-3, 2e-3), (falling[:2], falling[:2], 1e-3, 2e-3),
              (falling, falling[:3], 1e-3, 2e-3), (falling, falling, math.nan, 2e-3),
-             (np.zeros(4), falling, 1e-3, 2e-3), (falling.reshape(2, 2), falling.reshape(2, 2), 1e-3, 2e-3),
+             (np.zeros(4), falling, 1e-3, 2e-3), (np.full(4, 50e-12), falling, 1e-3, 2e-3), (falling.reshape(2, 2), falling.reshape(2, 2), 1e-3, 2e-3),
              (falling, 285e-12, 1e-3, 2e-3)]
     for case in cases:
         with pytest.raises(measure.MeasurementError):

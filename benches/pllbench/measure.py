@@ -282,11 +282,11 @@ def correction_figures(errors, net_up, vint_change, vprop_offset):
     """Return the loop's correction of a phase error, each part signed so that a correction is positive.
 
     A positive error (fb late) must give more UP than DN, which raises vint and holds vprop
-    above vref.  net_up holds each cycle's UP minus DN time.  Their ratio to the errors is
-    the least-squares slope over the cycles, which a linear detector makes 1 whatever the
-    errors' signs; a plain ratio of sums falls apart where the errors cross zero.  vint's
-    move and vprop's mean offset from vref are returned in volts, in the direction that
-    corrects the first error.
+    above vref.  net_up holds each cycle's UP minus DN time.  The pump time ratio is the
+    slope of a straight-line fit of net_up against the errors over the cycles, which a
+    linear detector makes 1 whatever the errors' signs and whatever its static offset (the
+    fit's intercept, returned as pump_offset in seconds).  vint's move and vprop's mean
+    offset from vref are returned in volts, in the direction that corrects the first error.
     """
     errors = np.asarray(errors, dtype=float)
     net_up = np.asarray(net_up, dtype=float)
@@ -296,12 +296,13 @@ def correction_figures(errors, net_up, vint_change, vprop_offset):
         raise MeasurementError("need one finite net UP time for each error")
     if not all(math.isfinite(v) for v in (vint_change, vprop_offset)):
         raise MeasurementError("correction figures must be finite")
-    spread = float(np.sum(errors ** 2))
-    if errors[0] == 0 or spread < (1e-12) ** 2 * errors.size:
-        raise MeasurementError("no phase error to judge the correction by")
+    spread = errors - np.mean(errors)
+    if errors[0] == 0 or np.sqrt(np.mean(spread ** 2)) < 1e-12:
+        raise MeasurementError("the errors spread too little to judge the correction by")
+    slope = float(np.sum(spread * (net_up - np.mean(net_up))) / np.sum(spread ** 2))
     sign = math.copysign(1.0, errors[0])
-    return dict(pump_ratio=float(np.sum(net_up * errors) / spread), vint_move=vint_change * sign,
-                vprop_offset=vprop_offset * sign)
+    return dict(pump_ratio=slope, pump_offset=float(np.mean(net_up) - slope * np.mean(errors)),
+                vint_move=vint_change * sign, vprop_offset=vprop_offset * sign)
 
 
 def cycle_high_times(time, values, level, centres, start, stop):
