@@ -103,11 +103,12 @@ def read_raw(path, error=SimulationError):
     return {name: table[:, k + 1] for k, name in enumerate(names)}
 
 
-def run(deck, name, folder=None, ordered=False):
+def run(deck, name, folder=None, ordered=False, raw=None):
     """Run a deck in ngspice in folder and return its log text; raise on any error.
 
     ngspice writes its notes to stderr unbuffered and echo lines to a buffered stdout, so
     ordered runs it with stdout line-buffered where a note must be placed between echoes.
+    A raw file name streams the deck's own analyses to that file in batch mode.
     """
     folder = Path(folder) if folder else work_dir()
     deck_path = folder / f"{name}.sp"
@@ -117,7 +118,8 @@ def run(deck, name, folder=None, ordered=False):
     # Keep to one thread so that parallel corners do not share cores
     env = dict(os.environ, OMP_NUM_THREADS="1")
     with log_path.open("w") as log:
-        command = (["stdbuf", "-oL"] if ordered else []) + ["ngspice", "-b", deck_path.name]
+        command = (["stdbuf", "-oL"] if ordered else []) + ["ngspice", "-b"]
+        command += (["-r", str(raw)] if raw else []) + [deck_path.name]
         process = subprocess.Popen(command, cwd=folder,
                                    stdout=log, stderr=subprocess.STDOUT, env=env)
         _, status, usage = os.wait4(process.pid, 0)

@@ -53,12 +53,11 @@ def clock_driver(name, node, vdd, delay, period, edge=50e-12):
             f"X{name}p2 {node} {name}_b vbench vbench sg13_lv_pmos w=4u l=0.13u\n")
 
 
-def logic_line(name, node, start, changes, vdd, edge=100e-12):
-    """Return a control line that steps through its changes, driven as a logic cell would drive it.
+def inverted_source(name, start, changes, vdd, edge=100e-12):
+    """Return a PWL source V{name} at {name}_src that an inverter turns into the wanted line.
 
-    start is the level at time zero (0 or 1) and changes a list of (time, level) pairs in
-    rising time.  The source has 100 ps edges and feeds an inverter of kit devices on the
-    bench supply, so the line has a real edge and output impedance.
+    start is the line's level at time zero (0 or 1) and changes a list of (time, level)
+    pairs in rising time.
     """
     points = [(0.0, 1 - start)]
     level = start
@@ -68,7 +67,24 @@ def logic_line(name, node, start, changes, vdd, edge=100e-12):
         if new != level:
             points += [(when, 1 - level), (when + edge, 1 - new)]
             level = new
+    if len(points) == 1:
+        return f"V{name} {name}_src 0 {vdd * points[0][1]:.6g}\n"
     source = " ".join(f"{when:.9g} {vdd * value:.6g}" for when, value in points)
-    return (f"V{name} {name}_src 0 pwl({source})\n"
-            f"X{name}n {node} {name}_src 0 0 sg13_lv_nmos w=2u l=0.13u\n"
-            f"X{name}p {node} {name}_src vbench vbench sg13_lv_pmos w=4u l=0.13u\n")
+    return f"V{name} {name}_src 0 pwl({source})\n"
+
+
+def logic_line(name, node, start, changes, vdd, edge=100e-12):
+    """Return a control line that steps through its changes, driven as a logic cell would drive it.
+
+    The source has 100 ps edges and feeds an inverter of kit devices on the bench supply,
+    so the line has a real edge and output impedance.
+    """
+    return (inverted_source(name, start, changes, vdd, edge)
+            + f"X{name}n {node} {name}_src 0 0 sg13_lv_nmos w=2u l=0.13u\n"
+            + f"X{name}p {node} {name}_src vbench vbench sg13_lv_pmos w=4u l=0.13u\n")
+
+
+def kit_line(name, node, start, changes, vdd, edge=100e-12):
+    """Return a control line from a kit inverter on vdd, which holds it at 0 V while vdd is absent."""
+    return (inverted_source(name, start, changes, vdd, edge)
+            + f"Xinv_{name} {node} {name}_src vdd 0 sg13g2_inv_1\n")
