@@ -67,30 +67,28 @@ XSN2 pflt1 nbyp pflt vss sg13_lv_nmos w=16u l=0.13u ng=4
 + ad=3.4p as=3.4p pd=20.91u ps=20.91u
 
 * Gm input pairs
-* Each side has its own 100 uA source and the rppd between the sources sets Gm, so the
+* Each side has its own 300 uA source and the rppd between the sources sets Gm, so the
 * gain follows 1/R like the bias current. The inputs are lv PMOS with the well tied to
 * the source, because an hv PMOS leaves no headroom for its tail at -40 C and 1.425 V.
-* The pairs carry five times the current of a 20 uA, 15.3 kohm pair at a fifth of its
-* resistance, which keeps the ring gain through the 1:3 tuning mirror at a lower
-* input noise.
-XMT1a gs1a pbias vcc vcc sg13_hv_pmos w=200u l=2u ng=20          $ 100 uA, copies the bias diode
-+ ad=35.7p as=35.7p pd=217.1u ps=217.1u
-XMT1b gs1b pbias vcc vcc sg13_hv_pmos w=200u l=2u ng=20
-+ ad=35.7p as=35.7p pd=217.1u ps=217.1u
-XMI1a gsum vreff gs1a gs1a sg13_lv_pmos w=80u l=1u ng=20         $ wide for headroom at -40 C, L=1u for flicker
-+ ad=14.28p as=14.28p pd=91.14u ps=91.14u
-XMI1b gdif vint gs1b gs1b sg13_lv_pmos w=80u l=1u ng=20
-+ ad=14.28p as=14.28p pd=91.14u ps=91.14u
-XRS1 gs1a gs1b vss rppd w=2u l=23.6u                                  $ 3.1 kohm, about 1.9 GHz/V at 3.2 GHz
-XMT2a gs2a pbias vcc vcc sg13_hv_pmos w=200u l=2u ng=20          $ 100 uA, copies the bias diode
-+ ad=35.7p as=35.7p pd=217.1u ps=217.1u
-XMT2b gs2b pbias vcc vcc sg13_hv_pmos w=200u l=2u ng=20
-+ ad=35.7p as=35.7p pd=217.1u ps=217.1u
-XMI2a gsum vref gs2a gs2a sg13_lv_pmos w=80u l=1u ng=20          $ wide for headroom at -40 C, L=1u for flicker
-+ ad=14.28p as=14.28p pd=91.14u ps=91.14u
-XMI2b gdif vprop gs2b gs2b sg13_lv_pmos w=80u l=1u ng=20
-+ ad=14.28p as=14.28p pd=91.14u ps=91.14u
-XRS2 gs2a gs2b vss rppd w=2u l=23.6u                                  $ 3.1 kohm, about 1.9 GHz/V at 3.2 GHz
+* 300 uA a side at 1.03 kohm sets the ring gain through the 1:1.28 tuning mirror.
+XMT1a gs1a pbias vcc vcc sg13_hv_pmos w=600u l=2u ng=60          $ 300 uA, three times the bias diode
++ ad=103.7p as=103.7p pd=630.7u ps=630.7u
+XMT1b gs1b pbias vcc vcc sg13_hv_pmos w=600u l=2u ng=60
++ ad=103.7p as=103.7p pd=630.7u ps=630.7u
+XMI1a gsum vreff gs1a gs1a sg13_lv_pmos w=240u l=1u ng=60        $ wide for headroom at -40 C, L=1u for flicker
++ ad=41.48p as=41.48p pd=264.7u ps=264.7u
+XMI1b gdif vint gs1b gs1b sg13_lv_pmos w=240u l=1u ng=60
++ ad=41.48p as=41.48p pd=264.7u ps=264.7u
+XRS1 gs1a gs1b vss rppd w=6u l=23.6u                                  $ 1.03 kohm, about 1.9 GHz/V at 3.2 GHz
+XMT2a gs2a pbias vcc vcc sg13_hv_pmos w=600u l=2u ng=60          $ 300 uA, three times the bias diode
++ ad=103.7p as=103.7p pd=630.7u ps=630.7u
+XMT2b gs2b pbias vcc vcc sg13_hv_pmos w=600u l=2u ng=60
++ ad=103.7p as=103.7p pd=630.7u ps=630.7u
+XMI2a gsum vref gs2a gs2a sg13_lv_pmos w=120u l=0.5u ng=30       $ L=0.5u, as the gate area on gs2a delays the direct half of a vprop step
++ ad=21.08p as=21.08p pd=134.5u ps=134.5u
+XMI2b gdif vprop gs2b gs2b sg13_lv_pmos w=120u l=0.5u ng=30
++ ad=21.08p as=21.08p pd=134.5u ps=134.5u
+XRS2 gs2a gs2b vss rppd w=6u l=23.6u                                  $ 1.03 kohm, about 1.9 GHz/V at 3.2 GHz
 
 * reference filter of the vint pair
 * vref carries the noise of the bias cell's core. vprop carries the same noise through the
@@ -103,14 +101,17 @@ XSVb vref preset1 vreff vss sg13_lv_nmos w=2u l=0.13u
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * fold the input sides into the tuning master
-XMG gdif gdif vss vss sg13_lv_nmos w=40u l=2u ng=8               $ 1:1 fold, L=2u for flicker
-+ ad=7.65p as=7.65p pd=48.06u ps=48.06u
-XMGM gsum gdif vss vss sg13_lv_nmos w=40u l=2u ng=8              $ subtracts the input sides
-+ ad=7.65p as=7.65p pd=48.06u ps=48.06u
-XMF gsum pflt vcc vcc sg13_hv_pmos w=300u l=2u ng=30             $ I0 = 150 uA from the filtered bias
-+ ad=52.7p as=52.7p pd=320.5u ps=320.5u
-XMM gsum gsum vss vss sg13_lv_nmos w=15u l=0.5u ng=3             $ tuning master, 1/3.84 of a tuning tail
-+ ad=3.4p as=3.4p pd=21.36u ps=21.36u
+* The master carries 450 uA at 1/1.28 of a tuning tail. The low ratio keeps gsum fast
+* against the tails' gates (about 1.5 ns to 90% at slow) and gives the master's and the
+* fold's noise little gain into the tails.
+XMG gdif gdif vss vss sg13_lv_nmos w=120u l=1u ng=24             $ 1:1 fold of 600 uA, L=1u for speed
++ ad=21.25p as=21.25p pd=133.5u ps=133.5u
+XMGM gsum gdif vss vss sg13_lv_nmos w=120u l=1u ng=24            $ subtracts the input sides
++ ad=21.25p as=21.25p pd=133.5u ps=133.5u
+XMF gsum pflt vcc vcc sg13_hv_pmos w=900u l=2u ng=90             $ I0 = 450 uA from the filtered bias
++ ad=154.7p as=154.7p pd=940.9u ps=940.9u
+XMM gsum gsum vss vss sg13_lv_nmos w=45u l=0.5u ng=9             $ tuning master, 1/1.28 of a tuning tail
++ ad=8.5p as=8.5p pd=53.4u ps=53.4u
 
 * fixed master
 * The fixed 70% of every tail mirrors its own 100 uA diode through two 1 Mohm, 20 pF

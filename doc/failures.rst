@@ -864,3 +864,46 @@ Clip onset above 0.35 ns at slow
   or under 0.25 ns, but at fast the clipped UP never reached half the supply and ``pfd_window`` found
   no edge to measure (schematic, recorded at commit 022c6eb). The onset is open (``pfd_clip_onset`` in
   ``signoff/pending``).
+
+Ring tuning lag
+---------------
+
+The figures in this section come from ``vprop_step`` and ``noise`` (slow, N = 24) by ``signoff
+sim`` on the schematic, with the Gm cell named in each entry on top of commit e5602d7, and the
+settling of gsum from one-off copies of the slow ``vprop_step`` deck that also save gsum and pgate.
+Before these changes the ring read 3.06, 4.00 and 2.27 ns of lag at typical, slow and fast and
+8.52 ps of jitter at slow, with 4.36 ps from the Gm cell.
+
+Faster fold mirror alone
+  A fold mirror of 10 µm by 0.5 µm, which settles gdif in 0.6 ns, still left gsum 2.7 ns to 90% at
+  slow (one-off deck, not run on a bench). The tuning master, at 150 µA against the tails' gates, was
+  the larger pole, so the fold alone could not meet 3 ns.
+
+Master at 1/1.92 of a tuning tail
+  The master carried 300 µA, the input pairs 200 µA a side at 1.55 kΩ with L = 1 µm, and the fold
+  80 µm by 1 µm. The lag read 2.53, 3.32 and 1.92 ns at typical, slow and fast, and gsum took 2.2 ns at
+  slow (jitter not run). In the same deck the fold settled in 1.2 ns, and pgate followed gsum 0.7 ns
+  later, so the frequency lagged gsum by about 1.1 ns.
+
+Master at 1/1.28 with 1 µm input devices
+  The master at 450 µA, pairs of 300 µA a side at 1.03 kΩ and a fold of 120 µm by 1 µm read 3.03 ns
+  at slow, with 7.82 ps of jitter (Gm cell 2.72 ps). gsum still took 1.95 ns, because the reference
+  device of the vprop pair has its 240 µm² gate on the source node gs2a. A vprop step reaches the
+  direct side only as gs2a follows through the resistor and charges that gate. The same pair at
+  120 µm by 0.5 µm settles gsum in 1.4 ns and gdif in 0.65 ns instead of 1.25 ns.
+
+Master at 1/1.92 with a 0.5 µm vprop pair
+  With the vprop pair at 80 µm by 0.5 µm, gsum settled in 1.7 ns and the lag read 2.09, 2.75 and
+  1.59 ns at typical, slow and fast, and 1.80 to 2.74 ns at the six crossings. The jitter fell only to
+  8.11 ps (Gm cell 3.38 ps), which still misses 8 ps, so the master ratio went down to 1.28 with the
+  same short vprop pair. That design is kept. It gives the same 2.75 ns at slow, because the replica
+  loop now sets the lag, and 7.86 ps of jitter.
+
+Wire estimate of the larger Gm cell
+  ``make layout`` on the larger Gm cell gives 127 fF on gsum (62 fF before), 48 to 89 fF on the
+  source nodes and 238 fF on pbias. With these on the Gm nets the lag reads the same at typical, slow,
+  fast and the six crossings, and gsum still settles in 1.47 ns at slow, but the noise bench at slow
+  and N = 24 stopped in its sensitivity run, whose third operating point failed gmin and source
+  stepping and then the transient op ("timestep too small" at ``xbias.xq1``). The schematic keeps the
+  former estimate on those nets until the noise bench's operating points are made robust
+  (``ring_wire_estimate`` in ``signoff/pending``).

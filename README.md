@@ -46,10 +46,10 @@ extra states lengthen the lock time to about 23.5 µs.
 
 | Figure | Limit | Typical | Slow | Fast | Bench, source |
 |---|---|---|---|---|---|
-| Lowest frequency, band 15 at vint 0.25 V | ≤ 2.4 GHz | 1.715 GHz | 1.345 GHz | 2.253 GHz | ring, schematic |
-| Highest frequency, band 0 at vint 0.55 V | ≥ 3.2 GHz | 5.035 GHz | 3.894 GHz | 6.733 GHz | ring, schematic |
-| Smallest overlap of adjacent bands | ≥ 3% | 13.00% | 11.49% | 14.88% | ring, schematic |
-| Random jitter, 10 kHz to 50 MHz, estimate, N = 24 / 28 / 32 | ≤ 8 ps rms | 7.75 / 7.64 / 7.60 ps | 8.52 / 8.14 / 7.49 ps | 7.67 / 7.37 / 7.30 ps | noise, schematic (estimate, 0.8 of the model's loop gain) |
+| Lowest frequency, band 15 at vint 0.25 V | ≤ 2.4 GHz | 1.704 GHz | 1.336 GHz | 2.238 GHz | ring by `signoff sim`, schematic |
+| Highest frequency, band 0 at vint 0.55 V | ≥ 3.2 GHz | 5.000 GHz | 3.866 GHz | 6.687 GHz | ring by `signoff sim`, schematic |
+| Smallest overlap of adjacent bands | ≥ 3% | 12.77% | 11.27% | 14.68% | ring by `signoff sim`, schematic |
+| Random jitter, 10 kHz to 50 MHz, estimate, N = 24 / 28 / 32 | ≤ 8 ps rms | 7.12 / 7.02 / 6.98 ps | 7.86 / 7.50 / 6.90 ps | 7.09 / 6.78 / 6.71 ps | noise by `signoff sim`, schematic (estimate, 0.8 of the model's loop gain) |
 | Closed-loop bandwidth after trim, N = 24 / 28 / 32 | 2 to 4 MHz | 3.00 / 2.94 / 2.81 MHz | 2.90 / 2.90 / 3.08 MHz | 2.97 / 2.95 / 2.88 MHz | model, fed with schematic blocks |
 | Peaking after trim, worst of N | ≤ 1.5 dB | 0.70 dB | 0.58 dB | 0.81 dB | model, fed with schematic blocks |
 | Trim code chosen by the logic, N = 24 / 28 / 32 | 0 to 31 | 3 / 3 / 3 | 4 / 4 / 5 | 1 / 2 / 2 | model |
@@ -77,14 +77,14 @@ extra states lengthen the lock time to about 23.5 µs.
 | div678 ratio at ratio 0 / 1 / 2 | N/4 ± 0.01 | 6.001 / 7.001 / 7.998 | 6.001 / 7.004 / 7.999 | 6.002 / 7.001 / 7.999 | div4, schematic |
 | Bias settled after a supply ramp, worst of nine ramps | ≤ 2 µs | 0.36 µs | 0.46 µs | 0.31 µs | powerup, schematic |
 | Ring start-up under trap from 0 V supplies, band 0 at vint 0.25 V: ring starts, ring at 1.5 µs | running | 744 ns, 4.282 GHz | 964 ns, 3.318 GHz | 560 ns, 5.669 GHz | ringstart by `signoff sim`, schematic, ring of commit ec6468d |
-| Ring's filtered bias settled after the supplies, worst of nine ramps | ≤ 2 µs | 1.22 µs | 1.63 µs | 0.91 µs | ringbias, schematic |
-| Ring tail gain at vint 0.25 / 0.55 V over its gain at vref | 0.7 to 1.3 | 0.988 / 0.971 | 0.975 / 0.973 | 0.994 / 0.974 | gm_sweep, schematic |
-| Ring tail gain at vprop 0.25 / 0.55 V over its gain at vref | 0.7 to 1.3 | 0.988 / 0.971 | 0.975 / 0.973 | 0.998 / 0.971 | gm_sweep, schematic |
+| Ring's filtered bias settled after the supplies, worst of nine ramps | ≤ 2 µs | 1.31 µs | 1.74 µs | 0.99 µs | ringbias by `signoff sim`, schematic |
+| Ring tail gain at vint 0.25 / 0.55 V over its gain at vref | 0.7 to 1.3 | 0.981 / 0.976 | 0.972 / 0.978 | 0.988 / 0.976 | gm_sweep by `signoff sim`, schematic |
+| Ring tail gain at vprop 0.25 / 0.55 V over its gain at vref | 0.7 to 1.3 | 0.979 / 0.978 | 0.970 / 0.980 | 0.986 / 0.979 | gm_sweep by `signoff sim`, schematic |
 | Pump currents from 0.25 to 0.55 V, largest deviation from 0.4 V, code 16 | ≤ 10% | 0.127% | 0.130% | 0.134% | pump_sweep, schematic |
 | Shortest output pulse across enable, disable, ratio change and reset | ≥ 40% of a period | 48.0% | 43.3% | 49.2% | gate, schematic |
 | Replica amplifier, smallest Vds above Vdsat over vint and vprop | ≥ 50 mV | 159 mV | 105 mV | 216 mV | replica, schematic |
 | Replica collector against the swing reference, largest error | ≤ 20 mV | 8.8 mV | 8.4 mV | 9.5 mV | replica, schematic |
-| Ring frequency after a 20 mV vprop step, 90% of its change | ≤ 3 ns | 3.06 ns (missed) | 4.00 ns (missed) | 2.27 ns | vprop_step, schematic |
+| Ring frequency after a 20 mV vprop step, 90% of its change | ≤ 3 ns | 1.88 ns | 2.76 ns | 1.59 ns | vprop_step by `signoff sim`, schematic |
 | Output pulses while the gate should be closed | 0 | 0 | 0 | 0 | gate, schematic |
 | Bias outputs held on after `en` falls | ≥ 15 ns | 40.4 ns | 53.0 ns | 30.3 ns | biasoff, schematic |
 | Logic bench failures / cases, reset test unknown outputs | 0 / ≥ 8, 0 | 0 / 44, 0 | | | logic, model (no corners) |
@@ -283,8 +283,13 @@ bench sweeps vint and vprop from 0.25 to 0.55 V at DC and prints the smallest ma
 Vdsat of the amplifier's signal-path devices (row `replica_margin`, at least 50 mV) and the largest
 error of the replica's collector against the swing reference (row `replica_swing_error`, at most
 20 mV). The `vprop_step` bench steps vprop by 20 mV on the free ring and times the cycle frequency
-to 90% of its change (row `vprop_lag`, at most 3 ns). It misses at typical and slow, because the Gm
-cell's fold mirror takes about 3 ns there (`signoff/pending`).
+to 90% of its change (row `vprop_lag`, at most 3 ns). Half of a vprop step reaches the tuning node
+gsum straight from the pair and half through the fold mirror, and gsum drives the gates of every
+tuning tail. The master therefore runs at 1/1.28 of a tuning tail (450 µA), and the vprop pair uses
+0.5 µm devices, because the gate of its reference device sits on the pair's source node and delays
+the straight half. gsum then completes 90% of its move in about 1.5 ns at slow, and the replica loop
+sets most of the remaining lag. The lag reads 1.88, 2.76 and 1.59 ns at typical, slow and fast and
+1.60 to 2.59 ns at the six crossings (`vprop_step` by `signoff sim`, schematic).
 
 With the bias off, as in IDLE, after a reset and while vcc comes up before vdd, pbias and the swing
 reference float up to vcc. Every device that can then see more than 1.32 V is an hv device, or its
@@ -300,8 +305,8 @@ power-up, idle, reset and run, is not part of CI yet (`lv_stress` in `signoff/pe
 The wire estimate in the ring's schematic is written by `make layout`, which places the ring core
 from the devices of `analog/vco.spice` (`layout/ring_placement.py`) and adds finger straps and via
 stacks to each net. It gives 29.6 to 32 fF a ring node and 5 to 9 fF a band plate. With it, and with
-reserve capacitors of 117 fF a node, band 0 at slow tops out at 3.89 GHz and the slowest band at
-fast sits at 2.25 GHz (`ring` in the run above).
+reserve capacitors of 117 fF a node, band 0 at slow tops out at 3.87 GHz and the slowest band at
+fast sits at 2.24 GHz (`ring` by `signoff sim`).
 
 ![Ring placement](doc/ring_placement.png)
 
@@ -315,26 +320,27 @@ replica) the estimate fell under 8 ps at most corners. The estimate was then mad
 count as ring-node sources, the cycle is sampled at 48 phases, and the larger of two loop gains is
 held, which raised it by about 14%, to 8.52 to 9.24 ps at slow. The 0.45 V swing and the saturated
 replica amplifier brought it back under 8 ps at typical and fast, and to 8.53 and 8.14 ps at slow for
-N = 24 and 28, which still miss. The replica amplifier with the load gate, the ring core and the Gm
-cell are the largest parts, about equal. The Gm cell's part grew from 3.5 to about 4.2 ps, because
-each tuning tail is now 3.84 times its master instead of 3 times.
+N = 24 and 28. The Gm cell's part was then about 4.2 ps, because each tuning tail was 3.84 times its
+master. With the master at 1/1.28 of a tuning tail and three times the Gm current, the Gm cell gives
+2.5 to 2.8 ps, and the estimate is under 8 ps at every corner and ratio. The replica amplifier with
+the load gate and the ring core are now the largest parts.
 
-The figures below come from the `noise` bench in the run above, on the schematic, one run for each
+The figures below come from the `noise` bench by `signoff sim` on the schematic, one run for each
 corner and ratio, with 0.8 of the model's loop gain, which gave the larger estimate at every point.
 The sources add as powers.
 
 | Estimate (ps rms), N = 24 / 28 / 32 | Typical | Slow | Fast |
 |---|---|---|---|
-| Ring core (impulse sensitivity and node noise) | 3.60 / 3.64 / 3.63 | 4.61 / 4.45 / 4.13 | 3.04 / 3.07 / 3.05 |
-| Ring tails as node sources | 1.31 / 1.23 / 1.24 | 1.26 / 1.17 / 1.18 | 1.43 / 1.28 / 1.28 |
-| Gm cell | 4.19 / 4.14 / 4.09 | 4.36 / 4.26 / 3.97 | 4.21 / 3.98 / 3.95 |
-| Replica amplifier, swing reference and load gate | 4.49 / 4.36 / 4.33 | 4.71 / 4.39 / 3.92 | 4.59 / 4.43 / 4.36 |
-| Bias generator, mirrors and tail flicker | 2.30 / 2.26 / 2.29 | 2.34 / 2.12 / 1.88 | 2.59 / 2.43 / 2.42 |
-| In-band: pumps, filter resistor, detector and divider allowance | 1.56 / 1.55 / 1.52 | 1.75 / 1.76 / 1.71 | 1.48 / 1.37 / 1.36 |
-| Total, `jitter_ps` (0.8 of the model's loop gain) | 7.75 / 7.64 / 7.60 | 8.52 / 8.14 / 7.49 | 7.67 / 7.37 / 7.30 |
-| Total with the model's loop gain, `jitter_model_gain_ps` | 6.75 / 6.66 / 6.62 | 7.48 / 7.15 / 6.60 | 6.64 / 6.38 / 6.31 |
-| Total from the 12 phases 30° apart, `jitter_12_phase_ps` | 7.74 / 7.64 / 7.59 | 8.53 / 8.13 / 7.48 | 7.66 / 7.35 / 7.28 |
-| CPU time of the run (s) | 235 / 238 / 263 | 420 / 419 / 431 | 290 / 295 / 299 |
+| Ring core (impulse sensitivity and node noise) | 3.64 / 3.69 / 3.68 | 4.65 / 4.50 / 4.18 | 3.08 / 3.11 / 3.09 |
+| Ring tails as node sources | 1.33 / 1.25 / 1.26 | 1.28 / 1.19 / 1.20 | 1.45 / 1.29 / 1.30 |
+| Gm cell | 2.69 / 2.67 / 2.63 | 2.77 / 2.72 / 2.54 | 2.77 / 2.58 / 2.56 |
+| Replica amplifier, swing reference and load gate | 4.57 / 4.44 / 4.40 | 4.78 / 4.46 / 3.99 | 4.69 / 4.51 / 4.43 |
+| Bias generator, mirrors and tail flicker | 2.26 / 2.22 / 2.23 | 2.22 / 2.07 / 1.85 | 2.64 / 2.41 / 2.39 |
+| In-band: pumps, filter resistor, detector and divider allowance | 1.55 / 1.54 / 1.51 | 1.74 / 1.74 / 1.69 | 1.46 / 1.36 / 1.35 |
+| Total, `jitter_ps` (0.8 of the model's loop gain) | 7.12 / 7.02 / 6.98 | 7.86 / 7.50 / 6.90 | 7.09 / 6.78 / 6.71 |
+| Total with the model's loop gain, `jitter_model_gain_ps` | 6.18 / 6.10 / 6.06 | 6.89 / 6.58 / 6.07 | 6.11 / 5.84 / 5.78 |
+| Total from the 12 phases 30° apart, `jitter_12_phase_ps` | 7.11 / 7.02 / 6.97 | 7.86 / 7.50 / 6.89 | 7.07 / 6.76 / 6.70 |
+| CPU time of the run (s) | 231 / 217 / 225 | 389 / 403 / 367 | 229 / 234 / 246 |
 
 The tails add 7 to 22% of the ring core's power, not the 40 to 60% a hand estimate gave,
 because while a pair switches the tail's current goes into both nodes fully correlated, where the
@@ -575,7 +581,8 @@ its top at 7 GHz instead of 8.5 GHz, because the ring's band 0 reaches only 3.97
 | `biasoff` | bias off-delay 30.5 ns (fast-hot at low supply) to 59.3 ns (slow-cold), on the present bias |
 | `pumpbias` | K = 7.99 to 8.02, bleed 31 to 46 nA; at slow-cold the pump's reference stack needs 0.757 V |
 | `ringstart` | runs to 400 ns under trap at every crossing, ring 3.391 GHz (slow-cold) to 5.165 GHz (fast-hot), 3.0 to 4.6 CPU-minutes |
-| `gm_sweep` | tail gain at either end 0.944 (fast-hot, vint 0.25 V) to 0.986 of its gain at vref; at slow-cold 0.962 to 0.979, with 352 mV left across the Gm's current sources |
+| `gm_sweep` | tail gain at either end 0.944 (fast-hot, vint 0.25 V) to 0.986 of its gain at vref; at slow-cold 0.961 to 0.980, with 354 mV left across the Gm's current sources, on the Gm with the 1:1.28 master |
+| `vprop_step` | lag 1.60 ns (ff, wcs passives) to 2.59 ns (ss, bcs passives), 2.23 ns at slow-cold |
 | `pump_sweep` | every current within 0.30% of its value at 0.4 V; at slow-cold within 0.10%, with 157 mV left across the replica amplifier's tail |
 | `kit_*` | the lone npn13G2 and rppd decks of `benches/kit/` run clean at every crossing and at typical, slow and fast |
 
