@@ -443,9 +443,9 @@ Cw_bn bn vss 32f
 Cw_cp cp vss 32f
 Cw_cn cn vss 32f
 Cw_pgate pgate vss 78f
-Cw_gsum gsum vss 62f
-Cw_tap_divp tap_divp vss 5f
-Cw_tap_divn tap_divn vss 5f
+Cw_gsum gsum vss 127f
+Cw_tap_divp tap_divp vss 15f
+Cw_tap_divn tap_divn vss 20f
 Cw_tap_outp tap_outp vss 5f
 Cw_tap_outn tap_outn vss 5f
 Cw_ampbias ampbias vss 44f
@@ -463,16 +463,16 @@ Cw_ec ec vss 29f
 Cw_erep erep vss 20f
 Cw_esw esw vss 14f
 Cw_foldbias foldbias vss 44f
-Cw_gdif gdif vss 36f
+Cw_gdif gdif vss 79f
 Cw_gfix gfix vss 16f
 Cw_gflt gflt vss 144f
 Cw_gflt1 gflt1 vss 72f
 Cw_gfx gfx vss 34f
-Cw_gs1a gs1a vss 29f
-Cw_gs1b gs1b vss 21f
-Cw_gs2a gs2a vss 26f
-Cw_gs2b gs2b vss 24f
-Cw_iref iref vss 111f
+Cw_gs1a gs1a vss 89f
+Cw_gs1b gs1b vss 67f
+Cw_gs2a gs2a vss 48f
+Cw_gs2b gs2b vss 59f
+Cw_iref iref vss 162f
 Cw_kan2 kan2 vss 5f
 Cw_kan3 kan3 vss 8f
 Cw_kap2 kap2 vss 5f
@@ -492,17 +492,17 @@ Cw_oa2 oa2 vss 79f
 Cw_oa3 oa3 vss 24f
 Cw_otail otail vss 31f
 Cw_otail2 otail2 vss 8f
-Cw_pbias pbias vss 144f
-Cw_pflt pflt vss 131f
+Cw_pbias pbias vss 237f
+Cw_pflt pflt vss 146f
 Cw_pflt1 pflt1 vss 61f
-Cw_preset0 preset0 vss 22f
-Cw_preset1 preset1 vss 22f
+Cw_preset0 preset0 vss 48f
+Cw_preset1 preset1 vss 48f
 Cw_run run vss 31f
-Cw_vint vint vss 18f
+Cw_vint vint vss 42f
 Cw_vkeep vkeep vss 142f
-Cw_vprop vprop vss 14f
-Cw_vref vref vss 82f
-Cw_vreff vreff vss 144f
+Cw_vprop vprop vss 31f
+Cw_vref vref vss 113f
+Cw_vreff vreff vss 155f
 Cw_vsw vsw vss 27f
 Cw_vswf vswf vss 140f
 .ends
