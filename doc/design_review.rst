@@ -680,12 +680,16 @@ reviewer, with the specification and the findings above.
      - Mended in the ring. The pbias filter is bypassed by one hv PMOS and one lv NMOS a resistor,
        driven by a NOR of the preset lines and by a level at 0.82 vcc made from vcc alone. ``XMPB``
        sits under an hv cascode with its gate on vcc, ``XMSW`` sits below ``XQSW``, the swing filter's
-       bypasses and the amplifier tail are hv, and the band plates are held by keepers on a level at
+       bypass and the amplifier tail are hv, the swing and amplifier-bias filters have one bypass each
+       on the same decoded line, and the band plates are held by keepers on a level at
        0.45 vcc with a small diode clamp each. An idle deck of bias and ring (vcc 2 µs before vdd,
        bias off, presets as in IDLE, typical and fast, schematic) reads at most 0.87 V on the mended
        devices and 0.57 V on a plate, and a like deck of the amplifier at most 1.04 V.
-     - ``lv_stress`` in ``signoff/pending``. The stress bench of the whole IP is written but its
-       transient from 0 V does not complete yet, so it is not part of CI.
+     - ``lv_stress`` in ``signoff/pending``. The stress bench of the whole IP
+       (``benches/stress.toml``) is written, but its transient from 0 V does not complete at an
+       affordable step: the ring starts only from rounding and the div4 runs free near 13 GHz, so it
+       needs steps of 3 to 4 ps wherever the ring starts and runs, several CPU-hours a corner. It is
+       not part of CI, and its rows have no figure yet.
    * - R36
      - The replica amplifier, the largest part of the jitter estimate, is out of saturation at slow.
        Its lv input pair sits at a common mode of about 1.075 V with its drains near 0.545 V (Vgd
@@ -715,9 +719,11 @@ reviewer, with the specification and the findings above.
        writes the wire estimate of every net into the schematic (29.6 to 32 fF a ring node, 5 to 9 fF
        a band plate, 78 fF on the load gate). With it the top of band 0 at slow is 3.89 GHz and the
        slowest band at fast 2.25 GHz, after the reserve capacitors grew from 107 to 117 fF a node.
-     - ``ring`` at slow in the clean-clone run. The reserve's give-back of 15% and the slow-cold
-       crossing have not been run with the new estimate (``ring_wire_estimate`` in
-       ``signoff/pending``).
+     - ``ring`` at slow in the clean-clone run that the README names. Without the reserve
+       capacitors the top of band 0 at slow rises from 3.89 to 6.91 GHz with 4.8% least overlap
+       (``ring`` by ``signoff sim`` on a copy without them, schematic, commit 3a0de45), far more
+       than the 15% asked. The six crossings: ``ring`` by ``signoff sim`` of
+       ``benches/crossings.toml`` (README).
    * - R38
      - The noise bench files the ring tails under the bias path and maps them only through their DC
        frequency sensitivity. A switched pair steers its tail's white noise into whichever node is on,
@@ -829,8 +835,9 @@ reviewer, with the specification and the findings above.
      - loop unstable
      - Mended. The load gate is not filtered; it carries only 0.5 pF to vcc that damps the replica
        loop. The swing reference and the amplifier's bias are filtered.
-     - ``vprop_lag``: 3.06, 4.00 and 2.27 ns at typical, slow and fast against 3 ns, missed at
-       typical and slow, because the Gm cell's fold mirror takes about 3 ns at slow (``signoff/pending``).
+     - ``vprop_lag`` at typical, slow and fast (README) and at the six crossings (1.60 to 2.59 ns,
+       ``vprop_step`` by ``signoff sim`` of ``benches/crossings.toml``, schematic, commit d216177),
+       after the tuning master went to 1/1.28 of a tuning tail and the vprop pair to 0.5 µm.
        ``loop_check``.
    * - R47
      - The stress rule, applied as hv wherever a node can sit at vcc, makes the tail filter's NMOS
@@ -843,8 +850,9 @@ reviewer, with the specification and the findings above.
        0.82 vcc (1.17 to 1.29 V) from vcc alone, pulled to vss while the pumps run. The hv PMOS beside
        them takes over where pbias is high.
      - ``ring_filter_settle``: 1.22, 1.63 and 0.91 µs at typical, slow and fast over the nine ramps and
-       lags, vcc 2 µs first among them (the clean-clone run that the README names, schematic). The
-       slow-cold crossing has not been rerun.
+       lags, vcc 2 µs first among them (the clean-clone run that the README names, schematic), and
+       1.67 µs at the slow-cold crossing over the same nine (``ringbias`` by ``signoff sim`` of
+       ``benches/crossings.toml``, schematic, commit 3a0de45).
    * - R48
      - A larger swing costs frequency one for one at the same tails and capacitance, so the top of
        band 0 at slow falls from 3.888 GHz to 3.02 GHz at 0.45 V and to 2.72 GHz at 0.5 V. Paid in

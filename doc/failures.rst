@@ -913,10 +913,12 @@ Master at 1/1.92 with a 0.5 µm vprop pair
   loop now sets the lag, and 7.86 ps of jitter.
 
 Wire estimate of the larger Gm cell
-  ``make layout`` on the larger Gm cell gives 127 fF on gsum (62 fF before), 48 to 89 fF on the
-  source nodes and 238 fF on pbias. With these on the Gm nets the lag reads the same at typical, slow,
-  fast and the six crossings, and gsum still settles in 1.47 ns at slow, but the noise bench at slow
-  and N = 24 stopped in its sensitivity run, whose third operating point failed gmin and source
-  stepping and then the transient op ("timestep too small" at ``xbias.xq1``). The schematic keeps the
-  former estimate on those nets until the noise bench's operating points are made robust
-  (``ring_wire_estimate`` in ``signoff/pending``).
+  ``make layout`` on the larger Gm cell gives 127 fF on gsum (62 fF before), 79 fF on gdif, 48 to
+  89 fF on the pairs' source nodes, 237 fF on pbias and 15 to 20 fF on the div4 taps. With these
+  values copied onto the Gm nets of the schematic alone, the noise bench at slow and N = 24 stopped
+  in its sensitivity run, whose third operating point failed gmin and source stepping and then the
+  transient op ("timestep too small" at ``xbias.xq1``). Fix: ``make layout`` now writes its whole
+  estimate into the schematic, and with it the noise bench at slow read 7.87 ps at N = 24 and
+  7.51 ps at N = 28, and ``vprop_step`` 2.74 ns at slow (``signoff sim``, schematic, recorded at
+  commit d66614a). The operating point of the sensitivity run was not made more robust, so a like
+  stop can come back with other sizes.

@@ -102,8 +102,10 @@ what is left of the pumps' charge mismatch at zero phase error.
 
 Each part of the ten-cycle check is a figure in a row of its own. Every reference edge must have
 exactly one fb edge within half a period (`loop_check_fb_missing`, `loop_check_fb_extra`). The
-detector's net UP time over the ten cycles must be 0.5 to 1.5 of the phase errors summed over the
-same cycles, which a linear detector makes 1 (`loop_check_pump_time`), and vint's move and vprop's
+detector's net UP time in each reference cycle is fitted with a straight line against that cycle's
+phase error, and the slope must be 0.5 to 1.5, which a linear detector makes 1
+(`loop_check_pump_time`). The intercept is the detector's and pumps' static offset, and the slope
+holds whatever the errors' signs. vint's move and vprop's
 mean offset from vref must both lie in the direction that corrects the first error
 (`loop_check_vint_sign`, `loop_check_vprop_sign`). The last error over the first must lie within ±1
 (`loop_check_decay`).
