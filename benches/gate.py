@@ -1,6 +1,5 @@
 """Clock gate through power-up, enable, disable, ratio change and reset."""
 
-import os
 import resource
 
 from pllbench import blocks, cli, corner, gate, measure, ring, seed, spice, stimulus
@@ -173,9 +172,7 @@ def deck(vdd, vcc, lines, first_band, stop, step):
 
 def main():
     vdd, vcc = corner.supplies()
-    process = os.environ.get("SIGNOFF_PROCESS", "")
-    if process not in SETTLE:
-        raise RuntimeError(f"no settle time for process {process!r}")
+    process = corner.process_entry(SETTLE, "settle time")
     settle, restart, step = SETTLE[process], RESTART[process], STEP[process]
     log(f"corner {corner.name()}, hold released {settle * 1e6:.2f} us after bias_en at power-up and "
         f"{restart * 1e6:.2f} us after the reset, {step * 1e12:.0f} ps step")

@@ -185,9 +185,7 @@ def deck(vdd, vcc, process, lines, marks, nodes, stop):
 
 def main():
     vdd, vcc = corner.supplies()
-    process = os.environ.get("SIGNOFF_PROCESS", "")
-    if process not in SETTLE:
-        raise RuntimeError(f"no sequence times for process {process!r}")
+    process = corner.process_entry(SETTLE, "sequence times")
     lines, phases, marks = schedule(process)
     stop = phases[-1][2]
     log(f"corner {corner.name()}, band {BAND[process]}, sequence of {stop * 1e6:.3f} us")

@@ -25,3 +25,11 @@ def temperature():
 
 def name():
     return os.environ.get("SIGNOFF_CORNER", "unknown")
+
+
+def process_entry(table, what):
+    """Return the entry of table for the corner's process (tt, ss or ff)."""
+    process = os.environ.get("SIGNOFF_PROCESS", "")
+    if process not in table:
+        raise RuntimeError(f"no {what} for process {process!r}")
+    return process

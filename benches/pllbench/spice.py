@@ -69,6 +69,17 @@ def read_wrdata(path, names):
     return result
 
 
+def listed_variables(lines, path, error):
+    """Return the lower-case vector names of a raw file's variable lines, each "index name type"."""
+    names = []
+    for line in lines:
+        fields = line.split()
+        if len(fields) < 3 or fields[0] != str(len(names)):
+            raise error(f"{path}: garbled variable line {line!r}")
+        names.append(fields[1].lower())
+    return names
+
+
 def read_raw(path, error=SimulationError):
     """Return every vector of an ASCII raw file of one real-valued plot, by lower-case name.
 
@@ -85,12 +96,7 @@ def read_raw(path, error=SimulationError):
         values_at = lines.index("Values:") + 1
     except (StopIteration, ValueError, IndexError) as reason:
         raise error(f"{path}: not an ASCII raw file ({reason})") from None
-    names = []
-    for line in lines[start:start + count]:
-        fields = line.split()
-        if len(fields) < 3 or fields[0] != str(len(names)):
-            raise error(f"{path}: garbled variable line {line!r}")
-        names.append(fields[1].lower())
+    names = listed_variables(lines[start:start + count], path, error)
     numbers = " ".join(lines[values_at:]).split()
     if len(names) != count or points < 1 or len(numbers) != points * (count + 1):
         raise error(f"{path}: {len(numbers)} numbers for {points} points of {count} vectors")

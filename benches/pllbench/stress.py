@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from pllbench.measure import MeasurementError
+from pllbench.spice import listed_variables
 
 # Differences judged on every device, as (first terminal, second terminal)
 KINDS = {"vgs": ("gate", "source"), "vgd": ("gate", "drain"), "vds": ("drain", "source")}
@@ -257,12 +258,7 @@ def raw_header(handle, path):
         start = next(index for index, line in enumerate(text) if line.strip() == "Variables:") + 1
     except StopIteration:
         raise MeasurementError(f"{path}: no variable list") from None
-    names = []
-    for line in text[start:start + count]:
-        words = line.split()
-        if len(words) < 3 or words[0] != str(len(names)):
-            raise MeasurementError(f"{path}: garbled variable line {line!r}")
-        names.append(vector_node(words[1]))
+    names = [vector_node(name) for name in listed_variables(text[start:start + count], path, MeasurementError)]
     if len(names) != count or count < 2 or names[0] != "time":
         raise MeasurementError(f"{path}: {len(names)} variables listed of {count}, first {names[:1]}")
     return names, points, handle.tell()
