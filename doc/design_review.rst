@@ -705,8 +705,8 @@ reviewer, with the specification and the findings above.
        PMOS devices are 108 µm at 0.4 µm, so the load gate stays at 0.25 V or more.
      - ``replica_margin`` (at least 50 mV of Vds above Vdsat on every signal-path device, vint and
        vprop 0.25 to 0.55 V): 159, 105 and 216 mV at typical, slow and fast in the clean-clone run
-       that the README names, and 73 to 221 mV at the six crossings (``signoff sim`` of
-       ``benches/crossings.toml``, schematic). ``jitter`` at every corner.
+       that the README names, and 80 to 208 mV at the six crossings (``replica`` by ``signoff sim``
+       of ``benches/crossings.toml``, schematic, commit d66614a). ``jitter`` at every corner.
    * - R37
      - The top of band 0 at slow is 3.888 GHz with 23 to 30 fF of estimated wire a node, which leaves
        about 62 fF a node before 3.2 GHz, and the plan's 3.68 GHz target about 16 fF. The placement in
@@ -835,8 +835,8 @@ reviewer, with the specification and the findings above.
      - loop unstable
      - Mended. The load gate is not filtered; it carries only 0.5 pF to vcc that damps the replica
        loop. The swing reference and the amplifier's bias are filtered.
-     - ``vprop_lag`` at typical, slow and fast (README) and at the six crossings (1.60 to 2.59 ns,
-       ``vprop_step`` by ``signoff sim`` of ``benches/crossings.toml``, schematic, commit d216177),
+     - ``vprop_lag`` at typical, slow and fast (README) and at the six crossings (1.79 to 2.57 ns,
+       ``vprop_step`` by ``signoff sim`` of ``benches/crossings.toml``, schematic, commit d66614a),
        after the tuning master went to 1/1.28 of a tuning tail and the vprop pair to 0.5 µm.
        ``loop_check``.
    * - R47
@@ -851,8 +851,8 @@ reviewer, with the specification and the findings above.
        them takes over where pbias is high.
      - ``ring_filter_settle``: 1.22, 1.63 and 0.91 µs at typical, slow and fast over the nine ramps and
        lags, vcc 2 µs first among them (the clean-clone run that the README names, schematic), and
-       1.67 µs at the slow-cold crossing over the same nine (``ringbias`` by ``signoff sim`` of
-       ``benches/crossings.toml``, schematic, commit 3a0de45).
+       1.79 µs at the slow-cold crossing over the same nine (``ringbias`` by ``signoff sim`` of
+       ``benches/crossings.toml``, schematic, commit d66614a).
    * - R48
      - A larger swing costs frequency one for one at the same tails and capacitance, so the top of
        band 0 at slow falls from 3.888 GHz to 3.02 GHz at 0.45 V and to 2.72 GHz at 0.5 V. Paid in
