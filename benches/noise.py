@@ -168,7 +168,7 @@ def common_inputs(vdd, vcc, band, preset):
     return text + f"Vvint vint 0 dc {preset} ac 1\nVvprop vprop vref 0\n"
 
 
-def sensing_deck(vdd, vcc, op, ports, nodeset, steps):
+def sensing_deck(vdd, vcc, op, ports, nodeset, steps, options=None):
     """Bias, probe ring, div4 and outbuf; one transient for each step of tail current, gate, vprop and ap current."""
     nets = probe_nets(ports)
     text = spice.deck_head("Ring frequency sensitivity to tail current and load gate", [op["probe_path"]])
@@ -184,7 +184,8 @@ def sensing_deck(vdd, vcc, op, ports, nodeset, steps):
     text += ("Xdiv4 tap_divp tap_divn div4p div4n iref_div vcc 0 div4\n"
              "Xout tap_outp tap_outn gate_en gate_hold outp outn iref_out vcc vdd 0 outbuf\n"
              "Cfabp outp 0 100f\nCfabn outn 0 100f\n")
-    text += ring.CONVERGENCE + f".ic v(ap)={vcc - ring.KICK_HIGH:.4f} v(an)={vcc - ring.KICK_LOW:.4f}\n" + nodeset
+    text += f".options {options}\n" if options else ring.CONVERGENCE
+    text += f".ic v(ap)={vcc - ring.KICK_HIGH:.4f} v(an)={vcc - ring.KICK_LOW:.4f}\n" + nodeset
     text += ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nsave v(tap_divp) v(tap_divn)\n"
     for index, (tail, gate, prop, node) in enumerate(steps):
         text += "".join(f"alter iinj_{e} dc = {tail}\n" for e in probe.EMITTERS)
@@ -221,6 +222,12 @@ def probe_seed(vdd, vcc, op, ports, name):
     return block, seed.solve(block)
 
 
+# The sensing deck solves a new operating point for each step.  At slow, N = 28 the load-gate
+# step's point failed gmin and source stepping under the plain shunt in a deck whose vint
+# differed from a converging one in the 16th digit only, and 500 Newton iterations solved it.
+SENSE_OPTIONS = ("rshunt=1e12", "rshunt=1e12 itl1=500", "rshunt=1e11")
+
+
 def sensitivities(vdd, vcc, op, ports, bias):
     """Return the ring frequency and its change per ampere of summed tail current and per volt on the load gate."""
     block, values = probe_seed(vdd, vcc, op, ports, "sense_seed")
@@ -230,7 +237,16 @@ def sensitivities(vdd, vcc, op, ports, bias):
              (0.0, 0.0, 0.0, NODE_STEP)]
     for index in range(len(steps)):
         (folder / f"sens{index}.dat").unlink(missing_ok=True)
-    text = spice.run(sensing_deck(vdd, vcc, op, ports, nodeset, steps), "sense")
+    for options in SENSE_OPTIONS:
+        try:
+            text = spice.run(sensing_deck(vdd, vcc, op, ports, nodeset, steps, options), "sense")
+            break
+        except spice.SimulationError as error:
+            if not any(sign in str(error).lower() for sign in ("op failed", "timestep too small")):
+                raise
+            log(f"sensing deck without an operating point under .options {options}: {str(error)[:80]}")
+    else:
+        raise spice.SimulationError(f"no operating point for the sensing deck with any of {SENSE_OPTIONS}")
     if ring.FALLBACK in text:
         raise spice.SimulationError("the sensing deck's operating point came from the transient fallback")
     result = []

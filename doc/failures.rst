@@ -920,5 +920,9 @@ Wire estimate of the larger Gm cell
   transient op ("timestep too small" at ``xbias.xq1``). Fix: ``make layout`` now writes its whole
   estimate into the schematic, and with it the noise bench at slow read 7.87 ps at N = 24 and
   7.51 ps at N = 28, and ``vprop_step`` 2.74 ns at slow (``signoff sim``, schematic, recorded at
-  commit d66614a). The operating point of the sensitivity run was not made more robust, so a like
-  stop can come back with other sizes.
+  commit d66614a). In the next clean-clone ``.ci/run`` (commit 5a84512) the same stop came back at
+  slow and N = 28, in a deck whose vint differed from that of the converging ``signoff sim`` run in
+  the 16th digit only. Run by hand, that deck stops again under the plain 1 Tohm shunt and runs
+  through with 500 Newton iterations, with a 100 Gohm shunt or without the Newton start. Fix: the
+  sensitivity run tries the plain shunt, then 500 iterations, then 100 Gohm, and fails when none
+  solves.
