@@ -36,9 +36,9 @@ running ring. `doc/logic.rst` describes the logic, its registers and the real-nu
 
 Every figure below comes from the schematic (no layout is drawn yet). Unless its last column names
 another run, each comes from one run of `signoff run signoff/pll.toml` as `make test` and CI run it:
-the `.ci/run` of commit 67a4f7b on a clean clone (2026-12-24, SIGNOFF OPEN, every failure on the
-open list, 2690 s in all), on the ring with the 0.45 V swing, the folded-cascode replica amplifier,
-the bias made safe with the bias off and the placement's wire estimate. The corners are typical
+the `.ci/run` of commit 46c85e1 on a clean clone (2026-12-24, SIGNOFF OPEN, every failure on the
+open list, 2748 s in all), on the ring with the 0.45 V swing, the folded-cascode replica amplifier,
+the 1:1.28 tuning master, the bias made safe with the bias off and the placement's wire estimate. The corners are typical
 (tt, vdd 1.2 V, vcc 1.5 V, 27 °C), slow (ss, 1.14 V, 1.425 V, 105 °C, wcs passives) and fast (ff,
 1.26 V, 1.575 V, -40 °C, bcs passives). Rows from the model give the worst of N = 24, 28 and 32.
 Every row comes from the phase detector with the clip and the logic with the reference check, whose
@@ -46,28 +46,28 @@ extra states lengthen the lock time to about 23.5 µs.
 
 | Figure | Limit | Typical | Slow | Fast | Bench, source |
 |---|---|---|---|---|---|
-| Lowest frequency, band 15 at vint 0.25 V | ≤ 2.4 GHz | 1.704 GHz | 1.336 GHz | 2.238 GHz | ring by `signoff sim`, schematic |
-| Highest frequency, band 0 at vint 0.55 V | ≥ 3.2 GHz | 5.000 GHz | 3.866 GHz | 6.687 GHz | ring by `signoff sim`, schematic |
-| Smallest overlap of adjacent bands | ≥ 3% | 12.77% | 11.27% | 14.68% | ring by `signoff sim`, schematic |
-| Random jitter, 10 kHz to 50 MHz, estimate, N = 24 / 28 / 32 | ≤ 8 ps rms | 7.12 / 7.02 / 6.98 ps | 7.86 / 7.50 / 6.90 ps | 7.09 / 6.78 / 6.71 ps | noise by `signoff sim`, schematic (estimate, 0.8 of the model's loop gain) |
-| Closed-loop bandwidth after trim, N = 24 / 28 / 32 | 2 to 4 MHz | 3.00 / 2.94 / 2.81 MHz | 2.90 / 2.90 / 3.08 MHz | 2.97 / 2.95 / 2.88 MHz | model, fed with schematic blocks |
-| Peaking after trim, worst of N | ≤ 1.5 dB | 0.70 dB | 0.58 dB | 0.81 dB | model, fed with schematic blocks |
-| Trim code chosen by the logic, N = 24 / 28 / 32 | 0 to 31 | 3 / 3 / 3 | 4 / 4 / 5 | 1 / 2 / 2 | model |
+| Lowest frequency, band 15 at vint 0.25 V | ≤ 2.4 GHz | 1.705 GHz | 1.336 GHz | 2.239 GHz | ring, schematic |
+| Highest frequency, band 0 at vint 0.55 V | ≥ 3.2 GHz | 5.004 GHz | 3.869 GHz | 6.692 GHz | ring, schematic |
+| Smallest overlap of adjacent bands | ≥ 3% | 12.77% | 11.27% | 14.68% | ring, schematic |
+| Random jitter, 10 kHz to 50 MHz, estimate, N = 24 / 28 / 32 | ≤ 8 ps rms | 7.12 / 7.02 / 6.99 ps | 7.87 / 7.51 / 6.91 ps | 7.09 / 6.78 / 6.71 ps | noise, schematic (estimate, 0.8 of the model's loop gain) |
+| Closed-loop bandwidth after trim, N = 24 / 28 / 32 | 2 to 4 MHz | 2.92 / 2.87 / 2.74 MHz | 2.75 / 2.83 / 3.00 MHz | 2.88 / 2.87 / 2.81 MHz | model, fed with schematic blocks |
+| Peaking after trim, worst of N | ≤ 1.5 dB | 0.72 dB | 0.61 dB | 0.84 dB | model, fed with schematic blocks |
+| Trim code chosen by the logic, N = 24 / 28 / 32 | 0 to 31 | 3 / 3 / 3 | 3 / 4 / 5 | 1 / 2 / 2 | model |
 | Lock time from a cold start through band search, worst of N | ≤ 30 µs | 23.47 µs | 23.49 µs | 23.46 µs | model |
-| Holdover rise over 50 µs, worst of N | ≤ 0.5% | 0.0003% | 0.0007% | 0.0003% | model |
-| Holdover deviation, 0.2 to 10.2 µs, worst of N | ≤ 3% | 1.11% | 0.78% | 1.71% | model |
-| Net vint current with the pumps off, most upward of the corner and 105 °C | ≤ 0 nA | -37.4 nA | -34.0 nA | -41.4 nA | model bench, schematic blocks |
-| Phase error, last 20 reference cycles | ≤ 50 ps | 6.88 ps | 3.49 ps | 10.74 ps | loop, settling run |
-| Drift of the mean error across those cycles | ≤ 5 ps | 0.15 ps | 0.05 ps | 0.11 ps | loop, settling run |
-| Model against transistors, phase step | ≤ 20% of step | 3.85% | 2.68% | 6.65% | loop, settling run against the model |
-| Reference spur, no trim | ≤ -32 dBc | -51.92 dBc | -50.07 dBc | -50.80 dBc | loop, settling run ripple and ring gain |
-| Power, whole transistor loop (the specification sets it at typical) | ≤ 30 mW | 25.39 mW | 20.52 mW | 31.13 mW | loop, ten-cycle run |
+| Holdover rise over 50 µs, worst of N | ≤ 0.5% | 0.0003% | 0.0007% | 0.0002% | model |
+| Holdover deviation, 0.2 to 10.2 µs, worst of N | ≤ 3% | 1.09% | 0.81% | 1.66% | model |
+| Net vint current with the pumps off, most upward of the corner and 105 °C | ≤ 0 nA | -37.2 nA | -33.9 nA | -41.0 nA | model bench, schematic blocks |
+| Phase error, last 20 reference cycles | ≤ 50 ps | 5.42 ps | 2.68 ps | 10.30 ps | loop, settling run |
+| Drift of the mean error across those cycles | ≤ 5 ps | 0.15 ps | 0.05 ps | 0.12 ps | loop, settling run |
+| Model against transistors, phase step | ≤ 20% of step | 3.60% | 2.50% | 6.16% | loop, settling run against the model |
+| Reference spur, no trim | ≤ -32 dBc | -50.09 dBc | -49.30 dBc | -51.86 dBc | loop, settling run ripple and ring gain |
+| Power, whole transistor loop (the specification sets it at typical) | ≤ 30 mW | 26.86 mW | 21.74 mW | 32.92 mW | loop, ten-cycle run |
 | Ten cycles on transistors: reference edges without an fb edge, fb edges extra | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop, ten-cycle run |
-| Ten cycles: net UP time over the summed phase errors | 0.5 to 1.5 | 1.503 (missed) | 0.915 | 0.941 | loop, ten-cycle run |
-| Ten cycles: vint's move and vprop's mean offset, toward the correction | ≥ 0, ≥ 0 | 0.148, 1.242 mV | 0.413, 2.754 mV | 0.443, 1.900 mV | loop, ten-cycle run |
-| Ten cycles: last error over the first | -1 to 1 | -0.203 | 0.214 | 0.139 | loop, ten-cycle run |
-| Ten cycles on transistors: loop gain fitted to the charge model | 0.65 to 1.5 | 0.913 | 0.817 | 0.925 | loop, ten-cycle run and null run |
-| Frequency left by vint after the ten cycles, over the ring's gain times vint's move | 0.5 to 1.5 | 0.835 | 1.019 | 0.982 | loop, ten-cycle run and hold against the null run |
+| Ten cycles: slope of each cycle's net UP time against its phase error | 0.5 to 1.5 | 0.972 | 0.972 | 0.981 | loop, ten-cycle run |
+| Ten cycles: vint's move and vprop's mean offset, toward the correction | ≥ 0, ≥ 0 | 0.443, 2.314 mV | 0.421, 2.806 mV | 0.449, 1.936 mV | loop, ten-cycle run |
+| Ten cycles: last error over the first | -1 to 1 | 0.197 | 0.227 | 0.152 | loop, ten-cycle run |
+| Ten cycles on transistors: loop gain fitted to the charge model | 0.65 to 1.5 | 0.852 | 0.812 | 0.928 | loop, ten-cycle run and null run |
+| Frequency left by vint after the ten cycles, over the ring's gain times vint's move | 0.5 to 1.5 | 1.029 | 0.995 | 0.825 | loop, ten-cycle run and hold against the null run |
 | CPU time of the loop bench, its own and its ngspice runs, in that CI run | | see CI time | | | loop |
 | Window flag at 0 and ±50 ps / ±1 ns | low / high | low / high | low / high | low / high | pfd_window, schematic; the same by `signoff sim` at commit d80ea6a |
 | UP and DN overlap | | 0.788 ns | 1.102 ns | 0.577 ns | pfd_window by `signoff sim` at commit d80ea6a, schematic |
@@ -77,14 +77,14 @@ extra states lengthen the lock time to about 23.5 µs.
 | div678 ratio at ratio 0 / 1 / 2 | N/4 ± 0.01 | 6.001 / 7.001 / 7.998 | 6.001 / 7.004 / 7.999 | 6.002 / 7.001 / 7.999 | div4, schematic |
 | Bias settled after a supply ramp, worst of nine ramps | ≤ 2 µs | 0.36 µs | 0.46 µs | 0.31 µs | powerup, schematic |
 | Ring start-up under trap from 0 V supplies, band 0 at vint 0.25 V: ring starts, ring at 1.5 µs | running | 744 ns, 4.282 GHz | 964 ns, 3.318 GHz | 560 ns, 5.669 GHz | ringstart by `signoff sim`, schematic, ring of commit ec6468d |
-| Ring's filtered bias settled after the supplies, worst of nine ramps | ≤ 2 µs | 1.31 µs | 1.74 µs | 0.99 µs | ringbias by `signoff sim`, schematic |
-| Ring tail gain at vint 0.25 / 0.55 V over its gain at vref | 0.7 to 1.3 | 0.981 / 0.976 | 0.972 / 0.978 | 0.988 / 0.976 | gm_sweep by `signoff sim`, schematic |
-| Ring tail gain at vprop 0.25 / 0.55 V over its gain at vref | 0.7 to 1.3 | 0.979 / 0.978 | 0.970 / 0.980 | 0.986 / 0.979 | gm_sweep by `signoff sim`, schematic |
+| Ring's filtered bias settled after the supplies, worst of nine ramps | ≤ 2 µs | 1.32 µs | 1.74 µs | 0.99 µs | ringbias, schematic |
+| Ring tail gain at vint 0.25 / 0.55 V over its gain at vref | 0.7 to 1.3 | 0.981 / 0.976 | 0.972 / 0.978 | 0.988 / 0.976 | gm_sweep, schematic |
+| Ring tail gain at vprop 0.25 / 0.55 V over its gain at vref | 0.7 to 1.3 | 0.979 / 0.978 | 0.970 / 0.980 | 0.986 / 0.979 | gm_sweep, schematic |
 | Pump currents from 0.25 to 0.55 V, largest deviation from 0.4 V, code 16 | ≤ 10% | 0.127% | 0.130% | 0.134% | pump_sweep, schematic |
-| Shortest output pulse across enable, disable, ratio change and reset | ≥ 40% of a period | 48.0% | 43.3% | 49.2% | gate, schematic |
+| Shortest output pulse across enable, disable, ratio change and reset | ≥ 40% of a period | 47.7% | 45.5% | 49.4% | gate, schematic |
 | Replica amplifier, smallest Vds above Vdsat over vint and vprop | ≥ 50 mV | 159 mV | 105 mV | 216 mV | replica, schematic |
-| Replica collector against the swing reference, largest error | ≤ 20 mV | 8.8 mV | 8.4 mV | 9.5 mV | replica, schematic |
-| Ring frequency after a 20 mV vprop step, 90% of its change | ≤ 3 ns | 1.88 ns | 2.76 ns | 1.59 ns | vprop_step by `signoff sim`, schematic |
+| Replica collector against the swing reference, largest error | ≤ 20 mV | 8.8 mV | 8.5 mV | 9.5 mV | replica, schematic |
+| Ring frequency after a 20 mV vprop step, 90% of its change | ≤ 3 ns | 1.86 ns | 2.74 ns | 1.59 ns | vprop_step, schematic |
 | Output pulses while the gate should be closed | 0 | 0 | 0 | 0 | gate, schematic |
 | Bias outputs held on after `en` falls | ≥ 15 ns | 40.4 ns | 53.0 ns | 30.3 ns | biasoff, schematic |
 | Logic bench failures / cases, reset test unknown outputs | 0 / ≥ 8, 0 | 0 / 44, 0 | | | logic, model (no corners) |
@@ -96,7 +96,7 @@ phase detector, pumps, filter and bias around a behavioural ring and dividers, f
 measurements of the same corner. It starts from a 0.3 ns phase step and lasts four time constants of
 the measured loop zero, and it gives the phase error, the drift, the step error and the spur. Ten
 reference cycles on the whole transistor loop, started in lock with fb 0.2 ns early, give the power
-and the ten-cycle figures. In the run above the loop settles with at most 7, 3 and 11 ps of phase error over the last 20 cycles
+and the ten-cycle figures. In the run above the loop settles with at most 6, 3 and 11 ps of phase error over the last 20 cycles
 at typical, slow and fast, from
 what is left of the pumps' charge mismatch at zero phase error.
 
@@ -126,10 +126,10 @@ project, commit 72afbc9, schematic).
 The ring's filtered bias and the bleed on vint move the free ring's frequency while a run goes on, so
 the ten-cycle run has a twin: the same deck, run beside it, with the pumps never enabled (the null
 run). The free-running error that starts the model is the null run's fb period over the ten cycles.
-In the run above the loop reads a gain of 0.913, 0.817 and 0.925 of the model's at typical, slow and fast, with lags
-of 8.17, 3.16 and 2.31 ns and frequency offsets of -420, -62 and -514 ppm. The offsets are not explained yet
-(`check_offset` in `signoff/pending`). At typical the errors changed sign within the ten cycles, so
-the net UP time over their small sum reads 1.503 and misses its row (`signoff/pending`).
+In the run above the loop reads a gain of 0.852, 0.812 and 0.928 of the model's at typical, slow and
+fast, with lags of 1.55, 1.82 and 1.65 ns and frequency offsets of -241, -52 and -522 ppm. The
+offsets are not explained yet (`check_offset` in `signoff/pending`). The net UP time fitted against
+the errors leaves 5.3, 7.9 and 4.0 ps at zero error, the detector's and pumps' static offset.
 
 The fit cannot tell a ring that never sees vint, because in ten cycles the integral path moves the
 errors by only a few per cent of the first error. After the ten cycles the pumps are therefore
@@ -238,16 +238,16 @@ when the output never toggles, an open span passes no pulse or a closed one pass
 `min_pulse_phase_pct` also gives each pulse against the median ring period of its span, and is not
 judged by any row.
 
-| Figure (schematic, `gate` bench in the `.ci/run` of commit 67a4f7b) | Typical | Slow | Fast |
+| Figure (schematic, `gate` bench in the `.ci/run` of commit 67a4f7b; the last four rows in that of commit 46c85e1) | Typical | Slow | Fast |
 |---|---|---|---|
 | Bands for N = 32 and N = 24 | 5 and 10 | 1 and 6 | 10 and 15 |
-| Shortest pulse, `min_pulse_pct` (limit 40%) | 48.0% | 43.3% | 49.2% |
-| Pulses while closed, `closed_pulses` | 0 | 0 | 0 |
 | Ring's run when `gate_hold` falls, first / second power-up | 109 / 116 ns | 107 / 107 ns | 126 / 124 ns |
 | Bias off-delay at the reset, to 90% of the outbuf's averaged reference current | 40.4 ns | 53.1 ns | 30.2 ns |
 | Last output edge / end of the ring's run after the reset | 1.05 / 71 ns | 1.08 / 92 ns | 0.47 / 56 ns |
-| Shortest pulse against its span's median period, `min_pulse_phase_pct` | 49.5% | 49.4% | 49.3% |
-| CPU time of the bench in that CI run | 855 s | 946 s | 1087 s |
+| Shortest pulse, `min_pulse_pct` (limit 40%) | 47.7% | 45.5% | 49.4% |
+| Pulses while closed, `closed_pulses` | 0 | 0 | 0 |
+| Shortest pulse against its span's median period, `min_pulse_phase_pct` | 49.6% | 49.4% | 49.4% |
+| CPU time of the bench | 883 s | 914 s | 1108 s |
 
 The shortest pulses come at the reset. The logic resets `band` to 15, the slowest code, in the same
 event, so the ring slows while the gate passes its last pulse or two. The last high pulse then spans
@@ -290,8 +290,9 @@ gsum straight from the pair and half through the fold mirror, and gsum drives th
 tuning tail. The master therefore runs at 1/1.28 of a tuning tail (450 µA), and the vprop pair uses
 0.5 µm devices, because the gate of its reference device sits on the pair's source node and delays
 the straight half. gsum then completes 90% of its move in about 1.5 ns at slow, and the replica loop
-sets most of the remaining lag. The lag reads 1.88, 2.76 and 1.59 ns at typical, slow and fast and
-1.60 to 2.59 ns at the six crossings (`vprop_step` by `signoff sim`, schematic).
+sets most of the remaining lag. The lag reads 1.86, 2.74 and 1.59 ns at typical, slow and fast in
+the run above and 1.79 to 2.57 ns at the six crossings (`vprop_step` by `signoff sim` of
+`benches/crossings.toml` at commit d66614a, schematic).
 
 With the bias off, as in IDLE, after a reset and while vcc comes up before vdd, pbias and the swing
 reference float up to vcc. Every device that can then see more than 1.32 V is an hv device, or its
@@ -301,14 +302,27 @@ sink sits under an hv cascode with its gate on vcc. The band plates are held by 
 (0.45 vcc) and by a small diode-connected NMOS each, which holds a plate under 0.6 V through a
 100 ns vcc ramp. One-off idle and power-up decks of the bias and the ring, vcc 2 µs before vdd,
 read at most 1.04 V on these devices at typical, slow and fast (schematic, no shunt resistors).
-The stress bench of the whole IP, which is to read every MOS device's terminal differences through
-power-up, idle, reset and run, is not part of CI yet (`lv_stress` in `signoff/pending`).
+The swing-reference and amplifier-bias filters are bypassed by one switch each on the decoded
+`run` line, as the pbias filter is.
+
+The `stress` bench (`benches/stress.toml`) runs the whole IP from 0 V with no shunt resistors,
+node sets or initial conditions: vcc 2 µs before vdd, 2 µs of idle with the bias off and the
+presets high, the bias on with the presets, the presets released, a reset in the logic's order and
+a short run with the reference and the pumps on. It reads the largest gate-to-source, gate-to-drain
+and drain-to-source difference of every lv and hv MOS device and holds the worst to 1.32 V and
+3.3 V (rows `stress_lv` and `stress_hv`). It does not finish at an affordable step yet, so it runs
+outside CI and its rows have no figure (`lv_stress` in `signoff/pending`). The ring starts only from
+rounding, which gear damps at steps of 24 to 32 ps, and the div4 runs free near 13 GHz on its
+balanced input, which stopped the run at 16 ps, so it needs steps of 3 to 4 ps wherever the ring
+starts and runs.
 
 The wire estimate in the ring's schematic is written by `make layout`, which places the ring core
 from the devices of `analog/vco.spice` (`layout/ring_placement.py`) and adds finger straps and via
 stacks to each net. It gives 29.6 to 32 fF a ring node and 5 to 9 fF a band plate. With it, and with
 reserve capacitors of 117 fF a node, band 0 at slow tops out at 3.87 GHz and the slowest band at
-fast sits at 2.24 GHz (`ring` by `signoff sim`).
+fast sits at 2.24 GHz (`ring` in the run above). Without the reserve capacitors band 0 at slow
+reaches 6.91 GHz (`ring` by `signoff sim` on a copy without them, commit 3a0de45), so the reserve can
+give back far more than the 15% that a heavier extraction might take.
 
 ![Ring placement](doc/ring_placement.png)
 
@@ -327,22 +341,22 @@ master. With the master at 1/1.28 of a tuning tail and three times the Gm curren
 2.5 to 2.8 ps, and the estimate is under 8 ps at every corner and ratio. The replica amplifier with
 the load gate and the ring core are now the largest parts.
 
-The figures below come from the `noise` bench by `signoff sim` on the schematic, one run for each
+The figures below come from the `noise` bench in the run above, on the schematic, one run for each
 corner and ratio, with 0.8 of the model's loop gain, which gave the larger estimate at every point.
 The sources add as powers.
 
 | Estimate (ps rms), N = 24 / 28 / 32 | Typical | Slow | Fast |
 |---|---|---|---|
-| Ring core (impulse sensitivity and node noise) | 3.64 / 3.69 / 3.68 | 4.65 / 4.50 / 4.18 | 3.08 / 3.11 / 3.09 |
-| Ring tails as node sources | 1.33 / 1.25 / 1.26 | 1.28 / 1.19 / 1.20 | 1.45 / 1.29 / 1.30 |
+| Ring core (impulse sensitivity and node noise) | 3.64 / 3.69 / 3.68 | 4.66 / 4.51 / 4.19 | 3.08 / 3.11 / 3.09 |
+| Ring tails as node sources | 1.33 / 1.27 / 1.27 | 1.28 / 1.22 / 1.20 | 1.45 / 1.30 / 1.30 |
 | Gm cell | 2.69 / 2.67 / 2.63 | 2.77 / 2.72 / 2.54 | 2.77 / 2.58 / 2.56 |
-| Replica amplifier, swing reference and load gate | 4.57 / 4.44 / 4.40 | 4.78 / 4.46 / 3.99 | 4.69 / 4.51 / 4.43 |
+| Replica amplifier, swing reference and load gate | 4.57 / 4.44 / 4.41 | 4.79 / 4.46 / 3.99 | 4.69 / 4.51 / 4.43 |
 | Bias generator, mirrors and tail flicker | 2.26 / 2.22 / 2.23 | 2.22 / 2.07 / 1.85 | 2.64 / 2.41 / 2.39 |
 | In-band: pumps, filter resistor, detector and divider allowance | 1.55 / 1.54 / 1.51 | 1.74 / 1.74 / 1.69 | 1.46 / 1.36 / 1.35 |
-| Total, `jitter_ps` (0.8 of the model's loop gain) | 7.12 / 7.02 / 6.98 | 7.86 / 7.50 / 6.90 | 7.09 / 6.78 / 6.71 |
-| Total with the model's loop gain, `jitter_model_gain_ps` | 6.18 / 6.10 / 6.06 | 6.89 / 6.58 / 6.07 | 6.11 / 5.84 / 5.78 |
-| Total from the 12 phases 30° apart, `jitter_12_phase_ps` | 7.11 / 7.02 / 6.97 | 7.86 / 7.50 / 6.89 | 7.07 / 6.76 / 6.70 |
-| CPU time of the run (s) | 231 / 217 / 225 | 389 / 403 / 367 | 229 / 234 / 246 |
+| Total, `jitter_ps` (0.8 of the model's loop gain) | 7.12 / 7.02 / 6.99 | 7.87 / 7.51 / 6.91 | 7.09 / 6.78 / 6.71 |
+| Total with the model's loop gain, `jitter_model_gain_ps` | 6.18 / 6.11 / 6.07 | 6.89 / 6.59 / 6.07 | 6.11 / 5.85 / 5.78 |
+| Total from the 12 phases 30° apart, `jitter_12_phase_ps` | 7.11 / 7.02 / 6.98 | 7.87 / 7.51 / 6.90 | 7.08 / 6.77 / 6.70 |
+| CPU time of the run (s) | 222 / 214 / 211 | 353 / 443 / 363 | 246 / 252 / 258 |
 
 The tails add 7 to 22% of the ring core's power, not the 40 to 60% a hand estimate gave,
 because while a pair switches the tail's current goes into both nodes fully correlated, where the
@@ -526,22 +540,21 @@ corner and crossing.
 
 ## CI time
 
-The `.ci/run` of commit 67a4f7b took 2690 s on a clean clone, with no other simulation on the
-machine: 2-3 minutes of set-up and unit tests, 2542 s for the rows and 138 s for the planted faults,
-against the 45 minutes that CI may take. That leaves about 10 s of margin, and runs with other work on
-the cores took 2840 to 3219 s (`ci_time` in `signoff/pending`). `signoff run` keeps eight runs going
-at a time, and the loop and gate runs, which are the longest, start last. Each command bench prints
-its CPU time (`cpu_s`, its own and its ngspice runs), and each ngspice run logs its own in the
-bench's log. In that run:
+The `.ci/run` of commit 46c85e1 took 2748 s on a clean clone, with no other simulation on the
+machine: 2-3 minutes of set-up and unit tests, 2586 s for the rows and 150 s for the planted faults.
+That is 48 s over the 45 minutes that CI may take (`ci_time` in `signoff/pending`). `signoff run`
+keeps eight runs going at a time, and the loop and gate runs, which are the longest, start last.
+Each command bench prints its CPU time (`cpu_s`, its own and its ngspice runs), and each ngspice run
+logs its own in the bench's log. In that run:
 
-| CPU time a run (s), in the `.ci/run` of commit 67a4f7b | Typical | Slow | Fast |
+| CPU time a run (s), in the `.ci/run` of commit 46c85e1 | Typical | Slow | Fast |
 |---|---|---|---|
-| `loop` | 1947 | 2279 | 2070 |
-| `gate` | 855 | 946 | 1087 |
-| `ring` | 320 | 480 | 412 |
-| `model`, N = 24 / 28 / 32 | 362 / 366 / 384 | 422 / 430 / 417 | 472 / 471 / 453 |
-| `noise`, N = 24 / 28 / 32 | 235 / 238 / 263 | 420 / 419 / 431 | 290 / 295 / 299 |
-| `vprop_step` | 32 | 35 | 39 |
+| `loop` | 1879 | 2351 | 2072 |
+| `gate` | 883 | 914 | 1108 |
+| `ring` | 339 | 479 | 431 |
+| `model`, N = 24 / 28 / 32 | 411 / 403 / 409 | 464 / 464 / 433 | 500 / 493 / 458 |
+| `noise`, N = 24 / 28 / 32 | 222 / 214 / 211 | 353 / 443 / 363 | 246 / 252 / 258 |
+| `vprop_step` | 31 | 35 | 43 |
 
 ## Getting started
 
