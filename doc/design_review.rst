@@ -717,8 +717,8 @@ reviewer, with the specification and the findings above.
      - range after layout
      - Mended. ``make layout`` places the present devices, with finger straps and via stacks, and
        writes the wire estimate of every net into the schematic (29.6 to 32 fF a ring node, 5 to 9 fF
-       a band plate, 78 fF on the load gate). With it the top of band 0 at slow is 3.89 GHz and the
-       slowest band at fast 2.25 GHz, after the reserve capacitors grew from 107 to 117 fF a node.
+       a band plate, 78 fF on the load gate). With it the top of band 0 at slow is 3.87 GHz and the
+       slowest band at fast 2.24 GHz, after the reserve capacitors grew from 107 to 117 fF a node.
      - ``ring`` at slow in the clean-clone run that the README names. Without the reserve
        capacitors the top of band 0 at slow rises from 3.89 to 6.91 GHz with 4.8% least overlap
        (``ring`` by ``signoff sim`` on a copy without them, schematic, commit 3a0de45), far more
@@ -849,7 +849,7 @@ reviewer, with the specification and the findings above.
      - Mended. The lv NMOS bypasses of the pbias filter stay, with their gates on ``nbyp``, a level at
        0.82 vcc (1.17 to 1.29 V) from vcc alone, pulled to vss while the pumps run. The hv PMOS beside
        them takes over where pbias is high.
-     - ``ring_filter_settle``: 1.22, 1.63 and 0.91 µs at typical, slow and fast over the nine ramps and
+     - ``ring_filter_settle``: 1.32, 1.74 and 0.99 µs at typical, slow and fast over the nine ramps and
        lags, vcc 2 µs first among them (the clean-clone run that the README names, schematic), and
        1.79 µs at the slow-cold crossing over the same nine (``ringbias`` by ``signoff sim`` of
        ``benches/crossings.toml``, schematic, commit d66614a).
