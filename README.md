@@ -76,7 +76,7 @@ extra states lengthen the lock time to about 23.5 µs.
 | div4 ratio at 3.2 GHz and 8.5 GHz | 3.99 to 4.01 | 4.000 / 3.999 | 3.999 / 3.998 | 4.000 / 4.000 | div4, schematic |
 | div678 ratio at ratio 0 / 1 / 2 | N/4 ± 0.01 | 6.001 / 7.001 / 7.998 | 6.001 / 7.004 / 7.999 | 6.002 / 7.001 / 7.999 | div4, schematic |
 | Bias settled after a supply ramp, worst of nine ramps | ≤ 2 µs | 0.36 µs | 0.46 µs | 0.31 µs | powerup, schematic |
-| Ring start-up under trap from 0 V supplies, band 0 at vint 0.25 V: ring starts, ring at 1.5 µs | running | 744 ns, 4.282 GHz | 964 ns, 3.318 GHz | 560 ns, 5.669 GHz | ringstart by `signoff sim`, schematic, ring of commit ec6468d |
+| Ring start-up under trap from 0 V supplies, band 0 at vint 0.25 V: ring starts, ring at 1.5 µs | running | 1105 ns, 4.107 GHz | 1352 ns, 3.107 GHz | 876 ns, 5.431 GHz | ringstart by `signoff sim` of `benches/crossings.toml`, schematic, commit ae4c98c |
 | Ring's filtered bias settled after the supplies, worst of nine ramps | ≤ 2 µs | 1.32 µs | 1.74 µs | 0.99 µs | ringbias, schematic |
 | Ring tail gain at vint 0.25 / 0.55 V over its gain at vref | 0.7 to 1.3 | 0.981 / 0.976 | 0.972 / 0.978 | 0.988 / 0.976 | gm_sweep, schematic |
 | Ring tail gain at vprop 0.25 / 0.55 V over its gain at vref | 0.7 to 1.3 | 0.979 / 0.978 | 0.970 / 0.980 | 0.986 / 0.979 | gm_sweep, schematic |
