@@ -172,7 +172,7 @@ def deck(vdd, vcc, lines, first_band, stop, step):
 
 def main():
     vdd, vcc = corner.supplies()
-    process = corner.process_entry(SETTLE, "settle time")
+    process = corner.process(SETTLE, "settle time")
     settle, restart, step = SETTLE[process], RESTART[process], STEP[process]
     log(f"corner {corner.name()}, hold released {settle * 1e6:.2f} us after bias_en at power-up and "
         f"{restart * 1e6:.2f} us after the reset, {step * 1e12:.0f} ps step")

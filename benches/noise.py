@@ -168,7 +168,7 @@ def common_inputs(vdd, vcc, band, preset):
     return text + f"Vvint vint 0 dc {preset} ac 1\nVvprop vprop vref 0\n"
 
 
-def sensing_deck(vdd, vcc, op, ports, nodeset, steps, options=None):
+def sensing_deck(vdd, vcc, op, ports, nodeset, steps, options):
     """Bias, probe ring, div4 and outbuf; one transient for each step of tail current, gate, vprop and ap current."""
     nets = probe_nets(ports)
     text = spice.deck_head("Ring frequency sensitivity to tail current and load gate", [op["probe_path"]])
@@ -184,7 +184,7 @@ def sensing_deck(vdd, vcc, op, ports, nodeset, steps, options=None):
     text += ("Xdiv4 tap_divp tap_divn div4p div4n iref_div vcc 0 div4\n"
              "Xout tap_outp tap_outn gate_en gate_hold outp outn iref_out vcc vdd 0 outbuf\n"
              "Cfabp outp 0 100f\nCfabn outn 0 100f\n")
-    text += f".options {options}\n" if options else ring.CONVERGENCE
+    text += f".options {options}\n"
     text += f".ic v(ap)={vcc - ring.KICK_HIGH:.4f} v(an)={vcc - ring.KICK_LOW:.4f}\n" + nodeset
     text += ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nsave v(tap_divp) v(tap_divn)\n"
     for index, (tail, gate, prop, node) in enumerate(steps):

@@ -185,7 +185,7 @@ def deck(vdd, vcc, process, lines, marks, nodes, stop):
 
 def main():
     vdd, vcc = corner.supplies()
-    process = corner.process_entry(SETTLE, "sequence times")
+    process = corner.process(SETTLE, "sequence times")
     lines, phases, marks = schedule(process)
     stop = phases[-1][2]
     log(f"corner {corner.name()}, band {BAND[process]}, sequence of {stop * 1e6:.3f} us")

@@ -15,7 +15,7 @@ THRESHOLD = 5.0
 TAP_LOAD = 5
 ESTIMATE_HEADING = "* wire load estimate\n"
 ESTIMATE_NOTE = ("* Written by make layout (layout/ring_placement.py) from a placement of the devices above,\n"
-                 "* with finger straps and via stacks. The taps keep 5 fF for their run on to div4 and outbuf.\n")
+                 f"* with finger straps and via stacks. The taps keep {TAP_LOAD} fF for their run on to div4 and outbuf.\n")
 
 # Nominal figures of the kit's Magic extraction rules (libs.tech/magic/ihp-sg13g2-extract.tech,
 # variant "()"): area in aF/um^2, fringe in aF/um of edge, sidewall in aF/um at 1 um and its

@@ -27,8 +27,8 @@ def name():
     return os.environ.get("SIGNOFF_CORNER", "unknown")
 
 
-def process_entry(table, what):
-    """Return the entry of table for the corner's process (tt, ss or ff)."""
+def process(table, what):
+    """Return the corner's process (tt, ss or ff), which must be a key of table."""
     process = os.environ.get("SIGNOFF_PROCESS", "")
     if process not in table:
         raise RuntimeError(f"no {what} for process {process!r}")
