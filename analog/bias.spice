@@ -44,6 +44,7 @@ XMEI enb en vss vss sg13_lv_nmos w=0.5u l=0.13u             $ minimum inverter
 + ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMEP enb en vdd vdd sg13_lv_pmos w=1u l=0.13u               $ minimum inverter
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XCEN enb vss cap_cmim w=3u l=3u                            $ 14 fF: with only two gates on it, the en edge pushed enb 66 mV above vdd at fast
 XMDC ndelay enb vdd vdd sg13_lv_pmos w=2u l=0.13u           $ charges the delay node within about 1 ns
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMDD ndelay enb ndischarge vss sg13_lv_nmos w=0.5u l=0.13u  $ a few kohm, small beside the resistor

@@ -13,6 +13,15 @@ XMfn en iref vss vss sg13_lv_nmos w=2u l=0.26u ng=1
 XQfp vcc inp ep vss npn13G2 Nx=1 selft=0
 XQfn vcc inn en vss npn13G2 Nx=1 selft=0
 
+* hold the emitters low while the mirror is off
+* With iref off the divider outputs rest at vcc, and the emitters rose to 1.33 V at typical through
+* 2 us of idle, over the thin-oxide rating across XMfp and XMfn. About 9 uA through 80 kohm holds
+* each one a Vbe below vcc; in the run the 7 uA it takes is a fourteenth of the follower current.
+XRbp ep ebp vss rppd w=0.5u l=76u                              $ 40 kohm, the feedback resistor's geometry
+XRbp2 ebp vss vss rppd w=0.5u l=76u                            $ second half of the 80 kohm
+XRbn en ebn vss rppd w=0.5u l=76u
+XRbn2 ebn vss vss rppd w=0.5u l=76u
+
 * couple into the vdd domain
 * The caps block the vcc common mode, so the thin-oxide gates never see more than vdd.
 XCcp ep xp cap_cmim w=12u l=12u                                $ 216 fF, about ten times the inverter gate

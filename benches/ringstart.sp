@@ -1,6 +1,6 @@
 Ring start-up under trap through a supply ramp
 
-.param ramp=100n stop=1.5u
+.param ramp=100n stop=2u
 
 * supplies from 0 V, the ring's vcc through its own meter
 Vvdd vdd 0 pwl(0 0 1n 0 {1n + ramp} {vdd})
@@ -37,8 +37,9 @@ Cfabn outn 0 100f
 * The 7 ps maximum step is the bench's own. Before the ring runs, the div4 oscillates by itself on
 * its balanced input, near 17 GHz at ff, -40 C with wcs passives, where a 10 ps step stops at
 * 175 ns. With 50 ps trap stops near 160 ns already at typical.
-* The run lasts 1.5 us, because the ring starts only once its filtered bias has come up through
-* the preset bypass, about 1 us after the supplies.
+* The run lasts 2 us, the logic's reset, because the ring starts only once its filtered bias has
+* come up through the preset bypass: 0.88 to 1.35 us after the supplies at typical, slow and fast,
+* and 1.57 us at slow_cold (a 3 us run of this deck, schematic).
 .tran 7p {stop} 0 7p uic
 .options method=trap
 

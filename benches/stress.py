@@ -53,24 +53,31 @@ TRIM = 8
 # Largest step while the bias is off
 MAX_STEP = 1e-9
 
-# Step limit where the ring must start and run.  The deck is exactly balanced, so the ring starts
-# only from rounding, and with steps of 24 ps or more gear damps that growth: at 24 ps the ring had
-# not started 0.89 us after bias_en at typical.  Steps small enough for the ring also follow the
-# div4, which runs free near 13 GHz at typical on its balanced input while the ring is still, and
-# at 16 ps the run stopped 5 ns after the steps fell, at default and at 1e-4 reltol.  Steps of 3 to
-# 4 ps ran through on the ring before its replica amplifier was folded, so the limit is set there,
-# but only in these windows: ngspice has one
-# maximum step for the whole run, so a sine on a loop of its own, gated on by a PWL envelope, sets
-# the step through its truncation error.  It touches no node of the circuit.
-LIMIT_LEAD = {"tt": 0.4e-6, "ss": 0.55e-6, "ff": 0.3e-6}
-LIMIT_HZ = {"tt": 40e9, "ss": 20e9, "ff": 30e9}
-LIMIT_AFTER_OFF = 60e-9
-LIMIT_BOUND = 10e-12
+# Step limit from just before bias_en to the end.  The deck is exactly balanced, so the ring starts
+# only from rounding.  Under gear it did not start: with steps near 2.3 ps at typical and 4.7 ps
+# at slow the divider tap held 18 and 12 mV peak to peak from the free-running div4 until 0.59
+# and 0.95 us after bias_en, past the ring's start in the gate bench under trap (0.62 and
+# 0.81 us).  Trap lets the ring grow, as in the gate and ringstart benches, but with the idle
+# phase's long steps it stopped 75 to 175 ns after bias_en with 'timestep too small' at
+# xpll.xvco.xqsw and xpll.xbias.xq1 at typical, slow and fast.  So trap runs with the gate
+# bench's steps (10 ps at typical and slow, 7 ps at fast, where the div4 runs free near 13 GHz)
+# from bias_en on.  ngspice has one maximum step for the whole run, so a sine on a loop of its
+# own, gated on by a PWL envelope, sets the step through its truncation error; alone under trap it
+# gave steps of 6.8 ps mean and 10.1 ps longest at 20 GHz.  Its frequencies stay clear of whole
+# divisions of the 1 ns step.  It touches no node of the circuit.  Before bias_en the steps are
+# free up to 1 ns; trap's ringing there is a few mV on the reference's edges.
+LIMIT_BEFORE = 20e-9
+LIMIT_HZ = {"tt": 19.7e9, "ss": 19.7e9, "ff": 27.3e9}
+LIMIT_BOUND = {"tt": 10.5e-12, "ss": 10.5e-12, "ff": 7.5e-12}
 
-# Gear, because trap rang at the logic edges of the idle phase (steps of 0.1 ns alternating by
-# 3 mV on ref) and wrote 0.4 V excursions into the phase detector's flops, which a peak reading
-# takes for stress
-OPTIONS = ".options method=gear\n"
+# Finer steps as the bias starts.  With the steps above, trap stopped 115 to 135 ns after bias_en
+# at typical ('timestep too small' at xpll.xvco.xqsw, then at xpll.xbias.xq1 with xmu 0.45 and
+# 0.40).  Alone under trap the pacer at 41.3 GHz steps about 3.3 ps.
+FINE = 200e-9
+FINE_HZ = 41.3e9
+FINE_BOUND = 5.5e-12
+
+OPTIONS = ".options method=trap\n"
 
 TAPS = ("xpll.tap_divp", "xpll.tap_divn")
 
@@ -125,8 +132,20 @@ def schedule(process):
 
 
 def limit_windows(process, marks, stop):
-    """Return the (start, stop) windows of the step limit."""
-    return [(marks["bias_on"] + LIMIT_LEAD[process], marks["off"] + LIMIT_AFTER_OFF), (marks["restarted"], stop)]
+    """Return the step limit's windows as (start, stop, pacer frequency, longest step allowed).
+
+    They run from before the reference's first edge to the end, finer as each bias_en rises.
+    """
+    coarse, fine = (LIMIT_HZ[process], LIMIT_BOUND[process]), (FINE_HZ, FINE_BOUND)
+    edges = [reference_start(marks), marks["bias_on"], marks["bias_on"] + FINE + LIMIT_BEFORE,
+             marks["restarted"], marks["restarted"] + FINE + LIMIT_BEFORE]
+    edges = [edge - LIMIT_BEFORE for edge in edges] + [stop]
+    return [(first, last, *limit) for first, last, limit in zip(edges, edges[1:], [coarse, fine, coarse, fine, coarse])]
+
+
+def reference_start(marks):
+    """Return the time of the reference's first edge."""
+    return marks["bias_on"] - CLOCK_TO_Q - REF_LEAD
 
 
 def deck(vdd, vcc, process, lines, marks, nodes, stop):
@@ -144,7 +163,7 @@ def deck(vdd, vcc, process, lines, marks, nodes, stop):
     # Reference from shortly before bias_en, rising on multiples of the cycle.  It clocks only
     # logic on vdd while the bias is off, and its edges would cost steps through the idle phases.
     half = CYCLE / 2 - 50e-12
-    first = marks["bias_on"] - CLOCK_TO_Q - REF_LEAD
+    first = reference_start(marks)
     text += (f"Vref ref_src 0 pulse({vdd} 0 {first:.9g} 50p 50p {half:.9g} {CYCLE:.9g})\n"
              "Xinv_ref ref ref_src vdd 0 sg13g2_inv_1\n")
 
@@ -171,16 +190,23 @@ def deck(vdd, vcc, process, lines, marks, nodes, stop):
     for first in range(0, len(saved), 8):
         text += ".save " + " ".join(f"v({node})" for node in saved[first:first + 8]) + "\n"
     # Step limit, gated on only where the ring starts and runs
-    windows = limit_windows(process, marks, stop)
-    gate_points = [(0.0, 0)]
-    for first, last in windows:
-        gate_points += [(first, 0), (first + 1e-9, 1), (last, 1), (last + 1e-9, 0)]
-    envelope = " ".join(f"{when:.9g} {level}" for when, level in gate_points)
-    text += (f"Vsteps_on steps_on 0 pwl({envelope})\n"
-             f"Bsteps steps 0 v=v(steps_on)*sin({2 * np.pi * LIMIT_HZ[process]:.9g}*time)\n"
-             "Rsteps steps steps_cap 1\nCsteps steps_cap 0 1p\n")
+    terms = []
+    for index, (first, last, hertz, _) in enumerate(limit_windows(process, marks, stop)):
+        envelope = f"0 0 {first:.9g} 0 {first + 1e-9:.9g} 1 {last:.9g} 1 {last + 1e-9:.9g} 0"
+        text += f"Vsteps_on{index} steps_on{index} 0 pwl({envelope})\n"
+        terms.append(f"v(steps_on{index})*sin({2 * np.pi * hertz:.9g}*time)")
+    text += f"Bsteps steps 0 v={' + '.join(terms)}\nRsteps steps steps_cap 1\nCsteps steps_cap 0 1p\n"
     text += f"{OPTIONS}.tran 100p {stop:.9g} 0 {MAX_STEP:.9g} uic\n.end\n"
     return text
+
+
+def kit_cells():
+    """Return the kit's standard cell netlist, whose cells' inner nodes the kit answers for."""
+    cells = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+    path = cells / "spice" / "sg13g2_stdcell.spice"
+    if not path.is_file():
+        raise RuntimeError(f"no kit standard cell netlist {path}")
+    return path
 
 
 def main():
@@ -195,10 +221,12 @@ def main():
     # Devices of the whole IP, from the cells signoff hands over and the top level
     header, netlist = spice.corner_files()
     top = ROOT / "analog" / "pll.spice"
-    devices = stress.mos_devices([netlist, top], TOP)
+    devices = stress.mos_devices([netlist, top], TOP, libraries=[kit_cells()])
     nodes = stress.saved_nodes(devices)
     counts = {label: sum(device.rating_class == label for device in devices) for label in stress.CLASSES}
-    log(f"{len(devices)} MOS devices ({counts['lv']} lv, {counts['hv']} hv) on {len(nodes)} nodes")
+    inside = sum(device.cell_pins is not None for device in devices)
+    log(f"{len(devices)} MOS devices ({counts['lv']} lv, {counts['hv']} hv, {inside} inside kit standard cells)"
+        f" on {len(nodes)} nodes")
 
     # Refuse any deck that gives a node a path silicon lacks
     text = deck(vdd, vcc, process, lines, marks, nodes, stop)
@@ -222,27 +250,29 @@ def main():
         raw.unlink(missing_ok=True)
     log(f"read {reading.points} points to {reading.stop * 1e6:.4f} us")
 
-    # Worst device of each class
+    # Worst difference of each class: the design's (its own devices and the kit cells' pins), and
+    # the kit standard cells' inner nodes apart
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     worst_lv = stress.worst_of(reading.worst, "lv")
     worst_hv = stress.worst_of(reading.worst, "hv")
+    worst_kit = stress.worst_of(reading.worst, "lv", library=True)
     print(f"devices = {len(devices)}")
     print(f"lv_max_v = {worst_lv.value:.4f}")
     print(f"hv_max_v = {worst_hv.value:.4f}")
+    print(f"lv_kit_cells_max_v = {worst_kit.value:.4f}")
     for kind in stress.KINDS:
-        print(f"lv_{kind}_max_v = {stress.worst_of(reading.worst, 'lv', kind).values[kind]:.4f}")
-    for label, record in (("lv", worst_lv), ("hv", worst_hv)):
-        when = record.times[record.kind]
-        log(f"worst {label}: {record.device.name} ({record.device.model}) {record.kind} {record.value:.4f} V "
-            f"at {when * 1e6:.4f} us, {stress.phase_at(when, phases)}")
+        print(f"lv_{kind}_max_v = {stress.worst_of(reading.worst, 'lv', kind).value:.4f}")
+    for label, pick in (("lv", worst_lv), ("hv", worst_hv), ("lv inside kit cells", worst_kit)):
+        log(f"worst {label}: {pick.device.name} ({pick.device.model}) {pick.kind} {pick.value:.4f} V "
+            f"at {pick.time * 1e6:.4f} us, {stress.phase_at(pick.time, phases)}")
 
-    # Every lv device over its rating, for the designers
-    violators = stress.over(reading.worst, "lv", LV_LIMIT)
-    log(f"{len(violators)} lv devices over {LV_LIMIT} V")
-    for record in violators:
-        parts = ", ".join(f"{kind} {record.values[kind]:.4f} V at {record.times[kind] * 1e6:.4f} us "
-                          f"({stress.phase_at(record.times[kind], phases)})" for kind in stress.KINDS)
-        log(f"over {LV_LIMIT} V: {record.device.name} worst {record.kind}, {parts}")
+    # Every lv device over its rating, for the designers, then the kit cells' inner nodes
+    for library, what in ((False, "lv devices"), (True, "lv devices inside kit cells")):
+        violators = stress.over(reading.worst, "lv", LV_LIMIT, library=library)
+        log(f"{len(violators)} {what} over {LV_LIMIT} V")
+        for pick in violators:
+            log(f"over {LV_LIMIT} V: {pick.device.name} {pick.kind} {pick.value:.4f} V at {pick.time * 1e6:.4f} us "
+                f"({stress.phase_at(pick.time, phases)})")
 
     # The ring must have run before each release
     time = reading.traces["time"]
@@ -250,18 +280,21 @@ def main():
     runs = gate.ring_runs(time, tap, [marks["bias_on"], marks["restarted"]], [marks["opened"], marks["run"]])
     log(f"ring ran {runs[0] * 1e9:.1f} ns before the presets fell and {runs[1] * 1e9:.1f} ns before the run")
 
-    # Steps inside the limit's windows
-    longest = 0.0
-    for first, last in limit_windows(process, marks, stop):
+    # Steps inside the limit's windows, each against its own bound
+    too_long = []
+    for first, last, _, bound in limit_windows(process, marks, stop):
         inside = time[(time >= first + 2e-9) & (time <= last)]
-        longest = max(longest, float(np.max(np.diff(inside))))
-    log(f"longest step inside the limit's windows {longest * 1e12:.1f} ps")
+        longest = float(np.max(np.diff(inside)))
+        log(f"longest step from {first * 1e6:.4f} to {last * 1e6:.4f} us: {longest * 1e12:.2f} ps "
+            f"(bound {bound * 1e12:.1f} ps)")
+        if longest > bound:
+            too_long.append(f"{longest * 1e12:.2f} ps from {first * 1e6:.4f} us")
 
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
     if min(runs) <= 0:
         raise measure.MeasurementError("the ring had not started when a phase that needs it began")
-    if longest > LIMIT_BOUND:
-        raise measure.MeasurementError(f"a step of {longest * 1e12:.1f} ps inside the limit's windows")
+    if too_long:
+        raise measure.MeasurementError(f"steps over the limit's bound: {'; '.join(too_long)}")
 
 if __name__ == "__main__":
     cli.guarded(main, "stress")

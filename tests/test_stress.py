@@ -177,3 +177,72 @@ def test_phase_of_a_time():
     assert stress.phase_at(2e-6, phases) == "idle"
     with pytest.raises(MeasurementError):
         stress.phase_at(3e-6, phases)
+
+
+# A library cell inside a designed cell: its inner node is the library's
+LIBRARY_TOP = CASES / "stress_library_top.spice"
+LIBRARY = CASES / "stress_library" / "cells.spice"
+LIBRARY_WAVES = {
+    "n1": [0, 1.0, 0, 0, 0, 0],
+    "n2": [0, 0, 1.2, 0, 0, 0],
+    "n3": [0, 0, 0, 0.3, 0.2, 0],
+    "xtop.xg.mid": [0, 0, 0, 0, -1.5, 0],
+}
+
+
+def library_reading(tmp_path, libraries=(LIBRARY,)):
+    time = np.linspace(0, STOP, 51)
+    order = ("n1", "n2", "n3", "xtop.xg.mid")
+    table = np.column_stack([time] + [np.interp(time, CORNERS, LIBRARY_WAVES[node]) for node in order])
+    path = write_raw(tmp_path / "library.raw", ["time"] + [f"v({node})" for node in order], table)
+    found = stress.mos_devices([LIBRARY_TOP], "Xtop n1 n2 n3 holder", libraries)
+    return stress.read(path, found, STOP).worst
+
+
+def test_library_cell_devices_carry_their_pins():
+    found = {device.name: device for device in stress.mos_devices([LIBRARY_TOP], "Xtop n1 n2 n3 holder", [LIBRARY])}
+    assert sorted(found) == ["xtop.xg.xn0", "xtop.xg.xn1", "xtop.xm5"]
+    assert found["xtop.xg.xn0"].cell_pins == frozenset({"n1", "n2", "n3", "0"})
+    assert found["xtop.xm5"].cell_pins is None
+    inner = found["xtop.xg.xn0"]
+    # drain n3 and source xtop.xg.mid: vgd joins two pins, vgs and vds reach the inner node
+    assert [inner.inside_library(kind) for kind in ("vgs", "vgd", "vds")] == [True, False, True]
+    assert [found["xtop.xg.xn1"].inside_library(kind) for kind in ("vgs", "vgd", "vds")] == [False, True, True]
+    assert not any(found["xtop.xm5"].inside_library(kind) for kind in ("vgs", "vgd", "vds"))
+
+
+def test_library_and_design_are_judged_apart(tmp_path):
+    worst = library_reading(tmp_path)
+    for order in (worst, worst[::-1]):
+        design = stress.worst_of(order, "lv")
+        inside = stress.worst_of(order, "lv", library=True)
+        print(f"design {design}, inside {inside}")
+        # the library cell's pins: gate n2 against its grounded source, 1.2 V at 2 ns
+        assert (design.device.name, design.kind) == ("xtop.xg.xn1", "vgs")
+        assert design.value == pytest.approx(1.2, abs=1e-6)
+        assert design.time == pytest.approx(2e-9, abs=1e-12)
+        # the inner node at -1.5 V under a drain at 0.2 V
+        assert (inside.device.name, inside.kind) == ("xtop.xg.xn0", "vds")
+        assert inside.value == pytest.approx(1.7, abs=1e-6)
+        assert inside.time == pytest.approx(4e-9, abs=1e-12)
+        assert [pick.device.name for pick in stress.over(order, "lv", 1.1)] == ["xtop.xg.xn1"]
+        assert [(pick.device.name, round(pick.value, 6)) for pick in stress.over(order, "lv", 1.1, library=True)] \
+            == [("xtop.xg.xn0", 1.7), ("xtop.xg.xn1", 1.5)]
+        # of one kind: the only vds of the design is the designed PMOS's, 0.3 V at 3 ns
+        only = stress.worst_of(order, "lv", "vds")
+        assert (only.device.name, round(only.value, 6)) == ("xtop.xm5", 0.3)
+
+
+def test_without_library_folders_every_device_is_the_design(tmp_path):
+    worst = library_reading(tmp_path, libraries=())
+    assert stress.worst_of(worst, "lv").value == pytest.approx(1.7, abs=1e-6)
+    with pytest.raises(MeasurementError, match="inside kit library cells"):
+        stress.worst_of(worst, "lv", library=True)
+
+
+def test_a_cell_named_as_the_library_but_different_raises(tmp_path):
+    top = tmp_path / "shadow.spice"
+    top.write_text(".subckt stack a b y vss\nXN0 y a vss vss sg13_lv_nmos w=0.42u l=0.13u\n.ends\n"
+                   ".subckt holder n1 n2 n3\nXg n1 n2 n3 0 stack\n.ends\n")
+    with pytest.raises(MeasurementError, match="differs from the library"):
+        stress.mos_devices([top], "Xtop n1 n2 n3 holder", [LIBRARY])

@@ -26,12 +26,14 @@ END_TOLERANCE = 1e-12
 
 @dataclass(frozen=True)
 class Device:
+    """One MOS; cell_pins holds the pins of the kit library cell it lies in, None for a designed device."""
     name: str
     model: str
     drain: str
     gate: str
     source: str
     bulk: str
+    cell_pins: frozenset = None
 
     @property
     def rating_class(self):
@@ -40,12 +42,31 @@ class Device:
     def nodes(self):
         return (self.drain, self.gate, self.source, self.bulk)
 
+    def inside_library(self, kind):
+        """True where a difference of this kind reaches a node inside a kit library cell.
+
+        Such a node is the library's, not the design's; a difference between two of
+        the cell's pins is the design's, as is every difference of a designed device.
+        """
+        first, second = KINDS[kind]
+        return self.cell_pins is not None and not {getattr(self, first), getattr(self, second)} <= self.cell_pins
+
 
 @dataclass
 class Subcircuit:
     name: str
     ports: list
     instances: list = field(default_factory=list)
+    source: Path = None
+
+
+@dataclass(frozen=True)
+class Pick:
+    """The largest difference of one kind on one device, and its time."""
+    device: Device
+    kind: str
+    value: float
+    time: float
 
 
 @dataclass
@@ -81,6 +102,12 @@ def logical_lines(path, seen=None):
     An .include is followed, with environment variables expanded and a relative path
     taken from the including file's folder.
     """
+    for _, line in _sourced_lines(path, seen):
+        yield line
+
+
+def _sourced_lines(path, seen=None):
+    """Yield (file, line) for the logical lines of a SPICE file and the files it includes."""
     path = Path(path)
     seen = set() if seen is None else seen
     if path.resolve() in seen:
@@ -107,6 +134,7 @@ def logical_lines(path, seen=None):
 
 
 def _expanded(line, path, seen):
+    """Yield (file, line), following an .include."""
     words = line.split(maxsplit=1)
     if words[0].lower() in (".include", ".inc"):
         if len(words) < 2:
@@ -116,9 +144,9 @@ def _expanded(line, path, seen):
             raise MeasurementError(f"{path}: unset variable in {line!r}")
         if not target.is_absolute():
             target = path.parent / target
-        yield from logical_lines(target, seen)
+        yield from _sourced_lines(target, seen)
     else:
-        yield line
+        yield path, line
 
 
 def _positional(words):
@@ -146,7 +174,7 @@ def subcircuits(paths):
     found = {}
     current = None
     for path in paths:
-        for line in logical_lines(path):
+        for source, line in _sourced_lines(path):
             words = line.lower().split()
             keyword = words[0]
             if keyword == ".subckt":
@@ -157,7 +185,7 @@ def subcircuits(paths):
                     if "=" in word or word == "params:":
                         break
                     ports.append(word)
-                current = Subcircuit(words[1], ports)
+                current = Subcircuit(words[1], ports, source=source)
             elif keyword == ".ends":
                 if current is None:
                     raise MeasurementError(f"{path}: .ends with no .subckt")
@@ -170,16 +198,28 @@ def subcircuits(paths):
     return found
 
 
-def mos_devices(paths, top_line):
+def mos_devices(paths, top_line, libraries=()):
     """Return every lv and hv MOS device below the top instance line, with hierarchical names.
 
     Node names follow ngspice's flattening: a subcircuit's own node n under instance
     path p is p.n, a port takes the node it is connected to, and 0 and gnd are ground.
+    A subcircuit that one of the library files defines is a kit library cell: its
+    devices carry the nodes on the cell's pins.  It must hold what the library's
+    definition holds.
     """
     cells = subcircuits(paths)
+    library = subcircuits(libraries) if libraries else {}
     devices = []
 
-    def walk(name, nodes, model, prefix, mapping, depth):
+    def from_library(cell):
+        known = library.get(cell.name)
+        if known is None:
+            return False
+        if (known.ports, known.instances) != (cell.ports, cell.instances):
+            raise MeasurementError(f"subcircuit {cell.name} differs from the library's, in {known.source}")
+        return True
+
+    def walk(name, nodes, model, prefix, mapping, depth, pins):
         path = f"{prefix}.{name}" if prefix else name
         actual = [_resolve(node, prefix, mapping) for node in nodes]
         if model in cells:
@@ -189,14 +229,16 @@ def mos_devices(paths, top_line):
             if depth > 50:
                 raise MeasurementError(f"{path}: subcircuits nest too deep")
             inner = dict(zip(cell.ports, actual))
+            if pins is None and from_library(cell):
+                pins = frozenset(actual)
             for child in cell.instances:
-                walk(*child, path, inner, depth + 1)
+                walk(*child, path, inner, depth + 1, pins)
         elif any(key in model for key in CLASSES.values()):
             if len(actual) != 4:
                 raise MeasurementError(f"{path}: MOS {model} with {len(actual)} nodes")
-            devices.append(Device(path, model, *actual))
+            devices.append(Device(path, model, *actual, cell_pins=pins))
 
-    walk(*instance(top_line), "", {}, 0)
+    walk(*instance(top_line), "", {}, 0, None)
     if not devices:
         raise MeasurementError(f"no lv or hv MOS device below {top_line.split()[0]}")
     return devices
@@ -345,20 +387,38 @@ def read(path, devices, stop, keep=(), chunk=CHUNK):
     return Reading(worst, {node: np.concatenate(parts) for node, parts in traces.items()}, points, float(last_time))
 
 
-def worst_of(worst, rating_class, kind=None):
-    """Return the device record with the largest difference in one class, of one kind or of any."""
-    chosen = [record for record in worst if record.device.rating_class == rating_class]
+def picks(record, library=False):
+    """Return the record's differences of the design (library False) or inside a kit library cell, by kind."""
+    return [Pick(record.device, kind, record.values[kind], record.times[kind])
+            for kind in KINDS if record.device.inside_library(kind) == library]
+
+
+def worst_of(worst, rating_class, kind=None, library=False):
+    """Return the Pick with the largest difference in one class, of one kind or of any.
+
+    library False judges designed devices and the pins of kit library cells; True
+    judges the differences that reach inside a kit library cell.
+    """
+    chosen = [pick for record in worst if record.device.rating_class == rating_class
+              for pick in picks(record, library) if kind is None or pick.kind == kind]
     if not chosen:
-        raise MeasurementError(f"no {rating_class} device")
-    if kind is None:
-        return max(chosen, key=lambda record: record.value)
-    return max(chosen, key=lambda record: record.values[kind])
+        where = "inside kit library cells" if library else "of the design"
+        raise MeasurementError(f"no {rating_class} {kind or 'difference'} {where}")
+    return max(chosen, key=lambda pick: pick.value)
 
 
-def over(worst, rating_class, limit):
-    """Return the devices of a class whose largest difference exceeds limit, worst first."""
-    chosen = [record for record in worst if record.device.rating_class == rating_class and record.value > limit]
-    return sorted(chosen, key=lambda record: -record.value)
+def over(worst, rating_class, limit, library=False):
+    """Return each device's largest Pick over limit in one class, worst first."""
+    found = []
+    for record in worst:
+        if record.device.rating_class != rating_class:
+            continue
+        chosen = picks(record, library)
+        if chosen:
+            largest = max(chosen, key=lambda pick: pick.value)
+            if largest.value > limit:
+                found.append(largest)
+    return sorted(found, key=lambda pick: -pick.value)
 
 
 def phase_at(time, phases):
