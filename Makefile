@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 SETUP := build/setup.stamp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test unit signoff loop ring model noise whole_loop crossings kit ringstart behavioural swaps layout clean
+.PHONY: all setup test unit signoff loop ring model noise whole_loop crossings kit ringstart stress behavioural swaps layout clean
 
 all: test
 
@@ -67,14 +67,14 @@ crossings: $(SETUP)
 
 # Lone kit devices at every corner and crossing
 KIT_CORNERS := typ slow fast $(CROSSINGS)
-KIT_BENCHES := kit_hbt_ramp kit_hbt_selfheat kit_hbt_diode_op kit_rppd_op
+KIT_BENCHES := kit_hbt_ramp kit_hbt_selfheat kit_hbt_diode_op kit_rppd_op kit_dfrbp_reset
 kit: $(SETUP)
 	@set -e; for corner in $(KIT_CORNERS); do for bench in $(KIT_BENCHES); do \
 	  echo "make: $$bench at $$corner"; \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner --out build/signoff/kit; \
 	done; done
 
-# Combined ring deck powered up under trap at every corner and crossing, about 15 CPU-minutes each
+# Combined ring deck powered up under trap to 2 us at every corner and crossing, 20 to 40 CPU-minutes each
 ringstart: $(SETUP)
 	@failed=""; for corner in typ slow fast $(CROSSINGS); do \
 	  echo "make: ringstart at $$corner"; \
@@ -82,6 +82,13 @@ ringstart: $(SETUP)
 	    || failed="$$failed $$corner"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "make: ringstart failed at$$failed"; exit 1; fi
+
+# MOS terminal stress of the whole IP from 0 V at typical, slow and fast, about two CPU-hours each
+stress: $(SETUP)
+	@set -e; for corner in typ slow fast; do \
+	  echo "make: stress at $$corner"; \
+	  signoff sim benches/stress.toml stress --corner $$corner --out build/signoff/stress_$$corner; \
+	done
 
 # Behavioural loop, then with the phase detector and the pumps on transistors
 behavioural: $(SETUP)

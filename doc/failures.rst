@@ -926,3 +926,39 @@ Wire estimate of the larger Gm cell
   through with 500 Newton iterations, with a 100 Gohm shunt or without the Newton start. Fix: the
   sensitivity run tries the plain shunt, then 500 iterations, then 100 Gohm, and fails when none
   solves.
+
+Stress of the whole IP
+----------------------
+
+The figures in this section come from the ``stress`` bench (``benches/stress.toml``) by ``signoff
+sim``, schematic, on the commit named, or from the partial raw file of such a run where the entry
+says so.
+
+Ring never started under gear
+  Under gear, with the step held near 2.3 ps at typical and 4.7 ps at slow from 0.4 and 0.55 µs
+  after bias_en, the divider tap kept 18 and 12 mV peak to peak, the free-running div4's kick, until
+  0.59 and 0.95 µs after bias_en, past the ring's start in the gate bench under trap (0.62 and
+  0.81 µs); at slow the presets would have fallen on a still ring (runs stopped there, commit
+  b631116). The deck is exactly balanced, so the ring grows only from rounding, which gear damps.
+  Fix: trap, as in the gate and ringstart benches.
+
+Trap stopped as the bias started
+  Trap with free steps up to 1 ns stopped 75 to 175 ns after bias_en at typical, slow and fast
+  (``timestep too small`` at ``xpll.xvco.xqsw`` and ``xpll.xbias.xq1``); with the step near 7 ps
+  from 20 ns before bias_en it still stopped at typical, 115 ns after it, and with ``xmu`` 0.45 and
+  0.40 at 135 and 119 ns. Fix: the pacer steps about 3.3 ps for 200 ns from each bias_en and about
+  7 ps elsewhere from 20 ns before the reference's first edge.
+
+Converter emitters at vcc while the bias is off
+  With its mirror off, the converter's follower emitters rose to 1.33 V at typical through the 2 µs
+  of idle, because the divider outputs rest at vcc, and as the bias
+  started the iref line dipped to -0.12 V, so XMfp and XMfn saw 1.45 V gate to drain (partial raw of
+  a gear run at typical, commit b631116). Fix: 80 kΩ from each emitter to vss holds it a Vbe below
+  vcc (0.77 V at fast in idle, partial raw of a trap run on commit b631116 with this fix applied),
+  and takes 7 µA of the follower's 100 µA in the run. The div4 bench's rows read the same to four
+  digits at typical, slow and fast (``signoff sim``).
+
+Bias enable overshoot
+  The bias cell's enable inverter carries only two gates, and the en edge from a kit inverter pushed
+  enb 66 mV above vdd at fast, 1.326 V across XMEI, XMDC and XMDD (partial raw of a trap run at fast
+  on commit b631116 with the converter fix applied). Fix: 14 fF on enb.
