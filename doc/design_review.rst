@@ -686,10 +686,14 @@ reviewer, with the specification and the findings above.
        bias off, presets as in IDLE, typical and fast, schematic) reads at most 0.87 V on the mended
        devices and 0.57 V on a plate, and a like deck of the amplifier at most 1.04 V.
      - ``lv_stress`` in ``signoff/pending``. The stress bench of the whole IP
-       (``benches/stress.toml``) is written, but its transient from 0 V does not complete at an
-       affordable step: the ring starts only from rounding and the div4 runs free near 13 GHz, so it
-       needs steps of 3 to 4 ps wherever the ring starts and runs, several CPU-hours a corner. It is
-       not part of CI, and its rows have no figure yet.
+       (``benches/stress.toml``) is written, but no run has reached its end: under gear the ring
+       does not start, and under trap with 3.3 ps steps as the bias starts and 7 ps after, the run
+       at typical stopped 245 ns after bias_en. It is not part of CI, and its rows have no figure
+       yet. Its partial raw files, read through power-up, idle and the bias's start, found the
+       converter's follower emitters and the bias's enable node over 1.32 V (both mended), and at
+       fast still read 1.396 V on the bias's XMBL, 1.367 and 1.362 V on series PMOS in div678 and
+       the ring's decode, and 1.341 V at the phase detector's kit gate outputs (README, section "Ring bias, idle and
+       the replica amplifier").
    * - R36
      - The replica amplifier, the largest part of the jitter estimate, is out of saturation at slow.
        Its lv input pair sits at a common mode of about 1.075 V with its drains near 0.545 V (Vgd

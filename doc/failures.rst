@@ -946,8 +946,12 @@ Trap stopped as the bias started
   Trap with free steps up to 1 ns stopped 75 to 175 ns after bias_en at typical, slow and fast
   (``timestep too small`` at ``xpll.xvco.xqsw`` and ``xpll.xbias.xq1``); with the step near 7 ps
   from 20 ns before bias_en it still stopped at typical, 115 ns after it, and with ``xmu`` 0.45 and
-  0.40 at 135 and 119 ns. Fix: the pacer steps about 3.3 ps for 200 ns from each bias_en and about
-  7 ps elsewhere from 20 ns before the reference's first edge.
+  0.40 at 135 and 119 ns. With the pacer at about 3.3 ps for 200 ns from each bias_en and about 7 ps
+  elsewhere from 20 ns before the reference's first edge, the run at typical passed that point and
+  stopped 245 ns after bias_en, 45 ns after the steps widened to 7 ps (``timestep too small`` at
+  ``xpll.xvco.xqap``, a ring transistor; commit fc256a3, 2293 CPU-s). Not fixed: the bench kept
+  this pacer, and the ring's start from rounding with steps near 3 ps throughout would cost about
+  three CPU-hours a corner.
 
 Converter emitters at vcc while the bias is off
   With its mirror off, the converter's follower emitters rose to 1.33 V at typical through the 2 µs

@@ -44,6 +44,13 @@ the 1:1.28 tuning master, the bias made safe with the bias off and the placement
 Every row comes from the phase detector with the clip and the logic with the reference check, whose
 extra states lengthen the lock time to about 23.5 µs.
 
+The `.ci/run` of commit 6871d8e on a clean clone (2026-12-24, SIGNOFF OPEN, the same six rows open)
+ran the present cells, which add the converter's emitter bleed and the bias cell's enable load. Its
+figures equal those below to 0.5% or better, except: spur -52.5 dBc at typical (was -50.1),
+shortest gate pulse 48.3 / 44.6 / 49.3% (was 47.7 / 45.5 / 49.4%), power 26.88 mW at typical, the
+ten-cycle integral ratio 1.015 / 0.987 / 0.842 and the fitted gain 0.850 / 0.812 / 0.936; the jitter
+estimate moved by 0.1 fs at most.
+
 | Figure | Limit | Typical | Slow | Fast | Bench, source |
 |---|---|---|---|---|---|
 | Lowest frequency, band 15 at vint 0.25 V | ≤ 2.4 GHz | 1.705 GHz | 1.336 GHz | 2.239 GHz | ring, schematic |
@@ -76,7 +83,7 @@ extra states lengthen the lock time to about 23.5 µs.
 | div4 ratio at 3.2 GHz and 8.5 GHz | 3.99 to 4.01 | 4.000 / 3.999 | 3.999 / 3.998 | 4.000 / 4.000 | div4, schematic |
 | div678 ratio at ratio 0 / 1 / 2 | N/4 ± 0.01 | 6.001 / 7.001 / 7.998 | 6.001 / 7.004 / 7.999 | 6.002 / 7.001 / 7.999 | div4, schematic |
 | Bias settled after a supply ramp, worst of nine ramps | ≤ 2 µs | 0.36 µs | 0.46 µs | 0.31 µs | powerup, schematic |
-| Ring start-up under trap from 0 V supplies, band 0 at vint 0.25 V: ring starts, ring at 1.5 µs | running | 1105 ns, 4.107 GHz | 1352 ns, 3.107 GHz | 876 ns, 5.431 GHz | ringstart by `signoff sim` of `benches/crossings.toml`, schematic, commit ae4c98c |
+| Ring start-up under trap from 0 V supplies, band 0 at vint 0.25 V: ring starts, ring at 1.5 µs | running | 1105 ns, 4.107 GHz | 1352 ns, 3.107 GHz | 876 ns, 5.431 GHz | ringstart by `signoff sim` of `benches/crossings.toml`, schematic, commit ae4c98c (a 1.5 µs deck; slow-cold starts at 1.568 µs, see below) |
 | Ring's filtered bias settled after the supplies, worst of nine ramps | ≤ 2 µs | 1.32 µs | 1.74 µs | 0.99 µs | ringbias, schematic |
 | Ring tail gain at vint 0.25 / 0.55 V over its gain at vref | 0.7 to 1.3 | 0.981 / 0.976 | 0.972 / 0.978 | 0.988 / 0.976 | gm_sweep, schematic |
 | Ring tail gain at vprop 0.25 / 0.55 V over its gain at vref | 0.7 to 1.3 | 0.979 / 0.978 | 0.970 / 0.980 | 0.986 / 0.979 | gm_sweep, schematic |
@@ -305,16 +312,43 @@ read at most 1.04 V on these devices at typical, slow and fast (schematic, no sh
 The swing-reference and amplifier-bias filters are bypassed by one switch each on the decoded
 `run` line, as the pbias filter is.
 
-The `stress` bench (`benches/stress.toml`) runs the whole IP from 0 V with no shunt resistors,
-node sets or initial conditions: vcc 2 µs before vdd, 2 µs of idle with the bias off and the
-presets high, the bias on with the presets, the presets released, a reset in the logic's order and
-a short run with the reference and the pumps on. It reads the largest gate-to-source, gate-to-drain
-and drain-to-source difference of every lv and hv MOS device and holds the worst to 1.32 V and
-3.3 V (rows `stress_lv` and `stress_hv`). It does not finish at an affordable step yet, so it runs
-outside CI and its rows have no figure (`lv_stress` in `signoff/pending`). The ring starts only from
-rounding, which gear damps at steps of 24 to 32 ps, and the div4 runs free near 13 GHz on its
-balanced input, which stopped the run at 16 ps, so it needs steps of 3 to 4 ps wherever the ring
-starts and runs.
+The `stress` bench (`benches/stress.toml`, `make stress`) runs the whole IP from 0 V with no shunt
+resistors, node sets or initial conditions: vcc 2 µs before vdd, 2 µs of idle with the bias off and
+the presets high, the bias on with the presets, the presets released, a reset in the logic's order
+and a short run with the reference and the pumps on. It reads the largest gate-to-source,
+gate-to-drain and drain-to-source difference of every lv and hv MOS device. The designed devices,
+and the differences between two pins of a kit standard cell, are held to 1.32 V and 3.3 V (rows
+`stress_lv` and `stress_hv`); differences that reach a node inside a kit standard cell, which the
+kit answers for, are held to 1.32 V apart (`stress_lv_kit_cells`). The kit's own flop breaks that
+row by itself: the lone `sg13g2_dfrbp_1`, reset through its RESET_B pin by a kit inverter as the
+phase detector resets it every cycle, pulls its inner node 0.43 to 0.50 V below ground and puts
+1.53 to 1.66 V across one NMOS at typical, slow and fast (`kit_dfrbp_reset` in
+`benches/crossings.toml`, `kit_flop_reset` in `signoff/pending`).
+
+No run of the bench has reached its end yet, so its rows have no figure (`lv_stress` in
+`signoff/pending`), and it runs outside CI. Under gear the ring does not start from rounding; under
+trap the run stops as the bias starts unless the steps are near 3 ps, and with 3.3 ps for 200 ns
+from bias_en and 7 ps after it the run at typical stopped 245 ns after bias_en (`doc/failures.rst`).
+The partial raw files of these runs, read up to the time given, show the devices to mend next
+(schematic, cells of commit 3de99ad; typical from a run stopped at 4.11 µs, slow and fast from the
+runs of commit fc256a3 read at 4.59 and 4.35 µs, that is through power-up, idle and the start of the
+bias):
+
+| Largest difference up to the time read | Typical | Slow | Fast |
+|---|---|---|---|
+| Designed devices and kit cell pins (row limit 1.32 V) | 1.303 V, div678 XMP2 | 1.232 V, phase detector flop pin | 1.396 V, bias XMBL |
+| Inside kit standard cells (row limit 1.32 V) | 1.403 V | 1.323 V | 1.482 V |
+| hv devices (row limit 3.3 V) | 1.508 V | 1.532 V | 1.703 V |
+
+At fast (vdd 1.26 V, 60 mV under the row) the designed devices over 1.32 V are: the bias's XMBL
+(1.396 V, its drain xlo pulled 0.136 V below ground through XMBL's gate-drain capacitance as pbias
+falls at bias_en), XMP2 of div678's TSPC flops (1.367 V) and the ring's XMRP1 (1.362 V), whose
+inner nodes between series PMOS rise 0.1 V above vdd at the end of the vdd ramp, and the outputs of
+the phase detector's kit gates, which overshoot vdd by up to 80 mV at the reference's first edges
+(1.341 V). Two devices found by these runs are mended: the converter's follower emitters rose to
+1.33 V in idle at typical and its mirror saw 1.45 V as the bias started, and are now held a Vbe
+below vcc by 80 kΩ each; the bias cell's enable node overshot vdd by 66 mV at fast and now carries
+14 fF.
 
 The wire estimate in the ring's schematic is written by `make layout`, which places the ring core
 from the devices of `analog/vco.spice` (`layout/ring_placement.py`) and adds finger straps and via
@@ -505,9 +539,12 @@ pump current within 10% of its value at 0.4 V.
 
 `make ringstart` powers up the bias, the ring (band 0, vint 0.25 V), div4 and outbuf together from
 0 V supplies in 100 ns under trap, with a 7 ps step, at typical, slow, fast and every crossing, and
-needs the ring running with at least 0.3 V of swing at 1.5 µs. The ring starts only once its filtered
-bias has come up through the bypass, about 1 µs after the supplies, so the run takes about
-15 CPU-minutes a corner and is kept out of CI.
+needs the ring running with at least 0.3 V of swing at 2 µs, the end of the logic's reset. The ring
+starts only once its filtered bias has come up through the bypass: 0.88 to 1.35 µs after the
+supplies at typical, slow and fast (commit ae4c98c), and 1.568 µs at slow-cold, where it runs at
+3.196 GHz with 0.631 V of swing at 2 µs (`signoff sim` on the cells of commit 3de99ad, schematic).
+A run takes 20 to 40 CPU-minutes a corner and is kept out of CI. On the 2 µs deck only slow-cold has
+been run.
 
 Three planted faults are patches in `tests/faults/` that `signoff run` applies to a copy: the filter
 resistor drawn at half its length, the /8 select of div678 read from the wrong register output, and
@@ -542,7 +579,9 @@ corner and crossing.
 
 The `.ci/run` of commit 46c85e1 took 2748 s on a clean clone, with no other simulation on the
 machine: 2-3 minutes of set-up and unit tests, 2586 s for the rows and 150 s for the planted faults.
-That is 48 s over the 45 minutes that CI may take (`ci_time` in `signoff/pending`). `signoff run`
+That is 48 s over the 45 minutes that CI may take (`ci_time` in `signoff/pending`). The `.ci/run`
+of commit 6871d8e took 3983 s, with three stress runs beside it throughout, so its time says nothing
+of CI alone. `signoff run`
 keeps eight runs going at a time, and the loop and gate runs, which are the longest, start last.
 Each command bench prints its CPU time (`cpu_s`, its own and its ngspice runs), and each ngspice run
 logs its own in the bench's log. In that run:
@@ -574,6 +613,9 @@ make test     # unit tests, then signoff run on every configuration in signoff/
 | `make noise` | jitter estimate at typical and N = 32; writes `doc/phase_noise.png` |
 | `make whole_loop` | the whole transistor loop settling a phase step at typical, outside CI |
 | `make crossings` | the short block benches at six crossings of process, supply, temperature and passives, from `benches/crossings.toml` |
+| `make ringstart` | the bias, ring, div4 and outbuf powered up together under trap to 2 µs, at every corner and crossing, outside CI |
+| `make stress` | MOS terminal stress of the whole IP from 0 V at typical, slow and fast, outside CI (no run has reached its end yet) |
+| `make kit` | the lone kit devices of the open kit rows, the kit flop's reset among them, at every corner and crossing |
 | `make behavioural`, `make swaps` | the behavioural loop of the plan's numbers, then with the first blocks on transistors |
 | `make layout` | the ring core placed from the devices of `analog/vco.spice`, with its wire estimate; writes `build/layout/ring_placement.gds` and `doc/ring_placement.png` |
 
@@ -595,7 +637,7 @@ its top at 7 GHz instead of 8.5 GHz, because the ring's band 0 reaches only 3.97
 | `powerup` | every ramp settles within 0.47 µs; vref 0.397 to 0.406 V |
 | `biasoff` | bias off-delay 30.5 ns (fast-hot at low supply) to 59.3 ns (slow-cold), on the present bias |
 | `pumpbias` | K = 7.99 to 8.02, bleed 31 to 46 nA; at slow-cold the pump's reference stack needs 0.757 V |
-| `ringstart` | runs to 400 ns under trap at every crossing, ring 3.391 GHz (slow-cold) to 5.165 GHz (fast-hot), 3.0 to 4.6 CPU-minutes |
+| `ringstart` | on an earlier ring, run to 400 ns under trap at every crossing, ring 3.391 GHz (slow-cold) to 5.165 GHz (fast-hot), 3.0 to 4.6 CPU-minutes; on the present cells the 2 µs deck at slow-cold starts the ring at 1.568 µs (3.196 GHz at 2 µs), and the other crossings are not rerun |
 | `gm_sweep` | tail gain at either end 0.944 (fast-hot, vint 0.25 V) to 0.986 of its gain at vref; at slow-cold 0.961 to 0.980, with 354 mV left across the Gm's current sources, on the Gm with the 1:1.28 master |
 | `vprop_step` | lag 1.60 ns (ff, wcs passives) to 2.59 ns (ss, bcs passives), 2.23 ns at slow-cold |
 | `pump_sweep` | every current within 0.30% of its value at 0.4 V; at slow-cold within 0.10%, with 157 mV left across the replica amplifier's tail |
