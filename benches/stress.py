@@ -189,7 +189,7 @@ def deck(vdd, vcc, process, lines, marks, nodes, stop):
     saved = list(dict.fromkeys(saved))
     for first in range(0, len(saved), 8):
         text += ".save " + " ".join(f"v({node})" for node in saved[first:first + 8]) + "\n"
-    # Step limit, gated on only where the ring starts and runs
+    # Step limit from before the reference's first edge, one pacer term a window
     terms = []
     for index, (first, last, hertz, _) in enumerate(limit_windows(process, marks, stop)):
         envelope = f"0 0 {first:.9g} 0 {first + 1e-9:.9g} 1 {last:.9g} 1 {last + 1e-9:.9g} 0"

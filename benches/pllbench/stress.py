@@ -76,14 +76,6 @@ class Worst:
     values: dict
     times: dict
 
-    @property
-    def kind(self):
-        return max(self.values, key=self.values.get)
-
-    @property
-    def value(self):
-        return self.values[self.kind]
-
 
 @dataclass
 class Reading:
