@@ -543,8 +543,10 @@ needs the ring running with at least 0.3 V of swing at 2 µs, the end of the log
 starts only once its filtered bias has come up through the bypass: 0.88 to 1.35 µs after the
 supplies at typical, slow and fast (commit ae4c98c), and 1.568 µs at slow-cold, where it runs at
 3.196 GHz with 0.631 V of swing at 2 µs (`signoff sim` on the cells of commit 3de99ad, schematic).
-A run takes 20 to 40 CPU-minutes a corner and is kept out of CI. On the 2 µs deck only slow-cold has
-been run.
+On the 2 µs deck and the same cells the ring starts 0.86 to 1.17 µs after the supplies at the other
+five crossings and meets every row there, with 0.65 to 0.68 V of swing at 2 µs (`signoff sim`,
+commit 06d0b9f); typical, slow and fast have not been rerun on it. A run takes 20 to 40 CPU-minutes a
+corner and is kept out of CI.
 
 Three planted faults are patches in `tests/faults/` that `signoff run` applies to a copy: the filter
 resistor drawn at half its length, the /8 select of div678 read from the wrong register output, and
@@ -637,7 +639,7 @@ its top at 7 GHz instead of 8.5 GHz, because the ring's band 0 reaches only 3.97
 | `powerup` | every ramp settles within 0.47 µs; vref 0.397 to 0.406 V |
 | `biasoff` | bias off-delay 30.5 ns (fast-hot at low supply) to 59.3 ns (slow-cold), on the present bias |
 | `pumpbias` | K = 7.99 to 8.02, bleed 31 to 46 nA; at slow-cold the pump's reference stack needs 0.757 V |
-| `ringstart` | on an earlier ring, run to 400 ns under trap at every crossing, ring 3.391 GHz (slow-cold) to 5.165 GHz (fast-hot), 3.0 to 4.6 CPU-minutes; on the present cells the 2 µs deck at slow-cold starts the ring at 1.568 µs (3.196 GHz at 2 µs), and the other crossings are not rerun |
+| `ringstart` | on an earlier ring, run to 400 ns under trap at every crossing, ring 3.391 GHz (slow-cold) to 5.165 GHz (fast-hot), 3.0 to 4.6 CPU-minutes; on the present cells the 2 µs deck starts the ring 0.86 µs (fast-hot) to 1.568 µs (slow-cold) after the supplies and meets its rows at all six crossings (3.196 GHz at slow-cold to 4.899 GHz at fast-hot at 2 µs) |
 | `gm_sweep` | tail gain at either end 0.944 (fast-hot, vint 0.25 V) to 0.986 of its gain at vref; at slow-cold 0.961 to 0.980, with 354 mV left across the Gm's current sources, on the Gm with the 1:1.28 master |
 | `vprop_step` | lag 1.60 ns (ff, wcs passives) to 2.59 ns (ss, bcs passives), 2.23 ns at slow-cold |
 | `pump_sweep` | every current within 0.30% of its value at 0.4 V; at slow-cold within 0.10%, with 157 mV left across the replica amplifier's tail |
