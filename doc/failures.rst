@@ -966,3 +966,12 @@ Bias enable overshoot
   The bias cell's enable inverter carries only two gates, and the en edge from a kit inverter pushed
   enb 66 mV above vdd at fast, 1.326 V across XMEI, XMDC and XMDD (partial raw of a trap run at fast
   on commit b631116 with the converter fix applied). Fix: 14 fF on enb.
+
+Presets released on a still ring
+  The bench releases the presets 0.73, 0.92 and 0.58 µs after bias_en, times taken from the gate
+  bench, whose ring starts from a solved operating point. From 0 V the ring starts later: 1.10,
+  1.35 and 0.88 µs after the supplies in the ringstart deck, and in the slow run of commit fc256a3
+  the divider tap still held 12 mV peak to peak 1.07 µs after bias_en, past the release at 0.99 µs
+  (partial raw file). Not fixed yet: the sequence should keep the presets for the logic's 2 µs, as
+  the logic does, which lengthens the run by about 1 µs of small steps.
+

@@ -329,6 +329,9 @@ No run of the bench has reached its end yet, so its rows have no figure (`lv_str
 `signoff/pending`), and it runs outside CI. Under gear the ring does not start from rounding; under
 trap the run stops as the bias starts unless the steps are near 3 ps, and with 3.3 ps for 200 ns
 from bias_en and 7 ps after it the run at typical stopped 245 ns after bias_en (`doc/failures.rst`).
+The bench also releases the presets at the gate bench's times, 0.73 to 0.92 µs after bias_en, but
+from 0 V the ring starts later (1.10 to 1.35 µs in the ringstart deck), so the sequence must keep
+the presets for the logic's 2 µs, as the logic does.
 The partial raw files of these runs, read up to the time given, show the devices to mend next
 (schematic, cells of commit 3de99ad; typical from a run stopped at 4.11 µs, slow and fast from the
 runs of commit fc256a3 read at 4.59 and 4.35 µs, that is through power-up, idle and the start of the
