@@ -334,12 +334,12 @@ from 0 V the ring starts later (1.10 to 1.35 µs in the ringstart deck), so the 
 the presets for the logic's 2 µs, as the logic does.
 The partial raw files of these runs, read up to the time given, show the devices to mend next
 (schematic, cells of commit 3de99ad; typical from a run stopped at 4.11 µs, slow and fast from the
-runs of commit fc256a3 read at 4.59 and 4.35 µs, that is through power-up, idle and the start of the
-bias):
+runs of commit fc256a3 read at 5.18 and 4.65 µs, that is through power-up, idle and the bias's first
+1.07 and 0.54 µs, before the ring had started):
 
 | Largest difference up to the time read | Typical | Slow | Fast |
 |---|---|---|---|
-| Designed devices and kit cell pins (row limit 1.32 V) | 1.303 V, div678 XMP2 | 1.232 V, phase detector flop pin | 1.396 V, bias XMBL |
+| Designed devices and kit cell pins (row limit 1.32 V) | 1.303 V, div678 XMP2 | 1.337 V, filter XMHN1 | 1.396 V, bias XMBL |
 | Inside kit standard cells (row limit 1.32 V) | 1.403 V | 1.323 V | 1.482 V |
 | hv devices (row limit 3.3 V) | 1.508 V | 1.532 V | 1.703 V |
 
@@ -348,7 +348,9 @@ At fast (vdd 1.26 V, 60 mV under the row) the designed devices over 1.32 V are: 
 falls at bias_en), XMP2 of div678's TSPC flops (1.367 V) and the ring's XMRP1 (1.362 V), whose
 inner nodes between series PMOS rise 0.1 V above vdd at the end of the vdd ramp, and the outputs of
 the phase detector's kit gates, which overshoot vdd by up to 80 mV at the reference's first edges
-(1.341 V). Two devices found by these runs are mended: the converter's follower emitters rose to
+(1.341 V). At slow the NAND of the filter's hold decode read 1.337 V across XMHN1 0.93 µs after
+bias_en, with its inner node about 0.2 V below vss; its cause has not been looked into. Two devices
+found by these runs are mended: the converter's follower emitters rose to
 1.33 V in idle at typical and its mirror saw 1.45 V as the bias started, and are now held a Vbe
 below vcc by 80 kΩ each; the bias cell's enable node overshot vdd by 66 mV at fast and now carries
 14 fF.
