@@ -587,8 +587,8 @@ corner and crossing.
 The `.ci/run` of commit 46c85e1 took 2748 s on a clean clone, with no other simulation on the
 machine: 2-3 minutes of set-up and unit tests, 2586 s for the rows and 150 s for the planted faults.
 That is 48 s over the 45 minutes that CI may take (`ci_time` in `signoff/pending`). The `.ci/run`
-of commit 6871d8e took 3983 s, with three stress runs beside it throughout, so its time says nothing
-of CI alone. `signoff run`
+of commit 6871d8e took 3983 s, with three stress runs beside it throughout, and that of commit 79adb3c
+3443 s with two, so their times say nothing of CI alone. `signoff run`
 keeps eight runs going at a time, and the loop and gate runs, which are the longest, start last.
 Each command bench prints its CPU time (`cpu_s`, its own and its ngspice runs), and each ngspice run
 logs its own in the bench's log. In that run:
