@@ -53,7 +53,7 @@ TRIM = 8
 # Largest step while the bias is off
 MAX_STEP = 1e-9
 
-# Step limit from just before bias_en to the end.  The deck is exactly balanced, so the ring starts
+# Step limit from just before the reference's first edge to the end.  The deck is exactly balanced, so the ring starts
 # only from rounding.  Under gear it did not start: with steps near 2.3 ps at typical and 4.7 ps
 # at slow the divider tap held 18 and 12 mV peak to peak from the free-running div4 until 0.59
 # and 0.95 us after bias_en, past the ring's start in the gate bench under trap (0.62 and
@@ -61,11 +61,11 @@ MAX_STEP = 1e-9
 # phase's long steps it stopped 75 to 175 ns after bias_en with 'timestep too small' at
 # xpll.xvco.xqsw and xpll.xbias.xq1 at typical, slow and fast.  So trap runs with the gate
 # bench's steps (10 ps at typical and slow, 7 ps at fast, where the div4 runs free near 13 GHz)
-# from bias_en on.  ngspice has one maximum step for the whole run, so a sine on a loop of its
+# from 20 ns before the reference's first edge, 100 ns before bias_en.  ngspice has one maximum step for the whole run, so a sine on a loop of its
 # own, gated on by a PWL envelope, sets the step through its truncation error; alone under trap it
 # gave steps of 6.8 ps mean and 10.1 ps longest at 20 GHz.  Its frequencies stay clear of whole
-# divisions of the 1 ns step.  It touches no node of the circuit.  Before bias_en the steps are
-# free up to 1 ns; trap's ringing there is a few mV on the reference's edges.
+# divisions of the 1 ns step.  It touches no node of the circuit.  Before that the steps are free
+# up to 1 ns.
 LIMIT_BEFORE = 20e-9
 LIMIT_HZ = {"tt": 19.7e9, "ss": 19.7e9, "ff": 27.3e9}
 LIMIT_BOUND = {"tt": 10.5e-12, "ss": 10.5e-12, "ff": 7.5e-12}

@@ -88,18 +88,12 @@ class Reading:
 
 # Netlist
 
-def logical_lines(path, seen=None):
-    """Yield the lines of a SPICE file with comments taken out and continuations joined.
+def _sourced_lines(path, seen=None):
+    """Yield (file, line) for the lines of a SPICE file, comments taken out and continuations joined.
 
     An .include is followed, with environment variables expanded and a relative path
     taken from the including file's folder.
     """
-    for _, line in _sourced_lines(path, seen):
-        yield line
-
-
-def _sourced_lines(path, seen=None):
-    """Yield (file, line) for the logical lines of a SPICE file and the files it includes."""
     path = Path(path)
     seen = set() if seen is None else seen
     if path.resolve() in seen:
