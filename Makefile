@@ -21,17 +21,18 @@ test: $(SETUP) unit signoff
 unit: $(SETUP)
 	$(PYTHON) -m pytest -q
 
-# Whole sign-off on every configuration, then the open items
+# Whole sign-off on every configuration, then the open items; the running decks are printed
+# every two minutes
 signoff: $(SETUP)
 	@set -e; for config in $(CONFIGS); do \
 	  echo "make: signoff run $$config"; \
-	  signoff run $$config; \
+	  $(PYTHON) scripts/progress.py --root build/signoff -- signoff run $$config; \
 	done
 	@echo "make: open items in signoff/pending"; cat signoff/pending
 
 # Typical transistor loop and its lock transient
 loop: $(SETUP)
-	signoff sim signoff/pll.toml loop --corner typ
+	$(PYTHON) scripts/progress.py --every 60 --root build/signoff -- signoff sim signoff/pll.toml loop --corner typ
 	$(PYTHON) doc/plot_lock.py build/signoff/pll.sim.loop/spec/loop/typ/loop_result.json doc/lock_transient.png
 
 # Ring tuning curves at typical
