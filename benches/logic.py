@@ -3,6 +3,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -106,6 +107,8 @@ def main():
     print(f"failures = {failures}")
     print(f"cases = {len(CASES)}")
     print(f"unknown_outputs = {unknown}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
     return 0
 
 
