@@ -7,6 +7,7 @@ package pll_params;
 
   string keys [KEY_COUNT];
   real values [KEY_COUNT];
+  bit absent [KEY_COUNT];
   bit loaded = 0;
 
   // List every required key
@@ -48,6 +49,11 @@ package pll_params;
     return -1;
   endfunction
 
+  // Only band frequencies and pump currents may be left unmeasured, written as none
+  function automatic bit may_be_absent(string name);
+    return name.substr(0, 7) == "band_hz_" || name.substr(0, 7) == "i_int_a_" || name.substr(0, 8) == "i_prop_a_";
+  endfunction
+
   // Read the whole file once and check every line
   function automatic void load();
     string path, line, name, number, extra;
@@ -56,7 +62,10 @@ package pll_params;
     real value;
 
     list_keys();
-    for (int i = 0; i < KEY_COUNT; i++) seen[i] = 0;
+    for (int i = 0; i < KEY_COUNT; i++) begin
+      seen[i] = 0;
+      absent[i] = 0;
+    end
     if (!$value$plusargs("params=%s", path)) $fatal(1, "params: no +params=PATH given");
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "params: cannot open %s", path);
@@ -80,9 +89,14 @@ package pll_params;
       if (fields != 2) $fatal(1, "params: %s line %0d is not one name and one value", path, line_number);
       index = key_index(name);
       if (index < 0) $fatal(1, "params: %s line %0d has unknown key %s", path, line_number, name);
-      if (!is_number(number)) $fatal(1, "params: %s line %0d value %s of %s is not a number",
-                                     path, line_number, number, name);
-      void'($sscanf(number, "%f", value));
+      if (number == "none" && may_be_absent(name)) begin
+        absent[index] = 1;
+        value = 0.0;
+      end else begin
+        if (!is_number(number)) $fatal(1, "params: %s line %0d value %s of %s is not a number",
+                                       path, line_number, number, name);
+        void'($sscanf(number, "%f", value));
+      end
       seen[index]++;
       if (seen[index] > 1) $fatal(1, "params: %s line %0d repeats key %s", path, line_number, name);
       values[index] = value;
@@ -126,7 +140,16 @@ package pll_params;
     if (!loaded) load();
     index = key_index(name);
     if (index < 0) $fatal(1, "params: model asked for unknown key %s", name);
+    if (absent[index]) $fatal(1, "params: model asked for %s, which was not measured", name);
     return values[index];
+  endfunction
+
+  function automatic bit measured(string name);
+    int index;
+    if (!loaded) load();
+    index = key_index(name);
+    if (index < 0) $fatal(1, "params: model asked for unknown key %s", name);
+    return !absent[index];
   endfunction
 
 endpackage

@@ -12,15 +12,20 @@ module vco (
 );
 
   real band_hz [16];
+  bit band_measured [16];
   real k_int, k_prop, curve;
   int k_band;
   real t_edge;
   logic phase;
 
   initial begin
-    for (int b = 0; b < 16; b++) band_hz[b] = pll_params::value($sformatf("band_hz_%0d", b));
+    for (int b = 0; b < 16; b++) begin
+      band_measured[b] = pll_params::measured($sformatf("band_hz_%0d", b));
+      band_hz[b] = band_measured[b] ? pll_params::value($sformatf("band_hz_%0d", b)) : 0.0;
+    end
     k_band = $rtoi(pll_params::value("k_band"));
     if (k_band < 0 || k_band > 15) $fatal(1, "vco: k_band %0d outside 0..15", k_band);
+    if (!band_measured[k_band]) $fatal(1, "vco: k_band %0d was not measured", k_band);
     k_int = pll_params::value("k_int_hz_per_v");
     k_prop = pll_params::value("k_prop_hz_per_v");
     curve = pll_params::value("curve_hz_per_v2");
@@ -33,6 +38,7 @@ module vco (
   function automatic real frequency();
     real dv_int, dv_prop, f;
     if (iref_on !== 1'b1 || $isunknown(band)) return 0.0;
+    if (!band_measured[band]) $fatal(1, "vco: the logic selected band %0d, which was not measured", band);
     dv_int = vint - vref;
     dv_prop = vprop - vref;
     f = band_hz[band] * (1.0 + (k_int * dv_int + curve * dv_int * dv_int + k_prop * dv_prop)

@@ -57,3 +57,42 @@ def test_missing_file_stops_the_model(probe, tmp_path):
     result = subprocess.run(["vvp", "-n", str(probe), f"+params={tmp_path / 'none.params'}"],
                             capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_an_unmeasured_band_is_read_only_when_asked_for(probe, tmp_path):
+    code, output = read(probe, tmp_path, NOMINAL.replace("band_hz_5 ", "band_hz_5 none  # ").replace(
+        "i_int_a_20 ", "i_int_a_20 none  # "))
+    assert code == 0 and "band_hz_3 =" in output
+    code, output = read(probe, tmp_path, NOMINAL.replace("band_hz_3 ", "band_hz_3 none  # "))
+    print(output.strip())
+    assert code != 0 and "band_hz_3 =" not in output
+
+
+def test_none_stands_only_for_bands_and_pump_codes(probe, tmp_path):
+    code, output = read(probe, tmp_path, NOMINAL.replace("vlo_v 0.3", "vlo_v none"))
+    assert code != 0 and "band_hz_3 =" not in output
+
+
+@pytest.fixture(scope="module")
+def figure_bench(tmp_path_factory):
+    program = tmp_path_factory.mktemp("figure") / "model.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), "-f", "model/model.f"], cwd=ROOT, check=True)
+    return program
+
+
+@pytest.mark.parametrize("keys, message", [
+    (["band_hz_5"], "band 5, which was not measured"),                # counted by the search at N = 32
+    (["i_int_a_8", "i_prop_a_8"], "trim code 8, which was not measured"),  # the nominal ring's trim
+])
+def test_the_model_stops_where_the_logic_selects_what_was_not_measured(figure_bench, tmp_path, keys, message):
+    text = NOMINAL
+    for key in keys:
+        text = re.sub(rf"^{key} .*$", f"{key} none", text, flags=re.M)
+    path = tmp_path / "case.params"
+    path.write_text(text)
+    result = subprocess.run(["vvp", "-n", str(figure_bench), f"+params={path}", "+ratio=32"], cwd=ROOT,
+                            capture_output=True, text=True, timeout=300)
+    print((result.stdout + result.stderr).strip().splitlines()[-1])
+    assert result.returncode != 0 or "FATAL" in result.stdout.upper()
+    assert message in result.stdout + result.stderr
+    assert "lock_time_us" not in result.stdout
