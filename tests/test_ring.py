@@ -50,3 +50,55 @@ def test_preset_fails_out_of_reach_or_short():
         ring.preset_for(vints, [2.0e9, 2.1e9, 2.2e9], 3.2e9)
     with pytest.raises(measure.MeasurementError):
         ring.preset_for(vints[:2], [3.0e9, 3.1e9], 3.2e9)
+
+
+# Bands that the search can reach
+
+def spaced_table(step=1.08, first=5.0e9):
+    return {band: first / step ** band for band in range(16)}
+
+
+def test_search_outcomes_follow_one_path_when_every_band_is_clear():
+    # Bands 8% apart, 3.2 GHz halfway in ratio between bands 5 (3.40) and 6 (3.15 GHz)
+    table = spaced_table()
+    target = (table[5] * table[6]) ** 0.5
+    counted, kept = ring.search_outcomes(table, target)
+    print(f"counted {sorted(counted)}, kept {sorted(kept)}")
+    assert counted == {8, 4, 6, 5}
+    assert kept == {5, 6} and ring.search_band([table[band] for band in range(16)], target) in kept
+
+
+def test_search_outcomes_follow_both_sides_of_a_close_band():
+    # Band 6 within 1% of the target may count either side: the search also tries 7 and keeps 6 or 7
+    table = spaced_table()
+    target = table[6] * 1.01
+    counted, kept = ring.search_outcomes(table, target)
+    print(f"counted {sorted(counted)}, kept {sorted(kept)}")
+    assert counted == {8, 4, 6, 7, 5}
+    assert {5, 6} <= kept and 7 not in kept and 4 not in kept
+
+    # The same band 1% the other side of the target keeps 6 or 7
+    assert ring.search_outcomes(table, table[6] * 0.99) == ({8, 4, 6, 7, 5}, {6, 7})
+
+    # A table twice as fast moves the search to the slow bands
+    faster = {band: 2 * value for band, value in table.items()}
+    assert ring.search_outcomes(faster, target) == ({8, 12, 14, 15}, {14, 15})
+
+
+def test_search_outcomes_at_both_ends():
+    table = spaced_table()
+    assert ring.search_outcomes(table, 9e9) == ({8, 4, 2, 1, 0}, {0, 1})
+    assert ring.search_outcomes(table, 1e9) == ({8, 12, 14, 15}, {15})
+
+
+def test_search_outcomes_name_every_band_they_lack():
+    table = spaced_table()
+    target = table[6] * 1.01
+    partial = {band: table[band] for band in (8, 4, 6)}
+    with pytest.raises(ring.Unmeasured) as error:
+        ring.search_outcomes(partial, target)
+    print(error.value)
+    assert error.value.bands == {5, 7}
+    partial[5] = None
+    with pytest.raises(ring.Unmeasured):
+        ring.search_outcomes({**partial, 7: table[7]}, target)

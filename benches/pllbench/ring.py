@@ -147,6 +147,67 @@ def search_band(table, target):
     return min((code, neighbour), key=lambda c: abs(table[c] - target))
 
 
+# A band within this fraction of the target can count either side of it: one count of the
+# 64-cycle window for the count's phase, and one more for the model's table against the run's
+SEARCH_MARGIN = 2 / 64
+
+
+class Unmeasured(Exception):
+    """Bands that the search may ask for have no frequency yet."""
+
+    def __init__(self, bands):
+        super().__init__(f"bands {sorted(bands)} are not measured")
+        self.bands = set(bands)
+
+
+def search_outcomes(table, target, margin=SEARCH_MARGIN):
+    """Return every band the logic's search may count and every band it may keep.
+
+    The search is followed down both sides of a comparison whenever the band lies within
+    margin of the target, and both neighbours may be kept when their distances to the
+    target differ by less than twice that.  table maps a band to its frequency.  The
+    bands it lacks on any path are raised together as Unmeasured.
+    """
+    missing = set()
+
+    def frequency(band):
+        value = table.get(band)
+        if value is None:
+            missing.add(band)
+        return value
+
+    def sides(band):
+        value = frequency(band)
+        if value is None:
+            return []
+        return [above for above in (True, False)
+                if (above and value > target * (1 - margin)) or (not above and value < target * (1 + margin))]
+
+    counted, kept = set(), set()
+    codes = {0}
+    for bit in (3, 2, 1, 0):
+        following = set()
+        for code in codes:
+            trial = code | (1 << bit)
+            counted.add(trial)
+            following.update(trial if above else code for above in sides(trial))
+        codes = following
+    for code in codes:
+        neighbour = min(code + 1, 15)
+        counted.update((code, neighbour))
+        low, high = frequency(code), frequency(neighbour)
+        if low is None or high is None:
+            continue
+        low, high = abs(low - target), abs(high - target)
+        if low <= high + 2 * margin * target:
+            kept.add(code)
+        if high <= low + 2 * margin * target:
+            kept.add(neighbour)
+    if missing:
+        raise Unmeasured(missing)
+    return counted, kept
+
+
 def preset_for(vints, freqs, target):
     """Return the vint that gives the target on a three-point tuning curve, and the gain there."""
     if len(vints) != 3 or len(freqs) != 3:
