@@ -107,8 +107,9 @@ the ring cannot be trusted:
 While locked, ``clip`` is high and the phase detector ends a lone UP or DN pulse after its clip
 time and sets the window flag. A runt on the reference then costs one short pump pulse and a trip of
 the monitor, like a missing edge. The model takes as its clip time the longest lone pulse that
-reaches the pumps over a swept width (0.30 ns at typical and 0.415 ns at slow, N = 32), because a
-pulse shorter than the clip's onset passes whole.
+reaches the pumps while a bisection over widths of 0.10 to 0.90 ns in 40 ps steps finds the clip's
+onset (0.30 ns at typical and 0.415 ns at slow, N = 32), because a pulse shorter than the onset
+passes whole.
 
 Relock
 ------
@@ -182,7 +183,8 @@ Each analog block has a real-number model of the same name in ``model/`` (``pfd`
 ``filter``, ``vco``, ``div4``, ``cml2cmos``, ``div678``, ``bias``, ``outbuf``), and ``pll_model``
 connects them to ``pll_ctrl`` as ``analog/pll.spice`` connects the cells. Every model reads its
 parameters from the file given as ``+params=PATH`` and stops on a missing, repeated, unknown or
-unparsable key. The filter advances vint and vprop exactly between events, and the ring reads them
+unparsable key. A band frequency or a pump code may be given as ``none`` when the model bench did
+not measure it, and the vco or the pump stops with a fatal error if the logic selects it. The filter advances vint and vprop exactly between events, and the ring reads them
 once an edge. With the preset released, both nodes stay within the pumps' output range
 (``v_pump_low_v`` to ``v_pump_high_v``, where the current of either pump falls to half its value at
 vref). With the pumps off, ``i_hold_a`` flows into vint. The bias turns off ``t_bias_off_s`` after

@@ -513,3 +513,202 @@ def test_longest_lone_refuses_no_pulse_or_a_garbled_run():
         modelbench.longest_lone(time, np.zeros_like(time), np.zeros_like(time), 0.6)
     with pytest.raises(measure.MeasurementError):
         modelbench.longest_lone(time[::-1], gate_levels(time, [(1e-9, 2e-9)]), np.zeros_like(time), 0.6)
+
+
+# Bands and trim codes that the logic can reach
+
+def nominal_ring():
+    # The logic's nominal ring: 1.64 GHz/V, no curvature, band 4 at 3.2 GHz
+    table = [None] * 16
+    table[4], table[5] = 3.2e9, 3.0e9
+    return dict(band_hz=table, k_band=4, k_int=1.64e9, curve=0.0, vref=0.4)
+
+
+def test_trim_for_count_follows_the_logic():
+    # 16 x 39.4 counts over 39.4 counts is 16, code 8; 57 counts round 11.05 to 11, code 3
+    assert modelbench.trim_for_count(39) == 8
+    assert modelbench.trim_for_count(57) == 3
+    assert modelbench.trim_for_count(79) == 0
+    assert modelbench.trim_for_count(16) == 31
+    # A gain too large, too small or falling fails calibration
+    for count in (90, 15, 0, -40):
+        assert modelbench.trim_for_count(count) is None
+
+
+def test_gain_count_of_the_nominal_ring():
+    ring_model = nominal_ring()
+    assert modelbench.gain_count(ring_model, 4, 0.3, 0.5, 32) == pytest.approx(39.36, abs=1e-6)
+    # The slower band scales the gain, and vlo and vhi swapped give a falling count
+    assert modelbench.gain_count(ring_model, 5, 0.3, 0.5, 32) == pytest.approx(39.36 * 3.0 / 3.2, abs=1e-6)
+    assert modelbench.gain_count(ring_model, 4, 0.5, 0.3, 32) == pytest.approx(-39.36, abs=1e-6)
+    assert modelbench.gain_count(ring_model, 4, 0.3, 0.5, 24) == pytest.approx(39.36 * 32 / 24, abs=1e-6)
+
+
+def test_reachable_trims_cover_the_counts_about_the_ideal():
+    ring_model = nominal_ring()
+    # 39.36 counts: 37 to 42 are reachable, which set codes 9 to 7
+    codes = modelbench.reachable_trims(ring_model, {4}, 0.3, 0.5, 32)
+    print(f"codes {sorted(codes)}")
+    assert codes == {modelbench.trim_for_count(count) for count in range(37, 43)} == {7, 8, 9}
+    both = modelbench.reachable_trims(ring_model, {4, 5}, 0.3, 0.5, 32)
+    assert both > codes and 10 in both
+    # Twice the gain moves every code down, and a falling gain reaches none
+    double = dict(ring_model, k_int=2 * 1.64e9)
+    assert max(modelbench.reachable_trims(double, {4}, 0.3, 0.5, 32)) < 3
+    assert modelbench.reachable_trims(ring_model, {4}, 0.5, 0.3, 32) == set()
+
+
+def test_pump_codes_hold_the_reset_code_and_three_codes():
+    assert modelbench.pump_codes({3, 4}) == [3, 4, 8]
+    assert modelbench.pump_codes(set()) == [7, 8, 9]
+    assert modelbench.pump_codes({8}) == [7, 8, 9]
+    assert modelbench.pump_codes({9, 2}) == [2, 8, 9]
+
+
+def test_pump_currents_of_some_codes_check_steps_per_code():
+    values = linear_pumps()
+    i_int, i_prop, _ = modelbench.pump_currents(values, [3, 4, 8])
+    assert sorted(i_int) == [3, 4, 8] and i_int[3] == pytest.approx(0.75e-6 * 11)
+    assert i_prop[8] == pytest.approx(8 * 0.75e-6 * 16)
+
+    # A step per code far from the others fails in either order of the codes
+    for code in (3, 8):
+        broken = dict(values)
+        broken[f"up_int_{code}"] *= 1.3
+        broken[f"dn_int_{code}"] *= 1.3
+        with pytest.raises(measure.MeasurementError):
+            modelbench.pump_currents(broken, [3, 4, 8])
+
+    # Two codes give one step, which nothing can be checked against, and the reset code is needed
+    with pytest.raises(measure.MeasurementError):
+        modelbench.pump_currents(values, [4, 8])
+    with pytest.raises(measure.MeasurementError):
+        modelbench.pump_currents(values, [3, 4, 5])
+
+
+def test_pump_trim_deck_of_some_codes(monkeypatch):
+    monkeypatch.setattr(spice, "deck_head", lambda title: f"* {title}\n")
+    deck = modelbench.pump_trim_deck(1.2, 1.5, 0.42, [3, 4, 8])
+    control = deck[deck.index(".control"):]
+    assert control.count("\nop\n") == 1 + 2 * 3
+    assert "dn_int_3" in control and "up_prop_8" in control and "dn_int_5" not in control
+
+
+def test_neighbour_among_the_solved_codes():
+    assert modelbench.neighbour(4, [4], [3, 4, 8]) == 3
+    assert modelbench.neighbour(4, [3, 4], [3, 4, 8]) == 8
+    with pytest.raises(spice.SimulationError):
+        modelbench.neighbour(4, [3, 4, 8], [3, 4, 8])
+
+
+def sparse_values():
+    values = contract_values()
+    for band in (0, 1, 2, 3, 6, 7):
+        values[f"band_hz_{band}"] = None
+    for code in range(32):
+        if code not in (3, 4, 8):
+            values[f"i_int_a_{code}"] = values[f"i_prop_a_{code}"] = None
+    return values
+
+
+def test_parameter_file_marks_what_was_not_measured(tmp_path):
+    path = tmp_path / "model.params"
+    modelbench.write_parameters(path, sparse_values())
+    text = path.read_text()
+    assert "band_hz_0 none\n" in text and "i_prop_a_9 none\n" in text and "band_hz_4 1\n" in text
+    values = modelbench.read_parameters(path)
+    assert values["band_hz_0"] is None and values["i_int_a_31"] is None and values["i_int_a_3"] == 1.0
+
+
+@pytest.mark.parametrize("change", [
+    lambda v: v.update(r_ohm=None),                         # only bands and codes may be left out
+    lambda v: v.update(band_hz_4=None),                     # the kept band
+    lambda v: v.update(i_int_a_8=None, i_prop_a_8=None),    # the reset code
+    lambda v: v.update(i_prop_a_3=None),                    # one pump of a code
+])
+def test_parameter_file_refuses_what_must_be_measured(tmp_path, change):
+    values = sparse_values()
+    change(values)
+    with pytest.raises(measure.MeasurementError):
+        modelbench.write_parameters(tmp_path / "model.params", values)
+
+    # The same file written by hand is refused on reading
+    text = "".join(f"{key} {'none' if values[key] is None else values[key]}\n" for key in modelbench.PARAMETER_KEYS)
+    (tmp_path / "hand.params").write_text(text)
+    with pytest.raises(measure.MeasurementError):
+        modelbench.read_parameters(tmp_path / "hand.params")
+
+
+def test_read_parameters_refuses_none_for_other_keys(tmp_path):
+    path = tmp_path / "model.params"
+    modelbench.write_parameters(path, sparse_values())
+    (tmp_path / "bad.params").write_text(path.read_text().replace("c1_f 1\n", "c1_f none\n"))
+    with pytest.raises(measure.MeasurementError):
+        modelbench.read_parameters(tmp_path / "bad.params")
+
+
+# Bisection of the phase detector's widths
+
+def test_bisect_finds_each_threshold_in_few_calls():
+    thresholds = {"a": 6, "b": 15}
+    calls = []
+
+    def probe(pairs):
+        calls.append(list(pairs))
+        return [index >= thresholds[key] for key, index in pairs]
+
+    bounds, flags = modelbench.bisect(probe, ["a", "b"], 21)
+    print(f"{len(calls)} calls of {sum(len(call) for call in calls)} probes")
+    assert bounds == {"a": (5, 6), "b": (14, 15)}
+    assert len(calls) == 5 and all(flags[key, index] == (index >= thresholds[key]) for key, index in flags)
+
+    # A threshold next to an end probes that end once more
+    thresholds.update(a=1, b=20)
+    calls.clear()
+    assert modelbench.bisect(probe, ["a", "b"], 21)[0] == {"a": (0, 1), "b": (19, 20)}
+    assert calls[-1] == [("a", 0), ("b", 20)]
+
+    # The first width passing or the last failing puts the threshold outside the widths
+    for outside in (0, 21):
+        thresholds["a"] = outside
+        with pytest.raises(measure.MeasurementError):
+            modelbench.bisect(probe, ["a", "b"], 21)
+
+
+def probe_waves(kind, side, width, vdd=1.2, onset=0.32e-9, cut=0.31e-9, window=0.43e-9):
+    """Gates of one probe: the lone part passes whole below the clip's onset and lasts cut above it."""
+    time = np.arange(0.0, modelbench.PFD_FIRST_EDGE + modelbench.PFD_STOP, 5e-12)
+    start, late = modelbench.PFD_FIRST_EDGE, modelbench.PFD_FIRST_EDGE + width
+    lone = gate_levels(time, [(start, start + cut)] if kind == "clip" and width > onset else [(start, late + 0.8e-9)])
+    other = gate_levels(time, [(late, late + 0.8e-9)])
+    flag = np.where(time > start + window, vdd, 0.0) if width > window else np.zeros_like(time)
+    up, dn = (lone, other) if side == "up" else (other, lone)
+    return up, dn, flag
+
+
+def test_measure_pfd_bisects_the_window_and_the_clip(monkeypatch):
+    runs = []
+
+    def run_probes(vdd, probes, name, clip):
+        runs.append((clip, probes))
+        time = np.arange(0.0, modelbench.PFD_FIRST_EDGE + modelbench.PFD_STOP, 5e-12)
+        return time, [probe_waves("clip" if clip else "window", side, width) for side, width in probes]
+
+    monkeypatch.setattr(modelbench, "run_probes", run_probes)
+    overlap, window, clip = modelbench.measure_pfd(1.2)
+    print(f"{len(runs)} runs: overlap {overlap * 1e9:.3f} ns, window {window * 1e9:.3f} ns, clip {clip * 1e9:.3f} ns")
+    assert overlap == pytest.approx(0.8e-9, abs=10e-12)
+    assert window == pytest.approx(0.44e-9, abs=1e-12)
+    assert clip == pytest.approx(0.31e-9, abs=10e-12)
+    assert [clip for clip, _ in runs[:2]] == [False, True] and len(runs[0][1]) == 3 and len(runs[1][1]) == 2
+    assert len(runs) <= 10 and sum(len(probes) for _, probes in runs) < 21
+
+
+def test_measure_pfd_fails_when_the_clip_never_acts(monkeypatch):
+    def run_probes(vdd, probes, name, clip):
+        time = np.arange(0.0, modelbench.PFD_FIRST_EDGE + modelbench.PFD_STOP, 5e-12)
+        return time, [probe_waves("clip" if clip else "window", side, width, onset=2e-9) for side, width in probes]
+
+    monkeypatch.setattr(modelbench, "run_probes", run_probes)
+    with pytest.raises(measure.MeasurementError):
+        modelbench.measure_pfd(1.2)

@@ -39,7 +39,7 @@ def measure_ring(vdd, vcc, ratio):
     """Pick the band and preset as the logic would, and measure the ring gains there.
 
     Only the bands that the search asks for (four or five of the sixteen) are counted, each in a
-    run of its own, and the returned table holds only those; rest_of_table counts the others.
+    run of its own, and the returned table holds only those.
     """
     target = ratio * F_REF
 
@@ -65,9 +65,10 @@ def measure_ring(vdd, vcc, ratio):
         log(f"  band {code:2d}: {value / 1e9:.4f} GHz")
     log(f"search keeps band {band} ({table[band] / 1e9:.4f} GHz at vref = {vref:.4f} V)")
 
-    # Tuning curve of the chosen band and the proportional gain
-    points = [(band, v, 0.0) for v in (VINT_LOW, 0.4, VINT_HIGH)]
-    curve, _ = frequencies(points, "ring_curve")
+    # Tuning curve of the chosen band and the proportional gain.  The middle point is the
+    # band's own count from the search, the same deck at the same vint.
+    ends, _ = frequencies([(band, v, 0.0) for v in (VINT_LOW, VINT_HIGH)], "ring_curve")
+    curve = [ends[0], table[band], ends[1]]
     preset, k_int = ring.preset_for([VINT_LOW, 0.4, VINT_HIGH], curve, target)
     offsets = (-0.05, 0.05)
     prop, _ = frequencies([(band, preset, o) for o in offsets], "ring_prop")
@@ -75,21 +76,6 @@ def measure_ring(vdd, vcc, ratio):
     log(f"preset vint = {preset:.4f} V, ring gain {k_int / 1e9:.3f} GHz/V on vint, "
         f"{k_prop / 1e9:.3f} GHz/V on vprop")
     return dict(band=band, preset=preset, k_int=k_int, k_prop=k_prop, vref=vref, table=table, curve=curve)
-
-
-def rest_of_table(vdd, vcc, table):
-    """Return all sixteen bands at vint = 0.4 V: those of table, and the others counted in one run.
-
-    The run writes its own data files, so it may run beside other ring runs of the bench.
-    """
-    missing = [band for band in range(16) if band not in table]
-    counted = dict(table.items())
-    if missing:
-        values, _ = ring.frequencies(vdd, vcc, [(band, 0.4, 0.0) for band in missing], "ring_rest", data="rest")
-        counted.update(zip(missing, values))
-    for band in range(16):
-        log(f"  band {band:2d}: {counted[band] / 1e9:.4f} GHz")
-    return [counted[band] for band in range(16)]
 
 
 def pump_filter_seed(vdd, vcc, preset, trim):

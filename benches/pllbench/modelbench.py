@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from loopmodel import Loop
-from pllbench import blocks, corner, measure, seed, spice, stimulus
+from pllbench import blocks, corner, measure, ring, seed, spice, stimulus
 
 ROOT = Path(__file__).resolve().parents[2]
 F_REF = 100e6
@@ -20,8 +20,20 @@ TRIM_CODES = 32
 TRIM_RESET = 8
 HOT = 105.0
 
-# Threads that run the independent block measurements beside the ring and the pumps
-MEASURE_THREADS = 3
+# Threads that run the independent block measurements beside the ring and the pumps, so that
+# the bench keeps at most two ngspice runs going
+MEASURE_THREADS = 1
+
+# Logic constants that decide which bands and codes the model can reach (rtl/pll_ctrl.sv)
+RESET_BAND, CHECK_BAND = 15, 0
+GAIN_WINDOW = 384
+GAIN_NOMINAL_X16 = 630
+
+# Gain counts allowed beyond the quantization of the logic's two windows
+TRIM_MARGIN = 1
+
+# Value of a band or pump code that was not measured
+UNMEASURED = "none"
 
 # Spread allowed in the integral pump's code steps
 PUMP_STEP_SPREAD = 0.25
@@ -36,18 +48,21 @@ HOLD_POINTS = [round(HOLD_LOW + k * HOLD_STEP, 3) for k in range(round((HOLD_HIG
 # Preset targets and the vint offsets that read each switch's resistance
 PRESET_POINTS = {1: (0.38, 0.44), 2: (0.27, 0.33), 3: (0.47, 0.53)}
 
-# Lone UP or DN width sweep: the late input runs slower by one step a cycle
+# Lone UP or DN widths that the bisections choose from
 WINDOW_FIRST, WINDOW_STEP, WINDOW_CYCLES = 0.10e-9, 0.04e-9, 21
 WINDOW_WIDTHS = [WINDOW_FIRST + k * WINDOW_STEP for k in range(WINDOW_CYCLES)]
 PFD_PERIOD = 5e-9
 PFD_FIRST_EDGE = 2e-9
 PFD_READ = 2.3e-9
 PFD_CLEAR = 2.5e-9
+PFD_STOP = 2.4e-9
 
-# Largest step of the clip run.  Lone widths come from interpolated crossings: at typical the
-# longest lone UP and DN read 297.6 and 298.4 ps with 20 ps against 298.0 and 298.6 ps with
-# 5 ps, in a third of the CPU.
-CLIP_STEP = 20e-12
+# Step and largest step of the window and clip probes.  Lone widths come from interpolated
+# crossings: at typical the longest lone UP and DN read 297.6 and 298.4 ps with 20 ps against
+# 298.0 and 298.6 ps with 5 ps, in a third of the CPU.  The window flag keeps its 40 ps,
+# because at 20 ps a lone pulse of 0.42 ns set it at typical, N = 32, and at 40 ps it did not.
+WINDOW_STEPS = (10e-12, 40e-12)
+CLIP_STEPS = (5e-12, 20e-12)
 
 # Pump output range: sweep step, and the fraction of the current at vref that marks the edge
 RANGE_STEP = 0.01
@@ -203,12 +218,15 @@ def fallen_solves(text):
 
 
 def neighbour(code, fallen, codes=TRIM_CODES):
-    """Return the nearest code to a fallen one whose own solve did not fall back, the lower first."""
-    for distance in range(1, codes):
-        for candidate in (code - distance, code + distance):
-            if 0 <= candidate < codes and candidate not in fallen:
-                return candidate
-    raise spice.SimulationError(f"no solve near code {code} converged without the transient fallback")
+    """Return the nearest code to a fallen one whose own solve did not fall back, the lower first.
+
+    codes is the number of codes, all of them solved, or the list of the codes that were.
+    """
+    solved = range(codes) if isinstance(codes, int) else sorted(codes)
+    candidates = [other for other in solved if other != code and other not in fallen]
+    if not candidates:
+        raise spice.SimulationError(f"no solve near code {code} converged without the transient fallback")
+    return min(candidates, key=lambda other: (abs(other - code), other))
 
 
 # Pump currents at every trim code
@@ -227,8 +245,8 @@ def pump_circuit(vdd, vcc, vint, code=0):
 PUMP_LEVELS = {"dn": (0, 1, 1, 0), "up": (1, 0, 0, 1)}
 
 
-def pump_trim_deck(vdd, vcc, vint):
-    """Both pumps at every trim code, DN then UP, in one deck.
+def pump_trim_deck(vdd, vcc, vint, codes=range(TRIM_CODES)):
+    """Both pumps at the given trim codes, DN then UP, in one deck.
 
     Every solve skips the plain Newton start, which fails from scratch.  The deck took 22 s
     at slow and 46 s at fast that way against 43 s and 70 s, with the same currents at slow
@@ -247,7 +265,7 @@ def pump_trim_deck(vdd, vcc, vint):
     # Step the codes with DN on, then with UP on, so that each solve starts from a nearby point
     for kind, levels in PUMP_LEVELS.items():
         deck += "".join(f"alter v{pin} dc = {vdd * level}\n" for pin, level in zip(("up", "upb", "dn", "dnb"), levels))
-        for code in range(TRIM_CODES):
+        for code in codes:
             for bit, value in enumerate(stimulus.bits(code, stimulus.TRIM_BITS)):
                 deck += f"alter vtrim{bit} dc = {vdd * value}\n"
             deck += mark(f"{kind}_{code}") + "op\n" + f"write pump_{kind}_{code}.raw\n"
@@ -269,26 +287,32 @@ def pump_retry_deck(vdd, vcc, vint, kind, code, nodesets, name):
     return deck
 
 
-def pump_currents(values):
-    """Return the integral and proportional currents of every code and the signed mismatch.
+def pump_currents(values, codes=range(TRIM_CODES)):
+    """Return the integral and proportional currents of each code, by code, and the signed mismatch.
 
     A source holding vint takes in what UP pushes, so UP reads positive and DN negative.
+    The codes must include the reset code and at least three codes, so that two steps
+    between them can be compared.
     """
-    i_int, i_prop = [], []
-    for code in range(TRIM_CODES):
+    codes = sorted(codes)
+    if len(codes) < 3 or TRIM_RESET not in codes:
+        raise measure.MeasurementError(f"pump codes {codes} do not hold three codes and the reset code {TRIM_RESET}")
+    i_int, i_prop = {}, {}
+    for code in codes:
         up_int, dn_int = values[f"up_int_{code}"], -values[f"dn_int_{code}"]
         up_prop, dn_prop = values[f"up_prop_{code}"], -values[f"dn_prop_{code}"]
         if min(up_int, dn_int, up_prop, dn_prop) <= 0:
             raise measure.MeasurementError(f"pump current of the wrong sign at trim code {code}: "
                                            f"{up_int:.3g} {dn_int:.3g} {up_prop:.3g} {dn_prop:.3g} A")
-        i_int.append(0.5 * (up_int + dn_int))
-        i_prop.append(0.5 * (up_prop + dn_prop))
-    # Check every code step of the integral pump, which a solve that is not a DC point would break
-    steps = np.diff(i_int)
+        i_int[code] = 0.5 * (up_int + dn_int)
+        i_prop[code] = 0.5 * (up_prop + dn_prop)
+
+    # Check every step of the integral pump, per code, which a solve that is not a DC point would break
+    steps = np.diff([i_int[code] for code in codes]) / np.diff(codes)
     if np.any(np.abs(steps / np.mean(steps) - 1.0) > PUMP_STEP_SPREAD):
         raise measure.MeasurementError(f"integral pump step of {np.min(steps):.3g} to {np.max(steps):.3g} A "
                                        f"between codes, more than {PUMP_STEP_SPREAD:.0%} from its mean")
-    steps = np.diff(i_prop)
+    steps = np.diff([i_prop[code] for code in codes]) / np.diff(codes)
     if np.any(np.abs(steps / np.mean(steps) - 1.0) > PROP_STEP_SPREAD):
         raise measure.MeasurementError(f"proportional pump step of {np.min(steps):.3g} to {np.max(steps):.3g} A "
                                        f"between codes, more than {PROP_STEP_SPREAD:.0%} from its mean")
@@ -297,13 +321,13 @@ def pump_currents(values):
     return i_int, i_prop, mismatch
 
 
-def measure_pumps(vdd, vcc, vint):
-    log(f"pump currents at every trim code, vint {vint:.4f} V")
-    names = [f"{kind}_{path}_{code}" for code in range(TRIM_CODES) for kind in PUMP_LEVELS
-             for path in ("int", "prop")]
+def measure_pumps(vdd, vcc, vint, codes=range(TRIM_CODES)):
+    codes = sorted(codes)
+    log(f"pump currents at trim codes {', '.join(str(code) for code in codes)}, vint {vint:.4f} V")
+    names = [f"{kind}_{path}_{code}" for code in codes for kind in PUMP_LEVELS for path in ("int", "prop")]
     path = spice.work_dir() / "pump_trims.values"
     path.unlink(missing_ok=True)
-    text = spice.run(pump_trim_deck(vdd, vcc, vint), "pump_trims", ordered=True)
+    text = spice.run(pump_trim_deck(vdd, vcc, vint, codes), "pump_trims", ordered=True)
     if not path.is_file():
         raise spice.SimulationError("ngspice run pump_trims wrote no values")
     values = parse_values(path.read_text(), names)
@@ -313,18 +337,19 @@ def measure_pumps(vdd, vcc, vint):
     for solve in fallen:
         kind, code = solve.split("_")
         code = int(code)
-        near = neighbour(code, [int(other.split("_")[1]) for other in fallen if other.startswith(kind + "_")])
+        near = neighbour(code, [int(other.split("_")[1]) for other in fallen if other.startswith(kind + "_")], codes)
         voltages = seed.node_voltages(seed.read_raw(spice.work_dir() / f"pump_{kind}_{near}.raw"))
         name = f"pump_retry_{solve}"
         log(f"  {kind.upper()} at code {code} ended in the transient fallback; solved again from code {near}")
         retry = pump_retry_deck(vdd, vcc, vint, kind, code, seed.nodeset_lines(voltages), name)
         values.update(run_values(retry, name, [f"{kind}_int_{code}", f"{kind}_prop_{code}"]))
 
-    i_int, i_prop, mismatch = pump_currents(values)
-    log(f"  integral {i_int[0] * 1e6:.2f} to {i_int[-1] * 1e6:.2f} uA, proportional {i_prop[0] * 1e6:.1f} to "
-        f"{i_prop[-1] * 1e6:.1f} uA, {i_int[TRIM_RESET] * 1e6:.2f} and {i_prop[TRIM_RESET] * 1e6:.2f} uA at code "
-        f"{TRIM_RESET}, mismatch {mismatch * 100:+.2f}%, proportional over integral {i_prop[0] / i_int[0]:.3f} "
-        f"to {i_prop[-1] / i_int[-1]:.3f}")
+    i_int, i_prop, mismatch = pump_currents(values, codes)
+    low, high = codes[0], codes[-1]
+    log(f"  integral {i_int[low] * 1e6:.2f} to {i_int[high] * 1e6:.2f} uA, proportional {i_prop[low] * 1e6:.1f} to "
+        f"{i_prop[high] * 1e6:.1f} uA, {i_int[TRIM_RESET] * 1e6:.2f} and {i_prop[TRIM_RESET] * 1e6:.2f} uA at code "
+        f"{TRIM_RESET}, mismatch {mismatch * 100:+.2f}%, proportional over integral {i_prop[low] / i_int[low]:.3f} "
+        f"to {i_prop[high] / i_int[high]:.3f}")
     return i_int, i_prop, mismatch
 
 
@@ -472,59 +497,158 @@ def measure_hold(vdd, vcc, band):
     return dict(upward=upward, downward=downward, r_preset=r_preset, vlo=levels["vlo"], vhi=levels["vhi"])
 
 
-# PFD overlap and window threshold
+# PFD overlap, window threshold and clip
 
-def sweep_circuit(title, vdd, clip_level):
-    """Return two PFDs, clip at clip_level, whose lone UP or lone DN pulse widens by one step each cycle."""
-    late = PFD_FIRST_EDGE + WINDOW_FIRST
-    deck = spice.deck_head(title)
+def probe_deck(vdd, probes, clip):
+    """One PFD a probe, each with a lone UP or DN pulse of its own width, run for one cycle.
+
+    probes holds (side, width) pairs, and every PFD of the deck has clip high or low.  Every
+    PFD starts from its operating point, and its flag is read before the first clear, so
+    each PFD judges one width.
+    """
+    step, largest = CLIP_STEPS if clip else WINDOW_STEPS
+    deck = spice.deck_head("PFD lone pulses at probed widths")
     deck += f"Vvdd vdd 0 {vdd}\nVvbench vbench 0 {vdd}\n"
     deck += (f"Vclr winclr_src 0 pulse(0 {vdd} {PFD_FIRST_EDGE + PFD_CLEAR} 50p 50p 0.45n {PFD_PERIOD})\n"
              "Rclr winclr_src winclr 1k\n"
-             f"Vclip clip 0 {clip_level}\n")
-    for side in ("up", "dn"):
+             f"Vclip clip 0 {vdd if clip else 0}\n")
+    vectors = []
+    for index, (side, width) in enumerate(probes):
+        late = PFD_FIRST_EDGE + width
         ref_delay, fb_delay = (PFD_FIRST_EDGE, late) if side == "up" else (late, PFD_FIRST_EDGE)
-        ref_period = PFD_PERIOD + (WINDOW_STEP if side == "dn" else 0.0)
-        fb_period = PFD_PERIOD + (WINDOW_STEP if side == "up" else 0.0)
-        deck += stimulus.clock_driver(f"r{side}", f"ref_{side}", vdd, ref_delay, ref_period)
-        deck += stimulus.clock_driver(f"f{side}", f"fb_{side}", vdd, fb_delay, fb_period)
-        deck += (f"Xpfd_{side} ref_{side} fb_{side} winclr clip up_{side} upb_{side} dn_{side} dnb_{side} win_{side}"
-                 " vdd 0 pfd\n")
+        deck += stimulus.clock_driver(f"r{index}", f"ref_{index}", vdd, ref_delay, PFD_PERIOD)
+        deck += stimulus.clock_driver(f"f{index}", f"fb_{index}", vdd, fb_delay, PFD_PERIOD)
+        deck += (f"Xpfd_{index} ref_{index} fb_{index} winclr clip up_{index} upb_{index} dn_{index} dnb_{index}"
+                 f" win_{index} vdd 0 pfd\n")
 
         # pump switch gates and the logic input
         for pin in ("up", "upb", "dn", "dnb"):
-            deck += f"C{pin}_{side} {pin}_{side} 0 20f\n"
-        deck += f"Cwin_{side} win_{side} 0 5f\n"
+            deck += f"C{pin}_{index} {pin}_{index} 0 20f\n"
+        deck += f"Cwin_{index} win_{index} 0 5f\n"
+        vectors += [f"v(up_{index})", f"v(dn_{index})", f"v(win_{index})"]
+    deck += (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption method=trap\n"
+             f"tran {step} {PFD_FIRST_EDGE + PFD_STOP} 0 {largest}\n"
+             f"wrdata pfd_probe.dat {' '.join(vectors)}\n"
+             ".endc\n.end\n")
     return deck
 
 
-def pfd_deck(vdd):
-    """Two PFDs whose lone UP or lone DN pulse widens by one step each cycle.
+def run_probes(vdd, probes, name, clip):
+    """Run one probe deck and return the time and each probe's UP, DN and flag levels."""
+    path = spice.work_dir() / "pfd_probe.dat"
+    path.unlink(missing_ok=True)
+    text = spice.run(probe_deck(vdd, probes, clip), name)
+    if FALLBACK in text:
+        raise spice.SimulationError(f"ngspice run {name}: the operating point ended in the transient fallback")
+    names = [f"{pin}_{index}" for index in range(len(probes)) for pin in ("up", "dn", "win")]
+    data = spice.read_wrdata(path, names)
+    return data["time"], [(data[f"up_{index}"], data[f"dn_{index}"], data[f"win_{index}"])
+                          for index in range(len(probes))]
 
-    The sticky flag is cleared in the middle of every cycle and read just before,
-    so each cycle judges one width.  The first cycle of the UP case gives the
-    overlap, which the later edge's reset sets at any phase error.
+
+def bisect(probe, keys, count):
+    """Find, for each key, the first of count ordered widths whose probe passes.
+
+    probe takes a list of (key, index) pairs and returns a pass flag for each.  Every key's
+    interval is halved in each call, all keys in the same call.  An end of the widths is
+    probed only where the bisection stops next to it, and the first width must fail and the
+    last pass.  Return each key's (last failing, first passing) index pair and every flag.
     """
-    stop = PFD_FIRST_EDGE + WINDOW_CYCLES * PFD_PERIOD
-    deck = sweep_circuit("PFD overlap and window threshold", vdd, 0)
-    deck += (".control\nset num_threads=1\noption method=trap\n"
-             f"tran 10p {stop} 0 40p\n")
+    flags = {}
+    low, high = {key: 0 for key in keys}, {key: count - 1 for key in keys}
+    while True:
+        pairs = [(key, (low[key] + high[key]) // 2) for key in keys if high[key] - low[key] > 1]
+        if not pairs:
+            break
+        for (key, index), passed in zip(pairs, probe(pairs)):
+            flags[key, index] = passed
+            if passed:
+                high[key] = index
+            else:
+                low[key] = index
 
-    # Preset every value to -1, so that a measurement that fails shows
-    names = ["uprise", "dnrise", "upfall", "dnfall"]
-    names += [f"win_{side}{k}" for side in ("up", "dn") for k in range(WINDOW_CYCLES)]
-    deck += "".join(f"let {name} = -1\n" for name in names)
+    # Probe the ends that the bisection did not reach
+    ends = [(key, index) for key in keys for index in (0, count - 1)
+            if (key, index) not in flags and index in (low[key], high[key])]
+    if ends:
+        flags.update(zip(ends, probe(ends)))
+    for key in keys:
+        if flags.get((key, 0)) or flags.get((key, count - 1)) is False:
+            raise measure.MeasurementError(f"the threshold of {key} lies outside the widths tried")
+    return {key: (low[key], high[key]) for key in keys}, flags
+
+
+def overlap_of(time, up, dn, level):
+    """Return the time both UP and DN are high in the first cycle after the first edge."""
     first = PFD_FIRST_EDGE - 0.5e-9
-    deck += (f"meas tran uprise when v(up_up)={vdd / 2} rise=1 td={first}\n"
-             f"meas tran dnrise when v(dn_up)={vdd / 2} rise=1 td={first}\n"
-             f"meas tran upfall when v(up_up)={vdd / 2} fall=1 td={first}\n"
-             f"meas tran dnfall when v(dn_up)={vdd / 2} fall=1 td={first}\n")
+    edges = []
+    for wave, kind in ((up, "rise"), (dn, "rise"), (up, "fall"), (dn, "fall")):
+        found = measure.crossings(time, wave, level, kind)
+        found = found[found > first]
+        if found.size == 0:
+            raise measure.MeasurementError("an UP or DN edge at zero phase error was not found")
+        edges.append(float(found[0]))
+    return min(edges[2], edges[3]) - max(edges[0], edges[1])
+
+
+def measure_pfd(vdd):
+    """Return the overlap, the window threshold and the longest lone pulse with clip high.
+
+    The window flag and the clip's onset are each found by bisection over the sweep's widths.
+    A lone pulse narrower than the onset passes whole and a wider one is cut, so the longest
+    lone part lies next to the onset, and the clip figure is the longest over every probe.
+    """
+    log("PFD overlap, window threshold and clip onset by bisection")
+    keys = [(kind, side) for kind in ("window", "clip") for side in ("up", "dn")]
+    lone, overlaps, runs = {key: [] for key in keys}, [], []
+
+    def probe(pairs):
+        passed = {}
+
+        # Run the window probes with clip low and the clip probes with clip high, each at its own step
+        for kind in ("window", "clip"):
+            chosen = [((name, side), index) for (name, side), index in pairs if name == kind]
+            probes = [(side, WINDOW_WIDTHS[index]) for (_, side), index in chosen]
+
+            # The first window run also reads the overlap from the narrowest UP pulse
+            if kind == "window" and not overlaps:
+                probes.append(("up", WINDOW_WIDTHS[0]))
+            if not probes:
+                continue
+            time, waves = run_probes(vdd, probes, f"pfd_{kind}{len(runs)}", kind == "clip")
+            runs.append(len(probes))
+            if len(probes) > len(chosen):
+                up, dn, _ = waves[-1]
+                overlaps.append(overlap_of(time, up, dn, vdd / 2))
+            for ((_, side), index), (up, dn, win) in zip(chosen, waves):
+                if kind == "window":
+                    level = float(np.interp(PFD_FIRST_EDGE + PFD_READ, time, win))
+                    passed[(kind, side), index] = level > vdd / 2
+                else:
+                    lone_gate, other = (up, dn) if side == "up" else (dn, up)
+                    width = longest_lone(time, lone_gate, other, vdd / 2)
+                    lone[kind, side].append(width)
+                    passed[(kind, side), index] = width < WINDOW_WIDTHS[index] - WINDOW_STEP / 2
+        return [passed[pair] for pair in pairs]
+
+    bounds, flags = bisect(probe, keys, WINDOW_CYCLES)
+    overlap = overlaps[0]
+    if not 0 < overlap < 5e-9:
+        raise measure.MeasurementError(f"UP and DN overlap {overlap * 1e9:.3f} ns")
+    thresholds = []
     for side in ("up", "dn"):
-        for k in range(WINDOW_CYCLES):
-            deck += f"meas tran win_{side}{k} find v(win_{side}) at={PFD_FIRST_EDGE + k * PFD_PERIOD + PFD_READ}\n"
-    deck += "".join(echo(name, name, "pfd_timing") for name in names)
-    deck += ".endc\n.end\n"
-    return deck, names
+        probed = sorted(index for key, index in flags if key == ("window", side))
+        thresholds.append(window_threshold([WINDOW_WIDTHS[index] for index in probed],
+                                           [flags[("window", side), index] for index in probed]))
+    longest = {side: max(lone["clip", side]) for side in ("up", "dn")}
+    log(f"  {len(runs)} runs of {sum(runs)} probes; overlap {overlap * 1e9:.3f} ns, window threshold "
+        f"{thresholds[0] * 1e9:.3f} ns (UP) and {thresholds[1] * 1e9:.3f} ns (DN); clip onset between "
+        + " and ".join(f"{WINDOW_WIDTHS[bounds['clip', side][0]] * 1e9:.2f} and "
+                       f"{WINDOW_WIDTHS[bounds['clip', side][1]] * 1e9:.2f} ns ({side.upper()})" for side in ("up", "dn"))
+        + f"; longest lone UP {longest['up'] * 1e9:.3f} ns, lone DN {longest['dn'] * 1e9:.3f} ns")
+
+    # The flag sets on either side, so the narrower threshold is the one that trips first
+    return overlap, min(thresholds), max(longest.values())
 
 
 def window_threshold(widths, flags):
@@ -539,43 +663,6 @@ def window_threshold(widths, flags):
     if not np.all(flags[first:]):
         raise measure.MeasurementError("the window flag does not rise once and stay set with the width")
     return 0.5 * (widths[first - 1] + widths[first])
-
-
-def measure_pfd(vdd):
-    log("PFD overlap and window threshold")
-    deck, names = pfd_deck(vdd)
-    values = run_values(deck, "pfd_timing", names)
-    if min(values[n] for n in ("uprise", "dnrise", "upfall", "dnfall")) < 0:
-        raise measure.MeasurementError("an UP or DN edge at zero phase error was not found")
-    overlap = min(values["upfall"], values["dnfall"]) - max(values["uprise"], values["dnrise"])
-    if not 0 < overlap < 5e-9:
-        raise measure.MeasurementError(f"UP and DN overlap {overlap * 1e9:.3f} ns")
-    thresholds = []
-    for side in ("up", "dn"):
-        levels = [values[f"win_{side}{k}"] for k in range(WINDOW_CYCLES)]
-        if min(levels) < -0.5:
-            raise measure.MeasurementError(f"window flag of a lone {side.upper()} pulse not read")
-        thresholds.append(window_threshold(WINDOW_WIDTHS, [level > vdd / 2 for level in levels]))
-    log(f"  overlap {overlap * 1e9:.3f} ns, window threshold {thresholds[0] * 1e9:.3f} ns (UP) and "
-        f"{thresholds[1] * 1e9:.3f} ns (DN)")
-
-    # The flag sets on either side, so the narrower threshold is the one that trips first
-    return overlap, min(thresholds)
-
-
-def clip_deck(vdd):
-    """Two PFDs with clip high whose lone UP or lone DN widens by one step each cycle, as in pfd_deck.
-
-    A lone pulse shorter than the clip's onset passes whole and a longer one is cut, so the widest
-    lone part over the sweep is the longest that can reach the pumps.
-    """
-    stop = PFD_FIRST_EDGE + WINDOW_CYCLES * PFD_PERIOD
-    deck = sweep_circuit("PFD lone pulses with clip high", vdd, vdd)
-    deck += (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption method=trap\n"
-             f"tran 5p {stop} 0 {CLIP_STEP}\n"
-             "wrdata pfd_clip.dat v(up_up) v(dn_up) v(up_dn) v(dn_dn)\n"
-             ".endc\n.end\n")
-    return deck
 
 
 def longest_lone(time, lone, other, level):
@@ -610,23 +697,6 @@ def longest_lone(time, lone, other, level):
     if not widths:
         raise measure.MeasurementError("no lone pulse starts and ends within the run")
     return float(max(widths))
-
-
-def measure_clip(vdd):
-    """Return the longest lone UP or DN pulse at the pump gates with clip high."""
-    log("PFD lone pulses with clip high, lone width swept")
-    path = spice.work_dir() / "pfd_clip.dat"
-    path.unlink(missing_ok=True)
-    spice.run(clip_deck(vdd), "pfd_clip")
-    data = spice.read_wrdata(path, ["up_up", "dn_up", "up_dn", "dn_dn"])
-    widths = {"up": longest_lone(data["time"], data["up_up"], data["dn_up"], vdd / 2),
-              "dn": longest_lone(data["time"], data["dn_dn"], data["up_dn"], vdd / 2)}
-    widest = WINDOW_WIDTHS[-1]
-    for side, width in widths.items():
-        if width >= widest - WINDOW_STEP:
-            raise measure.MeasurementError(f"lone {side.upper()} of {width * 1e9:.3f} ns: the clip did not act")
-    log(f"  longest lone UP {widths['up'] * 1e9:.3f} ns, lone DN {widths['dn'] * 1e9:.3f} ns")
-    return max(widths.values())
 
 
 # Pump output range
@@ -857,18 +927,22 @@ def measure_delay(vdd, vcc, ratio_value):
 def ring_parameters(operating, vints=(blocks.VINT_LOW, 0.4, blocks.VINT_HIGH)):
     """Return the band table at vint = vref and the gains of the kept band about vref.
 
-    The table is counted at vint = 0.4 V.  The tuning curve of the kept band is fitted
+    The table is counted at vint = 0.4 V, and a band that was not counted stays None.  The tuning curve of the kept band is fitted
     about the bias's vref, and every band is moved to vref in the ratio that the kept
     band moves, as the ring model scales its gains with the band.
     """
     vref = operating["vref"]
     curve = np.asarray(operating["curve"], dtype=float)
-    if curve.size != 3 or len(operating["table"]) != 16:
-        raise measure.MeasurementError("need a three-point tuning curve and 16 bands")
+    counted = operating["table"]
+    counted = dict(counted) if isinstance(counted, dict) else dict(enumerate(counted))
+    if curve.size != 3 or not set(counted) <= set(range(16)):
+        raise measure.MeasurementError("need a three-point tuning curve and bands 0 to 15")
+    if counted.get(operating["band"]) is None:
+        raise measure.MeasurementError(f"the kept band {operating['band']} was not counted")
     offsets = np.asarray(vints, dtype=float) - vref
     second, first, at_vref = np.polyfit(offsets, curve, 2)
     at_table = curve[list(vints).index(0.4)]
-    table = [float(value) * at_vref / at_table for value in operating["table"]]
+    table = [None if counted.get(band) is None else float(counted[band]) * at_vref / at_table for band in range(16)]
     return dict(band_hz=table, k_band=operating["band"], k_int=float(first), curve=float(second),
                 k_prop=float(operating["k_prop"]), vref=vref)
 
@@ -899,16 +973,115 @@ def locked_gains(ring_model, band, ratio_value):
     return float(offset), float(gain_int), float(gain_prop)
 
 
+# Bands and trim codes that the logic can reach
+
+def measure_bands(vdd, vcc, operating, target):
+    """Count the bands that the model's logic can run the ring at, and return the ring model.
+
+    Besides the search's own bands these are the reset band, the check band and every band
+    that a search on the model's table can count when a comparison goes either way.  Return
+    the ring model and the bands that the search can keep.
+    """
+    counted = dict(operating["table"])
+    wanted = {RESET_BAND, CHECK_BAND} - set(counted)
+    for round_number in range(16):
+        if wanted:
+            bands = sorted(wanted)
+            log(f"bands {', '.join(str(band) for band in bands)} at vint = 0.4 V, which the model can reach")
+            values, _ = ring.frequencies(vdd, vcc, [(band, 0.4, 0.0) for band in bands], f"ring_more{round_number}",
+                                         data="more")
+            counted.update(zip(bands, values))
+        ring_model = ring_parameters(dict(operating, table=counted))
+        table = {band: value for band, value in enumerate(ring_model["band_hz"]) if value is not None}
+        try:
+            searched, kept = ring.search_outcomes(table, target)
+        except ring.Unmeasured as error:
+            wanted = error.bands
+            continue
+        log(f"  counted bands {', '.join(str(band) for band in sorted(counted))}; the search can count "
+            f"{', '.join(str(band) for band in sorted(searched))} and keep {', '.join(str(band) for band in sorted(kept))}")
+        return ring_model, kept
+    raise measure.MeasurementError("the bands that the search can reach did not close")
+
+
+def model_frequency(ring_model, band, vint):
+    """Return the model's ring frequency at a band and vint, with vprop at vref."""
+    table = ring_model["band_hz"]
+    offset = vint - ring_model["vref"]
+    return table[band] * (1.0 + (ring_model["k_int"] * offset + ring_model["curve"] * offset ** 2)
+                          / table[ring_model["k_band"]])
+
+
+def gain_count(ring_model, band, vlo, vhi, ratio_value):
+    """Return the ideal difference of the logic's fb counts at vhi and vlo, each over GAIN_WINDOW cycles."""
+    return GAIN_WINDOW * (model_frequency(ring_model, band, vhi) - model_frequency(ring_model, band, vlo)) / (
+        ratio_value * F_REF)
+
+
+def trim_for_count(count):
+    """Return the trim code that the logic sets for a gain count, or None where calibration fails."""
+    if count <= 0:
+        return None
+    quotient = min((2 * GAIN_NOMINAL_X16 + count) // (2 * count), 40)
+    if not 8 <= quotient <= 39:
+        return None
+    return quotient - 8
+
+
+def reachable_trims(ring_model, bands, vlo, vhi, ratio_value):
+    """Return every trim code that the logic can set at any of the given bands.
+
+    Each count lies within one count of its ideal, so their difference lies strictly within
+    two counts of the ideal difference; TRIM_MARGIN more counts are allowed either side.
+    """
+    codes = set()
+    spread = 2 + TRIM_MARGIN
+    for band in bands:
+        ideal = gain_count(ring_model, band, vlo, vhi, ratio_value)
+        for count in range(math.floor(ideal - spread) + 1, math.ceil(ideal + spread)):
+            code = trim_for_count(count)
+            if code is not None:
+                codes.add(code)
+    return codes
+
+
+def pump_codes(trims):
+    """Return the pump codes to measure: the reachable trims, the reset code, and the codes
+    nearest the reset code until there are three."""
+    codes = set(trims) | {TRIM_RESET}
+    for distance in range(1, TRIM_CODES):
+        for code in (TRIM_RESET - distance, TRIM_RESET + distance):
+            if len(codes) < 3 and 0 <= code < TRIM_CODES:
+                codes.add(code)
+    return sorted(codes)
+
+
 # Parameter file
 
+def may_be_unmeasured(key):
+    return key.startswith(("band_hz_", "i_int_a_", "i_prop_a_"))
+
+
 def write_parameters(path, values, comment=""):
-    """Write the model's parameter file, one 'name value' a line; every key exactly once."""
+    """Write the model's parameter file, one 'name value' a line; every key exactly once.
+
+    A band or pump code that was not measured is None and written as none, which the
+    models stop on if the logic ever selects it.
+    """
     unknown = sorted(set(values) - set(PARAMETER_KEYS))
     missing = [key for key in PARAMETER_KEYS if key not in values]
     if unknown or missing:
         raise measure.MeasurementError(f"parameter file: missing {missing}, unknown {unknown}")
+    check_measured(values)
     lines = [f"# {line}" for line in comment.splitlines()]
+    if any(values[key] is None for key in PARAMETER_KEYS):
+        lines.append(f"# {UNMEASURED}: not measured at this corner and ratio; the model stops if the logic selects it")
     for key in PARAMETER_KEYS:
+        if values[key] is None and may_be_unmeasured(key):
+            lines.append(f"{key} {UNMEASURED}")
+            continue
+        if values[key] is None:
+            raise measure.MeasurementError(f"parameter {key} must be measured")
         value = float(values[key])
         if not math.isfinite(value):
             raise measure.MeasurementError(f"parameter {key} = {value} is not finite")
@@ -931,6 +1104,9 @@ def read_parameters(path):
             raise measure.MeasurementError(f"{path}:{number}: unknown key {key}")
         if key in values:
             raise measure.MeasurementError(f"{path}:{number}: {key} given twice")
+        if value == UNMEASURED and may_be_unmeasured(key):
+            values[key] = None
+            continue
         try:
             values[key] = float(value)
         except ValueError as error:
@@ -938,7 +1114,20 @@ def read_parameters(path):
     missing = [key for key in PARAMETER_KEYS if key not in values]
     if missing:
         raise measure.MeasurementError(f"{path}: missing {missing}")
+    check_measured(values, path)
     return values
+
+
+def check_measured(values, source="parameter file"):
+    """Fail unless the kept band and the reset code are measured and each code has both pumps or neither."""
+    band = values["k_band"]
+    if band is None or band != int(band) or not 0 <= band <= 15 or values[f"band_hz_{int(band)}"] is None:
+        raise measure.MeasurementError(f"{source}: k_band {band} is not a measured band")
+    for code in range(TRIM_CODES):
+        if (values[f"i_int_a_{code}"] is None) != (values[f"i_prop_a_{code}"] is None):
+            raise measure.MeasurementError(f"{source}: trim code {code} has one pump measured and not the other")
+    if values[f"i_int_a_{TRIM_RESET}"] is None:
+        raise measure.MeasurementError(f"{source}: the reset code {TRIM_RESET} is not measured")
 
 
 # Figure testbench
@@ -993,31 +1182,29 @@ def main():
     vdd, vcc = corner.supplies()
     log(f"corner {corner.name()}, vdd {vdd} V, vcc {vcc} V, N = {ratio_value}")
 
-    # Measure the blocks at this corner.  The phase detector, the fb delay, the clip, the pump
-    # range and the bias off-delay depend on no other block, and the hold current only on the
-    # band, so they run in three more threads beside the ring and the pumps, one ngspice run a
-    # thread.  The bands that the search did not ask for are counted in a thread of their own
-    # beside the tuning curve and the pumps.  Each run solves its own deck.
-    with (concurrent.futures.ThreadPoolExecutor(max_workers=MEASURE_THREADS) as pool,
-          concurrent.futures.ThreadPoolExecutor(max_workers=1) as table_pool):
+    # Measure the blocks at this corner.  The phase detector, the fb delay, the pump range and
+    # the bias off-delay depend on no other block, and the hold current only on the band, so
+    # they run in one more thread beside the ring and the pumps.  Each run solves its own deck.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=MEASURE_THREADS) as pool:
         pfd_timing = pool.submit(measure_pfd, vdd)
         fb_delay = pool.submit(measure_delay, vdd, vcc, ratio_value)
-        clip = pool.submit(measure_clip, vdd)
         pump_range = pool.submit(measure_pump_range, vdd, vcc)
         bias_off = pool.submit(measure_bias_off, vdd, vcc)
         operating = blocks.measure_ring(vdd, vcc, ratio_value)
-        table = table_pool.submit(blocks.rest_of_table, vdd, vcc, operating["table"])
         held = pool.submit(measure_hold, vdd, vcc, operating["band"])
-        filter_values = blocks.measure_pump_filter(vdd, vcc, operating["preset"], TRIM_RESET)
-        i_int, i_prop, mismatch = measure_pumps(vdd, vcc, operating["preset"])
-        if abs(i_int[TRIM_RESET] / filter_values["i_int"] - 1) > 0.01:
-            raise measure.MeasurementError("pump current at the reset code differs between the two pump decks")
-        operating["table"] = table.result()
-        ring_model = ring_parameters(operating)
+        ring_model, kept = measure_bands(vdd, vcc, operating, ratio_value * F_REF)
         log(f"ring about vref {ring_model['vref']:.4f} V: {ring_model['k_int'] / 1e9:.3f} GHz/V, "
             f"{ring_model['curve'] / 1e9:+.3f} GHz/V^2, {ring_model['k_prop'] / 1e9:.3f} GHz/V through vprop")
+        filter_values = blocks.measure_pump_filter(vdd, vcc, operating["preset"], TRIM_RESET)
+
+        # Measure the codes that the trim can set at the bands it can keep, with the reset code
         hold = held.result()
-        overlap, window = pfd_timing.result()
+        trims = reachable_trims(ring_model, kept, hold["vlo"], hold["vhi"], ratio_value)
+        log(f"the trim can set codes {', '.join(str(code) for code in sorted(trims)) or 'none'}")
+        i_int, i_prop, mismatch = measure_pumps(vdd, vcc, operating["preset"], pump_codes(trims))
+        if abs(i_int[TRIM_RESET] / filter_values["i_int"] - 1) > 0.01:
+            raise measure.MeasurementError("pump current at the reset code differs between the two pump decks")
+        overlap, window, clip = pfd_timing.result()
         delay = fb_delay.result()
         v_low, v_high = pump_range.result()
     upward, downward = hold["upward"], hold["downward"]
@@ -1028,11 +1215,11 @@ def main():
                   k_prop_hz_per_v=ring_model["k_prop"], curve_hz_per_v2=ring_model["curve"],
                   pump_mismatch=mismatch, i_hold_a=upward, r_ohm=filter_values["r"], c1_f=filter_values["c1"],
                   c2_f=filter_values["c2"], r_preset_ohm=hold["r_preset"], t_overlap_s=overlap, t_window_s=window,
-                  t_fb_delay_s=delay, v_pump_low_v=v_low, v_pump_high_v=v_high, t_clip_s=clip.result(),
+                  t_fb_delay_s=delay, v_pump_low_v=v_low, v_pump_high_v=v_high, t_clip_s=clip,
                   t_bias_off_s=bias_off.result())
     values.update({f"band_hz_{band}": value for band, value in enumerate(ring_model["band_hz"])})
-    values.update({f"i_int_a_{code}": value for code, value in enumerate(i_int)})
-    values.update({f"i_prop_a_{code}": value for code, value in enumerate(i_prop)})
+    values.update({f"i_int_a_{code}": i_int.get(code) for code in range(TRIM_CODES)})
+    values.update({f"i_prop_a_{code}": i_prop.get(code) for code in range(TRIM_CODES)})
     params = spice.work_dir() / "model.params"
     write_parameters(params, values, f"Model parameters at corner {corner.name()}, N = {ratio_value}")
     read_parameters(params)
@@ -1048,6 +1235,9 @@ def main():
     if figures["cal_fail"] != 0:
         raise measure.MeasurementError(f"calibration failed at band {figures['band']:.0f}")
     band, trim = int(figures["band"]), int(figures["trim"])
+    if band not in kept or trim not in trims:
+        raise measure.MeasurementError(f"the logic kept band {band} and trim {trim}, outside the bands "
+                                       f"{sorted(kept)} and codes {sorted(trims)} found reachable")
     log(f"testbench: band {band}, trim {trim}, gain count {figures['gain_count']:.0f}, lock "
         f"{figures['lock_time_us']:.2f} us; holdover rise {figures['holdover_rise_pct']:+.3f}% and "
         f"{down['holdover_rise_pct']:+.3f}%, deviation {figures['holdover_dev_pct']:.3f}% and "
