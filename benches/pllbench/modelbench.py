@@ -73,9 +73,11 @@ BIAS_OFF_AT = 20e-9
 BIAS_OFF_STOP = 400e-9
 BIAS_OFF_STEP = 20e-12
 
-# Feedback delay run
+# Feedback delay run.  The same decks at 6 ps against 4 ps read 459.68 against 459.92 ps at
+# typical, N = 32, 664.84 against 664.97 ps at slow and 327.84 against 328.20 ps at fast,
+# N = 24, in 71% of the points; 8 ps read 1.85 ps more at slow.
 DELAY_STOP = 26e-9
-DELAY_STEP = 4e-12
+DELAY_STEP = 6e-12
 
 # Edges before this time belong to the dividers' start-up
 DELAY_SETTLE = 4e-9
