@@ -675,13 +675,29 @@ def test_bisect_finds_each_threshold_in_few_calls():
             modelbench.bisect(probe, ["a", "b"], 21)
 
 
-def probe_waves(kind, side, width, vdd=1.2, onset=0.32e-9, cut=0.31e-9, window=0.43e-9):
-    """Gates of one probe: the lone part passes whole below the clip's onset and lasts cut above it."""
-    time = np.arange(0.0, modelbench.PFD_FIRST_EDGE + modelbench.PFD_STOP, 5e-12)
-    start, late = modelbench.PFD_FIRST_EDGE, modelbench.PFD_FIRST_EDGE + width
-    lone = gate_levels(time, [(start, start + cut)] if kind == "clip" and width > onset else [(start, late + 0.8e-9)])
-    other = gate_levels(time, [(late, late + 0.8e-9)])
-    flag = np.where(time > start + window, vdd, 0.0) if width > window else np.zeros_like(time)
+PROBE_TIME = np.arange(0.0, modelbench.PFD_FIRST_EDGE + modelbench.PFD_PERIOD + modelbench.PFD_STOP, 5e-12)
+
+
+def probe_waves(kind, side, index, vdd=1.2, onset=0.32e-9, cut=0.31e-9, window=0.43e-9):
+    """Gates of one probe: the lone part passes whole below the clip's onset and lasts cut above it.
+
+    The width before the judged one comes first, one cycle earlier, with a flag cleared between.
+    """
+    time = PROBE_TIME
+    lone_spans, other_spans, flag = [], [], np.zeros_like(time)
+    cycles = [(0, index)] if index == 0 else [(0, index - 1), (1, index)]
+    for cycle, width_index in cycles:
+        width = modelbench.WINDOW_WIDTHS[width_index]
+        start = modelbench.PFD_FIRST_EDGE + cycle * modelbench.PFD_PERIOD
+        late = start + width
+        lone_spans.append((start, start + cut) if kind == "clip" and width > onset else (start, late + 0.8e-9))
+        other_spans.append((late, late + 0.8e-9))
+        clear = start - modelbench.PFD_PERIOD + modelbench.PFD_CLEAR
+        if width > window:
+            flag = np.where(time > start + window, vdd, np.where(time > clear, 0.0, flag))
+        else:
+            flag = np.where(time > clear, 0.0, flag)
+    lone, other = gate_levels(time, lone_spans), gate_levels(time, other_spans)
     up, dn = (lone, other) if side == "up" else (other, lone)
     return up, dn, flag
 
@@ -691,8 +707,7 @@ def test_measure_pfd_bisects_the_window_and_the_clip(monkeypatch):
 
     def run_probes(vdd, probes, name, clip):
         runs.append((clip, probes))
-        time = np.arange(0.0, modelbench.PFD_FIRST_EDGE + modelbench.PFD_STOP, 5e-12)
-        return time, [probe_waves("clip" if clip else "window", side, width) for side, width in probes]
+        return PROBE_TIME, [probe_waves("clip" if clip else "window", side, index) for side, index in probes]
 
     monkeypatch.setattr(modelbench, "run_probes", run_probes)
     overlap, window, clip = modelbench.measure_pfd(1.2)
@@ -706,9 +721,25 @@ def test_measure_pfd_bisects_the_window_and_the_clip(monkeypatch):
 
 def test_measure_pfd_fails_when_the_clip_never_acts(monkeypatch):
     def run_probes(vdd, probes, name, clip):
-        time = np.arange(0.0, modelbench.PFD_FIRST_EDGE + modelbench.PFD_STOP, 5e-12)
-        return time, [probe_waves("clip" if clip else "window", side, width, onset=2e-9) for side, width in probes]
+        return PROBE_TIME, [probe_waves("clip" if clip else "window", side, index, onset=2e-9)
+                            for side, index in probes]
 
     monkeypatch.setattr(modelbench, "run_probes", run_probes)
     with pytest.raises(measure.MeasurementError):
         modelbench.measure_pfd(1.2)
+
+
+def test_probe_deck_reaches_each_width_in_its_judged_cycle(monkeypatch):
+    monkeypatch.setattr(spice, "deck_head", lambda title: f"* {title}\n")
+    first, period = modelbench.PFD_FIRST_EDGE, modelbench.PFD_PERIOD
+    deck = modelbench.probe_deck(1.2, [("up", 5), ("dn", 0)], clip=True)
+    sources = {line.split()[0]: line for line in deck.splitlines() if "pulse(" in line}
+    # UP probe: fb starts 0.26 ns late and runs 40 ps slower, so its second edge is 0.30 ns late
+    assert sources["Vf0"].endswith("pulse(0 1.2 2.26e-09 5e-11 5e-11 2.47e-09 5.04e-09)")
+    assert sources["Vr0"].endswith("pulse(0 1.2 2e-09 5e-11 5e-11 2.45e-09 5e-09)")
+    # DN probe at the first width: ref is 0.10 ns late in the first cycle
+    assert sources["Vr1"].endswith("pulse(0 1.2 2.1e-09 5e-11 5e-11 2.47e-09 5.04e-09)")
+    assert "Vclip clip 0 1.2" in deck
+    assert f"tran 5e-12 {first + period + modelbench.PFD_STOP} 0 2e-11" in deck
+    single = modelbench.probe_deck(1.2, [("up", 0)], clip=False)
+    assert f"tran 1e-11 {first + modelbench.PFD_STOP} 0 4e-11" in single and "Vclip clip 0 0" in single

@@ -501,25 +501,36 @@ def measure_hold(vdd, vcc, band):
 
 # PFD overlap, window threshold and clip
 
-def probe_deck(vdd, probes, clip):
-    """One PFD a probe, each with a lone UP or DN pulse of its own width, run for one cycle.
+def judged_cycle(index):
+    """Return the cycle of a probe run that judges width index: the first width in the first cycle, any other in the second."""
+    return min(index, 1)
 
-    probes holds (side, width) pairs, and every PFD of the deck has clip high or low.  Every
-    PFD starts from its operating point, and its flag is read before the first clear, so
-    each PFD judges one width.
+
+def probe_deck(vdd, probes, clip):
+    """One PFD a probe, each judging a lone UP or DN pulse of one of the widths.
+
+    probes holds (side, index) pairs, and every PFD of the deck has clip high or low.  The
+    first width is judged in the first cycle from the operating point.  Any other width is
+    judged in the second cycle, after a first cycle at the width before it, because the
+    clip's onset at slow moved by a width with and without that cycle.  The flag is cleared
+    in the middle of every cycle and read just before, as in a sweep of the widths.
     """
     step, largest = CLIP_STEPS if clip else WINDOW_STEPS
+    cycles = max(judged_cycle(index) for _, index in probes) + 1
     deck = spice.deck_head("PFD lone pulses at probed widths")
     deck += f"Vvdd vdd 0 {vdd}\nVvbench vbench 0 {vdd}\n"
     deck += (f"Vclr winclr_src 0 pulse(0 {vdd} {PFD_FIRST_EDGE + PFD_CLEAR} 50p 50p 0.45n {PFD_PERIOD})\n"
              "Rclr winclr_src winclr 1k\n"
              f"Vclip clip 0 {vdd if clip else 0}\n")
     vectors = []
-    for index, (side, width) in enumerate(probes):
-        late = PFD_FIRST_EDGE + width
+    for index, (side, width_index) in enumerate(probes):
+        # Delay the late input by one width step a cycle, so that its second cycle reaches the width
+        late = PFD_FIRST_EDGE + WINDOW_WIDTHS[width_index - judged_cycle(width_index)]
+        late_period = PFD_PERIOD + WINDOW_STEP
         ref_delay, fb_delay = (PFD_FIRST_EDGE, late) if side == "up" else (late, PFD_FIRST_EDGE)
-        deck += stimulus.clock_driver(f"r{index}", f"ref_{index}", vdd, ref_delay, PFD_PERIOD)
-        deck += stimulus.clock_driver(f"f{index}", f"fb_{index}", vdd, fb_delay, PFD_PERIOD)
+        ref_period, fb_period = (PFD_PERIOD, late_period) if side == "up" else (late_period, PFD_PERIOD)
+        deck += stimulus.clock_driver(f"r{index}", f"ref_{index}", vdd, ref_delay, ref_period)
+        deck += stimulus.clock_driver(f"f{index}", f"fb_{index}", vdd, fb_delay, fb_period)
         deck += (f"Xpfd_{index} ref_{index} fb_{index} winclr clip up_{index} upb_{index} dn_{index} dnb_{index}"
                  f" win_{index} vdd 0 pfd\n")
 
@@ -529,7 +540,7 @@ def probe_deck(vdd, probes, clip):
         deck += f"Cwin_{index} win_{index} 0 5f\n"
         vectors += [f"v(up_{index})", f"v(dn_{index})", f"v(win_{index})"]
     deck += (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption method=trap\n"
-             f"tran {step} {PFD_FIRST_EDGE + PFD_STOP} 0 {largest}\n"
+             f"tran {step} {PFD_FIRST_EDGE + (cycles - 1) * PFD_PERIOD + PFD_STOP} 0 {largest}\n"
              f"wrdata pfd_probe.dat {' '.join(vectors)}\n"
              ".endc\n.end\n")
     return deck
@@ -596,7 +607,7 @@ def overlap_of(time, up, dn, level):
 def measure_pfd(vdd):
     """Return the overlap, the window threshold and the longest lone pulse with clip high.
 
-    The window flag and the clip's onset are each found by bisection over the sweep's widths.
+    The window flag and the clip's onset are each found by bisection over the widths.
     A lone pulse narrower than the onset passes whole and a wider one is cut, so the longest
     lone part lies next to the onset, and the clip figure is the longest over every probe.
     """
@@ -610,11 +621,11 @@ def measure_pfd(vdd):
         # Run the window probes with clip low and the clip probes with clip high, each at its own step
         for kind in ("window", "clip"):
             chosen = [((name, side), index) for (name, side), index in pairs if name == kind]
-            probes = [(side, WINDOW_WIDTHS[index]) for (_, side), index in chosen]
+            probes = [(side, index) for (_, side), index in chosen]
 
             # The first window run also reads the overlap from the narrowest UP pulse
             if kind == "window" and not overlaps:
-                probes.append(("up", WINDOW_WIDTHS[0]))
+                probes.append(("up", 0))
             if not probes:
                 continue
             time, waves = run_probes(vdd, probes, f"pfd_{kind}{len(runs)}", kind == "clip")
@@ -623,12 +634,14 @@ def measure_pfd(vdd):
                 up, dn, _ = waves[-1]
                 overlaps.append(overlap_of(time, up, dn, vdd / 2))
             for ((_, side), index), (up, dn, win) in zip(chosen, waves):
+                edge = PFD_FIRST_EDGE + judged_cycle(index) * PFD_PERIOD
                 if kind == "window":
-                    level = float(np.interp(PFD_FIRST_EDGE + PFD_READ, time, win))
+                    level = float(np.interp(edge + PFD_READ, time, win))
                     passed[(kind, side), index] = level > vdd / 2
                 else:
                     lone_gate, other = (up, dn) if side == "up" else (dn, up)
-                    width = longest_lone(time, lone_gate, other, vdd / 2)
+                    cycle = time > edge - 0.5e-9
+                    width = longest_lone(time[cycle], lone_gate[cycle], other[cycle], vdd / 2)
                     lone[kind, side].append(width)
                     passed[(kind, side), index] = width < WINDOW_WIDTHS[index] - WINDOW_STEP / 2
         return [passed[pair] for pair in pairs]
