@@ -743,3 +743,29 @@ def test_probe_deck_reaches_each_width_in_its_judged_cycle(monkeypatch):
     assert f"tran 5e-12 {first + period + modelbench.PFD_STOP} 0 2e-11" in deck
     single = modelbench.probe_deck(1.2, [("up", 0)], clip=False)
     assert f"tran 1e-11 {first + modelbench.PFD_STOP} 0 4e-11" in single and "Vclip clip 0 0" in single
+
+
+@pytest.mark.parametrize("corner_temperature, first_newton", [("-40", True), ("27", True), ("105", False)])
+def test_hold_deck_tries_newton_first_below_105_c(monkeypatch, corner_temperature, first_newton):
+    decks = []
+    monkeypatch.setenv("SIGNOFF_TEMP", corner_temperature)
+    monkeypatch.setattr(spice, "deck_head", lambda title: f"* {title}\n")
+    monkeypatch.setattr(modelbench, "hold_seed", lambda *args: ".nodeset v(vref)=0.4\n")
+
+    def run_values(deck, name, names):
+        decks.append(deck)
+        if len(decks) == 1:
+            raise spice.SimulationError(f"ngspice run {name}: 1 solves ended in the transient fallback")
+        return {"hold": -40e-9, "vlo": 0.3, "vhi": 0.5}
+
+    monkeypatch.setattr(modelbench, "run_values", run_values)
+    assert modelbench.hold_current(1.2, 1.5, 4, 0.4, None, "hold_corner_0", ("bias", None))["hold"] == -40e-9
+    print(f"{corner_temperature} C: noopiter in the first deck {'.options noopiter' in decks[0]}")
+    assert ("noopiter" not in decks[0]) == first_newton and ("noopiter" in decks[1]) == first_newton
+
+    # Any other failure is not retried
+    decks.clear()
+    monkeypatch.setattr(modelbench, "run_values", lambda deck, name, names: (_ for _ in ()).throw(
+        spice.SimulationError("ngspice run hold_corner_0 failed: timestep too small")))
+    with pytest.raises(spice.SimulationError, match="timestep"):
+        modelbench.hold_current(1.2, 1.5, 4, 0.4, None, "hold_corner_0", ("bias", None))

@@ -409,26 +409,28 @@ def seed_options(temperature):
 def hold_current(vdd, vcc, band, vint, temperature, name, bias):
     """Return the net vint current at one point, solved on its own from its own seed.
 
-    The deck skips the plain Newton start.  At 105 C its 500 iterations fail from the seed
-    at every corner, and at slow the solve took 19 s against 3 s for gmin stepping from the
-    start, which gave the same current.  At 27 C Newton converges, and gmin stepping costs
-    0.6 s more.
+    At 105 C the deck skips the plain Newton start: its 500 iterations fail from the seed at
+    every corner, and at slow the solve took 19 s against 3 s for gmin stepping from the
+    start, which gave the same current.  Below 105 C Newton from the seed comes first: at 27 C
+    it converges and gmin stepping costs 0.6 s more, and at -40 C gmin and source stepping
+    ended in the fallback at two of the three points (11.6 s each) where Newton took 1.3 s.
     """
     body = hold_circuit(vdd, vcc, band, vint) + hold_seed(vdd, vcc, band, vint, temperature, bias)
     control = ".control\nset num_threads=1\nop\n"
     control += echo("hold", "i(vvint)", name) + echo("vlo", "v(vlo)", name) + echo("vhi", "v(vhi)", name)
     control += ".endc\n.end\n"
     deck = spice.deck_head("Net vint current with the pumps off") + body + seed_options(temperature)
+    hot = (corner.temperature() if temperature is None else temperature) >= HOT
+    first, second = (NO_NEWTON, "") if hot else ("", NO_NEWTON)
     try:
-        return run_values(deck + NO_NEWTON + control, name, ["hold", "vlo", "vhi"])
+        return run_values(deck + first + control, name, ["hold", "vlo", "vhi"])
 
-    # Retry with Newton from the seed, because at fast with the filtered ring bias gmin and
-    # source stepping both failed from scratch
+    # Solve again the other way when the first ends in the transient fallback
     except spice.SimulationError as error:
         if "transient fallback" not in str(error):
             raise
-        log(f"  {name}: gmin and source stepping ended in the fallback, Newton from the seed instead")
-        return run_values(deck + control, name, ["hold", "vlo", "vhi"])
+        log(f"  {name}: the solve ended in the fallback, solved again {'from the seed' if hot else 'by gmin stepping'}")
+        return run_values(deck + second + control, name, ["hold", "vlo", "vhi"])
 
 
 def preset_deck(vdd, vcc):
