@@ -184,7 +184,10 @@ Each analog block has a real-number model of the same name in ``model/`` (``pfd`
 connects them to ``pll_ctrl`` as ``analog/pll.spice`` connects the cells. Every model reads its
 parameters from the file given as ``+params=PATH`` and stops on a missing, repeated, unknown or
 unparsable key. A band frequency or a pump code may be given as ``none`` when the model bench did
-not measure it, and the vco or the pump stops with a fatal error if the logic selects it. The filter advances vint and vprop exactly between events, and the ring reads them
+not measure it, and the vco or the pump stops with a fatal error if the logic selects it. The model
+bench measures the reset band (15), the check band (0) and every band that the search can count at
+its ratio when a band within 2/64 of the target counts either side. It measures the trim codes that
+the gain counts can set, within three counts of their ideal difference, and the reset code (8). The filter advances vint and vprop exactly between events, and the ring reads them
 once an edge. With the preset released, both nodes stay within the pumps' output range
 (``v_pump_low_v`` to ``v_pump_high_v``, where the current of either pump falls to half its value at
 vref). With the pumps off, ``i_hold_a`` flows into vint. The bias turns off ``t_bias_off_s`` after
