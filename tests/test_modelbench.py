@@ -769,3 +769,23 @@ def test_hold_deck_tries_newton_first_below_105_c(monkeypatch, corner_temperatur
         spice.SimulationError("ngspice run hold_corner_0 failed: timestep too small")))
     with pytest.raises(spice.SimulationError, match="timestep"):
         modelbench.hold_current(1.2, 1.5, 4, 0.4, None, "hold_corner_0", ("bias", None))
+
+
+def test_measure_bands_counts_the_reset_check_and_close_bands(monkeypatch):
+    # Bands 8% apart with band 6 within 1% of 3.2 GHz: the search may also count band 7
+    full = {band: 3.2e9 / 1.01 * 1.08 ** (6 - band) for band in range(16)}
+    operating = dict(vref=0.4, curve=[full[6] - 0.2e9, full[6], full[6] + 0.2e9], band=6, k_prop=2e9,
+                     table={band: full[band] for band in (8, 4, 6, 5)})
+    calls = []
+
+    def frequencies(vdd, vcc, points, name, bias=None, data="ring"):
+        calls.append(sorted(band for band, _, _ in points))
+        return [full[band] for band, _, _ in points], 0.4
+
+    monkeypatch.setattr(modelbench.ring, "frequencies", frequencies)
+    ring_model, kept = modelbench.measure_bands(1.2, 1.5, operating, 3.2e9)
+    print(f"runs {calls}, kept {sorted(kept)}")
+    assert calls == [[0, 15], [7]]
+    assert kept == {5, 6} and ring_model["k_band"] == 6
+    assert [band for band, value in enumerate(ring_model["band_hz"]) if value is None] == [1, 2, 3, 9, 10, 11, 12, 13, 14]
+    assert ring_model["band_hz"][7] == pytest.approx(full[7])
