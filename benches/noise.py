@@ -121,8 +121,11 @@ def operating_point(vdd, vcc, ratio_value, bias):
     point = seed.bias_point(bias[1])
     vref, vlo, vhi = (point.levels[name] for name in ("vref", "vlo", "vhi"))
 
+    # Seed vint = vref once for every step of the search, since the band code moves no DC node
+    seeds = {}
+
     def frequencies(points, name):
-        return ring.frequencies(vdd, vcc, points, name, bias)[0]
+        return ring.frequencies(vdd, vcc, points, name, bias, seeds=seeds)[0]
 
     # Binary band search at vint = vref
     table = BandTable(lambda band: frequencies([(band, vref, 0.0)], f"band{band}")[0])

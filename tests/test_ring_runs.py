@@ -114,3 +114,22 @@ def test_named_data_files_keep_a_second_call_apart(bench, monkeypatch):
     values, _ = ring.frequencies(VDD, VCC, [(3, 0.4, 0.0), (4, 0.4, 0.0)], "rest_call", data="rest")
     assert abs(values[0] / 2e9 - 1) < 1e-3 and abs(values[1] / 2.5e9 - 1) < 1e-3
     assert (bench / "ring0.dat").read_text().startswith("time")
+
+
+def test_later_calls_reuse_the_seed_of_their_vint_only(bench, monkeypatch):
+    solved = []
+    monkeypatch.setattr(seed, "solve", lambda block, options=None: solved.append(block.name) or {})
+    monkeypatch.setattr(spice, "run", stand_in(bench, []))
+    seeds, bias = {}, (seed.Block("bias", ""), {})
+    for band in (8, 4, 6):
+        values, _ = ring.frequencies(VDD, VCC, [(band, 0.4, 0.0)], f"band{band}", bias, seeds=seeds)
+        assert values[0] == pytest.approx(frequency_of(band, 0.4, 0.0), rel=1e-3)
+    values, _ = ring.frequencies(VDD, VCC, [(6, 0.3, 0.0), (6, 0.4, 0.0), (6, 0.4, 0.05)], "gain", bias, seeds=seeds)
+    print(f"seeds solved: {solved}")
+    assert solved == ["band8_seed0", "gain_seed0", "gain_seed2"]
+    assert values == pytest.approx([frequency_of(6, 0.3, 0.0), frequency_of(6, 0.4, 0.0),
+                                    frequency_of(6, 0.4, 0.05)], rel=1e-3)
+
+    # Without the dict every call solves its own
+    ring.frequencies(VDD, VCC, [(5, 0.4, 0.0)], "alone", bias)
+    assert solved[-1] == "alone_seed0"

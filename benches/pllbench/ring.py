@@ -77,7 +77,7 @@ def deck(vdd, vcc, point, nodeset, bands=None, data="ring"):
     return text + ".endc\n.end\n"
 
 
-def frequencies(vdd, vcc, points, name, bias=None, data="ring"):
+def frequencies(vdd, vcc, points, name, bias=None, data="ring", seeds=None):
     """Return the frequency of each (band, vint, vprop - vref) point and the bias's vref.
 
     Points of one vint and offset share a seed and one ngspice run, in which every band
@@ -86,7 +86,9 @@ def frequencies(vdd, vcc, points, name, bias=None, data="ring"):
     because the combined blocks fail Newton at slow and fast from the plain start and a
     seed from another vint is not close enough.  bias is a (block, values) pair of a bias
     solved at this corner, which callers with several point sets can share.  data names the
-    runs' data files, so that two calls with other names and data may run at once.
+    runs' data files, so that two calls with other names and data may run at once.  seeds is a
+    dict that keeps each vint and offset's node sets for the caller's later calls at this
+    corner, such as the steps of a band search.
     """
     folder = spice.work_dir()
     if bias is None:
@@ -106,8 +108,13 @@ def frequencies(vdd, vcc, points, name, bias=None, data="ring"):
         bands = [points[index][0] for index in members]
 
         # Seed the group from the bias and from the ring on the measured currents
-        block = seed.ring_block(vdd, vcc, bias_point, bands[0], vint, offset, name=f"{name}_seed{number}")
-        nodes = seed.merge([bias, (block, seed.solve(block))])
+        if seeds is not None and (vint, offset) in seeds:
+            nodes = seeds[(vint, offset)]
+        else:
+            block = seed.ring_block(vdd, vcc, bias_point, bands[0], vint, offset, name=f"{name}_seed{number}")
+            nodes = seed.merge([bias, (block, seed.solve(block))])
+            if seeds is not None:
+                seeds[(vint, offset)] = nodes
 
         # Run every band of the group and read the ring taps
         paths = [folder / f"{data}{k}.dat" for k in range(len(bands))]
