@@ -1,6 +1,5 @@
 """Model bench: block parameters, figure testbench and loop response."""
 
-import concurrent.futures
 import math
 import os
 import re
@@ -19,10 +18,6 @@ RATIOS = (24, 28, 32)
 TRIM_CODES = 32
 TRIM_RESET = 8
 HOT = 105.0
-
-# Threads that run the independent block measurements beside the ring and the pumps, so that
-# the bench keeps at most two ngspice runs going
-MEASURE_THREADS = 1
 
 # Logic constants that decide which bands and codes the model can reach (rtl/pll_ctrl.sv)
 RESET_BAND, CHECK_BAND = 15, 0
@@ -1199,31 +1194,26 @@ def main():
     vdd, vcc = corner.supplies()
     log(f"corner {corner.name()}, vdd {vdd} V, vcc {vcc} V, N = {ratio_value}")
 
-    # Measure the blocks at this corner.  The phase detector, the fb delay, the pump range and
-    # the bias off-delay depend on no other block, and the hold current only on the band, so
-    # they run in one more thread beside the ring and the pumps.  Each run solves its own deck.
-    with concurrent.futures.ThreadPoolExecutor(max_workers=MEASURE_THREADS) as pool:
-        pfd_timing = pool.submit(measure_pfd, vdd)
-        fb_delay = pool.submit(measure_delay, vdd, vcc, ratio_value)
-        pump_range = pool.submit(measure_pump_range, vdd, vcc)
-        bias_off = pool.submit(measure_bias_off, vdd, vcc)
-        operating = blocks.measure_ring(vdd, vcc, ratio_value)
-        held = pool.submit(measure_hold, vdd, vcc, operating["band"])
-        ring_model, kept = measure_bands(vdd, vcc, operating, ratio_value * F_REF)
-        log(f"ring about vref {ring_model['vref']:.4f} V: {ring_model['k_int'] / 1e9:.3f} GHz/V, "
-            f"{ring_model['curve'] / 1e9:+.3f} GHz/V^2, {ring_model['k_prop'] / 1e9:.3f} GHz/V through vprop")
-        filter_values = blocks.measure_pump_filter(vdd, vcc, operating["preset"], TRIM_RESET)
+    # Measure the blocks at this corner, one ngspice run at a time.  signoff already keeps one
+    # bench run on every core, and runs beside each other on a full machine each took about 1.6
+    # times the CPU.  Each run solves its own deck.
+    overlap, window, clip = measure_pfd(vdd)
+    delay = measure_delay(vdd, vcc, ratio_value)
+    v_low, v_high = measure_pump_range(vdd, vcc)
+    bias_off = measure_bias_off(vdd, vcc)
+    operating = blocks.measure_ring(vdd, vcc, ratio_value)
+    hold = measure_hold(vdd, vcc, operating["band"])
+    ring_model, kept = measure_bands(vdd, vcc, operating, ratio_value * F_REF)
+    log(f"ring about vref {ring_model['vref']:.4f} V: {ring_model['k_int'] / 1e9:.3f} GHz/V, "
+        f"{ring_model['curve'] / 1e9:+.3f} GHz/V^2, {ring_model['k_prop'] / 1e9:.3f} GHz/V through vprop")
+    filter_values = blocks.measure_pump_filter(vdd, vcc, operating["preset"], TRIM_RESET)
 
-        # Measure the codes that the trim can set at the bands it can keep, with the reset code
-        hold = held.result()
-        trims = reachable_trims(ring_model, kept, hold["vlo"], hold["vhi"], ratio_value)
-        log(f"the trim can set codes {', '.join(str(code) for code in sorted(trims)) or 'none'}")
-        i_int, i_prop, mismatch = measure_pumps(vdd, vcc, operating["preset"], pump_codes(trims))
-        if abs(i_int[TRIM_RESET] / filter_values["i_int"] - 1) > 0.01:
-            raise measure.MeasurementError("pump current at the reset code differs between the two pump decks")
-        overlap, window, clip = pfd_timing.result()
-        delay = fb_delay.result()
-        v_low, v_high = pump_range.result()
+    # Measure the codes that the trim can set at the bands it can keep, with the reset code
+    trims = reachable_trims(ring_model, kept, hold["vlo"], hold["vhi"], ratio_value)
+    log(f"the trim can set codes {', '.join(str(code) for code in sorted(trims)) or 'none'}")
+    i_int, i_prop, mismatch = measure_pumps(vdd, vcc, operating["preset"], pump_codes(trims))
+    if abs(i_int[TRIM_RESET] / filter_values["i_int"] - 1) > 0.01:
+        raise measure.MeasurementError("pump current at the reset code differs between the two pump decks")
     upward, downward = hold["upward"], hold["downward"]
 
     # Write the parameter file
@@ -1233,7 +1223,7 @@ def main():
                   pump_mismatch=mismatch, i_hold_a=upward, r_ohm=filter_values["r"], c1_f=filter_values["c1"],
                   c2_f=filter_values["c2"], r_preset_ohm=hold["r_preset"], t_overlap_s=overlap, t_window_s=window,
                   t_fb_delay_s=delay, v_pump_low_v=v_low, v_pump_high_v=v_high, t_clip_s=clip,
-                  t_bias_off_s=bias_off.result())
+                  t_bias_off_s=bias_off)
     values.update({f"band_hz_{band}": value for band, value in enumerate(ring_model["band_hz"])})
     values.update({f"i_int_a_{code}": i_int.get(code) for code in range(TRIM_CODES)})
     values.update({f"i_prop_a_{code}": i_prop.get(code) for code in range(TRIM_CODES)})
