@@ -124,3 +124,20 @@ def test_rails_catch_a_node_far_outside_the_supplies():
         seed.check_rails(values, "case")
     with pytest.raises(seed.SeedError):
         seed.check_rails({"v(xc2c.ep)": 0.59}, "case")
+
+
+def test_vco_block_holds_vprop_at_vref_or_at_a_level():
+    values = {f"i(vmeter_{output})": 1e-4 for output in seed.BIAS_OUTPUTS}
+    values.update({f"v({net})": 0.4 for net in seed.BIAS_NETS})
+    point = seed.bias_point(values)
+    block = seed.vco_block(1.2, 1.5, point, 0.56, None, (1, 0))
+    print(block.body)
+    assert "Vvprop vprop vref 0\n" in block.body
+    assert "Vvint vint 0 0.56\n" in block.body
+    assert "Vpreset0 preset0_src 0 1.2\n" in block.body
+    assert "Vpreset1 preset1_src 0 0.0\n" in block.body
+    assert "Iref_vco 0 iref_vco 0.0001\n" in block.body
+    assert set(block.nets) == {"tap_divp", "tap_divn", "tap_outp", "tap_outn", "iref_vco"}
+    assert block.instances == {"xvco": "xvco"}
+    block = seed.vco_block(1.2, 1.5, point, 0.56, 0.56, (0, 0))
+    assert "Vvprop vprop 0 0.56\n" in block.body

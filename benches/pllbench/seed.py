@@ -200,6 +200,26 @@ def ring_block(vdd, vcc, bias, band, vint, offset, scope="", renames=None, name=
     return Block(name, body, scoped(("xvco", "xdiv4", "xout"), scope), nets)
 
 
+def vco_block(vdd, vcc, bias, vint, vprop, presets, band=0, name="seed_vco"):
+    """Ring alone on the measured vco current and vref, with its taps unloaded.
+
+    vprop is a level in volts, or None for vprop at vref.  presets gives the levels (0 or 1)
+    of preset0 and preset1.
+    """
+    body = stimulus.supplies(vdd, vcc)
+    body += stimulus.code_inputs("band", "band", band, stimulus.BAND_BITS, vdd)
+    body += "".join(stimulus.logic_input(f"preset{index}", f"preset{index}", vdd * level)
+                    for index, level in enumerate(presets))
+    body += (f"Vvref vref 0 {bias.levels['vref']}\n"
+             f"Vvint vint 0 {vint}\n"
+             + ("Vvprop vprop vref 0\n" if vprop is None else f"Vvprop vprop 0 {vprop}\n"))
+    body += bias.feed("vco")
+    body += ("Xvco vint vprop vref band0 band1 band2 band3 preset0 preset1 iref_vco tap_divp tap_divn tap_outp tap_outn"
+             " vcc vdd 0 vco\n")
+    nets = scoped(("tap_divp", "tap_divn", "tap_outp", "tap_outn", "iref_vco"), "")
+    return Block(name, body, scoped(("xvco",), ""), nets)
+
+
 # Converter and div678
 
 def converter_block(vdd, vcc, bias, div4_levels, scope="", name="seed_converter"):
