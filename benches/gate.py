@@ -10,21 +10,22 @@ F_REF = 100e6
 # first 0.75 us at typical took 28% less CPU and gave the same pulse counts, with the shortest
 # pulse 0.3 points longer.  At fast a 10 ps step stopped at 126 ns with 'timestep too small' at
 # xbias.xq1, before the ring had started, while the div4 ran free; fast keeps the 7 ps of the
-# ringstart bench, which runs that combined deck at every corner and crossing.
+# ringstart bench, which runs that combined deck at every corner and crossing.  Every step of a
+# typical run is the maximum, so the run's CPU follows its length.  A larger step from 250 ns
+# after bias_en, before the ring starts, also stopped at xbias.xq1 (14 and 20 ps at typical).
 STEP = {"tt": 10e-12, "ss": 10e-12, "ff": 7e-12}
 
-# The hold falls about 110 ns after the ring has started, twice RING_RUN_MIN. The ring starts
-# 621, 813 and 474 ns after bias_en at typical, slow and fast (480, 694 and 288 ns before the
-# ring's bias was made safe with the bias off and the replica amplifier was folded). The logic
-# waits the whole 2 us of its RESET state, by which time the ring's filtered bias has also
-# settled; the bench opens the gate on a ring that is still settling, which the pulse judgment
-# against the ring's own period allows, so that the run stays short.
-SETTLE = {"tt": 0.73e-6, "ss": 0.92e-6, "ff": 0.58e-6}
+# The hold falls 63 to 75 ns after the ring has started. The ring starts 665, 857 and 494 ns
+# after bias_en at typical, slow and fast. The logic waits the whole 2 us of its RESET state, by
+# which time the ring's filtered bias has also settled; the bench opens the gate on a ring that
+# is still settling, which the pulse judgment against the ring's own period allows, so that the
+# run stays short.
+SETTLE = {"tt": 0.73e-6, "ss": 0.92e-6, "ff": 0.565e-6}
 
-# After the reset's 150 ns without bias the ring restarted 168, 257 and 119 ns after bias_en
-# (typical, slow, fast), because its filtered bias had not run down, so the second power-up
+# After the reset's 150 ns without bias the ring restarts 152, 246 and 97 ns after bias_en
+# (typical, slow, fast), because its filtered bias has not run down, so the second power-up
 # releases the hold after a shorter wait with about the same margin
-RESTART = {"tt": 0.27e-6, "ss": 0.36e-6, "ff": 0.22e-6}
+RESTART = {"tt": 0.22e-6, "ss": 0.32e-6, "ff": 0.17e-6}
 
 # The ring must have run at least this long when the hold falls
 RING_RUN_MIN = 50e-9
@@ -174,8 +175,8 @@ def main():
     vdd, vcc = corner.supplies()
     process = corner.process(SETTLE, "settle time")
     settle, restart, step = SETTLE[process], RESTART[process], STEP[process]
-    log(f"corner {corner.name()}, hold released {settle * 1e6:.2f} us after bias_en at power-up and "
-        f"{restart * 1e6:.2f} us after the reset, {step * 1e12:.0f} ps step")
+    log(f"corner {corner.name()}, hold released {settle * 1e6:.3f} us after bias_en at power-up and "
+        f"{restart * 1e6:.3f} us after the reset, {step * 1e12:.0f} ps step")
 
     # Bands for the two ratios, as the search would keep them
     (first_band, _), (second_band, _) = pick_bands(vdd, vcc)
@@ -213,6 +214,7 @@ def main():
     print(f"ring_run_at_second_hold_ns = {runs[1] * 1e9:.1f}")
     print(f"reset_last_edge_ns = {output_end * 1e9:.3f}")
     print(f"reset_ring_stop_ns = {ring_end * 1e9:.1f}")
+    print(f"time_points = {data['time'].size}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
     if result.problems:
         raise measure.MeasurementError("; ".join(result.problems))
