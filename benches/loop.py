@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 from behavioural import fitted  # noqa: E402
 from loopmodel import Loop  # noqa: E402
-from pllbench import blocks, cli, corner, measure, modelbench, seed, spice, stimulus, tencycle  # noqa: E402
+from pllbench import blocks, cli, corner, measure, modelbench, ring, seed, spice, stimulus, tencycle  # noqa: E402
 
 F_REF = 100e6
 RATIO = 32
@@ -187,7 +187,8 @@ def check_preset(data, preset):
 _DECK_LOCK = threading.Lock()
 
 
-def transistor_run(vdd, vcc, operating, stop, name, ref_delay=None, enable_at=None, disable_at=None):
+def transistor_run(vdd, vcc, operating, stop, name, ref_delay=None, enable_at=None, disable_at=None,
+                   ladder=TRANSISTOR_OPTIONS):
     data = f"{name}.dat"
 
     def run_once(options):
@@ -197,7 +198,7 @@ def transistor_run(vdd, vcc, operating, stop, name, ref_delay=None, enable_at=No
         spice.run(deck, name)
         return spice.read_wrdata(spice.work_dir() / data, LOOP_VECTORS)
 
-    return run_converging(run_once, name, operating, TRANSISTOR_OPTIONS)
+    return run_converging(run_once, name, operating, ladder)
 
 
 def free_run(vdd, vcc, operating, name):
@@ -211,33 +212,49 @@ def free_run(vdd, vcc, operating, name):
     return edges, free
 
 
+def next_preset(runs, curve, target):
+    """Return the vint for the next free run from the runs so far, each (vint, frequency, options index).
+
+    The loop's tuning curve is the ring bench's three-point curve shifted to the last run.
+    The last two runs give the slope instead when they ran with the same operating-point
+    options and their slope lies within 0.5 to 3 of the curve's, because the 1 Gohm and
+    10 Gohm shunts alone moved fb by 0.17% at typical.
+    """
+    vint, frequency, options = runs[-1]
+    fit = np.polyfit(fitted.CURVE_VINTS, curve, 2)
+    slope = float(np.polyval(np.polyder(fit), vint))
+    if slope <= 0:
+        raise measure.MeasurementError(f"the tuning curve falls at vint {vint:.4f} V")
+    if len(runs) > 1 and runs[-2][2] == options and runs[-2][0] != vint:
+        measured = (frequency - runs[-2][1]) / (vint - runs[-2][0])
+        if 0.5 * slope < measured < 3 * slope:
+            log(f"preset from the last two free runs, {measured / 1e9:.3f} GHz/V")
+            change = (target - frequency) / measured
+            return vint + max(-PRESET_STEP, min(PRESET_STEP, change))
+    shift = frequency - float(np.polyval(fit, vint))
+    solved, _ = ring.preset_for(fitted.CURVE_VINTS, list(curve), target - shift)
+    log(f"preset from the tuning curve shifted by {shift / 1e6:+.2f} MHz")
+    return vint + max(-PRESET_STEP, min(PRESET_STEP, solved - vint))
+
+
 def trim_preset(vdd, vcc, operating):
     """Trim the preset on free-running runs until fb runs at the reference; return the fb edges, drift and last run.
 
-    The first correction uses the ring bench's gain, later ones the gain between the
-    last two runs, which at fast came out above the ring bench's.  A frequency error
-    leaves a tail that the integral path takes microseconds to remove, so a missed goal
-    fails.
+    A frequency error leaves a tail that the integral path takes microseconds to remove, so
+    a missed goal fails.
     """
     target = RATIO * F_REF
-    previous = None
+    runs = []
     for attempt in range(PRESET_TRIES):
         edges, free = free_run(vdd, vcc, operating, f"loop_free{attempt}")
         period = float((edges[-1] - edges[0]) / (edges.size - 1))
         drift = (period - 1 / F_REF) * F_REF
-        frequency = RATIO / period
         log(f"free-running fb period {period * 1e9:.4f} ns at vint {operating['preset']:.5f} V")
         if abs(drift) < DRIFT_GOAL:
             return edges, drift, free
+        runs.append((operating["preset"], RATIO / period, operating.get("options_index", 0)))
         if attempt < PRESET_TRIES - 1:
-            gain = operating["k_int"]
-            if previous is not None and previous[0] != operating["preset"]:
-                measured = (frequency - previous[1]) / (operating["preset"] - previous[0])
-                if 0.5 * gain < measured < 3 * gain:
-                    gain = measured
-            previous = (operating["preset"], frequency)
-            correction = (target - frequency) / gain
-            operating["preset"] += max(-PRESET_STEP, min(PRESET_STEP, correction))
+            operating["preset"] = next_preset(runs, operating["curve"], target)
     raise measure.MeasurementError(f"free-running fb still {drift * 100:.4f}% off the reference after "
                                    f"{PRESET_TRIES} runs, goal {DRIFT_GOAL * 100:.2f}%")
 
@@ -273,16 +290,16 @@ def judge(data, vdd, enable_at, operating, model, frequency_error):
 
 def settling_run(vdd, vcc, operating, model, stop):
     """Settle a phase step with transistor pfd, pumps, filter and bias around the fitted ring."""
-    ring = fitted.Ring(operating, RATIO)
-    log(f"settling run: fitted ring {ring.k_int / 1e9:.3f} GHz/V on vint, curvature "
-        f"{ring.curvature / 1e9:.3f} GHz/V^2, {ring.k_prop / 1e9:.3f} GHz/V on vprop, "
+    fitted_ring = fitted.Ring(operating, RATIO)
+    log(f"settling run: fitted ring {fitted_ring.k_int / 1e9:.3f} GHz/V on vint, curvature "
+        f"{fitted_ring.curvature / 1e9:.3f} GHz/V^2, {fitted_ring.k_prop / 1e9:.3f} GHz/V on vprop, "
         f"{SETTLE_STEP * 1e9:.2f} ns step, {stop * 1e6:.2f} us")
     started = spice.thread_cpu()
 
     def run_once(options):
-        return fitted.run(vdd, vcc, ring, TRIM_RESET, SETTLE_STEP, stop, SETTLE_MAX_STEP, options)
+        return fitted.run(vdd, vcc, fitted_ring, TRIM_RESET, SETTLE_STEP, stop, SETTLE_MAX_STEP, options)
 
-    data = run_converging(run_once, "settle", dict(preset=ring.preset))
+    data = run_converging(run_once, "settle", dict(preset=fitted_ring.preset))
     log(f"settling run took {spice.thread_cpu() - started:.0f} CPU-s")
     return judge(data, vdd, fitted.ENABLE_AT, operating, model, 0.0)
 
@@ -322,8 +339,11 @@ def supply_power(data, vdd, vcc, start):
                for supply, current in ((vdd, "ivdd"), (vcc, "ivcc"), (vcc, "ivcc_out")))
 
 
-def check_run(vdd, vcc, operating, model):
-    """Run ten reference cycles on the whole transistor loop, started in lock with a small error, then a hold with the pumps off."""
+def check_run(vdd, vcc, operating, model, pool):
+    """Run ten reference cycles on the whole transistor loop, started in lock with a small error, then a hold with the pumps off.
+
+    The null run goes to pool, whose one worker runs it after the settling run.
+    """
     started = spice.thread_cpu()
     fb_free, drift, _ = trim_preset(vdd, vcc, operating)
     free_cpu = spice.thread_cpu() - started
@@ -331,14 +351,23 @@ def check_run(vdd, vcc, operating, model):
     stop = hold_at + HOLD
     log(f"ten-cycle run to {hold_at * 1e9:.1f} ns, {CHECK_STEP * 1e9:.2f} ns error, "
         f"then pumps off to {stop * 1e9:.1f} ns")
-    # The same deck with the pumps never enabled runs beside it, as the hold's reference
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        null_run = pool.submit(transistor_run, vdd, vcc, dict(operating), stop, "loop_null",
-                               ref_delay, stop + 1 / F_REF)
-        started = spice.thread_cpu()
-        data = transistor_run(vdd, vcc, operating, stop, "loop_check", ref_delay, enable_at, hold_at)
-        run_cpu = spice.thread_cpu() - started
-        null = null_run.result()
+
+    # Run the same deck with the pumps never enabled beside it, as the hold's reference
+    null_state = dict(operating)
+    null_run = pool.submit(transistor_run, vdd, vcc, null_state, stop, "loop_null", ref_delay, stop + 1 / F_REF)
+    started = spice.thread_cpu()
+    data = transistor_run(vdd, vcc, operating, stop, "loop_check", ref_delay, enable_at, hold_at)
+    run_cpu = spice.thread_cpu() - started
+    null = null_run.result()
+
+    # Repeat the null run on the ten-cycle run's options when the two took different ones.
+    # The shunt alone moved the free-running fb by 0.17% between 1 and 10 Gohm.
+    check_options = operating.get("options_index", 0)
+    if null_state.get("options_index", 0) != check_options:
+        log(f"null run with .options {TRANSISTOR_OPTIONS[null_state.get('options_index', 0)]}, ten-cycle run with "
+            f".options {TRANSISTOR_OPTIONS[check_options]}; null run repeated with the latter")
+        null = transistor_run(vdd, vcc, dict(operating), stop, "loop_null_again", ref_delay, stop + 1 / F_REF,
+                              ladder=(TRANSISTOR_OPTIONS[check_options],))
     log(f"ten-cycle run with its hold took {run_cpu:.0f} CPU-s, {run_cpu / (stop * 1e9):.2f} CPU-s a ns")
 
     # Ten cycles only, up to the hold
@@ -455,11 +484,12 @@ def main():
         print(f"cpu_s = {cpu_seconds():.0f}")
         return
 
-    # Run the settling run beside the transistor runs, which it does not depend on
+    # Run the settling run and then the null run beside the free and ten-cycle runs, so that
+    # the bench never has more than two ngspice runs at once
     stop = args.stop or fitted.ENABLE_AT + SETTLE_ZEROS / (2 * math.pi * model.zero_hz())
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         settling = pool.submit(settling_run, vdd, vcc, dict(operating), model, stop)
-        check = check_run(vdd, vcc, operating, model)
+        check = check_run(vdd, vcc, operating, model, pool)
         settle = settling.result()
 
     # Without one fb edge for each reference edge the ten cycles cannot be fitted, so only the
