@@ -28,9 +28,11 @@ DRIFT_EDGES = 5
 DRIFT_LIMIT = 5e-12
 
 # Settling runs.  They last four time constants of the loop zero, because at fast the loop
-# with the filtered ring bias settled only after 3.4.  A 25 ps step limit keeps every edge
-# within 3 ps of a 10 ps run at less than half its CPU, because no ring runs in the
-# behavioural deck.
+# with the filtered ring bias settled only after 3.4.  No ring runs in the behavioural deck, so
+# a 25 ps step limit serves.  Over the first 0.4 us it keeps every phase error within 4.2, 3.7
+# and 3.3 ps of a 10 ps run at typical, slow and fast.  95% of its steps sit at the limit, but a
+# longer limit with a tighter trtol lost edges: 250 ps with trtol 0.7 put one fb edge at fast
+# 8.9 ps off the 10 ps run.
 SETTLE_STEP = 0.3e-9
 SETTLE_ZEROS = 4
 SETTLE_MAX_STEP = 25e-12
