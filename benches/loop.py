@@ -56,8 +56,10 @@ POWER_CYCLES = 5
 HOLD = 100e-9
 HOLD_WAIT = 40e-9
 
-# About 31 steps a ring cycle at 3.2 GHz; 6.25 ps would take 40 minutes a corner.  KLU is
-# not used.  It reaches the seeded operating point, but device evaluation takes about 85% of
+# About 31 steps a ring cycle at 3.2 GHz.  At typical a 6 ps step ran the free ring 0.23%
+# faster, which the preset trim took up (vint 0.4063 against 0.4095 V), and moved no ten-cycle
+# figure by more than about a tenth of its distance to its limit, while the ten-cycle and null
+# runs took 1.6 times the CPU.  KLU is not used.  It reaches the seeded operating point, but device evaluation takes about 85% of
 # the time, and 30 ns of the loop took 81 CPU-s with KLU against 79 s without.
 MAX_STEP = 10e-12
 
