@@ -814,6 +814,16 @@ CI over 45 minutes with the repaired jitter estimate
   gmin stepping where the first held point needs it, 122 to 137 CPU-s at slow with the same figures
   (commit 318560d). The CI time stays open (``ci_time``).
 
+Preset trim ran four free runs at typical
+  The loop bench's second free run at typical found no operating point with the 10 GΩ shunt and ran
+  with 1 GΩ, which alone made fb about 0.18% faster. At vint 0.41199 V it read 9.9824 ns, where the
+  ring bench's curve put it on the reference, so the gain between the two runs read 1.7 times the
+  ring bench's and the trim took two more runs (481 CPU-s of free runs, ``signoff run`` of commit
+  a5dfbe6, schematic). Fix: each new preset comes from the ring bench's tuning curve shifted to the
+  last run, and the gain between two runs is used only when both ran with the same options. At
+  typical the trim now takes three runs, the last two with 1 GΩ, and at slow and fast two, as before
+  (``loop`` bench by ``signoff sim``, commit f35661f).
+
 Clock gate and bias off-delay
 -----------------------------
 
