@@ -1,6 +1,7 @@
 """DC decks of the bias and ring, seeded at their first point."""
 
 import argparse
+import resource
 
 from pllbench import cli, corner, dcdeck
 
@@ -25,6 +26,8 @@ def main():
     values = dcdeck.run(f"benches/{name}.sp", name, vdd, vcc, vint, vprop, presets, log)
     for figure, value in values.items():
         print(f"{figure} = {value:.6g}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
 
 
 if __name__ == "__main__":

@@ -875,3 +875,58 @@ Two notes went with the review. With 0.4 times the ring gain the trim lands on c
 keeps 0.97 to 0.985 of its gain, so calibration succeeds there and no ``cal_fail`` is due. A reset
 moves the divider to N = 32 about 1 ns before the output gate has closed, but the pumps are already
 off and the ring is slowing, and no output cycle changes.
+
+Review of drawing and the finish
+--------------------------------
+
+The plan's section "Drawing and the finish" was worked by hand against the landed design, with a
+clean clone's ``.ci/run`` of the landed commit on a loaded machine of the same kind. Rows R49 to R53
+concern the split of the ring into ``vcocore`` and ``vcobias``, the probes and the stress bench, and
+are taken up with that work and with the drawn core. The rows below concern the runs CI makes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R54
+     - At fast the ``replica`` and ``gm_sweep`` decks reached their first point only through
+       ngspice's transient fallback, which signoff noted, so ``replica_margin`` and the four
+       ``gm_*`` rows at fast rested on a point that may float or be unsettled.
+     - a check that can't run passes
+     - Mended. Both are command benches (``benches/seeded_deck.py``). The bias is solved with its
+       diode loads and the ring alone on the measured current at the deck's first point, and the
+       unchanged deck gets those points as node sets. The bench fails on a transient fallback, on a
+       node set that ngspice drops and on a missing figure. At fast the rows read 216.2 mV and
+       9.46 mV for the replica as before, and 0.988, 0.976, 0.986 and 0.979 for the Gm against
+       0.986, 0.982, 0.989 and 0.979 from the fallen point.
+     - ``replica`` and ``gm_sweep`` by ``signoff sim`` at typical, slow and fast with no fallback
+       (commit 3b46c80, schematic), and the clean-clone run that the README names.
+   * - R55
+     - ``.ci/run`` of the landed commit failed on a loaded 8-core machine after 117 minutes, its ring,
+       noise and model benches past their time-outs, because with more ngspice runs than cores each
+       run took up to twice its CPU.
+     - CI refuses landings
+     - In part. Every bench gets at least three times its wall time at half speed. The model bench
+       measures only the bands and trim codes that its ratio can reach and bisects its thresholds,
+       the loop's preset trim takes a slope only between runs on the same options, the gate bench
+       releases its holds sooner after the ring starts, and the model and loop benches start fewer
+       ngspice runs at once. The total CPU is not yet half of what
+       it was (``ci_time``).
+     - The CPU table in the README, from clean-clone runs before and after on this machine.
+   * - R56
+     - The ten-cycle and null runs step at 10 ps, 31 steps a cycle at 3.2 GHz, under the project's 50
+       a cycle, and no run showed what the step does to their figures.
+     - figure unshown
+     - Kept at 10 ps, with the difference recorded. At typical a 6 ps pair ran the free ring 0.23%
+       faster, which the preset trim took up (vint 0.4063 against 0.4095 V). The fitted gain read
+       0.859 against 0.846, the pump-time slope 0.967 against 0.976, vint's move 0.437 against
+       0.479 mV, vprop's offset 2.29 against 2.53 mV, the decay 0.194 at both, the integral ratio
+       0.978 against 0.934 and the power 26.86 against 26.88 mW, each within about a tenth of its
+       distance to its limit, for 1.6 times the CPU.
+     - The ``loop`` bench at typical with both steps (``signoff sim``, commit eeff7cf, the 6 ps run
+       on an uncommitted copy), schematic.

@@ -814,6 +814,45 @@ CI over 45 minutes with the repaired jitter estimate
   gmin stepping where the first held point needs it, 122 to 137 CPU-s at slow with the same figures
   (commit 318560d). The CI time stays open (``ci_time``).
 
+CI failed on a loaded machine
+  The ``.ci/run`` of a landed commit failed on a loaded 8-core machine of the same kind after 117
+  minutes (751 CPU-minutes), with the ring bench past its 20 minutes at every corner, the noise bench
+  past its 15 minutes at 8 of 9 points and the model bench past its 20 minutes at two points. Causes:
+  time-outs sized from quiet runs, and more ngspice runs than cores. signoff keeps one bench run on
+  every core, and the model bench added up to four runs of its own and the loop bench two. One ring
+  deck of the model bench (``ring_band80`` at typical) took 7.6 CPU-s alone, 8.3 CPU-s as one of
+  eight copies, 9.9 CPU-s as one of twelve on a machine already running four, and 10.7 to 12.3 CPU-s
+  inside the ``signoff run`` of commit a5dfbe6, whose load stood near 20 for its first 15 minutes
+  (hand runs of that run's deck). Fixes: every bench gets at least three times its wall time at half
+  speed, the model bench runs one ngspice run at a time, the loop bench two, and these cuts:
+
+  - The model bench measures only the bands that its ratio's search can count or keep, with the
+    reset and check bands, and only the trim codes that the gain count can set, with the reset code.
+    The parameter file marks the rest as not measured, and the model stops if the logic selects one.
+    The window threshold and the clip onset are bisected over the sweep's 21 widths, each judged
+    after a cycle at the width before it, as the sweep did, and the fb delay run steps 6 ps (within
+    0.4 ps of 4 ps at the three corners). At typical, N = 32 its CPU fell from 478 to 263 CPU-s with
+    every figure equal (``signoff sim``, commit 32dfdb7).
+  - The loop bench's preset trim solves each new preset from the ring bench's curve shifted to the
+    last free run, and takes a slope only between runs on the same operating-point options (see the
+    next entry), so typical needs three free runs in place of five.
+  - The gate bench releases its second hold about 70 ns after the ring restarts, and the first
+    15 ns sooner at fast, which cut its time points by 4.2% with every figure within 0.3 points.
+  - The noise bench solves its band-search seed once at vint = vref for every band it counts.
+
+  The ``.ci/run`` of commit c8f4f1a on a clean clone then took 2892 s and 19,656 CPU-s with every
+  row as before, against 57.8 minutes and 24,043 CPU-s for ``signoff run`` alone on a clean clone of
+  commit a5dfbe6, both on this machine with no other simulation.
+
+  Tried and not kept: a longer step limit in the settling run (250 ps with trtol 1 doubled the phase
+  error at typical, 10.74 against 5.42 ps), a longer step anywhere in the gate run while the bias is
+  on (20 ps and 14 ps stopped within 3 ns in the bias), a 200 ps step limit in the ``pfd_window``
+  deck (217 against 315 CPU-s, but the lone DN part moved from 0.170 to 0.154 ns), KLU on the ring
+  decks (device evaluation is 85% of their time) and a shortened bias-off run in the model bench
+  (``timestep too small`` at its end). The ten-cycle and null runs, the settling run, the gate
+  sequence and the noise bench's impulse-sensitivity run, which hold most of the CPU, are not cut
+  yet, so the total is not yet half (``ci_time``).
+
 Preset trim ran four free runs at typical
   The loop bench's second free run at typical found no operating point with the 10 GΩ shunt and ran
   with 1 GΩ, which alone made fb about 0.18% faster. At vint 0.41199 V it read 9.9824 ns, where the

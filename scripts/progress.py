@@ -25,7 +25,7 @@ def ngspice_runs(proc=Path("/proc")):
             folder = Path(os.readlink(entry / "cwd"))
         except (OSError, IndexError, ValueError):
             continue
-        deck = next((part.decode() for part in command[1:] if part.endswith(b".sp")), "?")
+        deck = next((Path(part.decode()).name for part in command[1:] if part.endswith(b".sp")), "?")
         runs.append((folder, deck, seconds))
     return runs
 

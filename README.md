@@ -36,20 +36,17 @@ running ring. `doc/logic.rst` describes the logic, its registers and the real-nu
 
 Every figure below comes from the schematic (no layout is drawn yet). Unless its last column names
 another run, each comes from one run of `signoff run signoff/pll.toml` as `make test` and CI run it:
-the `.ci/run` of commit 46c85e1 on a clean clone (2026-12-24, SIGNOFF OPEN, every failure on the
-open list, 2748 s in all), on the ring with the 0.45 V swing, the folded-cascode replica amplifier,
+the `.ci/run` of commit c8f4f1a on a clean clone (2026-12-25, SIGNOFF OPEN, every failure on the
+open list, 2892 s in all), on the ring with the 0.45 V swing, the folded-cascode replica amplifier,
 the 1:1.28 tuning master, the bias made safe with the bias off and the placement's wire estimate. The corners are typical
 (tt, vdd 1.2 V, vcc 1.5 V, 27 °C), slow (ss, 1.14 V, 1.425 V, 105 °C, wcs passives) and fast (ff,
 1.26 V, 1.575 V, -40 °C, bcs passives). Rows from the model give the worst of N = 24, 28 and 32.
 Every row comes from the phase detector with the clip and the logic with the reference check, whose
 extra states lengthen the lock time to about 23.5 µs.
 
-The `.ci/run` of commit 6871d8e on a clean clone (2026-12-24, SIGNOFF OPEN, the same six rows open)
-ran the present cells, which add the converter's emitter bleed and the bias cell's enable load. Its
-figures equal those below to 0.5% or better, except: spur -52.5 dBc at typical (was -50.1),
-shortest gate pulse 48.3 / 44.6 / 49.3% (was 47.7 / 45.5 / 49.4%), power 26.88 mW at typical, the
-ten-cycle integral ratio 1.015 / 0.987 / 0.842 and the fitted gain 0.850 / 0.812 / 0.936; the jitter
-estimate moved by 0.1 fs at most.
+The `signoff run` of commit a5dfbe6 on a clean clone (2026-12-25), made to measure CI's CPU before
+its cuts, gave the same figures to 0.5% or better, except in the ten-cycle rows at slow, where its
+ring started so that the first error read -858 ps in place of the planned -235 ps.
 
 | Figure | Limit | Typical | Slow | Fast | Bench, source |
 |---|---|---|---|---|---|
@@ -67,14 +64,14 @@ estimate moved by 0.1 fs at most.
 | Phase error, last 20 reference cycles | ≤ 50 ps | 5.42 ps | 2.68 ps | 10.30 ps | loop, settling run |
 | Drift of the mean error across those cycles | ≤ 5 ps | 0.15 ps | 0.05 ps | 0.12 ps | loop, settling run |
 | Model against transistors, phase step | ≤ 20% of step | 3.60% | 2.50% | 6.16% | loop, settling run against the model |
-| Reference spur, no trim | ≤ -32 dBc | -50.09 dBc | -49.30 dBc | -51.86 dBc | loop, settling run ripple and ring gain |
-| Power, whole transistor loop (the specification sets it at typical) | ≤ 30 mW | 26.86 mW | 21.74 mW | 32.92 mW | loop, ten-cycle run |
+| Reference spur, no trim | ≤ -32 dBc | -52.59 dBc | -49.29 dBc | -51.82 dBc | loop, settling run ripple and ring gain |
+| Power, whole transistor loop (the specification sets it at typical) | ≤ 30 mW | 26.88 mW | 21.76 mW | 32.95 mW | loop, ten-cycle run |
 | Ten cycles on transistors: reference edges without an fb edge, fb edges extra | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop, ten-cycle run |
-| Ten cycles: slope of each cycle's net UP time against its phase error | 0.5 to 1.5 | 0.972 | 0.972 | 0.981 | loop, ten-cycle run |
-| Ten cycles: vint's move and vprop's mean offset, toward the correction | ≥ 0, ≥ 0 | 0.443, 2.314 mV | 0.421, 2.806 mV | 0.449, 1.936 mV | loop, ten-cycle run |
-| Ten cycles: last error over the first | -1 to 1 | 0.197 | 0.227 | 0.152 | loop, ten-cycle run |
-| Ten cycles on transistors: loop gain fitted to the charge model | 0.65 to 1.5 | 0.852 | 0.812 | 0.928 | loop, ten-cycle run and null run |
-| Frequency left by vint after the ten cycles, over the ring's gain times vint's move | 0.5 to 1.5 | 1.029 | 0.995 | 0.825 | loop, ten-cycle run and hold against the null run |
+| Ten cycles: slope of each cycle's net UP time against its phase error | 0.5 to 1.5 | 0.976 | 0.970 | 0.978 | loop, ten-cycle run |
+| Ten cycles: vint's move and vprop's mean offset, toward the correction | ≥ 0, ≥ 0 | 0.479, 2.532 mV | 0.420, 2.801 mV | 0.447, 1.925 mV | loop, ten-cycle run |
+| Ten cycles: last error over the first | -1 to 1 | 0.194 | 0.227 | 0.149 | loop, ten-cycle run |
+| Ten cycles on transistors: loop gain fitted to the charge model | 0.65 to 1.5 | 0.846 | 0.812 | 0.936 | loop, ten-cycle run and null run |
+| Frequency left by vint after the ten cycles, over the ring's gain times vint's move | 0.5 to 1.5 | 0.934 | 0.986 | 0.842 | loop, ten-cycle run and hold against the null run |
 | CPU time of the loop bench, its own and its ngspice runs, in that CI run | | see CI time | | | loop |
 | Window flag at 0 and ±50 ps / ±1 ns | low / high | low / high | low / high | low / high | pfd_window, schematic; the same by `signoff sim` at commit d80ea6a |
 | UP and DN overlap | | 0.788 ns | 1.102 ns | 0.577 ns | pfd_window by `signoff sim` at commit d80ea6a, schematic |
@@ -88,12 +85,12 @@ estimate moved by 0.1 fs at most.
 | Ring tail gain at vint 0.25 / 0.55 V over its gain at vref | 0.7 to 1.3 | 0.981 / 0.976 | 0.972 / 0.978 | 0.988 / 0.976 | gm_sweep, schematic |
 | Ring tail gain at vprop 0.25 / 0.55 V over its gain at vref | 0.7 to 1.3 | 0.979 / 0.978 | 0.970 / 0.980 | 0.986 / 0.979 | gm_sweep, schematic |
 | Pump currents from 0.25 to 0.55 V, largest deviation from 0.4 V, code 16 | ≤ 10% | 0.127% | 0.130% | 0.134% | pump_sweep, schematic |
-| Shortest output pulse across enable, disable, ratio change and reset | ≥ 40% of a period | 47.7% | 45.5% | 49.4% | gate, schematic |
+| Shortest output pulse across enable, disable, ratio change and reset | ≥ 40% of a period | 48.3% | 44.6% | 49.3% | gate, schematic |
 | Replica amplifier, smallest Vds above Vdsat over vint and vprop | ≥ 50 mV | 159 mV | 105 mV | 216 mV | replica, schematic |
 | Replica collector against the swing reference, largest error | ≤ 20 mV | 8.8 mV | 8.5 mV | 9.5 mV | replica, schematic |
 | Ring frequency after a 20 mV vprop step, 90% of its change | ≤ 3 ns | 1.86 ns | 2.74 ns | 1.59 ns | vprop_step, schematic |
 | Output pulses while the gate should be closed | 0 | 0 | 0 | 0 | gate, schematic |
-| Bias outputs held on after `en` falls | ≥ 15 ns | 40.4 ns | 53.0 ns | 30.3 ns | biasoff, schematic |
+| Bias outputs held on after `en` falls | ≥ 15 ns | 40.5 ns | 53.1 ns | 30.3 ns | biasoff, schematic |
 | Logic bench failures / cases, reset test unknown outputs | 0 / ≥ 8, 0 | 0 / 44, 0 | | | logic, model (no corners) |
 
 The `loop` bench runs at N = 32 with the pump trim at its reset code 8. A whole-transistor run long
@@ -133,10 +130,10 @@ project, commit 72afbc9, schematic).
 The ring's filtered bias and the bleed on vint move the free ring's frequency while a run goes on, so
 the ten-cycle run has a twin: the same deck, run beside it, with the pumps never enabled (the null
 run). The free-running error that starts the model is the null run's fb period over the ten cycles.
-In the run above the loop reads a gain of 0.852, 0.812 and 0.928 of the model's at typical, slow and
-fast, with lags of 1.55, 1.82 and 1.65 ns and frequency offsets of -241, -52 and -522 ppm. The
+In the run above the loop reads a gain of 0.846, 0.812 and 0.936 of the model's at typical, slow and
+fast, with lags of 1.64, 1.82 and 1.77 ns and frequency offsets of -245, -52 and -535 ppm. The
 offsets are not explained yet (`check_offset` in `signoff/pending`). The net UP time fitted against
-the errors leaves 5.3, 7.9 and 4.0 ps at zero error, the detector's and pumps' static offset.
+the errors leaves 5.6, 7.6 and 3.6 ps at zero error, the detector's and pumps' static offset.
 
 The fit cannot tell a ring that never sees vint, because in ten cycles the integral path moves the
 errors by only a few per cent of the first error. After the ten cycles the pumps are therefore
@@ -144,7 +141,7 @@ disabled for 100 ns, and the fb period from 40 ns into this hold is compared wit
 over the same window. The proportional path's tail, vprop - vref seen through the fitted lag, is
 taken off, and row `loop_check_integral` needs the rest to be 0.5 to 1.5 of the ring bench's gain on
 vint times the difference of vint between the two runs, averaged over the window through the same
-lag. In the run above the ratio reads 0.835, 1.019 and 0.982 at typical, slow and fast. With the ring's vint
+lag. In the run above the ratio reads 0.934, 0.986 and 0.842 at typical, slow and fast. With the ring's vint
 input held at the preset by the planted fault `tests/faults/pll_open_integral.patch`, the hold at
 typical read 8.1 ppm against 69.6 ppm predicted, a ratio of 0.094, and the row fails (`loop` bench by
 `signoff sim` on a patched copy, with fb 0.1 ns early and a 60 ns hold, the step and hold before
@@ -153,7 +150,8 @@ as first built, the hold read -0.68 of its prediction at slow and 0.55 at fast, 
 frequency had moved between the two windows.
 
 The settling run is run beside the free runs and the ten-cycle run, which it does not depend on,
-so the bench takes about the time of the longer of the two. The whole-transistor runs solve their
+and the null run follows the settling run, so that the bench never runs more than two ngspice runs
+at once. The whole-transistor runs solve their
 operating point with a 10 GΩ shunt on every node and 500 Newton iterations, because with the plain
 options the kit's npn13G2 in the bias stopped some of them at slow and fast. The settling run keeps
 a 1 TΩ shunt.
@@ -161,8 +159,10 @@ a 1 TΩ shunt.
 The model bench finds 34 to 41 nA of net downward current on vint with the pumps off at every corner,
 also at 105 °C, so the output drifts down, never up, in holdover. A cold start searches the band,
 counts the gain over 384 cycles at vint 0.3 and 0.5 V, trims the pumps and locks within 23.49 µs at
-every corner and ratio. The phase-detector, fb-delay and hold runs go in a second thread beside the
-ring and pump runs, and the other bands in a third.
+every corner and ratio. The bench measures only the bands that its ratio's search can count or keep,
+with the reset and check bands, and only the trim codes that the gain count can set, with the reset
+code, one ngspice run at a time. The parameter file marks every other band and code as not
+measured, and the model stops if the logic ever selects one.
 
 The `noise`, `gate` and `biasoff` rows of the table come from the run above too. The pump-mismatch
 and flow rows are not built yet, and stay open in `signoff/pending` with every row that is missed.
@@ -245,16 +245,17 @@ when the output never toggles, an open span passes no pulse or a closed one pass
 `min_pulse_phase_pct` also gives each pulse against the median ring period of its span, and is not
 judged by any row.
 
-| Figure (schematic, `gate` bench in the `.ci/run` of commit 67a4f7b; the last four rows in that of commit 46c85e1) | Typical | Slow | Fast |
+| Figure (schematic, `gate` bench in the `.ci/run` of commit c8f4f1a) | Typical | Slow | Fast |
 |---|---|---|---|
 | Bands for N = 32 and N = 24 | 5 and 10 | 1 and 6 | 10 and 15 |
-| Ring's run when `gate_hold` falls, first / second power-up | 109 / 116 ns | 107 / 107 ns | 126 / 124 ns |
-| Bias off-delay at the reset, to 90% of the outbuf's averaged reference current | 40.4 ns | 53.1 ns | 30.2 ns |
-| Last output edge / end of the ring's run after the reset | 1.05 / 71 ns | 1.08 / 92 ns | 0.47 / 56 ns |
-| Shortest pulse, `min_pulse_pct` (limit 40%) | 47.7% | 45.5% | 49.4% |
+| Ring's run when `gate_hold` falls, first / second power-up | 65 / 68 ns | 63 / 74 ns | 71 / 73 ns |
+| Bias off-delay at the reset, to 90% of the outbuf's averaged reference current | 40.5 ns | 53.2 ns | 30.3 ns |
+| Last output edge / end of the ring's run after the reset | 0.66 / 72 ns | 1.50 / 93 ns | 0.46 / 56 ns |
+| Shortest pulse, `min_pulse_pct` (limit 40%) | 48.3% | 44.6% | 49.3% |
 | Pulses while closed, `closed_pulses` | 0 | 0 | 0 |
-| Shortest pulse against its span's median period, `min_pulse_phase_pct` | 49.6% | 49.4% | 49.4% |
-| CPU time of the bench | 883 s | 914 s | 1108 s |
+| Shortest pulse against its span's median period, `min_pulse_phase_pct` | 49.5% | 49.2% | 49.3% |
+| Time points of the sequence | 122,586 | 151,586 | 144,368 |
+| CPU time of the bench | 933 s | 1008 s | 1207 s |
 
 The shortest pulses come at the reset. The logic resets `band` to 15, the slowest code, in the same
 event, so the ring slows while the gate passes its last pulse or two. The last high pulse then spans
@@ -263,14 +264,14 @@ of its span no pulse is shorter than 49.4%. At slow the sequence up to the reset
 7 ps step and 46.7% with 10 ps, and 44.8% since the holds fall about 100 ns after the ring starts in
 place of 170 to 210 ns; the step and the sequence move the ring's phase at the reset, which most
 likely decides how much of the last pulse falls after the band change. 42.0% is the lowest figure
-this bench has shown, and no sweep of the reset's phase has been run. The run costs 11 to 18
+this bench has shown, and no sweep of the reset's phase has been run. The run costs 16 to 20
 CPU-minutes a corner.
 A first version that reset the band to 0 passed pulses of 17.5 to 31.6% of the
 locked period (`doc/failures.rst`).
 
 The `biasoff` bench switches the bias alone, loaded by diodes, off and on again. Row
 `bias_off_delay` needs at least 15 ns from `en` falling to the first output below 90% of its
-current, eight times the three ring cycles that the gate needs to close. It reads 40.4, 53.0 and
+current, eight times the three ring cycles that the gate needs to close. It reads 40.5, 53.1 and
 30.3 ns at typical, slow and fast, and 30.5 to 59.3 ns at the six crossings. The internal enable
 follows a rising `en` within 0.60 to 1.36 ns.
 
@@ -584,23 +585,59 @@ corner and crossing.
 
 ## CI time
 
-The `.ci/run` of commit 46c85e1 took 2748 s on a clean clone, with no other simulation on the
-machine: 2-3 minutes of set-up and unit tests, 2586 s for the rows and 150 s for the planted faults.
-That is 48 s over the 45 minutes that CI may take (`ci_time` in `signoff/pending`). The `.ci/run`
-of commit 6871d8e took 3983 s, with three stress runs beside it throughout, and that of commit 79adb3c
-3443 s with two, so their times say nothing of CI alone. `signoff run`
-keeps eight runs going at a time, and the loop and gate runs, which are the longest, start last.
-Each command bench prints its CPU time (`cpu_s`, its own and its ngspice runs), and each ngspice run
-logs its own in the bench's log. In that run:
+CI must pass on a machine that runs at half speed, so every bench's `minutes` is at least three
+times its wall time there, and the total CPU is being cut. Both runs below were made on this
+8-core machine with no other simulation on it, and their CPU is the user and system time of every
+process of the command, measured by `/usr/bin/time`:
 
-| CPU time a run (s), in the `.ci/run` of commit 46c85e1 | Typical | Slow | Fast |
-|---|---|---|---|
-| `loop` | 1879 | 2351 | 2072 |
-| `gate` | 883 | 914 | 1108 |
-| `ring` | 339 | 479 | 431 |
-| `model`, N = 24 / 28 / 32 | 411 / 403 / 409 | 464 / 464 / 433 | 500 / 493 / 458 |
-| `noise`, N = 24 / 28 / 32 | 222 / 214 / 211 | 353 / 443 / 363 | 246 / 252 / 258 |
-| `vprop_step` | 31 | 35 | 43 |
+| Run | Wall time | CPU |
+|---|---|---|
+| `signoff run signoff/pll.toml` on a clean clone of commit a5dfbe6, before the cuts | 57.8 min | 24,043 s |
+| `.ci/run` on a clean clone of commit c8f4f1a, with set-up and unit tests | 48.2 min | 19,656 s |
+
+The second is 82% of the first, not yet half, and takes over the 45 minutes that CI may take
+(`ci_time` in `signoff/pending`). A `.ci/run` confined to four cores has not been run to its end yet.
+Each command bench prints its CPU time (`cpu_s`, its own and its ngspice runs) and each ngspice run
+its own, and `scripts/cpu_table.py` sums them from a run's logs:
+
+| Bench | CPU before (s) | CPU after (s) | CPU a point after (s) | Largest runs after, summed over the points (s) |
+|---|---|---|---|---|
+| `loop` | 7399 | 6808 | typ 2135, slow 2462, fast 2211 | settling 2062, ten-cycle 1715, null 1622 |
+| `noise` | 3515 | 3200 | 261 to 327 at typical and fast, 484 to 499 at slow | impulse sensitivity 1266, device noise 614, sensitivities 516 |
+| `gate` | 3463 | 3148 | typ 933, slow 1008, fast 1207 | sequence 2912, band search 235 |
+| `model` | 5117 | 2582 | 248 to 327 | ring bands 343, clip 265, window 218 |
+| `ring` | 1613 | 1353 | typ 339, slow 560, fast 454 | ring points 1330 |
+| `logic` | not logged | 148 | | |
+| `vprop_step` | 145 | 124 | typ 36, slow 40, fast 48 | |
+| Deck benches, planted faults, unit tests and signoff | about 2640 | about 2270 | | `pfd_window` 315 and `div4` 151 a corner (`signoff sim` at typical) |
+
+These cuts were made, each with every row's figure unchanged or within the last printed digit
+except the ten-cycle rows at slow (the first run's start, see above):
+
+| Cut | Saving |
+|---|---|
+| The model bench measures only the bands and trim codes that its ratio can reach, bisects its window and clip thresholds, steps its fb delay run at 6 ps and runs one ngspice run at a time | 478 to 263 CPU-s at typical, N = 32 (`signoff sim`), 2535 CPU-s over the nine runs of CI |
+| Benches start fewer ngspice runs at once (model one, loop two), because with more runs than cores each takes more CPU: a model ring deck took 7.6 CPU-s alone, 8.3 as one of eight copies and 10.7 to 12.3 inside the run before | part of every bench's saving |
+| The loop's preset trim takes a slope only between free runs on the same options | one free run at typical, about 100 CPU-s |
+| The gate bench releases its holds sooner after the ring starts | 4.2% of its time points |
+| The noise bench solves one band-search seed for every band it counts | 2 to 4% a run |
+
+What is left is mostly runs that the project's rules fix: the settling run at a 25 ps step limit
+(a 250 ps limit doubled the phase error at typical), the ten-cycle and null runs at 10 ps, the gate
+sequence, whose every step sits at 10 ps and which stops at a longer step wherever the bias is on,
+and the noise bench's impulse-sensitivity run at 200 steps a cycle. `doc/failures.rst` keeps the
+cuts tried and not kept.
+
+The ten-cycle and null runs step 10 ps, 31 steps a cycle at 3.2 GHz. At typical a 6 ps pair ran the
+free ring 0.23% faster, which the preset trim took up (vint 0.4063 against 0.4095 V), and gave a
+fitted gain of 0.859 against 0.846, a pump-time slope of 0.967 against 0.976, vint's move 0.437
+against 0.479 mV, vprop's offset 2.29 against 2.53 mV, the decay 0.194 at both, the integral ratio
+0.978 against 0.934 and 26.86 against 26.88 mW, each within about a tenth of its distance to its
+limit, for 1.6 times the CPU (`loop` bench by `signoff sim` at typical, commit eeff7cf, the 6 ps run
+on an uncommitted copy). The runs keep 10 ps.
+
+`make test` and `make loop` print the running ngspice decks, their CPU and the last line of each
+bench's log every two minutes (every minute for `make loop`).
 
 ## Getting started
 
