@@ -543,6 +543,12 @@ and the `pump_sweep` bench reads both pumps' up and down currents over the same 
 Rows of the project's own hold the gain at either end within 0.7 to 1.3 of its gain at vref and every
 pump current within 10% of its value at 0.4 V.
 
+The `gm_sweep` and `replica` decks run through `benches/seeded_deck.py`, which solves the bias with
+its diode loads and the ring alone on the measured current at the deck's first point and gives the
+deck those points as node sets. At fast the plain decks reached their first point only through
+ngspice's transient fallback, so the bench now fails on a fallback, on a node set that ngspice drops
+and on a missing figure.
+
 `make ringstart` powers up the bias, the ring (band 0, vint 0.25 V), div4 and outbuf together from
 0 V supplies in 100 ns under trap, with a 7 ps step, at typical, slow, fast and every crossing, and
 needs the ring running with at least 0.3 V of swing at 2 µs, the end of the logic's reset. The ring
