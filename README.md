@@ -602,7 +602,12 @@ process of the command, measured by `/usr/bin/time`:
 | `.ci/run` on a clean clone of commit c8f4f1a, with set-up and unit tests | 48.2 min | 19,656 s |
 
 The second is 82% of the first, not yet half, and takes over the 45 minutes that CI may take
-(`ci_time` in `signoff/pending`). A `.ci/run` confined to four cores has not been run to its end yet.
+(`ci_time` in `signoff/pending`). A `.ci/run` of the same commit on a clean clone, confined to four
+cores (`taskset -c 0-3`), was stopped by the end of the session after 62 minutes, before its gate runs
+at slow and fast, its deck benches and its faults had ended, so it shows no verdict. Up to then no
+bench had timed out, and the wall times were: model 3 to 5 min a run, noise 3 to 7, ring 5 to 8,
+loop 28 to 31 and gate 26 min at typical, each under a third of its `minutes`. The model, noise and
+ring benches took 2333, 2861 and 1221 CPU-s there, about a tenth less than on eight cores.
 Each command bench prints its CPU time (`cpu_s`, its own and its ngspice runs) and each ngspice run
 its own, and `scripts/cpu_table.py` sums them from a run's logs:
 
