@@ -603,7 +603,7 @@ process of the command, measured by `/usr/bin/time`:
 
 The second is 82% of the first, not yet half, and takes over the 45 minutes that CI may take
 (`ci_time` in `signoff/pending`). A `.ci/run` of the same commit on a clean clone, confined to four
-cores (`taskset -c 0-3`), was stopped by the end of the session after 62 minutes, before its gate runs
+cores (`taskset -c 0-3`), was stopped after 62 minutes, before its gate runs
 at slow and fast, its deck benches and its faults had ended, so it shows no verdict. Up to then no
 bench had timed out, and the wall times were: model 3 to 5 min a run, noise 3 to 7, ring 5 to 8,
 loop 28 to 31 and gate 26 min at typical, each under a third of its `minutes`. The model, noise and
