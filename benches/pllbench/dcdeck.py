@@ -1,5 +1,6 @@
 """Seeded DC decks of the bias and ring."""
 
+import math
 import os
 import re
 from pathlib import Path
@@ -60,7 +61,7 @@ def figures(template, text):
             values[name] = float(found[name])
         except ValueError:
             raise measure.MeasurementError(f"figure {name} reads {found[name]!r}, not a number") from None
-        if values[name] != values[name] or abs(values[name]) == float("inf"):
+        if not math.isfinite(values[name]):
             raise measure.MeasurementError(f"figure {name} reads {found[name]}")
     return values
 
