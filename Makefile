@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 SETUP := build/setup.stamp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test unit signoff loop ring model noise whole_loop crossings kit ringstart stress behavioural swaps layout clean
+.PHONY: all setup test unit signoff loop ring model noise whole_loop crossings divchain kit ringstart stress behavioural swaps layout clean
 
 all: test
 
@@ -65,6 +65,15 @@ crossings: $(SETUP)
 	  echo "make: $$bench at $$corner"; \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner; \
 	done; done
+
+# Divider chain behind the running ring, every period counted, at every corner and crossing
+divchain: $(SETUP)
+	@failed=""; for corner in typ slow fast $(CROSSINGS); do \
+	  echo "make: divchain at $$corner"; \
+	  signoff sim benches/crossings.toml divchain --corner $$corner --out build/signoff/divchain_$$corner \
+	    || failed="$$failed $$corner"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "make: divchain failed at$$failed"; exit 1; fi
 
 # Lone kit devices at every corner and crossing
 KIT_CORNERS := typ slow fast $(CROSSINGS)

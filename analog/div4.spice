@@ -47,38 +47,45 @@ XMs1s s1s iref vss vss sg13_lv_nmos w=32u l=0.26u ng=16
 + ad=5.44p as=6.12p pd=37.4u ps=42.1u
 
 * shift the first stage output to the second clock
-XCc2p s1p ck2p cap_cmim w=10u l=10u                            $ 150 fF against two smaller gates
-XCc2n s1n ck2n cap_cmim w=10u l=10u
+* The first stage's output swings less than the ring tap, less still with bcs passives, and carries
+* ripple at the ring's rate, so the second clock pair works at a low current density to steer its
+* whole tail on it. At ss and 105 C a 6 um pair at 0.5 mA needs 0.27 V of clock for 90% of its
+* tail, and a second stage that does not steer races through and divides by 2; this 20 um pair at
+* 0.3 mA needs 0.15 V, and its source sits at 0.26 V instead of 0.11 V (ideal tail, clocks
+* balanced), which keeps the tail out of triode. The lower current keeps the gates and their load
+* on the first stage small enough for the top frequency.
+XCc2p s1p ck2p cap_cmim w=14u l=14u                            $ 300 fF, about 6 times the two gates it drives
+XCc2n s1n ck2n cap_cmim w=14u l=14u
 XRg2p ck2p vbclk vss rppd w=0.5u l=19u
 XRg2n ck2n vbclk vss rppd w=0.5u l=19u
 
 * latch in the second master while ck2p is high
-XRm2p vcc m2p vss rppd w=1u l=2.4u                             $ 640 ohm, 320 mV at 0.5 mA
-XRm2n vcc m2n vss rppd w=1u l=2.4u
+XRm2p vcc m2p vss rppd w=1u l=4u                               $ 1.07 kohm, 320 mV at 0.3 mA
+XRm2n vcc m2n vss rppd w=1u l=4u
 XQm2a m2n outn m2t vss npn13G2 Nx=1 selft=0
 XQm2b m2p outp m2t vss npn13G2 Nx=1 selft=0
 XQm2c m2n m2p m2h vss npn13G2 Nx=1 selft=0
 XQm2d m2p m2n m2h vss npn13G2 Nx=1 selft=0
-XMm2t m2t ck2p m2s vss sg13_lv_nmos w=6u l=0.13u ng=3          $ 83 uA/um at the full tail current
-+ ad=1.36p as=1.36p pd=9.36u ps=9.36u
-XMm2h m2h ck2n m2s vss sg13_lv_nmos w=6u l=0.13u ng=3
-+ ad=1.36p as=1.36p pd=9.36u ps=9.36u
-XMm2s m2s iref vss vss sg13_lv_nmos w=20u l=0.26u ng=10        $ 0.5 mA tail
+XMm2t m2t ck2p m2s vss sg13_lv_nmos w=20u l=0.13u ng=10        $ 15 uA/um at the full tail current
 + ad=3.4p as=4.08p pd=23.4u ps=28.1u
+XMm2h m2h ck2n m2s vss sg13_lv_nmos w=20u l=0.13u ng=10
++ ad=3.4p as=4.08p pd=23.4u ps=28.1u
+XMm2s m2s iref vss vss sg13_lv_nmos w=12u l=0.26u ng=6         $ 0.3 mA tail, 25 uA/um as the mirror
++ ad=2.04p as=2.72p pd=14u ps=18.7u
 
 * latch in the second slave and drive the outputs
-XRs2p vcc outp vss rppd w=1u l=2.4u
-XRs2n vcc outn vss rppd w=1u l=2.4u
+XRs2p vcc outp vss rppd w=1u l=4u
+XRs2n vcc outn vss rppd w=1u l=4u
 XQs2a outn m2p s2t vss npn13G2 Nx=1 selft=0
 XQs2b outp m2n s2t vss npn13G2 Nx=1 selft=0
 XQs2c outn outp s2h vss npn13G2 Nx=1 selft=0
 XQs2d outp outn s2h vss npn13G2 Nx=1 selft=0
-XMs2t s2t ck2n s2s vss sg13_lv_nmos w=6u l=0.13u ng=3
-+ ad=1.36p as=1.36p pd=9.36u ps=9.36u
-XMs2h s2h ck2p s2s vss sg13_lv_nmos w=6u l=0.13u ng=3
-+ ad=1.36p as=1.36p pd=9.36u ps=9.36u
-XMs2s s2s iref vss vss sg13_lv_nmos w=20u l=0.26u ng=10
+XMs2t s2t ck2n s2s vss sg13_lv_nmos w=20u l=0.13u ng=10
 + ad=3.4p as=4.08p pd=23.4u ps=28.1u
+XMs2h s2h ck2p s2s vss sg13_lv_nmos w=20u l=0.13u ng=10
++ ad=3.4p as=4.08p pd=23.4u ps=28.1u
+XMs2s s2s iref vss vss sg13_lv_nmos w=12u l=0.26u ng=6
++ ad=2.04p as=2.72p pd=14u ps=18.7u
 
 * wire load estimate
 Cw_ck1p ck1p vss 2f
@@ -87,8 +94,8 @@ Cw_m1p m1p vss 3f
 Cw_m1n m1n vss 3f
 Cw_s1p s1p vss 5f
 Cw_s1n s1n vss 5f
-Cw_ck2p ck2p vss 2f
-Cw_ck2n ck2n vss 2f
+Cw_ck2p ck2p vss 3f
+Cw_ck2n ck2n vss 3f
 Cw_m2p m2p vss 3f
 Cw_m2n m2n vss 3f
 Cw_outp outp vss 4f

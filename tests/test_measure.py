@@ -426,3 +426,53 @@ def test_period_error_keeps_to_its_window():
 def test_period_error_fails_on_bad_edges(edges, start, stop):
     with pytest.raises(measure.MeasurementError):
         measure.period_error(edges, start, stop, 10e-9)
+
+
+def test_period_counts_of_a_divide_by_four():
+    clock = 0.1e-9 + np.arange(100) * 1e-9
+    output = 0.35e-9 + np.arange(20) * 4e-9
+    counts = measure.period_counts(clock, output, 2e-9)
+    assert counts.size == 18 and np.all(counts == 4)
+    # A divide-by-2 reads 2 in every period, not 4
+    assert np.all(measure.period_counts(clock, 0.35e-9 + np.arange(40) * 2e-9, 2e-9) == 2)
+
+
+def test_period_counts_finds_a_misplaced_edge_that_the_average_hides():
+    clock = 0.1e-9 + np.arange(100) * 1e-9
+    output = 0.35e-9 + np.arange(20) * 4e-9
+    output[10] += 1e-9
+    counts = measure.period_counts(clock, output, 0.0)
+    assert counts.mean() == 4
+    assert sorted(counts[counts != 4].tolist()) == [3, 5]
+
+
+def test_period_counts_with_clock_and_output_swapped():
+    clock = 0.1e-9 + np.arange(100) * 1e-9
+    output = 0.35e-9 + np.arange(20) * 4e-9
+    # The output taken as the clock counts at most one edge in a clock period
+    counts = measure.period_counts(output, clock, 1e-9)
+    assert counts.max() == 1 and counts.min() == 0
+
+
+def test_period_counts_drops_output_edges_after_the_clock_ends():
+    clock = 0.1e-9 + np.arange(20) * 1e-9
+    output = 0.35e-9 + np.arange(8) * 4e-9
+    counts = measure.period_counts(clock, output, 0.0)
+    assert counts.size == 4 and np.all(counts == 4)
+
+
+def test_period_counts_rejects_bad_input():
+    clock = 0.1e-9 + np.arange(100) * 1e-9
+    output = 0.35e-9 + np.arange(20) * 4e-9
+    with pytest.raises(measure.MeasurementError):
+        measure.period_counts(clock, output[:1], 0.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.period_counts(clock, np.where(np.arange(20) == 3, np.nan, output), 0.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.period_counts(clock, output[::-1], 0.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.period_counts(clock[5:], output, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.period_counts(clock, output, float("nan"))
+    with pytest.raises(measure.MeasurementError):
+        measure.period_counts(clock, output, 100e-9)

@@ -100,6 +100,32 @@ def period_error(edges, start, stop, period):
     return float((edges[-1] - edges[0]) / (edges.size - 1) / period - 1)
 
 
+def period_counts(clock_edges, output_edges, start):
+    """Return the clock edges in each whole period of a divided output, from start on.
+
+    Each period runs from one output edge up to the next, and counts the clock edges at
+    or after its first edge and before its second.  A divider that counts right gives its
+    ratio for every period; an average over many would hide a misplaced edge.  The clock
+    must run from before the first counted output edge; output edges after the last clock
+    edge are dropped, since their periods cannot be counted whole.
+    """
+    clock = np.asarray(clock_edges, dtype=float)
+    output = np.asarray(output_edges, dtype=float)
+    for edges in (clock, output):
+        if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise MeasurementError("edges must be finite and rising")
+    if not math.isfinite(start):
+        raise MeasurementError("start must be finite")
+    if clock.size < 2:
+        raise MeasurementError(f"{clock.size} clock edges, need 2")
+    output = output[(output >= start) & (output <= clock[-1])]
+    if output.size < 2:
+        raise MeasurementError(f"{output.size} output edges from {start * 1e9:.1f} ns to the last clock edge, need 2")
+    if clock[0] >= output[0]:
+        raise MeasurementError("the clock edges start after the first counted output edge")
+    return np.diff(np.searchsorted(clock, output, side="left"))
+
+
 def phase_errors(ref_edges, fb_edges, start=None, stop=None):
     """Pair every reference edge from start to stop with its fb edge; return t_ref and t_fb - t_ref.
 

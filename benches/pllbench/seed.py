@@ -180,13 +180,17 @@ def bias_point(values):
 
 # Ring, div4 and output buffer
 
-def ring_block(vdd, vcc, bias, band, vint, offset, scope="", renames=None, name="seed_ring"):
-    """Ring, div4 and output buffer on the measured bias currents and vref."""
+def ring_block(vdd, vcc, bias, band, vint, offset, scope="", renames=None, name="seed_ring", presets=(0, 0)):
+    """Ring, div4 and output buffer on the measured bias currents and vref.
+
+    presets gives the levels (0 or 1) of preset0 and preset1.
+    """
     body = stimulus.supplies(vdd, vcc)
     body += stimulus.logic_input("gate", "gate_en", vdd)
     body += stimulus.logic_input("hold", "gate_hold", 0)
     body += stimulus.code_inputs("band", "band", band, stimulus.BAND_BITS, vdd)
-    body += "".join(stimulus.logic_input(n, n, 0) for n in ("preset0", "preset1"))
+    body += "".join(stimulus.logic_input(f"preset{index}", f"preset{index}", vdd * level)
+                    for index, level in enumerate(presets))
     body += (f"Vvref vref 0 {bias.levels['vref']}\n"
              f"Vvint vint 0 {vint}\n"
              f"Vvprop vprop vref {offset}\n")
