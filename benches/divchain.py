@@ -22,6 +22,11 @@ STEP = 5e-12
 STOP = 50e-9
 SETTLE = 3e-9
 
+# Bands 8 and up run longer: at slow band 8 runs at 2.08 GHz, a chk period of 15.4 ns, band 15
+# slower still, and chk is counted from its second edge, so a 50 ns run held too few of them
+SLOW_BAND = 8
+SLOW_STOP = 72e-9
+
 # Band switch run: band 15 until SWITCH, then band 0; periods count from the switch on
 SWITCH = 20e-9
 SWITCH_STOP = 64e-9
@@ -147,8 +152,8 @@ def main():
     block = seed.bias_block(vdd, vcc, name="divchain_seed_bias")
     bias = (block, seed.solve(block))
 
-    runs = [(f"b{band}_{'vref' if vint is None else f'{vint:.2f}'}", band, vint, None, STOP, SETTLE)
-            for band, vint in POINTS]
+    runs = [(f"b{band}_{'vref' if vint is None else f'{vint:.2f}'}", band, vint, None,
+             SLOW_STOP if band >= SLOW_BAND else STOP, SETTLE) for band, vint in POINTS]
     runs.append(("switch_15_0", 15, None, (SWITCH, 0), SWITCH_STOP, SWITCH))
     totals = {name: [0, 0] for name in STAGES}
     fewest, most = {}, {}
