@@ -151,7 +151,7 @@ Port                Dir    Use
 ``band[3:0]``       out    ring band, code 0 fastest, 15 after reset
 ``ratio[1:0]``      out    div678 ratio, N/4 - 6
 ``gate_en``         out    clock gate of outbuf
-``gate_hold``       out    holds the outbuf's gate closed without a clock while the bias is not good
+``gate_hold``       out    holds the outbuf's latches closed while the bias is not good; with the bias off the output stage carries no current and both outputs sit at ``vcc_out`` with no differential level, so the fabric must take no edge from ``clk_out`` before the gate opens
 ``clip``            out    bounds lone UP and DN pulses of the pfd, high while locked
 ``winclr``          out    clears the window flag while high
 =================== ====== ===================================================================

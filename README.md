@@ -16,7 +16,10 @@ monitor on the falling edge of fb tristates both pumps when a reference edge is 
 locked, the phase detector clips any lone UP or DN pulse, so a runt on the reference costs no more
 than a missing edge. The clock gate is held closed without a clock while the bias is not good, and
 the bias cell stays on for about 40 ns after it is disabled, so that the gate always closes on a
-running ring. `doc/logic.rst` describes the logic, its registers and the real-number models.
+running ring. While the bias is off the output stage carries no current, so both outputs sit at
+`vcc_out` with no differential level, from the end of the bias off-delay after a reset until the
+stage's tail current returns after `bias_en` rises, and the fabric must not take edges from
+`clk_out` before the gate opens. `doc/logic.rst` describes the logic, its registers and the real-number models.
 
 ```
             +-----+ up/dn +---------+ vint  +----------+ vint,vprop +---------------------+
@@ -199,7 +202,11 @@ ring together. Two parts keep the gate closed whenever the ring's bias is not go
 The logic drives `gate_hold` high from reset until the end of its RESET state and whenever `bias_en`
 is low. On a reset it lowers `gate_en` and `bias_en` and raises `gate_hold` in the same event. The
 gate then closes through its normal retiming while the off-delay keeps the ring running, and when
-the bias returns every stage comes up closed.
+the bias returns every stage comes up closed. The hold decides the state of the latches, not the
+output level: while the bias is off the output stage carries no current, so both outputs sit at
+`vcc_out` with no differential level, from the end of the bias off-delay after a reset until the
+stage's tail current returns after `bias_en` rises, and the fabric must not take edges from
+`clk_out` before the gate opens.
 
 | Port | Direction | Use |
 |---|---|---|
