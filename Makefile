@@ -66,14 +66,20 @@ crossings: $(SETUP)
 	  signoff sim benches/crossings.toml $$bench --corner $$corner; \
 	done; done
 
-# Divider chain behind the running ring, every period counted, at every corner and crossing
-divchain: $(SETUP)
+# One bench of benches/crossings.toml at every corner and crossing, each in a folder of its own;
+# every corner runs, and the target fails after them if any failed
+define every_corner
 	@failed=""; for corner in typ slow fast $(CROSSINGS); do \
-	  echo "make: divchain at $$corner"; \
-	  signoff sim benches/crossings.toml divchain --corner $$corner --out build/signoff/divchain_$$corner \
+	  echo "make: $(1) at $$corner"; \
+	  signoff sim benches/crossings.toml $(1) --corner $$corner --out build/signoff/$(1)_$$corner \
 	    || failed="$$failed $$corner"; \
 	done; \
-	if [ -n "$$failed" ]; then echo "make: divchain failed at$$failed"; exit 1; fi
+	if [ -n "$$failed" ]; then echo "make: $(1) failed at$$failed"; exit 1; fi
+endef
+
+# Divider chain behind the running ring, every period counted, at every corner and crossing
+divchain: $(SETUP)
+	$(call every_corner,divchain)
 
 # Lone kit devices at every corner and crossing
 KIT_CORNERS := typ slow fast $(CROSSINGS)
@@ -86,12 +92,7 @@ kit: $(SETUP)
 
 # Combined ring deck powered up under trap to 2 us at every corner and crossing, 20 to 40 CPU-minutes each
 ringstart: $(SETUP)
-	@failed=""; for corner in typ slow fast $(CROSSINGS); do \
-	  echo "make: ringstart at $$corner"; \
-	  signoff sim benches/crossings.toml ringstart --corner $$corner --out build/signoff/ringstart_$$corner \
-	    || failed="$$failed $$corner"; \
-	done; \
-	if [ -n "$$failed" ]; then echo "make: ringstart failed at$$failed"; exit 1; fi
+	$(call every_corner,ringstart)
 
 # MOS terminal stress of the whole IP from 0 V at typical, slow and fast, about two CPU-hours each
 stress: $(SETUP)

@@ -7,14 +7,12 @@ in periods of its input: 4 ring cycles for each period of div4's differential ou
 period for each of the converter's, and 8 converter periods for each of chk's, so 32 ring cycles;
 an average ratio would hide a misplaced edge.  Each stage is counted against its own input because
 the delay of the whole chain can sit near a whole ring period, where a drift of a picosecond moves
-an edge across a ring edge without any miscount.  The points run from the
-slowest band the search counts (15) to the top of band 0 (vint 0.55 V), and one run switches
-the band from the reset band (15) to the check band (0) with the ring running, as CHECK does.
+an edge across a ring edge without any miscount.  The points run from the slowest band the
+search counts (15) to the top of band 0 (vint 0.55 V), and one run switches the band from the
+reset band (15) to the check band (0) with the ring running, as CHECK does.
 """
 
 import resource
-
-import numpy as np
 
 from pllbench import cli, corner, measure, seed, spice, stimulus
 
@@ -22,8 +20,8 @@ STEP = 5e-12
 STOP = 50e-9
 SETTLE = 3e-9
 
-# Bands 8 and up run longer: at slow band 8 runs at 2.08 GHz, a chk period of 15.4 ns, band 15
-# slower still, and chk is counted from its second edge, so a 50 ns run held too few of them
+# Bands 8 and up run longer: at slow band 15 runs at 1.51 GHz, a chk period of 21 ns, and chk
+# is counted from its second edge, so a 50 ns run held too few of its edges
 SLOW_BAND = 8
 SLOW_STOP = 72e-9
 
@@ -38,6 +36,7 @@ RATIO_CODE = 2
 
 # preset0 and preset1 at code 1, vint and vprop preset to vref
 PRESETS = (1, 0)
+
 # Each stage's input, and the input periods due in each of its periods
 STAGES = {"div4": ("ring", 4), "c2c": ("div4", 1), "chk": ("c2c", 8)}
 

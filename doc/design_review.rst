@@ -930,3 +930,22 @@ are taken up with that work and with the drawn core. The rows below concern the 
        distance to its limit, for 1.6 times the CPU.
      - The ``loop`` bench at typical with both steps (``signoff sim``, commit eeff7cf, the 6 ps run
        on an uncommitted copy), schematic.
+
+Divider at a crossing
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R57
+     - At ss with bcs passives div4's second stage, clocked by the first stage's output, divided by 2
+       in CHECK.
+     - false calibration failure
+     - Mended: second stage at 0.3 mA, 20 µm clock pair.
+     - ``divchain`` at every corner and crossing.

@@ -150,6 +150,30 @@ Divider bench printed no power
   A deck parameter is not evaluated inside a control-section expression. The bench reads the supply
   node's voltage instead.
 
+div4 divided by 2 at ss with bcs passives
+  Behind the running ring on its own bias, at ss, 105 °C, 1.14 V and 1.425 V with bcs passives and
+  wcs HBT, div4 gave wrong periods at every point: 9 of 44 at band 0 with vint at vref (4.42 GHz),
+  24 of 55 at vint 0.55 V (4.78 GHz, one chk period of 60 ring cycles), and every period at bands 2
+  and 4 (3.85 and 3.41 GHz), where it toggled every one or two ring cycles; at band 2 every chk
+  period was wrong, 16 to 27 cycles (an earlier form of ``divchain``, which counted each output in
+  ring cycles, by ``signoff sim``, schematic, cells of commit 9d5baf5). So CHECK's count falls short and band search never starts there. Cause: the second
+  stage is clocked by the first stage's output, which swings about ±0.2 V with ripple at the ring's
+  rate, while its 6 µm clock pair at 0.5 mA needs 0.27 V for 90% of its tail at ss and 105 °C (lone
+  pair with an ideal tail, DC sweep), so neither of its latches held and it raced through. The
+  divider bench missed it: it drives div4 from a stand-in at three frequencies and scores an average
+  ratio over many periods. Tried and dropped: a Johnson counter with both flip-flops on the ring's
+  clock divided by 2 as well (16 of 48 periods wrong at band 0), because the first stage's clock
+  pair does not steer its whole tail either; and a 40 µm second clock pair at 0.5 mA counted right
+  at ss with bcs passives but loaded the first stage so that div4 divided by 2.27 at 8.5 GHz at
+  slow. Fix: the second stage runs at 0.3 mA with 1.07 kΩ loads (the same 320 mV) and a 20 µm clock
+  pair, which needs 0.15 V for 90% of its tail there, behind 300 fF coupling capacitors. The
+  ``divchain`` bench now counts every period of div4, the converter and chk at six points from
+  band 15 to the top of band 0 and through a band switch from 15 to 0, and finds none off its count
+  at typical, slow, fast and the six crossings, the ring from 1.484 to 6.743 GHz (``signoff sim`` of
+  ``benches/crossings.toml``, schematic, commit 67908e1, at slow and slow-cold commit 426c198).
+  The divider bench meets every row at typical, slow and fast and reads within its rows at the six
+  crossings on these cells.
+
 Ring
 ----
 

@@ -80,8 +80,9 @@ ring started so that the first error read -858 ps in place of the planned -235 p
 | UP and DN overlap | | 0.788 ns | 1.102 ns | 0.577 ns | pfd_window by `signoff sim` at commit d80ea6a, schematic |
 | Lone UP / DN pulse with clip high, worst of a runt and ±3 ns | ≤ 0.35 ns | 0.170 / 0.170 ns | 0.236 / 0.235 ns | 0.129 / 0.128 ns | pfd_window by `signoff sim` at commit d80ea6a, schematic |
 | Locked UP and DN widths at ±50 ps, clip high against low | ≤ 20 ps | 0 ps | 0 ps | 0 ps | pfd_window by `signoff sim` at commit d80ea6a, schematic |
-| div4 ratio at 3.2 GHz and 8.5 GHz | 3.99 to 4.01 | 4.000 / 3.999 | 3.999 / 3.998 | 4.000 / 4.000 | div4, schematic |
-| div678 ratio at ratio 0 / 1 / 2 | N/4 ± 0.01 | 6.001 / 7.001 / 7.998 | 6.001 / 7.004 / 7.999 | 6.002 / 7.001 / 7.999 | div4, schematic |
+| div4 ratio at 3.2 GHz and 8.5 GHz | 3.99 to 4.01 | 4.000 / 3.998 | 3.999 / 3.997 | 4.000 / 3.9995 | div4 by `signoff sim` on the cells of commit 67908e1, schematic |
+| div678 ratio at ratio 0 / 1 / 2 | N/4 ± 0.01 | 6.000 / 7.002 / 8.000 | 6.001 / 7.003 / 8.000 | 6.001 / 7.001 / 8.000 | div4 by `signoff sim` on the cells of commit 67908e1, schematic |
+| Periods of div4, the converter and chk off their count behind the running ring, bands 15 to 0 and a switch from 15 to 0 | 0 | 0 | 0 | 0 | divchain by `signoff sim` of `benches/crossings.toml`, commit 67908e1 (slow: 426c198), schematic |
 | Bias settled after a supply ramp, worst of nine ramps | ≤ 2 µs | 0.36 µs | 0.46 µs | 0.31 µs | powerup, schematic |
 | Ring start-up under trap from 0 V supplies, band 0 at vint 0.25 V: ring starts, ring at 1.5 µs | running | 1105 ns, 4.107 GHz | 1352 ns, 3.107 GHz | 876 ns, 5.431 GHz | ringstart by `signoff sim` of `benches/crossings.toml`, schematic, commit ae4c98c (a 1.5 µs deck; slow-cold starts at 1.568 µs, see below) |
 | Ring's filtered bias settled after the supplies, worst of nine ramps | ≤ 2 µs | 1.32 µs | 1.74 µs | 0.99 µs | ringbias, schematic |
@@ -537,6 +538,13 @@ reference edge is missing. The `div4`
 bench drives div4 through a copy of a ring stage and its tap buffer at 3.2, 3.6 and 8.5 GHz, with the
 converter loaded by div678 at ratio 0, 1 and 2, and checks the check divider at the top. 8.5 GHz lies
 above the 7.84 GHz that the ring reaches at fast with band 0 and vint and vprop at their upper limits.
+Its ratios are averages over many periods, which can hide a misplaced edge. The `divchain` bench
+(`make divchain`, outside CI) drives div4, the converter and div678 at ratio code 2 from the ring on
+its own bias, with outbuf and the fabric load on the other tap and the presets at vref, as in CHECK.
+It counts every period of each stage in periods of its input (4 ring cycles for div4, one div4 period
+for the converter, 8 converter periods for chk, from chk's second edge) at band 0 with vint at vref
+and 0.55 V, at bands 2, 4, 8 and 15 at vref, and from a switch of band 15 to band 0 with the ring
+running, as CHECK switches it.
 The `powerup` bench ramps both supplies from 0 V in 100 ns, 1 µs and 10 µs, with vcc 2 µs before, with
 or after vdd, and in 20 mismatch samples.
 
@@ -676,6 +684,7 @@ make test     # unit tests, then signoff run on every configuration in signoff/
 | `make whole_loop` | the whole transistor loop settling a phase step at typical, outside CI |
 | `make crossings` | the short block benches at six crossings of process, supply, temperature and passives, from `benches/crossings.toml` |
 | `make ringstart` | the bias, ring, div4 and outbuf powered up together under trap to 2 µs, at every corner and crossing, outside CI |
+| `make divchain` | div4, the converter and div678 behind the running ring on its own bias, every period counted, at every corner and crossing, outside CI |
 | `make stress` | MOS terminal stress of the whole IP from 0 V at typical, slow and fast, outside CI (no run has reached its end yet) |
 | `make kit` | the lone kit devices of the open kit rows, the kit flop's reset among them, at every corner and crossing |
 | `make behavioural`, `make swaps` | the behavioural loop of the plan's numbers, then with the first blocks on transistors |
@@ -690,11 +699,15 @@ They were run once, each bench on the cells as they stood when it was run. The p
 divider benches were repeated on the present cells. At the two ss crossings the divider bench clocks
 its top at 7 GHz instead of 8.5 GHz, because the ring's band 0 reaches only 3.97 GHz (slow-cold) and
 4.84 GHz (ss with bcs passives) there, and at 8.5 GHz the converter stops at slow-cold.
+The divider bench's stand-in and average ratios missed that div4 divided by 2 behind the running
+ring at ss with bcs passives (`doc/failures.rst`); the `divchain` bench (`make divchain`) counts
+every period behind the ring at typical, slow, fast and the six crossings.
 
 | Bench | Result at the crossings |
 |---|---|
 | `pfd_window` | every row met, the clip rows included; UP and DN overlap 0.58 ns (ff, wcs passives) to 1.10 ns (ss, bcs passives); lone UP or DN with clip high 0.13 ns (ff, wcs passives) to 0.24 ns (slow-cold) |
-| `div4` | every row met, at 8.5 GHz and at 7 GHz at the ss crossings; div678 at the top reads 7.998 to 8.002 |
+| `div4` | every row met on the cells of commit 67908e1, at 8.5 GHz and at 7 GHz at the ss crossings; div4 at the top reads 3.997 to 3.999 and div678 7.998 to 8.001 |
+| `divchain` | no period of div4, the converter or chk off its count at any of the six or at typical, slow and fast, with the ring from 1.484 GHz (band 15 at vref, slow-cold) to 6.743 GHz (band 0 at vint 0.55 V, fast), and through the switch from band 15 to band 0 (commit 67908e1; slow and slow-cold 426c198) |
 | `ring` | met at five crossings (3.968 GHz at slow-cold, 4.839 GHz at ss with bcs passives, 2.092 GHz lowest at fast-hot); at ff with wcs passives band 0 at vint 0.25 V does not reach its operating point |
 | `powerup` | every ramp settles within 0.47 µs; vref 0.397 to 0.406 V |
 | `biasoff` | bias off-delay 30.5 ns (fast-hot at low supply) to 59.3 ns (slow-cold), on the present bias |
