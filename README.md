@@ -51,6 +51,15 @@ The `signoff run` of commit a5dfbe6 on a clean clone (2026-12-25), made to measu
 its cuts, gave the same figures to 0.5% or better, except in the ten-cycle rows at slow, where its
 ring started so that the first error read -858 ps in place of the planned -235 ps.
 
+The table's rows from that run are on the previous div4, whose second stage ran at 0.5 mA with a
+6 µm clock pair. The `.ci/run` of commit 56cd8fe on a clean clone, with the present div4 (SIGNOFF
+OPEN, the same six rows open), read at typical, slow and fast: power 26.46, 21.47 and 32.39 mW,
+reference spur -50.56, -49.54 and -52.08 dBc, phase error 5.41, 2.67 and 10.30 ps, model against
+transistors 3.60, 2.50 and 6.15%, band 15's bottom 1.705, 1.336 and 2.239 GHz and band 0's top
+5.004, 3.869 and 6.692 GHz, smallest overlap 12.77, 11.27 and 14.68%, the shortest output pulse
+46.6, 42.9 and 49.3% and random jitter (estimate) 7.12 / 7.02 / 6.98, 7.87 / 7.51 / 6.91 and
+7.09 / 6.78 / 6.71 ps at N = 24 / 28 / 32. Its other rows were not compared with the table here.
+
 | Figure | Limit | Typical | Slow | Fast | Bench, source |
 |---|---|---|---|---|---|
 | Lowest frequency, band 15 at vint 0.25 V | ≤ 2.4 GHz | 1.705 GHz | 1.336 GHz | 2.239 GHz | ring, schematic |
@@ -623,6 +632,13 @@ at slow and fast, its deck benches and its faults had ended, so it shows no verd
 bench had timed out, and the wall times were: model 3 to 5 min a run, noise 3 to 7, ring 5 to 8,
 loop 28 to 31 and gate 26 min at typical, each under a third of its `minutes`. The model, noise and
 ring benches took 2333, 2861 and 1221 CPU-s there, about a tenth less than on eight cores.
+
+A later `.ci/run` on a clean clone of commit 56cd8fe (div4's second stage at 0.3 mA) took 75.0 min
+and 28,917 CPU-s, SIGNOFF OPEN with the same six open rows, on an 8-core machine of another session
+with two or three divider-chain runs beside it for its first 30 minutes. That machine is slower: the
+ring bench's first deck at typical, run alone on it afterwards, took 159.7 CPU-s (156.3 CPU-s with
+the previous div4, so the div4 change adds 2%), where the same deck took about 113 CPU-s inside the
+run of commit c8f4f1a. The two runs' times are therefore not comparable.
 Each command bench prints its CPU time (`cpu_s`, its own and its ngspice runs) and each ngspice run
 its own, and `scripts/cpu_table.py` sums them from a run's logs:
 
@@ -706,7 +722,7 @@ every period behind the ring at typical, slow, fast and the six crossings.
 | Bench | Result at the crossings |
 |---|---|
 | `pfd_window` | every row met, the clip rows included; UP and DN overlap 0.58 ns (ff, wcs passives) to 1.10 ns (ss, bcs passives); lone UP or DN with clip high 0.13 ns (ff, wcs passives) to 0.24 ns (slow-cold) |
-| `div4` | every row met on the cells of commit 67908e1, at 8.5 GHz and at 7 GHz at the ss crossings; div4 at the top reads 3.997 to 3.999 and div678 7.998 to 8.001 |
+| `div4` | every figure within its row of `signoff/pll.toml` on the cells of commit 67908e1, at 8.5 GHz and at 7 GHz at the ss crossings; div4 at the top reads 3.997 to 3.999 and div678 7.998 to 8.001 |
 | `divchain` | no period of div4, the converter or chk off its count at any of the six or at typical, slow and fast, with the ring from 1.484 GHz (band 15 at vref, slow-cold) to 6.743 GHz (band 0 at vint 0.55 V, fast), and through the switch from band 15 to band 0 (commit 67908e1; slow and slow-cold 426c198) |
 | `ring` | met at five crossings (3.968 GHz at slow-cold, 4.839 GHz at ss with bcs passives, 2.092 GHz lowest at fast-hot); at ff with wcs passives band 0 at vint 0.25 V does not reach its operating point |
 | `powerup` | every ramp settles within 0.47 µs; vref 0.397 to 0.406 V |
