@@ -14,7 +14,7 @@ reset band (15) to the check band (0) with the ring running, as CHECK does.
 
 import resource
 
-from pllbench import cli, corner, measure, seed, spice, stimulus
+from pllbench import cli, corner, measure, ring, seed, spice, stimulus
 
 STEP = 5e-12
 STOP = 50e-9
@@ -59,8 +59,7 @@ def circuit(vdd, vcc, band, vint, nodeset, switch=None):
     text += stimulus.logic_input("en", "bias_en", vdd)
     text += stimulus.logic_input("gate", "gate_en", vdd)
     text += stimulus.logic_input("hold", "gate_hold", 0)
-    text += "".join(stimulus.logic_input(f"preset{index}", f"preset{index}", vdd * level)
-                    for index, level in enumerate(PRESETS))
+    text += stimulus.preset_inputs(PRESETS, vdd)
     text += stimulus.code_inputs("ratio", "ratio", RATIO_CODE, 2, vdd)
     if switch is None:
         text += stimulus.code_inputs("band", "band", band, stimulus.BAND_BITS, vdd)
@@ -107,14 +106,14 @@ def seed_nodes(vdd, vcc, bias, band, vint, name):
     """
     point = seed.bias_point(bias[1])
     level = point.levels["vref"] if vint is None else vint
-    ring = seed.ring_block(vdd, vcc, point, band, level, 0.0, name=f"{name}_ring", presets=PRESETS)
-    solved = [bias, (ring, seed.solve(ring))]
+    block = seed.ring_block(vdd, vcc, point, band, level, 0.0, name=f"{name}_ring", presets=PRESETS)
+    solved = [bias, (block, seed.solve(block))]
     levels = (solved[-1][1]["v(div4p)"], solved[-1][1]["v(div4n)"])
     converter = seed.converter_block(vdd, vcc, point, levels, name=f"{name}_converter")
     solved.append((converter, seed.solve(converter)))
     nodes = seed.merge(solved)
     # The kick of the ring bench starts the ring at once
-    return seed.nodeset_lines(nodes), f".ic v(xvco.ap)={vcc - 0.21:.4f} v(xvco.an)={vcc - 0.24:.4f}\n"
+    return seed.nodeset_lines(nodes), ring.kick("xvco", vcc)
 
 
 def count_point(wave, start, vdd, label):
@@ -138,8 +137,7 @@ def count_point(wave, start, vdd, label):
                                            f"{first * 1e9:.1f} ns, need {LEAST[name]}")
         wrong = counts[counts != due]
         result[name] = (counts.size, wrong.size, int(counts.min()), int(counts.max()))
-    ring = edges["ring"]
-    window = ring[ring > start]
+    window = edges["ring"][edges["ring"] > start]
     ghz = (window.size - 1) / (window[-1] - window[0]) / 1e9
     return ghz, result
 
@@ -161,7 +159,7 @@ def main():
         path = folder / f"{label}.dat"
         path.unlink(missing_ok=True)
         text = spice.run(deck(vdd, vcc, band, vint, nodeset + kick, stop, switch, label), f"divchain_{label}")
-        if "Transient op started" in text:
+        if ring.FALLBACK in text:
             raise spice.SimulationError(f"divchain_{label}: the operating point ended in the transient fallback")
         wave = spice.read_wrdata(path, ["tp", "tn", "dp", "dn", "clk", "chk"])
         ghz, result = count_point(wave, start, vdd, label)

@@ -189,8 +189,7 @@ def ring_block(vdd, vcc, bias, band, vint, offset, scope="", renames=None, name=
     body += stimulus.logic_input("gate", "gate_en", vdd)
     body += stimulus.logic_input("hold", "gate_hold", 0)
     body += stimulus.code_inputs("band", "band", band, stimulus.BAND_BITS, vdd)
-    body += "".join(stimulus.logic_input(f"preset{index}", f"preset{index}", vdd * level)
-                    for index, level in enumerate(presets))
+    body += stimulus.preset_inputs(presets, vdd)
     body += (f"Vvref vref 0 {bias.levels['vref']}\n"
              f"Vvint vint 0 {vint}\n"
              f"Vvprop vprop vref {offset}\n")
@@ -212,8 +211,7 @@ def vco_block(vdd, vcc, bias, vint, vprop, presets, band=0, name="seed_vco"):
     """
     body = stimulus.supplies(vdd, vcc)
     body += stimulus.code_inputs("band", "band", band, stimulus.BAND_BITS, vdd)
-    body += "".join(stimulus.logic_input(f"preset{index}", f"preset{index}", vdd * level)
-                    for index, level in enumerate(presets))
+    body += stimulus.preset_inputs(presets, vdd)
     body += (f"Vvref vref 0 {bias.levels['vref']}\n"
              f"Vvint vint 0 {vint}\n"
              + ("Vvprop vprop vref 0\n" if vprop is None else f"Vvprop vprop 0 {vprop}\n"))

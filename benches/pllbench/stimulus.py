@@ -33,6 +33,12 @@ def held_at(node, reference, name):
             f"V{name} {node} {node}_hold 0\n")
 
 
+def preset_inputs(levels, vdd):
+    """Return preset0 and preset1 as static logic inputs at the given levels (0 or 1)."""
+    return "".join(logic_input(f"preset{index}", f"preset{index}", vdd * level)
+                   for index, level in enumerate(levels))
+
+
 def code_inputs(prefix, node, code, width, vdd):
     return "".join(logic_input(f"{prefix}{bit}", f"{node}{bit}", vdd * value)
                    for bit, value in enumerate(bits(code, width)))
